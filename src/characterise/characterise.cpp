@@ -1,0 +1,562 @@
+// ---------------------------------------------------------------------------
+// characterise.cpp  shards, workers and the written library
+// ---------------------------------------------------------------------------
+#include "characterise/characterise.hpp"
+#include "characterise/shard.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/kit.hpp"
+#include "lef/cells.hpp"
+#include "liberty/library.hpp"
+#include "liberty/writer.hpp"
+#include "spice/models.hpp"
+#include "spice/netlist.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <csignal>
+#include <fcntl.h>
+#include <filesystem>
+#include <fmt/format.h>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <nlohmann/json.hpp>
+#include <set>
+#include <sstream>
+#include <sys/wait.h>
+#include <thread>
+#include <unistd.h>
+
+namespace dapath::characterise {
+
+using nlohmann::json;
+namespace fs = std::filesystem;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// pairing
+// ---------------------------------------------------------------------------
+
+struct Pairing {
+    std::string section;
+    bool confirmed = false;
+};
+
+std::map<std::string, Pairing> read_pairing(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error(path + ": cannot read; run `dapath corners` first");
+    std::map<std::string, Pairing> pairing;
+    std::vector<std::string> columns;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::vector<std::string> fields;
+        std::stringstream stream(line);
+        std::string field;
+        while (std::getline(stream, field, ','))
+            fields.push_back(field);
+        if (columns.empty()) {
+            columns = fields;
+            continue;
+        }
+        auto column = [&](const std::string& name) -> std::string {
+            auto found = std::find(columns.begin(), columns.end(), name);
+            if (found == columns.end())
+                throw Error(fmt::format("{}:{}: no column {}", path, number, name));
+            size_t at = size_t(found - columns.begin());
+            if (at >= fields.size())
+                throw Error(fmt::format("{}:{}: short line", path, number));
+            return fields[at];
+        };
+        pairing[column("corner")] = {column("section"), column("verdict").rfind("confirmed", 0) == 0};
+    }
+    if (pairing.empty())
+        throw Error(path + ": no corners");
+    return pairing;
+}
+
+// ---------------------------------------------------------------------------
+// planning
+// ---------------------------------------------------------------------------
+
+double threshold(const liberty::Header& header, const std::string& name)
+{
+    auto found = header.thresholds.find(name);
+    if (found == header.thresholds.end())
+        throw Error(header.file.value + ": no " + name);
+    return found->second.value;
+}
+
+CornerSetup corner_setup(const std::string& corner, const liberty::Header& header,
+                         const spice::ModelSection& section)
+{
+    CornerSetup setup;
+    setup.name = corner;
+    setup.conditions.vdd = header.nom_voltage.value;
+    setup.conditions.temperature = header.nom_temperature.value;
+    Thresholds& t = setup.thresholds;
+    t.input_rise = threshold(header, "input_threshold_pct_rise") / 100;
+    t.input_fall = threshold(header, "input_threshold_pct_fall") / 100;
+    t.output_rise = threshold(header, "output_threshold_pct_rise") / 100;
+    t.output_fall = threshold(header, "output_threshold_pct_fall") / 100;
+    t.slew_lower_rise = threshold(header, "slew_lower_threshold_pct_rise") / 100;
+    t.slew_upper_rise = threshold(header, "slew_upper_threshold_pct_rise") / 100;
+    t.slew_lower_fall = threshold(header, "slew_lower_threshold_pct_fall") / 100;
+    t.slew_upper_fall = threshold(header, "slew_upper_threshold_pct_fall") / 100;
+    t.slew_derate = threshold(header, "slew_derate_from_library");
+    setup.switch_commands = spice::corner_switch(section, setup.conditions.vdd, setup.conditions.temperature);
+    return setup;
+}
+
+struct Plan {
+    std::vector<ShardSpec> shards;
+    std::map<std::string, liberty::Library> kit;  // corner -> kit cells asked for
+};
+
+std::string shard_dir(const Options& options, const std::string& name)
+{
+    return options.config.build_dir + "/runs/characterise/" + name;
+}
+
+Plan plan(const Options& options, const std::vector<std::string>& corners,
+          const std::map<std::string, std::vector<std::string>>& cells_at, const std::map<std::string, Pairing>& pairing)
+{
+    Plan plan;
+    auto sections = spice::read_model_sections(kit::corner_models());
+    auto ports = spice::read_subckt_ports(kit::cell_netlist());
+
+    for (const auto& corner : corners) {
+        const auto& cells = cells_at.at(corner);
+        plan.kit.emplace(corner, liberty::read_library(kit::liberty(corner), cells));
+        const liberty::Library& library = plan.kit.at(corner);
+        auto paired = pairing.find(corner);
+        if (paired == pairing.end())
+            throw Error("pairing has no corner " + corner);
+        auto section = sections.find(paired->second.section);
+        if (section == sections.end())
+            throw Error(kit::corner_models() + ": no section " + paired->second.section);
+        CornerSetup setup = corner_setup(corner, library.header, section->second);
+
+        for (const auto& cell_name : cells) {
+            const liberty::Cell* cell = library.cell(cell_name);
+            if (!cell)
+                throw Error(kit::liberty(corner) + ": no cell " + cell_name);
+            auto port_list = ports.find(cell_name);
+            if (port_list == ports.end())
+                throw Error(kit::cell_netlist() + ": no subcircuit " + cell_name);
+
+            ShardSpec base;
+            base.cell = cell_name;
+            base.ports = port_list->second;
+            base.inputs = cell->inputs();
+            for (const auto& pin : cell->pins)
+                if (pin.direction == "output")
+                    base.functions[pin.name] = pin.function;
+            base.corners = {setup};
+            base.seed = options.config.seed;
+            base.unseen_points = options.config.unseen_points;
+            base.halving_every = options.config.halving_every;
+
+            // one shard per related pin, in the kit's arc order
+            std::vector<std::string> related;
+            for (const auto& arc : cell->arcs)
+                if (std::find(related.begin(), related.end(), arc.related_pin) == related.end())
+                    related.push_back(arc.related_pin);
+            for (const auto& pin : related) {
+                ShardSpec shard = base;
+                shard.kind = "arc";
+                shard.related = pin;
+                shard.name = fmt::format("{}__{}__{}", cell_name, pin, corner);
+                for (const auto& arc : cell->arcs) {
+                    if (arc.related_pin != pin)
+                        continue;
+                    if (arc.timing_type != "combinational")
+                        throw Error(fmt::format("{}: arc type {} from {} is not built yet", cell_name,
+                                                arc.timing_type, pin));
+                    const liberty::Table* table = arc.table("cell_rise");
+                    if (!table)
+                        table = arc.table("cell_fall");
+                    if (!table)
+                        throw Error(fmt::format("{}: arc from {} has no delay table", arc.where.str(), pin));
+                    KitArc kit_arc;
+                    kit_arc.output = arc.pin;
+                    kit_arc.when = arc.when;
+                    kit_arc.sdf_cond = arc.sdf_cond;
+                    kit_arc.timing_sense = arc.timing_sense;
+                    kit_arc.timing_type = arc.timing_type;
+                    for (double slew : table->index_1)
+                        kit_arc.index_1.push_back(slew * 1e-9);
+                    for (double load : table->index_2)
+                        kit_arc.index_2.push_back(load * 1e-12);
+                    shard.arcs.push_back(kit_arc);
+                }
+                plan.shards.push_back(shard);
+            }
+
+            ShardSpec leakage = base;
+            leakage.kind = "leakage";
+            leakage.name = fmt::format("{}__leakage__{}", cell_name, corner);
+            for (const auto& state : cell->leakage)
+                leakage.leakage_when.push_back(state.when);
+            if (leakage.leakage_when.empty())
+                throw Error(cell->where.str() + ": " + cell_name + " lists no leakage states");
+            plan.shards.push_back(leakage);
+        }
+    }
+    return plan;
+}
+
+// ---------------------------------------------------------------------------
+// workers
+// ---------------------------------------------------------------------------
+
+std::string self_path()
+{
+    std::error_code error;
+    auto path = fs::read_symlink("/proc/self/exe", error);
+    if (error)
+        throw Error("cannot find the dapath binary");
+    return path.string();
+}
+
+int points_done(const std::string& dir)
+{
+    // session.ctl holds one tran line a transient
+    std::ifstream in(dir + "/session.ctl");
+    int count = 0;
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind("tran ", 0) == 0)
+            ++count;
+    return count;
+}
+
+bool run_workers(const Options& options, const std::vector<ShardSpec>& shards, int jobs)
+{
+    const std::string binary = self_path();
+    std::vector<size_t> order(shards.size());
+    for (size_t k = 0; k < order.size(); ++k)
+        order[k] = k;
+    // arc shards first, largest grid first, so the long ones start early
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
+        auto weight = [&](const ShardSpec& s) { return s.kind == "arc" ? 1 : 0; };
+        return weight(shards[a]) > weight(shards[b]);
+    });
+
+    std::map<int, size_t> running;
+    size_t next = 0, done = 0, failed = 0;
+    auto last_report = std::chrono::steady_clock::now();
+    auto report = [&] {
+        int transients = 0;
+        for (const auto& shard : shards)
+            transients += points_done(shard_dir(options, shard.name));
+        std::cerr << fmt::format("\rcharacterise: {} transients, shards {}/{} done, {} failed, {} running   ",
+                                 transients, done, shards.size(), failed, running.size())
+                  << std::flush;
+    };
+
+    while (done < shards.size()) {
+        while (int(running.size()) < jobs && next < order.size()) {
+            const ShardSpec& shard = shards[order[next]];
+            std::string dir = shard_dir(options, shard.name);
+            std::string run = run_name();
+            pid_t pid = fork();
+            if (pid < 0)
+                throw Error("cannot start a worker");
+            if (pid == 0) {
+                setenv("DAPATH_RUN", run.c_str(), 1);
+                int log = ::open((dir + "/worker.log").c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+                if (log >= 0) {
+                    dup2(log, STDOUT_FILENO);
+                    dup2(log, STDERR_FILENO);
+                }
+                execl(binary.c_str(), binary.c_str(), "shard", dir.c_str(), static_cast<char*>(nullptr));
+                _exit(127);
+            }
+            running[pid] = order[next++];
+        }
+        int status = 0;
+        pid_t pid = waitpid(-1, &status, WNOHANG);
+        if (pid > 0) {
+            auto found = running.find(pid);
+            if (found != running.end()) {
+                bool ok = WIFEXITED(status) && WEXITSTATUS(status) == 0;
+                if (!ok)
+                    ++failed;
+                ++done;
+                running.erase(found);
+            }
+            continue;
+        }
+        std::this_thread::sleep_for(std::chrono::milliseconds(200));
+        if (std::chrono::steady_clock::now() - last_report > std::chrono::seconds(2)) {
+            report();
+            last_report = std::chrono::steady_clock::now();
+        }
+    }
+    report();
+    std::cerr << "\n";
+    return failed == 0;
+}
+
+// ---------------------------------------------------------------------------
+// collection
+// ---------------------------------------------------------------------------
+
+liberty::Table table_from(const std::string& name, const json& in, double x_scale, double y_scale, double v_scale)
+{
+    liberty::Table table;
+    table.name = name;
+    for (double x : in.at("index_1"))
+        table.index_1.push_back(x * x_scale);
+    for (double y : in.at("index_2"))
+        table.index_2.push_back(y * y_scale);
+    for (const auto& row : in.at("values")) {
+        std::vector<double> values;
+        for (double v : row)
+            values.push_back(v * v_scale);
+        table.values.push_back(values);
+    }
+    return table;
+}
+
+struct CellOutcome {
+    bool ok = true;
+    std::vector<std::string> reasons;
+    liberty::Cell cell;
+    double worst_unseen_percent = 0;
+    std::string worst_unseen_where;
+    int transients = 0;
+    double core_seconds = 0;
+};
+
+}  // namespace
+
+int run(const Options& options)
+{
+    const Config& config = options.config;
+    std::vector<std::string> corners = options.corners.empty() ? config.corners : options.corners;
+
+    std::map<std::string, std::vector<std::string>> cells_at;
+    for (const auto& corner : corners) {
+        if (options.sample) {
+            auto found = config.sample.find(corner);
+            if (found == config.sample.end())
+                continue;
+            cells_at[corner] = found->second;
+        } else {
+            cells_at[corner] = config.cells;
+        }
+    }
+    corners.erase(std::remove_if(corners.begin(), corners.end(), [&](const auto& c) { return !cells_at.count(c); }),
+                  corners.end());
+    if (corners.empty())
+        throw Error("characterise: no corner to run");
+
+    auto pairing = read_pairing(config.build_dir + "/corners/pairing.csv");
+    bool unconfirmed = false;
+    for (const auto& corner : corners)
+        if (!pairing.count(corner) || !pairing.at(corner).confirmed) {
+            std::cerr << "characterise: pairing of " << corner
+                      << " is unconfirmed; its figures are marked unconfirmed\n";
+            unconfirmed = true;
+        }
+
+    Plan work = plan(options, corners, cells_at, pairing);
+
+    // shard folders
+    if (!options.collect) {
+        for (const auto& shard : work.shards) {
+            std::string dir = shard_dir(options, shard.name);
+            fs::remove_all(dir);
+            fs::create_directories(dir);
+            write_file(dir + "/shard.json", to_json(shard).dump(1));
+        }
+        if (!options.jobs_file.empty()) {
+            std::string text;
+            std::string binary = self_path();
+            std::string root = fs::current_path().string();
+            for (const auto& shard : work.shards)
+                text += fmt::format("cd '{}' && DAPATH_RUN='{}' '{}' shard '{}'\n", root, run_name(), binary,
+                                    shard_dir(options, shard.name));
+            write_file(options.jobs_file, text);
+            std::cerr << "characterise: " << work.shards.size() << " shard commands written to "
+                      << options.jobs_file << "\n";
+            return 0;
+        }
+        int jobs = options.jobs > 0 ? options.jobs : int(std::max(1u, std::thread::hardware_concurrency()));
+        run_workers(options, work.shards, jobs);
+    }
+
+    // cells from shard results
+    auto areas = lef::read_cell_areas(kit::cell_lef());
+    json summary = json::array();
+    std::vector<std::string> left_out;
+    for (const auto& corner : corners) {
+        const liberty::Library& kit_library = work.kit.at(corner);
+        std::map<std::string, CellOutcome> outcomes;
+        for (const auto& cell_name : cells_at.at(corner)) {
+            CellOutcome& outcome = outcomes[cell_name];
+            const liberty::Cell* kit_cell = kit_library.cell(cell_name);
+            outcome.cell.name = cell_name;
+            auto area = areas.find(cell_name);
+            if (area == areas.end())
+                throw Error(kit::cell_lef() + ": no macro " + cell_name);
+            outcome.cell.area = area->second;
+            for (const auto& pin : kit_cell->pins) {
+                liberty::Pin own;
+                own.name = pin.name;
+                own.direction = pin.direction;
+                own.function = pin.function;
+                outcome.cell.pins.push_back(own);
+            }
+        }
+
+        for (const auto& shard : work.shards) {
+            if (shard.corners.front().name != corner)
+                continue;
+            CellOutcome& outcome = outcomes.at(shard.cell);
+            std::string path = shard_dir(options, shard.name) + "/result.json";
+            json result;
+            try {
+                result = json::parse(read_file(path));
+            } catch (const std::exception& error) {
+                outcome.ok = false;
+                outcome.reasons.push_back(shard.name + ": no result (" + error.what() + ")");
+                continue;
+            }
+            outcome.transients += result.value("transients", 0);
+            outcome.core_seconds += result.value("core_seconds", 0.0);
+            const json& at = result.at("corners").at(0);
+            if (!at.value("ok", false)) {
+                outcome.ok = false;
+                if (at.contains("failure"))
+                    outcome.reasons.push_back(shard.name + ": " + at.at("failure").get<std::string>());
+                if (at.contains("refinement_misses") && !at.at("refinement_misses").empty())
+                    outcome.reasons.push_back(shard.name + ": refinement missed at 13 points an axis");
+            }
+            if (shard.kind == "leakage") {
+                if (!at.contains("states"))
+                    continue;
+                outcome.cell.cell_leakage_power = at.at("average").get<double>() * 1e12;
+                for (const auto& state : at.at("states"))
+                    outcome.cell.leakage.push_back({state.at("when"), state.at("power").get<double>() * 1e12, {}});
+                continue;
+            }
+            if (!at.contains("arcs"))
+                continue;
+            for (const auto& arc : at.at("arcs")) {
+                double percent = arc.at("unseen_worst_percent");
+                if (std::fabs(percent) > std::fabs(outcome.worst_unseen_percent) || outcome.worst_unseen_where.empty()) {
+                    outcome.worst_unseen_percent = percent;
+                    outcome.worst_unseen_where = shard.related + "->" + arc.at("output").get<std::string>() +
+                                                 (arc.at("when").get<std::string>().empty()
+                                                      ? ""
+                                                      : " when " + arc.at("when").get<std::string>());
+                }
+                if (!arc.at("unseen_passes").get<bool>())
+                    outcome.reasons.push_back(fmt::format(
+                        "{}: unseen-point error {:.2f}% ({:.2f} ps) past 5% or 2 ps", shard.name, percent,
+                        arc.at("unseen_worst_seconds").get<double>() * 1e12));
+
+                liberty::Arc own;
+                own.pin = arc.at("output");
+                own.related_pin = shard.related;
+                own.timing_type = arc.at("timing_type");
+                own.timing_sense = arc.at("timing_sense");
+                own.when = arc.at("when");
+                own.sdf_cond = arc.at("sdf_cond");
+                for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+                    own.tables.push_back(table_from(name, arc.at("tables").at(name), 1e9, 1e12, 1e9));
+                outcome.cell.arcs.push_back(own);
+
+                liberty::PowerArc power;
+                power.pin = own.pin;
+                power.related_pin = own.related_pin;
+                power.when = own.when;
+                power.tables.push_back(table_from("rise_power", arc.at("rise_power"), 1e9, 1e12, 1e12));
+                power.tables.push_back(table_from("fall_power", arc.at("fall_power"), 1e9, 1e12, 1e12));
+                outcome.cell.power.push_back(power);
+
+                for (auto& pin : outcome.cell.pins)
+                    if (pin.name == own.pin) {
+                        pin.max_capacitance = std::max(pin.max_capacitance, own.tables[0].index_2.back());
+                    }
+            }
+            const json& capacitance = at.at("capacitance");
+            for (auto& pin : outcome.cell.pins)
+                if (pin.name == capacitance.at("pin").get<std::string>()) {
+                    pin.rise_capacitance = capacitance.at("rise").get<double>() * 1e12;
+                    pin.fall_capacitance = capacitance.at("fall").get<double>() * 1e12;
+                    pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+                    pin.max_transition = at.at("index_1").back().get<double>() * 1e9;
+                }
+        }
+
+        // write the cells that passed
+        std::vector<liberty::Cell> written;
+        for (const auto& cell_name : cells_at.at(corner)) {
+            CellOutcome& outcome = outcomes.at(cell_name);
+            if (unconfirmed && (!pairing.count(corner) || !pairing.at(corner).confirmed))
+                outcome.reasons.push_back("pairing unconfirmed");
+            json row = {{"corner", corner},
+                        {"cell", cell_name},
+                        {"written", outcome.ok},
+                        {"transients", outcome.transients},
+                        {"core_seconds", outcome.core_seconds},
+                        {"worst_unseen_percent", outcome.worst_unseen_percent},
+                        {"worst_unseen_arc", outcome.worst_unseen_where},
+                        {"reasons", outcome.reasons}};
+            summary.push_back(row);
+            if (!outcome.ok) {
+                left_out.push_back(fmt::format("{}/{}: {}", cell_name, corner,
+                                               outcome.reasons.empty() ? "failed" : outcome.reasons.front()));
+                continue;
+            }
+            written.push_back(outcome.cell);
+        }
+
+        const liberty::Header& header = kit_library.header;
+        liberty::WriteOptions write_options;
+        write_options.library_name = "dapath_sg13g2_" + corner;
+        write_options.run_name = run_name();
+        write_options.generator = "dapath characterise";
+        std::string dir = config.build_dir + "/lib/" + corner;
+        fs::remove_all(dir);
+        if (!written.empty())
+            write_file(dir + "/dapath_sg13g2_" + corner + ".lib", liberty::write_library(header, written, write_options));
+        for (const auto& cell : written)
+            write_file(dir + "/cells/" + cell.name + ".lib", liberty::write_library(header, {cell}, write_options));
+    }
+
+    write_file(config.build_dir + "/lib/summary.json", summary.dump(1));
+    std::string missing;
+    for (const auto& line : left_out)
+        missing += line + "\n";
+    write_file(config.build_dir + "/lib/left_out.txt", missing);
+
+    // summary table
+    std::cerr << fmt::format("{:<18} {:<16} {:>7} {:>10} {:>9} {:>8}\n", "corner", "cell", "written", "transients",
+                             "core s", "unseen %");
+    for (const auto& row : summary)
+        std::cerr << fmt::format("{:<18} {:<16} {:>7} {:>10} {:>9.1f} {:>8.2f}\n", row.at("corner").get<std::string>(),
+                                 row.at("cell").get<std::string>(), row.at("written").get<bool>() ? "yes" : "no",
+                                 row.at("transients").get<int>(), row.at("core_seconds").get<double>(),
+                                 row.at("worst_unseen_percent").get<double>());
+    for (const auto& line : left_out)
+        std::cerr << "left out: " << line << "\n";
+
+    if (unconfirmed)
+        return 2;
+    return left_out.empty() ? 0 : 1;
+}
+
+}  // namespace dapath::characterise

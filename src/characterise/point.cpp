@@ -1,0 +1,167 @@
+// ---------------------------------------------------------------------------
+// point.cpp  one transient point: commands and result line
+// ---------------------------------------------------------------------------
+#include "characterise/point.hpp"
+#include "common/error.hpp"
+
+#include <cmath>
+#include <fmt/format.h>
+#include <sstream>
+
+namespace dapath::characterise {
+
+namespace {
+
+constexpr double kStart = 10e-12;          // first ramp starts after the DC point
+constexpr double kSettledFraction = 0.02;  // output within 2% of its rail
+constexpr size_t kValues = 16;
+
+std::string number(double value) { return fmt::format("{:.6e}", value); }
+
+}  // namespace
+
+double ramp_time(double slew, const Thresholds& thresholds)
+{
+    double span = thresholds.slew_upper_rise - thresholds.slew_lower_rise;
+    if (!(span > 0))
+        throw Error("slew thresholds do not ascend");
+    return slew * thresholds.slew_derate / span;
+}
+
+std::vector<std::string> point_commands(const PointRequest& request, const Thresholds& thresholds,
+                                        const Conditions& conditions)
+{
+    const double vdd = conditions.vdd;
+    const double ramp = ramp_time(request.slew, thresholds);
+    const double rise_start = kStart;
+    const double fall_start = rise_start + request.timing.settle_rise;
+    const double stop = fall_start + request.timing.settle_fall;
+    const double step = request.timing.max_step;
+
+    // output edges: first after the rising input, then after the falling one
+    const bool first_rises = request.output_rises_first;
+    const char* edge_first = first_rises ? "rise" : "fall";
+    const char* edge_second = first_rises ? "fall" : "rise";
+    auto out_level = [&](bool rises) { return (rises ? thresholds.output_rise : thresholds.output_fall) * vdd; };
+    auto slew_from = [&](bool rises) {
+        return (rises ? thresholds.slew_lower_rise : thresholds.slew_upper_fall) * vdd;
+    };
+    auto slew_to = [&](bool rises) {
+        return (rises ? thresholds.slew_upper_rise : thresholds.slew_lower_fall) * vdd;
+    };
+
+    std::vector<std::string> commands;
+    commands.push_back(fmt::format("alter @VIN[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]", number(rise_start),
+                                   number(rise_start + ramp), number(vdd), number(fall_start),
+                                   number(vdd), number(fall_start + ramp)));
+    commands.push_back(fmt::format("alter CL = {}", number(request.load)));
+    commands.push_back(fmt::format("tran {} {} 0 {}", number(step), number(stop), number(step)));
+
+    commands.push_back(fmt::format("meas tran d0 trig v(VIN_NODE) val={} rise=1 targ v(OUT_NODE) val={} {}=1",
+                                   number(thresholds.input_rise * vdd), number(out_level(first_rises)),
+                                   edge_first));
+    commands.push_back(fmt::format("meas tran d1 trig v(VIN_NODE) val={} fall=1 targ v(OUT_NODE) val={} {}=1",
+                                   number(thresholds.input_fall * vdd), number(out_level(!first_rises)),
+                                   edge_second));
+    commands.push_back(fmt::format("meas tran s0 trig v(OUT_NODE) val={} {}=1 targ v(OUT_NODE) val={} {}=1",
+                                   number(slew_from(first_rises)), edge_first, number(slew_to(first_rises)),
+                                   edge_first));
+    commands.push_back(fmt::format("meas tran s1 trig v(OUT_NODE) val={} {}=1 targ v(OUT_NODE) val={} {}=1",
+                                   number(slew_from(!first_rises)), edge_second,
+                                   number(slew_to(!first_rises)), edge_second));
+    commands.push_back(fmt::format("meas tran q0 integ i(VDD) from={} to={}", number(rise_start), number(fall_start)));
+    commands.push_back(fmt::format("meas tran q1 integ i(VDD) from={} to={}", number(fall_start), number(stop)));
+    commands.push_back(fmt::format("meas tran c0 integ i(VIN) from={} to={}", number(rise_start), number(fall_start)));
+    commands.push_back(fmt::format("meas tran c1 integ i(VIN) from={} to={}", number(fall_start), number(stop)));
+    commands.push_back(fmt::format("meas tran l0 find i(VDD) at={}", number(rise_start)));
+    commands.push_back(fmt::format("meas tran l1 find i(VDD) at={}", number(fall_start)));
+    commands.push_back(fmt::format("meas tran vs find v(VDD) at={}", number(rise_start)));
+    commands.push_back(fmt::format("meas tran tk find v(tk) at={}", number(rise_start)));
+    commands.push_back(fmt::format("meas tran e0 find v(OUT_NODE) at={}", number(fall_start)));
+    commands.push_back(fmt::format("meas tran e1 find v(OUT_NODE) at={}", number(stop - 0.5 * step)));
+    commands.push_back("echo @@P " + request.tag +
+                       " $&d0 $&s0 $&d1 $&s1 $&q0 $&q1 $&c0 $&c1 $&l0 $&l1 $&vs $&tk $&e0 $&e1"
+                       " " + number(fall_start - rise_start) + " " + number(stop - fall_start));
+    commands.push_back("destroy all");
+    for (auto& command : commands) {
+        for (auto at = command.find("VIN_NODE"); at != std::string::npos; at = command.find("VIN_NODE"))
+            command.replace(at, 8, request.input_node);
+        for (auto at = command.find("OUT_NODE"); at != std::string::npos; at = command.find("OUT_NODE"))
+            command.replace(at, 8, request.output_node);
+    }
+    return commands;
+}
+
+void check_conditions(double supply, double temperature, const Conditions& conditions, const std::string& tag)
+{
+    if (std::fabs(supply - conditions.vdd) > 1e-6 * std::max(1.0, conditions.vdd))
+        throw Error(fmt::format("{}: supply {} V, session is at {} V", tag, supply, conditions.vdd));
+    if (std::fabs(temperature - conditions.temperature) > 1e-6 * std::max(1.0, std::fabs(conditions.temperature)))
+        throw Error(fmt::format("{}: temperature {} C, session is at {} C", tag, temperature,
+                                conditions.temperature));
+}
+
+PointResult read_point(const std::vector<std::string>& lines, const PointRequest& request,
+                       const Thresholds& thresholds, const Conditions& conditions)
+{
+    const std::string prefix = "@@P " + request.tag + " ";
+    const std::string* found = nullptr;
+    for (const auto& line : lines)
+        if (line.rfind(prefix, 0) == 0) {
+            if (found)
+                throw Error(request.tag + ": two result lines");
+            found = &line;
+        }
+    if (!found)
+        throw Error(request.tag + ": no result line");
+
+    std::istringstream stream(found->substr(prefix.size()));
+    std::vector<double> values;
+    std::string token;
+    while (stream >> token) {
+        char* end = nullptr;
+        double value = std::strtod(token.c_str(), &end);
+        if (end == token.c_str() || *end != '\0' || !std::isfinite(value))
+            throw Error(request.tag + ": non-numeric value '" + token + "'");
+        values.push_back(value);
+    }
+    if (values.size() != kValues)
+        throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)",
+                                request.tag, values.size(), kValues));
+
+    PointResult result;
+    result.supply = values[10];
+    result.temperature = values[11];
+    check_conditions(result.supply, result.temperature, conditions, request.tag);
+
+    const double vdd = conditions.vdd;
+    const double derate = thresholds.slew_derate;
+    const double window[2] = {values[14], values[15]};
+    result.delay[0] = values[0];
+    result.slew[0] = values[1] / derate;
+    result.delay[1] = values[2];
+    result.slew[1] = values[3] / derate;
+
+    // settling: the first edge ends at its final rail before the second starts
+    const bool first_rises = request.output_rises_first;
+    double end_first = values[12], end_second = values[13];
+    double target_first = first_rises ? vdd : 0.0, target_second = first_rises ? 0.0 : vdd;
+    result.settled = std::fabs(end_first - target_first) <= kSettledFraction * vdd &&
+                     std::fabs(end_second - target_second) <= kSettledFraction * vdd;
+
+    for (int edge = 0; edge < 2; ++edge) {
+        double supplied = -values[4 + edge] * vdd;
+        double leakage = -values[8 + edge] * vdd * window[edge];
+        bool output_rises = edge == 0 ? first_rises : !first_rises;
+        double load_energy = output_rises ? request.load * vdd * vdd : 0.0;
+        result.internal_energy[edge] = supplied - leakage - load_energy;
+        result.input_capacitance[edge] = std::fabs(values[6 + edge]) / vdd;
+        result.leakage_current[edge] = -values[8 + edge];
+    }
+    for (int edge = 0; edge < 2; ++edge)
+        if (!(result.slew[edge] > 0))
+            throw Error(fmt::format("{}: non-positive slew", request.tag));
+    return result;
+}
+
+}  // namespace dapath::characterise

@@ -1,0 +1,750 @@
+// ---------------------------------------------------------------------------
+// shard.cpp  one cell and arc group over its corners
+// ---------------------------------------------------------------------------
+#include "characterise/shard.hpp"
+#include "characterise/function.hpp"
+#include "characterise/table.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "spice/session.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <fmt/format.h>
+#include <map>
+#include <random>
+#include <set>
+#include <sstream>
+#include <sys/resource.h>
+
+namespace dapath::characterise {
+
+using nlohmann::json;
+
+// ---------------------------------------------------------------------------
+// spec files
+// ---------------------------------------------------------------------------
+
+json to_json(const ShardSpec& spec)
+{
+    json corners = json::array();
+    for (const auto& corner : spec.corners) {
+        const auto& t = corner.thresholds;
+        corners.push_back({{"name", corner.name},
+                           {"vdd", corner.conditions.vdd},
+                           {"temperature", corner.conditions.temperature},
+                           {"thresholds",
+                            {t.input_rise, t.input_fall, t.output_rise, t.output_fall, t.slew_lower_rise,
+                             t.slew_upper_rise, t.slew_lower_fall, t.slew_upper_fall, t.slew_derate}},
+                           {"switch", corner.switch_commands}});
+    }
+    json arcs = json::array();
+    for (const auto& arc : spec.arcs)
+        arcs.push_back({{"output", arc.output},
+                        {"when", arc.when},
+                        {"sdf_cond", arc.sdf_cond},
+                        {"timing_sense", arc.timing_sense},
+                        {"timing_type", arc.timing_type},
+                        {"index_1", arc.index_1},
+                        {"index_2", arc.index_2}});
+    return {{"name", spec.name},         {"kind", spec.kind},
+            {"cell", spec.cell},         {"related", spec.related},
+            {"ports", spec.ports},       {"inputs", spec.inputs},
+            {"functions", spec.functions}, {"arcs", arcs},
+            {"leakage_when", spec.leakage_when}, {"corners", corners},
+            {"seed", spec.seed},         {"unseen_points", spec.unseen_points},
+            {"halving_every", spec.halving_every}};
+}
+
+ShardSpec shard_from_json(const json& in)
+{
+    ShardSpec spec;
+    spec.name = in.at("name");
+    spec.kind = in.at("kind");
+    spec.cell = in.at("cell");
+    spec.related = in.at("related");
+    spec.ports = in.at("ports").get<std::vector<std::string>>();
+    spec.inputs = in.at("inputs").get<std::vector<std::string>>();
+    spec.functions = in.at("functions").get<std::map<std::string, std::string>>();
+    for (const auto& arc : in.at("arcs"))
+        spec.arcs.push_back({arc.at("output"), arc.at("when"), arc.at("sdf_cond"), arc.at("timing_sense"),
+                             arc.at("timing_type"), arc.at("index_1").get<std::vector<double>>(),
+                             arc.at("index_2").get<std::vector<double>>()});
+    spec.leakage_when = in.at("leakage_when").get<std::vector<std::string>>();
+    for (const auto& corner : in.at("corners")) {
+        CornerSetup setup;
+        setup.name = corner.at("name");
+        setup.conditions.vdd = corner.at("vdd");
+        setup.conditions.temperature = corner.at("temperature");
+        auto t = corner.at("thresholds").get<std::vector<double>>();
+        if (t.size() != 9)
+            throw Error("shard " + spec.name + ": thresholds need nine values");
+        setup.thresholds = {t[0], t[1], t[2], t[3], t[4], t[5], t[6], t[7], t[8]};
+        setup.switch_commands = corner.at("switch").get<std::vector<std::string>>();
+        spec.corners.push_back(setup);
+    }
+    spec.seed = in.at("seed");
+    spec.unseen_points = in.at("unseen_points");
+    spec.halving_every = in.at("halving_every");
+    return spec;
+}
+
+// ---------------------------------------------------------------------------
+// unseen points
+// ---------------------------------------------------------------------------
+
+unsigned name_seed(const std::string& text, unsigned seed)
+{
+    // FNV-1a, so the draw does not depend on the standard library's hash
+    unsigned hash = 2166136261u ^ seed;
+    for (unsigned char c : text) {
+        hash ^= c;
+        hash *= 16777619u;
+    }
+    return hash;
+}
+
+std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& index_1,
+                                                     const std::vector<double>& index_2, int count,
+                                                     unsigned seed)
+{
+    if (index_1.size() < 2 || index_2.size() < 2)
+        throw Error("unseen points need two or more index values an axis");
+    std::mt19937 generator(seed);
+    auto uniform = [&] { return double(generator() >> 8) / double(1u << 24); };
+    auto place = [&](const std::vector<double>& axis, bool last) {
+        size_t intervals = axis.size() - 1;
+        size_t k = last ? intervals - 1 : size_t(generator() % intervals);
+        double u = 0.2 + 0.6 * uniform();
+        return axis[k] + u * (axis[k + 1] - axis[k]);
+    };
+    std::vector<std::pair<double, double>> points;
+    for (int n = 0; n < count; ++n) {
+        double x = place(index_1, n == 0);
+        double y = place(index_2, n == 0);
+        points.emplace_back(x, y);
+    }
+    return points;
+}
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// deck rendering
+// ---------------------------------------------------------------------------
+
+std::string replace_all(std::string text, const std::string& from, const std::string& to)
+{
+    for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+std::string render(const std::string& template_name, const std::map<std::string, std::string>& fields)
+{
+    std::string text = read_file(std::string(DAPATH_SOURCE_DIR) + "/decks/" + template_name);
+    for (const auto& [key, value] : fields)
+        text = replace_all(text, "{{" + key + "}}", value);
+    if (text.find("{{") != std::string::npos)
+        throw Error(template_name + ": unfilled field in template");
+    return text;
+}
+
+std::string side_source(const std::string& pin) { return "V_" + pin; }
+
+// ---------------------------------------------------------------------------
+// one corner of an arc shard
+// ---------------------------------------------------------------------------
+
+enum TableKind { kCellRise, kRiseTransition, kCellFall, kFallTransition, kTableKinds };
+const char* const kTableNames[kTableKinds] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+struct Key {
+    size_t state;
+    double x;
+    double y;
+    bool operator<(const Key& other) const
+    {
+        return std::tie(state, x, y) < std::tie(other.state, other.x, other.y);
+    }
+};
+
+struct Failure {
+    std::string tag;
+    std::string reason;
+};
+
+class ArcCorner {
+public:
+    ArcCorner(const ShardSpec& spec, const CornerSetup& corner, spice::Session& session, int& point_count)
+        : spec_(spec), corner_(corner), session_(session), point_count_(point_count)
+    {
+    }
+
+    json run();
+
+private:
+    const ShardSpec& spec_;
+    const CornerSetup& corner_;
+    spice::Session& session_;
+    int& point_count_;
+
+    std::string output_;
+    std::vector<SideState> states_;
+    std::vector<std::vector<size_t>> arc_states_;  // per kit arc, indices into states_
+    std::map<Key, PointResult> measured_;
+    std::vector<Failure> failures_;
+    json halving_ = json::array();
+    std::map<std::string, int> counts_;
+
+    const PointResult& simulate(size_t state, double x, double y, const std::string& kind);
+    PointResult run_point(size_t state, double x, double y, const Timing& timing, const std::string& tag);
+    Timing estimate(size_t state, double x, double y);
+    double value(size_t arc, TableKind kind, double x, double y, size_t* chosen = nullptr);
+    double energy(size_t arc, bool output_rises, double x, double y);
+};
+
+// output edge index for a state: which input edge makes the output rise
+int rise_edge(const SideState& state) { return state.output_rises_with_input ? 0 : 1; }
+
+double ArcCorner::value(size_t arc, TableKind kind, double x, double y, size_t* chosen)
+{
+    // slowest sensitising state of the arc at this point
+    double worst = -1e300;
+    for (size_t state : arc_states_[arc]) {
+        auto found = measured_.find({state, x, y});
+        if (found == measured_.end())
+            throw Error(fmt::format("{} {}: point ({}, {}) not measured", spec_.cell, corner_.name, x, y));
+        const PointResult& result = found->second;
+        int edge_rise = rise_edge(states_[state]);
+        double candidate = 0;
+        switch (kind) {
+        case kCellRise: candidate = result.delay[edge_rise]; break;
+        case kRiseTransition: candidate = result.slew[edge_rise]; break;
+        case kCellFall: candidate = result.delay[1 - edge_rise]; break;
+        case kFallTransition: candidate = result.slew[1 - edge_rise]; break;
+        default: break;
+        }
+        if (candidate > worst) {
+            worst = candidate;
+            if (chosen)
+                *chosen = state;
+        }
+    }
+    return worst;
+}
+
+double ArcCorner::energy(size_t arc, bool output_rises, double x, double y)
+{
+    size_t state = 0;
+    value(arc, output_rises ? kCellRise : kCellFall, x, y, &state);
+    const PointResult& result = measured_.at({state, x, y});
+    int edge_rise = rise_edge(states_[state]);
+    return result.internal_energy[output_rises ? edge_rise : 1 - edge_rise];
+}
+
+Timing ArcCorner::estimate(size_t state, double x, double y)
+{
+    const double ramp = ramp_time(x, corner_.thresholds);
+    const PointResult* below = nullptr;
+    const PointResult* above = nullptr;
+    double below_distance = 1e300, above_distance = 1e300;
+    const PointResult* nearest = nullptr;
+    double nearest_distance = 1e300;
+    double nearest_x = 0, nearest_y = 0;
+    for (const auto& [key, result] : measured_) {
+        if (key.state != state)
+            continue;
+        double distance = std::hypot(std::log(key.x / x), std::log((key.y + 1e-15) / (y + 1e-15)));
+        if (key.x <= x * (1 + 1e-9) && key.y <= y * (1 + 1e-9) && distance < below_distance) {
+            below = &result;
+            below_distance = distance;
+        }
+        if (key.x >= x * (1 - 1e-9) && key.y >= y * (1 - 1e-9) && distance < above_distance) {
+            above = &result;
+            above_distance = distance;
+        }
+        if (distance < nearest_distance) {
+            nearest = &result;
+            nearest_distance = distance;
+            nearest_x = key.x;
+            nearest_y = key.y;
+        }
+    }
+
+    Timing timing;
+    if (!nearest) {
+        // first short run: a coarse step over a long window
+        timing.max_step = ramp / 10;
+        timing.settle_rise = timing.settle_fall = ramp + 4e-9;
+        return timing;
+    }
+
+    const PointResult* step_from = below ? below : nearest;
+    double shortest = std::min({ramp, step_from->slew[0], step_from->slew[1]});
+    timing.max_step = shortest / 10;
+
+    double scale = 1.0;
+    const PointResult* window_from = above;
+    if (!window_from) {
+        window_from = nearest;
+        scale = std::max(1.0, (y + 2e-15) / (nearest_y + 2e-15)) * std::max(1.0, (x + 20e-12) / (nearest_x + 20e-12));
+    }
+    for (int edge = 0; edge < 2; ++edge) {
+        double settle = ramp + 2.0 * scale * (std::max(window_from->delay[edge], 0.0) + 4 * window_from->slew[edge]) +
+                        20e-12;
+        (edge == 0 ? timing.settle_rise : timing.settle_fall) = settle;
+    }
+    return timing;
+}
+
+PointResult ArcCorner::run_point(size_t state, double x, double y, const Timing& timing, const std::string& tag)
+{
+    PointRequest request;
+    request.tag = tag;
+    request.input_node = spec_.related;
+    request.output_node = output_;
+    request.slew = x;
+    request.load = y;
+    request.output_rises_first = states_[state].output_rises_with_input;
+    request.timing = timing;
+
+    std::vector<std::string> commands;
+    for (const auto& [pin, high] : states_[state].side)
+        commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin), high ? corner_.conditions.vdd : 0.0));
+    auto point = point_commands(request, corner_.thresholds, corner_.conditions);
+    commands.insert(commands.end(), point.begin(), point.end());
+    auto lines = session_.run(commands);
+    return read_point(lines, request, corner_.thresholds, corner_.conditions);
+}
+
+const PointResult& ArcCorner::simulate(size_t state, double x, double y, const std::string& kind)
+{
+    auto existing = measured_.find({state, x, y});
+    if (existing != measured_.end())
+        return existing->second;
+
+    std::string tag = fmt::format("{}/{}/{}/{}/{}/{:.6g}ns/{:.6g}pF", corner_.name, spec_.cell, spec_.related,
+                                  states_[state].label(), kind, x * 1e9, y * 1e12);
+    for (char& c : tag)
+        if (c == ' ')
+            c = ',';
+
+    Timing timing = estimate(state, x, y);
+    bool pilot = measured_.empty() ||
+                 std::none_of(measured_.begin(), measured_.end(), [&](const auto& item) { return item.first.state == state; });
+    if (pilot) {
+        PointResult first = run_point(state, x, y, timing, tag + "/pilot");
+        ++counts_["pilot"];
+        timing.max_step = std::min({ramp_time(x, corner_.thresholds), first.slew[0], first.slew[1]}) / 10;
+        timing.settle_rise = ramp_time(x, corner_.thresholds) + 2.0 * (std::max(first.delay[0], 0.0) + 4 * first.slew[0]) + 20e-12;
+        timing.settle_fall = ramp_time(x, corner_.thresholds) + 2.0 * (std::max(first.delay[1], 0.0) + 4 * first.slew[1]) + 20e-12;
+    }
+
+    PointResult result = run_point(state, x, y, timing, tag);
+    if (!result.settled) {
+        // window too short for this point: run it again over three times the window
+        ++counts_["rerun_window"];
+        timing.settle_rise *= 3;
+        timing.settle_fall *= 3;
+        result = run_point(state, x, y, timing, tag);
+        if (!result.settled)
+            throw Error(tag + ": output did not settle within the window");
+    }
+    ++counts_[kind];
+    ++point_count_;
+
+    if (spec_.halving_every > 0 && point_count_ % spec_.halving_every == 0) {
+        Timing fine = timing;
+        fine.max_step /= 2;
+        PointResult halved = run_point(state, x, y, fine, tag + "/halved");
+        ++counts_["halving"];
+        bool agrees = true;
+        for (int edge = 0; edge < 2; ++edge)
+            agrees = agrees && halving_agrees(result.delay[edge], halved.delay[edge]) &&
+                     halving_agrees(result.slew[edge], halved.slew[edge]);
+        halving_.push_back({{"tag", tag},
+                            {"max_step", timing.max_step},
+                            {"delay", {result.delay[0], result.delay[1]}},
+                            {"delay_halved", {halved.delay[0], halved.delay[1]}},
+                            {"slew", {result.slew[0], result.slew[1]}},
+                            {"slew_halved", {halved.slew[0], halved.slew[1]}},
+                            {"agrees", agrees}});
+        if (!agrees)
+            throw Error(tag + ": timestep halving moved the delay or slew past 0.5% or 0.2 ps");
+    }
+    return measured_.emplace(Key{state, x, y}, result).first->second;
+}
+
+json table_json(const std::vector<double>& index_1, const std::vector<double>& index_2, const Grid& values)
+{
+    return {{"index_1", index_1}, {"index_2", index_2}, {"values", values}};
+}
+
+json ArcCorner::run()
+{
+    // states and arcs
+    std::set<std::string> outputs;
+    for (const auto& arc : spec_.arcs)
+        outputs.insert(arc.output);
+    if (outputs.size() != 1)
+        throw Error(spec_.name + ": an arc shard drives exactly one output pin");
+    output_ = *outputs.begin();
+    Function function(spec_.functions.at(output_));
+    states_ = sensitising_states(function, spec_.inputs, spec_.related);
+    if (states_.empty())
+        throw Error(spec_.name + ": " + spec_.related + " never switches " + output_);
+    for (const auto& arc : spec_.arcs) {
+        std::string context = fmt::format("{} {} to {}", spec_.cell, spec_.related, output_);
+        auto chosen = states_for_when(states_, arc.when, context);
+        std::vector<size_t> indices;
+        for (const auto& state : chosen)
+            for (size_t k = 0; k < states_.size(); ++k)
+                if (states_[k].side == state.side)
+                    indices.push_back(k);
+        std::string sense = sense_of(chosen);
+        if (!arc.timing_sense.empty() && arc.timing_sense != sense)
+            throw Error(fmt::format("{}: kit sense {} but the function gives {}", context, arc.timing_sense, sense));
+        arc_states_.push_back(indices);
+    }
+
+    std::vector<double> xs = spec_.arcs.front().index_1;
+    std::vector<double> ys = spec_.arcs.front().index_2;
+    for (const auto& arc : spec_.arcs)
+        if (arc.index_1 != xs || arc.index_2 != ys)
+            throw Error(spec_.name + ": the kit arcs of one pin pair have different index grids");
+
+    auto all_states = [&](double x, double y, const std::string& kind) {
+        for (size_t state = 0; state < states_.size(); ++state)
+            simulate(state, x, y, kind);
+    };
+
+    // grid with refinement
+    json misses = json::array();
+    while (true) {
+        misses = json::array();
+        for (double x : xs)
+            for (double y : ys)
+                all_states(x, y, "grid");
+
+        struct Miss {
+            size_t i, j;
+            double worst;
+        };
+        std::vector<Miss> failing;
+        for (size_t i = 0; i + 1 < xs.size(); ++i)
+            for (size_t j = 0; j + 1 < ys.size(); ++j) {
+                double xc = 0.5 * (xs[i] + xs[i + 1]), yc = 0.5 * (ys[j] + ys[j + 1]);
+                all_states(xc, yc, "probe");
+                double worst = 0;
+                for (size_t arc = 0; arc < spec_.arcs.size(); ++arc)
+                    for (int kind = 0; kind < kTableKinds; ++kind) {
+                        double interpolated = 0.25 * (value(arc, TableKind(kind), xs[i], ys[j]) +
+                                                      value(arc, TableKind(kind), xs[i + 1], ys[j]) +
+                                                      value(arc, TableKind(kind), xs[i], ys[j + 1]) +
+                                                      value(arc, TableKind(kind), xs[i + 1], ys[j + 1]));
+                        Judgement verdict = judge(interpolated, value(arc, TableKind(kind), xc, yc));
+                        worst = std::max(worst, std::fabs(verdict.error) / verdict.bound);
+                    }
+                if (worst > 1.0)
+                    failing.push_back({i, j, worst});
+            }
+        if (failing.empty())
+            break;
+
+        std::set<double> add_x, add_y;
+        for (const auto& miss : failing) {
+            size_t i = miss.i, j = miss.j;
+            double xc = 0.5 * (xs[i] + xs[i + 1]), yc = 0.5 * (ys[j] + ys[j + 1]);
+            // edge midpoints tell which axis bends
+            all_states(xc, ys[j], "probe");
+            all_states(xs[i], yc, "probe");
+            double bend_x = 0, bend_y = 0;
+            for (size_t arc = 0; arc < spec_.arcs.size(); ++arc)
+                for (int kind = 0; kind < kTableKinds; ++kind) {
+                    auto v = [&](double x, double y) { return value(arc, TableKind(kind), x, y); };
+                    Judgement along_x = judge(0.5 * (v(xs[i], ys[j]) + v(xs[i + 1], ys[j])), v(xc, ys[j]));
+                    Judgement along_y = judge(0.5 * (v(xs[i], ys[j]) + v(xs[i], ys[j + 1])), v(xs[i], yc));
+                    bend_x = std::max(bend_x, std::fabs(along_x.error) / along_x.bound);
+                    bend_y = std::max(bend_y, std::fabs(along_y.error) / along_y.bound);
+                }
+            bool prefer_x = bend_x >= bend_y;
+            bool room_x = int(xs.size() + add_x.size()) < kMaxAxisPoints;
+            bool room_y = int(ys.size() + add_y.size()) < kMaxAxisPoints;
+            if (prefer_x && room_x)
+                add_x.insert(xc);
+            else if (!prefer_x && room_y)
+                add_y.insert(yc);
+            else if (room_x)
+                add_x.insert(xc);
+            else if (room_y)
+                add_y.insert(yc);
+            else
+                misses.push_back({{"slew", xc}, {"load", yc}, {"worst_over_bound", miss.worst}});
+        }
+        if (add_x.empty() && add_y.empty())
+            break;
+        xs.insert(xs.end(), add_x.begin(), add_x.end());
+        ys.insert(ys.end(), add_y.begin(), add_y.end());
+        std::sort(xs.begin(), xs.end());
+        std::sort(ys.begin(), ys.end());
+    }
+
+    // tables on the final grid
+    json arcs = json::array();
+    bool corner_ok = misses.empty();
+    auto points = unseen_points(xs, ys, spec_.unseen_points,
+                                name_seed(spec_.cell + "/" + spec_.related + "/" + corner_.name, spec_.seed));
+    for (const auto& [x, y] : points)
+        all_states(x, y, "unseen");
+
+    for (size_t arc = 0; arc < spec_.arcs.size(); ++arc) {
+        json tables = json::object();
+        Grid grids[kTableKinds];
+        for (int kind = 0; kind < kTableKinds; ++kind) {
+            Grid grid(xs.size(), std::vector<double>(ys.size()));
+            for (size_t i = 0; i < xs.size(); ++i)
+                for (size_t j = 0; j < ys.size(); ++j)
+                    grid[i][j] = value(arc, TableKind(kind), xs[i], ys[j]);
+            grids[kind] = grid;
+            tables[kTableNames[kind]] = table_json(xs, ys, grid);
+        }
+        Grid rise_power(xs.size(), std::vector<double>(ys.size()));
+        Grid fall_power = rise_power;
+        for (size_t i = 0; i < xs.size(); ++i)
+            for (size_t j = 0; j < ys.size(); ++j) {
+                rise_power[i][j] = energy(arc, true, xs[i], ys[j]);
+                fall_power[i][j] = energy(arc, false, xs[i], ys[j]);
+            }
+
+        // unseen-point gate on all four tables
+        json unseen = json::array();
+        double worst_ratio = 0, worst_percent = 0, worst_seconds = 0;
+        for (const auto& [x, y] : points)
+            for (int kind = 0; kind < kTableKinds; ++kind) {
+                double model = bilinear(xs, ys, grids[kind], x, y);
+                double reference = value(arc, TableKind(kind), x, y);
+                Judgement verdict = judge(model, reference);
+                double ratio = std::fabs(verdict.error) / verdict.bound;
+                unseen.push_back({{"table", kTableNames[kind]}, {"slew", x}, {"load", y},
+                                  {"model", model}, {"ngspice", reference}, {"within", verdict.within}});
+                if (ratio > worst_ratio) {
+                    worst_ratio = ratio;
+                    worst_percent = verdict.percent();
+                    worst_seconds = verdict.error;
+                }
+            }
+        bool passes = worst_ratio <= 1.0;
+        corner_ok = corner_ok && passes;
+
+        const auto& kit = spec_.arcs[arc];
+        arcs.push_back({{"output", kit.output},
+                        {"related", spec_.related},
+                        {"when", kit.when},
+                        {"sdf_cond", kit.sdf_cond},
+                        {"timing_sense", kit.timing_sense},
+                        {"timing_type", kit.timing_type},
+                        {"states", [&] {
+                             json labels = json::array();
+                             for (size_t state : arc_states_[arc])
+                                 labels.push_back(states_[state].label());
+                             return labels;
+                         }()},
+                        {"tables", tables},
+                        {"rise_power", table_json(xs, ys, rise_power)},
+                        {"fall_power", table_json(xs, ys, fall_power)},
+                        {"unseen", unseen},
+                        {"unseen_worst_percent", worst_percent},
+                        {"unseen_worst_seconds", worst_seconds},
+                        {"unseen_worst_over_bound", worst_ratio},
+                        {"unseen_passes", passes}});
+    }
+
+    // pin capacitance over the grid points of every state
+    double rise_sum = 0, fall_sum = 0;
+    double rise_min = 1e300, rise_max = 0, fall_min = 1e300, fall_max = 0;
+    int count = 0;
+    for (size_t state = 0; state < states_.size(); ++state)
+        for (double x : xs)
+            for (double y : ys) {
+                const PointResult& result = measured_.at({state, x, y});
+                rise_sum += result.input_capacitance[0];
+                fall_sum += result.input_capacitance[1];
+                rise_min = std::min(rise_min, result.input_capacitance[0]);
+                rise_max = std::max(rise_max, result.input_capacitance[0]);
+                fall_min = std::min(fall_min, result.input_capacitance[1]);
+                fall_max = std::max(fall_max, result.input_capacitance[1]);
+                ++count;
+            }
+
+    return {{"corner", corner_.name},
+            {"ok", corner_ok},
+            {"refinement_misses", misses},
+            {"index_1", xs},
+            {"index_2", ys},
+            {"arcs", arcs},
+            {"capacitance",
+             {{"pin", spec_.related},
+              {"rise", rise_sum / count},
+              {"fall", fall_sum / count},
+              {"rise_range", {rise_min, rise_max}},
+              {"fall_range", {fall_min, fall_max}}}},
+            {"halving", halving_},
+            {"counts", counts_}};
+}
+
+// ---------------------------------------------------------------------------
+// leakage
+// ---------------------------------------------------------------------------
+
+json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Session& session)
+{
+    json states = json::array();
+    double sum = 0;
+    for (const auto& when : spec.leakage_when) {
+        // the input assignment that satisfies `when`, outputs from the functions
+        Function condition(when);
+        std::vector<Assignment> matches;
+        for (size_t code = 0; code < (size_t(1) << spec.inputs.size()); ++code) {
+            Assignment values;
+            for (size_t bit = 0; bit < spec.inputs.size(); ++bit)
+                values[spec.inputs[bit]] = (code >> (spec.inputs.size() - 1 - bit)) & 1;
+            for (const auto& [pin, text] : spec.functions)
+                values[pin] = Function(text).evaluate(values);
+            if (condition.evaluate(values))
+                matches.push_back(values);
+        }
+        if (matches.size() != 1)
+            throw Error(fmt::format("{}: leakage state \"{}\" fixes {} input assignments, one expected", spec.cell,
+                                    when, matches.size()));
+
+        std::vector<std::string> commands;
+        for (const auto& pin : spec.inputs)
+            commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin),
+                                           matches[0].at(pin) ? corner.conditions.vdd : 0.0));
+        std::string tag = fmt::format("{}/{}/leakage/{}", corner.name, spec.cell, states.size());
+        commands.push_back("op");
+        commands.push_back("let ileak = -vdd#branch");
+        commands.push_back("let vsup = v(VDD)");
+        commands.push_back("let tk = v(tk)");
+        commands.push_back("echo @@L " + tag + " $&ileak $&vsup $&tk");
+        commands.push_back("destroy all");
+        auto lines = session.run(commands);
+
+        const std::string prefix = "@@L " + tag + " ";
+        std::vector<double> values;
+        bool seen = false;
+        for (const auto& line : lines)
+            if (line.rfind(prefix, 0) == 0) {
+                seen = true;
+                std::istringstream stream(line.substr(prefix.size()));
+                std::string token;
+                while (stream >> token) {
+                    char* end = nullptr;
+                    double value = std::strtod(token.c_str(), &end);
+                    if (end == token.c_str() || *end != '\0' || !std::isfinite(value))
+                        throw Error(tag + ": non-numeric value '" + token + "'");
+                    values.push_back(value);
+                }
+            }
+        if (!seen)
+            throw Error(tag + ": no result line");
+        if (values.size() != 3)
+            throw Error(tag + ": a measurement failed");
+        check_conditions(values[1], values[2], corner.conditions, tag);
+        double power = values[0] * values[1];
+        states.push_back({{"when", when}, {"power", power}});
+        sum += power;
+    }
+    return {{"corner", corner.name},
+            {"ok", true},
+            {"states", states},
+            {"average", spec.leakage_when.empty() ? 0.0 : sum / double(spec.leakage_when.size())}};
+}
+
+double child_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return double(usage.ru_utime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec) + double(usage.ru_stime.tv_sec) +
+           1e-6 * double(usage.ru_stime.tv_usec);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// shard runner
+// ---------------------------------------------------------------------------
+
+int run_shard(const std::string& run_dir)
+{
+    ShardSpec spec = shard_from_json(json::parse(read_file(run_dir + "/shard.json")));
+    auto started = std::chrono::steady_clock::now();
+
+    // deck
+    std::string sources, ports;
+    for (const auto& port : spec.ports)
+        ports += port + " ";
+    std::string deck_name;
+    if (spec.kind == "arc") {
+        for (const auto& pin : spec.inputs)
+            if (pin != spec.related)
+                sources += fmt::format("{:<5} {} 0 0\n", side_source(pin), pin);
+        deck_name = "arc.sp";
+        write_file(run_dir + "/" + deck_name,
+                   render("arc.sp", {{"CELL", spec.cell},
+                                     {"RELATED", spec.related},
+                                     {"OUTPUT", spec.arcs.empty() ? "" : spec.arcs.front().output},
+                                     {"STATE", "set per point"},
+                                     {"SIDE_SOURCES", sources.empty() ? "* no side inputs" : sources},
+                                     {"PORTS", ports}}));
+    } else if (spec.kind == "leakage") {
+        for (const auto& pin : spec.inputs)
+            sources += fmt::format("{:<5} {} 0 0\n", side_source(pin), pin);
+        deck_name = "leakage.sp";
+        write_file(run_dir + "/" + deck_name,
+                   render("leakage.sp", {{"CELL", spec.cell}, {"INPUT_SOURCES", sources}, {"PORTS", ports}}));
+    } else {
+        throw Error("shard " + spec.name + ": unknown kind " + spec.kind);
+    }
+
+    spice::prepare_run_dir(run_dir);
+    json corners = json::array();
+    bool all_ok = true;
+    int point_count = 0;
+    {
+        spice::Session session(run_dir, deck_name);
+        for (const auto& corner : spec.corners) {
+            json result;
+            try {
+                session.run(corner.switch_commands);
+                if (spec.kind == "arc") {
+                    ArcCorner arc(spec, corner, session, point_count);
+                    result = arc.run();
+                } else {
+                    result = leakage_corner(spec, corner, session);
+                }
+            } catch (const Error& error) {
+                result = {{"corner", corner.name}, {"ok", false}, {"failure", error.what()}};
+            }
+            all_ok = all_ok && result.value("ok", false);
+            corners.push_back(result);
+        }
+        json summary = {{"shard", spec.name}, {"run", run_name()}, {"corners", corners},
+                        {"transients", session.transients()}};
+        session.run({"echo @@done"});
+        double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+        summary["wall_seconds"] = wall;
+        summary["ok"] = all_ok;
+        corners = summary;
+    }
+    corners["core_seconds"] = child_seconds();
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    corners["ngspice_max_rss_kb"] = usage.ru_maxrss;
+    write_file(run_dir + "/result.json", corners.dump(1));
+    return all_ok ? 0 : 1;
+}
+
+}  // namespace dapath::characterise

@@ -1,0 +1,63 @@
+// ---------------------------------------------------------------------------
+// shard.hpp  one cell and arc group over its corners
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "characterise/point.hpp"
+
+#include <nlohmann/json.hpp>
+#include <string>
+#include <vector>
+
+namespace dapath::characterise {
+
+struct CornerSetup {
+    std::string name;
+    Conditions conditions;
+    Thresholds thresholds;
+    std::vector<std::string> switch_commands;  // the fixed corner switch
+};
+
+struct KitArc {
+    std::string output;
+    std::string when;
+    std::string sdf_cond;
+    std::string timing_sense;
+    std::string timing_type;
+    std::vector<double> index_1;  // seconds
+    std::vector<double> index_2;  // farads
+};
+
+// A shard's whole input, written as shard.json in its run folder.
+struct ShardSpec {
+    std::string name;
+    std::string kind;                       // "arc" or "leakage"
+    std::string cell;
+    std::string related;                    // arc shards
+    std::vector<std::string> ports;         // subcircuit port order
+    std::vector<std::string> inputs;
+    std::map<std::string, std::string> functions;  // output pin -> function
+    std::vector<KitArc> arcs;               // kit arcs from `related`
+    std::vector<std::string> leakage_when;  // leakage shards
+    std::vector<CornerSetup> corners;
+    unsigned seed = 1;
+    int unseen_points = 5;
+    int halving_every = 10;
+};
+
+nlohmann::json to_json(const ShardSpec& spec);
+ShardSpec shard_from_json(const nlohmann::json& json);
+
+// Renders the deck, runs the session and writes result.json; returns 0
+// when every corner of the shard produced its tables, 1 otherwise.
+int run_shard(const std::string& run_dir);
+
+// Unseen points: off the grid in both axes, the first in the last
+// interval of both, from a fixed seed.
+std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& index_1,
+                                                     const std::vector<double>& index_2, int count,
+                                                     unsigned seed);
+
+unsigned name_seed(const std::string& text, unsigned seed);
+
+}  // namespace dapath::characterise

@@ -1,0 +1,82 @@
+// ---------------------------------------------------------------------------
+// files.cpp  run names, atomic writes and small file helpers
+// ---------------------------------------------------------------------------
+#include "common/files.hpp"
+#include "common/error.hpp"
+
+#include <array>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+namespace dapath {
+
+namespace {
+
+std::string describe()
+{
+    std::string command = "git -C '" DAPATH_SOURCE_DIR "' describe --always --dirty 2>/dev/null";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return "nogit";
+    std::array<char, 256> buffer{};
+    std::string text;
+    while (fgets(buffer.data(), buffer.size(), pipe))
+        text += buffer.data();
+    int status = pclose(pipe);
+    while (!text.empty() && (text.back() == '\n' || text.back() == '\r'))
+        text.pop_back();
+    if (status != 0 || text.empty())
+        return "nogit";
+    return text;
+}
+
+}  // namespace
+
+std::string run_name()
+{
+    if (const char* given = std::getenv("DAPATH_RUN"); given && *given)
+        return given;
+    static const std::string name = [] {
+        std::time_t now = std::time(nullptr);
+        std::tm utc{};
+        gmtime_r(&now, &utc);
+        char stamp[32];
+        std::strftime(stamp, sizeof stamp, "%Y%m%dT%H%M%SZ", &utc);
+        return std::string(stamp) + "-" + describe();
+    }();
+    return name;
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::filesystem::path target(path);
+    if (target.has_parent_path())
+        std::filesystem::create_directories(target.parent_path());
+    std::string temporary = path + ".tmp";
+    {
+        std::ofstream out(temporary, std::ios::binary);
+        if (!out)
+            throw Error(temporary + ": cannot write");
+        out << text;
+        out.close();
+        if (!out)
+            throw Error(temporary + ": write failed");
+    }
+    std::filesystem::rename(temporary, target);
+}
+
+std::string read_file(const std::string& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    if (!in)
+        throw Error(path + ": cannot read");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}  // namespace dapath

@@ -1,0 +1,25 @@
+// ---------------------------------------------------------------------------
+// kit.hpp  paths into the installed IHP SG13G2 kit
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace dapath::kit {
+
+// $PDK_ROOT/ihp-sg13g2; throws Error when PDK_ROOT is unset or the kit
+// folder is missing.
+std::string root();
+
+std::string liberty(const std::string& corner);  // sg13g2_stdcell_CORNER.lib
+std::string cell_netlist();                      // sg13g2_stdcell.spice
+std::string corner_models();                     // cornerMOSlv.lib
+std::string spiceinit();                         // libs.tech/ngspice/.spiceinit
+std::string tech_lef();
+std::string cell_lef();
+
+// The six Liberty corners, in the order of the specification table.
+const std::vector<std::string>& corner_names();
+
+}  // namespace dapath::kit

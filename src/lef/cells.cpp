@@ -1,0 +1,144 @@
+// ---------------------------------------------------------------------------
+// cells.cpp  cell areas from the cell LEF
+// ---------------------------------------------------------------------------
+#include "lef/cells.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <vector>
+
+namespace dapath::lef {
+
+namespace {
+
+struct Token {
+    std::string text;
+    int line = 0;
+};
+
+// Words split at white space, with `;` always its own token, quoted strings
+// kept whole (they end on their own line) and `#` comments dropped.
+std::vector<Token> tokenise(const std::string& text, const std::string& path)
+{
+    std::vector<Token> tokens;
+    int line = 1;
+    size_t i = 0;
+    while (i < text.size()) {
+        char c = text[i];
+        if (c == '\n') {
+            ++line;
+            ++i;
+        } else if (std::isspace(static_cast<unsigned char>(c))) {
+            ++i;
+        } else if (c == '#') {
+            while (i < text.size() && text[i] != '\n')
+                ++i;
+        } else if (c == ';') {
+            tokens.push_back({";", line});
+            ++i;
+        } else if (c == '"') {
+            size_t end = text.find_first_of("\"\n", i + 1);
+            if (end == std::string::npos || text[end] != '"')
+                throw Error(path + ":" + std::to_string(line) + ": unterminated string");
+            tokens.push_back({text.substr(i, end + 1 - i), line});
+            i = end + 1;
+        } else {
+            size_t start = i;
+            while (i < text.size() && !std::isspace(static_cast<unsigned char>(text[i])) &&
+                   text[i] != ';' && text[i] != '#')
+                ++i;
+            tokens.push_back({text.substr(start, i - start), line});
+        }
+    }
+    return tokens;
+}
+
+bool parse_length(const std::string& text, double& value)
+{
+    if (text.empty())
+        return false;
+    char* end = nullptr;
+    value = std::strtod(text.c_str(), &end);
+    return end == text.c_str() + text.size() && std::isfinite(value) && value > 0.0;
+}
+
+}  // namespace
+
+std::map<std::string, double> read_cell_areas(const std::string& lef_path)
+{
+    std::vector<Token> tokens = tokenise(read_file(lef_path), lef_path);
+    auto where = [&](int line) { return lef_path + ":" + std::to_string(line) + ": "; };
+
+    std::map<std::string, double> areas;
+    std::string macro;
+    int macro_line = 0;
+    double area = 0.0;
+    bool sized = false;
+
+    for (size_t i = 0; i < tokens.size(); ++i) {
+        const Token& token = tokens[i];
+
+        // PROPERTYDEFINITIONS names MACRO as an object type, not a macro
+        if (macro.empty() && token.text == "PROPERTYDEFINITIONS") {
+            size_t end = i + 1;
+            while (end + 1 < tokens.size() &&
+                   !(tokens[end].text == "END" && tokens[end + 1].text == "PROPERTYDEFINITIONS"))
+                ++end;
+            if (end + 1 >= tokens.size())
+                throw Error(where(token.line) + "PROPERTYDEFINITIONS has no END PROPERTYDEFINITIONS");
+            i = end + 1;
+            continue;
+        }
+
+        // macro start
+        if (token.text == "MACRO") {
+            if (!macro.empty())
+                throw Error(where(token.line) + "MACRO inside macro " + macro + " (no END " + macro + ")");
+            if (i + 1 >= tokens.size() || tokens[i + 1].text == ";")
+                throw Error(where(token.line) + "MACRO without a name");
+            macro = tokens[++i].text;
+            macro_line = token.line;
+            if (areas.count(macro))
+                throw Error(where(token.line) + "macro " + macro + " given twice");
+            sized = false;
+            continue;
+        }
+        if (macro.empty())
+            continue;
+
+        // SIZE w BY h ;
+        if (token.text == "SIZE") {
+            double width = 0.0;
+            double height = 0.0;
+            bool good = i + 4 < tokens.size() && parse_length(tokens[i + 1].text, width) &&
+                        tokens[i + 2].text == "BY" && parse_length(tokens[i + 3].text, height) &&
+                        tokens[i + 4].text == ";";
+            if (!good)
+                throw Error(where(token.line) + "macro " + macro +
+                            ": SIZE is not \"SIZE width BY height ;\" with positive numbers");
+            if (sized)
+                throw Error(where(token.line) + "macro " + macro + ": second SIZE");
+            area = width * height;
+            sized = true;
+            i += 4;
+            continue;
+        }
+
+        // macro end
+        if (token.text == "END" && i + 1 < tokens.size() && tokens[i + 1].text == macro) {
+            if (!sized)
+                throw Error(where(macro_line) + "macro " + macro + " has no SIZE");
+            areas[macro] = area;
+            macro.clear();
+            ++i;
+        }
+    }
+    if (!macro.empty())
+        throw Error(where(macro_line) + "macro " + macro + " has no END " + macro);
+    return areas;
+}
+
+}  // namespace dapath::lef

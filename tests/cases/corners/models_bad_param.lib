@@ -1,0 +1,18 @@
+* Corner file with a .param that is not a number. Values are made up.
+
+.LIB mos_tt
+  .param dev_nmos_ctl = 1.2
+  .param dev_pmos_ctl=1.9 dev_pmos_muew = 1.0   $ two on one line
+  .param dev_nmos_muew
+  + = 0.5
+  .include made_up_mod.lib
+.ENDL mos_tt
+
+.LIB mos_ss
+  .param dev_nmos_ctl = {0.5*k}
+  .param dev_pmos_ctl=2.4 dev_pmos_muew = 1.0   $ two on one line
+  .param dev_nmos_muew
+  + = 0.5
+  .include made_up_mod.lib
+.ENDL mos_ss
+

@@ -1,0 +1,34 @@
+* Corner file without mos_ss. Values are made up.
+
+.LIB mos_tt
+  .param dev_nmos_ctl = 1.2
+  .param dev_pmos_ctl=1.9 dev_pmos_muew = 1.0   $ two on one line
+  .param dev_nmos_muew
+  + = 0.5
+  .include made_up_mod.lib
+.ENDL mos_tt
+
+.LIB mos_ff
+  .param dev_nmos_ctl = 1.9
+  .param dev_pmos_ctl=1.4 dev_pmos_muew = 1.0   $ two on one line
+  .param dev_nmos_muew
+  + = 0.5
+  .include made_up_mod.lib
+.ENDL mos_ff
+
+.LIB mos_sf
+  .param dev_nmos_ctl = 0.5
+  .param dev_pmos_ctl=1.4 dev_pmos_muew = 1.0   $ two on one line
+  .param dev_nmos_muew
+  + = 0.5
+  .include made_up_mod.lib
+.ENDL mos_sf
+
+.LIB mos_fs
+  .param dev_nmos_ctl = 1.9
+  .param dev_pmos_ctl=2.4 dev_pmos_muew = 1.0   $ two on one line
+  .param dev_nmos_muew
+  + = 0.5
+  .include made_up_mod.lib
+.ENDL mos_fs
+

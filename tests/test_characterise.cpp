@@ -1,0 +1,312 @@
+// ---------------------------------------------------------------------------
+// test_characterise.cpp  deck engine checks and measurements
+// ---------------------------------------------------------------------------
+#include "characterise/function.hpp"
+#include "characterise/point.hpp"
+#include "characterise/shard.hpp"
+#include "characterise/table.hpp"
+#include "common/config.hpp"
+#include "common/error.hpp"
+
+#include <cmath>
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+using namespace dapath;
+using namespace dapath::characterise;
+
+// ---------------------------------------------------------------------------
+// side states
+// ---------------------------------------------------------------------------
+
+TEST(SideStates, Nand2HasOneStatePerInput)
+{
+    Function nand("!(A*B)");
+    auto states = sensitising_states(nand, {"A", "B"}, "A");
+    ASSERT_EQ(states.size(), 1u);
+    EXPECT_TRUE(states[0].side.at("B"));
+    EXPECT_FALSE(states[0].output_rises_with_input);
+    EXPECT_EQ(sense_of(states), "negative_unate");
+}
+
+TEST(SideStates, BufferIsPositiveUnate)
+{
+    auto states = sensitising_states(Function("A"), {"A"}, "A");
+    ASSERT_EQ(states.size(), 1u);
+    EXPECT_EQ(states[0].label(), "-");
+    EXPECT_EQ(sense_of(states), "positive_unate");
+}
+
+TEST(SideStates, XorEdgesFollowTheSideValue)
+{
+    auto states = sensitising_states(Function("(A^B)"), {"A", "B"}, "A");
+    ASSERT_EQ(states.size(), 2u);
+    EXPECT_FALSE(states[0].side.at("B"));
+    EXPECT_TRUE(states[0].output_rises_with_input);
+    EXPECT_TRUE(states[1].side.at("B"));
+    EXPECT_FALSE(states[1].output_rises_with_input);
+    EXPECT_EQ(sense_of(states), "non_unate");
+}
+
+TEST(SideStates, WhenPicksItsState)
+{
+    auto all = sensitising_states(Function("(A^B)"), {"A", "B"}, "A");
+    auto chosen = states_for_when(all, "!B", "xor2 A");
+    ASSERT_EQ(chosen.size(), 1u);
+    EXPECT_EQ(sense_of(chosen), "positive_unate");
+}
+
+TEST(SideStates, WhenThatNoStateSatisfiesFails)
+{
+    auto all = sensitising_states(Function("!(A*B)"), {"A", "B"}, "A");
+    EXPECT_THROW(states_for_when(all, "!B", "nand2 A"), Error);
+}
+
+TEST(SideStates, WhenNamingAnUnknownPinFails)
+{
+    auto all = sensitising_states(Function("!(A*B)"), {"A", "B"}, "A");
+    EXPECT_THROW(states_for_when(all, "C", "nand2 A"), Error);
+}
+
+TEST(SideStates, GarbledFunctionFails)
+{
+    EXPECT_THROW(Function("!(A*B"), Error);
+    EXPECT_THROW(Function("A + * B"), Error);
+    EXPECT_THROW(Function("A").evaluate({}), Error);
+}
+
+TEST(SideStates, LibertyOperators)
+{
+    Function aoi("!((A1*A2)+(B1&B2)+C1)");
+    EXPECT_TRUE(aoi.evaluate({{"A1", 0}, {"A2", 1}, {"B1", 1}, {"B2", 0}, {"C1", 0}}));
+    EXPECT_FALSE(aoi.evaluate({{"A1", 0}, {"A2", 1}, {"B1", 1}, {"B2", 0}, {"C1", 1}}));
+    Function primes("A' B");
+    EXPECT_TRUE(primes.evaluate({{"A", 0}, {"B", 1}}));
+    EXPECT_FALSE(primes.evaluate({{"A", 1}, {"B", 1}}));
+}
+
+// ---------------------------------------------------------------------------
+// interpolation
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// corners all differ: v = 1 + 2x + 3y + 5xy on an uneven grid
+const std::vector<double> kX = {0.1, 0.4, 1.0};
+const std::vector<double> kY = {0.01, 0.05, 0.2, 0.3};
+
+double plane(double x, double y) { return 1 + 2 * x + 3 * y + 5 * x * y; }
+
+Grid plane_grid()
+{
+    Grid grid(kX.size(), std::vector<double>(kY.size()));
+    for (size_t i = 0; i < kX.size(); ++i)
+        for (size_t j = 0; j < kY.size(); ++j)
+            grid[i][j] = plane(kX[i], kY[j]);
+    return grid;
+}
+
+}  // namespace
+
+TEST(Bilinear, OnTheGridReturnsTheEntry)
+{
+    Grid grid = plane_grid();
+    EXPECT_DOUBLE_EQ(bilinear(kX, kY, grid, 0.4, 0.2), grid[1][2]);
+    EXPECT_DOUBLE_EQ(bilinear(kX, kY, grid, 1.0, 0.3), grid[2][3]);
+}
+
+TEST(Bilinear, OffTheGridInBothAxes)
+{
+    // bilinear is exact for a + bx + cy + dxy inside each cell
+    EXPECT_NEAR(bilinear(kX, kY, plane_grid(), 0.25, 0.03), plane(0.25, 0.03), 1e-12);
+}
+
+TEST(Bilinear, LastIntervalOfBothAxes)
+{
+    EXPECT_NEAR(bilinear(kX, kY, plane_grid(), 0.7, 0.27), plane(0.7, 0.27), 1e-12);
+}
+
+TEST(Bilinear, HandValueOnACurvedTable)
+{
+    // corners 1, 2, 4, 7: (0.25, 0.5) of the cell gives 2.625 by hand
+    std::vector<double> x = {0, 1}, y = {0, 2};
+    Grid grid = {{1, 4}, {2, 7}};
+    EXPECT_DOUBLE_EQ(bilinear(x, y, grid, 0.25, 1.0), 0.375 * 1 + 0.125 * 2 + 0.375 * 4 + 0.125 * 7);
+}
+
+TEST(Bilinear, OutsideExtendsTheEndInterval)
+{
+    EXPECT_NEAR(bilinear(kX, kY, plane_grid(), 1.2, 0.35), plane(1.2, 0.35), 1e-12);
+}
+
+TEST(Bilinear, MalformedTableFails)
+{
+    Grid grid = plane_grid();
+    grid[1].pop_back();
+    EXPECT_THROW(bilinear(kX, kY, grid, 0.2, 0.02), Error);
+    EXPECT_THROW(bilinear({0.1, 0.1, 1.0}, kY, plane_grid(), 0.2, 0.02), Error);
+    EXPECT_THROW(bilinear({0.1}, {0.1}, {{1.0}}, 0.1, 0.1), Error);
+}
+
+// ---------------------------------------------------------------------------
+// bounds
+// ---------------------------------------------------------------------------
+
+TEST(Bounds, UnseenPointJustPastFivePercent)
+{
+    EXPECT_TRUE(judge(104.99e-12, 100e-12).within);
+    EXPECT_FALSE(judge(105.01e-12, 100e-12).within);
+    EXPECT_FALSE(judge(94.99e-12, 100e-12).within);
+}
+
+TEST(Bounds, UnseenPointJustPastTwoPicoseconds)
+{
+    // 2 ps is larger than 5% below 40 ps
+    EXPECT_TRUE(judge(21.99e-12, 20e-12).within);
+    EXPECT_FALSE(judge(22.01e-12, 20e-12).within);
+}
+
+TEST(Bounds, HalvingJustPastTheLimits)
+{
+    EXPECT_TRUE(halving_agrees(100.49e-12, 100e-12));
+    EXPECT_FALSE(halving_agrees(100.51e-12, 100e-12));
+    EXPECT_TRUE(halving_agrees(10.19e-12, 10e-12));
+    EXPECT_FALSE(halving_agrees(10.21e-12, 10e-12));
+    EXPECT_FALSE(halving_agrees(NAN, 10e-12));
+}
+
+TEST(Bounds, JudgeRefusesNan)
+{
+    EXPECT_THROW(judge(NAN, 1e-12), Error);
+}
+
+// ---------------------------------------------------------------------------
+// unseen points
+// ---------------------------------------------------------------------------
+
+TEST(UnseenPoints, OffTheGridAndFirstInTheLastInterval)
+{
+    std::vector<double> x = {0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074};
+    std::vector<double> y = {0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3};
+    auto points = unseen_points(x, y, 5, 7);
+    ASSERT_EQ(points.size(), 5u);
+    EXPECT_GT(points[0].first, x[5]);
+    EXPECT_LT(points[0].first, x[6]);
+    EXPECT_GT(points[0].second, y[5]);
+    EXPECT_LT(points[0].second, y[6]);
+    for (const auto& [px, py] : points) {
+        for (double grid : x)
+            EXPECT_GT(std::fabs(px - grid), 1e-9);
+        for (double grid : y)
+            EXPECT_GT(std::fabs(py - grid), 1e-9);
+    }
+    EXPECT_EQ(points, unseen_points(x, y, 5, 7));
+    EXPECT_NE(points, unseen_points(x, y, 5, 8));
+}
+
+// ---------------------------------------------------------------------------
+// result lines
+// ---------------------------------------------------------------------------
+
+namespace {
+
+PointRequest request()
+{
+    PointRequest r;
+    r.tag = "typ/inv/A/-/grid/1";
+    r.input_node = "A";
+    r.output_node = "Y";
+    r.slew = 18.6e-12;
+    r.load = 10e-15;
+    r.output_rises_first = false;
+    return r;
+}
+
+// d0 s0 d1 s1 q0 q1 c0 c1 l0 l1 vs tk e0 e1 window0 window1
+std::string line(const std::string& supply = "1.2", const std::string& temperature = "25",
+                 const std::string& delay = "3.9e-11")
+{
+    return "@@P typ/inv/A/-/grid/1 " + delay +
+           " 2.1e-11 4.5e-11 2.8e-11 1e-16 -1.6e-14 -4.5e-15 4.5e-15 -4e-11 -5e-11 " + supply + " " +
+           temperature + " 0.001 1.199 1e-9 1e-9";
+}
+
+}  // namespace
+
+TEST(ResultLine, ReadsAGoodLine)
+{
+    Conditions conditions{1.2, 25};
+    PointResult result = read_point({"@@other", line()}, request(), Thresholds{}, conditions);
+    EXPECT_DOUBLE_EQ(result.delay[0], 3.9e-11);
+    EXPECT_DOUBLE_EQ(result.slew[1], 2.8e-11);
+    EXPECT_TRUE(result.settled);
+    // hand value: output rises on edge 1, so CV^2 comes off that edge
+    double supplied = 1.6e-14 * 1.2, leakage = 5e-11 * 1.2 * 1e-9, load = 10e-15 * 1.2 * 1.2;
+    EXPECT_NEAR(result.internal_energy[1], supplied - leakage - load, 1e-21);
+    EXPECT_NEAR(result.input_capacitance[0], 4.5e-15 / 1.2, 1e-21);
+}
+
+TEST(ResultLine, MissingLineFails)
+{
+    EXPECT_THROW(read_point({"@@P other 1 2 3"}, request(), Thresholds{}, {1.2, 25}), Error);
+}
+
+TEST(ResultLine, FailedMeasurementFails)
+{
+    // a failed meas leaves its field empty, so the line is short
+    std::string text = line();
+    text.replace(text.find("3.9e-11"), 8, "");
+    EXPECT_THROW(read_point({text}, request(), Thresholds{}, {1.2, 25}), Error);
+}
+
+TEST(ResultLine, NonNumericValueFails)
+{
+    EXPECT_THROW(read_point({line("1.2", "25", "nan")}, request(), Thresholds{}, {1.2, 25}), Error);
+    EXPECT_THROW(read_point({line("1.2", "25", "3.9e-11x")}, request(), Thresholds{}, {1.2, 25}), Error);
+}
+
+TEST(ResultLine, WrongSupplyFails)
+{
+    EXPECT_THROW(read_point({line("1.08")}, request(), Thresholds{}, {1.2, 25}), Error);
+}
+
+TEST(ResultLine, WrongTemperatureFails)
+{
+    // the temperature that `reset` restores when option temp is lost
+    EXPECT_THROW(read_point({line("1.08", "27")}, request(), Thresholds{}, {1.08, 125}), Error);
+    EXPECT_NO_THROW(read_point({line("1.08", "125")}, request(), Thresholds{}, {1.08, 125}));
+}
+
+TEST(ResultLine, UnsettledOutputIsFlagged)
+{
+    std::string text = line();
+    text.replace(text.find(" 1.199 "), 7, " 1.100 ");
+    PointResult result = read_point({text}, request(), Thresholds{}, {1.2, 25});
+    EXPECT_FALSE(result.settled);
+}
+
+TEST(ResultLine, RampSpansTheSlewThresholds)
+{
+    Thresholds thresholds;
+    EXPECT_NEAR(ramp_time(18.6e-12, thresholds), 31e-12, 1e-18);
+    thresholds.slew_upper_rise = 0.2;
+    EXPECT_THROW(ramp_time(18.6e-12, thresholds), Error);
+}
+
+// ---------------------------------------------------------------------------
+// configuration
+// ---------------------------------------------------------------------------
+
+TEST(Configuration, RepositoryDefaultReads)
+{
+    Config config = read_config(std::string(DAPATH_TEST_DIR) + "/../dapath.toml");
+    EXPECT_EQ(config.corners.size(), 6u);
+    EXPECT_FALSE(config.cells.empty());
+    EXPECT_EQ(config.unseen_points, 5);
+}
+
+TEST(Configuration, UnknownKeyAndMissingFileFail)
+{
+    EXPECT_THROW(read_config(std::string(DAPATH_TEST_DIR) + "/cases/config/unknown_key.toml"), Error);
+    EXPECT_THROW(read_config(std::string(DAPATH_TEST_DIR) + "/cases/config/missing.toml"), Error);
+}
