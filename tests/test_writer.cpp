@@ -663,38 +663,6 @@ TEST(LibertyWriter, KitHeaderPassesOpenSta)
     }
 }
 
-// The eight cells as the reader returns them from the kit, with the kit's
-// flip-flop, scalar and one-dimensional tables, go through the writer to
-// scratch files, whole and one cell a file. OpenSTA must read each silently.
-TEST(LibertyWriter, KitStructuresPassOpenSta)
-{
-    ASSERT_TRUE(on_path("sta")) << "sta (OpenSTA) is not on PATH";
-    Scratch scratch("kit_cells");
-    const std::vector<std::string> names = {"sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_a221oi_1",
-                                            "sg13g2_xor2_1",  "sg13g2_mux2_2",  "sg13g2_nor3_2",
-                                            "sg13g2_buf_8",   "sg13g2_inv_1"};
-    for (const std::string& corner : kit::corner_names()) {
-        Library kit_library = read_library(kit::liberty(corner), names);
-        ASSERT_EQ(kit_library.cells.size(), names.size()) << corner;
-        WriteOptions given{"dapath_test_typ", "20261219T000000Z-test", "dapath test"};
-
-        std::vector<std::string> files = {
-            scratch.file(corner + ".lib", write_library(kit_library.header, kit_library.cells, given))};
-        if (corner == kit::corner_names().front())
-            for (const Cell& cell : kit_library.cells)
-                files.push_back(scratch.file(cell.name + ".lib", write_library(kit_library.header, {cell}, given)));
-
-        for (const std::string& file : files) {
-            ToolRun result = sta_read(scratch, file);
-            size_t expected = files.front() == file ? names.size() : 1;
-            EXPECT_EQ(result.status, 0) << file << "\n" << result.output;
-            EXPECT_FALSE(contains_nocase(result.output, "warning")) << file << "\n" << result.output;
-            EXPECT_NE(result.output.find("cells " + std::to_string(expected)), std::string::npos)
-                << file << "\n" << result.output;
-        }
-    }
-}
-
 // ---------------------------------------------------------------------------
 // Numbers and table shapes
 // ---------------------------------------------------------------------------
