@@ -7,6 +7,7 @@
 #include "characterise/table.hpp"
 #include "common/config.hpp"
 #include "common/error.hpp"
+#include "common/files.hpp"
 
 #include <cmath>
 #include <fmt/format.h>
@@ -309,4 +310,36 @@ TEST(Configuration, UnknownKeyAndMissingFileFail)
 {
     EXPECT_THROW(read_config(std::string(DAPATH_TEST_DIR) + "/cases/config/unknown_key.toml"), Error);
     EXPECT_THROW(read_config(std::string(DAPATH_TEST_DIR) + "/cases/config/missing.toml"), Error);
+}
+
+// ---------------------------------------------------------------------------
+// run names
+// ---------------------------------------------------------------------------
+
+TEST(RunName, TimeAndDescription)
+{
+    std::string name = run_name();
+    ASSERT_GT(name.size(), 18u);
+    EXPECT_EQ(name[8], 'T');
+    EXPECT_EQ(name[15], 'Z');
+    EXPECT_EQ(name[16], '-');
+    EXPECT_EQ(name, run_name());
+}
+
+// ---------------------------------------------------------------------------
+// slowest side state
+// ---------------------------------------------------------------------------
+
+TEST(SlowestState, PicksTheLargerInEitherOrder)
+{
+    EXPECT_EQ(slowest({60e-12, 75e-12}), 1u);
+    EXPECT_EQ(slowest({75e-12, 60e-12}), 0u);
+    EXPECT_EQ(slowest({60e-12, 75e-12, 70e-12}), 1u);
+    EXPECT_EQ(slowest({-5e-12, -2e-12}), 1u);
+}
+
+TEST(SlowestState, EmptyOrNanFails)
+{
+    EXPECT_THROW(slowest({}), Error);
+    EXPECT_THROW(slowest({1e-12, NAN}), Error);
 }

@@ -930,3 +930,37 @@ TEST(CellAreas, MissingFileFails)
 }
 
 }  // namespace
+
+// ---------------------------------------------------------------------------
+// Library of record
+// ---------------------------------------------------------------------------
+
+// Every committed Liberty file, whole or one cell, reads in OpenSTA and
+// Yosys with no warning and names the run that made it.
+TEST(LibraryOfRecord, ReadsWithoutWarning)
+{
+    ASSERT_TRUE(on_path("sta")) << "sta (OpenSTA) is not on PATH";
+    ASSERT_TRUE(on_path("yosys")) << "yosys is not on PATH";
+    Scratch scratch("record");
+    fs::path root = fs::path(DAPATH_TEST_DIR).parent_path() / "lib";
+    std::vector<std::string> files;
+    for (const auto& entry : fs::recursive_directory_iterator(root))
+        if (entry.path().extension() == ".lib")
+            files.push_back(entry.path().string());
+    ASSERT_GE(files.size(), 6u) << "no library of record under " << root;
+
+    for (const std::string& file : files) {
+        std::string text = read_file(file);
+        EXPECT_NE(text.find("comment : \"20"), std::string::npos) << file << " names no run";
+
+        std::string script = scratch.file("record.tcl", "read_liberty {" + file + "}\n");
+        ToolRun sta = run_tool("sta -no_init -no_splash -exit '" + script + "'");
+        EXPECT_EQ(sta.status, 0) << file << "\n" << sta.output;
+        EXPECT_FALSE(contains_nocase(sta.output, "warning")) << file << "\n" << sta.output;
+        EXPECT_FALSE(contains_nocase(sta.output, "error")) << file << "\n" << sta.output;
+
+        ToolRun yosys = run_tool("yosys -q -p 'read_liberty -lib " + file + "'");
+        EXPECT_EQ(yosys.status, 0) << file << "\n" << yosys.output;
+        EXPECT_FALSE(contains_nocase(yosys.output, "warning")) << file << "\n" << yosys.output;
+    }
+}

@@ -11,6 +11,7 @@
 #include "liberty/writer.hpp"
 #include "spice/models.hpp"
 #include "spice/netlist.hpp"
+#include "spice/session.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -25,6 +26,7 @@
 #include <nlohmann/json.hpp>
 #include <set>
 #include <sstream>
+#include <sched.h>
 #include <sys/wait.h>
 #include <thread>
 #include <unistd.h>
@@ -218,6 +220,16 @@ Plan plan(const Options& options, const std::vector<std::string>& corners,
 // workers
 // ---------------------------------------------------------------------------
 
+int usable_cores()
+{
+    // the affinity mask, so that taskset and CI limits are obeyed
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) == 0)
+        return std::max(1, CPU_COUNT(&set));
+    return int(std::max(1u, std::thread::hardware_concurrency()));
+}
+
 std::string self_path()
 {
     std::error_code error;
@@ -361,6 +373,7 @@ int run(const Options& options)
     if (corners.empty())
         throw Error("characterise: no corner to run");
 
+    spice::require_tool("ngspice");
     auto pairing = read_pairing(config.build_dir + "/corners/pairing.csv");
     bool unconfirmed = false;
     for (const auto& corner : corners)
@@ -392,7 +405,7 @@ int run(const Options& options)
                       << options.jobs_file << "\n";
             return 0;
         }
-        int jobs = options.jobs > 0 ? options.jobs : int(std::max(1u, std::thread::hardware_concurrency()));
+        int jobs = options.jobs > 0 ? options.jobs : usable_cores();
         run_workers(options, work.shards, jobs);
     }
 

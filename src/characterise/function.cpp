@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 
 namespace dapath::characterise {
 
@@ -267,6 +268,20 @@ std::vector<SideState> states_for_when(const std::vector<SideState>& all,
     }
     if (chosen.empty())
         throw Error(context + ": no sensitising state satisfies when \"" + when + "\"");
+    return chosen;
+}
+
+size_t slowest(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw Error("slowest of no values");
+    size_t chosen = 0;
+    for (size_t k = 0; k < values.size(); ++k) {
+        if (std::isnan(values[k]))
+            throw Error("slowest: value is not a number");
+        if (values[k] > values[chosen])
+            chosen = k;
+    }
     return chosen;
 }
 

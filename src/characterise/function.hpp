@@ -52,6 +52,10 @@ std::vector<SideState> states_for_when(const std::vector<SideState>& all,
                                        const std::string& when,
                                        const std::string& context);
 
+// Index of the largest value, the first of equals; throws Error on an
+// empty list or a value that is not a number.
+size_t slowest(const std::vector<double>& values);
+
 // The sense that the states give: positive_unate, negative_unate or
 // non_unate.
 std::string sense_of(const std::vector<SideState>& states);

@@ -211,28 +211,24 @@ int rise_edge(const SideState& state) { return state.output_rises_with_input ? 0
 double ArcCorner::value(size_t arc, TableKind kind, double x, double y, size_t* chosen)
 {
     // slowest sensitising state of the arc at this point
-    double worst = -1e300;
+    std::vector<double> candidates;
     for (size_t state : arc_states_[arc]) {
         auto found = measured_.find({state, x, y});
         if (found == measured_.end())
             throw Error(fmt::format("{} {}: point ({}, {}) not measured", spec_.cell, corner_.name, x, y));
         const PointResult& result = found->second;
         int edge_rise = rise_edge(states_[state]);
-        double candidate = 0;
         switch (kind) {
-        case kCellRise: candidate = result.delay[edge_rise]; break;
-        case kRiseTransition: candidate = result.slew[edge_rise]; break;
-        case kCellFall: candidate = result.delay[1 - edge_rise]; break;
-        case kFallTransition: candidate = result.slew[1 - edge_rise]; break;
-        default: break;
-        }
-        if (candidate > worst) {
-            worst = candidate;
-            if (chosen)
-                *chosen = state;
+        case kCellRise: candidates.push_back(result.delay[edge_rise]); break;
+        case kRiseTransition: candidates.push_back(result.slew[edge_rise]); break;
+        case kCellFall: candidates.push_back(result.delay[1 - edge_rise]); break;
+        default: candidates.push_back(result.slew[1 - edge_rise]); break;
         }
     }
-    return worst;
+    size_t pick = slowest(candidates);
+    if (chosen)
+        *chosen = arc_states_[arc][pick];
+    return candidates[pick];
 }
 
 double ArcCorner::energy(size_t arc, bool output_rises, double x, double y)

@@ -5,6 +5,7 @@
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "liberty/parser.hpp"
+#include "spice/session.hpp"
 
 #include <fmt/format.h>
 
@@ -290,16 +291,7 @@ std::string idsat_template_path()
 
 void require_ngspice()
 {
-    const char* path = std::getenv("PATH");
-    std::istringstream folders(path ? path : "");
-    std::string folder;
-    while (std::getline(folders, folder, ':')) {
-        if (folder.empty())
-            folder = ".";
-        if (access((folder + "/ngspice").c_str(), X_OK) == 0)
-            return;
-    }
-    throw Error("ngspice: not found on PATH");
+    spice::require_tool("ngspice");
 }
 
 Output run_ngspice(const std::string& run_dir, const std::string& deck_name,

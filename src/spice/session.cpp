@@ -6,6 +6,7 @@
 #include "common/kit.hpp"
 
 #include <csignal>
+#include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <fcntl.h>
@@ -13,6 +14,25 @@
 #include <unistd.h>
 
 namespace dapath::spice {
+
+void require_tool(const std::string& name)
+{
+    const char* path = std::getenv("PATH");
+    std::string folders = path ? path : "";
+    size_t start = 0;
+    while (start <= folders.size()) {
+        size_t end = folders.find(':', start);
+        if (end == std::string::npos)
+            end = folders.size();
+        std::string folder = folders.substr(start, end - start);
+        if (folder.empty())
+            folder = ".";
+        if (access((folder + "/" + name).c_str(), X_OK) == 0)
+            return;
+        start = end + 1;
+    }
+    throw Error(name + ": not found on PATH");
+}
 
 void prepare_run_dir(const std::string& run_dir)
 {

@@ -42,6 +42,9 @@ private:
     bool read_line(std::string& line);
 };
 
+// Throws Error naming the tool when it is not on PATH.
+void require_tool(const std::string& name);
+
 // Copies the kit's .spiceinit into the run folder.
 void prepare_run_dir(const std::string& run_dir);
 

@@ -1,0 +1,225 @@
+.. -------------------------------------------------------------------------
+.. design_review.rst  findings of the plan's reviews and their tests
+.. -------------------------------------------------------------------------
+
+=====================================
+dapath design review: findings table
+=====================================
+
+1 Scope
+=======
+
+The plan was reviewed twice before it was built. The first review worked
+concrete cases for ordinary operation (O), limits and mode changes (L) and
+budgets (B). The second review read the plan and the specification and
+simulated nothing (cases S1 to S3). This table gives, for each finding, the
+failing case in short, its severity, the fix in dapath, and the test or run
+that covers it. A finding whose part is not built yet names its row on
+``signoff/pending``.
+
+Figures quoted below come from run ``20261219T213331Z-ebfbdc0`` (the library
+of record) unless another run is named.
+
+2 Ordinary operation
+====================
+
+The table below covers the ordinary-operation findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - O1
+     - serious
+     - Paths chosen before placement hold no sg13g2_buf_8 stage, and nets
+       renamed by repair_design are missing from the SPEF.
+     - Paths are to be chosen on the placed, repaired netlist.
+     - Not built: ``plan:command:place`` and ``plan:command:paths``.
+   * - O2
+     - serious
+     - OpenSTA takes the largest delay over all conditional arcs and the
+       largest slew into an output (xor2_1, 15% late before any model
+       error). ``report_checks`` JSON carries no edge or arc.
+     - Columns K, W and D set the side state and disable arcs that do not
+       match it; the bare arc too (case S1).
+     - Not built: ``plan:command:correlate``, ``plan:correlate:bare_arc``.
+   * - O3
+     - serious
+     - A session that reads only SDF loses the wires, and SDF rounds to
+       1 ps by default.
+     - Slews from the session that holds the wires, SDF with ``-digits 4``.
+     - Not built: ``plan:command:correlate``.
+   * - O4
+     - serious
+     - A fixed 10 ps step gave inv_1 a fall slew of 10.19 ps against
+       6.86 ps converged at fast_1p65V_m40C.
+     - Each point sets its own maximum step (one tenth of the shorter of
+       its ramp and its expected output transition) and its own windows.
+       Every tenth point is run again at half the step.
+     - Unit tests ``Bounds.HalvingJustPastTheLimits`` and
+       ``Shard.InverterAtTypicalWritesItsTables``. In the record run every
+       halving check at all six corners agreed (``halving`` in each
+       shard's ``result.json``).
+   * - O5
+     - serious
+     - The pairing fault patched step 1 while the fault build re-ran only
+       later steps, so nothing changed.
+     - The fault command builds the patched copy afresh and runs
+       ``dapath corners`` from it.
+     - ``[[fault]] pairing_slow_fast`` in ``signoff/dapath.toml``: signoff
+       reports it caught (both slow corners unconfirmed).
+   * - O6
+     - minor
+     - OpenSTA ignores ``set_wire_load_selection_group``.
+     - The selection is checked by dapath's own reader test.
+     - Not built: ``plan:command:wireloads``.
+   * - O7
+     - minor
+     - A global 1 to 300 fF grid misses buf_8 (2.4 pF) and the 0.6 pF
+       cells.
+     - Every table starts on the index of the same kit table.
+     - Kit reader test ``LibertyKit`` (buf_8 load index ends at 2.4 pF);
+       the library of record holds buf_8 to 2.4 pF at six corners.
+
+3 Limits, errors and mode changes
+=================================
+
+The table below covers the findings on limits, errors and mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - L1
+     - serious
+     - ``reset`` drops ``option temp`` and every ``alter``: nand2_1 at
+       slow_1p08V_125C came out 19% fast with v(VDD) back at 1.2 V.
+     - The fixed corner switch (``alterparam`` of every section parameter
+       and ``vdd``, ``reset``, ``option temp``), slews and loads by
+       ``alter``, and v(VDD) and the temperature on every result line.
+     - ``Corners`` switch test (mos_ss, mos_ff, mos_ss at 125 C in one
+       session against direct decks, equal to 1e-6), ``ResultLine``
+       tests for a wrong supply or temperature, ``Shard.LostTemperatureIsRefused``
+       and ``Shard.WrongSupplyIsRefused``.
+   * - L2
+     - serious
+     - A setup probe whose ``meas`` failed was taken as a pass, and the
+       search returned -0.4999 ns.
+     - Probes judged by the stored Q and the push-out, both window ends
+       simulated first, a failed line where the window does not bracket.
+     - Not built: sg13g2_dfrbp_1 stands on the pending list as
+       ``dapath:liberty:sg13g2_dfrbp_1/*/present``.
+   * - L3
+     - serious
+     - A fault whose build fails is no catch, and a copied CMake folder
+       rebuilt the original sources.
+     - Faults have a ``command`` and no ``build``; the command configures
+       ``build/fault`` inside the copy.
+     - ``[[fault]] pairing_slow_fast``.
+   * - L4
+     - serious
+     - With a fixed step, halving moved nand2_1's rise slew from 11.28 to
+       9.64 ps on the 1 fF column, which would have left every cell out.
+     - Per-point step and windows, with the halving check unchanged.
+     - Record run: every halving check agreed, 1 fF column included.
+   * - L5
+     - minor
+     - ``git describe --dirty`` exits 128 without tags.
+     - Run names use ``git describe --always --dirty``.
+     - ``RunName.TimeAndDescription``; the record run's name carries the
+       commit.
+
+4 Budgets
+=========
+
+The table below covers the budget findings. The measured costs are in the
+characterisation report under ``reports/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - B1
+     - serious
+     - The combinational budget was about 3,800 core-seconds a corner
+       against 3,000.
+     - Arcs without ``when`` reuse the states already run, one unseen
+       draw per arc serves its four tables, budgets are counts.
+     - Record run: 4,365 transients for three cells at six corners.
+   * - B2
+     - serious
+     - 72 path decks at 11.3 s each exceed the path budget.
+     - Budget from the deck count.
+     - Not built: ``plan:command:paths``.
+   * - B3
+     - serious
+     - Four fault copies at the path budget add 37 minutes on 2 cores.
+     - Each fault command runs one corner and only what its catch needs.
+     - The one fault planted so far builds and runs ``dapath corners`` on
+       one supply family; its time is in the report.
+   * - B4
+     - serious
+     - Whole CI came to about 247 minutes on 2 cores.
+     - CI rebuilds a fixed sample and compares it with the committed
+       library of record.
+     - CI time on 2 cores in the report.
+   * - B5
+     - minor
+     - Kept plots grow a constraint shard to 8 GB.
+     - ``destroy all`` after every point.
+     - Every point's commands end with ``destroy all``; the largest
+       ngspice resident size is in each shard's ``result.json``.
+
+5 Second review
+===============
+
+The cases below came from reading the plan and the specification. Each was
+checked against what dapath builds now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 25
+
+   * - id
+     - case
+     - outcome
+     - test or row
+   * - S1
+     - The arc without ``when`` stays enabled in columns K, W and D, so
+       OpenSTA times the slowest state while the deck runs another one, and
+       the difference is blamed on the table.
+     - Holds for the plan. Columns K, W and D must also disable the bare
+       arc between the same pins wherever a conditional arc matches the
+       deck's state.
+     - Not built: ``plan:correlate:bare_arc``.
+   * - S2
+     - One OpenSTA session per corner and column cannot hold the side
+       states of paths that share a cell; a later case setting replaces an
+       earlier one.
+     - Holds for the plan. Each path's settings are applied alone, the path
+       is reported, its SDF written and read back, and the settings
+       removed before the next path.
+     - Not built: ``plan:correlate:per_path``.
+   * - S3
+     - The plan lets a class of arcs carry a bound of up to twice 5% or
+       2 ps, which would let a missing table ship.
+     - dapath has no wider bound. The unseen-point and probe bound is a
+       constant of the deck engine (5% or 2 ps), and a table that misses
+       it leaves its cell out at that corner.
+     - ``Bounds.UnseenPointJustPastFivePercent`` and
+       ``Bounds.UnseenPointJustPastTwoPicoseconds``.

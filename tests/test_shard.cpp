@@ -1,0 +1,157 @@
+// ---------------------------------------------------------------------------
+// test_shard.cpp  one arc shard in ngspice, end to end
+// ---------------------------------------------------------------------------
+#include "characterise/shard.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/kit.hpp"
+#include "spice/models.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <unistd.h>
+#include <filesystem>
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+using namespace dapath;
+using namespace dapath::characterise;
+using nlohmann::json;
+namespace fs = std::filesystem;
+
+namespace {
+
+// sg13g2_inv_1 at typ_1p20V_25C on a coarse 3 by 3 grid of kit index values
+ShardSpec inverter_shard(const std::string& section_name, double vdd, double temperature)
+{
+    auto sections = spice::read_model_sections(kit::corner_models());
+    CornerSetup corner;
+    corner.name = "typ_1p20V_25C";
+    corner.conditions = {vdd, temperature};
+    corner.switch_commands = spice::corner_switch(sections.at(section_name), vdd, temperature);
+
+    KitArc arc;
+    arc.output = "Y";
+    arc.timing_sense = "negative_unate";
+    arc.timing_type = "combinational";
+    arc.index_1 = {0.0186e-9, 0.174e-9, 0.6408e-9};
+    arc.index_2 = {0.001e-12, 0.039e-12, 0.108e-12};
+
+    ShardSpec spec;
+    spec.name = "inv_1_test";
+    spec.kind = "arc";
+    spec.cell = "sg13g2_inv_1";
+    spec.related = "A";
+    spec.ports = {"Y", "A", "VDD", "VSS"};
+    spec.inputs = {"A"};
+    spec.functions = {{"Y", "!(A)"}};
+    spec.arcs = {arc};
+    spec.corners = {corner};
+    spec.seed = 3;
+    spec.unseen_points = 2;
+    spec.halving_every = 10;
+    return spec;
+}
+
+std::string shard_folder(const std::string& name)
+{
+    std::string dir = (fs::temp_directory_path() / ("dapath_test_" + name + "_" + std::to_string(getpid()))).string();
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    return dir;
+}
+
+}  // namespace
+
+TEST(Shard, InverterAtTypicalWritesItsTables)
+{
+    std::string dir = shard_folder("inverter");
+    write_file(dir + "/shard.json", to_json(inverter_shard("mos_tt", 1.2, 25)).dump());
+    ASSERT_EQ(run_shard(dir), 0) << read_file(dir + "/result.json");
+
+    json result = json::parse(read_file(dir + "/result.json"));
+    const json& corner = result.at("corners").at(0);
+    ASSERT_TRUE(corner.at("ok").get<bool>());
+    const json& arc = corner.at("arcs").at(0);
+
+    // refinement can only add index values, and keeps the kit's own
+    auto index_1 = corner.at("index_1").get<std::vector<double>>();
+    EXPECT_GE(index_1.size(), 3u);
+    EXPECT_LE(index_1.size(), 13u);
+    EXPECT_DOUBLE_EQ(index_1.front(), 0.0186e-9);
+    EXPECT_DOUBLE_EQ(index_1.back(), 0.6408e-9);
+
+    // a rising input gives the falling output: both delays positive, rise
+    // slower than fall on this cell at the largest load
+    const json& fall = arc.at("tables").at("cell_fall").at("values");
+    const json& rise = arc.at("tables").at("cell_rise").at("values");
+    EXPECT_GT(fall.at(0).at(0).get<double>(), 0);
+    EXPECT_GT(rise.back().back().get<double>(), fall.back().back().get<double>());
+
+    // every tenth point was run again with half the step and agreed
+    EXPECT_FALSE(corner.at("halving").empty());
+    for (const auto& check : corner.at("halving"))
+        EXPECT_TRUE(check.at("agrees").get<bool>());
+    EXPECT_TRUE(arc.at("unseen_passes").get<bool>());
+    EXPECT_EQ(arc.at("unseen").size(), 2u * 4u);
+
+    // the pin's charge over its swing lies between 1 fF and 10 fF
+    double capacitance = corner.at("capacitance").at("rise").get<double>();
+    EXPECT_GT(capacitance, 1e-15);
+    EXPECT_LT(capacitance, 10e-15);
+    fs::remove_all(dir);
+}
+
+TEST(Shard, LostTemperatureIsRefused)
+{
+    // a switch without `option temp` leaves the deck at 27 C after reset
+    ShardSpec spec = inverter_shard("mos_ss", 1.08, 125);
+    auto& commands = spec.corners[0].switch_commands;
+    commands.erase(std::remove_if(commands.begin(), commands.end(),
+                                  [](const std::string& line) { return line.rfind("option temp", 0) == 0; }),
+                   commands.end());
+    std::string dir = shard_folder("lost_temperature");
+    write_file(dir + "/shard.json", to_json(spec).dump());
+    EXPECT_EQ(run_shard(dir), 1);
+    json result = json::parse(read_file(dir + "/result.json"));
+    std::string failure = result.at("corners").at(0).at("failure");
+    EXPECT_NE(failure.find("temperature"), std::string::npos) << failure;
+    fs::remove_all(dir);
+}
+
+TEST(Shard, WrongSupplyIsRefused)
+{
+    // the switch sets 1.2 V while the session claims 1.08 V
+    ShardSpec spec = inverter_shard("mos_ss", 1.08, 125);
+    spec.corners[0].switch_commands = spice::corner_switch(
+        spice::read_model_sections(kit::corner_models()).at("mos_ss"), 1.2, 125);
+    std::string dir = shard_folder("wrong_supply");
+    write_file(dir + "/shard.json", to_json(spec).dump());
+    EXPECT_EQ(run_shard(dir), 1);
+    json result = json::parse(read_file(dir + "/result.json"));
+    std::string failure = result.at("corners").at(0).at("failure");
+    EXPECT_NE(failure.find("supply"), std::string::npos) << failure;
+    fs::remove_all(dir);
+}
+
+TEST(Shard, SenseThatDisagreesWithTheFunctionFails)
+{
+    ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);
+    spec.arcs[0].timing_sense = "positive_unate";
+    std::string dir = shard_folder("sense");
+    write_file(dir + "/shard.json", to_json(spec).dump());
+    EXPECT_EQ(run_shard(dir), 1);
+    json result = json::parse(read_file(dir + "/result.json"));
+    std::string failure = result.at("corners").at(0).at("failure");
+    EXPECT_NE(failure.find("sense"), std::string::npos) << failure;
+    fs::remove_all(dir);
+}
+
+TEST(Shard, MissingOrGarbledSpecFails)
+{
+    std::string dir = shard_folder("garbled");
+    EXPECT_ANY_THROW(run_shard(dir));
+    write_file(dir + "/shard.json", "{\"name\": \"x\"}");
+    EXPECT_ANY_THROW(run_shard(dir));
+    fs::remove_all(dir);
+}

@@ -1,0 +1,80 @@
+# dapath
+
+dapath checks OpenSTA's timing of IHP SG13G2 paths against ngspice. It characterises sg13g2_stdcell cells at transistor level, writes its own Liberty for them, and (in later steps) builds short register-to-register paths with their wires, times each in OpenSTA and in ngspice, and reports stage by stage where the two disagree. Every number it writes comes from its own ngspice runs or from kit data whose file and line it names. The kit's shipped Liberty tables are a reference to compare with, never an input to a model.
+
+## 1 Design
+
+The flow is a chain of commands of one C++17 binary, `dapath`. Each command reads what the ones before it wrote under `build/` and can be run alone.
+
+| command | state | reads | writes |
+|---|---|---|---|
+| `dapath corners` | built | the six kit Liberty headers, `cornerMOSlv.lib` | `build/corners/pairing.csv`, `idsat.csv` |
+| `dapath characterise` | built | pairing, kit cell netlist, kit arc lists and index grids, cell LEF | `build/lib/CORNER/*.lib`, one file a cell in `cells/` |
+| `dapath place` | not built | own design, kit LEFs | placed netlist, placement SPEF |
+| `dapath paths` | not built | placed design, SPEF, Liberty | path decks and ngspice arrivals |
+| `dapath wireloads` | not built | placement SPEF, gcd nets | wire-load Liberty |
+| `dapath correlate` | not built | all of the above | `build/report/` |
+
+`dapath run` runs the built commands in order with `dapath.toml`. The parts not built yet stand on `signoff/pending`.
+
+### 1.1 Corner pairing
+
+`dapath corners` takes the process word, supply and temperature from each kit Liberty name, checks them against the header, and pairs typ, slow and fast with the device sections `mos_tt`, `mos_ss` and `mos_ff`. One ngspice session then measures IDSAT of `sg13_lv_nmos` and `sg13_lv_pmos` (W = 1 um, L = 0.13 um) under every section at every corner's supply and temperature. A corner is confirmed when its section gives the extreme current that its word claims for both devices, and when the corners of each supply family are ordered slow, typical, fast. The command exits 1 when a corner is unconfirmed.
+
+### 1.2 Deck engine
+
+`dapath characterise` splits the work into shards of one cell, one related pin and one corner, each run by a worker with its own run folder under `build/runs/characterise/` and one single-threaded ngspice process in pipe mode. A session loads `mos_tt` once and switches corner with `alterparam` on every section parameter and `vdd`, then `reset`, then `option temp`. Slews and loads change by `alter` inside the corner. Every result line repeats v(VDD) and the temperature in force, and a line whose values differ from the corner's is refused.
+
+Each table starts on the kit table's own index. Every point is one transient that drives a rising then a falling straight ramp, whose 20 to 80% time equals the index slew, into the related pin. Its maximum step is one tenth of the shorter of the ramp and the output transition expected from the nearest point already measured (a short first run gives the first). Every tenth point of a session runs again at half the step and must agree within 0.5% or 0.2 ps. The centre of every grid cell is a probe, and where bilinear interpolation misses a probe by more than 5% or 2 ps an index value is added on the axis that bends, up to 13 an axis. Five unseen points per arc, drawn from a fixed seed off the grid and one in the last interval, then judge all four timing tables of the arc at the same bound. A cell with a failed point or a missed bound is left out of that corner's library and listed with its measured error.
+
+Pin capacitance is the input source's charge over the swing. Leakage is the supply current times VDD at every state the kit lists. Internal energy is the supply energy of each edge less leakage and, where the output rises, the load's CV².
+
+### 1.3 Library of record
+
+`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files.
+
+## 2 Use
+
+These two commands are all that a fresh Debian machine with the kit and tools needs, run from the repository root as root. The first sets up and runs the main job, `dapath run` with the default configuration. The second sets up and runs the tests, as CI does.
+
+    scripts/run
+    scripts/test
+
+Both install the Debian packages of section 4 that are missing (one `apt-get update`, then only what is missing) and build into `build/cmake/`. `scripts/run --record` also copies a complete library to `lib/`. The commands take `--config FILE`, `-j N` and `--corners LIST`. `dapath characterise --jobs-file FILE` writes one shell command a shard for GNU parallel or a job array, and `--collect` then reads the run folders.
+
+## 3 Sign-off
+
+The machine's `signoff` command is a tool this project needs. `signoff run signoff/dapath.toml` judges the library of record: reading in OpenSTA and Yosys, logic, delays and slews on and between grid points against fresh ngspice runs, the median error against the kit's tables, and capacitance, leakage and energy roughly. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which also lists every part of the plan not built yet.
+
+## 4 Packages
+
+The build uses the following Debian packages. Each is served by the Debian archive under its own name, so none is replaced.
+
+| package | used for |
+|---|---|
+| cmake, g++, make | build, C++17 at `-O2` |
+| libcli11-dev | command line |
+| libtomlplusplus-dev | `dapath.toml` |
+| libfmt-dev | formatting |
+| nlohmann-json3-dev | shard specifications and results |
+| libeigen3-dev | linked for the wire-load fits of a later step; no fit uses it yet |
+| libgtest-dev | unit tests under ctest |
+| rsync | copying the locked limits |
+| gnuplot-nox | histograms of the correlation report (later step) |
+| git | run names |
+
+The tools ngspice, OpenSTA (`sta`), Yosys, OpenROAD and `signoff`, and the kit under `$PDK_ROOT/ihp-sg13g2`, are part of the machine and are not installed by the scripts, which stop with the tool's name when one is missing.
+
+## 5 Layout
+
+The repository is laid out as follows.
+
+| folder | contents |
+|---|---|
+| `src/` | C++ sources: `corners/`, `characterise/`, `liberty/`, `spice/`, `lef/`, `common/` |
+| `decks/` | ngspice deck templates |
+| `lib/` | library of record |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | unit tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` |
+| `doc/` | design review table |
+| `reports/` | measured runs |
