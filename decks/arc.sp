@@ -2,7 +2,7 @@
 *
 * Loads the typical section once. The session switches corners with
 * alterparam, reset and option temp, then steps slews and loads with alter.
-* By hand: ngspice arc.sp, then `source session.ctl`.
+* To replay a session: ngspice arc.sp, then `source session.ctl`.
 
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice

@@ -1,7 +1,7 @@
 * dapath leakage deck: {{CELL}}
 *
 * Every input is a DC source. The session sets each state with alter and
-* runs an operating point. By hand: ngspice leakage.sp, then
+* runs an operating point. To replay a session: ngspice leakage.sp, then
 * `source session.ctl`.
 
 .lib cornerMOSlv.lib mos_tt

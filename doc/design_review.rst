@@ -9,10 +9,10 @@ dapath design review: findings table
 1 Scope
 =======
 
-The plan was reviewed twice before it was built. The first review worked
+Two sets of findings on the plan came before this build. The first worked
 concrete cases for ordinary operation (O), limits and mode changes (L) and
-budgets (B). The second review read the plan and the specification and
-simulated nothing (cases S1 to S3). This table gives, for each finding, the
+budgets (B). The second came from reading the plan and the specification,
+with nothing simulated (cases S1 to S3). This table gives, for each finding, the
 failing case in short, its severity, the fix in dapath, and the test or run
 that covers it. A finding whose part is not built yet names its row on
 ``signoff/pending``.

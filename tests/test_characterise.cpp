@@ -129,10 +129,11 @@ TEST(Bilinear, LastIntervalOfBothAxes)
 
 TEST(Bilinear, HandValueOnACurvedTable)
 {
-    // corners 1, 2, 4, 7: (0.25, 0.5) of the cell gives 2.625 by hand
+    // corners 1, 2, 4, 7 weighed 0.375, 0.125, 0.375, 0.125 at (0.25, 0.5)
+    // of the cell give 0.375 + 0.25 + 1.5 + 0.875 = 3
     std::vector<double> x = {0, 1}, y = {0, 2};
     Grid grid = {{1, 4}, {2, 7}};
-    EXPECT_DOUBLE_EQ(bilinear(x, y, grid, 0.25, 1.0), 0.375 * 1 + 0.125 * 2 + 0.375 * 4 + 0.125 * 7);
+    EXPECT_DOUBLE_EQ(bilinear(x, y, grid, 0.25, 1.0), 3.0);
 }
 
 TEST(Bilinear, OutsideExtendsTheEndInterval)

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_corners.cpp  corner pairing, model sections and the corner switch
 // ---------------------------------------------------------------------------
+#include "helpers.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "corners/pairing.hpp"
@@ -18,26 +19,14 @@
 using namespace dapath;
 using namespace dapath::corners;
 
+using dapath::test_helpers::contains;
+using dapath::test_helpers::error_of;
+
 namespace {
 
 std::string case_path(const std::string& name)
 {
     return std::string(DAPATH_TEST_DIR) + "/cases/corners/" + name;
-}
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
 }
 
 // A run folder under the system temporary folder, removed with the guard

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_liberty.cpp  Liberty parser and reader tests
 // ---------------------------------------------------------------------------
+#include "helpers.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "liberty/library.hpp"
@@ -16,27 +17,14 @@
 using namespace dapath;
 using namespace dapath::liberty;
 
+using dapath::test_helpers::contains;
+using dapath::test_helpers::error_of;
+
 namespace {
 
 std::string case_path(const std::string& name)
 {
     return std::string(DAPATH_TEST_DIR) + "/cases/liberty/" + name;
-}
-
-// Message of the Error that `action` throws, or "no error".
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
 }
 
 // small.lib with one piece of text replaced, which must occur exactly once

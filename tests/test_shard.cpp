@@ -61,6 +61,18 @@ std::string shard_folder(const std::string& name)
     return dir;
 }
 
+// Runs a shard that must fail and returns its corner's failure message.
+std::string failure_of(const ShardSpec& spec, const std::string& name)
+{
+    std::string dir = shard_folder(name);
+    write_file(dir + "/shard.json", to_json(spec).dump());
+    EXPECT_EQ(run_shard(dir), 1);
+    json result = json::parse(read_file(dir + "/result.json"));
+    std::string failure = result.at("corners").at(0).value("failure", "");
+    fs::remove_all(dir);
+    return failure;
+}
+
 }  // namespace
 
 TEST(Shard, InverterAtTypicalWritesItsTables)
@@ -110,13 +122,8 @@ TEST(Shard, LostTemperatureIsRefused)
     commands.erase(std::remove_if(commands.begin(), commands.end(),
                                   [](const std::string& line) { return line.rfind("option temp", 0) == 0; }),
                    commands.end());
-    std::string dir = shard_folder("lost_temperature");
-    write_file(dir + "/shard.json", to_json(spec).dump());
-    EXPECT_EQ(run_shard(dir), 1);
-    json result = json::parse(read_file(dir + "/result.json"));
-    std::string failure = result.at("corners").at(0).at("failure");
+    std::string failure = failure_of(spec, "lost_temperature");
     EXPECT_NE(failure.find("temperature"), std::string::npos) << failure;
-    fs::remove_all(dir);
 }
 
 TEST(Shard, WrongSupplyIsRefused)
@@ -125,26 +132,16 @@ TEST(Shard, WrongSupplyIsRefused)
     ShardSpec spec = inverter_shard("mos_ss", 1.08, 125);
     spec.corners[0].switch_commands = spice::corner_switch(
         spice::read_model_sections(kit::corner_models()).at("mos_ss"), 1.2, 125);
-    std::string dir = shard_folder("wrong_supply");
-    write_file(dir + "/shard.json", to_json(spec).dump());
-    EXPECT_EQ(run_shard(dir), 1);
-    json result = json::parse(read_file(dir + "/result.json"));
-    std::string failure = result.at("corners").at(0).at("failure");
+    std::string failure = failure_of(spec, "wrong_supply");
     EXPECT_NE(failure.find("supply"), std::string::npos) << failure;
-    fs::remove_all(dir);
 }
 
 TEST(Shard, SenseThatDisagreesWithTheFunctionFails)
 {
     ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);
     spec.arcs[0].timing_sense = "positive_unate";
-    std::string dir = shard_folder("sense");
-    write_file(dir + "/shard.json", to_json(spec).dump());
-    EXPECT_EQ(run_shard(dir), 1);
-    json result = json::parse(read_file(dir + "/result.json"));
-    std::string failure = result.at("corners").at(0).at("failure");
+    std::string failure = failure_of(spec, "sense");
     EXPECT_NE(failure.find("sense"), std::string::npos) << failure;
-    fs::remove_all(dir);
 }
 
 TEST(Shard, MissingOrGarbledSpecFails)

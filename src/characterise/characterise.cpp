@@ -348,6 +348,7 @@ struct CellOutcome {
     std::string worst_unseen_where;
     int transients = 0;
     double core_seconds = 0;
+    std::vector<std::string> grids;
 };
 
 }  // namespace
@@ -355,6 +356,7 @@ struct CellOutcome {
 int run(const Options& options)
 {
     const Config& config = options.config;
+    const auto started = std::chrono::steady_clock::now();
     std::vector<std::string> corners = options.corners.empty() ? config.corners : options.corners;
 
     std::map<std::string, std::vector<std::string>> cells_at;
@@ -466,6 +468,8 @@ int run(const Options& options)
             }
             if (!at.contains("arcs"))
                 continue;
+            outcome.grids.push_back(fmt::format("{} {}x{}", shard.related, at.at("index_1").size(),
+                                                at.at("index_2").size()));
             for (const auto& arc : at.at("arcs")) {
                 double percent = arc.at("unseen_worst_percent");
                 if (std::fabs(percent) > std::fabs(outcome.worst_unseen_percent) || outcome.worst_unseen_where.empty()) {
@@ -527,6 +531,7 @@ int run(const Options& options)
                         {"core_seconds", outcome.core_seconds},
                         {"worst_unseen_percent", outcome.worst_unseen_percent},
                         {"worst_unseen_arc", outcome.worst_unseen_where},
+                        {"grids", outcome.grids},
                         {"reasons", outcome.reasons}};
             summary.push_back(row);
             if (!outcome.ok) {
@@ -550,7 +555,12 @@ int run(const Options& options)
             write_file(dir + "/cells/" + cell.name + ".lib", liberty::write_library(header, {cell}, write_options));
     }
 
-    write_file(config.build_dir + "/lib/summary.json", summary.dump(1));
+    json document = {{"run", run_name()},
+                     {"sample", options.sample},
+                     {"jobs", options.jobs > 0 ? options.jobs : usable_cores()},
+                     {"wall_seconds", std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()},
+                     {"cells", summary}};
+    write_file(config.build_dir + "/lib/summary.json", document.dump(1));
     std::string missing;
     for (const auto& line : left_out)
         missing += line + "\n";

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "characterise/point.hpp"
 #include "common/error.hpp"
+#include "common/numbers.hpp"
 
 #include <cmath>
 #include <fmt/format.h>
@@ -115,16 +116,7 @@ PointResult read_point(const std::vector<std::string>& lines, const PointRequest
     if (!found)
         throw Error(request.tag + ": no result line");
 
-    std::istringstream stream(found->substr(prefix.size()));
-    std::vector<double> values;
-    std::string token;
-    while (stream >> token) {
-        char* end = nullptr;
-        double value = std::strtod(token.c_str(), &end);
-        if (end == token.c_str() || *end != '\0' || !std::isfinite(value))
-            throw Error(request.tag + ": non-numeric value '" + token + "'");
-        values.push_back(value);
-    }
+    std::vector<double> values = parse_numbers(found->substr(prefix.size()), request.tag);
     if (values.size() != kValues)
         throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)",
                                 request.tag, values.size(), kValues));

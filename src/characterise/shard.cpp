@@ -6,6 +6,7 @@
 #include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/numbers.hpp"
 #include "spice/session.hpp"
 
 #include <algorithm>
@@ -634,15 +635,7 @@ json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Ses
         for (const auto& line : lines)
             if (line.rfind(prefix, 0) == 0) {
                 seen = true;
-                std::istringstream stream(line.substr(prefix.size()));
-                std::string token;
-                while (stream >> token) {
-                    char* end = nullptr;
-                    double value = std::strtod(token.c_str(), &end);
-                    if (end == token.c_str() || *end != '\0' || !std::isfinite(value))
-                        throw Error(tag + ": non-numeric value '" + token + "'");
-                    values.push_back(value);
-                }
+                values = parse_numbers(line.substr(prefix.size()), tag);
             }
         if (!seen)
             throw Error(tag + ": no result line");

@@ -4,6 +4,7 @@
 #include "corners/pairing.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
+#include "common/numbers.hpp"
 #include "liberty/parser.hpp"
 #include "spice/session.hpp"
 
@@ -44,14 +45,6 @@ std::vector<std::string> split_words(const std::string& text)
     return words;
 }
 
-bool read_number(const std::string& text, double& value)
-{
-    if (text.empty())
-        return false;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    return end == text.c_str() + text.size() && std::isfinite(value);
-}
 
 std::string number(double value)
 {
@@ -389,7 +382,7 @@ std::vector<Idsat> read_points(const Output& output, const std::vector<Point>& p
             throw Error(where.str() + ": malformed result line: " + line);
 
         double index_value = 0.0;
-        if (!read_number(words[2], index_value) || index_value < 0 ||
+        if (!parse_number(words[2], index_value) || index_value < 0 ||
             index_value >= double(points.size()) || index_value != std::floor(index_value))
             throw Error(where.str() + ": result line for unknown point " + words[2]);
         size_t index = size_t(index_value);
@@ -399,8 +392,8 @@ std::vector<Idsat> read_points(const Output& output, const std::vector<Point>& p
                         ", line says " + words[3] + " " + words[4]);
 
         double idsat = 0, vgs = 0, vds = 0, temp = 0;
-        if (!read_number(words[9], idsat) || !read_number(words[10], vgs) ||
-            !read_number(words[11], vds) || !read_number(words[12], temp))
+        if (!parse_number(words[9], idsat) || !parse_number(words[10], vgs) ||
+            !parse_number(words[11], vds) || !parse_number(words[12], temp))
             throw Error(where.str() + ": non-numeric value in result line: " + line);
         if (!same(vgs, point.vdd) || !same(vds, point.vdd))
             throw Error(where.str() + ": |Vgs| " + number(vgs) + " V and |Vds| " + number(vds) +

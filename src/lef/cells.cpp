@@ -2,6 +2,7 @@
 // cells.cpp  cell areas from the cell LEF
 // ---------------------------------------------------------------------------
 #include "lef/cells.hpp"
+#include "common/numbers.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 
@@ -58,11 +59,7 @@ std::vector<Token> tokenise(const std::string& text, const std::string& path)
 
 bool parse_length(const std::string& text, double& value)
 {
-    if (text.empty())
-        return false;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    return end == text.c_str() + text.size() && std::isfinite(value) && value > 0.0;
+    return parse_number(text, value) && value > 0.0;
 }
 
 }  // namespace

@@ -2,6 +2,7 @@
 // models.cpp  device corner sections and the corner switch
 // ---------------------------------------------------------------------------
 #include "spice/models.hpp"
+#include "common/numbers.hpp"
 #include "common/files.hpp"
 
 #include <fmt/format.h>
@@ -84,14 +85,6 @@ bool is_name(const std::string& text)
     return true;
 }
 
-bool plain_number(const std::string& text, double& value)
-{
-    if (text.empty())
-        return false;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    return end == text.c_str() + text.size() && std::isfinite(value);
-}
 
 // `.param a = 1.0 b=2` -> {a, 1.0}, {b, 2}
 std::vector<ModelParam> read_params(const std::string& body, const Location& where)
@@ -119,7 +112,7 @@ std::vector<ModelParam> read_params(const std::string& body, const Location& whe
         if (!is_name(name))
             throw Error(where.str() + ": bad .param name '" + name + "'");
         double value = 0.0;
-        if (!plain_number(text, value))
+        if (!parse_number(text, value))
             throw Error(where.str() + ": .param " + name + " is not a plain number ('" + text + "')");
         params.push_back({name, value, where});
     }

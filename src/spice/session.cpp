@@ -75,12 +75,15 @@ Session::Session(const std::string& run_dir, const std::string& deck_name) : run
     signal(SIGPIPE, SIG_IGN);
 
     log_.open(run_dir + "/session.ctl");
+    log_ << "* dapath session on " << deck_name << "\n.control\n";
     stdout_log_.open(run_dir + "/ngspice.out");
     run({"set num_threads=1"});
 }
 
 Session::~Session()
 {
+    log_ << ".endc\n";
+    log_.close();
     if (to_child_ >= 0) {
         const char quit[] = "quit\n";
         ssize_t ignored = write(to_child_, quit, sizeof quit - 1);
