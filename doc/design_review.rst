@@ -17,7 +17,7 @@ failing case in short, its severity, the fix in dapath, and the test or run
 that covers it. A finding whose part is not built yet names its row on
 ``signoff/pending``.
 
-Figures quoted below come from run ``20261219T213331Z-ebfbdc0`` (the library
+Figures quoted below come from run ``20261219T214423Z-87e8a1b`` (the library
 of record) unless another run is named.
 
 2 Ordinary operation
@@ -46,8 +46,8 @@ The table below covers the ordinary-operation findings.
        largest slew into an output (xor2_1, 15% late before any model
        error). ``report_checks`` JSON carries no edge or arc.
      - Columns K, W and D set the side state and disable arcs that do not
-       match it; the bare arc too (case S1).
-     - Not built: ``plan:command:correlate``, ``plan:correlate:bare_arc``.
+       match it.
+     - Not built: ``plan:command:correlate``.
    * - O3
      - serious
      - A session that reads only SDF loses the wires, and SDF rounds to
@@ -160,7 +160,8 @@ characterisation report under ``reports/``.
        against 3,000.
      - Arcs without ``when`` reuse the states already run, one unseen
        draw per arc serves its four tables, budgets are counts.
-     - Record run: 4,365 transients for three cells at six corners.
+     - Record run: 4,365 transients and 223 core-seconds for three cells
+       at six corners.
    * - B2
      - serious
      - 72 path decks at 11.3 s each exceed the path budget.
@@ -170,26 +171,32 @@ characterisation report under ``reports/``.
      - serious
      - Four fault copies at the path budget add 37 minutes on 2 cores.
      - Each fault command runs one corner and only what its catch needs.
-     - The one fault planted so far builds and runs ``dapath corners`` on
-       one supply family; its time is in the report.
+     - The one fault planted so far builds the patched copy and runs
+       ``dapath corners`` on one supply family. signoff's ``faults`` check
+       took 73 s on 8 cores and 90 s under ``taskset -c 0,1``, both
+       copies included.
    * - B4
      - serious
      - Whole CI came to about 247 minutes on 2 cores.
      - CI rebuilds a fixed sample and compares it with the committed
        library of record.
-     - CI time on 2 cores in the report.
+     - Whole CI on a fresh clone: 145 s on 8 cores and 267 s under
+       ``taskset -c 0,1``, with the Debian packages installed (the
+       characterisation report under ``reports/``).
    * - B5
      - minor
      - Kept plots grow a constraint shard to 8 GB.
      - ``destroy all`` after every point.
-     - Every point's commands end with ``destroy all``; the largest
-       ngspice resident size is in each shard's ``result.json``.
+     - Every point's commands end with ``destroy all``. The largest
+       ngspice resident size over the 42 shards of the record run was
+       23 MB (``ngspice_max_rss_kb`` in each shard's ``result.json``).
 
 5 Second review
 ===============
 
 The cases below came from reading the plan and the specification. Each was
-checked against what dapath builds now.
+checked against what dapath builds now, and cases S1 and S2 were run in
+OpenSTA on the kit's typical Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -203,18 +210,26 @@ checked against what dapath builds now.
      - The arc without ``when`` stays enabled in columns K, W and D, so
        OpenSTA times the slowest state while the deck runs another one, and
        the difference is blamed on the table.
-     - Holds for the plan. Columns K, W and D must also disable the bare
-       arc between the same pins wherever a conditional arc matches the
-       deck's state.
-     - Not built: ``plan:correlate:bare_arc``.
+     - Wrong for the delay in OpenSTA 3.1.0. With the side pins set by
+       ``set_case_analysis``, the arc without ``when`` is disabled by
+       constant and the delay is the chosen state's (a221oi_1 C1 to Y,
+       0.25658 ns against 0.31822 ns for the bare arc). The output slew,
+       though, stays the largest over every arc into Y until the
+       non-matching conditional arcs and the side-pin arcs are disabled,
+       which the plan already requires for columns K, W and D.
+     - ``tcl/probes/bare_arc.tcl`` and the probe report under
+       ``reports/``.
    * - S2
      - One OpenSTA session per corner and column cannot hold the side
        states of paths that share a cell; a later case setting replaces an
        earlier one.
-     - Holds for the plan. Each path's settings are applied alone, the path
-       is reported, its SDF written and read back, and the settings
-       removed before the next path.
-     - Not built: ``plan:correlate:per_path``.
+     - Holds. Both inputs of one nand2_1 set to 1 leave no path from
+       either, while each path's settings applied alone, reported and
+       removed time both paths. Each path's settings and disables are
+       applied alone, the path is reported, its SDF written and read back,
+       and the settings removed before the next path.
+     - ``tcl/probes/shared_cell.tcl``; not built:
+       ``plan:correlate:per_path``.
    * - S3
      - The plan lets a class of arcs carry a bound of up to twice 5% or
        2 ps, which would let a missing table ship.

@@ -33,6 +33,18 @@ Pin capacitance is the input source's charge over the swing. Leakage is the supp
 
 `lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files.
 
+### 1.4 Coverage
+
+The table below gives what the library of record holds, from run `20261219T214423Z-87e8a1b` and signoff's checks of that library. The unseen-point error is the worst over all arcs and corners of the cell, with the bound at 5% or 2 ps. The median error against the kit's tables, judged by signoff per corner over every cell, lies between 3.93% (slow_1p08V_125C) and 5.19% (fast_1p32V_m40C), with the bound at 25%.
+
+| cell | arc type | corners | worst unseen-point error |
+|---|---|---|---|
+| sg13g2_inv_1 | combinational, negative unate | 6 | 3.98% (fast_1p32V_m40C) |
+| sg13g2_nand2_1 | combinational, negative unate | 6 | 3.78% (fast_1p32V_m40C) |
+| sg13g2_buf_8 | combinational, positive unate | 6 | 3.93% (typ_1p50V_25C) |
+
+The other five cells of the first release are not characterised yet and stand on `signoff/pending`. The per-corner figures and costs are in `reports/characterisation.md`.
+
 ## 2 Use
 
 These two commands are all that a fresh Debian machine with the kit and tools needs, run from the repository root as root. The first sets up and runs the main job, `dapath run` with the default configuration. The second sets up and runs the tests, as CI does.
@@ -75,6 +87,8 @@ The repository is laid out as follows.
 | `decks/` | ngspice deck templates |
 | `lib/` | library of record |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | unit tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` |
+| `tcl/` | OpenSTA scripts (`probes/` for the review cases) |
+| `tests/` | unit tests, `cases/` (inputs written here), `faults/` (planted bugs) |
 | `doc/` | design review table |
-| `reports/` | measured runs |
+| `reports/` | measured runs, each naming its run |
+| `scripts/` | set-up, run, test and report generator |
