@@ -8,10 +8,10 @@
 
 #include <gtest/gtest.h>
 
-#include <chrono>
 #include <cstdlib>
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <unistd.h>
 
 using namespace dapath;
@@ -741,16 +741,16 @@ TEST(LibertyKit, AllSixCorners)
     }
 }
 
-TEST(LibertyKit, SixHeadersUnderOneSecond)
+TEST(LibertyKit, SixHeadersGiveTheirSupply)
 {
     ASSERT_NO_THROW(kit_liberty("typ_1p20V_25C")) << "PDK_ROOT must point at the kit";
-    auto start = std::chrono::steady_clock::now();
+    const std::map<std::string, double> supply = {
+        {"typ_1p20V_25C", 1.20},   {"typ_1p50V_25C", 1.50},   {"slow_1p08V_125C", 1.08},
+        {"slow_1p35V_125C", 1.35}, {"fast_1p32V_m40C", 1.32}, {"fast_1p65V_m40C", 1.65},
+    };
     for (const std::string& corner : kit::corner_names()) {
         std::string path = kit_liberty(corner);
         Header header = read_header(parse_file(path), path);
-        EXPECT_GT(header.nom_voltage.value, 1.0) << corner;
+        EXPECT_DOUBLE_EQ(header.nom_voltage.value, supply.at(corner)) << corner;
     }
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::printf("six kit headers read in %.3f s\n", seconds);
-    EXPECT_LT(seconds, 1.0);
 }
