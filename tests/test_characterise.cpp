@@ -287,6 +287,16 @@ TEST(ResultLine, UnsettledOutputIsFlagged)
     EXPECT_FALSE(result.settled);
 }
 
+TEST(ResultLine, SettlingJustPastTwoPercent)
+{
+    // 2% of 1.2 V is 24 mV below the rail
+    std::string at_limit = line(), past_limit = line();
+    at_limit.replace(at_limit.find(" 1.199 "), 7, " 1.1761 ");
+    past_limit.replace(past_limit.find(" 1.199 "), 7, " 1.1759 ");
+    EXPECT_TRUE(read_point({at_limit}, request(), Thresholds{}, {1.2, 25}).settled);
+    EXPECT_FALSE(read_point({past_limit}, request(), Thresholds{}, {1.2, 25}).settled);
+}
+
 TEST(ResultLine, RampSpansTheSlewThresholds)
 {
     Thresholds thresholds;

@@ -241,3 +241,42 @@ TEST(Shard, MissingOrGarbledSpecFails)
     EXPECT_ANY_THROW(run_shard(dir));
     fs::remove_all(dir);
 }
+
+TEST(Shard, LeakageStateMustFixOneAssignment)
+{
+    ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);
+    spec.kind = "leakage";
+    spec.cell = "sg13g2_nand2_1";
+    spec.ports = {"Y", "A", "B", "VDD", "VSS"};
+    spec.inputs = {"A", "B"};
+    spec.functions = {{"Y", "!(A*B)"}};
+    spec.arcs.clear();
+
+    spec.leakage_when = {"A"};
+    std::string failure = failure_of(spec, "leakage_two");
+    EXPECT_NE(failure.find("fixes 2"), std::string::npos) << failure;
+
+    spec.leakage_when = {"A&!A"};
+    failure = failure_of(spec, "leakage_none");
+    EXPECT_NE(failure.find("fixes 0"), std::string::npos) << failure;
+}
+
+TEST(Shard, LeakageOfTheInverterAtTypical)
+{
+    ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);
+    spec.kind = "leakage";
+    spec.arcs.clear();
+    spec.leakage_when = {"A&!Y", "!A&Y"};
+    std::string dir = shard_folder("leakage");
+    write_file(dir + "/shard.json", to_json(spec).dump());
+    ASSERT_EQ(run_shard(dir), 0) << read_file(dir + "/result.json");
+    json corner = json::parse(read_file(dir + "/result.json")).at("corners").at(0);
+    ASSERT_EQ(corner.at("states").size(), 2u);
+    double high = corner.at("states").at(0).at("power"), low = corner.at("states").at(1).at("power");
+    // tens of picowatts for a 1.86 um inverter, and the average of the two
+    EXPECT_GT(high, 1e-12);
+    EXPECT_LT(high, 1e-9);
+    EXPECT_GT(low, 1e-12);
+    EXPECT_NEAR(corner.at("average").get<double>(), 0.5 * (high + low), 1e-18);
+    fs::remove_all(dir);
+}
