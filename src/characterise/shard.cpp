@@ -144,7 +144,7 @@ std::string replace_all(std::string text, const std::string& from, const std::st
 
 std::string render(const std::string& template_name, const std::map<std::string, std::string>& fields)
 {
-    std::string text = read_file(std::string(DAPATH_SOURCE_DIR) + "/decks/" + template_name);
+    std::string text = read_file(deck_template(template_name));
     for (const auto& [key, value] : fields)
         text = replace_all(text, "{{" + key + "}}", value);
     if (text.find("{{") != std::string::npos)
@@ -599,6 +599,9 @@ json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Ses
 {
     json states = json::array();
     double sum = 0;
+    std::map<std::string, Function> functions;
+    for (const auto& [pin, text] : spec.functions)
+        functions.emplace(pin, Function(text));
     for (const auto& when : spec.leakage_when) {
         // the input assignment that satisfies `when`, outputs from the functions
         Function condition(when);
@@ -607,8 +610,8 @@ json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Ses
             Assignment values;
             for (size_t bit = 0; bit < spec.inputs.size(); ++bit)
                 values[spec.inputs[bit]] = (code >> (spec.inputs.size() - 1 - bit)) & 1;
-            for (const auto& [pin, text] : spec.functions)
-                values[pin] = Function(text).evaluate(values);
+            for (const auto& [pin, function] : functions)
+                values[pin] = function.evaluate(values);
             if (condition.evaluate(values))
                 matches.push_back(values);
         }

@@ -69,6 +69,11 @@ void write_file(const std::string& path, const std::string& text)
     std::filesystem::rename(temporary, target);
 }
 
+std::string deck_template(const std::string& name)
+{
+    return std::string(DAPATH_SOURCE_DIR) + "/decks/" + name;
+}
+
 std::string read_file(const std::string& path)
 {
     std::ifstream in(path, std::ios::binary);

@@ -16,4 +16,7 @@ std::string run_name();
 void write_file(const std::string& path, const std::string& text);
 std::string read_file(const std::string& path);
 
+// A deck template of the source tree's decks/ folder.
+std::string deck_template(const std::string& name);
+
 }  // namespace dapath

@@ -279,7 +279,7 @@ std::string direct_deck(const std::string& template_text, const std::string& tem
 
 std::string idsat_template_path()
 {
-    return std::string(DAPATH_SOURCE_DIR) + "/decks/idsat.sp";
+    return deck_template("idsat.sp");
 }
 
 void require_ngspice()

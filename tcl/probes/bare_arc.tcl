@@ -2,17 +2,8 @@
 # bare_arc.tcl  a221oi C1 to Y arc choice under case analysis
 # ---------------------------------------------------------------------------
 
-set here    [file dirname [info script]]
-set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-
-read_liberty $liberty
-read_verilog $here/bare_arc.v
-link_design  bare_arc
-report_units
-
-# stimulus
-set_input_transition 0.12 [all_inputs]
-set_load             0.03 [get_ports y]
+source [file join [file dirname [info script]] design.tcl]
+load_probe bare_arc
 
 # Side state A1=A2=B1=B2=0 is used because its C1 fall to Y rise delay is
 # well below that of the arc without when, so the two cannot be confused.

@@ -2,17 +2,8 @@
 # shared_cell.tcl  two side states through one nand2
 # ---------------------------------------------------------------------------
 
-set here    [file dirname [info script]]
-set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-
-read_liberty $liberty
-read_verilog $here/shared_cell.v
-link_design  shared_cell
-report_units
-
-# stimulus
-set_input_transition 0.12 [all_inputs]
-set_load             0.03 [get_ports y]
+source [file join [file dirname [info script]] design.tcl]
+load_probe shared_cell
 
 proc show { step from } {
   puts "=== step $step from $from"

@@ -25,6 +25,7 @@ sta -no_init -no_splash -exit tcl/probes/shared_cell.tcl
 
 | file | contents |
 |---|---|
+| `tcl/probes/design.tcl` | reads the kit Liberty and a probe netlist, sets the input slew and load |
 | `tcl/probes/bare_arc.v` | module bare_arc, one sg13g2_a221oi_1 (U1) |
 | `tcl/probes/bare_arc.tcl` | case 1, steps 0 and a to h |
 | `tcl/probes/shared_cell.v` | module shared_cell, one sg13g2_nand2_1 (U5) |
