@@ -1,20 +1,24 @@
 * dapath leakage deck: {{CELL}}
-*
-* Every input is a DC source. The session sets each state with alter and
-* runs an operating point. To replay a session: ngspice leakage.sp, then
-* `source session.ctl`.
+* ---------------------------------------------------------------------------
+* leakage.sp  static supply current of one cell
+* ---------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 
 .param vdd=1.2
 
+* supplies
 VDD   VDD 0 {vdd}
 VSS   VSS 0 0
+
+* inputs, set per state with alter
 {{INPUT_SOURCES}}
 XDUT  {{PORTS}} {{CELL}}
 
+* temperature probe
 BTEMP tk 0 V=temper
 RTEMP tk 0 1meg
 
+* replay with `source session.ctl` after loading this deck
 .end

@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import sys
 
 
@@ -14,6 +15,27 @@ def read_json(path):
             return json.load(handle)
     except (OSError, ValueError) as error:
         sys.exit(f"report: {path}: {error}")
+
+
+def field(row, index, name, path):
+    if name not in row:
+        sys.exit(f"report: {path}: cell row {index} ({row.get('corner', '?')} {row.get('cell', '?')}) "
+                 f"has no field {name}")
+    return row[name]
+
+
+def number_field(row, index, name, path):
+    value = field(row, index, name, path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        sys.exit(f"report: {path}: cell row {index}: {name} is not a finite number: {value!r}")
+    return value
+
+
+def text_field(row, index, name, path):
+    value = field(row, index, name, path)
+    if not isinstance(value, str) or not value.strip():
+        sys.exit(f"report: {path}: cell row {index}: {name} is not a text: {value!r}")
+    return value.replace("|", "\\|")
 
 
 def main():
@@ -44,15 +66,24 @@ def main():
     lines.append("## 1 Cells and corners")
     lines.append("")
     lines.append("Each row is one cell at one corner of the library of record. Transients count every "
-                 "ngspice `tran` of its shards, pilots and halving reruns included. The unseen-point error "
-                 "is the worst of the five points per arc over all four timing tables, signed as table "
-                 "less ngspice.")
+                 "ngspice `tran` of its shards, pilots and halving reruns included. Both error columns "
+                 "judge the five unseen points per arc over all four timing tables. The first gives the "
+                 "entry with the largest percent error, signed as table less ngspice. The second gives "
+                 "the largest ratio of an error to its bound, the greater of 5% of the value and 2 ps, "
+                 "and a ratio above 1 misses the bound.")
     lines.append("")
-    lines.append("| corner | cell | written | grids (pin slews x loads) | transients | core s | ms a transient | worst unseen error % |")
-    lines.append("|---|---|---|---|---:|---:|---:|---:|")
+    lines.append("| corner | cell | written | grids (pin slews x loads) | transients | core s | ms a transient "
+                 "| worst unseen % | worst unseen error / bound |")
+    lines.append("|---|---|---|---|---:|---:|---:|---|---|")
     total_transients = 0
     total_seconds = 0.0
-    for row in summary["cells"]:
+    for index, row in enumerate(summary["cells"]):
+        percent = number_field(row, index, "worst_unseen_percent", arguments.summary)
+        percent_where = text_field(row, index, "worst_unseen_percent_where", arguments.summary)
+        over_bound = number_field(row, index, "worst_unseen_over_bound", arguments.summary)
+        over_bound_where = text_field(row, index, "worst_unseen_over_bound_where", arguments.summary)
+        if over_bound < 0:
+            sys.exit(f"report: {arguments.summary}: cell row {index}: worst_unseen_over_bound is negative")
         transients = row["transients"]
         seconds = row["core_seconds"]
         total_transients += transients
@@ -60,9 +91,9 @@ def main():
         per = 1000.0 * seconds / transients if transients else float("nan")
         lines.append(f"| {row['corner']} | {row['cell']} | {'yes' if row['written'] else 'no'} | "
                      f"{', '.join(row.get('grids', []))} | {transients} | {seconds:.1f} | {per:.0f} | "
-                     f"{row['worst_unseen_percent']:+.2f} |")
+                     f"{percent:+.2f} ({percent_where}) | {over_bound:.2f} ({over_bound_where}) |")
     lines.append(f"| all | | | | {total_transients} | {total_seconds:.1f} | "
-                 f"{1000.0 * total_seconds / max(total_transients, 1):.0f} | |")
+                 f"{1000.0 * total_seconds / max(total_transients, 1):.0f} | | |")
     lines.append("")
 
     # kit median

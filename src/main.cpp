@@ -7,36 +7,30 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "corners/pairing.hpp"
+#include "record/record.hpp"
 
 #include <CLI/CLI.hpp>
 #include <filesystem>
 #include <iostream>
-#include <sstream>
+#include <optional>
 
 namespace {
 
-std::vector<std::string> split_list(const std::string& text)
-{
-    std::vector<std::string> items;
-    std::stringstream stream(text);
-    std::string item;
-    while (std::getline(stream, item, ','))
-        if (!item.empty())
-            items.push_back(item);
-    return items;
-}
-
 struct Common {
     std::string config = "dapath.toml";
+    std::optional<std::string> jobs_given;
+    std::optional<std::string> corners_given;
+
+    // checked against the configuration
+    std::vector<std::string> corners;
     int jobs = 0;
-    std::string corners;
 };
 
 void add_common(CLI::App* command, Common& common)
 {
     command->add_option("--config", common.config, "configuration file")->capture_default_str();
-    command->add_option("-j", common.jobs, "workers (default: one a core)");
-    command->add_option("--corners", common.corners, "comma-separated corner names");
+    command->add_option("-j", common.jobs_given, "workers, at least 1 (default: one a core)");
+    command->add_option("--corners", common.corners_given, "comma-separated corner names");
 }
 
 int corners_step(const dapath::Config& config, const Common& common)
@@ -44,7 +38,7 @@ int corners_step(const dapath::Config& config, const Common& common)
     dapath::corners::Options options;
     options.out_dir = config.build_dir + "/corners";
     options.run_dir = config.build_dir + "/runs/corners";
-    options.corners = common.corners.empty() ? config.corners : split_list(common.corners);
+    options.corners = common.corners;
     return dapath::corners::run(options);
 }
 
@@ -53,7 +47,7 @@ int characterise_step(const dapath::Config& config, const Common& common, bool s
 {
     dapath::characterise::Options options;
     options.config = config;
-    options.corners = split_list(common.corners);
+    options.corners = common.corners;
     options.sample = sample;
     options.jobs = common.jobs;
     options.jobs_file = jobs_file;
@@ -108,11 +102,22 @@ int main(int argc, char** argv)
             }
 
         dapath::Config config = dapath::read_config(common.config);
+        common.corners = dapath::select_corners(config, common.corners_given);
+        common.jobs = dapath::select_jobs(common.jobs_given);
+
         if (corners->parsed())
             return corners_step(config, common);
         if (characterise->parsed())
             return characterise_step(config, common, sample, jobs_file, collect);
         if (run->parsed()) {
+            dapath::record::Sources record_sources;
+            record_sources.built = config.build_dir + "/lib";
+            if (record) {
+                if (sample)
+                    throw dapath::Error("--record needs the whole library, not the sample");
+                dapath::record::check_plan(record_sources, config.cells, common.corners);
+            }
+
             std::cerr << "run " << dapath::run_name() << "\n";
             int status = corners_step(config, common);
             if (status != 0) {
@@ -120,19 +125,15 @@ int main(int argc, char** argv)
                 return status;
             }
             status = characterise_step(config, common, sample, "", false);
-            if (status != 0)
+            if (status != 0 && !(record && status == 1))
                 return status;
             if (record) {
-                if (sample)
-                    throw dapath::Error("--record needs the whole library, not the sample");
-                std::filesystem::remove_all("lib");
-                std::filesystem::copy(config.build_dir + "/lib", "lib", std::filesystem::copy_options::recursive);
-                std::filesystem::remove("lib/summary.json");
-                std::filesystem::remove("lib/left_out.txt");
-                std::cerr << "dapath run: library of record copied to lib/\n";
+                auto files = dapath::record::record_library(record_sources);
+                std::cerr << "dapath run: " << files.size() << " files of run " << dapath::run_name()
+                          << " swapped into lib/ as the library of record\n";
             }
             std::cerr << "dapath run: place, paths, wireloads and correlate are not built yet\n";
-            return 0;
+            return status;
         }
     } catch (const dapath::Error& error) {
         std::cerr << "dapath: " << error.what() << "\n";

@@ -306,24 +306,6 @@ TEST(ResultLine, RampSpansTheSlewThresholds)
 }
 
 // ---------------------------------------------------------------------------
-// configuration
-// ---------------------------------------------------------------------------
-
-TEST(Configuration, RepositoryDefaultReads)
-{
-    Config config = read_config(std::string(DAPATH_TEST_DIR) + "/../dapath.toml");
-    EXPECT_EQ(config.corners.size(), 6u);
-    EXPECT_FALSE(config.cells.empty());
-    EXPECT_EQ(config.unseen_points, 5);
-}
-
-TEST(Configuration, UnknownKeyAndMissingFileFail)
-{
-    EXPECT_THROW(read_config(std::string(DAPATH_TEST_DIR) + "/cases/config/unknown_key.toml"), Error);
-    EXPECT_THROW(read_config(std::string(DAPATH_TEST_DIR) + "/cases/config/missing.toml"), Error);
-}
-
-// ---------------------------------------------------------------------------
 // run names
 // ---------------------------------------------------------------------------
 

@@ -5,6 +5,7 @@
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "corners/pairing.hpp"
+#include "spice/deck.hpp"
 #include "spice/models.hpp"
 
 #include <gtest/gtest.h>
@@ -382,26 +383,93 @@ TEST(CornerOrder, FamiliesNeedBothNeighbours)
 // Deck and result lines
 // ---------------------------------------------------------------------------
 
+TEST(DeckTemplate, FillsEveryField)
+{
+    EXPECT_EQ(spice::fill_template("* {{A}}\nR1 {{B_2}} 0 {{A}}\n", "t.sp", {{"A", "x"}, {"B_2", "n1"}}),
+              "* x\nR1 n1 0 x\n");
+}
+
+TEST(DeckTemplate, InsertsValuesUnscanned)
+{
+    EXPECT_EQ(spice::fill_template("V1 a 0 {{A}}\n", "t.sp", {{"A", "{{B}} {vdd}"}}), "V1 a 0 {{B}} {vdd}\n");
+}
+
+TEST(DeckTemplate, RefusesAnUnfilledField)
+{
+    std::string message = error_of([] {
+        spice::render_deck("idsat.sp", {{"SECTION", "mos_ss"}, {"VDD", "1.08"}, {"TEMP", "125"}});
+    });
+    EXPECT_TRUE(contains(message, "idsat.sp:")) << message;
+    EXPECT_TRUE(contains(message, "{{CONTROL}} not filled")) << message;
+
+    message = error_of([] { spice::fill_template("* one\nR1 {{NODE}} 0 1k\n", "t.sp", {}); });
+    EXPECT_TRUE(contains(message, "t.sp:2")) << message;
+}
+
+TEST(DeckTemplate, RefusesAFieldTheTemplateLacks)
+{
+    std::string message = error_of([] {
+        spice::render_deck("idsat.sp",
+                           {{"SECTION", "mos_ss"}, {"VDD", "1.08"}, {"TEMP", "125"}, {"CONTROL", "op"}, {"LOAD", "1f"}});
+    });
+    EXPECT_TRUE(contains(message, "idsat.sp")) << message;
+    EXPECT_TRUE(contains(message, "LOAD")) << message;
+}
+
+TEST(DeckTemplate, RefusesAMissingTemplate)
+{
+    std::string message = error_of([] { spice::render_deck("no_such_deck.sp", {}); });
+    EXPECT_TRUE(contains(message, "no_such_deck.sp")) << message;
+}
+
+TEST(DeckTemplate, RefusesAGarbledPlaceholder)
+{
+    struct Case {
+        const char* text;
+        const char* says;
+    };
+    for (const Case& item : {Case{"* x\nR1 {{NODE} 0 1k\n", "t.sp:2"},
+                             Case{"* x\nR1 {{NODE\n}} 0 1k\n", "t.sp:2"},
+                             Case{"* x\n\nR1 NODE}} 0 1k\n", "t.sp:3"},
+                             Case{"* x\nR1 {{node}} 0 1k\n", "t.sp:2"},
+                             Case{"* x\nR1 {{}} 0 1k\n", "t.sp:2"}}) {
+        std::string message = error_of([&] { spice::fill_template(item.text, "t.sp", {{"NODE", "n1"}}); });
+        EXPECT_TRUE(contains(message, item.says)) << item.text << ": " << message;
+    }
+}
+
+TEST(DeckTemplate, EveryDeckTakesItsFields)
+{
+    EXPECT_NO_THROW(spice::render_deck("arc.sp", {{"CELL", "sg13g2_inv_1"},
+                                                  {"RELATED", "A"},
+                                                  {"OUTPUT", "Y"},
+                                                  {"STATE", "none"},
+                                                  {"SIDE_SOURCES", "* no side inputs"},
+                                                  {"PORTS", "A VDD VSS Y"}}));
+    EXPECT_NO_THROW(spice::render_deck("leakage.sp",
+                                       {{"CELL", "sg13g2_inv_1"}, {"INPUT_SOURCES", "V_A A 0 0"}, {"PORTS", "A VDD VSS Y"}}));
+}
+
 TEST(IdsatDeck, RendersSectionSupplyTemperatureAndControl)
 {
-    std::string path = idsat_template_path();
-    std::string deck = render_idsat_deck(read_file(path), path, "mos_ss", 1.08, 125.0, {"op", "quit"});
+    std::string deck = render_idsat_deck("mos_ss", 1.08, 125.0, {"op", "quit"});
     EXPECT_TRUE(contains(deck, "\n.lib cornerMOSlv.lib mos_ss\n"));
     EXPECT_TRUE(contains(deck, "\n.param vdd=1.08\n"));
     EXPECT_TRUE(contains(deck, "\n.temp 125\n"));
     EXPECT_TRUE(contains(deck, "\n.control\nop\nquit\n.endc\n"));
     EXPECT_FALSE(contains(deck, "mos_tt"));
+    EXPECT_FALSE(contains(deck, "{{"));
 }
 
-TEST(IdsatDeck, RefusesATemplateWithoutOrWithTwoMarkers)
+TEST(IdsatDeck, SessionLoadsTypicalAndSwitches)
 {
-    std::string text = ".lib cornerMOSlv.lib mos_tt\n.param vdd=1.2\n.control\nop\n.endc\n.end\n";
-    std::string message = error_of([&] { render_idsat_deck(text, "t.sp", "mos_ss", 1.08, 125.0, {}); });
-    EXPECT_TRUE(contains(message, "t.sp: no .temp")) << message;
+    auto sections = spice::read_model_sections(case_path("models_good.lib"));
+    std::string deck = session_deck({{"slow_1p08V_125C", "mos_ss", 1.08, 125.0}}, sections);
+    EXPECT_TRUE(contains(deck, "\n.lib cornerMOSlv.lib mos_tt\n"));
+    EXPECT_TRUE(contains(deck, "\nalterparam vdd=1.08\nreset\noption temp=125\n")) << deck;
 
-    std::string twice = ".lib cornerMOSlv.lib mos_tt\n.param vdd=1.2\n.temp 25\n.temp 27\n.control\n.endc\n";
-    message = error_of([&] { render_idsat_deck(twice, "t.sp", "mos_ss", 1.08, 125.0, {}); });
-    EXPECT_TRUE(contains(message, "t.sp:4")) << message;
+    std::string message = error_of([&] { session_deck({{"hot", "mos_hh", 1.2, 25.0}}, sections); });
+    EXPECT_TRUE(contains(message, "mos_hh")) << message;
 }
 
 std::vector<Point> case_points()
@@ -476,13 +544,11 @@ TEST(CornerSessions, MissingToolIsAnError)
 
 TEST(CornerSessions, NonZeroExitIsRefused)
 {
-    std::string path = idsat_template_path();
     Point point{"typ_1p20V_25C", "mos_tt", 1.2, 25.0};
     auto control = point_commands(0, point, nullptr);
     control.push_back("quit 3");
     Scratch folder("exit");
-    Output output = run_ngspice(folder.path, "idsat.sp",
-                                render_idsat_deck(read_file(path), path, "mos_tt", 1.2, 25.0, control));
+    Output output = run_ngspice(folder.path, "idsat.sp", render_idsat_deck("mos_tt", 1.2, 25.0, control));
     EXPECT_EQ(output.status, 3);
     std::string message = error_of([&] { read_points(output, {point}); });
     EXPECT_TRUE(contains(message, "status 3")) << message;
@@ -492,19 +558,17 @@ TEST(CornerSessions, NonZeroExitIsRefused)
 // match a deck that loads that section and temperature itself.
 TEST(CornerSessions, CornerSwitchMatchesDirectDecks)
 {
-    std::string path = idsat_template_path();
-    std::string text = read_file(path);
     auto sections = spice::read_model_sections(kit::corner_models());
     std::vector<Point> points = {{"first", "mos_ss", 1.08, 125.0},
                                  {"second", "mos_ff", 1.08, 125.0},
                                  {"third", "mos_ss", 1.08, 125.0}};
 
     Scratch folder("switch");
-    Output session = run_ngspice(folder.path, "session.sp", session_deck(text, path, points, sections));
+    Output session = run_ngspice(folder.path, "session.sp", session_deck(points, sections));
     auto switched = read_points(session, points);
 
     for (size_t i = 0; i < points.size(); ++i) {
-        Output direct = run_ngspice(folder.path, "direct" + std::to_string(i) + ".sp", direct_deck(text, path, points[i]));
+        Output direct = run_ngspice(folder.path, "direct" + std::to_string(i) + ".sp", direct_deck(points[i]));
         Point alone = points[i];
         auto value = read_points(direct, {alone}).front();
         EXPECT_NEAR(switched[i].nmos / value.nmos, 1.0, 1e-6) << points[i].label;
@@ -518,15 +582,13 @@ TEST(CornerSessions, CornerSwitchMatchesDirectDecks)
 // read at Vds = VDD.
 TEST(CornerSessions, IdsatMatchesADcSweep)
 {
-    std::string path = idsat_template_path();
-    std::string text = read_file(path);
     auto sections = spice::read_model_sections(kit::corner_models());
 
     std::vector<Point> points;
     for (const auto& section : device_sections())
         points.push_back({"typ_1p20V_25C", section, 1.2, 25.0});
     Scratch folder("sweep");
-    Output session = run_ngspice(folder.path, "session.sp", session_deck(text, path, points, sections));
+    Output session = run_ngspice(folder.path, "session.sp", session_deck(points, sections));
     double paired = read_points(session, points).front().nmos;
 
     std::vector<std::string> control = {
@@ -540,7 +602,7 @@ TEST(CornerSessions, IdsatMatchesADcSweep)
         "echo -n \"@@ sweep \"",
         "print line values",
     };
-    Output sweep = run_ngspice(folder.path, "sweep.sp", render_idsat_deck(text, path, "mos_tt", 1.2, 25.0, control));
+    Output sweep = run_ngspice(folder.path, "sweep.sp", render_idsat_deck("mos_tt", 1.2, 25.0, control));
     ASSERT_EQ(sweep.status, 0) << sweep.err;
 
     double swept = -1.0, temperature = -1.0;

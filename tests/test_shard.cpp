@@ -2,18 +2,15 @@
 // test_shard.cpp  one arc shard in ngspice, end to end
 // ---------------------------------------------------------------------------
 #include "characterise/shard.hpp"
-#include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
-#include "common/numbers.hpp"
+#include "direct.hpp"
 #include "spice/models.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <unistd.h>
-#include <cstdio>
 #include <filesystem>
-#include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
@@ -51,7 +48,7 @@ ShardSpec inverter_shard(const std::string& section_name, double vdd, double tem
     spec.arcs = {arc};
     spec.corners = {corner};
     spec.seed = 3;
-    spec.unseen_points = 2;
+    spec.unseen_points = 5;
     spec.halving_every = 10;
     return spec;
 }
@@ -62,65 +59,6 @@ std::string shard_folder(const std::string& name)
     fs::remove_all(dir);
     fs::create_directories(dir);
     return dir;
-}
-
-struct Direct {
-    double delay_fall = 0;  // input rising
-    double delay_rise = 0;  // input falling
-    double energy_rise = 0; // internal energy of the rising output
-};
-
-// A plain deck that loads the section and temperature directly and runs
-// one point at a fixed 0.1 ps step, as a second simulation.
-Direct direct_inverter(double slew, double load)
-{
-    const double vdd = 1.2, ramp = slew / 0.6, rise_start = 10e-12, fall_start = 3e-9, stop = 6e-9;
-    std::string dir = shard_folder("direct");
-    fs::copy_file(kit::spiceinit(), dir + "/.spiceinit");
-    std::string deck = fmt::format(
-        "* second simulation of one sg13g2_inv_1 point\n"
-        ".lib cornerMOSlv.lib mos_tt\n"
-        ".include sg13g2_stdcell.spice\n"
-        ".temp 25\n"
-        "VDD VDD 0 {vdd}\nVSS VSS 0 0\n"
-        "VIN A 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd} {t2:.6e} {vdd} {t3:.6e} 0)\n"
-        "X1 Y A VDD VSS sg13g2_inv_1\n"
-        "CL Y 0 {load:.6e}\n"
-        ".control\n"
-        "tran 0.1p {stop:.6e}\n"
-        "meas tran dfall trig v(A) val=0.6 rise=1 targ v(Y) val=0.6 fall=1\n"
-        "meas tran drise trig v(A) val=0.6 fall=1 targ v(Y) val=0.6 rise=1\n"
-        "meas tran q integ i(VDD) from={t2:.6e} to={stop:.6e}\n"
-        "meas tran il find i(VDD) at={t2:.6e}\n"
-        "echo @@D $&dfall $&drise $&q $&il\n"
-        ".endc\n.end\n",
-        fmt::arg("vdd", vdd), fmt::arg("t0", rise_start), fmt::arg("t1", rise_start + ramp),
-        fmt::arg("t2", fall_start), fmt::arg("t3", fall_start + ramp), fmt::arg("load", load),
-        fmt::arg("stop", stop));
-    write_file(dir + "/direct.sp", deck);
-    std::string command = "cd '" + dir + "' && PDK=ihp-sg13g2 ngspice -b direct.sp 2>/dev/null";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        throw Error("cannot run ngspice");
-    std::string output;
-    char buffer[4096];
-    while (fgets(buffer, sizeof buffer, pipe))
-        output += buffer;
-    if (pclose(pipe) != 0)
-        throw Error("direct deck: ngspice failed");
-    fs::remove_all(dir);
-
-    auto at = output.find("@@D ");
-    if (at == std::string::npos)
-        throw Error("direct deck: no result line");
-    auto values = parse_numbers(output.substr(at + 4, output.find('\n', at) - at - 4), "direct deck");
-    if (values.size() != 4)
-        throw Error("direct deck: a measurement failed");
-    Direct direct;
-    direct.delay_fall = values[0];
-    direct.delay_rise = values[1];
-    direct.energy_rise = -values[2] * vdd - (-values[3]) * vdd * (stop - fall_start) - load * vdd * vdd;
-    return direct;
 }
 
 // Runs a shard that must fail and returns its corner's failure message.
@@ -167,10 +105,11 @@ TEST(Shard, InverterAtTypicalWritesItsTables)
     for (const auto& check : corner.at("halving"))
         EXPECT_TRUE(check.at("agrees").get<bool>());
     EXPECT_TRUE(arc.at("unseen_passes").get<bool>());
-    EXPECT_EQ(arc.at("unseen").size(), 2u * 4u);
+    EXPECT_EQ(arc.at("unseen").size(), 5u * 4u);
 
     // second simulation of the first unseen point, which the gate reports as
-    // ngspice's value: a swapped edge would differ by far more than 0.5%
+    // ngspice's value: a swapped edge would differ by far more than 0.5%.
+    // Index slews are 20 to 80% of the full ramp.
     double slew = 0, load = 0, reported_fall = 0, reported_rise = 0;
     for (const auto& item : arc.at("unseen")) {
         if (slew == 0) {
@@ -184,15 +123,16 @@ TEST(Shard, InverterAtTypicalWritesItsTables)
         if (item.at("table") == "cell_rise")
             reported_rise = item.at("ngspice");
     }
-    Direct direct = direct_inverter(slew, load);
-    EXPECT_NEAR(reported_fall, direct.delay_fall, std::max(0.005 * direct.delay_fall, 0.2e-12));
-    EXPECT_NEAR(reported_rise, direct.delay_rise, std::max(0.005 * direct.delay_rise, 0.2e-12));
+    const direct::Corner typical{"mos_tt", 1.2, 25};
+    direct::InverterCycle second = direct::inverter_cycle(typical, slew / 0.6, load);
+    EXPECT_NEAR(reported_fall, second.delay_fall, std::max(0.005 * second.delay_fall, 0.2e-12));
+    EXPECT_NEAR(reported_rise, second.delay_rise, std::max(0.005 * second.delay_rise, 0.2e-12));
 
     // rise_power at a grid point against the same energy from the direct deck
     const json& power = arc.at("rise_power");
     size_t i = 1, j = 1;
     double grid_slew = power.at("index_1").at(i), grid_load = power.at("index_2").at(j);
-    Direct at_grid = direct_inverter(grid_slew, grid_load);
+    direct::InverterCycle at_grid = direct::inverter_cycle(typical, grid_slew / 0.6, grid_load);
     double written = power.at("values").at(i).at(j);
     EXPECT_NEAR(written, at_grid.energy_rise, 0.02 * std::fabs(at_grid.energy_rise));
 

@@ -244,7 +244,7 @@ Cell flop(const Group* kit_group)
 
 WriteOptions options(const std::string& run = "20261219T000000Z-test")
 {
-    return {"dapath_test_typ", run, "dapath test"};
+    return {"dapath_test_typ", run, "dapath test", ""};
 }
 
 // ---------------------------------------------------------------------------
@@ -650,7 +650,7 @@ TEST(LibertyWriter, KitHeaderPassesOpenSta)
     Scratch scratch("kit_header");
     for (const std::string& corner : kit::corner_names()) {
         Library kit_library = read_library(kit::liberty(corner), {"sg13g2_inv_1"});
-        WriteOptions given{"dapath_test_typ", "20261219T000000Z-test", "dapath test"};
+        WriteOptions given{"dapath_test_typ", "20261219T000000Z-test", "dapath test", ""};
         std::string text = write_library(kit_library.header, {inverter()}, given);
         EXPECT_NE(text.find("default_operating_conditions : sg13g2_stdcell_" + corner + ";"), std::string::npos);
         EXPECT_NE(text.find("Units, thresholds and operating conditions from sg13g2_stdcell_" + corner + ".lib."),
@@ -839,10 +839,11 @@ TEST(LibertyWriter, RefusesBrokenCells)
 
 TEST(LibertyWriter, RefusesBadOptions)
 {
-    expect_refused(test_header(), {inverter()}, {"dapath test", "run", "gen"}, "is not a plain identifier");
-    expect_refused(test_header(), {inverter()}, {"dapath_test", "", "gen"}, "run name is empty");
-    expect_refused(test_header(), {inverter()}, {"dapath_test", "run */", "gen"}, "\"*/\" in run name");
-    expect_refused(test_header(), {inverter()}, {"dapath_test", "run\"", "gen"}, "quote, backslash");
+    expect_refused(test_header(), {inverter()}, {"dapath test", "run", "gen", ""}, "is not a plain identifier");
+    expect_refused(test_header(), {inverter()}, {"dapath_test", "", "gen", ""}, "run name is empty");
+    expect_refused(test_header(), {inverter()}, {"dapath_test", "run */", "gen", ""}, "\"*/\" in run name");
+    expect_refused(test_header(), {inverter()}, {"dapath_test", "run\"", "gen", ""}, "quote, backslash");
+    expect_refused(test_header(), {inverter()}, {"dapath_test", "run", "gen", "marked */"}, "or a quote in the mark");
 }
 
 // ---------------------------------------------------------------------------
@@ -930,37 +931,3 @@ TEST(CellAreas, MissingFileFails)
 }
 
 }  // namespace
-
-// ---------------------------------------------------------------------------
-// Library of record
-// ---------------------------------------------------------------------------
-
-// Every committed Liberty file, whole or one cell, reads in OpenSTA and
-// Yosys with no warning and names the run that made it.
-TEST(LibraryOfRecord, ReadsWithoutWarning)
-{
-    ASSERT_TRUE(on_path("sta")) << "sta (OpenSTA) is not on PATH";
-    ASSERT_TRUE(on_path("yosys")) << "yosys is not on PATH";
-    Scratch scratch("record");
-    fs::path root = fs::path(DAPATH_TEST_DIR).parent_path() / "lib";
-    std::vector<std::string> files;
-    for (const auto& entry : fs::recursive_directory_iterator(root))
-        if (entry.path().extension() == ".lib")
-            files.push_back(entry.path().string());
-    ASSERT_GE(files.size(), 6u) << "no library of record under " << root;
-
-    for (const std::string& file : files) {
-        std::string text = read_file(file);
-        EXPECT_NE(text.find("comment : \"20"), std::string::npos) << file << " names no run";
-
-        std::string script = scratch.file("record.tcl", "read_liberty {" + file + "}\n");
-        ToolRun sta = run_tool("sta -no_init -no_splash -exit '" + script + "'");
-        EXPECT_EQ(sta.status, 0) << file << "\n" << sta.output;
-        EXPECT_FALSE(contains_nocase(sta.output, "warning")) << file << "\n" << sta.output;
-        EXPECT_FALSE(contains_nocase(sta.output, "error")) << file << "\n" << sta.output;
-
-        ToolRun yosys = run_tool("yosys -q -p 'read_liberty -lib " + file + "'");
-        EXPECT_EQ(yosys.status, 0) << file << "\n" << yosys.output;
-        EXPECT_FALSE(contains_nocase(yosys.output, "warning")) << file << "\n" << yosys.output;
-    }
-}

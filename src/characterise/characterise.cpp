@@ -2,9 +2,11 @@
 // characterise.cpp  shards, workers and the written library
 // ---------------------------------------------------------------------------
 #include "characterise/characterise.hpp"
+#include "characterise/function.hpp"
 #include "characterise/shard.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/folders.hpp"
 #include "common/kit.hpp"
 #include "lef/cells.hpp"
 #include "liberty/library.hpp"
@@ -340,12 +342,17 @@ liberty::Table table_from(const std::string& name, const json& in, double x_scal
     return table;
 }
 
+std::string unseen_place(const std::string& arc_name, const json& at)
+{
+    return fmt::format("{} {} at {:.4g} ns, {:.4g} pF", arc_name, at.at("table").get<std::string>(),
+                       at.at("slew").get<double>() * 1e9, at.at("load").get<double>() * 1e12);
+}
+
 struct CellOutcome {
     bool ok = true;
     std::vector<std::string> reasons;
     liberty::Cell cell;
-    double worst_unseen_percent = 0;
-    std::string worst_unseen_where;
+    std::vector<UnseenFigure> unseen;
     int transients = 0;
     double core_seconds = 0;
     std::vector<std::string> grids;
@@ -353,25 +360,37 @@ struct CellOutcome {
 
 }  // namespace
 
+CellWorst cell_worst(const std::vector<UnseenFigure>& figures)
+{
+    if (figures.empty())
+        throw Error("no unseen-point figures to pick from");
+    std::vector<double> over_bound, percent;
+    for (const auto& figure : figures) {
+        over_bound.push_back(figure.over_bound);
+        percent.push_back(std::fabs(figure.percent));
+    }
+    return {figures[slowest(over_bound)], figures[slowest(percent)]};
+}
+
 int run(const Options& options)
 {
     const Config& config = options.config;
     const auto started = std::chrono::steady_clock::now();
     std::vector<std::string> corners = options.corners.empty() ? config.corners : options.corners;
+    if (options.jobs < 0)
+        throw Error(fmt::format("characterise: {} workers", options.jobs));
 
     std::map<std::string, std::vector<std::string>> cells_at;
     for (const auto& corner : corners) {
         if (options.sample) {
             auto found = config.sample.find(corner);
             if (found == config.sample.end())
-                continue;
+                throw Error(fmt::format("characterise: {} has no [sample] list in {}", corner, config.path));
             cells_at[corner] = found->second;
         } else {
             cells_at[corner] = config.cells;
         }
     }
-    corners.erase(std::remove_if(corners.begin(), corners.end(), [&](const auto& c) { return !cells_at.count(c); }),
-                  corners.end());
     if (corners.empty())
         throw Error("characterise: no corner to run");
 
@@ -380,8 +399,8 @@ int run(const Options& options)
     bool unconfirmed = false;
     for (const auto& corner : corners)
         if (!pairing.count(corner) || !pairing.at(corner).confirmed) {
-            std::cerr << "characterise: pairing of " << corner
-                      << " is unconfirmed; its figures are marked unconfirmed\n";
+            std::cerr << "characterise: pairing of " << corner << " is unconfirmed; its Liberty and summary rows "
+                      << "will carry the mark \"" << kUnconfirmed << "\"\n";
             unconfirmed = true;
         }
 
@@ -471,18 +490,25 @@ int run(const Options& options)
             outcome.grids.push_back(fmt::format("{} {}x{}", shard.related, at.at("index_1").size(),
                                                 at.at("index_2").size()));
             for (const auto& arc : at.at("arcs")) {
-                double percent = arc.at("unseen_worst_percent");
-                if (std::fabs(percent) > std::fabs(outcome.worst_unseen_percent) || outcome.worst_unseen_where.empty()) {
-                    outcome.worst_unseen_percent = percent;
-                    outcome.worst_unseen_where = shard.related + "->" + arc.at("output").get<std::string>() +
-                                                 (arc.at("when").get<std::string>().empty()
-                                                      ? ""
-                                                      : " when " + arc.at("when").get<std::string>());
-                }
+                std::string arc_name = shard.related + "->" + arc.at("output").get<std::string>() +
+                                       (arc.at("when").get<std::string>().empty()
+                                            ? ""
+                                            : " when " + arc.at("when").get<std::string>());
+                const json& bound_at = arc.at("unseen_worst_over_bound_at");
+                const json& percent_at = arc.at("unseen_worst_percent_at");
+                auto figure = [&](const json& entry) {
+                    double model = entry.at("model"), reference = entry.at("ngspice");
+                    Judgement verdict = judge(model, reference);
+                    return UnseenFigure{std::fabs(verdict.error) / verdict.bound, verdict.percent(), verdict.error,
+                                        unseen_place(arc_name, entry)};
+                };
+                UnseenFigure worst = figure(bound_at);
+                outcome.unseen.push_back(worst);
+                outcome.unseen.push_back(figure(percent_at));
                 if (!arc.at("unseen_passes").get<bool>())
                     outcome.reasons.push_back(fmt::format(
-                        "{}: unseen-point error {:.2f}% ({:.2f} ps) past 5% or 2 ps", shard.name, percent,
-                        arc.at("unseen_worst_seconds").get<double>() * 1e12));
+                        "{}: unseen-point error {:+.2f}% ({:+.2f} ps, {:.2f} of the bound) past 5% or 2 ps at {}",
+                        shard.name, worst.percent, worst.seconds * 1e12, worst.over_bound, worst.where));
 
                 liberty::Arc own;
                 own.pin = arc.at("output");
@@ -520,19 +546,25 @@ int run(const Options& options)
 
         // write the cells that passed
         std::vector<liberty::Cell> written;
+        const bool confirmed = pairing.count(corner) && pairing.at(corner).confirmed;
         for (const auto& cell_name : cells_at.at(corner)) {
             CellOutcome& outcome = outcomes.at(cell_name);
-            if (unconfirmed && (!pairing.count(corner) || !pairing.at(corner).confirmed))
-                outcome.reasons.push_back("pairing unconfirmed");
             json row = {{"corner", corner},
                         {"cell", cell_name},
                         {"written", outcome.ok},
+                        {"pairing", confirmed ? "confirmed" : "unconfirmed"},
                         {"transients", outcome.transients},
                         {"core_seconds", outcome.core_seconds},
-                        {"worst_unseen_percent", outcome.worst_unseen_percent},
-                        {"worst_unseen_arc", outcome.worst_unseen_where},
                         {"grids", outcome.grids},
                         {"reasons", outcome.reasons}};
+            if (!outcome.unseen.empty()) {
+                CellWorst worst = cell_worst(outcome.unseen);
+                row["worst_unseen_over_bound"] = worst.by_bound.over_bound;
+                row["worst_unseen_over_bound_percent"] = worst.by_bound.percent;
+                row["worst_unseen_over_bound_where"] = worst.by_bound.where;
+                row["worst_unseen_percent"] = worst.by_percent.percent;
+                row["worst_unseen_percent_where"] = worst.by_percent.where;
+            }
             summary.push_back(row);
             if (!outcome.ok) {
                 left_out.push_back(fmt::format("{}/{}: {}", cell_name, corner,
@@ -547,12 +579,19 @@ int run(const Options& options)
         write_options.library_name = "dapath_sg13g2_" + corner;
         write_options.run_name = run_name();
         write_options.generator = "dapath characterise";
+        if (!confirmed)
+            write_options.mark = kUnconfirmed;
+
+        // the corner's files are swapped in whole
         std::string dir = config.build_dir + "/lib/" + corner;
-        fs::remove_all(dir);
+        std::string fresh = dir + ".new";
+        fs::remove_all(fresh);
+        fs::create_directories(fresh);
         if (!written.empty())
-            write_file(dir + "/dapath_sg13g2_" + corner + ".lib", liberty::write_library(header, written, write_options));
+            write_file(fresh + "/dapath_sg13g2_" + corner + ".lib", liberty::write_library(header, written, write_options));
         for (const auto& cell : written)
-            write_file(dir + "/cells/" + cell.name + ".lib", liberty::write_library(header, {cell}, write_options));
+            write_file(fresh + "/cells/" + cell.name + ".lib", liberty::write_library(header, {cell}, write_options));
+        swap_in(fresh, dir);
     }
 
     json document = {{"run", run_name()},
@@ -567,18 +606,25 @@ int run(const Options& options)
     write_file(config.build_dir + "/lib/left_out.txt", missing);
 
     // summary table
-    std::cerr << fmt::format("{:<18} {:<16} {:>7} {:>10} {:>9} {:>8}\n", "corner", "cell", "written", "transients",
-                             "core s", "unseen %");
-    for (const auto& row : summary)
-        std::cerr << fmt::format("{:<18} {:<16} {:>7} {:>10} {:>9.1f} {:>8.2f}\n", row.at("corner").get<std::string>(),
-                                 row.at("cell").get<std::string>(), row.at("written").get<bool>() ? "yes" : "no",
+    std::cerr << fmt::format("{:<18} {:<16} {:>7} {:>11} {:>10} {:>9} {:>9} {:>9}\n", "corner", "cell", "written",
+                             "pairing", "transients", "core s", "unseen %", "of bound");
+    for (const auto& row : summary) {
+        bool judged = row.contains("worst_unseen_percent");
+        std::cerr << fmt::format("{:<18} {:<16} {:>7} {:>11} {:>10} {:>9.1f} {:>9} {:>9}\n",
+                                 row.at("corner").get<std::string>(), row.at("cell").get<std::string>(),
+                                 row.at("written").get<bool>() ? "yes" : "no", row.at("pairing").get<std::string>(),
                                  row.at("transients").get<int>(), row.at("core_seconds").get<double>(),
-                                 row.at("worst_unseen_percent").get<double>());
+                                 judged ? fmt::format("{:+.2f}", row.at("worst_unseen_percent").get<double>()) : "-",
+                                 judged ? fmt::format("{:.3f}", row.at("worst_unseen_over_bound").get<double>()) : "-");
+    }
     for (const auto& line : left_out)
         std::cerr << "left out: " << line << "\n";
 
-    if (unconfirmed)
+    if (unconfirmed) {
+        std::cerr << "characterise: unconfirmed pairing; the Liberty and summary rows of those corners are written "
+                     "with the mark \"" << kUnconfirmed << "\", and the command exits 2\n";
         return 2;
+    }
     return left_out.empty() ? 0 : 1;
 }
 

@@ -19,8 +19,24 @@ struct Options {
     bool collect = false;              // read run folders left by a jobs file
 };
 
-// Returns 0 when every cell was written at every corner asked for, 1 when
-// any was left out, 2 when a corner's pairing is unconfirmed.
+// Written into the Liberty and summary of a corner whose pairing failed
+constexpr const char* kUnconfirmed = "pairing unconfirmed";
+
+// 0 all written, 1 a cell left out, 2 a pairing unconfirmed
 int run(const Options& options);
+
+// One unseen-point comparison of a cell, as the summary quotes it
+struct UnseenFigure {
+    double over_bound = 0;  // |error| over the larger of 5% and 2 ps
+    double percent = 0;     // signed, table less ngspice
+    double seconds = 0;
+    std::string where;
+};
+
+struct CellWorst {
+    UnseenFigure by_bound;
+    UnseenFigure by_percent;
+};
+CellWorst cell_worst(const std::vector<UnseenFigure>& figures);
 
 }  // namespace dapath::characterise

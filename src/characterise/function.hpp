@@ -12,8 +12,8 @@ namespace dapath::characterise {
 
 using Assignment = std::map<std::string, bool>;
 
-// A parsed Liberty function or `when` string: ! ' * & + | ^ ( ) 1 0 and
-// juxtaposition for AND.
+// Liberty function or `when` string, with ! ' * & + | ^ ( ) 1 0 and
+// juxtaposition for AND
 class Function {
 public:
     Function() = default;
@@ -32,8 +32,7 @@ private:
     std::vector<std::string> names_;
 };
 
-// One way to make an input switch the output: values of the other inputs,
-// and the output edge that a rising input gives.
+// side-input values under which one input switches the output
 struct SideState {
     Assignment side;
     bool output_rises_with_input = false;
@@ -41,23 +40,20 @@ struct SideState {
     std::string label() const;  // "B=1 C=0", or "-" with no side pins
 };
 
-// Every assignment of the side inputs under which `related` switches the
-// output, in ascending binary order of `inputs` less `related`.
+// in ascending binary order of `inputs` less `related`
 std::vector<SideState> sensitising_states(const Function& function,
                                           const std::vector<std::string>& inputs,
                                           const std::string& related);
 
-// The states of `all` that satisfy `when`; throws Error when none does.
+// A `when` that no state satisfies is an error.
 std::vector<SideState> states_for_when(const std::vector<SideState>& all,
                                        const std::string& when,
                                        const std::string& context);
 
-// Index of the largest value, the first of equals; throws Error on an
-// empty list or a value that is not a number.
+// index of the largest value, the first of equals
 size_t slowest(const std::vector<double>& values);
 
-// The sense that the states give: positive_unate, negative_unate or
-// non_unate.
+// positive_unate, negative_unate or non_unate
 std::string sense_of(const std::vector<SideState>& states);
 
 }  // namespace dapath::characterise

@@ -39,7 +39,7 @@ std::vector<std::string> point_commands(const PointRequest& request, const Thres
     const double stop = fall_start + request.timing.settle_fall;
     const double step = request.timing.max_step;
 
-    // output edges: first after the rising input, then after the falling one
+    // output edges
     const bool first_rises = request.output_rises_first;
     const char* edge_first = first_rises ? "rise" : "fall";
     const char* edge_second = first_rises ? "fall" : "rise";

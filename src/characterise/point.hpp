@@ -26,8 +26,7 @@ struct Conditions {
     double temperature = 25.0;
 };
 
-// What a point needs beyond its slew and load: the step and the windows.
-// Times in seconds.
+// step and settling windows, in seconds
 struct Timing {
     double max_step = 1e-12;
     double settle_rise = 1e-9;   // from the start of the rising input ramp
@@ -44,8 +43,8 @@ struct PointRequest {
     Timing timing;
 };
 
-// One result: edge 0 follows the rising input, edge 1 the falling input.
-// Delays and slews in seconds, energies in joules, capacitance in farads.
+// Edge 0 follows the rising input and edge 1 the falling input. Every value
+// is in SI units.
 struct PointResult {
     double delay[2] = {0, 0};
     double slew[2] = {0, 0};
@@ -57,21 +56,18 @@ struct PointResult {
     bool settled = false;
 };
 
-// Full input ramp time for an index slew under the header thresholds.
+// full ramp time of an index slew
 double ramp_time(double slew, const Thresholds& thresholds);
 
-// ngspice commands for one point, ending with the tagged result line and
-// `destroy all`.
+// commands of one point, ending in `destroy all`
 std::vector<std::string> point_commands(const PointRequest& request, const Thresholds& thresholds,
                                         const Conditions& conditions);
 
-// Reads the tagged line of one point. Throws Error for a missing line, a
-// missing or non-numeric value, or a supply or temperature that differs
-// from the session's conditions. The load is needed for the CV^2 term.
+// The request is needed for its load, which sets the CV^2 term.
 PointResult read_point(const std::vector<std::string>& lines, const PointRequest& request,
                        const Thresholds& thresholds, const Conditions& conditions);
 
-// Checks a result line's supply and temperature against the session's.
+// supply and temperature of a result line
 void check_conditions(double supply, double temperature, const Conditions& conditions,
                       const std::string& tag);
 

@@ -7,6 +7,7 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/numbers.hpp"
+#include "spice/deck.hpp"
 #include "spice/session.hpp"
 
 #include <algorithm>
@@ -88,6 +89,12 @@ ShardSpec shard_from_json(const json& in)
     spec.seed = in.at("seed");
     spec.unseen_points = in.at("unseen_points");
     spec.halving_every = in.at("halving_every");
+
+    // the specification's counts, whatever wrote the file
+    if (spec.unseen_points < 5)
+        throw Error(fmt::format("shard {}: unseen_points {} is below 5", spec.name, spec.unseen_points));
+    if (spec.halving_every < 1 || spec.halving_every > 10)
+        throw Error(fmt::format("shard {}: halving_every {} is outside 1 to 10", spec.name, spec.halving_every));
     return spec;
 }
 
@@ -129,28 +136,23 @@ std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& 
     return points;
 }
 
+Worst worst_of(const std::vector<Judgement>& verdicts)
+{
+    if (verdicts.empty())
+        throw Error("no unseen points to judge");
+    std::vector<double> over_bound, percent;
+    for (const auto& verdict : verdicts) {
+        over_bound.push_back(std::fabs(verdict.error) / verdict.bound);
+        percent.push_back(std::fabs(verdict.percent()));
+    }
+    return {slowest(over_bound), slowest(percent)};
+}
+
 namespace {
 
 // ---------------------------------------------------------------------------
-// deck rendering
+// side sources
 // ---------------------------------------------------------------------------
-
-std::string replace_all(std::string text, const std::string& from, const std::string& to)
-{
-    for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-        text.replace(at, from.size(), to);
-    return text;
-}
-
-std::string render(const std::string& template_name, const std::map<std::string, std::string>& fields)
-{
-    std::string text = read_file(deck_template(template_name));
-    for (const auto& [key, value] : fields)
-        text = replace_all(text, "{{" + key + "}}", value);
-    if (text.find("{{") != std::string::npos)
-        throw Error(template_name + ": unfilled field in template");
-    return text;
-}
 
 std::string side_source(const std::string& pin) { return "V_" + pin; }
 
@@ -178,7 +180,7 @@ struct Failure {
 
 class ArcCorner {
 public:
-    ArcCorner(const ShardSpec& spec, const CornerSetup& corner, spice::Session& session, int& point_count)
+    ArcCorner(const ShardSpec& spec, const CornerSetup& corner, spice::Simulator& session, int& point_count)
         : spec_(spec), corner_(corner), session_(session), point_count_(point_count)
     {
     }
@@ -188,7 +190,7 @@ public:
 private:
     const ShardSpec& spec_;
     const CornerSetup& corner_;
-    spice::Session& session_;
+    spice::Simulator& session_;
     int& point_count_;
 
     std::string output_;
@@ -352,7 +354,7 @@ const PointResult& ArcCorner::simulate(size_t state, double x, double y, const s
     ++counts_[kind];
     ++point_count_;
 
-    if (spec_.halving_every > 0 && point_count_ % spec_.halving_every == 0) {
+    if (point_count_ % spec_.halving_every == 0) {
         Timing fine = timing;
         fine.max_step /= 2;
         PointResult halved = run_point(state, x, y, fine, tag + "/halved");
@@ -466,19 +468,15 @@ json ArcCorner::run()
                     bend_x = std::max(bend_x, std::fabs(along_x.error) / along_x.bound);
                     bend_y = std::max(bend_y, std::fabs(along_y.error) / along_y.bound);
                 }
-            bool prefer_x = bend_x >= bend_y;
-            bool room_x = int(xs.size() + add_x.size()) < kMaxAxisPoints;
-            bool room_y = int(ys.size() + add_y.size()) < kMaxAxisPoints;
-            if (prefer_x && room_x)
+            // a point on the other axis cannot straighten this bend
+            bool along_x = bend_x >= bend_y;
+            if (along_x && int(xs.size() + add_x.size()) < kMaxAxisPoints)
                 add_x.insert(xc);
-            else if (!prefer_x && room_y)
-                add_y.insert(yc);
-            else if (room_x)
-                add_x.insert(xc);
-            else if (room_y)
+            else if (!along_x && int(ys.size() + add_y.size()) < kMaxAxisPoints)
                 add_y.insert(yc);
             else
-                misses.push_back({{"slew", xc}, {"load", yc}, {"worst_over_bound", miss.worst}});
+                misses.push_back({{"slew", xc}, {"load", yc}, {"axis", along_x ? "slew" : "load"},
+                                  {"worst_over_bound", miss.worst}});
         }
         if (add_x.empty() && add_y.empty())
             break;
@@ -517,22 +515,20 @@ json ArcCorner::run()
 
         // unseen-point gate on all four tables
         json unseen = json::array();
-        double worst_ratio = 0, worst_percent = 0, worst_seconds = 0;
+        std::vector<Judgement> verdicts;
         for (const auto& [x, y] : points)
             for (int kind = 0; kind < kTableKinds; ++kind) {
                 double model = bilinear(xs, ys, grids[kind], x, y);
                 double reference = value(arc, TableKind(kind), x, y);
                 Judgement verdict = judge(model, reference);
-                double ratio = std::fabs(verdict.error) / verdict.bound;
+                verdicts.push_back(verdict);
                 unseen.push_back({{"table", kTableNames[kind]}, {"slew", x}, {"load", y},
                                   {"model", model}, {"ngspice", reference}, {"within", verdict.within}});
-                if (ratio > worst_ratio) {
-                    worst_ratio = ratio;
-                    worst_percent = verdict.percent();
-                    worst_seconds = verdict.error;
-                }
             }
-        bool passes = worst_ratio <= 1.0;
+        Worst worst = worst_of(verdicts);
+        const Judgement& by_bound = verdicts[worst.by_bound];
+        const Judgement& by_percent = verdicts[worst.by_percent];
+        bool passes = std::all_of(verdicts.begin(), verdicts.end(), [](const Judgement& v) { return v.within; });
         corner_ok = corner_ok && passes;
 
         const auto& kit = spec_.arcs[arc];
@@ -552,9 +548,11 @@ json ArcCorner::run()
                         {"rise_power", table_json(xs, ys, rise_power)},
                         {"fall_power", table_json(xs, ys, fall_power)},
                         {"unseen", unseen},
-                        {"unseen_worst_percent", worst_percent},
-                        {"unseen_worst_seconds", worst_seconds},
-                        {"unseen_worst_over_bound", worst_ratio},
+                        {"unseen_worst_over_bound", std::fabs(by_bound.error) / by_bound.bound},
+                        {"unseen_worst_over_bound_at", unseen.at(worst.by_bound)},
+                        {"unseen_worst_seconds", by_bound.error},
+                        {"unseen_worst_percent", by_percent.percent()},
+                        {"unseen_worst_percent_at", unseen.at(worst.by_percent)},
                         {"unseen_passes", passes}});
     }
 
@@ -595,7 +593,7 @@ json ArcCorner::run()
 // leakage
 // ---------------------------------------------------------------------------
 
-json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Session& session)
+json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Simulator& session)
 {
     json states = json::array();
     double sum = 0;
@@ -671,6 +669,13 @@ double child_seconds()
 
 int run_shard(const std::string& run_dir)
 {
+    return run_shard(run_dir, [](const std::string& dir, const std::string& deck) {
+        return std::make_unique<spice::Session>(dir, deck);
+    });
+}
+
+int run_shard(const std::string& run_dir, const SimulatorOpener& open)
+{
     ShardSpec spec = shard_from_json(json::parse(read_file(run_dir + "/shard.json")));
     auto started = std::chrono::steady_clock::now();
 
@@ -685,7 +690,7 @@ int run_shard(const std::string& run_dir)
                 sources += fmt::format("{:<5} {} 0 0\n", side_source(pin), pin);
         deck_name = "arc.sp";
         write_file(run_dir + "/" + deck_name,
-                   render("arc.sp", {{"CELL", spec.cell},
+                   spice::render_deck("arc.sp", {{"CELL", spec.cell},
                                      {"RELATED", spec.related},
                                      {"OUTPUT", spec.arcs.empty() ? "" : spec.arcs.front().output},
                                      {"STATE", "set per point"},
@@ -696,7 +701,7 @@ int run_shard(const std::string& run_dir)
             sources += fmt::format("{:<5} {} 0 0\n", side_source(pin), pin);
         deck_name = "leakage.sp";
         write_file(run_dir + "/" + deck_name,
-                   render("leakage.sp", {{"CELL", spec.cell}, {"INPUT_SOURCES", sources}, {"PORTS", ports}}));
+                   spice::render_deck("leakage.sp", {{"CELL", spec.cell}, {"INPUT_SOURCES", sources}, {"PORTS", ports}}));
     } else {
         throw Error("shard " + spec.name + ": unknown kind " + spec.kind);
     }
@@ -706,7 +711,8 @@ int run_shard(const std::string& run_dir)
     bool all_ok = true;
     int point_count = 0;
     {
-        spice::Session session(run_dir, deck_name);
+        std::unique_ptr<spice::Simulator> simulator = open(run_dir, deck_name);
+        spice::Simulator& session = *simulator;
         for (const auto& corner : spec.corners) {
             json result;
             try {

@@ -4,7 +4,11 @@
 #pragma once
 
 #include "characterise/point.hpp"
+#include "characterise/table.hpp"
+#include "spice/session.hpp"
 
+#include <functional>
+#include <memory>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
@@ -48,9 +52,21 @@ struct ShardSpec {
 nlohmann::json to_json(const ShardSpec& spec);
 ShardSpec shard_from_json(const nlohmann::json& json);
 
-// Renders the deck, runs the session and writes result.json; returns 0
-// when every corner of the shard produced its tables, 1 otherwise.
+// Opens the simulator of a shard on its rendered deck.
+using SimulatorOpener =
+    std::function<std::unique_ptr<spice::Simulator>(const std::string& run_dir, const std::string& deck_name)>;
+
+// Writes result.json; 0 when every corner of the shard made its tables.
 int run_shard(const std::string& run_dir);
+int run_shard(const std::string& run_dir, const SimulatorOpener& open);
+
+// The unseen point furthest past its bound, and the one of the largest
+// percent, which can differ when the 2 ps bound governs.
+struct Worst {
+    size_t by_bound = 0;
+    size_t by_percent = 0;
+};
+Worst worst_of(const std::vector<Judgement>& verdicts);
 
 // Unseen points: off the grid in both axes, the first in the last
 // interval of both, from a fixed seed.

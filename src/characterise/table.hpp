@@ -8,7 +8,7 @@
 
 namespace dapath::characterise {
 
-// Bounds of plan section 8.2 and section 4.2
+// accuracy bounds
 constexpr double kArcErrorFraction     = 0.05;    // unseen points and probes
 constexpr double kArcErrorSeconds      = 2e-12;
 constexpr double kHalvingFraction      = 0.005;   // timestep halving
@@ -17,21 +17,18 @@ constexpr int    kMaxAxisPoints        = 13;
 
 using Grid = std::vector<std::vector<double>>;  // [index_1][index_2]
 
-// Bilinear lookup as OpenSTA does it: inside the table between the four
-// neighbours, outside it along the end intervals. Both axes must ascend
-// and hold two or more points; throws Error otherwise.
+// Bilinear lookup as OpenSTA does it, which extrapolates along the end
+// intervals outside the table.
 double bilinear(const std::vector<double>& index_1, const std::vector<double>& index_2,
                 const Grid& values, double x, double y);
 
-// Position of x between the axis points: the interval k with
-// axis[k] <= x <= axis[k+1], clamped to the end intervals.
+// k with axis[k] <= x <= axis[k+1], clamped to the end intervals
 size_t interval_of(const std::vector<double>& axis, double x);
 
-// The larger of the fractional and the absolute bound, in the unit of
-// the values (seconds).
+// larger of the fractional and absolute bound, in seconds
 double arc_bound(double reference);
 
-// Error of a model value against ngspice and whether it is within the bound.
+// model value against ngspice
 struct Judgement {
     double reference = 0.0;
     double error = 0.0;          // model - reference

@@ -8,8 +8,7 @@
 
 namespace dapath {
 
-// Raised for bad input, failed runs and refused results. The message
-// already names the file and line where one is known.
+// bad input, failed runs and refused results
 class Error : public std::runtime_error {
 public:
     explicit Error(const std::string& message) : std::runtime_error(message) {}

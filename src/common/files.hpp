@@ -7,16 +7,16 @@
 
 namespace dapath {
 
-// UTC time and `git describe --always --dirty` of the source tree, for
-// example 20261219T213000Z-1a2b3c4-dirty. DAPATH_RUN overrides it, so
-// that shards started from a jobs file carry the name of their run.
+// UTC time and `git describe --always --dirty` of the source tree
+// (20261219T213000Z-1a2b3c4-dirty). DAPATH_RUN overrides it, so that shards
+// started from a jobs file carry the name of their run.
 std::string run_name();
 
 // Writes to PATH.tmp and renames, so a failed run never leaves half a file.
 void write_file(const std::string& path, const std::string& text);
 std::string read_file(const std::string& path);
 
-// A deck template of the source tree's decks/ folder.
+// path of decks/NAME in the source tree
 std::string deck_template(const std::string& name);
 
 }  // namespace dapath

@@ -8,8 +8,7 @@
 
 namespace dapath::kit {
 
-// $PDK_ROOT/ihp-sg13g2; throws Error when PDK_ROOT is unset or the kit
-// folder is missing.
+// $PDK_ROOT/ihp-sg13g2
 std::string root();
 
 std::string liberty(const std::string& corner);  // sg13g2_stdcell_CORNER.lib
@@ -19,7 +18,7 @@ std::string spiceinit();                         // libs.tech/ngspice/.spiceinit
 std::string tech_lef();
 std::string cell_lef();
 
-// The six Liberty corners, in the order of the specification table.
+// six Liberty corners, specification order
 const std::vector<std::string>& corner_names();
 
 }  // namespace dapath::kit

@@ -8,12 +8,11 @@
 
 namespace dapath {
 
-// The whole text as one finite number; false for empty text, trailing
-// characters, nan or inf.
+// The whole text must be one finite number, so nan, inf and trailing
+// characters give false.
 bool parse_number(const std::string& text, double& value);
 
-// Whitespace-separated numbers; throws Error naming `context` and the
-// offending word.
+// whitespace-separated numbers
 std::vector<double> parse_numbers(const std::string& text, const std::string& context);
 
 }  // namespace dapath

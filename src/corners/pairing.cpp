@@ -6,6 +6,7 @@
 #include "common/kit.hpp"
 #include "common/numbers.hpp"
 #include "liberty/parser.hpp"
+#include "spice/deck.hpp"
 #include "spice/session.hpp"
 
 #include <fmt/format.h>
@@ -45,7 +46,6 @@ std::vector<std::string> split_words(const std::string& text)
     return words;
 }
 
-
 std::string number(double value)
 {
     return spice::spice_number(value);
@@ -76,7 +76,7 @@ void check_device_sections(const std::map<std::string, spice::ModelSection>& sec
         if (!sections.count(name))
             throw Error(path + ": no section " + name);
 
-    // alterparam can only reach a parameter that the loaded mos_tt defines
+    // same parameters as mos_tt
     std::set<std::string> typical;
     for (const auto& param : sections.at("mos_tt").params)
         typical.insert(param.name);
@@ -197,64 +197,19 @@ std::vector<std::string> point_commands(size_t index, const Point& point,
     return lines;
 }
 
-std::string render_idsat_deck(const std::string& template_text, const std::string& template_name,
-                              const std::string& section, double vdd, double temp_c,
+std::string render_idsat_deck(const std::string& section, double vdd, double temp_c,
                               const std::vector<std::string>& control)
 {
-    std::vector<std::string> lines;
-    {
-        std::istringstream in(template_text);
-        std::string line;
-        while (std::getline(in, line))
-            lines.push_back(line);
-    }
-
-    auto lowered = [](std::string text) {
-        for (auto& c : text)
-            c = char(std::tolower(static_cast<unsigned char>(c)));
-        return text;
-    };
-    auto find_once = [&](const std::regex& pattern, const char* what) {
-        size_t found = lines.size();
-        for (size_t i = 0; i < lines.size(); ++i) {
-            if (!std::regex_match(lowered(lines[i]), pattern))
-                continue;
-            if (found != lines.size())
-                throw Error(template_name + ":" + std::to_string(i + 1) + ": second " + what +
-                            " line (first at line " + std::to_string(found + 1) + ")");
-            found = i;
-        }
-        if (found == lines.size())
-            throw Error(template_name + ": no " + what + " line");
-        return found;
-    };
-
-    size_t lib = find_once(std::regex(R"(\s*\.lib\s+cornermoslv\.lib\s+\S+\s*)"), ".lib cornerMOSlv.lib");
-    size_t param = find_once(std::regex(R"(\s*\.param\s+vdd\s*=.*)"), ".param vdd");
-    size_t temp = find_once(std::regex(R"(\s*\.temp\s+\S+\s*)"), ".temp");
-    size_t begin = find_once(std::regex(R"(\s*\.control\s*)"), ".control");
-    size_t end = find_once(std::regex(R"(\s*\.endc\s*)"), ".endc");
-    if (end < begin)
-        throw Error(template_name + ":" + std::to_string(end + 1) + ": .endc before .control");
-
-    lines[lib] = ".lib cornerMOSlv.lib " + section;
-    lines[param] = ".param vdd=" + number(vdd);
-    lines[temp] = ".temp " + number(temp_c);
-
-    std::string text;
-    for (size_t i = 0; i < lines.size(); ++i) {
-        if (i > begin && i < end)
-            continue;
-        text += lines[i] + "\n";
-        if (i == begin)
-            for (const auto& command : control)
-                text += command + "\n";
-    }
-    return text;
+    std::string commands;
+    for (size_t i = 0; i < control.size(); ++i)
+        commands += (i ? "\n" : "") + control[i];
+    return spice::render_deck("idsat.sp", {{"SECTION", section},
+                                           {"VDD", number(vdd)},
+                                           {"TEMP", number(temp_c)},
+                                           {"CONTROL", commands}});
 }
 
-std::string session_deck(const std::string& template_text, const std::string& template_name,
-                         const std::vector<Point>& points,
+std::string session_deck(const std::vector<Point>& points,
                          const std::map<std::string, spice::ModelSection>& sections)
 {
     std::vector<std::string> control = prelude();
@@ -265,21 +220,15 @@ std::string session_deck(const std::string& template_text, const std::string& te
         auto commands = point_commands(i, points[i], &section->second);
         control.insert(control.end(), commands.begin(), commands.end());
     }
-    return render_idsat_deck(template_text, template_name, "mos_tt", 1.2, 25.0, control);
+    return render_idsat_deck("mos_tt", 1.2, 25.0, control);
 }
 
-std::string direct_deck(const std::string& template_text, const std::string& template_name,
-                        const Point& point)
+std::string direct_deck(const Point& point)
 {
     std::vector<std::string> control = prelude();
     auto commands = point_commands(0, point, nullptr);
     control.insert(control.end(), commands.begin(), commands.end());
-    return render_idsat_deck(template_text, template_name, point.section, point.vdd, point.temp_c, control);
-}
-
-std::string idsat_template_path()
-{
-    return deck_template("idsat.sp");
+    return render_idsat_deck(point.section, point.vdd, point.temp_c, control);
 }
 
 void require_ngspice()
@@ -605,9 +554,7 @@ int run(const Options& options)
         for (const auto& section : device_sections())
             points.push_back({corner.name, section, corner.vdd, corner.temp_c});
 
-    std::string template_path = idsat_template_path();
-    std::string deck = session_deck(read_file(template_path), template_path, points, sections);
-    Output output = run_ngspice(options.run_dir, "idsat.sp", deck);
+    Output output = run_ngspice(options.run_dir, "idsat.sp", session_deck(points, sections));
     std::vector<Idsat> values = read_points(output, points);
 
     std::map<std::string, std::map<std::string, Idsat>> table;

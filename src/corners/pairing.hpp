@@ -15,33 +15,31 @@ namespace dapath::corners {
 
 struct Options {
     std::string out_dir = "build/corners";
-    std::vector<std::string> corners;  // empty: every kit corner
+    std::vector<std::string> corners;  // empty for every kit corner
     std::string run_dir = "build/runs/corners";
 };
 
-// Returns the process exit code: 0 when every corner is confirmed, 1
-// otherwise. Throws Error on bad input or a failed ngspice session.
+// Exit code, 1 when any corner is unconfirmed
 int run(const Options& options);
 
 // ---------------------------------------------------------------------------
 // Liberty corners
 // ---------------------------------------------------------------------------
 
-// The five sections of cornerMOSlv.lib that every corner is measured with.
+// sections measured at every corner
 const std::vector<std::string>& device_sections();
 
-// Every section of device_sections() must be present and set the same
-// parameters as mos_tt, the section a switching session loads. Throws Error
-// naming the file, and the section's line where there is one.
+// Every section must set exactly the parameters of mos_tt, because a
+// switching session loads mos_tt and alterparam reaches only what it defines.
 void check_device_sections(const std::map<std::string, spice::ModelSection>& sections,
                            const std::string& path);
 
-// typ -> mos_tt, slow -> mos_ss, fast -> mos_ff; Error for another word.
+// typ, slow, fast to mos_tt, mos_ss, mos_ff
 std::string section_for(const std::string& word);
 
-// sg13g2_stdcell_slow_1p08V_125C -> {slow, 1.08, 125}
+// sg13g2_stdcell_slow_1p08V_125C gives {slow_1p08V_125C, slow, 1.08, 125}
 struct LibraryName {
-    std::string corner;  // slow_1p08V_125C
+    std::string corner;
     std::string word;
     double vdd = 0.0;
     double temp_c = 0.0;
@@ -62,20 +60,17 @@ struct Corner {
     liberty::Value operating_temperature;
 };
 
-// Checks that nom_voltage, nom_temperature and the default operating
-// conditions agree with the library name, and pairs the process word with
-// its section. Throws Error with file:line on any disagreement.
+// nom_voltage, nom_temperature and the default operating conditions must
+// agree with the library name.
 Corner read_corner(const liberty::Header& header);
 
-// parse_file, read_header and read_corner on one Liberty file.
 Corner read_corner_file(const std::string& path);
 
 // ---------------------------------------------------------------------------
 // IDSAT deck
 // ---------------------------------------------------------------------------
 
-// One measurement: both devices with one section at one supply and
-// temperature. The label names the point on its result lines.
+// both devices, one section, one supply and temperature
 struct Point {
     std::string label;
     std::string section;
@@ -88,28 +83,21 @@ struct Idsat {
     double pmos = 0.0;
 };
 
-// Control lines that measure one point. With a section given, the corner
-// switch runs first; without one, the deck's own corner is measured.
+// Without a section no corner switch is sent, so the deck's own section,
+// supply and temperature are measured.
 std::vector<std::string> point_commands(size_t index, const Point& point,
                                         const spice::ModelSection* section);
 
-// The deck template with its section, vdd, temperature and control block
-// replaced. Throws Error naming the template when a line is not found once.
-std::string render_idsat_deck(const std::string& template_text, const std::string& template_name,
-                              const std::string& section, double vdd, double temp_c,
+// idsat deck with its control block
+std::string render_idsat_deck(const std::string& section, double vdd, double temp_c,
                               const std::vector<std::string>& control);
 
-// decks/idsat.sp in the source tree
-std::string idsat_template_path();
-
 // One ngspice session loaded with mos_tt that visits every point in turn.
-std::string session_deck(const std::string& template_text, const std::string& template_name,
-                         const std::vector<Point>& points,
+std::string session_deck(const std::vector<Point>& points,
                          const std::map<std::string, spice::ModelSection>& sections);
 
 // A deck that loads the point's section, supply and temperature directly.
-std::string direct_deck(const std::string& template_text, const std::string& template_name,
-                        const Point& point);
+std::string direct_deck(const Point& point);
 
 struct Output {
     int status = 0;
@@ -119,17 +107,15 @@ struct Output {
     double seconds = 0.0;  // wall time
 };
 
-// Throws Error naming the tool when ngspice is not on PATH.
 void require_ngspice();
 
-// ngspice -b DECK in RUN_DIR beside the kit's .spiceinit, PDK=ihp-sg13g2.
-// Throws Error when ngspice is not on PATH or cannot be started.
+// ngspice -b DECK in RUN_DIR beside the kit's .spiceinit. PDK is set to
+// ihp-sg13g2 for the run, because the machine's default names another kit.
 Output run_ngspice(const std::string& run_dir, const std::string& deck_name,
                    const std::string& deck_text);
 
-// IDSAT of every point, in the order given. Refuses a non-zero exit, a
-// missing, repeated, failed or non-numeric result line, and a line whose
-// |Vgs|, |Vds| or temperature differs from its point's.
+// IDSAT of every point, in the order given. A line whose |Vgs|, |Vds| or
+// temperature differs from its point's is refused.
 std::vector<Idsat> read_points(const Output& output, const std::vector<Point>& points);
 
 // ---------------------------------------------------------------------------
@@ -141,13 +127,12 @@ struct Verdict {
     std::string reason;  // empty when confirmed
 };
 
-// The paired section must give the lowest (slow) or highest (fast) IDSAT of
-// all sections for both devices, strictly; typ must pair with mos_tt.
+// The paired section must give the lowest (slow) or highest (fast) IDSAT
+// for both devices. A tie with another section is unconfirmed.
 Verdict judge_pairing(const std::string& word, const std::string& section,
                       const std::map<std::string, Idsat>& by_section);
 
-// A supply family: the slow corner at 0.9 and the fast corner at 1.1 times
-// the typical corner's supply.
+// slow at 0.9 and fast at 1.1 times the typical supply
 struct Family {
     std::string slow;
     std::string typ;
@@ -155,8 +140,7 @@ struct Family {
 };
 std::vector<Family> supply_families(const std::vector<Corner>& corners);
 
-// Slow below typical below fast, each at its own section, supply and
-// temperature, for both devices.
+// slow below typical below fast, each at its own corner, both devices
 Verdict judge_order(const Family& family, const std::map<std::string, Idsat>& own);
 
 }  // namespace dapath::corners

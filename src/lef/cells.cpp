@@ -20,8 +20,8 @@ struct Token {
     int line = 0;
 };
 
-// Words split at white space, with `;` always its own token, quoted strings
-// kept whole (they end on their own line) and `#` comments dropped.
+// A `;` is always its own token, and a quoted string must close on its
+// own line.
 std::vector<Token> tokenise(const std::string& text, const std::string& path)
 {
     std::vector<Token> tokens;

@@ -28,7 +28,7 @@ struct OperatingConditions {
     Value voltage;
 };
 
-// Header attributes that the pairing and the writer need.
+// header attributes for pairing and writer
 struct Header {
     Text library_name;
     Value nom_process;
@@ -43,9 +43,9 @@ struct Header {
     Text file;                                // path of the Liberty file
 };
 
-// values[i][j] belongs to index_1[i] and index_2[j]. A table with only
-// index_1 holds one row per index_1 entry, each row a single value, however
-// the file wrote it. A scalar table has no index and one row of one value.
+// A table with only index_1 holds one row of one value per index_1 entry,
+// however the file wrote it. A scalar table has no index and one row of one
+// value.
 struct Table {
     std::string name;               // cell_rise, rise_transition, rise_power ...
     std::string template_name;
@@ -125,14 +125,11 @@ struct Library {
     Library& operator=(Library&&) = default;
 };
 
-// Reads the header of a kit Liberty file. Every value named in Header is
-// required; a missing or non-numeric one throws Error with file:line.
+// Every value named in Header is required.
 Header read_header(const Group& library, const std::string& file);
 
-// Reads the whole file: header, and cells with pins, arcs, power arcs,
-// leakage states and tables. Only the cells in `only` when it is not empty,
-// and a name in `only` that the file lacks throws Error.
-// The returned Library owns its tree, so Cell::group stays valid while it lives.
+// An empty `only` reads every cell. The Library owns its tree, so
+// Cell::group is valid only while that Library lives.
 Library read_library(const std::string& path, const std::vector<std::string>& only = {});
 
 }  // namespace dapath::liberty

@@ -101,8 +101,7 @@ private:
         return token;
     }
 
-    // Spaces, newlines, comments and backslash-newline continuations.
-    // Returns true when a newline that ends a statement was passed.
+    // Returns true when a newline that ends a statement was skipped.
     bool skip_blanks()
     {
         bool newline = false;
@@ -140,7 +139,7 @@ private:
         return at_ + ahead < text_.size() ? text_[at_ + ahead] : '\0';
     }
 
-    // A backslash followed by blanks up to the end of the line.
+    // backslash, blanks, end of line
     bool continuation(std::size_t position) const
     {
         std::size_t i = position + 1;
@@ -329,7 +328,7 @@ private:
         }
     }
 
-    // Body of a group; the current token is '{'.
+    // group body, from '{'
     Group group(const Token& name, std::vector<std::string> args)
     {
         Group result;

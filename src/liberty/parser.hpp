@@ -29,20 +29,15 @@ struct Group {
 
     const Attribute* attribute(const std::string& name) const;
     std::optional<std::string> simple(const std::string& name) const;
-    // A simple attribute read as a number; throws Error naming file:line
-    // when it is missing or not numeric.
-    double number(const std::string& name) const;
+    double number(const std::string& name) const;  // required simple attribute
     std::vector<const Group*> children(const std::string& type) const;
     const Group* child(const std::string& type, const std::string& arg) const;
 };
 
-// Both throw dapath::Error with "file:line: message" on a syntax error,
-// an unterminated group or string, or a file that cannot be read.
 Group parse_file(const std::string& path);
 Group parse_text(const std::string& text, const std::string& file_name);
 
-// "0.0186, 0.0966, 0.174" -> {0.0186, 0.0966, 0.174}; throws on a
-// non-numeric entry.
+// "0.0186, 0.0966, 0.174" -> {0.0186, 0.0966, 0.174}
 std::vector<double> number_list(const std::string& text, const Location& where);
 
 }  // namespace dapath::liberty

@@ -255,6 +255,8 @@ private:
         if (options_.run_name.find("*/") != std::string::npos ||
             options_.generator.find("*/") != std::string::npos)
             throw Error("library " + options_.library_name + ": \"*/\" in run name or generator");
+        if (options_.mark.find("*/") != std::string::npos || options_.mark.find('"') != std::string::npos)
+            throw Error("library " + options_.library_name + ": \"*/\" or a quote in the mark");
         if (options_.generator.find_first_of("\n\r") != std::string::npos)
             throw Error("library " + options_.library_name + ": line break in generator");
 
@@ -301,6 +303,8 @@ private:
         std::string source = std::filesystem::path(header_.file.value).filename().string();
         if (!source.empty())
             out_.line(0, "   Units, thresholds and operating conditions from " + source + ".");
+        if (!options_.mark.empty())
+            out_.line(0, "   Marked: " + options_.mark + ".");
         out_.line(0, "   " + rule + " */");
     }
 
@@ -312,7 +316,8 @@ private:
         check_unit("voltage_unit", "1v");
         check_unit("leakage_power_unit", "1pw");
 
-        out_.line(1, "comment : " + quoted(options_.run_name, "run name") + ";");
+        std::string comment = options_.run_name + (options_.mark.empty() ? "" : ", " + options_.mark);
+        out_.line(1, "comment : " + quoted(comment, "run name") + ";");
         out_.line(1, "delay_model : table_lookup;");
         for (const auto& [name, text] : header_.units) {
             std::string what = place(text.where) + ": " + name;

@@ -14,12 +14,11 @@ struct WriteOptions {
     std::string library_name;  // dapath_sg13g2_typ_1p20V_25C
     std::string run_name;      // library comment and header comment
     std::string generator;     // "dapath characterise"
+    std::string mark;          // "pairing unconfirmed"
 };
 
-// The header (units, thresholds, derate, nominal and operating conditions)
-// comes from the kit header of the same corner, so the kit must use ns, pF,
-// V and pW, the units the cells are held in. Throws Error on a header or
-// cell that cannot be written as valid Liberty.
+// The header comes from the kit header of the same corner, so the kit must
+// use ns, pF, V and pW, the units the cells are held in.
 std::string write_library(const Header& kit_header, const std::vector<Cell>& cells,
                           const WriteOptions& options);
 

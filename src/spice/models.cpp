@@ -41,7 +41,7 @@ std::string strip_comment(const std::string& text)
     return kept;
 }
 
-// Comment lines dropped, `+` continuations joined onto the line they continue
+// comments dropped, continuations joined
 std::vector<Line> logical_lines(const std::string& text)
 {
     std::vector<Line> lines;
@@ -84,7 +84,6 @@ bool is_name(const std::string& text)
             return false;
     return true;
 }
-
 
 // `.param a = 1.0 b=2` -> {a, 1.0}, {b, 2}
 std::vector<ModelParam> read_params(const std::string& body, const Location& where)

@@ -9,8 +9,7 @@
 
 namespace dapath::spice {
 
-// Port order of every .subckt in the file; throws Error for an unreadable
-// file or a .subckt line without a name.
+// port order of every .subckt
 std::map<std::string, std::vector<std::string>> read_subckt_ports(const std::string& path);
 
 }  // namespace dapath::spice

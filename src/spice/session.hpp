@@ -9,24 +9,29 @@
 
 namespace dapath::spice {
 
-// ngspice in pipe mode (-p) with the deck loaded, in its own run folder
-// with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2. Every
-// command sent is appended to session.ctl, so the whole session can be
-// replayed with `source session.ctl` after loading the deck. ngspice's
-// standard error goes to ngspice.log.
-class Session {
+// what a shard talks to
+class Simulator {
+public:
+    virtual ~Simulator() = default;
+
+    // Returns the "@@" lines that the commands printed.
+    virtual std::vector<std::string> run(const std::vector<std::string>& commands) = 0;
+    virtual int transients() const = 0;
+};
+
+// ngspice in pipe mode, one process a run folder. Every command sent is
+// appended to session.ctl, so `source session.ctl` after loading the deck
+// replays the session.
+class Session : public Simulator {
 public:
     Session(const std::string& run_dir, const std::string& deck_name);
-    ~Session();
+    ~Session() override;
 
     Session(const Session&) = delete;
     Session& operator=(const Session&) = delete;
 
-    // Sends the commands and returns every standard-output line that starts
-    // with "@@", up to the end marker. Throws Error when ngspice has exited.
-    std::vector<std::string> run(const std::vector<std::string>& commands);
-
-    int transients() const { return transients_; }
+    std::vector<std::string> run(const std::vector<std::string>& commands) override;
+    int transients() const override { return transients_; }
 
 private:
     std::string run_dir_;

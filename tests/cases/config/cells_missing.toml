@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------------------
+# cells_missing.toml  no characterise.cells
+# ---------------------------------------------------------------------------
+corners = ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+[characterise]
+seed          = 7
+unseen_points = 5
+halving_every = 10
+
+[sample]
+typ_1p20V_25C = ["sg13g2_inv_1"]

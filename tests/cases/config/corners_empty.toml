@@ -1,0 +1,13 @@
+# ---------------------------------------------------------------------------
+# corners_empty.toml  a corners list without a name
+# ---------------------------------------------------------------------------
+corners = []
+
+[characterise]
+cells         = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+seed          = 7
+unseen_points = 5
+halving_every = 10
+
+[sample]
+typ_1p20V_25C = ["sg13g2_inv_1"]

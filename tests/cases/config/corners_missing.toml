@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------------------
+# corners_missing.toml  no corners
+# ---------------------------------------------------------------------------
+
+[characterise]
+cells         = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+seed          = 7
+unseen_points = 5
+halving_every = 10
+
+[sample]
+typ_1p20V_25C = ["sg13g2_inv_1"]

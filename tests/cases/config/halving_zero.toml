@@ -1,0 +1,13 @@
+# ---------------------------------------------------------------------------
+# halving_zero.toml  halving_every of zero
+# ---------------------------------------------------------------------------
+corners = ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+[characterise]
+cells         = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+seed          = 7
+unseen_points = 5
+halving_every = 0
+
+[sample]
+typ_1p20V_25C = ["sg13g2_inv_1"]

@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------------------
+# unseen_missing.toml  no unseen_points
+# ---------------------------------------------------------------------------
+corners = ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+[characterise]
+cells         = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+seed          = 7
+halving_every = 10
+
+[sample]
+typ_1p20V_25C = ["sg13g2_inv_1"]

@@ -1,0 +1,202 @@
+// ---------------------------------------------------------------------------
+// direct.hpp  plain ngspice decks as second simulations
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/kit.hpp"
+#include "common/numbers.hpp"
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include <fmt/format.h>
+
+namespace dapath::direct {
+
+// A deck loads its section and temperature itself, with no alterparam.
+struct Corner {
+    std::string section;
+    double vdd = 0.0;
+    double temperature = 0.0;
+};
+
+constexpr double kStep            = 0.1e-12;
+constexpr double kStart           = 10e-12;
+constexpr double kSettledFraction = 0.02;
+
+inline bool settled(double level, double rail, double vdd)
+{
+    return std::fabs(level - rail) <= kSettledFraction * vdd;
+}
+
+// ---------------------------------------------------------------------------
+// Running a deck
+// ---------------------------------------------------------------------------
+
+// A failed `meas` drops its word from the echo, so the count of values is
+// checked. ngspice skips a line that it cannot read with no more than a
+// warning, so any warning or error in the output refuses the run.
+inline std::vector<double> run_deck(const std::string& name, const std::string& deck, size_t count)
+{
+    namespace fs = std::filesystem;
+    fs::path folder = fs::temp_directory_path() / ("dapath_direct_" + name + "_" + std::to_string(getpid()));
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::copy_file(kit::spiceinit(), folder / ".spiceinit");
+    write_file((folder / "direct.sp").string(), deck);
+
+    std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b direct.sp 2>&1";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) {
+        fs::remove_all(folder);
+        throw Error(name + ": cannot start ngspice");
+    }
+    std::string output;
+    char buffer[4096];
+    while (fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    int status = pclose(pipe);
+    fs::remove_all(folder);
+
+    std::string lower = output;
+    std::transform(lower.begin(), lower.end(), lower.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    if (status != 0)
+        throw Error(name + ": ngspice exited with status " + std::to_string(status) + "\n" + output);
+    if (lower.find("warning") != std::string::npos || lower.find("error") != std::string::npos)
+        throw Error(name + ": ngspice complained\n" + output);
+
+    auto at = output.find("@@D ");
+    if (at == std::string::npos)
+        throw Error(name + ": no result line\n" + output);
+    if (output.find("@@D ", at + 4) != std::string::npos)
+        throw Error(name + ": two result lines");
+    auto end = output.find('\n', at);
+    std::string line = output.substr(at + 4, end == std::string::npos ? std::string::npos : end - at - 4);
+    std::vector<double> values = parse_numbers(line, name);
+    if (values.size() != count)
+        throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)", name,
+                                values.size(), count));
+    return values;
+}
+
+// ---------------------------------------------------------------------------
+// sg13g2_inv_1 through one input cycle
+// ---------------------------------------------------------------------------
+
+struct InverterCycle {
+    double delay_fall   = 0;  // input rising
+    double delay_rise   = 0;  // input falling
+    double energy_fall  = 0;  // internal energy of the falling output
+    double energy_rise  = 0;  // internal energy of the rising output
+    double energy_cycle = 0;  // one integral over both edges
+};
+
+// Seconds, farads and joules. The ramp is the full 0 to 100% time of the
+// input, once rising and once falling.
+inline InverterCycle inverter_cycle(const Corner& corner, double ramp, double load)
+{
+    const double vdd = corner.vdd, half = 0.5 * vdd;
+    const double window = std::max(3e-9, ramp + 2e-9);
+    const double rise_start = kStart, fall_start = window, stop = 2 * window;
+
+    std::string deck = fmt::format(
+        "* second simulation: sg13g2_inv_1 through one input cycle\n"
+        ".lib cornerMOSlv.lib {section}\n"
+        ".include sg13g2_stdcell.spice\n"
+        ".temp {temperature}\n"
+        "VDD VDD 0 {vdd}\n"
+        "VSS VSS 0 0\n"
+        "VIN A 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd} {t2:.6e} {vdd} {t3:.6e} 0)\n"
+        "X1 Y A VDD VSS sg13g2_inv_1\n"
+        "CL Y 0 {load:.6e}\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "meas tran dfall trig v(A) val={half} rise=1 targ v(Y) val={half} fall=1\n"
+        "meas tran drise trig v(A) val={half} fall=1 targ v(Y) val={half} rise=1\n"
+        "meas tran q0 integ i(VDD) from={t0:.6e} to={t2:.6e}\n"
+        "meas tran q1 integ i(VDD) from={t2:.6e} to={stop:.6e}\n"
+        "meas tran qc integ i(VDD) from={t0:.6e} to={stop:.6e}\n"
+        "meas tran l0 find i(VDD) at={t0:.6e}\n"
+        "meas tran l1 find i(VDD) at={t2:.6e}\n"
+        "meas tran y0 find v(Y) at={t2:.6e}\n"
+        "meas tran y1 find v(Y) at={end:.6e}\n"
+        "echo @@D $&dfall $&drise $&q0 $&q1 $&qc $&l0 $&l1 $&y0 $&y1\n"
+        ".endc\n"
+        ".end\n",
+        fmt::arg("section", corner.section), fmt::arg("temperature", corner.temperature),
+        fmt::arg("vdd", vdd), fmt::arg("half", half), fmt::arg("t0", rise_start),
+        fmt::arg("t1", rise_start + ramp), fmt::arg("t2", fall_start), fmt::arg("t3", fall_start + ramp),
+        fmt::arg("load", load), fmt::arg("step", kStep), fmt::arg("stop", stop),
+        fmt::arg("end", stop - kStep));
+    std::vector<double> values = run_deck("inverter_cycle", deck, 9);
+
+    if (!settled(values[7], 0.0, vdd) || !settled(values[8], vdd, vdd))
+        throw Error(fmt::format("inverter_cycle: output not settled ({} V, {} V)", values[7], values[8]));
+
+    // i(VDD) is negative while the supply delivers
+    const double leakage_first = -values[5] * vdd * (fall_start - rise_start);
+    const double leakage_second = -values[6] * vdd * (stop - fall_start);
+    const double load_energy = load * vdd * vdd;
+    InverterCycle cycle;
+    cycle.delay_fall = values[0];
+    cycle.delay_rise = values[1];
+    cycle.energy_fall = -values[2] * vdd - leakage_first;
+    cycle.energy_rise = -values[3] * vdd - leakage_second - load_energy;
+    cycle.energy_cycle = -values[4] * vdd - leakage_first - leakage_second - load_energy;
+    return cycle;
+}
+
+// ---------------------------------------------------------------------------
+// sg13g2_nand2_1, A falling with B at VDD
+// ---------------------------------------------------------------------------
+
+// Delay from A to Y rising, 50% to 50%, in seconds. ngspice searches the
+// trigger and the target separately, so a negative delay is returned as is.
+inline double nand2_rise_delay(const Corner& corner, double ramp, double load)
+{
+    const double vdd = corner.vdd, half = 0.5 * vdd;
+    const double stop = kStart + ramp + 2e-9;
+
+    std::string deck = fmt::format(
+        "* second simulation: sg13g2_nand2_1 A falling, B high\n"
+        ".lib cornerMOSlv.lib {section}\n"
+        ".include sg13g2_stdcell.spice\n"
+        ".temp {temperature}\n"
+        "VDD VDD 0 {vdd}\n"
+        "VSS VSS 0 0\n"
+        "VB B 0 {vdd}\n"
+        "VIN A 0 pwl(0 {vdd} {t0:.6e} {vdd} {t1:.6e} 0)\n"
+        "X1 Y A B VDD VSS sg13g2_nand2_1\n"
+        "CL Y 0 {load:.6e}\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "meas tran drise trig v(A) val={half} fall=1 targ v(Y) val={half} rise=1\n"
+        "meas tran y0 find v(Y) at={t0:.6e}\n"
+        "meas tran y1 find v(Y) at={end:.6e}\n"
+        "echo @@D $&drise $&y0 $&y1\n"
+        ".endc\n"
+        ".end\n",
+        fmt::arg("section", corner.section), fmt::arg("temperature", corner.temperature),
+        fmt::arg("vdd", vdd), fmt::arg("half", half), fmt::arg("t0", kStart), fmt::arg("t1", kStart + ramp),
+        fmt::arg("load", load), fmt::arg("step", kStep), fmt::arg("stop", stop),
+        fmt::arg("end", stop - kStep));
+    std::vector<double> values = run_deck("nand2_rise", deck, 3);
+
+    if (!settled(values[1], 0.0, vdd) || !settled(values[2], vdd, vdd))
+        throw Error(fmt::format("nand2_rise: output not settled ({} V, {} V)", values[1], values[2]));
+    return values[0];
+}
+
+}  // namespace dapath::direct

@@ -1,0 +1,110 @@
+// ---------------------------------------------------------------------------
+// replay.hpp  ngspice stand-ins that answer with result lines
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/numbers.hpp"
+#include "spice/session.hpp"
+
+#include <deque>
+#include <fmt/format.h>
+#include <functional>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace dapath::test_helpers {
+
+// One result line asked for: its prefix ("@@P" or "@@L"), its tag, and
+// the two window lengths that a point's echo carries at its end.
+struct Request {
+    std::string prefix;
+    std::string tag;
+    std::vector<std::string> words;  // the echo command's words after the tag
+};
+
+// Returns the numbers of the line, or no numbers for a missing line.
+using Answer = std::function<std::vector<double>(const Request& request)>;
+
+class FakeNgspice : public spice::Simulator {
+public:
+    explicit FakeNgspice(Answer answer) : answer_(std::move(answer)) {}
+
+    std::vector<std::string> run(const std::vector<std::string>& commands) override
+    {
+        std::vector<std::string> lines;
+        for (const auto& command : commands) {
+            if (command.rfind("tran ", 0) == 0)
+                ++transients_;
+            if (command.rfind("echo @@P ", 0) != 0 && command.rfind("echo @@L ", 0) != 0)
+                continue;
+            std::istringstream words(command.substr(5));
+            Request request;
+            words >> request.prefix >> request.tag;
+            std::string word;
+            while (words >> word)
+                request.words.push_back(word);
+            std::vector<double> values = answer_(request);
+            if (values.empty())
+                continue;
+            std::string line = request.prefix + " " + request.tag;
+            for (double value : values)
+                line += fmt::format(" {:.9e}", value);
+            lines.push_back(line);
+        }
+        return lines;
+    }
+
+    int transients() const override { return transients_; }
+
+private:
+    Answer answer_;
+    int transients_ = 0;
+};
+
+// Result lines of a real run, answered in the order they were printed.
+class Recording {
+public:
+    explicit Recording(const std::string& path)
+    {
+        std::istringstream in(read_file(path));
+        std::string line;
+        while (std::getline(in, line)) {
+            if (line.empty() || line[0] == '*')
+                continue;
+            std::istringstream words(line);
+            std::string prefix, tag;
+            words >> prefix >> tag;
+            std::string rest;
+            std::getline(words, rest);
+            lines_[prefix + " " + tag].push_back(parse_numbers(rest, path));
+        }
+        if (lines_.empty())
+            throw Error(path + ": no result lines");
+    }
+
+    std::vector<double> next(const Request& request)
+    {
+        auto found = lines_.find(request.prefix + " " + request.tag);
+        if (found == lines_.end() || found->second.empty())
+            return {};
+        std::vector<double> values = found->second.front();
+        found->second.pop_front();
+        return values;
+    }
+
+private:
+    std::map<std::string, std::deque<std::vector<double>>> lines_;
+};
+
+inline std::function<std::unique_ptr<spice::Simulator>(const std::string&, const std::string&)>
+opener(const Answer& answer)
+{
+    return [answer](const std::string&, const std::string&) { return std::make_unique<FakeNgspice>(answer); };
+}
+
+}  // namespace dapath::test_helpers

@@ -1,0 +1,498 @@
+// ---------------------------------------------------------------------------
+// test_gates.cpp  deck-engine gates on replayed result lines
+// ---------------------------------------------------------------------------
+#include "characterise/characterise.hpp"
+#include "characterise/shard.hpp"
+#include "common/config.hpp"
+#include "common/files.hpp"
+#include "helpers.hpp"
+#include "replay.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+#include <unistd.h>
+
+using namespace dapath;
+using namespace dapath::characterise;
+using namespace dapath::test_helpers;
+using nlohmann::json;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kReplay = std::string(DAPATH_TEST_DIR) + "/cases/replay/";
+
+std::string scratch(const std::string& name)
+{
+    std::string dir = (fs::temp_directory_path() / fmt::format("dapath_gates_{}_{}", name, getpid())).string();
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    return dir;
+}
+
+// ---------------------------------------------------------------------------
+// synthetic inverter
+// ---------------------------------------------------------------------------
+
+// Parts of a point's tag: corner/cell/pin/state/kind/Xns/YpF[/pilot|/halved]
+struct Tag {
+    std::string kind;
+    double slew = 0;
+    double load = 0;
+    std::string base;    // without the pilot or halved suffix
+    std::string suffix;
+};
+
+Tag parse_tag(const std::string& tag)
+{
+    std::vector<std::string> parts;
+    std::string part;
+    std::istringstream in(tag);
+    while (std::getline(in, part, '/'))
+        parts.push_back(part);
+    if (parts.size() < 7)
+        throw Error("tag " + tag + ": too few parts");
+    Tag parsed;
+    parsed.kind = parts[4];
+    parsed.slew = std::stod(parts[5]) * 1e-9;
+    parsed.load = std::stod(parts[6]) * 1e-12;
+    parsed.suffix = parts.size() > 7 ? parts[7] : "";
+    parsed.base = tag.substr(0, parsed.suffix.empty() ? tag.size() : tag.size() - parsed.suffix.size() - 1);
+    return parsed;
+}
+
+using Surface = std::function<double(double slew, double load)>;
+
+// Values small enough that the 2 ps and 0.2 ps bounds govern everywhere
+double fall_delay(double x, double y) { return 5e-12 + 0.02 * x + 100.0 * y; }
+double fall_slew(double x, double y) { return 4e-12 + 0.01 * x + 150.0 * y; }
+double rise_delay(double x, double y) { return 6e-12 + 0.02 * x + 120.0 * y; }
+double rise_slew(double x, double y) { return 5e-12 + 0.01 * x + 180.0 * y; }
+
+// A result line of sg13g2_inv_1 at 1.2 V and 25 C: the input rises first, so
+// edge 0 is the falling output.
+std::vector<double> inverter_line(const Request& request, const Surface& delay_fall)
+{
+    Tag tag = parse_tag(request.tag);
+    double x = tag.slew, y = tag.load;
+    double first_window = std::stod(request.words.at(request.words.size() - 2));
+    double second_window = std::stod(request.words.back());
+    return {delay_fall(x, y), fall_slew(x, y), rise_delay(x, y), rise_slew(x, y),
+            -2e-15,           -6e-15,          -4.5e-15,         4.5e-15,
+            -3.4e-11,         -3.4e-11,        1.2,              25,
+            0.0,              1.2,             first_window,     second_window};
+}
+
+ShardSpec synthetic_shard()
+{
+    CornerSetup corner;
+    corner.name = "typ_1p20V_25C";
+    corner.conditions = {1.2, 25};
+
+    KitArc arc;
+    arc.output = "Y";
+    arc.timing_sense = "negative_unate";
+    arc.timing_type = "combinational";
+    arc.index_1 = {0.02e-9, 0.2e-9, 0.6e-9};
+    arc.index_2 = {0.001e-12, 0.04e-12, 0.1e-12};
+
+    ShardSpec spec;
+    spec.name = "inv_1_synthetic";
+    spec.kind = "arc";
+    spec.cell = "sg13g2_inv_1";
+    spec.related = "A";
+    spec.ports = {"Y", "A", "VDD", "VSS"};
+    spec.inputs = {"A"};
+    spec.functions = {{"Y", "!(A)"}};
+    spec.arcs = {arc};
+    spec.corners = {corner};
+    spec.seed = 11;
+    spec.unseen_points = 5;
+    spec.halving_every = 10;
+    return spec;
+}
+
+// Runs the synthetic shard and returns its one corner.
+json run_synthetic(const std::string& name, const Answer& answer)
+{
+    std::string dir = scratch(name);
+    write_file(dir + "/shard.json", to_json(synthetic_shard()).dump());
+    int status = run_shard(dir, opener(answer));
+    json corner = json::parse(read_file(dir + "/result.json")).at("corners").at(0);
+    EXPECT_EQ(status, corner.at("ok").get<bool>() ? 0 : 1);
+    fs::remove_all(dir);
+    return corner;
+}
+
+Answer plain(const Surface& delay_fall)
+{
+    return [delay_fall](const Request& request) { return inverter_line(request, delay_fall); };
+}
+
+// Moves cell_fall of the first unseen point, and of its halved twin, by
+// `shift` seconds.
+Answer first_unseen_moved(double shift)
+{
+    auto first = std::make_shared<std::string>();
+    return [first, shift](const Request& request) {
+        std::vector<double> values = inverter_line(request, fall_delay);
+        Tag tag = parse_tag(request.tag);
+        if (tag.kind == "unseen" && first->empty())
+            *first = tag.base;
+        if (tag.base == *first)
+            values[0] += shift;
+        return values;
+    };
+}
+
+std::vector<double> axis_ns(const json& values, double scale)
+{
+    std::vector<double> axis;
+    for (double value : values)
+        axis.push_back(std::round(value * scale * 1e6) / 1e6);
+    return axis;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// unseen-point gate, 2 ps side
+// ---------------------------------------------------------------------------
+
+TEST(UnseenGate, JustPastTwoPicosecondsFailsTheCorner)
+{
+    json corner = run_synthetic("unseen_past", first_unseen_moved(2.002e-12));
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    const json& arc = corner.at("arcs").at(0);
+    EXPECT_FALSE(arc.at("unseen_passes").get<bool>());
+    EXPECT_NEAR(arc.at("unseen_worst_seconds").get<double>(), -2.002e-12, 1e-16);
+    EXPECT_EQ(arc.at("unseen_worst_over_bound_at").at("table"), "cell_fall");
+}
+
+TEST(UnseenGate, JustInsideTwoPicosecondsPasses)
+{
+    json corner = run_synthetic("unseen_inside", first_unseen_moved(1.998e-12));
+    EXPECT_TRUE(corner.at("ok").get<bool>()) << corner.dump(1);
+    EXPECT_TRUE(corner.at("arcs").at(0).at("unseen_passes").get<bool>());
+}
+
+// ---------------------------------------------------------------------------
+// timestep-halving refusal, 0.2 ps side
+// ---------------------------------------------------------------------------
+
+Answer halved_moved(double shift)
+{
+    return [shift](const Request& request) {
+        std::vector<double> values = inverter_line(request, fall_delay);
+        if (parse_tag(request.tag).suffix == "halved")
+            values[0] -= shift;
+        return values;
+    };
+}
+
+TEST(HalvingGate, JustPastPointTwoPicosecondsFailsThePoint)
+{
+    json corner = run_synthetic("halving_past", halved_moved(0.2002e-12));
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(contains(corner.value("failure", ""), "timestep halving")) << corner.dump(1);
+}
+
+TEST(HalvingGate, JustInsidePointTwoPicosecondsPasses)
+{
+    json corner = run_synthetic("halving_inside", halved_moved(0.1998e-12));
+    EXPECT_TRUE(corner.at("ok").get<bool>()) << corner.dump(1);
+    EXPECT_GT(corner.at("counts").at("halving").get<int>(), 0);
+}
+
+// ---------------------------------------------------------------------------
+// grid refinement
+// ---------------------------------------------------------------------------
+
+TEST(Refinement, StraightSurfaceKeepsTheKitGrid)
+{
+    json corner = run_synthetic("refine_none", plain(fall_delay));
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.dump(1);
+    EXPECT_EQ(axis_ns(corner.at("index_1"), 1e9), (std::vector<double>{0.02, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(corner.at("index_2"), 1e12), (std::vector<double>{0.001, 0.04, 0.1}));
+}
+
+TEST(Refinement, BendAlongSlewAddsASlewValue)
+{
+    // a ridge across the first slew interval, straight along the load
+    auto ridge = [](double x, double y) {
+        return fall_delay(x, y) + 10e-12 * std::max(0.0, 1.0 - std::fabs(x - 0.11e-9) / 0.09e-9);
+    };
+    json corner = run_synthetic("refine_slew", plain(ridge));
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.dump(1);
+    EXPECT_EQ(axis_ns(corner.at("index_1"), 1e9), (std::vector<double>{0.02, 0.11, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(corner.at("index_2"), 1e12), (std::vector<double>{0.001, 0.04, 0.1}));
+}
+
+TEST(Refinement, BendAlongLoadAddsALoadValue)
+{
+    auto ridge = [](double x, double y) {
+        return fall_delay(x, y) + 10e-12 * std::max(0.0, 1.0 - std::fabs(y - 0.0205e-12) / 0.0195e-12);
+    };
+    json corner = run_synthetic("refine_load", plain(ridge));
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.dump(1);
+    EXPECT_EQ(axis_ns(corner.at("index_1"), 1e9), (std::vector<double>{0.02, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(corner.at("index_2"), 1e12), (std::vector<double>{0.001, 0.0205, 0.04, 0.1}));
+}
+
+TEST(Refinement, TableThatStillMissesAtThirteenIsLeftOut)
+{
+    // a ripple far finer than 13 points can follow
+    auto ripple = [](double x, double y) {
+        return fall_delay(x, y) + 100e-12 * std::fabs(std::sin(2 * M_PI * x / 0.007e-9));
+    };
+    json corner = run_synthetic("refine_limit", plain(ripple));
+    EXPECT_FALSE(corner.at("ok").get<bool>()) << corner.dump().substr(0, 600);
+    EXPECT_EQ(corner.at("index_1").size(), 13u);
+    EXPECT_EQ(corner.at("index_2").size(), 3u);
+    ASSERT_FALSE(corner.at("refinement_misses").empty());
+    EXPECT_EQ(corner.at("refinement_misses").at(0).at("axis"), "slew");
+}
+
+// ---------------------------------------------------------------------------
+// worst picks
+// ---------------------------------------------------------------------------
+
+TEST(WorstPick, UnseenPointsInBothOrders)
+{
+    // 3 ps off 20 ps is past the 2 ps bound; 4 ps off 100 ps is the larger
+    // error but inside its 5 ps bound
+    Judgement short_stage = judge(23e-12, 20e-12);
+    Judgement long_stage = judge(104e-12, 100e-12);
+    Worst forward = worst_of({short_stage, long_stage});
+    EXPECT_EQ(forward.by_bound, 0u);
+    EXPECT_EQ(forward.by_percent, 0u);
+    Worst backward = worst_of({long_stage, short_stage});
+    EXPECT_EQ(backward.by_bound, 1u);
+    EXPECT_EQ(backward.by_percent, 1u);
+
+    // the largest percent and the largest ratio on different points
+    Judgement tiny = judge(1.9e-12, 1.0e-12);   // 90%, 0.45 of the 2 ps bound
+    Judgement large = judge(210e-12, 200e-12);  // 5%, 1.0 of the bound
+    Worst split = worst_of({tiny, large});
+    EXPECT_EQ(split.by_bound, 1u);
+    EXPECT_EQ(split.by_percent, 0u);
+    split = worst_of({large, tiny});
+    EXPECT_EQ(split.by_bound, 0u);
+    EXPECT_EQ(split.by_percent, 1u);
+    EXPECT_THROW(worst_of({}), Error);
+}
+
+TEST(WorstPick, CellSummaryInBothOrders)
+{
+    UnseenFigure near_bound{0.98, 1.2, 1.96e-12, "A->Y cell_fall"};
+    UnseenFigure large_percent{0.62, -4.64, -1.2e-12, "A->Y fall_transition"};
+    CellWorst forward = cell_worst({near_bound, large_percent});
+    EXPECT_EQ(forward.by_bound.where, "A->Y cell_fall");
+    EXPECT_EQ(forward.by_percent.where, "A->Y fall_transition");
+    CellWorst backward = cell_worst({large_percent, near_bound});
+    EXPECT_EQ(backward.by_bound.where, "A->Y cell_fall");
+    EXPECT_EQ(backward.by_percent.where, "A->Y fall_transition");
+    EXPECT_DOUBLE_EQ(backward.by_percent.percent, -4.64);
+    EXPECT_THROW(cell_worst({}), Error);
+}
+
+// ---------------------------------------------------------------------------
+// the command: replayed sg13g2_inv_1 at typ_1p20V_25C
+// ---------------------------------------------------------------------------
+
+namespace {
+
+struct Replayed {
+    int status = -1;
+    json summary;
+    std::string left_out;
+    bool cell_file = false;
+    std::string first_unseen;
+    std::vector<std::string> halved;
+    json arc;  // the arc shard's corner result
+    std::string cell_text;
+};
+
+using Edit = std::function<void(const Request& request, std::vector<double>& values)>;
+
+// Plans the shards with a jobs file, runs each on its recorded lines with
+// the edit applied, then collects them as `characterise --collect` does.
+Replayed replay_command(const std::string& name, const Edit& edit, bool confirmed = true)
+{
+    std::string root = scratch(name);
+    Options options;
+    options.config = read_config(kReplay + "inv_1.toml");
+    options.config.build_dir = root + "/build";
+    std::string pairing = read_file(kReplay + "pairing.csv");
+    if (!confirmed) {
+        auto at = pairing.find(",confirmed,");
+        EXPECT_NE(at, std::string::npos);
+        pairing.replace(at, 11, ",unconfirmed,");
+    }
+    write_file(root + "/build/corners/pairing.csv", pairing);
+    options.jobs_file = root + "/jobs.txt";
+    EXPECT_EQ(run(options), 0);
+
+    Replayed replayed;
+    for (const auto& entry : fs::directory_iterator(root + "/build/runs/characterise")) {
+        std::string shard = entry.path().filename().string();
+        auto recording = std::make_shared<Recording>(kReplay + shard + ".out");
+        Answer answer = [&replayed, recording, edit](const Request& request) {
+            std::vector<double> values = recording->next(request);
+            if (request.prefix == "@@P") {
+                Tag tag = parse_tag(request.tag);
+                if (tag.kind == "unseen" && replayed.first_unseen.empty())
+                    replayed.first_unseen = tag.base;
+                if (tag.suffix == "halved")
+                    replayed.halved.push_back(tag.base);
+            }
+            if (!values.empty())
+                edit(request, values);
+            return values;
+        };
+        run_shard(entry.path().string(), opener(answer));
+    }
+
+    options.jobs_file.clear();
+    options.collect = true;
+    replayed.status = run(options);
+    replayed.summary = json::parse(read_file(root + "/build/lib/summary.json"));
+    replayed.left_out = read_file(root + "/build/lib/left_out.txt");
+    replayed.cell_file = fs::exists(root + "/build/lib/typ_1p20V_25C/cells/sg13g2_inv_1.lib");
+    if (replayed.cell_file)
+        replayed.cell_text = read_file(root + "/build/lib/typ_1p20V_25C/cells/sg13g2_inv_1.lib");
+    replayed.arc = json::parse(read_file(root + "/build/runs/characterise/sg13g2_inv_1__A__typ_1p20V_25C/result.json"))
+                       .at("corners")
+                       .at(0);
+    fs::remove_all(root);
+    return replayed;
+}
+
+const json& inverter_row(const Replayed& replayed) { return replayed.summary.at("cells").at(0); }
+
+}  // namespace
+
+TEST(CommandGates, CleanReplayWritesTheCell)
+{
+    Replayed replayed = replay_command("clean", [](const Request&, std::vector<double>&) {});
+    EXPECT_EQ(replayed.status, 0) << replayed.left_out;
+    EXPECT_TRUE(replayed.cell_file);
+    EXPECT_TRUE(inverter_row(replayed).at("written").get<bool>());
+    EXPECT_LE(inverter_row(replayed).at("worst_unseen_over_bound").get<double>(), 1.0);
+}
+
+namespace {
+
+// cell_fall of the first unseen point set so that the table is off by
+// `over` times 5% of the new ngspice value
+Replayed unseen_off_by(const std::string& name, double over)
+{
+    Replayed clean = replay_command(name + "_clean", [](const Request&, std::vector<double>&) {});
+    const json& first = clean.arc.at("arcs").at(0).at("unseen").at(2);
+    EXPECT_EQ(first.at("table"), "cell_fall");
+    double model = first.at("model");
+
+    // error = model - reference = 0.05 * over * reference
+    double reference = model / (1 + 0.05 * over);
+    EXPECT_GT(reference, 40e-12) << "the 5% side needs a value above 40 ps";
+    std::string target = clean.first_unseen;
+    return replay_command(name, [target, reference](const Request& request, std::vector<double>& values) {
+        if (request.prefix == "@@P" && parse_tag(request.tag).base == target)
+            values[0] = reference;
+    });
+}
+
+}  // namespace
+
+TEST(CommandGates, UnseenPointJustPastFivePercentLeavesTheCellOut)
+{
+    Replayed replayed = unseen_off_by("unseen_five_past", 1.002);
+    EXPECT_EQ(replayed.status, 1);
+    EXPECT_FALSE(replayed.cell_file);
+    EXPECT_FALSE(inverter_row(replayed).at("written").get<bool>());
+    EXPECT_TRUE(contains(replayed.left_out, "sg13g2_inv_1/typ_1p20V_25C")) << replayed.left_out;
+    EXPECT_TRUE(contains(replayed.left_out, "unseen-point error +5.01%")) << replayed.left_out;
+}
+
+TEST(CommandGates, UnseenPointJustInsideFivePercentIsWritten)
+{
+    Replayed replayed = unseen_off_by("unseen_five_inside", 0.998);
+    EXPECT_EQ(replayed.status, 0) << replayed.left_out;
+    EXPECT_TRUE(replayed.cell_file);
+    EXPECT_NEAR(inverter_row(replayed).at("worst_unseen_over_bound").get<double>(), 0.998, 1e-6);
+}
+
+namespace {
+
+// the halved delay of the first halved point above 40 ps set `over` times
+// 0.5% of itself away from the first run
+Replayed halving_off_by(const std::string& name, double over)
+{
+    Recording recording(kReplay + "sg13g2_inv_1__A__typ_1p20V_25C.out");
+    Replayed clean = replay_command(name + "_clean", [](const Request&, std::vector<double>&) {});
+    std::string target;
+    double coarse = 0;
+    for (const auto& tag : clean.halved) {
+        std::vector<double> values = recording.next({"@@P", tag, {}});
+        if (!values.empty() && values[0] > 40e-12) {
+            target = tag;
+            coarse = values[0];
+            break;
+        }
+    }
+    EXPECT_FALSE(target.empty()) << "no halved point above 40 ps in the recording";
+    double fine = coarse / (1 + 0.005 * over);
+    return replay_command(name, [target, fine](const Request& request, std::vector<double>& values) {
+        if (request.prefix != "@@P")
+            return;
+        Tag tag = parse_tag(request.tag);
+        if (tag.base == target && tag.suffix == "halved")
+            values[0] = fine;
+    });
+}
+
+}  // namespace
+
+TEST(CommandGates, HalvingJustPastHalfAPercentLeavesTheCellOut)
+{
+    Replayed replayed = halving_off_by("halving_past", 1.002);
+    EXPECT_EQ(replayed.status, 1);
+    EXPECT_FALSE(replayed.cell_file);
+    EXPECT_TRUE(contains(replayed.left_out, "sg13g2_inv_1/typ_1p20V_25C")) << replayed.left_out;
+    EXPECT_TRUE(contains(replayed.left_out, "timestep halving")) << replayed.left_out;
+}
+
+TEST(CommandGates, HalvingJustInsideHalfAPercentIsWritten)
+{
+    Replayed replayed = halving_off_by("halving_inside", 0.998);
+    EXPECT_EQ(replayed.status, 0) << replayed.left_out;
+    EXPECT_TRUE(replayed.cell_file);
+}
+
+TEST(CommandGates, MissingResultLineLeavesTheCellOut)
+{
+    Replayed replayed = replay_command("missing_line", [](const Request& request, std::vector<double>& values) {
+        if (request.prefix == "@@P" && parse_tag(request.tag).kind == "probe")
+            values.pop_back();
+    });
+    EXPECT_EQ(replayed.status, 1);
+    EXPECT_FALSE(replayed.cell_file);
+    EXPECT_TRUE(contains(replayed.left_out, "expected (a measurement failed)")) << replayed.left_out;
+}
+
+TEST(CommandGates, UnconfirmedCornerIsMarkedInLibertyAndSummary)
+{
+    Replayed replayed = replay_command("unconfirmed", [](const Request&, std::vector<double>&) {}, false);
+    EXPECT_EQ(replayed.status, 2);
+    EXPECT_EQ(inverter_row(replayed).at("pairing"), "unconfirmed");
+    ASSERT_TRUE(replayed.cell_file);
+    EXPECT_TRUE(contains(replayed.cell_text, ", pairing unconfirmed\";")) << replayed.cell_text.substr(0, 600);
+    EXPECT_TRUE(contains(replayed.cell_text, "Marked: pairing unconfirmed.")) << replayed.cell_text.substr(0, 600);
+
+    Replayed clean = replay_command("confirmed", [](const Request&, std::vector<double>&) {});
+    EXPECT_EQ(inverter_row(clean).at("pairing"), "confirmed");
+    EXPECT_FALSE(contains(clean.cell_text, "unconfirmed"));
+}

@@ -9,6 +9,7 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 | command | state | reads | writes |
 |---|---|---|---|
 | `dapath corners` | built | the six kit Liberty headers, `cornerMOSlv.lib` | `build/corners/pairing.csv`, `idsat.csv` |
+| `dapath calibrate` | not built | pairing, kit cell netlist, calibration chains | input waveform and capacitance definition |
 | `dapath characterise` | built | pairing, kit cell netlist, kit arc lists and index grids, cell LEF | `build/lib/CORNER/*.lib`, one file a cell in `cells/` |
 | `dapath place` | not built | own design, kit LEFs | placed netlist, placement SPEF |
 | `dapath paths` | not built | placed design, SPEF, Liberty | path decks and ngspice arrivals |
@@ -23,15 +24,19 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 
 ### 1.2 Deck engine
 
-`dapath characterise` splits the work into shards of one cell, one related pin and one corner, each run by a worker with its own run folder under `build/runs/characterise/` and one single-threaded ngspice process in pipe mode. A session loads `mos_tt` once and switches corner with `alterparam` on every section parameter and `vdd`, then `reset`, then `option temp`. Slews and loads change by `alter` inside the corner. Every result line repeats v(VDD) and the temperature in force, and a line whose values differ from the corner's is refused.
+`dapath characterise` splits the work into shards of one cell, one related pin and one corner, each run by a worker with its own run folder under `build/runs/characterise/` and one single-threaded ngspice process in pipe mode. A session loads `mos_tt` once and switches corner with `alterparam` on every section parameter and `vdd`, then `reset`, then `option temp`. Slews and loads change by `alter` inside the corner. Every result line repeats v(VDD) and the temperature in force, and a line whose values differ from the corner's is refused. Decks are rendered from the templates in `decks/`, whose `{{FIELD}}` placeholders are all filled by one function. The rendered deck in a run folder runs in ngspice as it is (with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside it), and `source session.ctl` after loading it replays the session.
 
 Each table starts on the kit table's own index. Every point is one transient that drives a rising then a falling straight ramp, whose 20 to 80% time equals the index slew, into the related pin. Its maximum step is one tenth of the shorter of the ramp and the output transition expected from the nearest point already measured (a short first run gives the first). Every tenth point of a session runs again at half the step and must agree within 0.5% or 0.2 ps. The centre of every grid cell is a probe, and where bilinear interpolation misses a probe by more than 5% or 2 ps an index value is added on the axis that bends, up to 13 an axis. Five unseen points per arc, drawn from a fixed seed off the grid and one in the last interval, then judge all four timing tables of the arc at the same bound. A cell with a failed point or a missed bound is left out of that corner's library and listed with its measured error.
 
-Pin capacitance is the input source's charge over the swing. Leakage is the supply current times VDD at every state the kit lists. Internal energy is the supply energy of each edge less leakage and, where the output rises, the load's CV².
+Pin capacitance is the input source's charge over the swing. Leakage is the supply current times VDD at every state the kit lists. Internal energy is the supply energy of each edge less leakage and, where the output rises, the load's CV². The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 71 of 90 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
 ### 1.3 Library of record
 
 `lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files.
+
+`--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
+
+Delays are kept as measured, negative ones included. A negative delay occurs where a large input slew meets a small load and a strong output stage, so the output crosses its 50% level before the slow input reaches its own, as for sg13g2_nand2_1 A to Y `cell_rise` at fast_1p65V_m40C with 2.5074 ns and 0.001 pF (-11.2 ps).
 
 ### 1.4 Coverage
 
@@ -52,7 +57,7 @@ These two commands are all that a fresh Debian machine with the kit and tools ne
     scripts/run
     scripts/test
 
-Both install the Debian packages of section 4 that are missing (one `apt-get update`, then only what is missing) and build into `build/cmake/`. `scripts/run --record` also copies a complete library to `lib/`. The commands take `--config FILE`, `-j N` and `--corners LIST`. `dapath characterise --jobs-file FILE` writes one shell command a shard for GNU parallel or a job array, and `--collect` then reads the run folders.
+Both install the Debian packages of section 4 that are missing (one `apt-get update`, then only what is missing) and build into `build/cmake/`. `scripts/run --record` also makes the library of record of section 1.3. The commands take `--config FILE`, `-j N` and `--corners LIST`. `-j` takes at least 1 (one worker a core when not given), and `--corners` takes only corners of the configuration, each once. In `dapath.toml`, `unseen_points` is at least 5 and `halving_every` lies between 1 and 10, because both are counts of the specification, and every key must be given with its type. `dapath characterise --jobs-file FILE` writes one shell command a shard for GNU parallel or a job array, and `--collect` then reads the run folders.
 
 ## 3 Sign-off
 
