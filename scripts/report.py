@@ -4,8 +4,10 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import csv
 import json
 import math
+import statistics
 import sys
 
 
@@ -38,10 +40,44 @@ def text_field(row, index, name, path):
     return value.replace("|", "\\|")
 
 
+def kit_medians(folder, corners, figures, signoff_path):
+    """Median error against the kit per corner and cell, from signoff's reference tables"""
+    medians = {}
+    for corner in corners:
+        path = f"{folder}/reference.{corner}.csv"
+        errors = {}
+        try:
+            with open(path, newline="") as handle:
+                for number, row in enumerate(csv.DictReader(handle), start=2):
+                    try:
+                        own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                    except (KeyError, TypeError, ValueError):
+                        sys.exit(f"report: {path}:{number}: unreadable row")
+                    if kit == 0:
+                        sys.exit(f"report: {path}:{number}: kit value 0")
+                    errors.setdefault(row["cell"], []).append(100.0 * abs(own - kit) / abs(kit))
+        except OSError as error:
+            sys.exit(f"report: {error}")
+        if not errors:
+            sys.exit(f"report: {path}: no rows")
+
+        # the whole corner must come out as signoff's own figure
+        key = f"kit_median_error_{corner}_plain_pct"
+        if key not in figures:
+            sys.exit(f"report: {signoff_path}: no figure {key}")
+        whole = statistics.median([error for cell in errors.values() for error in cell])
+        if abs(whole - figures[key]) > 0.01:
+            sys.exit(f"report: {path}: median {whole:.3f}% differs from signoff's {figures[key]:.3f}%")
+        for cell, values in errors.items():
+            medians[(corner, cell)] = statistics.median(values)
+    return medians
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--summary", required=True)
     parser.add_argument("--signoff", required=True)
+    parser.add_argument("--reference", required=True, help="signoff's models folder with reference.CORNER.csv")
     parser.add_argument("--sample", help="summary.json of the CI sample run")
     parser.add_argument("--ci", action="append", default=[], help="LABEL=SECONDS of a whole .ci/run")
     parser.add_argument("--out", required=True)
@@ -52,6 +88,8 @@ def main():
     figures = signoff.get("figures", {})
     if not summary.get("cells"):
         sys.exit(f"report: {arguments.summary}: no cells")
+    corners = sorted({row["corner"] for row in summary["cells"]})
+    medians = kit_medians(arguments.reference, corners, figures, arguments.signoff)
 
     lines = []
     lines.append("# Characterisation report")
@@ -72,9 +110,12 @@ def main():
                  "the largest ratio of an error to its bound, the greater of 5% of the value and 2 ps, "
                  "and a ratio above 1 misses the bound.")
     lines.append("")
+    lines.append("The last column is the median error of the cell's delays and slews against the kit's "
+                 "tables of the same corner, from the rows of signoff's `reference` check.")
+    lines.append("")
     lines.append("| corner | cell | written | grids (pin slews x loads) | transients | core s | ms a transient "
-                 "| worst unseen % | worst unseen error / bound |")
-    lines.append("|---|---|---|---|---:|---:|---:|---|---|")
+                 "| worst unseen % | worst unseen error / bound | kit median % |")
+    lines.append("|---|---|---|---|---:|---:|---:|---|---|---:|")
     total_transients = 0
     total_seconds = 0.0
     for index, row in enumerate(summary["cells"]):
@@ -84,6 +125,9 @@ def main():
         over_bound_where = text_field(row, index, "worst_unseen_over_bound_where", arguments.summary)
         if over_bound < 0:
             sys.exit(f"report: {arguments.summary}: cell row {index}: worst_unseen_over_bound is negative")
+        if row["written"] and (row["corner"], row["cell"]) not in medians:
+            sys.exit(f"report: {arguments.reference}: no reference rows of {row['cell']} at {row['corner']}")
+        median = f"{medians[(row['corner'], row['cell'])]:.2f}" if row["written"] else "left out"
         transients = row["transients"]
         seconds = row["core_seconds"]
         total_transients += transients
@@ -91,9 +135,10 @@ def main():
         per = 1000.0 * seconds / transients if transients else float("nan")
         lines.append(f"| {row['corner']} | {row['cell']} | {'yes' if row['written'] else 'no'} | "
                      f"{', '.join(row.get('grids', []))} | {transients} | {seconds:.1f} | {per:.0f} | "
-                     f"{percent:+.2f} ({percent_where}) | {over_bound:.2f} ({over_bound_where}) |")
+                     f"{percent:+.2f} ({percent_where}) | {over_bound:.2f} ({over_bound_where}) | "
+                     f"{median} |")
     lines.append(f"| all | | | | {total_transients} | {total_seconds:.1f} | "
-                 f"{1000.0 * total_seconds / max(total_transients, 1):.0f} | | |")
+                 f"{1000.0 * total_seconds / max(total_transients, 1):.0f} | | | |")
     lines.append("")
 
     # kit median
@@ -104,10 +149,10 @@ def main():
     lines.append("")
     lines.append("| corner | median error % |")
     lines.append("|---|---:|")
-    medians = {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}
-    if not medians:
+    corner_medians = {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}
+    if not corner_medians:
         sys.exit(f"report: {arguments.signoff}: no kit median figures")
-    for key, value in sorted(medians.items()):
+    for key, value in sorted(corner_medians.items()):
         corner = key[len("kit_median_error_"):].replace("_plain_pct", "")
         lines.append(f"| {corner} | {value:.2f} |")
     lines.append("")

@@ -7,6 +7,7 @@
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "common/numbers.hpp"
+#include "spice/netlist.hpp"
 
 #include <unistd.h>
 
@@ -197,6 +198,68 @@ inline double nand2_rise_delay(const Corner& corner, double ramp, double load)
     if (!settled(values[1], 0.0, vdd) || !settled(values[2], vdd, vdd))
         throw Error(fmt::format("nand2_rise: output not settled ({} V, {} V)", values[1], values[2]));
     return values[0];
+}
+
+// ---------------------------------------------------------------------------
+// sg13g2_xor2_1, A rising with B held
+// ---------------------------------------------------------------------------
+
+struct XorEdge {
+    double delay = 0;  // A at 50% to X crossing 50%, either direction
+    double start = 0;  // X before the ramp, volts
+    double end   = 0;  // X at the end of the run
+};
+
+// The deck does not presume the edge of X, so it measures the first 50%
+// crossing in either direction and reports both levels. A level at neither
+// rail is refused. Its delays and ramps are hundreds of picoseconds, so it
+// takes a 0.5 ps step, whose error lies far below the 1 ps of the checks.
+inline XorEdge xor2_a_rising(const Corner& corner, double ramp, double load, bool side_high)
+{
+    constexpr double step = 0.5e-12;
+    const double vdd = corner.vdd, half = 0.5 * vdd;
+    const double stop = kStart + ramp + 2e-9;
+
+    // nodes take the names of the kit's own ports
+    std::vector<std::string> order = spice::read_subckt_ports(kit::cell_netlist()).at("sg13g2_xor2_1");
+    std::string ports;
+    for (const char* pin : {"A", "B", "X", "VDD", "VSS"})
+        if (std::find(order.begin(), order.end(), pin) == order.end())
+            throw Error(std::string("xor2_a_rising: sg13g2_xor2_1 has no port ") + pin);
+    for (const auto& port : order)
+        ports += port + " ";
+
+    std::string deck = fmt::format(
+        "* second simulation: sg13g2_xor2_1 A rising, B held at {side} V\n"
+        ".lib cornerMOSlv.lib {section}\n"
+        ".include sg13g2_stdcell.spice\n"
+        ".temp {temperature}\n"
+        "VDD VDD 0 {vdd}\n"
+        "VSS VSS 0 0\n"
+        "VB B 0 {side}\n"
+        "VIN A 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd})\n"
+        "X1 {ports}sg13g2_xor2_1\n"
+        "CL X 0 {load:.6e}\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "meas tran delay trig v(A) val={half} rise=1 targ v(X) val={half} cross=1\n"
+        "meas tran x0 find v(X) at={t0:.6e}\n"
+        "meas tran x1 find v(X) at={end:.6e}\n"
+        "echo @@D $&delay $&x0 $&x1\n"
+        ".endc\n"
+        ".end\n",
+        fmt::arg("section", corner.section), fmt::arg("temperature", corner.temperature),
+        fmt::arg("vdd", vdd), fmt::arg("half", half), fmt::arg("side", side_high ? vdd : 0.0),
+        fmt::arg("t0", kStart), fmt::arg("t1", kStart + ramp), fmt::arg("ports", ports),
+        fmt::arg("load", load), fmt::arg("step", step), fmt::arg("stop", stop),
+        fmt::arg("end", stop - step));
+    std::vector<double> values = run_deck(side_high ? "xor2_b_high" : "xor2_b_low", deck, 3);
+
+    for (int k = 1; k < 3; ++k)
+        if (!settled(values[k], 0.0, vdd) && !settled(values[k], vdd, vdd))
+            throw Error(fmt::format("xor2_a_rising: output at {} V, at neither rail", values[k]));
+    return {values[0], values[1], values[2]};
 }
 
 }  // namespace dapath::direct

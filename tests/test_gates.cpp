@@ -231,6 +231,32 @@ TEST(Refinement, BendAlongSlewAddsASlewValue)
     EXPECT_EQ(axis_ns(corner.at("index_2"), 1e12), (std::vector<double>{0.001, 0.04, 0.1}));
 }
 
+namespace {
+
+// a ridge across the first slew interval whose top lies `height` above the
+// plane at the centre of the first cells
+json ridge_run(const std::string& name, double height)
+{
+    auto ridge = [height](double x, double y) {
+        return fall_delay(x, y) + height * std::max(0.0, 1.0 - std::fabs(x - 0.11e-9) / 0.09e-9);
+    };
+    return run_synthetic(name, plain(ridge));
+}
+
+}  // namespace
+
+TEST(Refinement, CentreJustPastHalfTheBoundSplitsTheCell)
+{
+    // values stay under 40 ps, so the bound is 2 ps and half of it 1 ps
+    json past = ridge_run("refine_half_past", 1.002e-12);
+    ASSERT_TRUE(past.at("ok").get<bool>()) << past.dump(1);
+    EXPECT_EQ(axis_ns(past.at("index_1"), 1e9), (std::vector<double>{0.02, 0.11, 0.2, 0.6}));
+
+    json inside = ridge_run("refine_half_inside", 0.998e-12);
+    ASSERT_TRUE(inside.at("ok").get<bool>()) << inside.dump(1);
+    EXPECT_EQ(axis_ns(inside.at("index_1"), 1e9), (std::vector<double>{0.02, 0.2, 0.6}));
+}
+
 TEST(Refinement, BendAlongLoadAddsALoadValue)
 {
     auto ridge = [](double x, double y) {

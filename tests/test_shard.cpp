@@ -182,7 +182,7 @@ TEST(Shard, MissingOrGarbledSpecFails)
     fs::remove_all(dir);
 }
 
-TEST(Shard, LeakageStateMustFixOneAssignment)
+TEST(Shard, LeakageStateOverSeveralAssignmentsIsTheirMean)
 {
     ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);
     spec.kind = "leakage";
@@ -192,13 +192,22 @@ TEST(Shard, LeakageStateMustFixOneAssignment)
     spec.functions = {{"Y", "!(A*B)"}};
     spec.arcs.clear();
 
-    spec.leakage_when = {"A"};
-    std::string failure = failure_of(spec, "leakage_two");
-    EXPECT_NE(failure.find("fixes 2"), std::string::npos) << failure;
-
     spec.leakage_when = {"A&!A"};
-    failure = failure_of(spec, "leakage_none");
-    EXPECT_NE(failure.find("fixes 0"), std::string::npos) << failure;
+    std::string failure = failure_of(spec, "leakage_none");
+    EXPECT_NE(failure.find("fixes no input assignment"), std::string::npos) << failure;
+
+    spec.leakage_when = {"A", "A&B", "A&!B"};
+    std::string dir = shard_folder("leakage_mean");
+    write_file(dir + "/shard.json", to_json(spec).dump());
+    ASSERT_EQ(run_shard(dir), 0) << read_file(dir + "/result.json");
+    json corner = json::parse(read_file(dir + "/result.json")).at("corners").at(0);
+    fs::remove_all(dir);
+    const json& states = corner.at("states");
+    double grouped = states.at(0).at("power"), both = states.at(1).at("power"), one = states.at(2).at("power");
+    EXPECT_EQ(states.at(0).at("assignments"), 2);
+    EXPECT_GT(std::fabs(both - one), 0.1 * std::fabs(one)) << "the two states should differ";
+    EXPECT_NEAR(grouped, 0.5 * (both + one), 1e-6 * std::fabs(grouped));
+    EXPECT_NEAR(corner.at("average").get<double>(), (2 * grouped + both + one) / 4, 1e-6 * std::fabs(grouped));
 }
 
 TEST(Shard, LeakageOfTheInverterAtTypical)

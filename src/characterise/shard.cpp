@@ -326,9 +326,10 @@ const PointResult& ArcCorner::simulate(size_t state, double x, double y, const s
 
     std::string tag = fmt::format("{}/{}/{}/{}/{}/{:.6g}ns/{:.6g}pF", corner_.name, spec_.cell, spec_.related,
                                   states_[state].label(), kind, x * 1e9, y * 1e12);
+    // ngspice's echo splits words at commas, so side pins are joined by dots
     for (char& c : tag)
         if (c == ' ')
-            c = ',';
+            c = '.';
 
     Timing timing = estimate(state, x, y);
     bool pilot = measured_.empty() ||
@@ -446,7 +447,7 @@ json ArcCorner::run()
                         Judgement verdict = judge(interpolated, value(arc, TableKind(kind), xc, yc));
                         worst = std::max(worst, std::fabs(verdict.error) / verdict.bound);
                     }
-                if (worst > 1.0)
+                if (worst > kRefineShareOfBound)
                     failing.push_back({i, j, worst});
             }
         if (failing.empty())
@@ -474,7 +475,7 @@ json ArcCorner::run()
                 add_x.insert(xc);
             else if (!along_x && int(ys.size() + add_y.size()) < kMaxAxisPoints)
                 add_y.insert(yc);
-            else
+            else if (miss.worst > 1.0)
                 misses.push_back({{"slew", xc}, {"load", yc}, {"axis", along_x ? "slew" : "load"},
                                   {"worst_over_bound", miss.worst}});
         }
@@ -595,13 +596,48 @@ json ArcCorner::run()
 
 json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Simulator& session)
 {
-    json states = json::array();
-    double sum = 0;
     std::map<std::string, Function> functions;
     for (const auto& [pin, text] : spec.functions)
         functions.emplace(pin, Function(text));
+
+    // one operating point an input assignment
+    int simulated = 0;
+    auto leakage_of = [&](const Assignment& values) {
+        std::vector<std::string> commands;
+        for (const auto& pin : spec.inputs)
+            commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin),
+                                           values.at(pin) ? corner.conditions.vdd : 0.0));
+        std::string tag = fmt::format("{}/{}/leakage/{}", corner.name, spec.cell, simulated++);
+        commands.push_back("op");
+        commands.push_back("let ileak = -vdd#branch");
+        commands.push_back("let vsup = v(VDD)");
+        commands.push_back("let tk = v(tk)");
+        commands.push_back("echo @@L " + tag + " $&ileak $&vsup $&tk");
+        commands.push_back("destroy all");
+        auto lines = session.run(commands);
+
+        const std::string prefix = "@@L " + tag + " ";
+        std::vector<double> numbers;
+        bool seen = false;
+        for (const auto& line : lines)
+            if (line.rfind(prefix, 0) == 0) {
+                seen = true;
+                numbers = parse_numbers(line.substr(prefix.size()), tag);
+            }
+        if (!seen)
+            throw Error(tag + ": no result line");
+        if (numbers.size() != 3)
+            throw Error(tag + ": a measurement failed");
+        check_conditions(numbers[1], numbers[2], corner.conditions, tag);
+        return numbers[0] * numbers[1];
+    };
+
+    // A kit state may group several input assignments (nor3_2 "B&C"); its
+    // value is their mean, and the cell's is the mean over assignments.
+    json states = json::array();
+    double sum = 0;
+    int assignments = 0;
     for (const auto& when : spec.leakage_when) {
-        // the input assignment that satisfies `when`, outputs from the functions
         Function condition(when);
         std::vector<Assignment> matches;
         for (size_t code = 0; code < (size_t(1) << spec.inputs.size()); ++code) {
@@ -613,44 +649,20 @@ json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Sim
             if (condition.evaluate(values))
                 matches.push_back(values);
         }
-        if (matches.size() != 1)
-            throw Error(fmt::format("{}: leakage state \"{}\" fixes {} input assignments, one expected", spec.cell,
-                                    when, matches.size()));
+        if (matches.empty())
+            throw Error(fmt::format("{}: leakage state \"{}\" fixes no input assignment", spec.cell, when));
 
-        std::vector<std::string> commands;
-        for (const auto& pin : spec.inputs)
-            commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin),
-                                           matches[0].at(pin) ? corner.conditions.vdd : 0.0));
-        std::string tag = fmt::format("{}/{}/leakage/{}", corner.name, spec.cell, states.size());
-        commands.push_back("op");
-        commands.push_back("let ileak = -vdd#branch");
-        commands.push_back("let vsup = v(VDD)");
-        commands.push_back("let tk = v(tk)");
-        commands.push_back("echo @@L " + tag + " $&ileak $&vsup $&tk");
-        commands.push_back("destroy all");
-        auto lines = session.run(commands);
-
-        const std::string prefix = "@@L " + tag + " ";
-        std::vector<double> values;
-        bool seen = false;
-        for (const auto& line : lines)
-            if (line.rfind(prefix, 0) == 0) {
-                seen = true;
-                values = parse_numbers(line.substr(prefix.size()), tag);
-            }
-        if (!seen)
-            throw Error(tag + ": no result line");
-        if (values.size() != 3)
-            throw Error(tag + ": a measurement failed");
-        check_conditions(values[1], values[2], corner.conditions, tag);
-        double power = values[0] * values[1];
-        states.push_back({{"when", when}, {"power", power}});
-        sum += power;
+        double state_sum = 0;
+        for (const auto& values : matches)
+            state_sum += leakage_of(values);
+        states.push_back({{"when", when}, {"power", state_sum / double(matches.size())},
+                          {"assignments", matches.size()}});
+        sum += state_sum;
+        assignments += int(matches.size());
     }
-    return {{"corner", corner.name},
-            {"ok", true},
-            {"states", states},
-            {"average", spec.leakage_when.empty() ? 0.0 : sum / double(spec.leakage_when.size())}};
+    if (assignments == 0)
+        throw Error(spec.cell + ": no leakage state");
+    return {{"corner", corner.name}, {"ok", true}, {"states", states}, {"average", sum / double(assignments)}};
 }
 
 double child_seconds()

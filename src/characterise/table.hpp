@@ -15,6 +15,11 @@ constexpr double kHalvingFraction      = 0.005;   // timestep halving
 constexpr double kHalvingSeconds       = 0.2e-12;
 constexpr int    kMaxAxisPoints        = 13;
 
+// A cell is split when its centre misses by half the bound. The centre
+// sees the mean of a cell's two edges, and the worse edge can miss by
+// twice as much (sg13g2_mux2_2 A0 rise_transition at 3.5 fF).
+constexpr double kRefineShareOfBound   = 0.5;
+
 using Grid = std::vector<std::vector<double>>;  // [index_1][index_2]
 
 // Bilinear lookup as OpenSTA does it, which extrapolates along the end
