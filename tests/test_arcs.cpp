@@ -169,8 +169,9 @@ int side_of(const std::string& state)
     throw Error("stand-in: unknown state " + state);
 }
 
-// Output rails at the end of each window: with B low X follows A, with B
-// high it is the inverse. `rails_of` picks whose rails a state reports.
+// With B low X follows A and with B high it is the inverse, which sets the
+// rails at the end of each window. `rails_of` names the state whose rails
+// each state reports.
 Answer xor_stand_in(const Bases& bases, const std::function<int(int side)>& rails_of = [](int side) { return side; })
 {
     return [bases, rails_of](const Request& request) {
@@ -489,7 +490,7 @@ TEST(Xor2InNgspice, SideValueSetsTheEdgeAndDelaysMatchADirectDeck)
                                entry(corner, kWhenBHigh, "cell_fall", i, j)));
         }
 
-    // A rising at 0.174 ns and 0.039 pF; index slews are 20 to 80% of the ramp
+    // A rising at 0.174 ns and 0.039 pF, with index slews 20 to 80% of the ramp
     const double slew = 0.174e-9, load = 0.039e-12;
     size_t i = index_of(corner.at("index_1"), slew), j = index_of(corner.at("index_2"), load);
     const direct::Corner typical{"mos_tt", kVdd, 25};

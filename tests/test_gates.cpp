@@ -522,3 +522,41 @@ TEST(CommandGates, UnconfirmedCornerIsMarkedInLibertyAndSummary)
     EXPECT_EQ(inverter_row(clean).at("pairing"), "confirmed");
     EXPECT_FALSE(contains(clean.cell_text, "unconfirmed"));
 }
+
+// ---------------------------------------------------------------------------
+// maximum timestep
+// ---------------------------------------------------------------------------
+
+TEST(TimeStep, DelaySetsTheStepOfASlowRampIntoALightLoad)
+{
+    // a221oi_1 C1 at 2.2 ns and 3.8 fF: a tenth of the edges would be 29 ps
+    PointResult slow;
+    slow.delay[0] = 227e-12;
+    slow.delay[1] = 440e-12;
+    slow.slew[0] = 368e-12;
+    slow.slew[1] = 373e-12;
+    EXPECT_NEAR(step_for(3.67e-9, slow), 227e-12 / 20, 1e-18);
+    std::swap(slow.delay[0], slow.delay[1]);
+    EXPECT_NEAR(step_for(3.67e-9, slow), 227e-12 / 20, 1e-18);
+}
+
+TEST(TimeStep, EdgesSetTheStepOfAFastPoint)
+{
+    PointResult fast;
+    fast.delay[0] = 18e-12;
+    fast.delay[1] = 19e-12;
+    fast.slew[0] = 8e-12;
+    fast.slew[1] = 11e-12;
+    EXPECT_NEAR(step_for(31e-12, fast), 0.8e-12, 1e-18);
+    EXPECT_NEAR(step_for(5e-12, fast), 0.5e-12, 1e-18);
+}
+
+TEST(TimeStep, ShortOrNegativeDelaysStopAtFortyPicoseconds)
+{
+    PointResult negative;
+    negative.delay[0] = -11e-12;
+    negative.delay[1] = 1e-12;
+    negative.slew[0] = 300e-12;
+    negative.slew[1] = 300e-12;
+    EXPECT_NEAR(step_for(4e-9, negative), 2e-12, 1e-18);
+}

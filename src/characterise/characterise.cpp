@@ -259,11 +259,19 @@ bool run_workers(const Options& options, const std::vector<ShardSpec>& shards, i
     std::vector<size_t> order(shards.size());
     for (size_t k = 0; k < order.size(); ++k)
         order[k] = k;
-    // arc shards first, largest grid first, so the long ones start early
-    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
-        auto weight = [&](const ShardSpec& s) { return s.kind == "arc" ? 1 : 0; };
-        return weight(shards[a]) > weight(shards[b]);
-    });
+    // Side states times grid points, largest first, so that a shard such
+    // as a221oi_1 C1 (nine states) does not start last and set the wall time.
+    auto weight = [](const ShardSpec& shard) -> size_t {
+        if (shard.kind != "arc" || shard.arcs.empty())
+            return 0;
+        const std::string& output = shard.arcs.front().output;
+        size_t states = sensitising_states(Function(shard.functions.at(output)), shard.inputs, shard.related).size();
+        return states * shard.arcs.front().index_1.size() * shard.arcs.front().index_2.size();
+    };
+    std::vector<size_t> weights;
+    for (const auto& shard : shards)
+        weights.push_back(weight(shard));
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return weights[a] > weights[b]; });
 
     std::map<int, size_t> running;
     size_t next = 0, done = 0, failed = 0;

@@ -148,6 +148,18 @@ Worst worst_of(const std::vector<Judgement>& verdicts)
     return {slowest(over_bound), slowest(percent)};
 }
 
+double step_for(double ramp, const PointResult& expected)
+{
+    // A slow ramp into a light load gives long edges but a delay of a few
+    // hundred ps, which a tenth of the edge moves by 0.6% (a221oi_1 C1 at
+    // 2.2 ns and 3.8 fF), so the delay sets a limit too. Below 40 ps the
+    // 0.2 ps bound governs and the delay term stops shrinking.
+    double edges = std::min({ramp, expected.slew[0], expected.slew[1]}) / 10;
+    double delays = std::min(std::max(std::fabs(expected.delay[0]), 40e-12),
+                             std::max(std::fabs(expected.delay[1]), 40e-12)) / 20;
+    return std::min(edges, delays);
+}
+
 namespace {
 
 // ---------------------------------------------------------------------------
@@ -280,9 +292,7 @@ Timing ArcCorner::estimate(size_t state, double x, double y)
         return timing;
     }
 
-    const PointResult* step_from = below ? below : nearest;
-    double shortest = std::min({ramp, step_from->slew[0], step_from->slew[1]});
-    timing.max_step = shortest / 10;
+    timing.max_step = step_for(ramp, below ? *below : *nearest);
 
     double scale = 1.0;
     const PointResult* window_from = above;
@@ -337,7 +347,7 @@ const PointResult& ArcCorner::simulate(size_t state, double x, double y, const s
     if (pilot) {
         PointResult first = run_point(state, x, y, timing, tag + "/pilot");
         ++counts_["pilot"];
-        timing.max_step = std::min({ramp_time(x, corner_.thresholds), first.slew[0], first.slew[1]}) / 10;
+        timing.max_step = step_for(ramp_time(x, corner_.thresholds), first);
         timing.settle_rise = ramp_time(x, corner_.thresholds) + 2.0 * (std::max(first.delay[0], 0.0) + 4 * first.slew[0]) + 20e-12;
         timing.settle_fall = ramp_time(x, corner_.thresholds) + 2.0 * (std::max(first.delay[1], 0.0) + 4 * first.slew[1]) + 20e-12;
     }

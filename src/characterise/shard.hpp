@@ -60,6 +60,10 @@ using SimulatorOpener =
 int run_shard(const std::string& run_dir);
 int run_shard(const std::string& run_dir, const SimulatorOpener& open);
 
+// Maximum timestep of a point from the ramp and the expected edges and
+// delays of a point already measured
+double step_for(double ramp, const PointResult& expected);
+
 // The unseen point furthest past its bound, and the one of the largest
 // percent, which can differ when the 2 ps bound governs.
 struct Worst {
