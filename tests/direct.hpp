@@ -263,3 +263,41 @@ inline XorEdge xor2_a_rising(const Corner& corner, double ramp, double load, boo
 }
 
 }  // namespace dapath::direct
+
+namespace dapath::direct {
+
+// ---------------------------------------------------------------------------
+// sg13g2_nand2_1 leakage with both inputs high
+// ---------------------------------------------------------------------------
+
+struct Nand2Leakage {
+    double all_sources = 0;  // watts, VDD and both inputs
+    double supply_only = 0;  // watts, VDD alone
+};
+
+inline Nand2Leakage nand2_leakage_high(const Corner& corner)
+{
+    std::string deck = fmt::format(
+        "* second simulation: sg13g2_nand2_1 leakage, A and B high\n"
+        ".lib cornerMOSlv.lib {section}\n"
+        ".include sg13g2_stdcell.spice\n"
+        ".temp {temperature}\n"
+        "VDD VDD 0 {vdd}\n"
+        "VSS VSS 0 0\n"
+        "VA A 0 {vdd}\n"
+        "VB B 0 {vdd}\n"
+        "X1 Y A B VDD VSS sg13g2_nand2_1\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "op\n"
+        "let supply = -v(VDD) * vdd#branch\n"
+        "let inputs = -v(A) * va#branch - v(B) * vb#branch\n"
+        "echo @@D $&supply $&inputs\n"
+        ".endc\n"
+        ".end\n",
+        fmt::arg("section", corner.section), fmt::arg("temperature", corner.temperature), fmt::arg("vdd", corner.vdd));
+    std::vector<double> values = run_deck("nand2_leakage", deck, 2);
+    return {values[0] + values[1], values[0]};
+}
+
+}  // namespace dapath::direct

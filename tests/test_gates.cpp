@@ -506,7 +506,45 @@ TEST(CommandGates, MissingResultLineLeavesTheCellOut)
     });
     EXPECT_EQ(replayed.status, 1);
     EXPECT_FALSE(replayed.cell_file);
-    EXPECT_TRUE(contains(replayed.left_out, "expected (a measurement failed)")) << replayed.left_out;
+    EXPECT_TRUE(contains(replayed.left_out, "/step: no result line")) << replayed.left_out;
+}
+
+// ---------------------------------------------------------------------------
+// a transient that ngspice stops early
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// the first probe's line loses its last measurement, as when ngspice stops
+// the transient; its rerun at a smaller step answers as `rerun_answers`
+Answer first_probe_stopped(bool rerun_answers)
+{
+    auto first = std::make_shared<std::string>();
+    return [first, rerun_answers](const Request& request) {
+        std::vector<double> values = inverter_line(request, fall_delay);
+        Tag tag = parse_tag(request.tag);
+        if (tag.kind == "probe" && first->empty())
+            *first = tag.base;
+        if (tag.base == *first && (tag.suffix.empty() || (tag.suffix == "step" && !rerun_answers)))
+            values.erase(values.begin() + 13);
+        return values;
+    };
+}
+
+}  // namespace
+
+TEST(StoppedTransient, RerunAtASmallerStepKeepsThePoint)
+{
+    json corner = run_synthetic("stopped_once", first_probe_stopped(true));
+    EXPECT_TRUE(corner.at("ok").get<bool>()) << corner.dump(1);
+    EXPECT_EQ(corner.at("counts").at("rerun_step"), 1);
+}
+
+TEST(StoppedTransient, SecondStopFailsThePoint)
+{
+    json corner = run_synthetic("stopped_twice", first_probe_stopped(false));
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(contains(corner.value("failure", ""), "/step: 15 values on the result line")) << corner.dump(1);
 }
 
 TEST(CommandGates, UnconfirmedCornerIsMarkedInLibertyAndSummary)

@@ -210,6 +210,29 @@ TEST(Shard, LeakageStateOverSeveralAssignmentsIsTheirMean)
     EXPECT_NEAR(corner.at("average").get<double>(), (2 * grouped + both + one) / 4, 1e-6 * std::fabs(grouped));
 }
 
+TEST(Shard, LeakageCountsThePowerOfInputsHeldHigh)
+{
+    ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);
+    spec.kind = "leakage";
+    spec.cell = "sg13g2_nand2_1";
+    spec.ports = {"Y", "A", "B", "VDD", "VSS"};
+    spec.inputs = {"A", "B"};
+    spec.functions = {{"Y", "!(A*B)"}};
+    spec.arcs.clear();
+    spec.leakage_when = {"A&B"};
+    std::string dir = shard_folder("leakage_inputs");
+    write_file(dir + "/shard.json", to_json(spec).dump());
+    ASSERT_EQ(run_shard(dir), 0) << read_file(dir + "/result.json");
+    double shard = json::parse(read_file(dir + "/result.json")).at("corners").at(0).at("states").at(0).at("power");
+    fs::remove_all(dir);
+
+    // the inputs' gate leakage is a third of the total or more here, so a
+    // supply-only figure would miss by far more than the tolerance
+    direct::Nand2Leakage direct = direct::nand2_leakage_high({"mos_tt", 1.2, 25});
+    EXPECT_GT(direct.all_sources - direct.supply_only, 0.3 * direct.all_sources);
+    EXPECT_NEAR(shard, direct.all_sources, 0.01 * direct.all_sources);
+}
+
 TEST(Shard, LeakageOfTheInverterAtTypical)
 {
     ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);

@@ -118,7 +118,7 @@ PointResult read_point(const std::vector<std::string>& lines, const PointRequest
 
     std::vector<double> values = parse_numbers(found->substr(prefix.size()), request.tag);
     if (values.size() != kValues)
-        throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)",
+        throw MeasurementFailed(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)",
                                 request.tag, values.size(), kValues));
 
     PointResult result;

@@ -3,10 +3,18 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include "common/error.hpp"
+
 #include <string>
 #include <vector>
 
 namespace dapath::characterise {
+
+// a result line with a value missing, as when ngspice stops a transient
+class MeasurementFailed : public Error {
+public:
+    using Error::Error;
+};
 
 struct Thresholds {
     double input_rise  = 0.5;

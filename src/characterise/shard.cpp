@@ -352,7 +352,16 @@ const PointResult& ArcCorner::simulate(size_t state, double x, double y, const s
         timing.settle_fall = ramp_time(x, corner_.thresholds) + 2.0 * (std::max(first.delay[1], 0.0) + 4 * first.slew[1]) + 20e-12;
     }
 
-    PointResult result = run_point(state, x, y, timing, tag);
+    PointResult result;
+    try {
+        result = run_point(state, x, y, timing, tag);
+    } catch (const MeasurementFailed&) {
+        // ngspice can stop a transient at a ramp corner with "timestep too
+        // small"; one more run at a smaller step gets past it or fails
+        ++counts_["rerun_step"];
+        timing.max_step *= 0.7;
+        result = run_point(state, x, y, timing, tag + "/step");
+    }
     if (!result.settled) {
         // window too short for this point: run it again over three times the window
         ++counts_["rerun_window"];
@@ -619,10 +628,16 @@ json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Sim
                                            values.at(pin) ? corner.conditions.vdd : 0.0));
         std::string tag = fmt::format("{}/{}/leakage/{}", corner.name, spec.cell, simulated++);
         commands.push_back("op");
-        commands.push_back("let ileak = -vdd#branch");
+
+        // every source's power, so that gate leakage fed from an input held
+        // high counts as the kit and signoff count it
+        std::string power = "-v(VDD) * vdd#branch";
+        for (const auto& pin : spec.inputs)
+            power += fmt::format(" - v({}) * {}#branch", pin, side_source(pin));
+        commands.push_back("let pleak = " + power);
         commands.push_back("let vsup = v(VDD)");
         commands.push_back("let tk = v(tk)");
-        commands.push_back("echo @@L " + tag + " $&ileak $&vsup $&tk");
+        commands.push_back("echo @@L " + tag + " $&pleak $&vsup $&tk");
         commands.push_back("destroy all");
         auto lines = session.run(commands);
 
@@ -639,7 +654,7 @@ json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Sim
         if (numbers.size() != 3)
             throw Error(tag + ": a measurement failed");
         check_conditions(numbers[1], numbers[2], corner.conditions, tag);
-        return numbers[0] * numbers[1];
+        return numbers[0];
     };
 
     // A kit state may group several input assignments (nor3_2 "B&C"); its
