@@ -346,7 +346,35 @@ using Edit = std::function<void(const Request& request, std::vector<double>& val
 
 // Plans the shards with a jobs file, runs each on its recorded lines with
 // the edit applied, then collects them as `characterise --collect` does.
+// The answer of each shard folder by its name
+using Answers = std::function<Answer(const std::string& shard, Replayed& replayed)>;
+
+Replayed command_run(const std::string& name, const Answers& answers, bool confirmed);
+
 Replayed replay_command(const std::string& name, const Edit& edit, bool confirmed = true)
+{
+    return command_run(
+        name,
+        [edit](const std::string& shard, Replayed& replayed) -> Answer {
+            auto recording = std::make_shared<Recording>(kReplay + shard + ".out");
+            return [&replayed, recording, edit](const Request& request) {
+                std::vector<double> values = recording->next(request);
+                if (request.prefix == "@@P") {
+                    Tag tag = parse_tag(request.tag);
+                    if (tag.kind == "unseen" && replayed.first_unseen.empty())
+                        replayed.first_unseen = tag.base;
+                    if (tag.suffix == "halved")
+                        replayed.halved.push_back(tag.base);
+                }
+                if (!values.empty())
+                    edit(request, values);
+                return values;
+            };
+        },
+        confirmed);
+}
+
+Replayed command_run(const std::string& name, const Answers& answers, bool confirmed)
 {
     std::string root = scratch(name);
     Options options;
@@ -365,21 +393,7 @@ Replayed replay_command(const std::string& name, const Edit& edit, bool confirme
     Replayed replayed;
     for (const auto& entry : fs::directory_iterator(root + "/build/runs/characterise")) {
         std::string shard = entry.path().filename().string();
-        auto recording = std::make_shared<Recording>(kReplay + shard + ".out");
-        Answer answer = [&replayed, recording, edit](const Request& request) {
-            std::vector<double> values = recording->next(request);
-            if (request.prefix == "@@P") {
-                Tag tag = parse_tag(request.tag);
-                if (tag.kind == "unseen" && replayed.first_unseen.empty())
-                    replayed.first_unseen = tag.base;
-                if (tag.suffix == "halved")
-                    replayed.halved.push_back(tag.base);
-            }
-            if (!values.empty())
-                edit(request, values);
-            return values;
-        };
-        run_shard(entry.path().string(), opener(answer));
+        run_shard(entry.path().string(), opener(answers(shard, replayed)));
     }
 
     options.jobs_file.clear();
@@ -597,4 +611,24 @@ TEST(TimeStep, ShortOrNegativeDelaysStopAtFortyPicoseconds)
     negative.slew[0] = 300e-12;
     negative.slew[1] = 300e-12;
     EXPECT_NEAR(step_for(4e-9, negative), 2e-12, 1e-18);
+}
+
+TEST(CommandGates, TableThatStillMissesAtThirteenLeavesTheCellOut)
+{
+    // the synthetic ripple of the shard test on the kit's own inv_1 grid
+    Answers ripple = [](const std::string&, Replayed&) -> Answer {
+        return [](const Request& request) -> std::vector<double> {
+            if (request.prefix == "@@L")
+                return {4e-11, 1.2, 25};
+            return inverter_line(request, [](double x, double y) {
+                return fall_delay(x, y) + 100e-12 * std::fabs(std::sin(2 * M_PI * x / 0.007e-9));
+            });
+        };
+    };
+    Replayed replayed = command_run("refine_limit", ripple, true);
+    EXPECT_EQ(replayed.status, 1);
+    EXPECT_FALSE(replayed.cell_file);
+    EXPECT_TRUE(contains(replayed.left_out, "sg13g2_inv_1/typ_1p20V_25C")) << replayed.left_out;
+    EXPECT_TRUE(contains(replayed.left_out, "with 13 points along slew")) << replayed.left_out;
+    EXPECT_EQ(replayed.arc.at("index_1").size(), 13u);
 }

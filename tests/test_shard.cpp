@@ -182,7 +182,9 @@ TEST(Shard, MissingOrGarbledSpecFails)
     fs::remove_all(dir);
 }
 
-TEST(Shard, LeakageStateOverSeveralAssignmentsIsTheirMean)
+namespace {
+
+ShardSpec nand2_leakage_shard()
 {
     ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);
     spec.kind = "leakage";
@@ -191,6 +193,14 @@ TEST(Shard, LeakageStateOverSeveralAssignmentsIsTheirMean)
     spec.inputs = {"A", "B"};
     spec.functions = {{"Y", "!(A*B)"}};
     spec.arcs.clear();
+    return spec;
+}
+
+}  // namespace
+
+TEST(Shard, LeakageStateOverSeveralAssignmentsIsTheirMean)
+{
+    ShardSpec spec = nand2_leakage_shard();
 
     spec.leakage_when = {"A&!A"};
     std::string failure = failure_of(spec, "leakage_none");
@@ -212,13 +222,7 @@ TEST(Shard, LeakageStateOverSeveralAssignmentsIsTheirMean)
 
 TEST(Shard, LeakageCountsThePowerOfInputsHeldHigh)
 {
-    ShardSpec spec = inverter_shard("mos_tt", 1.2, 25);
-    spec.kind = "leakage";
-    spec.cell = "sg13g2_nand2_1";
-    spec.ports = {"Y", "A", "B", "VDD", "VSS"};
-    spec.inputs = {"A", "B"};
-    spec.functions = {{"Y", "!(A*B)"}};
-    spec.arcs.clear();
+    ShardSpec spec = nand2_leakage_shard();
     spec.leakage_when = {"A&B"};
     std::string dir = shard_folder("leakage_inputs");
     write_file(dir + "/shard.json", to_json(spec).dump());
