@@ -10,7 +10,6 @@
 
 * supplies
 VDD   VDD 0 {vdd}
-VSS   VSS 0 0
 
 * The pwl and CL values are placeholders. Every point sets its own with
 * alter.

@@ -10,7 +10,6 @@
 
 * supplies
 VDD   VDD 0 {vdd}
-VSS   VSS 0 0
 
 * inputs, set per state with alter
 {{INPUT_SOURCES}}

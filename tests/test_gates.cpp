@@ -632,3 +632,18 @@ TEST(CommandGates, TableThatStillMissesAtThirteenLeavesTheCellOut)
     EXPECT_TRUE(contains(replayed.left_out, "with 13 points along slew")) << replayed.left_out;
     EXPECT_EQ(replayed.arc.at("index_1").size(), 13u);
 }
+
+// ---------------------------------------------------------------------------
+// the rendered deck
+// ---------------------------------------------------------------------------
+
+TEST(ArcDeck, GroundPinIsNodeZeroWithNoSource)
+{
+    std::string dir = scratch("deck");
+    write_file(dir + "/shard.json", to_json(synthetic_shard()).dump());
+    run_shard(dir, opener(plain(fall_delay)));
+    std::string deck = read_file(dir + "/arc.sp");
+    fs::remove_all(dir);
+    EXPECT_TRUE(contains(deck, "XDUT  Y A VDD 0  sg13g2_inv_1")) << deck;
+    EXPECT_FALSE(contains(deck, "\nVSS")) << deck;
+}

@@ -324,8 +324,19 @@ PointResult ArcCorner::run_point(size_t state, double x, double y, const Timing&
         commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin), high ? corner_.conditions.vdd : 0.0));
     auto point = point_commands(request, corner_.thresholds, corner_.conditions);
     commands.insert(commands.end(), point.begin(), point.end());
-    auto lines = session_.run(commands);
-    return read_point(lines, request, corner_.thresholds, corner_.conditions);
+    try {
+        return read_point(session_.run(commands), request, corner_.thresholds, corner_.conditions);
+    } catch (const MeasurementFailed&) {
+        // ngspice can stop a transient at a ramp corner with "timestep too
+        // small"; one more run at a smaller step gets past it or fails
+        ++counts_["rerun_step"];
+        request.tag = tag + "/step";
+        request.timing.max_step *= 0.7;
+        commands.resize(commands.size() - point.size());
+        point = point_commands(request, corner_.thresholds, corner_.conditions);
+        commands.insert(commands.end(), point.begin(), point.end());
+        return read_point(session_.run(commands), request, corner_.thresholds, corner_.conditions);
+    }
 }
 
 const PointResult& ArcCorner::simulate(size_t state, double x, double y, const std::string& kind)
@@ -352,16 +363,7 @@ const PointResult& ArcCorner::simulate(size_t state, double x, double y, const s
         timing.settle_fall = ramp_time(x, corner_.thresholds) + 2.0 * (std::max(first.delay[1], 0.0) + 4 * first.slew[1]) + 20e-12;
     }
 
-    PointResult result;
-    try {
-        result = run_point(state, x, y, timing, tag);
-    } catch (const MeasurementFailed&) {
-        // ngspice can stop a transient at a ramp corner with "timestep too
-        // small"; one more run at a smaller step gets past it or fails
-        ++counts_["rerun_step"];
-        timing.max_step *= 0.7;
-        result = run_point(state, x, y, timing, tag + "/step");
-    }
+    PointResult result = run_point(state, x, y, timing, tag);
     if (!result.settled) {
         // window too short for this point: run it again over three times the window
         ++counts_["rerun_window"];
@@ -717,9 +719,12 @@ int run_shard(const std::string& run_dir, const SimulatorOpener& open)
     auto started = std::chrono::steady_clock::now();
 
     // deck
+    // The ground pin goes straight to node 0. A 0 V source there stopped
+    // transients at ramp corners ("timestep too small" on vss#branch,
+    // a221oi_1 C1 at fast_1p65V_m40C).
     std::string sources, ports;
     for (const auto& port : spec.ports)
-        ports += port + " ";
+        ports += (port == "VSS" ? std::string("0") : port) + " ";
     std::string deck_name;
     if (spec.kind == "arc") {
         for (const auto& pin : spec.inputs)
