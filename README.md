@@ -42,15 +42,19 @@ Delays are kept as measured, negative ones included. A negative delay occurs whe
 
 ### 1.4 Coverage
 
-The table below gives what the library of record holds, from run `20261219T214423Z-87e8a1b` and signoff's checks of that library. The unseen-point error is the worst over all arcs and corners of the cell, with the bound at 5% or 2 ps. The median error against the kit's tables, judged by signoff per corner over every cell, lies between 3.93% (slow_1p08V_125C) and 5.19% (fast_1p32V_m40C), with the bound at 25%.
+The table below gives what the library of record holds, from run `20261220T003139Z-9f428b8` and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error against the kit's tables, judged by signoff per corner over every cell, lies between 2.69% (slow_1p35V_125C) and 3.49% (fast_1p32V_m40C), with the bound at 25%.
 
-| cell | arc type | corners | worst unseen-point error |
-|---|---|---|---|
-| sg13g2_inv_1 | combinational, negative unate | 6 | 3.98% (fast_1p32V_m40C) |
-| sg13g2_nand2_1 | combinational, negative unate | 6 | 3.78% (fast_1p32V_m40C) |
-| sg13g2_buf_8 | combinational, positive unate | 6 | 3.93% (typ_1p50V_25C) |
+| cell | arc type | corners | worst unseen-point error | worst error over its bound |
+|---|---|---|---|---|
+| sg13g2_inv_1 | combinational, negative unate | 6 | -2.17% (fast_1p32V_m40C) | 0.43 (fast_1p32V_m40C) |
+| sg13g2_nand2_1 | combinational, negative unate, per side state | 6 | -2.26% (typ_1p20V_25C) | 0.45 (typ_1p20V_25C) |
+| sg13g2_buf_8 | combinational, positive unate | 6 | -1.80% (slow_1p08V_125C) | 0.36 (slow_1p08V_125C) |
+| sg13g2_nor3_2 | combinational, negative unate, per side state | 6 | +3.04% (slow_1p35V_125C) | 0.44 (fast_1p65V_m40C) |
+| sg13g2_a221oi_1 | combinational, negative unate, conditional | 6 | -19.34% (fast_1p65V_m40C, C1 `cell_fall` of 3.7 ps) | 0.49 (slow_1p08V_125C) |
+| sg13g2_xor2_1 | combinational, non-unate, conditional positive and negative unate | 6 | +2.85% (fast_1p65V_m40C) | 0.47 (typ_1p50V_25C) |
+| sg13g2_mux2_2 | combinational, positive unate, and non-unate S with conditional arcs | 6 | -2.11% (fast_1p65V_m40C) | 0.42 (fast_1p65V_m40C) |
 
-The other five cells of the first release are not characterised yet and stand on `signoff/pending`. The per-corner figures and costs are in `reports/characterisation.md`.
+sg13g2_dfrbp_1 is not characterised yet and stands on `signoff/pending`. The per-corner figures and costs are in `reports/characterisation.md`.
 
 ## 2 Use
 
