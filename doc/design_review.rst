@@ -17,8 +17,8 @@ failing case in short, its severity, the fix in dapath, and the test or run
 that covers it. A finding whose part is not built yet names its row on
 ``signoff/pending``.
 
-Figures quoted below come from run ``20261219T214423Z-87e8a1b`` (the library
-of record) unless another run is named.
+Figures quoted below come from run ``20261220T003139Z-9f428b8`` (the library
+of record, seven cells at six corners) unless another run is named.
 
 2 Ordinary operation
 ====================
@@ -58,13 +58,14 @@ The table below covers the ordinary-operation findings.
      - serious
      - A fixed 10 ps step gave inv_1 a fall slew of 10.19 ps against
        6.86 ps converged at fast_1p65V_m40C.
-     - Each point sets its own maximum step (one tenth of the shorter of
-       its ramp and its expected output transition) and its own windows.
-       Every tenth point is run again at half the step.
-     - Unit tests ``Bounds.HalvingJustPastTheLimits`` and
-       ``Shard.InverterAtTypicalWritesItsTables``. In the record run every
-       halving check at all six corners agreed (``halving`` in each
-       shard's ``result.json``).
+     - Each point sets its own maximum step (one tenth of the shortest of
+       its ramp and its expected output transitions, and at most one
+       twentieth of its expected delay counted as 40 ps where shorter) and
+       its own windows. Every tenth point is run again at half the step.
+     - Unit tests ``Bounds.HalvingJustPastTheLimits``,
+       ``HalvingGate.*``, ``CommandGates.Halving*`` and ``TimeStep.*``. In
+       the record run every halving check at all six corners agreed
+       (``halving`` in each shard's ``result.json``).
    * - O5
      - serious
      - The pairing fault patched step 1 while the fault build re-ran only
@@ -132,6 +133,9 @@ The table below covers the findings on limits, errors and mode changes.
        9.64 ps on the 1 fF column, which would have left every cell out.
      - Per-point step and windows, with the halving check unchanged.
      - Record run: every halving check agreed, 1 fF column included.
+       Without the delay term of the step, a221oi_1 C1 at 2.2 ns and
+       3.8 fF moved its delay by 0.6% at half the step (a development run
+       at typ_1p20V_25C).
    * - L5
      - minor
      - ``git describe --dirty`` exits 128 without tags.
@@ -160,8 +164,10 @@ characterisation report under ``reports/``.
        against 3,000.
      - Arcs without ``when`` reuse the states already run, one unseen
        draw per arc serves its four tables, budgets are counts.
-     - Record run: 4,365 transients and 223 core-seconds for three cells
-       at six corners.
+     - Record run: 61,806 transients and 21,492 core-seconds for seven
+       cells at six corners, 52 minutes on 8 workers. a221oi_1 takes 35,369
+       transients of them, and its C1 shard of nine states is started
+       first.
    * - B2
      - serious
      - 72 path decks at 11.3 s each exceed the path budget.
@@ -188,8 +194,9 @@ characterisation report under ``reports/``.
      - Kept plots grow a constraint shard to 8 GB.
      - ``destroy all`` after every point.
      - Every point's commands end with ``destroy all``. The largest
-       ngspice resident size over the 42 shards of the record run was
-       23 MB (``ngspice_max_rss_kb`` in each shard's ``result.json``).
+       ngspice resident size over the 144 shards of the record run was
+       91 MB, for a221oi_1 C1 at fast_1p65V_m40C (``ngspice_max_rss_kb``
+       in each shard's ``result.json``).
 
 5 Second review
 ===============
@@ -233,8 +240,11 @@ OpenSTA on the kit's typical Liberty.
    * - S3
      - The plan lets a class of arcs carry a bound of up to twice 5% or
        2 ps, which would let a missing table ship.
-     - dapath has no wider bound. The unseen-point and probe bound is a
-       constant of the deck engine (5% or 2 ps), and a table that misses
-       it leaves its cell out at that corner.
-     - ``Bounds.UnseenPointJustPastFivePercent`` and
-       ``Bounds.UnseenPointJustPastTwoPicoseconds``.
+     - dapath has no wider bound. The unseen-point bound is a constant of
+       the deck engine (5% or 2 ps), grid cells are split where a probe
+       misses by half of it, and a table that misses leaves its cell out at
+       that corner.
+     - ``Bounds.UnseenPointJustPastFivePercent``,
+       ``Bounds.UnseenPointJustPastTwoPicoseconds``, ``UnseenGate.*``,
+       ``CommandGates.UnseenPoint*`` and
+       ``Refinement.CentreJustPastHalfTheBoundSplitsTheCell``.
