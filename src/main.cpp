@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // main.cpp  dapath command line
 // ---------------------------------------------------------------------------
+#include "calibrate/calibrate.hpp"
 #include "characterise/characterise.hpp"
 #include "characterise/shard.hpp"
 #include "common/config.hpp"
@@ -69,6 +70,9 @@ int main(int argc, char** argv)
     auto* corners = app.add_subcommand("corners", "pair Liberty corners with model sections and confirm by IDSAT");
     add_common(corners, common);
 
+    auto* calibrate = app.add_subcommand("calibrate", "calibration chains against their stages driven alone");
+    add_common(calibrate, common);
+
     auto* characterise = app.add_subcommand("characterise", "characterise cells and write the Liberty");
     add_common(characterise, common);
     characterise->add_flag("--sample", sample, "the CI sample of dapath.toml");
@@ -107,6 +111,13 @@ int main(int argc, char** argv)
 
         if (corners->parsed())
             return corners_step(config, common);
+        if (calibrate->parsed()) {
+            dapath::calibrate::Options options;
+            options.config = config;
+            options.corners = common.corners;
+            options.jobs = common.jobs;
+            return dapath::calibrate::run(options);
+        }
         if (characterise->parsed())
             return characterise_step(config, common, sample, jobs_file, collect);
         if (run->parsed()) {

@@ -6,6 +6,7 @@
 #include "common/kit.hpp"
 #include "lef/cells.hpp"
 #include "liberty/library.hpp"
+#include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
 
 #include <fmt/format.h>
@@ -19,6 +20,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -245,6 +247,33 @@ Cell flop(const Group* kit_group)
 WriteOptions options(const std::string& run = "20261219T000000Z-test")
 {
     return {"dapath_test_typ", run, "dapath test", ""};
+}
+
+const std::string cases = std::string(DAPATH_TEST_DIR) + "/cases/writer/";
+
+// Each row stretches one curve, t = slew / 0.6 * share^power, so a power of
+// 1 is the straight ramp and a larger power a slow tail. Slews and shares
+// carry more digits than the writer keeps.
+DriverWaveform waveform(const std::string& name = "dapath_wave", double power = 1.7)
+{
+    DriverWaveform result;
+    result.name = name;
+    result.slews = {0.0213456789012, 0.1234567890123, 1.0987654321098};
+    result.voltages = {0.0, 0.10000000012345, 0.2, 0.5, 0.8, 0.9, 1.0};
+    for (double slew : result.slews) {
+        std::vector<double> row;
+        for (double share : result.voltages)
+            row.push_back(slew / 0.6 * std::pow(share, power));
+        result.times.push_back(row);
+    }
+    return result;
+}
+
+WriteOptions options(const DriverWaveform& shape)
+{
+    WriteOptions given = options();
+    given.waveform = shape;
+    return given;
 }
 
 // ---------------------------------------------------------------------------
@@ -847,10 +876,378 @@ TEST(LibertyWriter, RefusesBadOptions)
 }
 
 // ---------------------------------------------------------------------------
-// LEF cell areas
+// Driver waveform
 // ---------------------------------------------------------------------------
 
-const std::string cases = std::string(DAPATH_TEST_DIR) + "/cases/writer/";
+// The committed file is the writer's output for these cells before the
+// waveform option existed.
+TEST(LibertyWriter, NoWaveformKeepsText)
+{
+    Group kit = flop_group();
+    std::string before = read_file(cases + "three_cells.lib");
+    EXPECT_EQ(write_library(test_header(), all_cells(&kit), options()), before);
+
+    WriteOptions given = options();
+    given.waveform = std::nullopt;
+    EXPECT_EQ(write_library(test_header(), all_cells(&kit), given), before);
+}
+
+TEST(LibertyWriter, WaveformOnlyAddsItsLines)
+{
+    Group kit = flop_group();
+    std::string text = write_library(test_header(), all_cells(&kit), options(waveform()));
+
+    std::stringstream lines(text);
+    std::string line, kept;
+    int closed = -1;
+    size_t pin_lines = 0;
+    while (std::getline(lines, line)) {
+        if (line == "  lu_table_template (driver_waveform_template) {")
+            closed = 0;
+        if (closed >= 0 && closed < 2) {
+            if (line == "  }")
+                ++closed;
+            continue;
+        }
+        if (line == "      driver_waveform_rise : \"dapath_wave\";" ||
+            line == "      driver_waveform_fall : \"dapath_wave\";") {
+            ++pin_lines;
+            continue;
+        }
+        kept += line + "\n";
+    }
+    EXPECT_EQ(closed, 2);
+    // two edges on each of five inputs: A, A and B, CLK and D
+    EXPECT_EQ(pin_lines, 10u);
+    EXPECT_EQ(kept, read_file(cases + "three_cells.lib"));
+}
+
+TEST(LibertyWriter, WaveformText)
+{
+    DriverWaveform shape = waveform();
+    shape.slews = {0.02, 0.5};
+    shape.voltages = {0.0, 0.5, 1.0};
+    shape.times = {{0.0, 0.012, 0.0333333333333}, {0.0, 0.3, 0.8333333333333}};
+    std::string text = write_library(test_header(), {inverter()}, options(shape));
+    EXPECT_NE(text.find("  lu_table_template (driver_waveform_template) {\n"
+                        "    variable_1 : input_net_transition;\n"
+                        "    variable_2 : normalized_voltage;\n"
+                        "    index_1 (\"0.02, 0.5\");\n"
+                        "    index_2 (\"0, 0.5, 1\");\n"
+                        "  }\n"
+                        "  normalized_driver_waveform (driver_waveform_template) {\n"
+                        "    driver_waveform_name : \"dapath_wave\";\n"
+                        "    index_1 (\"0.02, 0.5\");\n"
+                        "    index_2 (\"0, 0.5, 1\");\n"
+                        "    values ( \\\n"
+                        "      \"0, 0.012, 0.03333333333\", \\\n"
+                        "      \"0, 0.3, 0.8333333333\" \\\n"
+                        "    );\n"
+                        "  }\n"
+                        "  cell (dapath_inv) {\n"),
+              std::string::npos)
+        << text.substr(0, 2000);
+    EXPECT_NE(text.find("      max_transition : 2.5074;\n"
+                        "      driver_waveform_rise : \"dapath_wave\";\n"
+                        "      driver_waveform_fall : \"dapath_wave\";\n"),
+              std::string::npos);
+}
+
+// Two slews and the two shares 0 and 1 are the least that is written.
+TEST(LibertyWriter, WaveformAtItsLimits)
+{
+    DriverWaveform shape = waveform();
+    shape.slews = {0.01, 0.02};
+    shape.voltages = {0.0, 1.0};
+    shape.times = {{0.0, 0.0166}, {0.0, 0.0333}};
+    std::string text = write_library(test_header(), {inverter()}, options(shape));
+    EXPECT_NE(text.find("    index_2 (\"0, 1\");\n"), std::string::npos);
+    EXPECT_NE(text.find("      \"0, 0.0333\" \\\n"), std::string::npos);
+}
+
+std::vector<double> numbers(const Attribute* attribute)
+{
+    std::vector<double> all;
+    if (!attribute)
+        return all;
+    for (const std::string& text : attribute->values) {
+        std::vector<double> part = liberty::number_list(text, attribute->where);
+        all.insert(all.end(), part.begin(), part.end());
+    }
+    return all;
+}
+
+TEST(LibertyWriter, ReaderGetsWaveformBack)
+{
+    Scratch scratch("waveform_round");
+    Group kit = flop_group();
+    std::vector<Cell> cells = all_cells(&kit);
+    DriverWaveform shape = waveform();
+    std::string path =
+        scratch.file("dapath_test_typ.lib", write_library(test_header(), cells, options(shape)));
+    Library library = read_library(path);
+    ASSERT_EQ(library.cells.size(), cells.size());
+
+    // template
+    const Group* model = library.tree.child("lu_table_template", "driver_waveform_template");
+    ASSERT_NE(model, nullptr);
+    EXPECT_EQ(model->simple("variable_1").value_or(""), "input_net_transition");
+    EXPECT_EQ(model->simple("variable_2").value_or(""), "normalized_voltage");
+    expect_close(numbers(model->attribute("index_1")), shape.slews, "template index_1");
+    expect_close(numbers(model->attribute("index_2")), shape.voltages, "template index_2");
+
+    // waveform group
+    std::vector<const Group*> groups = library.tree.children("normalized_driver_waveform");
+    ASSERT_EQ(groups.size(), 1u);
+    const Group& group = *groups.front();
+    ASSERT_EQ(group.args, std::vector<std::string>{"driver_waveform_template"});
+    EXPECT_EQ(group.simple("driver_waveform_name").value_or(""), "dapath_wave");
+    expect_close(numbers(group.attribute("index_1")), shape.slews, "index_1");
+    expect_close(numbers(group.attribute("index_2")), shape.voltages, "index_2");
+    const Attribute* values = group.attribute("values");
+    ASSERT_NE(values, nullptr);
+    ASSERT_EQ(values->values.size(), shape.times.size());
+    for (size_t row = 0; row < shape.times.size(); ++row)
+        expect_close(liberty::number_list(values->values[row], values->where), shape.times[row],
+                     "values row " + std::to_string(row + 1));
+
+    // every input names it for both edges, no output does
+    for (const Cell& cell : library.cells)
+        for (const Pin& pin : cell.pins) {
+            const Group* pin_group = cell.group->child("pin", pin.name);
+            ASSERT_NE(pin_group, nullptr) << cell.name << " " << pin.name;
+            std::string expected = pin.direction == "input" ? "dapath_wave" : "";
+            for (const char* edge : {"driver_waveform_rise", "driver_waveform_fall"})
+                EXPECT_EQ(pin_group->simple(edge).value_or(""), expected) << cell.name << " " << pin.name;
+        }
+}
+
+TEST(LibertyWriter, ToolsReadWaveformWithoutWarning)
+{
+    ASSERT_TRUE(on_path("sta")) << "sta (OpenSTA) is not on PATH";
+    ASSERT_TRUE(on_path("yosys")) << "yosys is not on PATH";
+    Scratch scratch("waveform_tools");
+    Group kit = flop_group();
+    std::string liberty = scratch.file("dapath_test_typ.lib",
+                                       write_library(test_header(), all_cells(&kit), options(waveform())));
+
+    ToolRun sta = sta_read(scratch, liberty);
+    EXPECT_EQ(sta.status, 0) << sta.output;
+    EXPECT_FALSE(contains_nocase(sta.output, "warning")) << sta.output;
+    EXPECT_FALSE(contains_nocase(sta.output, "error")) << sta.output;
+    EXPECT_NE(sta.output.find("cells 3"), std::string::npos) << sta.output;
+
+    ToolRun yosys = run_tool("yosys -p \"read_liberty -lib " + liberty + "\"");
+    EXPECT_EQ(yosys.status, 0) << yosys.output;
+    EXPECT_FALSE(contains_nocase(yosys.output, "warning")) << yosys.output;
+    EXPECT_FALSE(contains_nocase(yosys.output, "error")) << yosys.output;
+    EXPECT_NE(yosys.output.find("Imported 3 cell types"), std::string::npos) << yosys.output;
+}
+
+// OpenSTA's NLDM delay does not depend on the input shape, but its
+// write_path_spice drives the path input with the waveform of the pin that
+// the input drives. Points are (s, V).
+std::vector<std::pair<double, double>> input_source(const Scratch& scratch, const std::string& liberty,
+                                                    const std::string& edge, double slew)
+{
+    std::string netlist = scratch.file("top.v",
+        "module top (in, out);\n  input in;\n  output out;\n"
+        "  dapath_inv u1 (.A(in), .Y(out));\nendmodule\n");
+    std::string subckt = scratch.file("cells.sp",
+        ".subckt dapath_inv A Y VDD VSS\n"
+        "M1 Y A VDD VDD pmos W=1u L=0.13u\n"
+        "M2 Y A VSS VSS nmos W=1u L=0.13u\n"
+        ".ends\n");
+    std::string models = scratch.file("models.sp", "* none\n");
+    std::string deck = scratch.path("path.sp");
+    fs::remove(deck + "_1.sp");
+    std::string script = scratch.file("spice.tcl",
+        "read_liberty {" + liberty + "}\n"
+        "read_verilog {" + netlist + "}\n"
+        "link_design top\n"
+        "create_clock -name clk -period 10\n"
+        "set_input_delay 0 -clock clk [get_ports in]\n"
+        "set_output_delay 0 -clock clk [get_ports out]\n"
+        "set_input_transition " + fmt::format("{:.10g}", slew) + " [get_ports in]\n"
+        "set_load 0.005 [get_ports out]\n"
+        "write_path_spice -path_args {-" + edge + "_from in -to out} -spice_file {" + deck +
+        "} -lib_subckt_file {" + subckt + "} -model_file {" + models +
+        "} -power VDD -ground VSS -simulator ngspice\n");
+    ToolRun result = run_tool("sta -no_init -no_splash -exit '" + script + "'");
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_FALSE(contains_nocase(result.output, "warning")) << result.output;
+    EXPECT_FALSE(contains_nocase(result.output, "error")) << result.output;
+
+    std::vector<std::pair<double, double>> points;
+    if (!fs::exists(deck + "_1.sp")) {
+        ADD_FAILURE() << "write_path_spice wrote no " << deck << "_1.sp\n" << result.output;
+        return points;
+    }
+    std::string text = read_file(deck + "_1.sp");
+    size_t at = text.find(" in 0 pwl(");
+    if (at == std::string::npos) {
+        ADD_FAILURE() << "no pwl source on net in:\n" << text;
+        return points;
+    }
+    std::stringstream lines(text.substr(text.find('\n', at) + 1));
+    std::string line;
+    while (std::getline(lines, line) && line.rfind("+)", 0) != 0) {
+        std::stringstream fields(line.substr(line.rfind('+', 0) == 0 ? 1 : 0));
+        double time = 0.0, volts = 0.0;
+        if (!(fields >> time >> volts)) {
+            ADD_FAILURE() << "unparsed pwl line \"" << line << "\"";
+            return {};
+        }
+        points.emplace_back(time, volts);
+    }
+    return points;
+}
+
+TEST(LibertyWriter, OpenStaDrivesInputsWithWaveform)
+{
+    ASSERT_TRUE(on_path("sta")) << "sta (OpenSTA) is not on PATH";
+    Scratch scratch("waveform_spice");
+    const double vdd = test_header().operating.voltage.value;
+
+    // without a waveform the source is a straight ramp of three points
+    std::string plain = scratch.file("plain.lib", write_library(test_header(), {inverter()}, options()));
+    EXPECT_EQ(input_source(scratch, plain, "rise", 0.1234567890123).size(), 3u);
+
+    for (double power : {1.0, 1.7}) {
+        DriverWaveform shape = waveform("dapath_wave", power);
+        std::string liberty = scratch.file("shaped.lib",
+                                           write_library(test_header(), {inverter()}, options(shape)));
+        const std::vector<double>& row = shape.times[1];
+        for (const std::string edge : {"rise", "fall"}) {
+            std::string what = edge + " at power " + fmt::format("{}", power);
+            auto points = input_source(scratch, liberty, edge, shape.slews[1]);
+            // a held start, one point a share, a held end
+            ASSERT_EQ(points.size(), row.size() + 2) << what;
+            for (size_t i = 0; i < row.size(); ++i) {
+                double share = edge == "rise" ? shape.voltages[i] : 1.0 - shape.voltages[i];
+                // the deck prints four significant digits
+                EXPECT_NEAR(points[i + 1].first, row[i] * 1e-9, 6e-4 * row[i] * 1e-9 + 1e-16)
+                    << what << " point " << i;
+                EXPECT_NEAR(points[i + 1].second, share * vdd, 6e-4 * vdd) << what << " point " << i;
+            }
+        }
+    }
+}
+
+TEST(LibertyWriter, RefusesWaveformName)
+{
+    for (const char* name : {"", "dapath wave", "2wave", "wave-1", "wave\"", "wave\\"}) {
+        DriverWaveform shape = waveform(name);
+        expect_refused(test_header(), {inverter()}, options(shape),
+                       "driver waveform name \"" + std::string(name) + "\" is not a plain identifier");
+    }
+    EXPECT_NO_THROW(write_library(test_header(), {inverter()}, options(waveform("_wave2"))));
+}
+
+TEST(LibertyWriter, RefusesWaveformOfOtherSize)
+{
+    DriverWaveform shape = waveform();
+    shape.times.pop_back();
+    expect_refused(test_header(), {inverter()}, options(shape), "driver waveform dapath_wave: 2 rows of times for 3 slews");
+
+    shape = waveform();
+    shape.times.push_back(shape.times.back());
+    expect_refused(test_header(), {inverter()}, options(shape), "4 rows of times for 3 slews");
+
+    shape = waveform();
+    shape.times[2].push_back(2.0);
+    expect_refused(test_header(), {inverter()}, options(shape), "times row 3: 8 values for 7 voltages");
+
+    shape = waveform();
+    shape.times[0].pop_back();
+    expect_refused(test_header(), {inverter()}, options(shape), "times row 1: 6 values for 7 voltages");
+
+    shape = waveform();
+    shape.slews = {0.1};
+    shape.times = {shape.times[0]};
+    expect_refused(test_header(), {inverter()}, options(shape), "1 slews, at least 2 are needed");
+}
+
+TEST(LibertyWriter, RefusesWaveformSlewsThatDoNotRise)
+{
+    DriverWaveform shape = waveform();
+    shape.slews[2] = shape.slews[1];
+    expect_refused(test_header(), {inverter()}, options(shape),
+                   "dapath_wave slews: index is not strictly increasing at entry 3");
+
+    shape = waveform();
+    std::swap(shape.slews[0], shape.slews[1]);
+    expect_refused(test_header(), {inverter()}, options(shape),
+                   "dapath_wave slews: index is not strictly increasing at entry 2");
+
+    shape = waveform();
+    shape.slews[0] = 0.0;
+    expect_refused(test_header(), {inverter()}, options(shape), "slews must be positive");
+}
+
+TEST(LibertyWriter, RefusesWaveformVoltages)
+{
+    // just past each end
+    for (auto [index, value] : {std::pair<size_t, double>{0, 1e-9}, {0, -1e-9}, {6, 1.0 - 1e-9}, {6, 1.0 + 1e-9}}) {
+        DriverWaveform shape = waveform();
+        shape.voltages[index] = value;
+        expect_refused(test_header(), {inverter()}, options(shape), "voltages must run from 0 to 1");
+    }
+
+    DriverWaveform shape = waveform();
+    shape.voltages[3] = shape.voltages[2];
+    expect_refused(test_header(), {inverter()}, options(shape),
+                   "dapath_wave voltages: index is not strictly increasing at entry 4");
+
+    shape = waveform();
+    std::swap(shape.voltages[4], shape.voltages[5]);
+    expect_refused(test_header(), {inverter()}, options(shape),
+                   "dapath_wave voltages: index is not strictly increasing at entry 6");
+
+    shape = waveform();
+    shape.voltages.clear();
+    for (auto& row : shape.times)
+        row.clear();
+    expect_refused(test_header(), {inverter()}, options(shape), "voltages must run from 0 to 1");
+}
+
+TEST(LibertyWriter, RefusesWaveformRowThatDoesNotRise)
+{
+    // equal neighbours are the first case past the limit, in the first and last row
+    for (size_t row : {size_t(0), size_t(2)}) {
+        DriverWaveform shape = waveform();
+        shape.times[row][4] = shape.times[row][3];
+        expect_refused(test_header(), {inverter()}, options(shape),
+                       "times row " + std::to_string(row + 1) + ": time does not rise at entry 5");
+    }
+
+    DriverWaveform shape = waveform();
+    std::swap(shape.times[1][5], shape.times[1][6]);
+    expect_refused(test_header(), {inverter()}, options(shape), "times row 2: time does not rise at entry 7");
+}
+
+TEST(LibertyWriter, RefusesWaveformValueThatIsNotFinite)
+{
+    DriverWaveform shape = waveform();
+    shape.times[1][2] = std::nan("");
+    expect_refused(test_header(), {inverter()}, options(shape), "dapath_wave times row 2: value is not finite");
+
+    shape = waveform();
+    shape.times[2][6] = INFINITY;
+    expect_refused(test_header(), {inverter()}, options(shape), "dapath_wave times row 3: value is not finite");
+
+    shape = waveform();
+    shape.slews[1] = std::nan("");
+    expect_refused(test_header(), {inverter()}, options(shape), "dapath_wave slews: value is not finite");
+
+    shape = waveform();
+    shape.voltages[2] = -INFINITY;
+    expect_refused(test_header(), {inverter()}, options(shape), "dapath_wave voltages: value is not finite");
+}
+
+// ---------------------------------------------------------------------------
+// LEF cell areas
+// ---------------------------------------------------------------------------
 
 std::string lef_error(const std::string& path)
 {

@@ -38,16 +38,9 @@ namespace dapath::characterise {
 using nlohmann::json;
 namespace fs = std::filesystem;
 
-namespace {
-
 // ---------------------------------------------------------------------------
 // pairing
 // ---------------------------------------------------------------------------
-
-struct Pairing {
-    std::string section;
-    bool confirmed = false;
-};
 
 std::map<std::string, Pairing> read_pairing(const std::string& path)
 {
@@ -88,10 +81,10 @@ std::map<std::string, Pairing> read_pairing(const std::string& path)
 }
 
 // ---------------------------------------------------------------------------
-// planning
+// corner set-up
 // ---------------------------------------------------------------------------
 
-double threshold(const liberty::Header& header, const std::string& name)
+static double threshold(const liberty::Header& header, const std::string& name)
 {
     auto found = header.thresholds.find(name);
     if (found == header.thresholds.end())
@@ -119,6 +112,16 @@ CornerSetup corner_setup(const std::string& corner, const liberty::Header& heade
     setup.switch_commands = spice::corner_switch(section, setup.conditions.vdd, setup.conditions.temperature);
     return setup;
 }
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// pairing
+// ---------------------------------------------------------------------------
+
+// ---------------------------------------------------------------------------
+// planning
+// ---------------------------------------------------------------------------
 
 struct Plan {
     std::vector<ShardSpec> shards;

@@ -3,8 +3,12 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include "characterise/shard.hpp"
 #include "common/config.hpp"
+#include "liberty/library.hpp"
+#include "spice/models.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -18,6 +22,17 @@ struct Options {
     std::string jobs_file;             // write one shard command a line and stop
     bool collect = false;              // read run folders left by a jobs file
 };
+
+// build/corners/pairing.csv: the section of each corner and its verdict
+struct Pairing {
+    std::string section;
+    bool confirmed = false;
+};
+std::map<std::string, Pairing> read_pairing(const std::string& path);
+
+// Supply, temperature, thresholds and corner switch from a kit header
+CornerSetup corner_setup(const std::string& corner, const liberty::Header& header,
+                         const spice::ModelSection& section);
 
 // Written into the Liberty and summary of a corner whose pairing failed
 constexpr const char* kUnconfirmed = "pairing unconfirmed";

@@ -160,13 +160,34 @@ double step_for(double ramp, const PointResult& expected)
     return std::min(edges, delays);
 }
 
+std::string side_source(const std::string& pin) { return "V_" + pin; }
+
+std::string arc_deck(const std::string& cell, const std::string& related, const std::string& output,
+                     const std::vector<std::string>& ports, const std::vector<std::string>& inputs)
+{
+    // The ground pin goes straight to node 0. A 0 V source there stopped
+    // transients at ramp corners ("timestep too small" on vss#branch,
+    // a221oi_1 C1 at fast_1p65V_m40C).
+    std::string sources, nodes;
+    for (const auto& pin : inputs)
+        if (pin != related)
+            sources += fmt::format("{:<5} {} 0 0\n", side_source(pin), pin);
+    for (const auto& port : ports)
+        nodes += (port == "VSS" ? std::string("0") : port) + " ";
+    return spice::render_deck("arc.sp", {{"CELL", cell},
+                                         {"RELATED", related},
+                                         {"OUTPUT", output},
+                                         {"STATE", "set per point"},
+                                         {"SIDE_SOURCES", sources.empty() ? "* no side inputs" : sources},
+                                         {"PORTS", nodes}});
+}
+
 namespace {
 
 // ---------------------------------------------------------------------------
 // side sources
 // ---------------------------------------------------------------------------
 
-std::string side_source(const std::string& pin) { return "V_" + pin; }
 
 // ---------------------------------------------------------------------------
 // one corner of an arc shard
@@ -719,28 +740,18 @@ int run_shard(const std::string& run_dir, const SimulatorOpener& open)
     auto started = std::chrono::steady_clock::now();
 
     // deck
-    // The ground pin goes straight to node 0. A 0 V source there stopped
-    // transients at ramp corners ("timestep too small" on vss#branch,
-    // a221oi_1 C1 at fast_1p65V_m40C).
-    std::string sources, ports;
-    for (const auto& port : spec.ports)
-        ports += (port == "VSS" ? std::string("0") : port) + " ";
     std::string deck_name;
     if (spec.kind == "arc") {
-        for (const auto& pin : spec.inputs)
-            if (pin != spec.related)
-                sources += fmt::format("{:<5} {} 0 0\n", side_source(pin), pin);
         deck_name = "arc.sp";
         write_file(run_dir + "/" + deck_name,
-                   spice::render_deck("arc.sp", {{"CELL", spec.cell},
-                                     {"RELATED", spec.related},
-                                     {"OUTPUT", spec.arcs.empty() ? "" : spec.arcs.front().output},
-                                     {"STATE", "set per point"},
-                                     {"SIDE_SOURCES", sources.empty() ? "* no side inputs" : sources},
-                                     {"PORTS", ports}}));
+                   arc_deck(spec.cell, spec.related, spec.arcs.empty() ? "" : spec.arcs.front().output, spec.ports,
+                            spec.inputs));
     } else if (spec.kind == "leakage") {
+        std::string sources, ports;
         for (const auto& pin : spec.inputs)
             sources += fmt::format("{:<5} {} 0 0\n", side_source(pin), pin);
+        for (const auto& port : spec.ports)
+            ports += (port == "VSS" ? std::string("0") : port) + " ";
         deck_name = "leakage.sp";
         write_file(run_dir + "/" + deck_name,
                    spice::render_deck("leakage.sp", {{"CELL", spec.cell}, {"INPUT_SOURCES", sources}, {"PORTS", ports}}));

@@ -60,6 +60,11 @@ using SimulatorOpener =
 int run_shard(const std::string& run_dir);
 int run_shard(const std::string& run_dir, const SimulatorOpener& open);
 
+// the source that holds a side input, and the arc deck of one cell and pin
+std::string side_source(const std::string& pin);
+std::string arc_deck(const std::string& cell, const std::string& related, const std::string& output,
+                     const std::vector<std::string>& ports, const std::vector<std::string>& inputs);
+
 // Maximum timestep of a point from the ramp and the expected edges and
 // delays of a point already measured
 double step_for(double ramp, const PointResult& expected);

@@ -53,6 +53,12 @@ bool is_identifier(const std::string& text)
     });
 }
 
+bool is_plain_identifier(const std::string& text)
+{
+    unsigned char first = text.empty() ? 0 : static_cast<unsigned char>(text.front());
+    return (std::isalpha(first) || first == '_') && is_identifier(text);
+}
+
 bool is_number(const std::string& text)
 {
     if (text.empty())
@@ -210,6 +216,46 @@ std::vector<double> table_values(const Table& table, const std::string& what)
 }
 
 // ---------------------------------------------------------------------------
+// Driver waveform
+// ---------------------------------------------------------------------------
+
+const std::string waveform_template = "driver_waveform_template";
+
+void check_waveform(const DriverWaveform& waveform)
+{
+    if (!is_plain_identifier(waveform.name))
+        throw Error("driver waveform name \"" + waveform.name + "\" is not a plain identifier");
+    std::string what = "driver waveform " + waveform.name;
+
+    check_index(waveform.slews, what + " slews");
+    if (waveform.slews.size() < 2)
+        throw Error(what + ": " + std::to_string(waveform.slews.size()) +
+                    " slews, at least 2 are needed");
+    if (!(waveform.slews.front() > 0.0))
+        throw Error(what + ": slews must be positive");
+
+    check_index(waveform.voltages, what + " voltages");
+    if (waveform.voltages.empty() || waveform.voltages.front() != 0.0 || waveform.voltages.back() != 1.0)
+        throw Error(what + ": voltages must run from 0 to 1");
+
+    if (waveform.times.size() != waveform.slews.size())
+        throw Error(what + ": " + std::to_string(waveform.times.size()) + " rows of times for " +
+                    std::to_string(waveform.slews.size()) + " slews");
+    for (size_t row = 0; row < waveform.times.size(); ++row) {
+        const auto& times = waveform.times[row];
+        std::string label = what + " times row " + std::to_string(row + 1);
+        if (times.size() != waveform.voltages.size())
+            throw Error(label + ": " + std::to_string(times.size()) + " values for " +
+                        std::to_string(waveform.voltages.size()) + " voltages");
+        for (size_t i = 0; i < times.size(); ++i) {
+            number(times[i], label);
+            if (i && !(times[i] > times[i - 1]))
+                throw Error(label + ": time does not rise at entry " + std::to_string(i + 1));
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Library writer
 // ---------------------------------------------------------------------------
 
@@ -228,6 +274,7 @@ public:
         out_.line(0, "library (" + options_.library_name + ") {");
         write_header();
         write_templates();
+        write_waveform();
         for (const auto& cell : cells_)
             write_cell(cell);
         out_.line(0, "}");
@@ -265,6 +312,9 @@ private:
             if (!names.insert(cell.name).second)
                 throw Error("library " + options_.library_name + ": cell " + cell.name +
                             " given twice");
+
+        if (options_.waveform)
+            check_waveform(*options_.waveform);
     }
 
     std::string kit_file() const
@@ -417,6 +467,35 @@ private:
                 out_.line(2, "index_2 (\"" + number_list(entry.index_2, entry.name) + "\");");
             out_.line(1, "}");
         }
+    }
+
+    void write_waveform()
+    {
+        if (!options_.waveform)
+            return;
+        const DriverWaveform& waveform = *options_.waveform;
+        std::string what = "driver waveform " + waveform.name;
+        std::string slews = number_list(waveform.slews, what + " slews");
+        std::string voltages = number_list(waveform.voltages, what + " voltages");
+
+        out_.line(1, "lu_table_template (" + waveform_template + ") {");
+        out_.line(2, "variable_1 : input_net_transition;");
+        out_.line(2, "variable_2 : normalized_voltage;");
+        out_.line(2, "index_1 (\"" + slews + "\");");
+        out_.line(2, "index_2 (\"" + voltages + "\");");
+        out_.line(1, "}");
+
+        out_.line(1, "normalized_driver_waveform (" + waveform_template + ") {");
+        out_.line(2, "driver_waveform_name : \"" + waveform.name + "\";");
+        out_.line(2, "index_1 (\"" + slews + "\");");
+        out_.line(2, "index_2 (\"" + voltages + "\");");
+        out_.line(2, "values ( \\");
+        for (size_t row = 0; row < waveform.times.size(); ++row) {
+            std::string end = row + 1 < waveform.times.size() ? ", \\" : " \\";
+            out_.line(3, "\"" + number_list(waveform.times[row], what + " times") + "\"" + end);
+        }
+        out_.line(2, ");");
+        out_.line(1, "}");
     }
 
     // -----------------------------------------------------------------------
@@ -577,6 +656,14 @@ private:
         }
         if (input)
             out_.line(3, "max_transition : " + number(pin.max_transition, what) + ";");
+
+        // OpenSTA keeps an unnamed waveform but never applies it, and applies a
+        // named one only to the pins and edges that name it.
+        if (input && options_.waveform) {
+            out_.line(3, "driver_waveform_rise : \"" + options_.waveform->name + "\";");
+            out_.line(3, "driver_waveform_fall : \"" + options_.waveform->name + "\";");
+        }
+
         if (output) {
             if (!(pin.max_capacitance > 0.0))
                 throw Error(what + ": max_capacitance must be positive");

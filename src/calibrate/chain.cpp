@@ -1,0 +1,1098 @@
+// ---------------------------------------------------------------------------
+// chain.cpp  calibration chains simulated whole in ngspice
+// ---------------------------------------------------------------------------
+#include "calibrate/chain.hpp"
+#include "characterise/characterise.hpp"
+#include "characterise/function.hpp"
+#include "characterise/point.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/kit.hpp"
+#include "common/numbers.hpp"
+#include "liberty/library.hpp"
+#include "spice/deck.hpp"
+#include "spice/netlist.hpp"
+
+#include <algorithm>
+#include <array>
+#include <cctype>
+#include <cmath>
+#include <filesystem>
+#include <fmt/format.h>
+#include <set>
+#include <sstream>
+#include <toml++/toml.hpp>
+
+namespace dapath::calibrate {
+
+namespace fs = std::filesystem;
+
+using characterise::Conditions;
+using characterise::Thresholds;
+
+namespace {
+
+constexpr const char* kEndInput  = "A";
+constexpr const char* kEndOutput = "Y";
+
+constexpr double kStart           = 10e-12;  // first ramp starts after the DC point
+constexpr double kSettledFraction = 0.02;
+constexpr double kFirstWindow     = 3e-9;    // after the ramp, doubled until every node settles
+constexpr int    kWindowDoublings = 5;
+constexpr double kFirstSteps      = 1500;    // steps an edge window in the first run
+constexpr int    kStepPasses      = 3;
+constexpr double kStepMargin      = 0.95;
+constexpr double kDelayFloor      = 40e-12;
+constexpr double kSameIndex       = 1e-6;    // relative, source slew against the kit index
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = char(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+bool supply_port(const std::string& port) { return port == "VDD" || port == "VSS"; }
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// technology LEF
+// ---------------------------------------------------------------------------
+
+double LayerCapacitance::farads_per_um() const
+{
+    return (area.value * width.value + 2.0 * edge.value) * 1e-12;
+}
+
+namespace {
+
+struct LefToken {
+    std::string text;
+    int line = 0;
+};
+
+// words of one line with `#` comments dropped and `;` split off
+std::vector<std::string> lef_words(const std::string& raw)
+{
+    std::string text = raw.substr(0, raw.find('#'));
+    std::vector<std::string> words;
+    std::string word;
+    for (char c : text) {
+        if (std::isspace(static_cast<unsigned char>(c)) || c == ';') {
+            if (!word.empty())
+                words.push_back(word);
+            word.clear();
+            if (c == ';')
+                words.push_back(";");
+            continue;
+        }
+        word += c;
+    }
+    if (!word.empty())
+        words.push_back(word);
+    return words;
+}
+
+}  // namespace
+
+LayerCapacitance read_layer_capacitance(const std::string& lef_path, const std::string& layer)
+{
+    std::vector<std::string> lines;
+    {
+        std::istringstream in(read_file(lef_path));
+        std::string line;
+        while (std::getline(in, line))
+            lines.push_back(line);
+    }
+    auto where = [&](int line) { return Location{lef_path, line}; };
+    auto about = [&](int line) { return fmt::format("{}: layer {}", where(line).str(), layer); };
+
+    // layer block
+    int header = 0;
+    for (size_t i = 0; i < lines.size(); ++i) {
+        auto words = lef_words(lines[i]);
+        if (words.size() == 2 && words[0] == "LAYER" && words[1] == layer) {
+            if (header)
+                throw Error(fmt::format("{}: defined again, first at line {}", about(int(i) + 1), header));
+            header = int(i) + 1;
+        }
+    }
+    if (!header)
+        throw Error(fmt::format("{}: no LAYER {}", lef_path, layer));
+
+    std::vector<std::vector<LefToken>> statements(1);
+    bool closed = false;
+    for (size_t i = size_t(header); i < lines.size() && !closed; ++i) {
+        auto words = lef_words(lines[i]);
+        if (words.size() == 2 && words[0] == "END" && words[1] == layer) {
+            closed = true;
+            break;
+        }
+        for (const auto& word : words) {
+            if (word == ";")
+                statements.emplace_back();
+            else
+                statements.back().push_back({word, int(i) + 1});
+        }
+    }
+    if (!closed)
+        throw Error(fmt::format("{}: no END {}", about(header), layer));
+    if (!statements.back().empty())
+        throw Error(fmt::format("{}: statement without \";\"", about(statements.back().front().line)));
+
+    LayerCapacitance result;
+    result.layer = layer;
+    result.where = where(header);
+    bool routing = false;
+    std::optional<LefValue> area, width, edge;
+
+    auto value_of = [&](const LefToken& token, const char* name) {
+        double value = 0.0;
+        if (!parse_number(token.text, value) || !(value > 0))
+            throw Error(fmt::format("{}: {} \"{}\" is not a positive number", about(token.line), name, token.text));
+        return LefValue{value, where(token.line)};
+    };
+    auto store = [&](std::optional<LefValue>& slot, const LefValue& value, const char* name) {
+        if (slot)
+            throw Error(fmt::format("{}: {} given again, first at line {}", about(value.where.line), name,
+                                    slot->where.line));
+        slot = value;
+    };
+
+    // A SPACINGTABLE is one statement, so its WIDTH rows never start one.
+    for (const auto& statement : statements) {
+        if (statement.empty())
+            continue;
+        const std::string& keyword = statement[0].text;
+        const int line = statement[0].line;
+        if (keyword == "TYPE") {
+            if (statement.size() != 2)
+                throw Error(fmt::format("{}: TYPE needs one word", about(line)));
+            routing = statement[1].text == "ROUTING";
+            if (!routing)
+                throw Error(fmt::format("{}: TYPE {}, not a routing layer", about(line), statement[1].text));
+        } else if (keyword == "WIDTH") {
+            if (statement.size() != 2)
+                throw Error(fmt::format("{}: WIDTH needs one number", about(line)));
+            store(width, value_of(statement[1], "WIDTH"), "WIDTH");
+        } else if (keyword == "CAPACITANCE") {
+            if (statement.size() != 3 || statement[1].text != "CPERSQDIST")
+                throw Error(fmt::format("{}: CAPACITANCE must read CPERSQDIST and one number", about(line)));
+            store(area, value_of(statement[2], "CPERSQDIST"), "CAPACITANCE CPERSQDIST");
+        } else if (keyword == "EDGECAPACITANCE") {
+            if (statement.size() != 2)
+                throw Error(fmt::format("{}: EDGECAPACITANCE needs one number", about(line)));
+            store(edge, value_of(statement[1], "EDGECAPACITANCE"), "EDGECAPACITANCE");
+        }
+    }
+
+    if (!routing)
+        throw Error(fmt::format("{}: no TYPE ROUTING", about(header)));
+    if (!area)
+        throw Error(fmt::format("{}: no CAPACITANCE CPERSQDIST", about(header)));
+    if (!width)
+        throw Error(fmt::format("{}: no WIDTH", about(header)));
+    if (!edge)
+        throw Error(fmt::format("{}: no EDGECAPACITANCE", about(header)));
+    result.area = *area;
+    result.width = *width;
+    result.edge = *edge;
+    return result;
+}
+
+// ---------------------------------------------------------------------------
+// chain descriptions
+// ---------------------------------------------------------------------------
+
+namespace {
+
+using Ports = std::map<std::string, std::vector<std::string>>;
+
+std::string place(const std::string& path, const toml::node& node)
+{
+    const auto line = node.source().begin.line;
+    return line > 0 ? path + ":" + std::to_string(line) : path;
+}
+
+void only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& where)
+{
+    for (const auto& [key, value] : table)
+        if (!allowed.count(std::string(key.str())))
+            throw Error(where + ": unknown key " + std::string(key.str()));
+}
+
+const toml::node& required(const toml::table& table, const std::string& key, const std::string& where)
+{
+    const toml::node* node = table.get(key);
+    if (!node)
+        throw Error(where + ": " + key + " is missing");
+    return *node;
+}
+
+std::string text_of(const toml::node& node, const std::string& key, const std::string& path)
+{
+    const toml::value<std::string>* text = node.as_string();
+    if (!text || text->get().empty())
+        throw Error(place(path, node) + ": " + key + " must be a name");
+    return text->get();
+}
+
+double positive_of(const toml::node& node, const std::string& key, const std::string& path)
+{
+    std::optional<double> value;
+    if (node.is_integer() || node.is_floating_point())
+        value = node.value<double>();
+    if (!value || !std::isfinite(*value))
+        throw Error(place(path, node) + ": " + key + " must be a number");
+    if (!(*value > 0))
+        throw Error(place(path, node) + ": " + key + " must be above 0");
+    return *value;
+}
+
+const toml::table& table_of(const toml::node& node, const std::string& key, const std::string& path)
+{
+    const toml::table* table = node.as_table();
+    if (!table)
+        throw Error(place(path, node) + ": " + key + " must be a table");
+    return *table;
+}
+
+const toml::array& list_of(const toml::node& node, const std::string& key, const std::string& path)
+{
+    const toml::array* array = node.as_array();
+    if (!array)
+        throw Error(place(path, node) + ": " + key + " must be a list");
+    if (array->empty())
+        throw Error(place(path, node) + ": " + key + " is an empty list");
+    return *array;
+}
+
+const std::vector<std::string>& ports_of(const Ports& ports, const std::string& cell, const std::string& where)
+{
+    auto found = ports.find(cell);
+    if (found == ports.end())
+        throw Error(where + ": cell " + cell + " is not in the kit netlist " + kit::cell_netlist());
+    return found->second;
+}
+
+void check_pin(const std::vector<std::string>& ports, const std::string& cell, const std::string& pin,
+               const std::string& where)
+{
+    if (std::find(ports.begin(), ports.end(), pin) == ports.end())
+        throw Error(where + ": " + cell + " has no pin " + pin);
+    if (supply_port(pin))
+        throw Error(where + ": " + pin + " of " + cell + " is a supply pin");
+}
+
+// {B = 1}: levels of side inputs, 0 or 1
+std::map<std::string, bool> levels_of(const toml::table& owner, const std::string& cell,
+                                      const std::vector<std::string>& ports, const std::set<std::string>& taken,
+                                      const std::string& path)
+{
+    std::map<std::string, bool> levels;
+    const toml::node* node = owner.get("sides");
+    if (!node)
+        return levels;
+    const toml::table& table = table_of(*node, "sides", path);
+    for (const auto& [key, value] : table) {
+        std::string pin(key.str());
+        const std::string where = place(path, value);
+        check_pin(ports, cell, pin, where);
+        if (taken.count(pin))
+            throw Error(where + ": sides sets " + pin + ", which is on the path");
+        const toml::value<int64_t>* level = value.as_integer();
+        if (!level || (level->get() != 0 && level->get() != 1))
+            throw Error(where + ": sides." + pin + " must be 0 or 1");
+        levels[pin] = level->get() == 1;
+    }
+    return levels;
+}
+
+std::string route_origin(const LayerCapacitance& layer, double length)
+{
+    return fmt::format("{} um of {} at {:.6g} fF/um (CPERSQDIST {}, WIDTH {}, EDGECAPACITANCE {})", length,
+                       layer.layer, layer.farads_per_um() * 1e15, layer.area.where.str(), layer.width.where.str(),
+                       layer.edge.where.str());
+}
+
+Net net_of(const toml::table& stage, const std::string& where, const std::string& path, const std::string& tech_lef,
+           std::map<std::string, LayerCapacitance>& layers)
+{
+    const toml::node* fixed = stage.get("net_ff");
+    const toml::node* route = stage.get("net_route");
+    const toml::node* top = stage.get("net_top_load_index");
+    int given = int(fixed != nullptr) + int(route != nullptr) + int(top != nullptr);
+    if (given != 1)
+        throw Error(where + ": give exactly one of net_ff, net_route and net_top_load_index");
+
+    Net net;
+    if (fixed) {
+        double femtofarads = positive_of(*fixed, "net_ff", path);
+        net.capacitance = femtofarads * 1e-15;
+        net.origin = fmt::format("{} fF from {}", femtofarads, place(path, *fixed));
+    } else if (route) {
+        const toml::table& table = table_of(*route, "net_route", path);
+        const std::string inner = place(path, *route) + ": net_route";
+        only_keys(table, {"layer", "length_um"}, inner);
+        net.route_layer = text_of(required(table, "layer", inner), "net_route.layer", path);
+        net.route_um = positive_of(required(table, "length_um", inner), "net_route.length_um", path);
+        auto found = layers.find(net.route_layer);
+        if (found == layers.end())
+            found = layers.emplace(net.route_layer, read_layer_capacitance(tech_lef, net.route_layer)).first;
+        net.route = found->second;
+        net.capacitance = net.route->farads_per_um() * net.route_um;
+        net.origin = route_origin(*net.route, net.route_um);
+    } else {
+        const toml::value<bool>* flag = top->as_boolean();
+        if (!flag || !flag->get())
+            throw Error(place(path, *top) + ": net_top_load_index must be true where it is given");
+        net.top_load_index = true;
+        net.origin = "top load index of the stage's kit arc";
+    }
+    return net;
+}
+
+bool plain_name(const std::string& name)
+{
+    if (name.empty())
+        return false;
+    for (char c : name)
+        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-'))
+            return false;
+    return true;
+}
+
+Chain read_chain_with(const std::string& path, const std::string& tech_lef, const Ports& ports,
+                      std::map<std::string, LayerCapacitance>& layers)
+{
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        std::ostringstream message;
+        message << path << ":" << error.source().begin.line << ": " << error.description();
+        throw Error(message.str());
+    }
+
+    Chain chain;
+    chain.file = path;
+    only_keys(root, {"name", "source_slew_ns", "stage"}, path);
+    chain.name = text_of(required(root, "name", path), "name", path);
+    if (!plain_name(chain.name))
+        throw Error(place(path, *root.get("name")) + ": name must be letters, digits, _ and -");
+    chain.source_slew = positive_of(required(root, "source_slew_ns", path), "source_slew_ns", path) * 1e-9;
+
+    for (const char* pin : {kEndInput, kEndOutput})
+        check_pin(ports_of(ports, kChainEndCell, path), kChainEndCell, pin, path);
+    chain.ports[kChainEndCell] = ports.at(kChainEndCell);
+
+    const toml::array& stages = list_of(required(root, "stage", path), "stage", path);
+    for (size_t number = 1; number <= stages.size(); ++number) {
+        const toml::node& node = *stages.get(number - 1);
+        const toml::table& table = table_of(node, "stage", path);
+        const std::string where = fmt::format("{}: stage {}", place(path, node), number);
+        only_keys(table, {"cell", "input", "output", "sides", "net_ff", "net_route", "net_top_load_index", "fanout"},
+                  where);
+
+        Stage stage;
+        stage.where = {path, int(node.source().begin.line)};
+        stage.cell = text_of(required(table, "cell", where), "cell", path);
+        const auto& cell_ports = ports_of(ports, stage.cell, where);
+        stage.input = text_of(required(table, "input", where), "input", path);
+        stage.output = text_of(required(table, "output", where), "output", path);
+        check_pin(cell_ports, stage.cell, stage.input, where);
+        check_pin(cell_ports, stage.cell, stage.output, where);
+        if (stage.input == stage.output)
+            throw Error(where + ": input and output are both " + stage.input);
+        stage.sides = levels_of(table, stage.cell, cell_ports, {stage.input, stage.output}, path);
+        stage.net = net_of(table, where, path, tech_lef, layers);
+        chain.ports[stage.cell] = cell_ports;
+
+        // fanout
+        if (const toml::node* fanout = table.get("fanout")) {
+            const toml::array& items = list_of(*fanout, "fanout", path);
+            for (const toml::node& item : items) {
+                const toml::table& entry = table_of(item, "fanout", path);
+                const std::string inner = place(path, item) + ": fanout";
+                only_keys(entry, {"cell", "pin", "sides"}, inner);
+                Fanout load;
+                load.cell = text_of(required(entry, "cell", inner), "fanout.cell", path);
+                const auto& load_ports = ports_of(ports, load.cell, inner);
+                load.pin = text_of(required(entry, "pin", inner), "fanout.pin", path);
+                check_pin(load_ports, load.cell, load.pin, inner);
+                load.sides = levels_of(entry, load.cell, load_ports, {load.pin}, path);
+                chain.ports[load.cell] = load_ports;
+                stage.fanout.push_back(load);
+            }
+        }
+        chain.stages.push_back(stage);
+    }
+    return chain;
+}
+
+}  // namespace
+
+Chain read_chain(const std::string& path, const std::string& tech_lef)
+{
+    std::map<std::string, LayerCapacitance> layers;
+    return read_chain_with(path, tech_lef, spice::read_subckt_ports(kit::cell_netlist()), layers);
+}
+
+Chain read_chain(const std::string& path) { return read_chain(path, kit::tech_lef()); }
+
+std::vector<Chain> read_chains(const std::string& folder)
+{
+    if (!fs::is_directory(folder))
+        throw Error(folder + ": no such folder of chain descriptions");
+    std::vector<std::string> files;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.is_regular_file() && entry.path().extension() == ".toml")
+            files.push_back(entry.path().string());
+    std::sort(files.begin(), files.end());
+    if (files.empty())
+        throw Error(folder + ": no chain descriptions (*.toml)");
+
+    Ports ports = spice::read_subckt_ports(kit::cell_netlist());
+    std::map<std::string, LayerCapacitance> layers;
+    std::vector<Chain> chains;
+    std::map<std::string, std::string> named;
+    for (const auto& file : files) {
+        Chain chain = read_chain_with(file, kit::tech_lef(), ports, layers);
+        auto [earlier, fresh] = named.emplace(chain.name, file);
+        if (!fresh)
+            throw Error(file + ": chain " + chain.name + " is also named in " + earlier->second);
+        chains.push_back(std::move(chain));
+    }
+    return chains;
+}
+
+// ---------------------------------------------------------------------------
+// corner data
+// ---------------------------------------------------------------------------
+
+namespace {
+
+
+std::string unit_text(const liberty::Header& header, const std::string& name)
+{
+    auto found = header.units.find(name);
+    if (found == header.units.end())
+        throw Error(header.file.value + ": no " + name);
+    std::string text;
+    for (char c : lower(found->second.value))
+        if (!std::isspace(static_cast<unsigned char>(c)) && c != '"')
+            text += c;
+    return text;
+}
+
+}  // namespace
+
+ChainCorner chain_corner(const std::string& liberty_path, const std::string& corner,
+                         const spice::ModelSection& section, const std::vector<Chain>& chains)
+{
+    std::set<std::string> wanted = {kChainEndCell};
+    for (const auto& chain : chains)
+        for (const auto& stage : chain.stages) {
+            wanted.insert(stage.cell);
+            for (const auto& load : stage.fanout)
+                wanted.insert(load.cell);
+        }
+    liberty::Library library = liberty::read_library(liberty_path, {wanted.begin(), wanted.end()});
+    const liberty::Header& header = library.header;
+
+    // Index values are read as ns and pF.
+    if (unit_text(header, "time_unit") != "1ns")
+        throw Error(header.units.at("time_unit").where.str() + ": time_unit must be 1ns");
+    if (unit_text(header, "capacitive_load_unit") != "1,pf")
+        throw Error(header.units.at("capacitive_load_unit").where.str() + ": capacitive_load_unit must be (1,pf)");
+
+    ChainCorner result;
+    result.liberty = liberty_path;
+    result.setup = characterise::corner_setup(corner, header, section);
+
+    for (const auto& name : wanted) {
+        const liberty::Cell* cell = library.cell(name);
+        if (!cell)
+            throw Error(liberty_path + ": no cell " + name);
+        KitCell kit_cell;
+        kit_cell.inputs = cell->inputs();
+        kit_cell.outputs = cell->outputs();
+        for (const auto& pin : cell->pins)
+            if (pin.direction == "output" && !pin.function.empty())
+                kit_cell.functions[pin.name] = pin.function;
+        for (const auto& arc : cell->arcs) {
+            if (arc.timing_type != "combinational")
+                continue;
+            const liberty::Table* table = arc.table("cell_rise");
+            if (!table)
+                table = arc.table("cell_fall");
+            if (!table)
+                throw Error(arc.where.str() + ": " + name + " arc from " + arc.related_pin + " has no delay table");
+            KitAxes axes;
+            for (double slew : table->index_1)
+                axes.slews.push_back(slew * 1e-9);
+            for (double load : table->index_2)
+                axes.loads.push_back(load * 1e-12);
+            axes.where = table->where;
+            std::string key = arc.related_pin + ">" + arc.pin;
+            auto [earlier, fresh] = kit_cell.arcs.emplace(key, axes);
+            if (!fresh && (earlier->second.slews != axes.slews || earlier->second.loads != axes.loads))
+                throw Error(fmt::format("{}: {} {} has another index grid than at line {}", table->where.str(), name,
+                                        key, earlier->second.where.line));
+        }
+        result.cells[name] = kit_cell;
+    }
+    return result;
+}
+
+ChainCorner chain_corner(const std::string& corner, const spice::ModelSection& section,
+                         const std::vector<Chain>& chains)
+{
+    return chain_corner(kit::liberty(corner), corner, section, chains);
+}
+
+// ---------------------------------------------------------------------------
+// deck
+// ---------------------------------------------------------------------------
+
+namespace {
+
+std::string node(int index) { return "n" + std::to_string(index); }
+
+// Ports not named go to open nodes of their own. run_chain checks first
+// that each of them is an output of the kit cell.
+std::string instance(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
+                     const std::map<std::string, std::string>& nets, const std::string& open_prefix)
+{
+    std::string line = fmt::format("{:<8}", name);
+    for (const auto& port : ports) {
+        auto found = nets.find(port);
+        if (port == "VDD")
+            line += "VDD ";
+        else if (port == "VSS")
+            line += "0 ";
+        else if (found != nets.end())
+            line += found->second + " ";
+        else
+            line += open_prefix + "_" + port + " ";
+    }
+    return line + cell;
+}
+
+std::map<std::string, std::string> tied(const std::map<std::string, bool>& sides)
+{
+    std::map<std::string, std::string> nets;
+    for (const auto& [pin, high] : sides)
+        nets[pin] = high ? "VDD" : "0";
+    return nets;
+}
+
+std::string stage_net_name(size_t stage) { return "CN" + std::to_string(stage); }
+
+}  // namespace
+
+std::string chain_deck(const Chain& chain)
+{
+    if (chain.stages.empty())
+        throw Error(chain.file + ": chain " + chain.name + " has no stage");
+    const size_t count = chain.stages.size();
+
+    // The ground pin goes straight to node 0, as in the arc deck, because a
+    // 0 V source there stopped transients at ramp corners.
+    std::string driver = instance("X0", kChainEndCell, chain.ports.at(kChainEndCell),
+                                  {{kEndInput, "src"}, {kEndOutput, node(0)}}, "x0");
+
+    std::string stages, nets, loads;
+    for (size_t k = 1; k <= count; ++k) {
+        const Stage& stage = chain.stages[k - 1];
+        auto pins = tied(stage.sides);
+        pins[stage.input] = node(int(k) - 1);
+        pins[stage.output] = node(int(k));
+        stages += instance("X" + std::to_string(k), stage.cell, chain.ports.at(stage.cell), pins,
+                           "x" + std::to_string(k)) + "\n";
+
+        if (stage.net.top_load_index)
+            nets += fmt::format("* {} takes the top load index of {} {} to {}\n", stage_net_name(k), stage.cell,
+                                stage.input, stage.output);
+        double value = stage.net.top_load_index ? 1e-15 : stage.net.capacitance;
+        nets += fmt::format("{:<8}{} 0 {}\n", stage_net_name(k), node(int(k)), spice::spice_number(value));
+
+        for (size_t m = 0; m < stage.fanout.size(); ++m) {
+            const Fanout& load = stage.fanout[m];
+            auto load_pins = tied(load.sides);
+            load_pins[load.pin] = node(int(k));
+            std::string name = fmt::format("XF{}_{}", k, m + 1);
+            loads += instance(name, load.cell, chain.ports.at(load.cell), load_pins, lower(name)) + "\n";
+        }
+    }
+    loads += instance("XEND", kChainEndCell, chain.ports.at(kChainEndCell), {{kEndInput, node(int(count))}}, "xend");
+
+    auto trim = [](std::string text) {
+        while (!text.empty() && text.back() == '\n')
+            text.pop_back();
+        return text;
+    };
+    return spice::render_deck("chain.sp", {{"CHAIN", chain.name},
+                                           {"DRIVER", driver},
+                                           {"STAGES", trim(stages)},
+                                           {"NETS", trim(nets)},
+                                           {"LOADS", trim(loads)}});
+}
+
+std::string prepare_chain_run(const std::string& run_dir, const Chain& chain)
+{
+    spice::prepare_run_dir(run_dir);
+    write_file(run_dir + "/chain.sp", chain_deck(chain));
+    return "chain.sp";
+}
+
+// ---------------------------------------------------------------------------
+// step and windows
+// ---------------------------------------------------------------------------
+
+double step_limit(const std::vector<double>& edges, const std::vector<double>& delays)
+{
+    if (edges.empty() || delays.empty())
+        throw Error("step limit of a run without edges or delays");
+    double shortest_edge = *std::min_element(edges.begin(), edges.end());
+    double shortest_delay = 1e300;
+    for (double delay : delays)
+        shortest_delay = std::min(shortest_delay, std::fabs(delay));
+    if (!(shortest_edge > 0))
+        throw Error(fmt::format("step limit: an edge of {} s", shortest_edge));
+    return std::min(shortest_edge / 10, std::max(shortest_delay, kDelayFloor) / 20);
+}
+
+double edge_window(const std::vector<std::pair<double, double>>& crossings, double ramp,
+                   const Thresholds& thresholds)
+{
+    double length = 5 * ramp;
+    for (const auto& [arrival, slew] : crossings)
+        length = std::max(length, arrival + 4 * characterise::ramp_time(slew, thresholds));
+    return length;
+}
+
+// ---------------------------------------------------------------------------
+// checks against the kit Liberty
+// ---------------------------------------------------------------------------
+
+namespace {
+
+struct Resolved {
+    bool driver_positive = false;
+    std::vector<bool> positive;  // per stage
+    std::vector<Load> loads;
+};
+
+const KitCell& kit_cell(const ChainCorner& corner, const std::string& name)
+{
+    auto found = corner.cells.find(name);
+    if (found == corner.cells.end())
+        throw Error(corner.liberty + ": cell " + name + " was not read for this corner");
+    return found->second;
+}
+
+bool listed(const std::vector<std::string>& list, const std::string& name)
+{
+    return std::find(list.begin(), list.end(), name) != list.end();
+}
+
+// Every input but the switching one needs a level, and each port left open
+// must be an output.
+void check_levels(const KitCell& cell, const std::string& name, const std::string& switching,
+                  const std::map<std::string, bool>& sides, const std::vector<std::string>& ports,
+                  const std::set<std::string>& connected, const std::string& context)
+{
+    if (!listed(cell.inputs, switching))
+        throw Error(context + ": " + switching + " is not an input of " + name);
+    for (const auto& [pin, level] : sides)
+        if (!listed(cell.inputs, pin))
+            throw Error(context + ": side " + pin + " is not an input of " + name);
+    for (const auto& pin : cell.inputs)
+        if (pin != switching && !sides.count(pin))
+            throw Error(context + ": input " + pin + " of " + name + " has no level");
+    for (const auto& port : ports)
+        if (!supply_port(port) && !connected.count(port) && !sides.count(port) && !listed(cell.outputs, port))
+            throw Error(context + ": port " + port + " of " + name + " is neither connected nor a kit output");
+}
+
+// whether the output follows the input with the side levels held
+bool follows(const KitCell& cell, const std::string& name, const std::string& input, const std::string& output,
+             const std::map<std::string, bool>& sides, const std::string& context)
+{
+    auto function = cell.functions.find(output);
+    if (function == cell.functions.end())
+        throw Error(context + ": " + output + " of " + name + " has no function");
+    characterise::Function parsed(function->second);
+    characterise::Assignment values(sides.begin(), sides.end());
+    values[input] = false;
+    bool low = parsed.evaluate(values);
+    values[input] = true;
+    bool high = parsed.evaluate(values);
+    if (low == high)
+        throw Error(context + ": " + input + " does not switch " + output + " of " + name + " with these side levels");
+    return high;
+}
+
+const KitAxes& arc_axes(const KitCell& cell, const std::string& name, const std::string& input,
+                        const std::string& output, const std::string& context)
+{
+    auto found = cell.arcs.find(input + ">" + output);
+    if (found == cell.arcs.end())
+        throw Error(context + ": " + name + " has no kit arc from " + input + " to " + output);
+    return found->second;
+}
+
+Resolved resolve(const Chain& chain, const ChainCorner& corner)
+{
+    Resolved resolved;
+    const std::string context = chain.file + " at " + corner.setup.name;
+
+    // driver
+    const KitCell& end = kit_cell(corner, kChainEndCell);
+    const KitAxes& driver_axes = arc_axes(end, kChainEndCell, kEndInput, kEndOutput, context);
+    check_levels(end, kChainEndCell, kEndInput, {}, chain.ports.at(kChainEndCell), {kEndInput, kEndOutput},
+                 context + ": driver");
+    resolved.driver_positive = follows(end, kChainEndCell, kEndInput, kEndOutput, {}, context);
+    bool indexed = std::any_of(driver_axes.slews.begin(), driver_axes.slews.end(), [&](double slew) {
+        return std::fabs(slew - chain.source_slew) <= kSameIndex * slew;
+    });
+    if (!indexed)
+        throw Error(fmt::format("{}: source slew {} ns is not an index value of {} {} to {} ({})", context,
+                                chain.source_slew * 1e9, kChainEndCell, kEndInput, kEndOutput,
+                                driver_axes.where.str()));
+
+    // stages and their loads
+    for (size_t k = 0; k < chain.stages.size(); ++k) {
+        const Stage& stage = chain.stages[k];
+        const std::string where = fmt::format("{}: stage {}", context, k + 1);
+        const KitCell& cell = kit_cell(corner, stage.cell);
+        if (!listed(cell.outputs, stage.output))
+            throw Error(where + ": " + stage.output + " is not an output of " + stage.cell);
+        check_levels(cell, stage.cell, stage.input, stage.sides, chain.ports.at(stage.cell),
+                     {stage.input, stage.output}, where);
+        resolved.positive.push_back(follows(cell, stage.cell, stage.input, stage.output, stage.sides, where));
+        const KitAxes& axes = arc_axes(cell, stage.cell, stage.input, stage.output, where);
+
+        if (stage.net.top_load_index && axes.loads.empty())
+            throw Error(where + ": the kit arc of " + stage.cell + " at " + axes.where.str() + " has no load index");
+
+        Load load;
+        load.net_capacitance =
+            stage.net.top_load_index ? *std::max_element(axes.loads.begin(), axes.loads.end()) : stage.net.capacitance;
+        if (k + 1 < chain.stages.size())
+            load.pins.push_back(chain.stages[k + 1].cell + "/" + chain.stages[k + 1].input);
+        else
+            load.pins.push_back(std::string(kChainEndCell) + "/" + kEndInput);
+        for (size_t m = 0; m < stage.fanout.size(); ++m) {
+            const Fanout& fanout = stage.fanout[m];
+            check_levels(kit_cell(corner, fanout.cell), fanout.cell, fanout.pin, fanout.sides,
+                         chain.ports.at(fanout.cell), {fanout.pin}, fmt::format("{}: fanout {}", where, m + 1));
+            load.pins.push_back(fanout.cell + "/" + fanout.pin);
+        }
+        resolved.loads.push_back(load);
+    }
+    return resolved;
+}
+
+}  // namespace
+
+std::vector<Load> stage_loads(const Chain& chain, const ChainCorner& corner) { return resolve(chain, corner).loads; }
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// one transient through both source edges
+// ---------------------------------------------------------------------------
+
+struct Window {
+    double step = 0.0;
+    double length[2] = {0, 0};  // from the start of each source edge
+};
+
+// one stage under one source edge, absolute times in seconds
+struct Measured {
+    double input_arrival = 0;
+    double output_arrival = 0;
+    double input_slew = 0;   // threshold to threshold, before the derate
+    double output_slew = 0;
+    double input_final = 0;
+    double output_final = 0;
+};
+
+struct Pass {
+    std::vector<std::array<Measured, 2>> stages;  // [stage][source edge]
+    double path[2] = {0, 0};
+    double edge_start[2] = {0, 0};
+    std::string trouble;  // a missing value or an unsettled node
+};
+
+std::string number(double value) { return fmt::format("{:.6e}", value); }
+
+const char* edge_word(bool rises) { return rises ? "rise" : "fall"; }
+
+class ChainRun {
+public:
+    ChainRun(const Chain& chain, const ChainCorner& corner, const Resolved& resolved, spice::Simulator& session)
+        : chain_(chain), corner_(corner), resolved_(resolved), session_(session)
+    {
+        // node j rises under the rising source when this holds
+        rising_.push_back(resolved.driver_positive);
+        for (bool positive : resolved.positive)
+            rising_.push_back(positive ? rising_.back() : !rising_.back());
+    }
+
+    Pass run(const Window& window, int number);
+    bool node_rises(size_t node, int source_edge) const { return rising_[node] == (source_edge == 0); }
+
+private:
+    const Chain& chain_;
+    const ChainCorner& corner_;
+    const Resolved& resolved_;
+    spice::Simulator& session_;
+    std::vector<bool> rising_;
+
+    std::vector<double> line(const std::vector<std::string>& lines, const std::string& prefix, size_t count,
+                             Pass& pass) const;
+};
+
+std::vector<double> ChainRun::line(const std::vector<std::string>& lines, const std::string& prefix, size_t count,
+                                   Pass& pass) const
+{
+    const std::string* found = nullptr;
+    for (const auto& text : lines)
+        if (text.rfind(prefix + " ", 0) == 0) {
+            if (found)
+                throw Error(prefix + ": two result lines");
+            found = &text;
+        }
+    if (!found)
+        throw Error(prefix + ": no result line");
+    const std::string tag = prefix.substr(prefix.find(' ') + 1);
+    std::vector<double> values = parse_numbers(found->substr(prefix.size() + 1), tag);
+    if (values.size() != count) {
+        if (pass.trouble.empty())
+            pass.trouble = fmt::format("{}: {} values on the result line, {} expected (a measurement failed)", tag,
+                                       values.size(), count);
+        return {};
+    }
+    characterise::check_conditions(values[count - 2], values[count - 1], corner_.setup.conditions, tag);
+    return values;
+}
+
+Pass ChainRun::run(const Window& window, int number_of_pass)
+{
+    const Conditions& conditions = corner_.setup.conditions;
+    const Thresholds& t = corner_.setup.thresholds;
+    const double vdd = conditions.vdd;
+    const double ramp = characterise::ramp_time(chain_.source_slew, t);
+    const double step = window.step;
+
+    Pass pass;
+    pass.edge_start[0] = kStart;
+    pass.edge_start[1] = kStart + window.length[0];
+    const double stop = pass.edge_start[1] + window.length[1];
+    const double ends[2] = {pass.edge_start[1], stop - 0.5 * step};
+
+    auto delay_level = [&](bool rises, bool input) {
+        return (input ? (rises ? t.input_rise : t.input_fall) : (rises ? t.output_rise : t.output_fall)) * vdd;
+    };
+    auto slew_from = [&](bool rises) { return (rises ? t.slew_lower_rise : t.slew_upper_fall) * vdd; };
+    auto slew_to = [&](bool rises) { return (rises ? t.slew_upper_rise : t.slew_lower_fall) * vdd; };
+
+    std::vector<std::string> commands;
+    commands.push_back(fmt::format("alter @VIN[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]", number(pass.edge_start[0]),
+                                   number(pass.edge_start[0] + ramp), number(vdd), number(pass.edge_start[1]),
+                                   number(vdd), number(pass.edge_start[1] + ramp)));
+    for (size_t k = 1; k <= chain_.stages.size(); ++k)
+        commands.push_back(fmt::format("alter {} = {}", stage_net_name(k),
+                                       number(resolved_.loads[k - 1].net_capacitance)));
+    commands.push_back(fmt::format("tran {} {} 0 {}", number(step), number(stop), number(step)));
+    commands.push_back(fmt::format("meas tran vs find v(VDD) at={}", number(pass.edge_start[0])));
+    commands.push_back(fmt::format("meas tran tk find v(tk) at={}", number(pass.edge_start[0])));
+
+    // measurements
+    auto tag = [&](const std::string& what, int edge) {
+        return fmt::format("{}/{}/pass{}/{}/{}", corner_.setup.name, chain_.name, number_of_pass, what,
+                           edge == 0 ? "source_rise" : "source_fall");
+    };
+    const size_t count = chain_.stages.size();
+    for (int edge = 0; edge < 2; ++edge) {
+        const char suffix = edge == 0 ? 'r' : 'f';
+        for (size_t k = 1; k <= count; ++k) {
+            const std::string in = node(int(k) - 1), out = node(int(k));
+            const bool in_rises = node_rises(k - 1, edge), out_rises = node_rises(k, edge);
+            const std::string id = fmt::format("{}{}", k, suffix);
+            commands.push_back(fmt::format("meas tran ta{} when v({})={} {}=1", id, in,
+                                           number(delay_level(in_rises, true)), edge_word(in_rises)));
+            commands.push_back(fmt::format("meas tran tb{} when v({})={} {}=1", id, out,
+                                           number(delay_level(out_rises, false)), edge_word(out_rises)));
+            for (const auto& [name, net, rises] :
+                 {std::tuple{"si", in, in_rises}, std::tuple{"so", out, out_rises}})
+                commands.push_back(fmt::format("meas tran {}{} trig v({}) val={} {}=1 targ v({}) val={} {}=1", name,
+                                               id, net, number(slew_from(rises)), edge_word(rises), net,
+                                               number(slew_to(rises)), edge_word(rises)));
+            commands.push_back(fmt::format("meas tran ei{} find v({}) at={}", id, in, number(ends[edge])));
+            commands.push_back(fmt::format("meas tran eo{} find v({}) at={}", id, out, number(ends[edge])));
+            commands.push_back(fmt::format("echo @@C {} $&ta{} $&tb{} $&si{} $&so{} $&ei{} $&eo{} $&vs $&tk",
+                                           tag(fmt::format("s{}", k), edge), id, id, id, id, id, id));
+        }
+        const bool first_rises = node_rises(0, edge), last_rises = node_rises(count, edge);
+        commands.push_back(fmt::format("meas tran p{} trig v({}) val={} {}=1 targ v({}) val={} {}=1", suffix, node(0),
+                                       number(delay_level(first_rises, true)), edge_word(first_rises),
+                                       node(int(count)), number(delay_level(last_rises, false)),
+                                       edge_word(last_rises)));
+        commands.push_back(fmt::format("echo @@K {} $&p{} $&vs $&tk", tag("path", edge), suffix));
+    }
+    commands.push_back("destroy all");
+
+    std::vector<std::string> lines = session_.run(commands);
+
+    // result lines
+    pass.stages.resize(count);
+    for (int edge = 0; edge < 2; ++edge) {
+        for (size_t k = 1; k <= count; ++k) {
+            std::vector<double> values = line(lines, "@@C " + tag(fmt::format("s{}", k), edge), 8, pass);
+            if (values.empty())
+                continue;
+            Measured& measured = pass.stages[k - 1][size_t(edge)];
+            measured = {values[0], values[1], values[2], values[3], values[4], values[5]};
+            if (!(measured.input_slew > 0) || !(measured.output_slew > 0))
+                throw Error(tag(fmt::format("s{}", k), edge) + ": non-positive slew");
+
+            // every judged node ends its edge at its rail
+            const std::pair<double, bool> finals[2] = {{measured.input_final, node_rises(k - 1, edge)},
+                                                       {measured.output_final, node_rises(k, edge)}};
+            for (const auto& [level, rises] : finals)
+                if (std::fabs(level - (rises ? vdd : 0.0)) > kSettledFraction * vdd && pass.trouble.empty())
+                    pass.trouble = fmt::format("{}: a node at {} V at the end of its window",
+                                               tag(fmt::format("s{}", k), edge), level);
+        }
+        std::vector<double> path = line(lines, "@@K " + tag("path", edge), 3, pass);
+        if (!path.empty())
+            pass.path[edge] = path[0];
+    }
+    return pass;
+}
+
+// The step is set a little below the limit, because the edges move
+// slightly with the step and the run must still hold the limit on its own
+// edges.
+double pass_step_limit(const Pass& pass, double source_slew)
+{
+    std::vector<double> edges = {source_slew}, delays;
+    for (const auto& stage : pass.stages)
+        for (const Measured& measured : stage) {
+            edges.push_back(measured.input_slew);
+            edges.push_back(measured.output_slew);
+            delays.push_back(measured.output_arrival - measured.input_arrival);
+        }
+    return step_limit(edges, delays);
+}
+
+Window window_from(const Pass& pass, double source_slew, const Thresholds& thresholds)
+{
+    Window window;
+    window.step = kStepMargin * pass_step_limit(pass, source_slew);
+    const double ramp = characterise::ramp_time(source_slew, thresholds);
+    for (int edge = 0; edge < 2; ++edge) {
+        std::vector<std::pair<double, double>> crossings;
+        for (const auto& stage : pass.stages) {
+            const Measured& measured = stage[size_t(edge)];
+            crossings.emplace_back(measured.input_arrival - pass.edge_start[edge], measured.input_slew);
+            crossings.emplace_back(measured.output_arrival - pass.edge_start[edge], measured.output_slew);
+        }
+        window.length[edge] = edge_window(crossings, ramp, thresholds);
+    }
+    return window;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// whole-chain run
+// ---------------------------------------------------------------------------
+
+ChainResult run_chain(const Chain& chain, const ChainCorner& corner, spice::Simulator& session)
+{
+    if (chain.stages.empty())
+        throw Error(chain.file + ": chain " + chain.name + " has no stage");
+    const Resolved resolved = resolve(chain, corner);
+    const Thresholds& thresholds = corner.setup.thresholds;
+    const std::string context = chain.name + " at " + corner.setup.name;
+
+    session.run(corner.setup.switch_commands);
+    ChainRun runner(chain, corner, resolved, session);
+    int passes = 0;
+
+    // first short run, with the window doubled until every node settles
+    const double ramp = characterise::ramp_time(chain.source_slew, thresholds);
+    Window window;
+    window.length[0] = window.length[1] = ramp + kFirstWindow;
+    Pass pass;
+    for (int attempt = 0;; ++attempt) {
+        window.step = std::min(ramp / 10, window.length[0] / kFirstSteps);
+        pass = runner.run(window, ++passes);
+        if (pass.trouble.empty())
+            break;
+        if (attempt == kWindowDoublings)
+            throw Error(fmt::format("{}: first run with {:.3g} ns windows: {}", context, window.length[0] * 1e9,
+                                    pass.trouble));
+        window.length[0] *= 2;
+        window.length[1] *= 2;
+    }
+
+    // runs at the step that the chain's own edges ask for
+    for (int attempt = 0;; ++attempt) {
+        window = window_from(pass, chain.source_slew, thresholds);
+        pass = runner.run(window, ++passes);
+        if (!pass.trouble.empty())
+            throw Error(context + ": " + pass.trouble);
+        if (pass_step_limit(pass, chain.source_slew) >= window.step)
+            break;
+        if (attempt + 1 == kStepPasses)
+            throw Error(fmt::format("{}: the shortest edge still asks for a step below {:.3g} ps after {} runs",
+                                    context, window.step * 1e12, kStepPasses));
+    }
+
+    // results
+    ChainResult result;
+    result.chain = chain.name;
+    result.corner = corner.setup.name;
+    result.max_step = window.step;
+    result.windows[0] = window.length[0];
+    result.windows[1] = window.length[1];
+    result.passes = passes;
+    const double derate = thresholds.slew_derate;
+    for (size_t k = 0; k < chain.stages.size(); ++k) {
+        const Stage& stage = chain.stages[k];
+        StageResult stage_result;
+        stage_result.cell = stage.cell;
+        stage_result.input = stage.input;
+        stage_result.output = stage.output;
+        stage_result.inverting = !resolved.positive[k];
+        stage_result.load = resolved.loads[k];
+        for (int edge = 0; edge < 2; ++edge) {
+            const Measured& measured = pass.stages[k][size_t(edge)];
+            StageEdge timing;
+            timing.source_edge = edge;
+            timing.input_rises = runner.node_rises(k, edge);
+            timing.output_rises = runner.node_rises(k + 1, edge);
+            timing.delay = measured.output_arrival - measured.input_arrival;
+            timing.input_slew = measured.input_slew / derate;
+            timing.output_slew = measured.output_slew / derate;
+            timing.input_arrival = measured.input_arrival - pass.edge_start[edge];
+            timing.output_arrival = measured.output_arrival - pass.edge_start[edge];
+            timing.input_final = measured.input_final;
+            timing.output_final = measured.output_final;
+            stage_result.edges[timing.input_rises ? 0 : 1] = timing;
+        }
+        result.stages.push_back(stage_result);
+    }
+    result.path_delay[0] = pass.path[0];
+    result.path_delay[1] = pass.path[1];
+    return result;
+}
+
+}  // namespace dapath::calibrate

@@ -1,0 +1,202 @@
+// ---------------------------------------------------------------------------
+// chain.hpp  calibration chains simulated whole in ngspice
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "characterise/shard.hpp"
+#include "common/error.hpp"
+#include "spice/models.hpp"
+#include "spice/session.hpp"
+
+#include <map>
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace dapath::calibrate {
+
+// Every chain's source feeds this cell, which is not judged, and its last
+// stage drives one more. Both use pin A to Y.
+constexpr const char* kChainEndCell = "sg13g2_inv_1";
+
+// ---------------------------------------------------------------------------
+// wire capacitance from the technology LEF
+// ---------------------------------------------------------------------------
+
+struct LefValue {
+    double value = 0.0;
+    Location where;
+};
+
+// LEF units: pF per um^2 and pF per um, width in um
+struct LayerCapacitance {
+    std::string layer;
+    LefValue area;   // CAPACITANCE CPERSQDIST
+    LefValue width;  // WIDTH of the layer, not of a SPACINGTABLE row
+    LefValue edge;   // EDGECAPACITANCE
+    Location where;  // the LAYER line
+
+    // CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE, in farads per um
+    double farads_per_um() const;
+};
+
+// Reads one routing layer. A missing layer or attribute, a repeated one, a
+// layer that is not TYPE ROUTING and a garbled number are errors naming the
+// layer, the file and the line.
+LayerCapacitance read_layer_capacitance(const std::string& lef_path, const std::string& layer);
+
+// ---------------------------------------------------------------------------
+// chain descriptions
+// ---------------------------------------------------------------------------
+
+// An extra input pin on a stage's output net. Its other inputs are held at
+// the given levels, and its outputs are left open.
+struct Fanout {
+    std::string cell;
+    std::string pin;
+    std::map<std::string, bool> sides;
+};
+
+// Wire capacitance of a stage's output net, given in one of three ways
+struct Net {
+    double capacitance = 0.0;     // farads, none for a top load index
+    bool top_load_index = false;  // the greatest load index of the stage's kit arc
+    std::string route_layer;
+    double route_um = 0.0;
+    std::optional<LayerCapacitance> route;
+    std::string origin;  // the value and where it came from
+};
+
+struct Stage {
+    std::string cell;
+    std::string input;   // pin on the path
+    std::string output;
+    std::map<std::string, bool> sides;
+    Net net;
+    std::vector<Fanout> fanout;
+    Location where;
+};
+
+struct Chain {
+    std::string name;
+    std::string file;
+    double source_slew = 0.0;  // seconds, a kit index value
+    std::vector<Stage> stages;
+    std::map<std::string, std::vector<std::string>> ports;  // kit port order of every cell used
+};
+
+// Unknown, missing and wrongly typed keys, empty lists, a cell that the kit
+// netlist lacks and a pin that the cell lacks are errors naming key and file.
+Chain read_chain(const std::string& path, const std::string& tech_lef);
+Chain read_chain(const std::string& path);
+
+// every *.toml directly in the folder, in name order
+std::vector<Chain> read_chains(const std::string& folder);
+
+// ---------------------------------------------------------------------------
+// corner data from the kit Liberty
+// ---------------------------------------------------------------------------
+
+struct KitAxes {
+    std::vector<double> slews;  // seconds
+    std::vector<double> loads;  // farads
+    Location where;
+};
+
+struct KitCell {
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    std::map<std::string, std::string> functions;  // output pin -> function
+    std::map<std::string, KitAxes> arcs;           // "A>Y", combinational arcs
+};
+
+struct ChainCorner {
+    characterise::CornerSetup setup;
+    std::string liberty;
+    std::map<std::string, KitCell> cells;
+};
+
+// Header thresholds, supply and temperature of the corner's kit Liberty and
+// the pins, functions and index axes of every cell that the chains use
+ChainCorner chain_corner(const std::string& liberty_path, const std::string& corner,
+                         const spice::ModelSection& section, const std::vector<Chain>& chains);
+ChainCorner chain_corner(const std::string& corner, const spice::ModelSection& section,
+                         const std::vector<Chain>& chains);
+
+// ---------------------------------------------------------------------------
+// whole-chain run
+// ---------------------------------------------------------------------------
+
+struct Load {
+    double net_capacitance = 0.0;   // farads, wire only
+    std::vector<std::string> pins;  // cell/pin, the next stage first
+};
+
+// Every check of the chain against the corner's kit Liberty, then the load
+// of each stage. A top load index is the greatest load index of the stage's
+// own kit arc.
+std::vector<Load> stage_loads(const Chain& chain, const ChainCorner& corner);
+
+// One input edge of a stage. Arrivals count from the start of the source
+// edge that caused it, and the final levels are taken at the end of that
+// edge's window.
+struct StageEdge {
+    bool input_rises = true;
+    bool output_rises = false;
+    int source_edge = 0;  // 0 under the rising source, 1 under the falling
+    double delay = 0.0;
+    double input_slew = 0.0;
+    double output_slew = 0.0;
+    double input_arrival = 0.0;
+    double output_arrival = 0.0;
+    double input_final = 0.0;   // volts
+    double output_final = 0.0;
+};
+
+struct StageResult {
+    std::string cell;
+    std::string input;
+    std::string output;
+    bool inverting = false;
+    Load load;
+    StageEdge edges[2];  // [0] input rising, [1] input falling
+};
+
+struct ChainResult {
+    std::string chain;
+    std::string corner;
+    std::vector<StageResult> stages;
+    // first judged input to last output, measured apart from the stages,
+    // by source edge
+    double path_delay[2] = {0, 0};
+    double max_step = 0.0;
+    double windows[2] = {0, 0};
+    int passes = 0;
+};
+
+// The smaller of a tenth of the shortest edge and a twentieth of the
+// shortest delay, a delay counted as 40 ps where it is shorter (seconds).
+// Edges are 20 to 80% times.
+double step_limit(const std::vector<double>& edges, const std::vector<double>& delays);
+
+// Window of one source edge, four full transitions after its latest
+// crossing and at least five source ramps. A crossing is its time from the
+// start of the edge and its slew.
+double edge_window(const std::vector<std::pair<double, double>>& crossings, double ramp,
+                   const characterise::Thresholds& thresholds);
+
+// chain.sp for the chain, as written into its run folder
+std::string chain_deck(const Chain& chain);
+
+// Writes chain.sp and the kit's .spiceinit into run_dir and returns the deck
+// name that a Session opens.
+std::string prepare_chain_run(const std::string& run_dir, const Chain& chain);
+
+// Switches the session to the corner and simulates the chain through one
+// rising and one falling source edge. A failed or missing measurement, a
+// result line off the corner's supply or temperature and a node that does
+// not settle are errors.
+ChainResult run_chain(const Chain& chain, const ChainCorner& corner, spice::Simulator& session);
+
+}  // namespace dapath::calibrate

@@ -1,0 +1,11 @@
+# A fanout list without entries.
+
+name           = "empty_fanout"
+source_slew_ns = 0.0966
+
+[[stage]]
+cell   = "sg13g2_inv_1"
+input  = "A"
+output = "Y"
+net_ff = 2.0
+fanout = []

@@ -1,0 +1,5 @@
+# A chain without stages.
+
+name           = "empty_stages"
+source_slew_ns = 0.0966
+stage          = []

@@ -1,0 +1,685 @@
+// ---------------------------------------------------------------------------
+// test_chain.cpp  calibration chains and their whole-chain runs
+// ---------------------------------------------------------------------------
+#include "calibrate/chain.hpp"
+#include "common/files.hpp"
+#include "common/kit.hpp"
+#include "direct.hpp"
+#include "helpers.hpp"
+#include "spice/models.hpp"
+#include "spice/session.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fmt/format.h>
+#include <functional>
+#include <regex>
+#include <sstream>
+#include <unistd.h>
+
+using namespace dapath;
+using namespace dapath::calibrate;
+using dapath::test_helpers::contains;
+using dapath::test_helpers::error_of;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/calibration";
+
+std::string faulty(const std::string& name) { return kCases + "/faulty/" + name + ".toml"; }
+std::string lef_case(const std::string& name) { return kCases + "/lef/" + name + ".lef"; }
+
+const Chain& named(const std::vector<Chain>& chains, const std::string& name)
+{
+    for (const auto& chain : chains)
+        if (chain.name == name)
+            return chain;
+    throw Error("no chain " + name);
+}
+
+ChainCorner typical(const std::vector<Chain>& chains)
+{
+    auto sections = spice::read_model_sections(kit::corner_models());
+    return chain_corner("typ_1p20V_25C", sections.at("mos_tt"), chains);
+}
+
+std::string run_folder(const std::string& name)
+{
+    std::string dir = (fs::temp_directory_path() / ("dapath_chain_" + name + "_" + std::to_string(getpid()))).string();
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    return dir;
+}
+
+// A real session in a fresh folder, removed afterwards whatever the outcome
+ChainResult simulate(const Chain& chain, const ChainCorner& corner, const std::string& name)
+{
+    std::string dir = run_folder(name);
+    ChainResult result;
+    try {
+        spice::Session session(dir, prepare_chain_run(dir, chain));
+        result = run_chain(chain, corner, session);
+    } catch (...) {
+        fs::remove_all(dir);
+        throw;
+    }
+    fs::remove_all(dir);
+    return result;
+}
+
+// Passes every command to a real session and rewrites its result lines.
+class Tampered : public spice::Simulator {
+public:
+    Tampered(spice::Simulator& inner, std::function<void(std::string&)> change)
+        : inner_(inner), change_(std::move(change))
+    {
+    }
+
+    std::vector<std::string> run(const std::vector<std::string>& commands) override
+    {
+        std::vector<std::string> lines = inner_.run(commands);
+        for (auto& line : lines)
+            change_(line);
+        return lines;
+    }
+
+    int transients() const override { return inner_.transients(); }
+
+private:
+    spice::Simulator& inner_;
+    std::function<void(std::string&)> change_;
+};
+
+// Counts what it is asked, and answers nothing.
+class Silent : public spice::Simulator {
+public:
+    std::vector<std::string> run(const std::vector<std::string>&) override
+    {
+        ++calls;
+        return {};
+    }
+    int transients() const override { return 0; }
+    int calls = 0;
+};
+
+std::string tampered_failure(const Chain& chain, const ChainCorner& corner, const std::string& name,
+                             const std::function<void(std::string&)>& change)
+{
+    std::string dir = run_folder(name);
+    std::string message;
+    {
+        spice::Session session(dir, prepare_chain_run(dir, chain));
+        Tampered tampered(session, change);
+        message = error_of([&] { run_chain(chain, corner, tampered); });
+    }
+    fs::remove_all(dir);
+    return message;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// descriptions
+// ---------------------------------------------------------------------------
+
+TEST(ChainDescriptions, CalibrationSetReads)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    ASSERT_EQ(chains.size(), 4u);
+    EXPECT_EQ(chains[0].name, "chain_fanout");
+    EXPECT_EQ(chains[1].name, "chain_heavy");
+    EXPECT_EQ(chains[2].name, "chain_metal2");
+    EXPECT_EQ(chains[3].name, "chain_seven");
+
+    const Chain& seven = named(chains, "chain_seven");
+    ASSERT_EQ(seven.stages.size(), 7u);
+    EXPECT_DOUBLE_EQ(seven.source_slew, 0.0966e-9);
+    const char* cells[] = {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_nand2_1",
+                           "sg13g2_inv_1", "sg13g2_buf_8",   "sg13g2_inv_1"};
+    for (size_t k = 0; k < 7; ++k) {
+        EXPECT_EQ(seven.stages[k].cell, cells[k]);
+        EXPECT_DOUBLE_EQ(seven.stages[k].net.capacitance, 2e-15);
+    }
+    EXPECT_EQ(seven.stages[1].sides, (std::map<std::string, bool>{{"B", true}}));
+    ASSERT_EQ(seven.stages[2].fanout.size(), 1u);
+    EXPECT_EQ(seven.stages[2].fanout[0].cell, "sg13g2_inv_1");
+    EXPECT_EQ(seven.stages[5].output, "X");
+
+    const Chain& fanout = named(chains, "chain_fanout");
+    EXPECT_EQ(fanout.stages[0].fanout.size(), 3u);
+    EXPECT_EQ(fanout.stages[2].fanout.size(), 2u);
+    EXPECT_EQ(fanout.stages[2].fanout[1].sides, (std::map<std::string, bool>{{"A", true}}));
+
+    const Chain& metal2 = named(chains, "chain_metal2");
+    const Net& route = metal2.stages[0].net;
+    ASSERT_TRUE(route.route.has_value());
+    EXPECT_EQ(route.route_layer, "Metal2");
+    EXPECT_DOUBLE_EQ(route.route_um, 50.0);
+    EXPECT_DOUBLE_EQ(route.capacitance, 50.0 * route.route->farads_per_um());
+    EXPECT_TRUE(contains(route.origin, "sg13g2_tech.lef:")) << route.origin;
+
+    EXPECT_TRUE(named(chains, "chain_heavy").stages[0].net.top_load_index);
+}
+
+TEST(ChainDescriptions, FaultyFilesFailNamingKeyAndFile)
+{
+    const std::pair<const char*, const char*> cases[] = {
+        {"missing_output", "output is missing"},
+        {"nokit_cell", "sg13g2_nokit_1"},
+        {"empty_stages", "stage is an empty list"},
+        {"garbled_number", "garbled_number.toml:10"},
+        {"text_number", "net_ff must be a number"},
+        {"unknown_key", "unknown key wire"},
+        {"zero_net", "net_ff must be above 0"},
+        {"two_nets", "exactly one of"},
+        {"side_level_two", "sides.B must be 0 or 1"},
+        {"missing_pin", "has no pin B"},
+        {"empty_fanout", "fanout is an empty list"},
+        {"top_load_false", "must be true"},
+    };
+    for (const auto& [name, part] : cases) {
+        std::string message = error_of([&] { read_chain(faulty(name)); });
+        EXPECT_TRUE(contains(message, part)) << name << ": " << message;
+        EXPECT_TRUE(contains(message, std::string(name) + ".toml")) << name << ": " << message;
+    }
+}
+
+TEST(ChainDescriptions, MissingFileAndFolderFail)
+{
+    EXPECT_THROW(read_chain(faulty("no_such_chain")), Error);
+    EXPECT_THROW(read_chains(kCases + "/no_such_folder"), Error);
+    EXPECT_THROW(read_chains(kCases + "/lef"), Error);  // holds no description
+    EXPECT_THROW(read_chains(kCases + "/faulty"), Error);
+}
+
+// ---------------------------------------------------------------------------
+// technology LEF
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// value and line of the first line in the Metal2 block that matches
+std::pair<double, int> search_metal2(const std::string& text, const std::regex& pattern)
+{
+    std::istringstream in(text);
+    std::string line;
+    int number = 0;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line == "LAYER Metal2")
+            inside = true;
+        else if (line == "END Metal2")
+            break;
+        std::smatch match;
+        if (inside && std::regex_match(line, match, pattern))
+            return {std::stod(match[1].str()), number};
+    }
+    return {0.0, 0};
+}
+
+}  // namespace
+
+TEST(LayerCapacitance, Metal2OfTheKitFollowsTheLefArithmetic)
+{
+    // plain search of the kit LEF text, the layer's WIDTH being the row with
+    // one number before its ";"
+    std::string text = read_file(kit::tech_lef());
+    auto [area, area_line] = search_metal2(text, std::regex(R"(\s*CAPACITANCE\s+CPERSQDIST\s+(\S+)\s*;\s*)"));
+    auto [width, width_line] = search_metal2(text, std::regex(R"(\s*WIDTH\s+(\S+)\s*;\s*)"));
+    auto [edge, edge_line] = search_metal2(text, std::regex(R"(\s*EDGECAPACITANCE\s+(\S+)\s*;\s*)"));
+    ASSERT_GT(area_line, 0);
+    ASSERT_GT(width_line, 0);
+    ASSERT_GT(edge_line, 0);
+
+    LayerCapacitance metal2 = read_layer_capacitance(kit::tech_lef(), "Metal2");
+    const double picofarads_per_um = area * width + 2 * edge;
+    EXPECT_NEAR(metal2.farads_per_um(), picofarads_per_um * 1e-12, 1e-9 * picofarads_per_um * 1e-12);
+    EXPECT_EQ(metal2.area.where.line, area_line);
+    EXPECT_EQ(metal2.width.where.line, width_line);
+    EXPECT_EQ(metal2.edge.where.line, edge_line);
+    EXPECT_EQ(metal2.area.where.file, kit::tech_lef());
+
+    // the same sum from the other attribute, or with the edge counted once,
+    // lies far away
+    EXPECT_GT(std::fabs(metal2.farads_per_um() - (area * width + edge) * 1e-12), 0.3 * metal2.farads_per_um());
+    std::printf("Metal2: %.6g fF/um = %g x %g + 2 x %g pF (%s lines %d, %d, %d)\n", metal2.farads_per_um() * 1e15,
+                area, width, edge, kit::tech_lef().c_str(), area_line, width_line, edge_line);
+}
+
+TEST(LayerCapacitance, TrapsOfTheLefAreNotTaken)
+{
+    LayerCapacitance metal2 = read_layer_capacitance(lef_case("traps"), "Metal2");
+    EXPECT_DOUBLE_EQ(metal2.width.value, 0.30);
+    EXPECT_DOUBLE_EQ(metal2.area.value, 2.00e-05);
+    EXPECT_DOUBLE_EQ(metal2.edge.value, 5.00e-05);
+    EXPECT_EQ(metal2.width.where.line, 38);
+    EXPECT_EQ(metal2.area.where.line, 43);
+    EXPECT_EQ(metal2.edge.where.line, 44);
+    EXPECT_EQ(metal2.where.line, 29);
+    EXPECT_NEAR(metal2.farads_per_um(), (2.00e-05 * 0.30 + 2 * 5.00e-05) * 1e-12, 1e-30);
+
+    // the layer before it keeps its own values
+    LayerCapacitance metal1 = read_layer_capacitance(lef_case("traps"), "Metal1");
+    EXPECT_DOUBLE_EQ(metal1.width.value, 0.16);
+}
+
+TEST(LayerCapacitance, MissingGarbledOrWrongLayersFail)
+{
+    std::string missing = error_of([] { read_layer_capacitance(lef_case("missing_edge"), "Metal2"); });
+    EXPECT_TRUE(contains(missing, "no EDGECAPACITANCE")) << missing;
+    EXPECT_TRUE(contains(missing, "layer Metal2")) << missing;
+    EXPECT_TRUE(contains(missing, "missing_edge.lef:5")) << missing;
+
+    std::string garbled = error_of([] { read_layer_capacitance(lef_case("garbled_edge"), "Metal2"); });
+    EXPECT_TRUE(contains(garbled, "garbled_edge.lef:9")) << garbled;
+    EXPECT_TRUE(contains(garbled, "layer Metal2")) << garbled;
+    EXPECT_TRUE(contains(garbled, "4.47E-0.5")) << garbled;
+
+    std::string cut = error_of([] { read_layer_capacitance(lef_case("traps"), "Via1"); });
+    EXPECT_TRUE(contains(cut, "not a routing layer")) << cut;
+
+    std::string absent = error_of([] { read_layer_capacitance(lef_case("traps"), "Metal9"); });
+    EXPECT_TRUE(contains(absent, "no LAYER Metal9")) << absent;
+
+    EXPECT_THROW(read_layer_capacitance(lef_case("no_such_file"), "Metal2"), Error);
+}
+
+// ---------------------------------------------------------------------------
+// corner data and checks before a run
+// ---------------------------------------------------------------------------
+
+TEST(ChainCorner, TypicalHeaderAndTopLoad)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    ChainCorner corner = typical(chains);
+    EXPECT_DOUBLE_EQ(corner.setup.conditions.vdd, 1.2);
+    EXPECT_DOUBLE_EQ(corner.setup.conditions.temperature, 25);
+    EXPECT_DOUBLE_EQ(corner.setup.thresholds.input_rise, 0.5);
+    EXPECT_DOUBLE_EQ(corner.setup.thresholds.slew_upper_fall, 0.8);
+    const KitAxes& inverter = corner.cells.at("sg13g2_inv_1").arcs.at("A>Y");
+    EXPECT_DOUBLE_EQ(inverter.loads.back(), 0.3e-12);
+    EXPECT_EQ(corner.cells.at("sg13g2_buf_8").outputs, std::vector<std::string>{"X"});
+}
+
+TEST(ChainCorner, DescriptionsTheKitRefusesFailBeforeAnySimulation)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    ChainCorner corner = typical(chains);
+    const Chain& seven = named(chains, "chain_seven");
+
+    auto refusal = [&](const Chain& chain) {
+        Silent silent;
+        std::string message = error_of([&] { run_chain(chain, corner, silent); });
+        EXPECT_EQ(silent.calls, 0) << message;
+        return message;
+    };
+
+    Chain unlevelled = seven;
+    unlevelled.stages[1].sides.clear();
+    EXPECT_TRUE(contains(refusal(unlevelled), "input B of sg13g2_nand2_1 has no level"));
+
+    Chain blocked = seven;
+    blocked.stages[1].sides["B"] = false;
+    EXPECT_TRUE(contains(refusal(blocked), "does not switch"));
+
+    Chain off_index = seven;
+    off_index.source_slew = 0.0576e-9;
+    EXPECT_TRUE(contains(refusal(off_index), "not an index value"));
+
+    Chain fanout_open = named(chains, "chain_fanout");
+    fanout_open.stages[2].fanout[1].sides.clear();
+    EXPECT_TRUE(contains(refusal(fanout_open), "fanout 2: input A of sg13g2_nand2_1 has no level"));
+
+    Chain wrong_output = seven;
+    wrong_output.stages[0].output = "A";
+    wrong_output.stages[0].input = "Y";
+    EXPECT_TRUE(contains(refusal(wrong_output), "is not an output"));
+}
+
+TEST(ChainCorner, MissingCellsUnitsOrFileFail)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    const spice::ModelSection section = spice::read_model_sections(kit::corner_models()).at("mos_tt");
+    auto failure = [&](const std::string& file) {
+        return error_of([&] { chain_corner(kCases + "/liberty/" + file, "typ_1p20V_25C", section, chains); });
+    };
+    EXPECT_TRUE(contains(failure("no_cells.lib"), "no cell sg13g2_")) << failure("no_cells.lib");
+    EXPECT_NE(failure("no_such.lib"), "no error");
+
+    // the kit's own Liberty with its time unit changed
+    std::string text = read_file(kit::liberty("typ_1p20V_25C"));
+    const std::string unit = "time_unit : \"1ns\"";
+    ASSERT_NE(text.find(unit), std::string::npos);
+    text.replace(text.find(unit), unit.size(), "time_unit : \"1ps\"");
+    std::string dir = run_folder("time_unit");
+    write_file(dir + "/time_in_ps.lib", text);
+    std::string message = error_of([&] { chain_corner(dir + "/time_in_ps.lib", "typ_1p20V_25C", section, chains); });
+    fs::remove_all(dir);
+    EXPECT_TRUE(contains(message, "time_unit must be 1ns")) << message;
+}
+
+TEST(ChainCorner, TopLoadIndexIsTheGreatestInEitherOrder)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    const Chain& heavy = named(chains, "chain_heavy");
+    ChainCorner corner = typical(chains);
+    EXPECT_DOUBLE_EQ(stage_loads(heavy, corner)[0].net_capacitance, 0.3e-12);
+    EXPECT_DOUBLE_EQ(stage_loads(heavy, corner)[1].net_capacitance, 2e-15);
+
+    auto& loads = corner.cells.at("sg13g2_inv_1").arcs.at("A>Y").loads;
+    loads = {0.001e-12, 0.5e-12, 0.3e-12};
+    EXPECT_DOUBLE_EQ(stage_loads(heavy, corner)[0].net_capacitance, 0.5e-12);
+    loads = {0.3e-12, 0.5e-12, 0.001e-12};
+    EXPECT_DOUBLE_EQ(stage_loads(heavy, corner)[0].net_capacitance, 0.5e-12);
+    loads.clear();
+    EXPECT_THROW(stage_loads(heavy, corner), Error);
+}
+
+TEST(ChainCorner, SourceSlewMustMatchAKitIndexValue)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    ChainCorner corner = typical(chains);
+    Chain chain = named(chains, "chain_metal2");
+    chain.source_slew = 0.0966e-9 * (1 + 0.5e-6);
+    EXPECT_NO_THROW(stage_loads(chain, corner));
+    chain.source_slew = 0.0966e-9 * (1 + 2e-6);
+    EXPECT_THROW(stage_loads(chain, corner), Error);
+    chain.source_slew = 0.0966e-9 * (1 - 2e-6);
+    EXPECT_THROW(stage_loads(chain, corner), Error);
+}
+
+// ---------------------------------------------------------------------------
+// step and windows
+// ---------------------------------------------------------------------------
+
+TEST(ChainStep, ShortestEdgeOrDelayInEitherOrder)
+{
+    // the edge governs
+    EXPECT_DOUBLE_EQ(step_limit({30e-12, 20e-12}, {100e-12, 60e-12}), 2e-12);
+    EXPECT_DOUBLE_EQ(step_limit({20e-12, 30e-12}, {60e-12, 100e-12}), 2e-12);
+
+    // the delay governs, a negative one by its size
+    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {50e-12, 45e-12}), 2.25e-12);
+    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {45e-12, 50e-12}), 2.25e-12);
+    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {-50e-12, 60e-12}), 2.5e-12);
+
+    // delays shorter than 40 ps count as 40 ps
+    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {10e-12}), 2e-12);
+    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {41e-12}), 2.05e-12);
+
+    EXPECT_THROW(step_limit({}, {50e-12}), Error);
+    EXPECT_THROW(step_limit({20e-12}, {}), Error);
+    EXPECT_THROW(step_limit({20e-12, 0.0}, {50e-12}), Error);
+}
+
+TEST(ChainStep, WindowEndsFourTransitionsAfterTheLatestCrossing)
+{
+    characterise::Thresholds thresholds;  // 20 to 80%, so a transition is slew / 0.6
+    const std::pair<double, double> early{100e-12, 30e-12}, late{400e-12, 60e-12};
+    EXPECT_NEAR(edge_window({early, late}, 10e-12, thresholds), 800e-12, 1e-18);
+    EXPECT_NEAR(edge_window({late, early}, 10e-12, thresholds), 800e-12, 1e-18);
+
+    // a slow edge that crosses first can still end last
+    const std::pair<double, double> slow{100e-12, 300e-12};
+    EXPECT_NEAR(edge_window({slow, late}, 10e-12, thresholds), 2100e-12, 1e-18);
+    EXPECT_NEAR(edge_window({late, slow}, 10e-12, thresholds), 2100e-12, 1e-18);
+
+    // never shorter than five source ramps
+    EXPECT_NEAR(edge_window({early}, 200e-12, thresholds), 1000e-12, 1e-18);
+}
+
+TEST(ChainDeck, RendersEveryInstanceWithKitPortOrder)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    std::string deck = chain_deck(named(chains, "chain_seven"));
+    EXPECT_EQ(deck.rfind("* dapath chain deck: chain_seven\n", 0), 0u);
+    EXPECT_TRUE(contains(deck, "X0      n0 src VDD 0 sg13g2_inv_1"));
+    EXPECT_TRUE(contains(deck, "X2      n2 n1 VDD VDD 0 sg13g2_nand2_1"));
+    EXPECT_TRUE(contains(deck, "X6      n6 n5 VDD 0 sg13g2_buf_8"));
+    EXPECT_TRUE(contains(deck, "XF3_1   xf3_1_Y n3 VDD 0 sg13g2_inv_1"));
+    EXPECT_TRUE(contains(deck, "XEND    xend_Y n7 VDD 0 sg13g2_inv_1"));
+    EXPECT_TRUE(contains(deck, "CN7     n7 0 2e-15"));
+    EXPECT_FALSE(contains(deck, "{{"));
+}
+
+// ---------------------------------------------------------------------------
+// whole-chain runs in ngspice
+// ---------------------------------------------------------------------------
+
+TEST(ChainRun, SevenStagesAtTypical)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    const Chain& seven = named(chains, "chain_seven");
+    ChainCorner corner = typical(chains);
+    ChainResult result = simulate(seven, corner, "seven");
+    ASSERT_EQ(result.stages.size(), 7u);
+    EXPECT_LE(result.max_step, 0.0966e-9 / 10);
+    std::printf("%d runs, step %.4g ps, windows %.4g and %.4g ns\n", result.passes, result.max_step * 1e12,
+                result.windows[0] * 1e9, result.windows[1] * 1e9);
+
+    std::printf("%-5s %-15s %-5s %10s %10s %10s\n", "stage", "cell", "input", "delay ps", "in slew", "out slew");
+    const double vdd = corner.setup.conditions.vdd;
+    for (size_t k = 0; k < result.stages.size(); ++k) {
+        const StageResult& stage = result.stages[k];
+        const bool inverting = stage.cell != "sg13g2_buf_8";
+        EXPECT_EQ(stage.inverting, inverting) << k;
+        for (int edge = 0; edge < 2; ++edge) {
+            const StageEdge& timing = stage.edges[edge];
+            EXPECT_EQ(timing.input_rises, edge == 0);
+            EXPECT_GT(timing.delay, 0) << "stage " << k + 1;
+            EXPECT_GT(timing.input_slew, 0);
+            EXPECT_GT(timing.output_slew, 0);
+            EXPECT_LE(result.max_step, std::min(timing.input_slew, timing.output_slew) / 10);
+
+            // measured final levels: an inverting stage turns a rising input
+            // into a falling output
+            const bool output_high = timing.output_final > 0.5 * vdd;
+            EXPECT_EQ(output_high, inverting ? !timing.input_rises : timing.input_rises) << "stage " << k + 1;
+            EXPECT_NEAR(timing.output_final, output_high ? vdd : 0.0, 0.02 * vdd);
+            EXPECT_NEAR(timing.input_final, timing.input_rises ? vdd : 0.0, 0.02 * vdd);
+            std::printf("%-5zu %-15s %-5s %10.3f %10.3f %10.3f\n", k + 1, stage.cell.c_str(),
+                        timing.input_rises ? "rise" : "fall", timing.delay * 1e12, timing.input_slew * 1e12,
+                        timing.output_slew * 1e12);
+        }
+        // the load: wire and pins, the next stage first
+        EXPECT_DOUBLE_EQ(stage.load.net_capacitance, 2e-15);
+        ASSERT_FALSE(stage.load.pins.empty());
+        if (k + 1 < result.stages.size()) {
+            EXPECT_EQ(stage.load.pins[0], result.stages[k + 1].cell + "/A");
+        }
+    }
+    EXPECT_EQ(result.stages[2].load.pins, (std::vector<std::string>{"sg13g2_nand2_1/A", "sg13g2_inv_1/A"}));
+    EXPECT_EQ(result.stages[6].load.pins, (std::vector<std::string>{"sg13g2_inv_1/A"}));
+
+    // a stage's output is the next stage's input
+    for (size_t k = 0; k + 1 < result.stages.size(); ++k)
+        for (int edge = 0; edge < 2; ++edge) {
+            const StageEdge& here = result.stages[k].edges[edge];
+            const StageEdge& next = result.stages[k + 1].edges[here.output_rises ? 0 : 1];
+            EXPECT_DOUBLE_EQ(here.output_slew, next.input_slew);
+        }
+
+    // stage delays add up to the arrival difference and to the path
+    // measured apart
+    for (int source = 0; source < 2; ++source) {
+        double sum = 0;
+        const StageEdge* first = nullptr;
+        const StageEdge* last = nullptr;
+        for (const auto& stage : result.stages)
+            for (const auto& timing : stage.edges)
+                if (timing.source_edge == source) {
+                    sum += timing.delay;
+                    first = first ? first : &timing;
+                    last = &timing;
+                }
+        ASSERT_TRUE(first && last);
+        EXPECT_NEAR(sum, last->output_arrival - first->input_arrival, 0.1e-12) << "source edge " << source;
+        EXPECT_NEAR(sum, result.path_delay[source], 0.1e-12) << "source edge " << source;
+        std::printf("source %s: stage sum %.3f ps, path %.3f ps\n", source == 0 ? "rise" : "fall", sum * 1e12,
+                    result.path_delay[source] * 1e12);
+    }
+}
+
+TEST(ChainRun, FirstStageAgreesWithADirectSubChainDeck)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    const Chain& seven = named(chains, "chain_seven");
+    ChainCorner corner = typical(chains);
+    ChainResult result = simulate(seven, corner, "first_stage");
+
+    // Second simulation: the driver and the first stage with the same net
+    // (2 fF and the nand2_1 A pin, whose own output carries 2 fF and an
+    // inv_1), loaded with the section and temperature directly.
+    auto ports = spice::read_subckt_ports(kit::cell_netlist());
+    ASSERT_EQ(ports.at("sg13g2_inv_1"), (std::vector<std::string>{"Y", "A", "VDD", "VSS"}));
+    ASSERT_EQ(ports.at("sg13g2_nand2_1"), (std::vector<std::string>{"Y", "A", "B", "VDD", "VSS"}));
+    const double vdd = 1.2, ramp = 0.0966e-9 / 0.6;
+    const double rise_start = 10e-12, fall_start = 1e-9, stop = 2e-9, step = 0.1e-12;
+    std::string deck = fmt::format(
+        "* second simulation: sg13g2_inv_1 driver and first stage of chain_seven\n"
+        ".lib cornerMOSlv.lib mos_tt\n"
+        ".include sg13g2_stdcell.spice\n"
+        ".temp 25\n"
+        "VDD VDD 0 {vdd}\n"
+        "VIN src 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd} {t2:.6e} {vdd} {t3:.6e} 0)\n"
+        "X0 n0 src VDD 0 sg13g2_inv_1\n"
+        "X1 n1 n0 VDD 0 sg13g2_inv_1\n"
+        "C1 n1 0 2e-15\n"
+        "X2 n2 n1 VDD VDD 0 sg13g2_nand2_1\n"
+        "C2 n2 0 2e-15\n"
+        "X3 n3 n2 VDD 0 sg13g2_inv_1\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "meas tran dr trig v(n0) val={half} rise=1 targ v(n1) val={half} fall=1\n"
+        "meas tran df trig v(n0) val={half} fall=1 targ v(n1) val={half} rise=1\n"
+        "echo @@D $&dr $&df\n"
+        ".endc\n"
+        ".end\n",
+        fmt::arg("vdd", vdd), fmt::arg("half", 0.5 * vdd), fmt::arg("t0", rise_start),
+        fmt::arg("t1", rise_start + ramp), fmt::arg("t2", fall_start), fmt::arg("t3", fall_start + ramp),
+        fmt::arg("step", step), fmt::arg("stop", stop));
+    std::vector<double> direct = direct::run_deck("chain_first_stage", deck, 2);
+
+    const StageResult& first = result.stages[0];
+    for (int edge = 0; edge < 2; ++edge) {
+        const double chain_delay = first.edges[edge].delay;
+        const double bound = std::max(0.01 * std::fabs(direct[edge]), 0.5e-12);
+        EXPECT_NEAR(chain_delay, direct[edge], bound) << (edge == 0 ? "input rising" : "input falling");
+        std::printf("first stage, input %s: chain %.3f ps, direct %.3f ps\n", edge == 0 ? "rise" : "fall",
+                    chain_delay * 1e12, direct[edge] * 1e12);
+    }
+}
+
+TEST(ChainRun, HeavyAndRoutedNetsRunAtTypical)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    ChainCorner corner = typical(chains);
+
+    ChainResult heavy = simulate(named(chains, "chain_heavy"), corner, "heavy");
+    EXPECT_DOUBLE_EQ(heavy.stages[0].load.net_capacitance, 0.3e-12);
+    for (const auto& timing : heavy.stages[0].edges) {
+        EXPECT_GT(timing.delay, 0);
+        EXPECT_GT(timing.output_slew, 0.5e-9);
+    }
+
+    ChainResult metal2 = simulate(named(chains, "chain_metal2"), corner, "metal2");
+    const Net& route = named(chains, "chain_metal2").stages[0].net;
+    EXPECT_DOUBLE_EQ(metal2.stages[0].load.net_capacitance, route.capacitance);
+    EXPECT_EQ(metal2.stages[0].load.pins, std::vector<std::string>{"sg13g2_inv_1/A"});
+    for (const auto& stage : metal2.stages)
+        for (const auto& timing : stage.edges)
+            EXPECT_GT(timing.delay, 0);
+}
+
+TEST(ChainRun, MissingGarbledOrOffCornerLinesFail)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    const Chain& chain = named(chains, "chain_metal2");
+    ChainCorner corner = typical(chains);
+
+    // the last value of one stage line dropped, as a failed meas leaves it
+    std::string dropped = tampered_failure(chain, corner, "dropped", [](std::string& line) {
+        if (line.rfind("@@C ", 0) == 0 && contains(line, "/s2/source_fall"))
+            line = line.substr(0, line.rfind(' '));
+    });
+    EXPECT_TRUE(contains(dropped, "a measurement failed")) << dropped;
+
+    std::string garbled = tampered_failure(chain, corner, "garbled", [](std::string& line) {
+        if (line.rfind("@@K ", 0) == 0)
+            line += "x";
+    });
+    EXPECT_TRUE(contains(garbled, "non-numeric")) << garbled;
+
+    std::string lost = tampered_failure(chain, corner, "lost", [](std::string& line) {
+        if (line.rfind("@@K ", 0) == 0 && contains(line, "source_rise"))
+            line.clear();
+    });
+    EXPECT_TRUE(contains(lost, "no result line")) << lost;
+
+    // v(VDD) off the corner's supply
+    std::string supply = tampered_failure(chain, corner, "supply", [](std::string& line) {
+        if (line.rfind("@@C ", 0) != 0)
+            return;
+        std::istringstream words(line);
+        std::vector<std::string> parts;
+        std::string word;
+        while (words >> word)
+            parts.push_back(word);
+        parts[parts.size() - 2] = "1.08";
+        line.clear();
+        for (const auto& part : parts)
+            line += (line.empty() ? "" : " ") + part;
+    });
+    EXPECT_TRUE(contains(supply, "supply")) << supply;
+}
+
+TEST(ChainRun, NodeMustSettleWithinTwoPercent)
+{
+    // The input of the second stage of chain_metal2 ends at VDD under the
+    // falling source. Its final level is moved to just inside and just past
+    // 2% of the supply below it.
+    std::vector<Chain> chains = read_chains(kCases);
+    const Chain& chain = named(chains, "chain_metal2");
+    ChainCorner corner = typical(chains);
+    auto final_level = [](double level) {
+        return [level](std::string& line) {
+            if (line.rfind("@@C ", 0) != 0 || !contains(line, "/s2/source_fall"))
+                return;
+            std::istringstream words(line);
+            std::vector<std::string> parts;
+            std::string word;
+            while (words >> word)
+                parts.push_back(word);
+            parts.at(6) = fmt::format("{:.6e}", level);  // after "@@C", the tag and four values
+            line.clear();
+            for (const auto& part : parts)
+                line += (line.empty() ? "" : " ") + part;
+        };
+    };
+
+    std::string inside = tampered_failure(chain, corner, "settled", final_level(1.2 * (1 - 0.019)));
+    EXPECT_EQ(inside, "no error");
+    std::string past = tampered_failure(chain, corner, "unsettled", final_level(1.2 * (1 - 0.021)));
+    EXPECT_TRUE(contains(past, "at the end of its window")) << past;
+}
+
+TEST(ChainRun, LostTemperatureIsRefused)
+{
+    // a switch without `option temp` leaves the deck at 27 C after reset
+    std::vector<Chain> chains = read_chains(kCases);
+    auto sections = spice::read_model_sections(kit::corner_models());
+    ChainCorner corner = chain_corner("slow_1p08V_125C", sections.at("mos_ss"), chains);
+    auto& commands = corner.setup.switch_commands;
+    commands.erase(std::remove_if(commands.begin(), commands.end(),
+                                  [](const std::string& line) { return line.rfind("option temp", 0) == 0; }),
+                   commands.end());
+    std::string message = error_of([&] { simulate(named(chains, "chain_metal2"), corner, "temperature"); });
+    EXPECT_TRUE(contains(message, "temperature")) << message;
+}

@@ -34,7 +34,7 @@ Pin capacitance is the input source's charge over the swing. Leakage is the powe
 
 ### 1.3 Library of record
 
-`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is every combinational cell at typ_1p20V_25C but sg13g2_a221oi_1, whose 5,532 transients there would take CI on 2 cores past 50 minutes, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. signoff's `arcs` check still simulates a221oi_1's committed tables afresh at every corner.
+`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is every combinational cell at typ_1p20V_25C but sg13g2_a221oi_1, whose 5,532 transients there took 2,091 core-seconds in the record run, 17 more minutes of CI on 2 cores, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. signoff's `arcs` check still simulates a221oi_1's committed tables afresh at every corner.
 
 `--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
 
