@@ -27,12 +27,8 @@ struct Waveform {
 // checks and measures
 // ---------------------------------------------------------------------------
 
-// Throws Error naming the fault: lists of unequal length, a non-finite value,
-// fewer than 15 points, times or shares that do not rise strictly, a share
-// outside 0 to 1, shares that do not start below the lower slew threshold or
-// do not reach the upper one or the delay threshold (of either edge), a
-// first share above 0.001 or a last below 0.995, and a threshold-to-threshold
-// time other than 1 or a delay-threshold time other than 0 (within 1e-9).
+// 15 or more points rising strictly from a share of 0.001 or less to 0.995
+// or more, with the delay threshold at time 0 and the slew thresholds 1 apart
 void validate(const Waveform& waveform, const Thresholds& thresholds);
 
 // time at which the waveform reaches a share, by linear interpolation
@@ -42,11 +38,9 @@ double time_at(const Waveform& waveform, double share);
 // construction
 // ---------------------------------------------------------------------------
 
-// Simulated net to waveform. A falling net is mirrored so that it rises, and
-// the running maximum removes the early dip and the plateaus before the net
-// is resampled at `shares`. Throws for empty, unequal or non-finite input,
-// times out of order, a net that starts at or above the first share or
-// never reaches the last, and a result that fails validate().
+// Simulated net to waveform. A falling net is mirrored, and the running
+// maximum removes the early dip of about 3% and the plateaus before the net
+// is resampled at `shares`.
 Waveform from_samples(const std::vector<double>& times, const std::vector<double>& voltages, double vdd,
                       bool rising, const Thresholds& thresholds, const std::vector<double>& shares);
 
@@ -81,13 +75,9 @@ const std::vector<std::string>& capacitance_names();
 std::string capacitance_name(Capacitance capacitance);
 Capacitance capacitance_named(const std::string& name);
 
-// Refuses a waveform that fails validate() and a run name that is empty or
-// would need escaping. Values are written in shortest round-trip form.
+// values in shortest round-trip form
 void write_input_model(const std::string& path, const InputModel& model, const Thresholds& thresholds);
 
-// Throws Error with the path, and the line where there is one, for a missing
-// file, a syntax error, a missing, unknown or wrongly typed key, an unknown
-// capacitance name and a waveform that fails validate().
 InputModel read_input_model(const std::string& path, const Thresholds& thresholds);
 
 }  // namespace dapath::calibrate
