@@ -28,13 +28,15 @@ struct Calibration {
     json results;
 };
 
-// chain_metal2 at typ_1p20V_25C with the pin capacitance of `library`
+// chain_metal2 and chain_fanout at typ_1p20V_25C with the pin capacitance of `library`
 Calibration calibrate_metal2(const std::string& name, const std::string& library)
 {
     std::string root = (fs::temp_directory_path() / fmt::format("dapath_calibrate_{}_{}", name, getpid())).string();
     fs::remove_all(root);
     fs::create_directories(root + "/chains");
-    fs::copy_file(kTests + "/cases/calibration/chain_metal2.toml", root + "/chains/chain_metal2.toml");
+    // chain_fanout gives the fanout-of-4 shape that a corner's candidates need
+    for (const char* chain : {"chain_metal2", "chain_fanout"})
+        fs::copy_file(kTests + "/cases/calibration/" + chain + ".toml", root + "/chains/" + chain + ".toml");
     write_file(root + "/build/corners/pairing.csv", read_file(kTests + "/cases/replay/pairing.csv"));
 
     calibrate::Options options;
@@ -56,17 +58,27 @@ Calibration calibrate_metal2(const std::string& name, const std::string& library
 
 }  // namespace
 
-TEST(CalibrateCommand, ChainAtOneCornerGivesEveryStageEdge)
+TEST(CalibrateCommand, EveryCandidateGivesEveryStageEdge)
 {
     Calibration run = calibrate_metal2("good", kTests + "/../lib");
     EXPECT_EQ(run.status, 0) << run.report;
-    const json& chain = run.results.at("chains").at(0);
-    ASSERT_TRUE(chain.at("ok").get<bool>()) << chain.dump(1);
+    size_t edges = 0;
+    for (const auto& chain : run.results.at("chains")) {
+        ASSERT_TRUE(chain.at("ok").get<bool>()) << chain.dump(1);
+        ASSERT_EQ(chain.at("candidates").size(), 3u);
+        for (const auto& candidate : chain.at("candidates")) {
+            ASSERT_TRUE(candidate.at("ok").get<bool>()) << candidate.dump(1);
+            edges += 2 * candidate.at("stages").size();
+        }
+    }
     size_t rows = 0;
     for (char c : run.csv)
         rows += c == '\n';
-    EXPECT_EQ(rows, 2 + 2 * chain.at("stages").size());
-    EXPECT_TRUE(contains(run.report, "| typ_1p20V_25C | straight ramp, charge over swing | 4 |")) << run.report;
+    EXPECT_EQ(rows, 2 + edges);
+    for (const char* waveform : {"straight ramp", "inv_1 fanout-of-4 net", "chains' own nets"})
+        EXPECT_TRUE(contains(run.report, fmt::format("| {} | charge over swing | typ_1p20V_25C |", waveform)))
+            << run.report;
+    EXPECT_TRUE(contains(run.report, "| 1 | ")) << run.report;
 }
 
 TEST(CalibrateCommand, FailedChainIsListedAndNeverRanked)
@@ -77,5 +89,8 @@ TEST(CalibrateCommand, FailedChainIsListedAndNeverRanked)
     const json& chain = run.results.at("chains").at(0);
     EXPECT_FALSE(chain.at("ok").get<bool>());
     EXPECT_TRUE(contains(chain.at("failure").get<std::string>(), "nokit")) << chain.dump(1);
-    EXPECT_TRUE(contains(run.report, "| typ_1p20V_25C | straight ramp, charge over swing | 0 | failed |")) << run.report;
+    EXPECT_TRUE(contains(run.report, "| straight ramp | charge over swing | typ_1p20V_25C | 0 | failed |"))
+        << run.report;
+    EXPECT_TRUE(contains(run.report, "| failed | straight ramp | charge over swing |")) << run.report;
+    EXPECT_FALSE(contains(run.report, "| 1 | ")) << run.report;
 }

@@ -11,6 +11,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -682,4 +683,439 @@ TEST(ChainRun, LostTemperatureIsRefused)
                    commands.end());
     std::string message = error_of([&] { simulate(named(chains, "chain_metal2"), corner, "temperature"); });
     EXPECT_TRUE(contains(message, "temperature")) << message;
+}
+
+// ---------------------------------------------------------------------------
+// captured nets
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// Rewrites the sample times of the capture so that every time point from
+// `point` on moves by the same amount and the gap before it becomes `gap`
+// steps of the final run.
+class StretchedGap : public spice::Simulator {
+public:
+    StretchedGap(spice::Simulator& inner, size_t point, double gap) : inner_(inner), point_(point), gap_(gap) {}
+
+    std::vector<std::string> run(const std::vector<std::string>& commands) override
+    {
+        for (const auto& command : commands)
+            if (command.rfind("tran ", 0) == 0) {
+                std::istringstream words(command.substr(5));
+                words >> step_;
+            }
+        std::vector<std::string> lines = inner_.run(commands);
+        std::string* whole = nullptr;
+        std::string* rest = nullptr;
+        for (auto& line : lines) {
+            if (line.rfind("@@W ", 0) == 0 && contains(line, "/samples/th/0 "))
+                whole = &line;
+            if (line.rfind("@@W ", 0) == 0 && contains(line, "/samples/tl/0 "))
+                rest = &line;
+        }
+        if (!whole || !rest)
+            return lines;
+
+        auto split = [](const std::string& line, std::string& head) {
+            std::istringstream words(line);
+            std::string word, tag;
+            words >> head >> tag;
+            head += " " + tag;
+            std::vector<double> values;
+            while (words >> word)
+                values.push_back(std::stod(word));
+            return values;
+        };
+        std::string whole_head, rest_head;
+        std::vector<double> wholes = split(*whole, whole_head), rests = split(*rest, rest_head);
+        std::vector<double> picoseconds;
+        for (size_t i = 0; i < wholes.size(); ++i)
+            picoseconds.push_back(wholes[i] + rests[i]);
+        const double shift = gap_ * step_ * 1e12 - (picoseconds[point_] - picoseconds[point_ - 1]);
+        for (size_t i = point_; i < picoseconds.size(); ++i)
+            picoseconds[i] += shift;
+        *whole = whole_head;
+        *rest = rest_head;
+        for (double time : picoseconds) {
+            *whole += fmt::format(" {:.0f}", std::floor(time));
+            *rest += fmt::format(" {:.15g}", time - std::floor(time));
+        }
+        return lines;
+    }
+
+    int transients() const override { return inner_.transients(); }
+
+private:
+    spice::Simulator& inner_;
+    size_t point_;
+    double gap_;
+    double step_ = 0.0;
+};
+
+std::string stretched_failure(const Chain& chain, const ChainCorner& corner, const std::string& name, double gap)
+{
+    std::string dir = run_folder(name);
+    std::string message;
+    {
+        spice::Session session(dir, prepare_chain_run(dir, chain));
+        StretchedGap stretched(session, 100, gap);
+        message = error_of([&] { run_chain(chain, corner, stretched); });
+    }
+    fs::remove_all(dir);
+    return message;
+}
+
+bool is_sample_line(const std::string& line, const std::string& vector)
+{
+    return line.rfind("@@W ", 0) == 0 && contains(line, "/samples/" + vector + "/0 ");
+}
+
+}  // namespace
+
+TEST(ChainCapture, OutputNetsOfTheFinalRunAtTypical)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    ChainCorner corner = typical(chains);
+    ChainResult result = simulate(named(chains, "chain_fanout"), corner, "capture");
+    const double vdd = corner.setup.conditions.vdd;
+
+    for (size_t k = 0; k < result.stages.size(); ++k)
+        for (const StageEdge& timing : result.stages[k].edges) {
+            const NetSamples& net = timing.output_net;
+            ASSERT_GE(net.times.size(), 2u) << "stage " << k + 1;
+            ASSERT_EQ(net.times.size(), net.volts.size());
+            EXPECT_EQ(net.rises, timing.output_rises);
+            EXPECT_GE(net.times.front(), 0.0);
+            EXPECT_LE(net.times.back(), result.windows[timing.source_edge]);
+            for (size_t i = 1; i < net.times.size(); ++i) {
+                ASSERT_GT(net.times[i], net.times[i - 1]);
+                ASSERT_LE(net.times[i] - net.times[i - 1], result.max_step * (1 + 1e-6));
+            }
+
+            // from one rail to the other, through the measured 50% arrival
+            EXPECT_NEAR(net.volts.front(), net.rises ? 0.0 : vdd, 0.02 * vdd);
+            EXPECT_NEAR(net.volts.back(), net.rises ? vdd : 0.0, 0.02 * vdd);
+            size_t crossing = 1;
+            while (crossing < net.volts.size() && (net.volts[crossing] > 0.5 * vdd) != net.rises)
+                ++crossing;
+            ASSERT_LT(crossing, net.volts.size());
+            const double part = (0.5 * vdd - net.volts[crossing - 1]) / (net.volts[crossing] - net.volts[crossing - 1]);
+            const double arrival = net.times[crossing - 1] + part * (net.times[crossing] - net.times[crossing - 1]);
+            EXPECT_NEAR(arrival, timing.output_arrival, 0.05e-12) << "stage " << k + 1;
+        }
+}
+
+TEST(ChainCapture, ShortGarbledOrLostSampleLinesFail)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    const Chain& chain = named(chains, "chain_fanout");
+    ChainCorner corner = typical(chains);
+
+    std::string dropped = tampered_failure(chain, corner, "sample_dropped", [](std::string& line) {
+        if (is_sample_line(line, "n1"))
+            line = line.substr(0, line.rfind(' '));
+    });
+    EXPECT_TRUE(contains(dropped, "values on the sample line")) << dropped;
+
+    // the last number cut after its exponent letter
+    std::string cut = tampered_failure(chain, corner, "sample_cut", [](std::string& line) {
+        if (is_sample_line(line, "tl"))
+            line = line.substr(0, line.rfind(' ')) + " 1.5E";
+    });
+    EXPECT_TRUE(contains(cut, "non-numeric")) << cut;
+
+    std::string garbled = tampered_failure(chain, corner, "sample_garbled", [](std::string& line) {
+        if (is_sample_line(line, "n2"))
+            line.replace(line.find(' ', line.find(' ') + 1), 1, " 0.6x ");
+    });
+    EXPECT_TRUE(contains(garbled, "non-numeric")) << garbled;
+
+    std::string lost = tampered_failure(chain, corner, "sample_lost", [](std::string& line) {
+        if (is_sample_line(line, "th"))
+            line.clear();
+    });
+    EXPECT_TRUE(contains(lost, "no sample line")) << lost;
+
+    // a count one above the vector's length asks ngspice for a slice that
+    // it clips
+    std::string counted = tampered_failure(chain, corner, "sample_count", [](std::string& line) {
+        if (line.rfind("@@N ", 0) == 0)
+            line = fmt::format("{} {}", line.substr(0, line.rfind(' ')), std::stoi(line.substr(line.rfind(' '))) + 1);
+    });
+    EXPECT_TRUE(contains(counted, "values on the sample line")) << counted;
+
+    std::string fraction = tampered_failure(chain, corner, "sample_whole", [](std::string& line) {
+        if (is_sample_line(line, "th"))
+            line += ".5";
+    });
+    EXPECT_TRUE(contains(fraction, "has parts")) << fraction;
+}
+
+TEST(ChainCapture, SampleSpacingMustStayWithinTheStep)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    const Chain& chain = named(chains, "chain_fanout");
+    ChainCorner corner = typical(chains);
+
+    EXPECT_EQ(stretched_failure(chain, corner, "gap_inside", 1 + 0.9e-3), "no error");
+    std::string past = stretched_failure(chain, corner, "gap_past", 1 + 1.1e-3);
+    EXPECT_TRUE(contains(past, "above the step")) << past;
+    std::string backwards = stretched_failure(chain, corner, "gap_backwards", -0.1);
+    EXPECT_TRUE(contains(backwards, "does not follow")) << backwards;
+}
+
+// ---------------------------------------------------------------------------
+// net shapes
+// ---------------------------------------------------------------------------
+
+TEST(ChainShapes, SharesRunFromTheFirstToTheLastWithTheThresholds)
+{
+    const std::vector<double>& shares = calibration_shares();
+    ASSERT_GE(shares.size(), 15u);
+    EXPECT_DOUBLE_EQ(shares.front(), 0.001);
+    EXPECT_DOUBLE_EQ(shares.back(), 0.995);
+    for (size_t i = 1; i < shares.size(); ++i)
+        EXPECT_GT(shares[i], shares[i - 1]);
+    for (double threshold : {0.2, 0.5, 0.8})
+        EXPECT_NE(std::find(shares.begin(), shares.end(), threshold), shares.end()) << threshold;
+}
+
+TEST(ChainShapes, FanoutOfFourAtTypical)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    ChainCorner corner = typical(chains);
+    const Thresholds& thresholds = corner.setup.thresholds;
+    ChainResult result = simulate(named(chains, "chain_fanout"), corner, "fanout_shape");
+    Shapes shapes = chain_shapes({result}, corner);
+    const Shape& fanout = shapes.fanout_of_four;
+    EXPECT_EQ(shapes.corner, "typ_1p20V_25C");
+    EXPECT_EQ(fanout.edges, 2);
+
+    EXPECT_NO_THROW(validate(fanout.waveform, thresholds));
+    EXPECT_NEAR(time_at(fanout.waveform, 0.5), 0.0, 1e-9);
+    EXPECT_NEAR(time_at(fanout.waveform, 0.8) - time_at(fanout.waveform, 0.2), 1.0, 1e-9);
+
+    // the first stage's input rises under [0], so its output falls
+    const StageResult& first = result.stages[0];
+    const double vdd = corner.setup.conditions.vdd;
+    Waveform fall = net_shape(first, 0, vdd, thresholds, calibration_shares());
+    Waveform rise = net_shape(first, 1, vdd, thresholds, calibration_shares());
+    ASSERT_EQ(fanout.waveform.times.size(), calibration_shares().size());
+    std::printf("%-8s %10s %10s %10s\n", "share", "rise", "fall", "average");
+    for (size_t i = 0; i < calibration_shares().size(); ++i) {
+        const double low = std::min(rise.times[i], fall.times[i]), high = std::max(rise.times[i], fall.times[i]);
+        EXPECT_GE(fanout.waveform.times[i], low - 1e-12) << calibration_shares()[i];
+        EXPECT_LE(fanout.waveform.times[i], high + 1e-12) << calibration_shares()[i];
+        std::printf("%-8g %10.5f %10.5f %10.5f\n", calibration_shares()[i], rise.times[i], fall.times[i],
+                    fanout.waveform.times[i]);
+    }
+    const double widest =
+        std::max(largest_difference(rise, fanout.waveform), largest_difference(fall, fanout.waveform));
+    EXPECT_DOUBLE_EQ(fanout.largest_difference, widest);
+    EXPECT_GT(fanout.largest_difference, 0.0);
+    std::printf("largest edge difference from the average: %.5f (%s)\n", fanout.largest_difference,
+                fanout.widest_edge.c_str());
+}
+
+TEST(ChainShapes, OwnNetsOfTheCalibrationSetAtTypical)
+{
+    std::vector<Chain> chains = read_chains(kCases);
+    ChainCorner corner = typical(chains);
+    std::vector<ChainResult> results;
+    for (const auto& chain : chains)
+        results.push_back(simulate(chain, corner, "own_" + chain.name));
+    Shapes shapes = chain_shapes(results, corner);
+    const Shape& own = shapes.own_nets;
+    size_t stages = 0;
+    for (const auto& result : results)
+        stages += result.stages.size();
+    EXPECT_EQ(own.edges, int(2 * stages));
+    EXPECT_NO_THROW(validate(own.waveform, corner.setup.thresholds));
+
+    std::printf("%-8s %12s %12s\n", "share", "fanout-of-4", "own nets");
+    for (size_t i = 0; i < calibration_shares().size(); ++i)
+        std::printf("%-8g %12.5f %12.5f\n", calibration_shares()[i], shapes.fanout_of_four.waveform.times[i],
+                    own.waveform.times[i]);
+    std::printf("own nets over %zu stages: largest edge difference %.5f (%s)\n", stages, own.largest_difference,
+                own.widest_edge.c_str());
+
+    // each edge against the own-nets shape, and the share where it lies furthest
+    const double vdd = corner.setup.conditions.vdd;
+    for (const auto& result : results)
+        for (size_t k = 0; k < result.stages.size(); ++k)
+            for (int edge = 0; edge < 2; ++edge) {
+                Waveform shape = net_shape(result.stages[k], edge, vdd, corner.setup.thresholds, calibration_shares());
+                size_t widest = 0;
+                for (size_t i = 0; i < shape.times.size(); ++i)
+                    if (std::fabs(shape.times[i] - own.waveform.times[i]) >
+                        std::fabs(shape.times[widest] - own.waveform.times[widest]))
+                        widest = i;
+                const bool rises = result.stages[k].edges[edge].output_net.rises;
+                std::printf("%-13s stage %zu %-15s output %s: %.5f at share %g\n", result.chain.c_str(), k + 1,
+                            result.stages[k].cell.c_str(), rises ? "rise" : "fall",
+                            std::fabs(shape.times[widest] - own.waveform.times[widest]), shape.shares[widest]);
+            }
+}
+
+namespace {
+
+// A made-up output edge that covers the first half of its swing in r of its
+// time and the second half in the rest. Normalised to 20/80 and 50, it
+// lies at r (2s - 1) / 0.6 below share s = 0.5 and at (1 - r) (2s - 1) / 0.6
+// above it, so shapes average as their values of r do.
+NetSamples bent_edge(double r, bool rises, double vdd)
+{
+    const double start = 20e-12, length = 100e-12;
+    NetSamples net;
+    net.rises = rises;
+    net.times = {0.0, start, start + r * length, start + length, start + 2 * length};
+    for (double share : {0.0, 0.0, 0.5, 1.0, 1.0})
+        net.volts.push_back(rises ? share * vdd : (1 - share) * vdd);
+    return net;
+}
+
+double bent_time(double r, double share)
+{
+    return (2 * share - 1) / 0.6 * (share <= 0.5 ? r : 1 - r);
+}
+
+// an inverting stage whose output rises at r_rise and falls at r_fall
+StageResult bent_stage(const std::string& cell, double r_rise, double r_fall, std::vector<std::string> pins)
+{
+    StageResult stage;
+    stage.cell = cell;
+    stage.input = "A";
+    stage.output = "Y";
+    stage.inverting = true;
+    stage.load.pins = std::move(pins);
+    stage.edges[0].input_rises = true;
+    stage.edges[0].output_net = bent_edge(r_fall, false, 1.2);
+    stage.edges[1].input_rises = false;
+    stage.edges[1].output_rises = true;
+    stage.edges[1].output_net = bent_edge(r_rise, true, 1.2);
+    return stage;
+}
+
+ChainCorner standin_corner()
+{
+    ChainCorner corner;
+    corner.setup.name = "typ_1p20V_25C";
+    return corner;
+}
+
+const std::vector<std::string> kFourInverters(4, "sg13g2_inv_1/A");
+
+// chain_fanout with one stage, rise at 0.3 and fall at 0.5
+ChainResult standin_fanout()
+{
+    ChainResult result;
+    result.chain = "chain_fanout";
+    result.corner = "typ_1p20V_25C";
+    result.stages.push_back(bent_stage("sg13g2_inv_1", 0.3, 0.5, kFourInverters));
+    return result;
+}
+
+// three stages, rise at 0.5 and fall at 0.7, or the last one at `last_fall`
+ChainResult standin_three(double last_fall = 0.7)
+{
+    ChainResult result;
+    result.chain = "chain_three";
+    result.corner = "typ_1p20V_25C";
+    for (int k = 0; k < 3; ++k)
+        result.stages.push_back(bent_stage("sg13g2_inv_1", 0.5, k == 2 ? last_fall : 0.7, {"sg13g2_inv_1/A"}));
+    return result;
+}
+
+}  // namespace
+
+TEST(ChainShapes, OwnNetsWeighEveryStageAlike)
+{
+    // Stage means are 0.4 for chain_fanout and 0.6 for each stage of
+    // chain_three, so the mean over stages is (0.4 + 3 x 0.6) / 4 = 0.55.
+    // A mean over chains would give 0.5.
+    ChainCorner corner = standin_corner();
+    for (const auto& results : {std::vector<ChainResult>{standin_fanout(), standin_three()},
+                                std::vector<ChainResult>{standin_three(), standin_fanout()}}) {
+        Shapes shapes = chain_shapes(results, corner);
+        const Waveform& own = shapes.own_nets.waveform;
+        EXPECT_NEAR(time_at(own, 0.2), -0.55, 1e-12);
+        EXPECT_NEAR(time_at(own, 0.8), 0.45, 1e-12);
+        EXPECT_NEAR(time_at(own, 0.001), -0.55 * 0.998 / 0.6, 1e-12);
+        EXPECT_NEAR(time_at(own, 0.995), 0.45 * 0.99 / 0.6, 1e-12);
+        for (size_t i = 0; i < own.shares.size(); ++i)
+            EXPECT_NEAR(own.times[i], bent_time(0.55, own.shares[i]), 1e-12) << own.shares[i];
+        EXPECT_EQ(shapes.own_nets.edges, 8);
+
+        // the rise at 0.3 lies furthest from 0.55, by 0.25 at share 0.001
+        EXPECT_NEAR(shapes.own_nets.largest_difference, 0.25 * 0.998 / 0.6, 1e-12);
+        EXPECT_EQ(shapes.own_nets.widest_edge, "chain_fanout stage 1 output rise");
+
+        // fanout-of-4 at 0.4, both edges 0.1 away
+        for (size_t i = 0; i < own.shares.size(); ++i)
+            EXPECT_NEAR(shapes.fanout_of_four.waveform.times[i], bent_time(0.4, own.shares[i]), 1e-12);
+        EXPECT_NEAR(shapes.fanout_of_four.largest_difference, 0.1 * 0.998 / 0.6, 1e-12);
+        EXPECT_EQ(shapes.fanout_of_four.edges, 2);
+    }
+
+    // With the last fall of chain_three at 0.95 the mean is 0.58125, and
+    // that fall (0.36875 away) is wider than the rise at 0.3 (0.28125).
+    for (const auto& results : {std::vector<ChainResult>{standin_fanout(), standin_three(0.95)},
+                                std::vector<ChainResult>{standin_three(0.95), standin_fanout()}}) {
+        Shapes shapes = chain_shapes(results, corner);
+        EXPECT_NEAR(time_at(shapes.own_nets.waveform, 0.2), -0.58125, 1e-12);
+        EXPECT_NEAR(shapes.own_nets.largest_difference, 0.36875 * 0.998 / 0.6, 1e-12);
+        EXPECT_EQ(shapes.own_nets.widest_edge, "chain_three stage 3 output fall");
+    }
+}
+
+TEST(ChainShapes, RefusedResultsAndNets)
+{
+    ChainCorner corner = standin_corner();
+    auto refusal = [&](const std::vector<ChainResult>& results) {
+        return error_of([&] { chain_shapes(results, corner); });
+    };
+
+    EXPECT_TRUE(contains(refusal({}), "no chain results"));
+    EXPECT_TRUE(contains(refusal({standin_three()}), "no result of chain_fanout"));
+    EXPECT_TRUE(contains(refusal({standin_fanout(), standin_fanout()}), "given twice"));
+
+    ChainResult elsewhere = standin_three();
+    elsewhere.corner = "slow_1p08V_125C";
+    EXPECT_TRUE(contains(refusal({standin_fanout(), elsewhere}), "ran at slow_1p08V_125C"));
+
+    ChainResult three_loads = standin_fanout();
+    three_loads.stages[0].load.pins.pop_back();
+    EXPECT_TRUE(contains(refusal({three_loads}), "driving four"));
+    ChainResult nand_first = standin_fanout();
+    nand_first.stages[0].cell = "sg13g2_nand2_1";
+    EXPECT_TRUE(contains(refusal({nand_first}), "driving four"));
+
+    ChainResult same_way = standin_fanout();
+    same_way.stages[0].edges[0].output_net.rises = true;
+    same_way.stages[0].edges[0].output_net.volts = same_way.stages[0].edges[1].output_net.volts;
+    EXPECT_TRUE(contains(refusal({same_way}), "both output edges rise"));
+
+    // a net that stops just short of the last share, and one with a sample
+    // lost from its voltages
+    ChainResult short_swing = standin_three();
+    short_swing.stages[1].edges[1].output_net.volts.back() = 1.2 * 0.994;
+    short_swing.stages[1].edges[1].output_net.volts[3] = 1.2 * 0.994;
+    std::string swing = refusal({standin_fanout(), short_swing});
+    EXPECT_TRUE(contains(swing, "chain_three stage 2")) << swing;
+    EXPECT_TRUE(contains(swing, "never reaches share 0.995")) << swing;
+    ChainResult reached = standin_three();
+    reached.stages[1].edges[1].output_net.volts.back() = 1.2 * 0.996;
+    reached.stages[1].edges[1].output_net.volts[3] = 1.2 * 0.996;
+    EXPECT_EQ(refusal({standin_fanout(), reached}), "no error");
+
+    ChainResult lost = standin_three();
+    lost.stages[0].edges[0].output_net.volts.pop_back();
+    EXPECT_TRUE(contains(refusal({standin_fanout(), lost}), "times and"));
+
+    StageResult stage = standin_fanout().stages[0];
+    EXPECT_TRUE(contains(error_of([&] { net_shape(stage, 2, 1.2, Thresholds{}, calibration_shares()); }),
+                         "no input edge 2"));
+    EXPECT_TRUE(contains(error_of([&] { net_shape(stage, -1, 1.2, Thresholds{}, calibration_shares()); }),
+                         "no input edge -1"));
 }

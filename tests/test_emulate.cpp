@@ -13,11 +13,13 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fmt/format.h>
 #include <memory>
+#include <optional>
 #include <sstream>
 #include <unistd.h>
 
@@ -62,6 +64,26 @@ std::string run_folder(const std::string& name)
 }
 
 double femto(double farads) { return farads * 1e15; }
+
+// Straight to 60% of the swing, then an exponential tail of the same slope
+double tail_time(double share) { return share <= 0.6 ? share : 0.6 - 0.4 * std::log((1.0 - share) / 0.4); }
+
+// tailed edge normalised at 20/80 and 50, which lie on its points
+Waveform tailed()
+{
+    std::vector<double> shares;
+    for (int index = 0; index < 20; ++index)
+        shares.push_back(index / 20.0);
+    shares.insert(shares.end(), {0.98, 0.99, 0.995});
+    const double window = tail_time(0.8) - tail_time(0.2);
+
+    Waveform waveform;
+    waveform.shares = shares;
+    for (double share : shares)
+        waveform.times.push_back((tail_time(share) - tail_time(0.5)) / window);
+    validate(waveform, characterise::Thresholds{});
+    return waveform;
+}
 
 }  // namespace
 
@@ -370,13 +392,13 @@ struct StandIn {
 };
 
 Emulation emulate_with(const StandIn& standin, const std::shared_ptr<Log>& log, const std::string& name,
-                       const Change& change = nullptr)
+                       const Change& change = nullptr, const std::optional<Waveform>& waveform = std::nullopt)
 {
     std::string dir = run_folder(name);
     Emulation result;
     try {
         result = emulate_chain(standin.seven, standin.corner, standin.whole, standin.pins, dir,
-                               recording(log, change));
+                               recording(log, change), waveform);
     } catch (...) {
         fs::remove_all(dir);
         throw;
@@ -514,8 +536,120 @@ TEST(EmulateChain, ArcDeckIsTheShardDeck)
 }
 
 // ---------------------------------------------------------------------------
+// input waveform on the stand-in
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// count of values in every `alter @VIN[pwl]` sent, in order
+std::vector<size_t> pwl_sizes(const Log& log)
+{
+    std::vector<size_t> sizes;
+    for (const auto& [dir, commands] : log.sessions)
+        for (const auto& command : commands)
+            if (command.rfind("alter @VIN[pwl] = [ ", 0) == 0) {
+                std::istringstream words(command.substr(20));
+                size_t count = 0;
+                std::string word;
+                while (words >> word && word != "]")
+                    ++count;
+                sizes.push_back(count);
+            }
+    return sizes;
+}
+
+}  // namespace
+
+TEST(EmulateChain, WaveformDrivesEveryStageAndWidensItsWindows)
+{
+    StandIn standin;
+    const characterise::Thresholds& thresholds = standin.corner.setup.thresholds;
+    std::vector<std::array<double, 2>> ramp_windows, shaped_windows;
+    auto keep = [](std::vector<std::array<double, 2>>& windows) {
+        return [&windows](const PointTag&, std::vector<double>& values) {
+            windows.push_back({values[14], values[15]});
+        };
+    };
+
+    auto ramp_log = std::make_shared<Log>();
+    Emulation ramp = emulate_with(standin, ramp_log, "ramp", keep(ramp_windows));
+    auto shaped_log = std::make_shared<Log>();
+    Emulation shaped = emulate_with(standin, shaped_log, "shaped", keep(shaped_windows), tailed());
+
+    // a ramp of two points an edge, or the 23 points of the waveform
+    const std::vector<size_t> ramp_sizes = pwl_sizes(*ramp_log), shaped_sizes = pwl_sizes(*shaped_log);
+    ASSERT_EQ(ramp_sizes.size(), 14u);
+    ASSERT_EQ(shaped_sizes.size(), 14u);
+    for (size_t index = 0; index < 14; ++index) {
+        EXPECT_EQ(ramp_sizes[index], 10u) << index;
+        EXPECT_EQ(shaped_sizes[index], 2u + 4u * 23u) << index;
+    }
+
+    // Each window grows by the shaped edge's length over the ramp's.
+    characterise::InputShape shape{{}, thresholds};
+    const Waveform waveform = tailed();
+    for (size_t index = 0; index < waveform.times.size(); ++index)
+        shape.points.emplace_back(waveform.times[index], waveform.shares[index]);
+    ASSERT_EQ(ramp_windows.size(), 14u);
+    ASSERT_EQ(shaped_windows.size(), 14u);
+    for (size_t index = 0; index < 14; ++index) {
+        const PointTag& point = ramp_log->points[index];
+        const EmulatedEdge& edge = ramp.stages[size_t(point.stage - 1)].edges[point.input_rises ? 0 : 1];
+        characterise::PointRequest request;
+        request.slew = edge.input_slew;
+        request.shape = shape;
+        const double ramp_time = characterise::ramp_time(edge.input_slew, thresholds);
+        for (int side = 0; side < 2; ++side) {
+            const double longer = characterise::edge_time(request, thresholds, side == 0) - ramp_time;
+            EXPECT_GT(longer, 0) << index;
+            EXPECT_NEAR(shaped_windows[index][side] - ramp_windows[index][side], longer, 2e-15) << index;
+        }
+    }
+    for (size_t k = 0; k < 7; ++k)
+        for (int edge = 0; edge < 2; ++edge)
+            EXPECT_DOUBLE_EQ(shaped.stages[k].edges[edge].input_slew, ramp.stages[k].edges[edge].input_slew);
+}
+
+// ---------------------------------------------------------------------------
 // refusals on the stand-in
 // ---------------------------------------------------------------------------
+
+TEST(EmulateChain, BadWaveformIsRefusedBeforeAnyRun)
+{
+    StandIn standin;
+    auto failure = [&](const Waveform& waveform) {
+        auto log = std::make_shared<Log>();
+        std::string message = error_of([&] { emulate_with(standin, log, "waveform", nullptr, waveform); });
+        if (message != "no error") {
+            EXPECT_TRUE(log->sessions.empty()) << message;
+        }
+        return message;
+    };
+
+    EXPECT_EQ(failure(tailed()), "no error");
+
+    Waveform few = tailed();
+    few.times.resize(3);
+    few.shares.resize(3);
+    std::string short_list = failure(few);
+    EXPECT_TRUE(contains(short_list, "chain_seven at typ_1p20V_25C: input waveform has 3 points")) << short_list;
+
+    Waveform flat = tailed();
+    flat.shares[6] = flat.shares[5];
+    EXPECT_TRUE(contains(failure(flat), "do not rise strictly")) << failure(flat);
+
+    Waveform unequal = tailed();
+    unequal.times.pop_back();
+    EXPECT_TRUE(contains(failure(unequal), "times and")) << failure(unequal);
+
+    // normalised at 30/70, not at the corner's 20/80
+    characterise::Thresholds other;
+    other.slew_lower_rise = other.slew_lower_fall = 0.3;
+    other.slew_upper_rise = other.slew_upper_fall = 0.7;
+    Waveform renormalised = straight_ramp(other);
+    EXPECT_TRUE(contains(failure(renormalised), "threshold-to-threshold time")) << failure(renormalised);
+}
+
 
 TEST(EmulateChain, FailedPointsFailTheirStage)
 {
@@ -650,4 +784,61 @@ TEST(EmulateChain, SevenStagesAtTypicalAgainstTheWholeChain)
         std::printf("source %s: path %.3f ps in the chain, %.3f ps stage by stage (%+.2f%%)\n",
                     source == 0 ? "rise" : "fall", whole.path_delay[source] * 1e12, sums[source] * 1e12,
                     100 * (sums[source] - whole.path_delay[source]) / whole.path_delay[source]);
+}
+
+TEST(EmulateChain, FirstStageUnderARampAndATailedWaveform)
+{
+    std::vector<Chain> chains = read_chains(kChains);
+    const Chain& seven = named(chains, "chain_seven");
+    ChainCorner corner = typical(chains);
+    std::string dir = run_folder("waveform");
+
+    // stage 1 alone, with its measured input slew and load pins
+    Chain first = seven;
+    first.stages.resize(1);
+    ChainResult whole;
+    Emulation none, straight, tail;
+    try {
+        {
+            spice::Session session(dir + "/chain", prepare_chain_run(dir + "/chain", seven));
+            whole = run_chain(seven, corner, session);
+        }
+        ChainResult head = whole;
+        head.stages.resize(1);
+        const std::string liberty = record_liberty(std::string(DAPATH_SOURCE_DIR) + "/lib", corner.setup.name);
+        PinCaps pins = read_pin_caps(liberty, corner.setup.conditions, load_pins(head));
+        auto open = [](const std::string& folder, const std::string& deck) {
+            return std::make_unique<spice::Session>(folder, deck);
+        };
+        none = emulate_chain(first, corner, head, pins, dir + "/none", open);
+        straight = emulate_chain(first, corner, head, pins, dir + "/straight", open,
+                                 straight_ramp(corner.setup.thresholds));
+        tail = emulate_chain(first, corner, head, pins, dir + "/tail", open, tailed());
+    } catch (...) {
+        fs::remove_all(dir);
+        throw;
+    }
+    fs::remove_all(dir);
+
+    ASSERT_EQ(none.stages.size(), 1u);
+    ASSERT_EQ(straight.stages.size(), 1u);
+    ASSERT_EQ(tail.stages.size(), 1u);
+    std::printf("chain_seven stage 1 (%s) at typ_1p20V_25C, driven alone\n", none.stages[0].cell.c_str());
+    std::printf("%-5s %9s %9s %9s %9s %9s %9s %9s\n", "input", "slew ps", "load fF", "chain ps", "ramp ps",
+                "as list", "tailed", "tail %");
+    for (int edge = 0; edge < 2; ++edge) {
+        const EmulatedEdge& ramp = none.stages[0].edges[edge];
+        const EmulatedEdge& listed = straight.stages[0].edges[edge];
+        const EmulatedEdge& tailed_edge = tail.stages[0].edges[edge];
+        std::printf("%-5s %9.3f %9.3f %9.3f %9.3f %9.3f %9.3f %+9.2f\n", ramp.input_rises ? "rise" : "fall",
+                    ramp.input_slew * 1e12, ramp.load * 1e15, ramp.chain_delay * 1e12, ramp.delay * 1e12,
+                    listed.delay * 1e12, tailed_edge.delay * 1e12, tailed_edge.error.percent);
+        std::printf("      output slew ps: ramp %.3f, as list %.3f, tailed %.3f\n", ramp.output_slew * 1e12,
+                    listed.output_slew * 1e12, tailed_edge.output_slew * 1e12);
+
+        // the same ramp twice, and a shape that moves the delay well past that
+        EXPECT_EQ(listed.input_slew, ramp.input_slew);
+        EXPECT_NEAR(listed.delay, ramp.delay, 0.05e-12) << edge;
+        EXPECT_GT(std::fabs(tailed_edge.delay - ramp.delay), 0.5e-12) << edge;
+    }
 }

@@ -16,7 +16,9 @@
 #include <filesystem>
 #include <fmt/format.h>
 #include <iostream>
+#include <functional>
 #include <map>
+#include <optional>
 #include <nlohmann/json.hpp>
 #include <sched.h>
 #include <sys/wait.h>
@@ -30,14 +32,76 @@ using nlohmann::json;
 
 namespace {
 
-// the pair whose tables the library of record holds today
-constexpr const char* kCandidate = "straight ramp, charge over swing";
+// Waveforms tried, each with charge over swing, the only capacitance
+// definition measured so far. The first is the pair in force.
+const std::vector<std::string> kCandidates = {"straight ramp", "inv_1 fanout-of-4 net", "chains' own nets"};
+constexpr const char* kCapacitance = "charge over swing";
 
 struct Task {
-    const Chain* chain = nullptr;
+    const Chain* chain = nullptr;  // none for the shapes of a whole corner
     std::string corner;
     std::string dir;
 };
+
+json waveform_json(const Waveform& waveform) { return {{"times", waveform.times}, {"shares", waveform.shares}}; }
+
+Waveform waveform_from(const json& in)
+{
+    Waveform waveform;
+    waveform.times = in.at("times").get<std::vector<double>>();
+    waveform.shares = in.at("shares").get<std::vector<double>>();
+    return waveform;
+}
+
+// Runs `work` for every task in a child process of its own, `jobs` at a
+// time. A child writes TASK_DIR/result.json and exits 0 when it holds ok.
+void run_children(const std::vector<Task>& tasks, int jobs, const std::string& what,
+                  const std::function<json(const Task&)>& work)
+{
+    std::map<pid_t, size_t> running;
+    size_t next = 0, done = 0;
+    while (next < tasks.size() || !running.empty()) {
+        while (int(running.size()) < jobs && next < tasks.size()) {
+            const Task& task = tasks[next];
+            fs::remove_all(task.dir);
+            fs::create_directories(task.dir);
+            pid_t pid = fork();
+            if (pid < 0)
+                throw Error("calibrate: cannot start a worker");
+            if (pid == 0) {
+                json result;
+                try {
+                    result = work(task);
+                } catch (const std::exception& error) {
+                    result = {{"ok", false}, {"failure", error.what()}};
+                }
+                result["corner"] = task.corner;
+                result["chain"] = task.chain ? task.chain->name : "";
+                try {
+                    write_file(task.dir + "/result.json", result.dump(1));
+                } catch (...) {
+                    _exit(2);
+                }
+                _exit(result.value("ok", false) ? 0 : 1);
+            }
+            running[pid] = next++;
+        }
+        int status = 0;
+        pid_t pid = waitpid(-1, &status, 0);
+        if (pid > 0 && running.erase(pid))
+            std::cerr << fmt::format("\rcalibrate: {} {} of {} done   ", what, ++done, tasks.size()) << std::flush;
+    }
+    std::cerr << "\n";
+}
+
+json result_of(const Task& task)
+{
+    try {
+        return json::parse(read_file(task.dir + "/result.json"));
+    } catch (const std::exception& error) {
+        return {{"ok", false}, {"failure", std::string("no result: ") + error.what()}};
+    }
+}
 
 int usable_cores()
 {
@@ -58,8 +122,29 @@ json edge_json(const EmulatedEdge& edge)
             {"over_allowance", edge.error.over_allowance}};
 }
 
-// One chain at one corner, in a child process of its own
-json run_task(const Task& task, const ChainCorner& corner, const std::string& library)
+// Both candidate shapes of one corner, from every chain run whole
+json run_shapes(const Task& task, const std::vector<Chain>& chains, const ChainCorner& corner)
+{
+    std::vector<ChainResult> results;
+    for (const auto& chain : chains) {
+        std::string dir = task.dir + "/" + chain.name;
+        std::string deck = prepare_chain_run(dir, chain);
+        spice::Session session(dir, deck);
+        results.push_back(run_chain(chain, corner, session));
+    }
+    Shapes shapes = chain_shapes(results, corner);
+    auto shape_json = [](const Shape& shape) {
+        return json{{"waveform", waveform_json(shape.waveform)},
+                    {"largest_difference", shape.largest_difference},
+                    {"widest_edge", shape.widest_edge},
+                    {"edges", shape.edges}};
+    };
+    return {{"ok", true}, {"fanout_of_four", shape_json(shapes.fanout_of_four)}, {"own_nets", shape_json(shapes.own_nets)}};
+}
+
+// One chain at one corner: whole, then alone under every candidate
+json run_task(const Task& task, const ChainCorner& corner, const std::string& library,
+              const std::vector<std::optional<Waveform>>& waveforms)
 {
     std::string deck = prepare_chain_run(task.dir + "/chain", *task.chain);
     ChainResult whole;
@@ -68,28 +153,39 @@ json run_task(const Task& task, const ChainCorner& corner, const std::string& li
         whole = run_chain(*task.chain, corner, session);
     }
     PinCaps pins = read_pin_caps(record_liberty(library, task.corner), corner.setup.conditions, load_pins(whole));
-    Emulation alone = emulate_chain(*task.chain, corner, whole, pins, task.dir + "/alone",
-                                    [](const std::string& dir, const std::string& name) {
-                                        return std::make_unique<spice::Session>(dir, name);
-                                    });
 
-    json stages = json::array();
-    double sums[2] = {0, 0};
-    for (const auto& stage : alone.stages) {
-        stages.push_back({{"cell", stage.cell}, {"input", stage.input}, {"output", stage.output},
-                          {"edges", {edge_json(stage.edges[0]), edge_json(stage.edges[1])}}});
+    json candidates = json::array();
+    for (size_t candidate = 0; candidate < waveforms.size(); ++candidate) {
+        json entry = {{"candidate", kCandidates[candidate]}};
+        try {
+            Emulation alone = emulate_chain(*task.chain, corner, whole, pins,
+                                            task.dir + "/alone_" + std::to_string(candidate),
+                                            [](const std::string& dir, const std::string& name) {
+                                                return std::make_unique<spice::Session>(dir, name);
+                                            },
+                                            waveforms[candidate]);
+            json stages = json::array();
+            for (const auto& stage : alone.stages)
+                stages.push_back({{"cell", stage.cell}, {"input", stage.input}, {"output", stage.output},
+                                  {"edges", {edge_json(stage.edges[0]), edge_json(stage.edges[1])}}});
+
+            // path by source edge, from the stage edges that each source edge reaches
+            double sums[2] = {0, 0};
+            for (size_t stage = 0; stage < whole.stages.size(); ++stage)
+                for (int edge = 0; edge < 2; ++edge)
+                    sums[whole.stages[stage].edges[edge].source_edge] += alone.stages.at(stage).edges[edge].delay;
+            entry["ok"] = true;
+            entry["stages"] = stages;
+            entry["emulated_path_delay"] = {sums[0], sums[1]};
+        } catch (const std::exception& error) {
+            entry["ok"] = false;
+            entry["failure"] = error.what();
+        }
+        candidates.push_back(entry);
     }
-
-    // path by source edge, from the stage edges that each source edge reaches
-    for (size_t stage = 0; stage < whole.stages.size(); ++stage)
-        for (int edge = 0; edge < 2; ++edge)
-            sums[whole.stages[stage].edges[edge].source_edge] += alone.stages.at(stage).edges[edge].delay;
-    return {{"chain", task.chain->name},
-            {"corner", task.corner},
-            {"ok", true},
-            {"stages", stages},
-            {"path_delay", {whole.path_delay[0], whole.path_delay[1]}},
-            {"emulated_path_delay", {sums[0], sums[1]}}};
+    return {{"ok", true},
+            {"candidates", candidates},
+            {"path_delay", {whole.path_delay[0], whole.path_delay[1]}}};
 }
 
 std::string stage_name(const json& stage)
@@ -107,6 +203,7 @@ int run(const Options& options)
     if (options.jobs < 0)
         throw Error(fmt::format("calibrate: {} workers", options.jobs));
     spice::require_tool("ngspice");
+    const int jobs = options.jobs > 0 ? options.jobs : usable_cores();
 
     std::vector<Chain> chains = read_chains(options.chains);
     auto pairing = characterise::read_pairing(config.build_dir + "/corners/pairing.csv");
@@ -123,136 +220,201 @@ int run(const Options& options)
             throw Error(kit::corner_models() + ": no section " + paired->second.section);
         setups.emplace(corner, chain_corner(corner, section->second, chains));
     }
+    const std::string runs = config.build_dir + "/runs/calibrate/";
 
-    // one worker a chain and corner
+    // shapes of each corner's nets
+    std::vector<Task> shape_tasks;
+    for (const auto& corner : corners)
+        shape_tasks.push_back({nullptr, corner, runs + "shapes__" + corner});
+    run_children(shape_tasks, jobs, "corner shapes",
+                 [&](const Task& task) { return run_shapes(task, chains, setups.at(task.corner)); });
+    std::map<std::string, std::vector<std::optional<Waveform>>> waveforms;
+    std::map<std::string, json> shapes;
+    bool failed = false;
+    for (const auto& task : shape_tasks) {
+        json result = result_of(task);
+        shapes[task.corner] = result;
+        std::vector<std::optional<Waveform>>& list = waveforms[task.corner];
+        list.push_back(std::nullopt);
+        if (!result.value("ok", false)) {
+            failed = true;
+            std::cerr << fmt::format("calibrate: shapes at {} failed: {}\n", task.corner,
+                                     result.value("failure", std::string("unknown")));
+            continue;
+        }
+        list.push_back(waveform_from(result.at("fanout_of_four").at("waveform")));
+        list.push_back(waveform_from(result.at("own_nets").at("waveform")));
+    }
+
+    // every chain alone under every candidate
     std::vector<Task> tasks;
     for (const auto& corner : corners)
         for (const auto& chain : chains)
-            tasks.push_back({&chain, corner, config.build_dir + "/runs/calibrate/" + chain.name + "__" + corner});
-    const int jobs = options.jobs > 0 ? options.jobs : usable_cores();
-    std::map<pid_t, size_t> running;
-    size_t next = 0;
-    while (next < tasks.size() || !running.empty()) {
-        while (int(running.size()) < jobs && next < tasks.size()) {
-            const Task& task = tasks[next];
-            fs::remove_all(task.dir);
-            fs::create_directories(task.dir);
-            pid_t pid = fork();
-            if (pid < 0)
-                throw Error("calibrate: cannot start a worker");
-            if (pid == 0) {
-                json result;
-                try {
-                    result = run_task(task, setups.at(task.corner), options.library);
-                } catch (const std::exception& error) {
-                    result = {{"chain", task.chain->name}, {"corner", task.corner}, {"ok", false},
-                              {"failure", error.what()}};
-                }
-                try {
-                    write_file(task.dir + "/result.json", result.dump(1));
-                } catch (...) {
-                    _exit(2);
-                }
-                _exit(result.at("ok").get<bool>() ? 0 : 1);
-            }
-            running[pid] = next++;
-        }
-        int status = 0;
-        pid_t pid = waitpid(-1, &status, 0);
-        if (pid > 0) {
-            running.erase(pid);
-            std::cerr << fmt::format("\rcalibrate: {} of {} chain runs done   ", tasks.size() - running.size() -
-                                                                                   (tasks.size() - next),
-                                     tasks.size())
-                      << std::flush;
-        }
-    }
-    std::cerr << "\n";
+            tasks.push_back({&chain, corner, runs + chain.name + "__" + corner});
+    run_children(tasks, jobs, "chain runs", [&](const Task& task) {
+        return run_task(task, setups.at(task.corner), options.library, waveforms.at(task.corner));
+    });
 
-    // results, worst stage a corner
+    // figures a candidate and corner
+    struct Figures {
+        std::vector<double> ratios, percents, paths;
+        std::pair<double, std::string> worst{-1.0, ""};
+        bool failed = false;
+    };
+    std::map<std::pair<std::string, std::string>, Figures> figures;  // (candidate, corner)
     json results = json::array();
-    std::string csv = "# run " + run_name() + "\ncorner,chain,stage,cell,input,output,input_edge,input_slew_ps,"
-                      "load_fF,chain_ps,alone_ps,error_ps,error_pct,over_allowance\n";
-    std::map<std::string, std::vector<double>> ratios, percents;
-    std::map<std::string, std::pair<double, std::string>> worst;
-    std::map<std::string, double> worst_path;
-    bool failed = false;
+    std::string csv = "# run " + run_name() + "\ncandidate,corner,chain,stage,cell,input,output,input_edge,"
+                      "input_slew_ps,load_fF,chain_ps,alone_ps,error_ps,error_pct,over_allowance\n";
     for (const auto& task : tasks) {
-        json result;
-        try {
-            result = json::parse(read_file(task.dir + "/result.json"));
-        } catch (const std::exception& error) {
-            result = {{"chain", task.chain->name}, {"corner", task.corner}, {"ok", false},
-                      {"failure", std::string("no result: ") + error.what()}};
-        }
+        json result = result_of(task);
         results.push_back(result);
-        if (!result.at("ok").get<bool>()) {
+        if (!result.value("ok", false)) {
             failed = true;
             std::cerr << fmt::format("calibrate: {} at {} failed: {}\n", task.chain->name, task.corner,
-                                     result.at("failure").get<std::string>());
+                                     result.value("failure", std::string("unknown")));
+            for (const auto& candidate : kCandidates)
+                figures[{candidate, task.corner}].failed = true;
             continue;
         }
-        int number = 0;
-        for (const auto& stage : result.at("stages")) {
-            ++number;
-            for (const auto& edge : stage.at("edges")) {
-                double ratio = edge.at("over_allowance"), percent = edge.at("error_percent");
-                ratios[task.corner].push_back(ratio);
-                percents[task.corner].push_back(std::fabs(percent));
-                std::string where = fmt::format("{} stage {} {} input {}", task.chain->name, number, stage_name(stage),
-                                                edge.at("input_rises").get<bool>() ? "rising" : "falling");
-                if (!worst.count(task.corner) || ratio > worst[task.corner].first)
-                    worst[task.corner] = {ratio, where + fmt::format(" ({:+.2f}%)", percent)};
-                csv += fmt::format("{},{},{},{},{},{},{},{:.4f},{:.4f},{:.4f},{:.4f},{:.4f},{:.3f},{:.4f}\n",
-                                   task.corner, task.chain->name, number, stage.at("cell").get<std::string>(),
-                                   stage.at("input").get<std::string>(), stage.at("output").get<std::string>(),
-                                   edge.at("input_rises").get<bool>() ? "rise" : "fall",
-                                   edge.at("input_slew").get<double>() * 1e12, edge.at("load").get<double>() * 1e15,
-                                   edge.at("chain_delay").get<double>() * 1e12, edge.at("delay").get<double>() * 1e12,
-                                   edge.at("error_seconds").get<double>() * 1e12, percent, ratio);
+        for (const auto& entry : result.at("candidates")) {
+            const std::string candidate = entry.at("candidate");
+            Figures& figure = figures[{candidate, task.corner}];
+            if (!entry.at("ok").get<bool>()) {
+                figure.failed = true;
+                std::cerr << fmt::format("calibrate: {} at {} with {} failed: {}\n", task.chain->name, task.corner,
+                                         candidate, entry.at("failure").get<std::string>());
+                continue;
             }
-        }
-        for (int source = 0; source < 2; ++source) {
-            double whole = result.at("path_delay").at(source), emulated = result.at("emulated_path_delay").at(source);
-            double error = 100.0 * std::fabs(emulated - whole) / std::fabs(whole);
-            worst_path[task.corner] = std::max(worst_path[task.corner], error);
+            int number = 0;
+            for (const auto& stage : entry.at("stages")) {
+                ++number;
+                for (const auto& edge : stage.at("edges")) {
+                    double ratio = edge.at("over_allowance"), percent = edge.at("error_percent");
+                    figure.ratios.push_back(ratio);
+                    figure.percents.push_back(std::fabs(percent));
+                    if (ratio > figure.worst.first)
+                        figure.worst = {ratio, fmt::format("{} stage {} {} input {} ({:+.2f}%)", task.chain->name,
+                                                           number, stage_name(stage),
+                                                           edge.at("input_rises").get<bool>() ? "rising" : "falling",
+                                                           percent)};
+                    csv += fmt::format("{},{},{},{},{},{},{},{},{:.4f},{:.4f},{:.4f},{:.4f},{:.4f},{:.3f},{:.4f}\n",
+                                       candidate, task.corner, task.chain->name, number,
+                                       stage.at("cell").get<std::string>(), stage.at("input").get<std::string>(),
+                                       stage.at("output").get<std::string>(),
+                                       edge.at("input_rises").get<bool>() ? "rise" : "fall",
+                                       edge.at("input_slew").get<double>() * 1e12,
+                                       edge.at("load").get<double>() * 1e15,
+                                       edge.at("chain_delay").get<double>() * 1e12,
+                                       edge.at("delay").get<double>() * 1e12,
+                                       edge.at("error_seconds").get<double>() * 1e12, percent, ratio);
+                }
+            }
+            for (int source = 0; source < 2; ++source) {
+                double whole = result.at("path_delay").at(source);
+                double emulated = entry.at("emulated_path_delay").at(source);
+                figure.paths.push_back(100.0 * (emulated - whole) / std::fabs(whole));
+            }
         }
     }
 
     const std::string out = config.build_dir + "/calibrate";
     write_file(out + "/stages.csv", csv);
-    write_file(out + "/results.json", json({{"run", run_name()}, {"candidate", kCandidate}, {"chains", results}}).dump(1));
+    write_file(out + "/results.json",
+               json({{"run", run_name()}, {"shapes", shapes}, {"chains", results}}).dump(1));
+
+    // ranking: worst stage over allowance over every corner, path error second
+    struct Rank {
+        std::string candidate;
+        double worst = 0, path = 0;
+    };
+    std::vector<Rank> ranks;
+    std::vector<std::string> unranked;
+    for (const auto& candidate : kCandidates) {
+        Rank rank{candidate};
+        bool complete = true;
+        for (const auto& corner : corners) {
+            auto found = figures.find({candidate, corner});
+            if (found == figures.end() || found->second.failed || found->second.ratios.empty()) {
+                complete = false;
+                break;
+            }
+            rank.worst = std::max(rank.worst, found->second.worst.first);
+            for (double path : found->second.paths)
+                rank.path = std::max(rank.path, std::fabs(path));
+        }
+        if (complete)
+            ranks.push_back(rank);
+        else
+            unranked.push_back(candidate);
+    }
+    std::stable_sort(ranks.begin(), ranks.end(), [](const Rank& a, const Rank& b) {
+        return a.worst != b.worst ? a.worst < b.worst : a.path < b.path;
+    });
 
     // report
-    std::string report;
-    report += "# Calibration\n\n";
+    auto median = [](std::vector<double> values) {
+        std::sort(values.begin(), values.end());
+        size_t n = values.size();
+        return n % 2 ? values[n / 2] : 0.5 * (values[n / 2 - 1] + values[n / 2]);
+    };
+    std::string report = "# Calibration\n\n";
     report += fmt::format("Generated by `dapath calibrate` in run `{}` from the chains of `{}` and the pin "
                           "capacitance of the library of record under `{}`. Do not edit.\n\n",
                           run_name(), options.chains, options.library);
-    report += fmt::format("Each stage of each chain is simulated whole in ngspice and again alone, driven by its "
-                          "propagated slew into the lumped load that OpenSTA would see, for the candidate pair "
-                          "{}. A stage error is the stage alone less the stage in the chain, and its ratio is "
-                          "taken over the larger of 10% of the chain delay and 2 ps. The path error compares the "
-                          "sum of the stages alone with the whole chain, over both source edges.\n\n",
-                          kCandidate);
-    report += "| corner | candidate | stage edges | worst stage / allowance | median stage error % | "
-              "worst stage | worst path error % |\n|---|---|---:|---:|---:|---|---:|\n";
+    report += "Each stage of each chain is simulated whole in ngspice and again alone, driven by its propagated "
+              "slew with the candidate waveform into the lumped load that OpenSTA would see, the wire plus the "
+              "charge-over-swing capacitance of the library of record. A stage error is the stage alone less the "
+              "stage in the chain, and its ratio is taken over the larger of 10% of the chain delay and 2 ps. The "
+              "path error compares the sum of the stages alone with the whole chain, for both source edges. "
+              "The shaped waveforms are made at each corner from that corner's chains.\n\n";
+    report += "## 1 Candidates by corner\n\n";
+    report += "The table below gives every candidate at every corner.\n\n";
+    report += "| waveform | capacitance | corner | stage edges | worst stage / allowance | median stage error % | "
+              "worst stage | path error % |\n|---|---|---|---:|---:|---:|---|---|\n";
+    for (const auto& candidate : kCandidates)
+        for (const auto& corner : corners) {
+            auto found = figures.find({candidate, corner});
+            if (found == figures.end() || found->second.failed || found->second.ratios.empty()) {
+                report += fmt::format("| {} | {} | {} | 0 | failed | | | |\n", candidate, kCapacitance, corner);
+                continue;
+            }
+            const Figures& figure = found->second;
+            auto [low, high] = std::minmax_element(figure.paths.begin(), figure.paths.end());
+            report += fmt::format("| {} | {} | {} | {} | {:.2f} | {:.2f} | {} | {:+.2f} to {:+.2f} |\n", candidate,
+                                  kCapacitance, corner, figure.ratios.size(), figure.worst.first,
+                                  median(figure.percents), figure.worst.second, *low, *high);
+        }
+    report += "\n## 2 Ranking\n\n";
+    report += "Candidates are ranked by their worst stage error over its allowance at any corner, and then by "
+              "their largest path error. A candidate with a failed run is listed and never ranked.\n\n";
+    report += "| rank | waveform | capacitance | worst stage / allowance | largest path error % |\n"
+              "|---:|---|---|---:|---:|\n";
+    for (size_t k = 0; k < ranks.size(); ++k)
+        report += fmt::format("| {} | {} | {} | {:.2f} | {:.2f} |\n", k + 1, ranks[k].candidate, kCapacitance,
+                              ranks[k].worst, ranks[k].path);
+    for (const auto& candidate : unranked)
+        report += fmt::format("| failed | {} | {} | | |\n", candidate, kCapacitance);
+    report += "\n## 3 Shapes\n\n";
+    report += "Each shape is the running maximum of the nets' averaged edges, in units of the 20 to 80% time from "
+              "the 50% point. The largest difference is that of any contributing edge from the average.\n\n";
+    report += "| corner | shape | edges | largest difference | widest edge |\n|---|---|---:|---:|---|\n";
     for (const auto& corner : corners) {
-        if (!ratios.count(corner)) {
-            report += fmt::format("| {} | {} | 0 | failed | | | |\n", corner, kCandidate);
+        const json& result = shapes.at(corner);
+        if (!result.value("ok", false)) {
+            report += fmt::format("| {} | both | 0 | failed | |\n", corner);
             continue;
         }
-        std::vector<double> sorted = percents.at(corner);
-        std::sort(sorted.begin(), sorted.end());
-        double median = sorted.size() % 2 ? sorted[sorted.size() / 2]
-                                          : 0.5 * (sorted[sorted.size() / 2 - 1] + sorted[sorted.size() / 2]);
-        report += fmt::format("| {} | {} | {} | {:.2f} | {:.2f} | {} | {:.2f} |\n", corner, kCandidate,
-                              ratios.at(corner).size(), worst.at(corner).first, median, worst.at(corner).second,
-                              worst_path.at(corner));
+        for (const char* name : {"fanout_of_four", "own_nets"}) {
+            const json& shape = result.at(name);
+            report += fmt::format("| {} | {} | {} | {:.3f} | {} |\n", corner,
+                                  std::string(name) == "own_nets" ? kCandidates[2] : kCandidates[1],
+                                  shape.at("edges").get<int>(), shape.at("largest_difference").get<double>(),
+                                  shape.at("widest_edge").get<std::string>());
+        }
     }
-    report += "\nThe other candidates of plan section 4.6 (normalised shapes of an sg13g2_inv_1 fanout-of-4 "
-              "chain and of the chains' own nets, and the delay-equivalent and mean capacitances) are not "
-              "measured yet and stand on `signoff/pending`.\n";
+    report += "\nThe delay-equivalent capacitance and the mean of the delay- and slew-equivalent capacitances, "
+              "the choice written to `lib/input_model.toml` and the deck engine driven by it are not built yet "
+              "and stand on `signoff/pending`.\n";
     write_file(out + "/report.md", report);
     std::cerr << report;
     return failed ? 1 : 0;

@@ -44,6 +44,10 @@ constexpr int    kStepPasses      = 3;
 constexpr double kStepMargin      = 0.95;
 constexpr double kDelayFloor      = 40e-12;
 constexpr double kSameIndex       = 1e-6;    // relative, source slew against the kit index
+constexpr size_t kSamplesPerLine  = 2000;    // echo refuses a line of about 10,000 words
+// ngspice overshoots its maximum step by parts in a million (1.3e-6 in
+// chain_metal2 at typ_1p50V_25C), while a lost sample doubles a gap
+constexpr double kSpacingSlack    = 1e-3;    // relative
 
 std::string lower(std::string text)
 {
@@ -844,6 +848,7 @@ public:
     }
 
     Pass run(const Window& window, int number);
+    std::vector<std::array<NetSamples, 2>> capture(const Pass& pass, const Window& window, int number);
     bool node_rises(size_t node, int source_edge) const { return rising_[node] == (source_edge == 0); }
 
 private:
@@ -901,7 +906,9 @@ Pass ChainRun::run(const Window& window, int number_of_pass)
     auto slew_from = [&](bool rises) { return (rises ? t.slew_lower_rise : t.slew_upper_fall) * vdd; };
     auto slew_to = [&](bool rises) { return (rises ? t.slew_upper_rise : t.slew_lower_fall) * vdd; };
 
-    std::vector<std::string> commands;
+    // The plot of the run before is dropped here, not at its end, so that
+    // the final run's nets can still be read back.
+    std::vector<std::string> commands = {"destroy all"};
     commands.push_back(fmt::format("alter @VIN[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]", number(pass.edge_start[0]),
                                    number(pass.edge_start[0] + ramp), number(vdd), number(pass.edge_start[1]),
                                    number(vdd), number(pass.edge_start[1] + ramp)));
@@ -945,7 +952,6 @@ Pass ChainRun::run(const Window& window, int number_of_pass)
                                        edge_word(last_rises)));
         commands.push_back(fmt::format("echo @@K {} $&p{} $&vs $&tk", tag("path", edge), suffix));
     }
-    commands.push_back("destroy all");
 
     std::vector<std::string> lines = session_.run(commands);
 
@@ -974,6 +980,103 @@ Pass ChainRun::run(const Window& window, int number_of_pass)
             pass.path[edge] = path[0];
     }
     return pass;
+}
+
+// values of the one line that starts with the marker and tag, exactly
+// `count` of them
+std::vector<double> sample_values(const std::vector<std::string>& lines, const std::string& marker,
+                                  const std::string& tag, size_t count)
+{
+    const std::string prefix = marker + " " + tag + " ";
+    const std::string* found = nullptr;
+    for (const auto& text : lines)
+        if (text.rfind(prefix, 0) == 0) {
+            if (found)
+                throw Error(tag + ": two sample lines");
+            found = &text;
+        }
+    if (!found)
+        throw Error(tag + ": no sample line");
+    std::vector<double> values = parse_numbers(found->substr(prefix.size()), tag);
+    if (values.size() != count)
+        throw Error(fmt::format("{}: {} values on the sample line, {} expected", tag, values.size(), count));
+    return values;
+}
+
+std::vector<std::array<NetSamples, 2>> ChainRun::capture(const Pass& pass, const Window& window, int number_of_pass)
+{
+    const std::string tag = fmt::format("{}/{}/pass{}/samples", corner_.setup.name, chain_.name, number_of_pass);
+    const size_t count = chain_.stages.size();
+
+    // ngspice echoes six significant digits, so a time goes out as whole
+    // picoseconds and the remainder
+    std::vector<std::string> lines = session_.run(
+        {"let wth = floor(time * 1e12)", "let wtl = time * 1e12 - wth", "let wn = length(time)",
+         "echo @@N " + tag + " $&wn"});
+    const double total = sample_values(lines, "@@N", tag, 1)[0];
+    if (!(total >= 2 && total == std::floor(total)))
+        throw Error(fmt::format("{}: {} time points", tag, total));
+    const size_t points = size_t(total);
+
+    // vectors in slices
+    std::vector<std::pair<std::string, std::string>> vectors = {{"th", "wth"}, {"tl", "wtl"}};
+    for (size_t k = 1; k <= count; ++k)
+        vectors.emplace_back(node(int(k)), "v(" + node(int(k)) + ")");
+    std::vector<std::string> commands;
+    for (size_t first = 0; first < points; first += kSamplesPerLine) {
+        const size_t last = std::min(points, first + kSamplesPerLine) - 1;
+        for (const auto& [label, vector] : vectors) {
+            commands.push_back(fmt::format("let wc = {}[{},{}]", vector, first, last));
+            commands.push_back(fmt::format("echo @@W {}/{}/{} $&wc", tag, label, first));
+        }
+    }
+    commands.push_back("destroy all");
+    lines = session_.run(commands);
+
+    std::vector<std::vector<double>> columns(vectors.size());
+    for (size_t first = 0; first < points; first += kSamplesPerLine) {
+        const size_t size = std::min(points, first + kSamplesPerLine) - first;
+        for (size_t v = 0; v < vectors.size(); ++v) {
+            std::vector<double> values =
+                sample_values(lines, "@@W", fmt::format("{}/{}/{}", tag, vectors[v].first, first), size);
+            columns[v].insert(columns[v].end(), values.begin(), values.end());
+        }
+    }
+
+    // times, each within one step of the one before
+    std::vector<double> times(points);
+    for (size_t i = 0; i < points; ++i) {
+        const double whole = columns[0][i], rest = columns[1][i];
+        if (whole != std::floor(whole) || rest < 0 || rest > 1)
+            throw Error(fmt::format("{}: time point {} has parts {} and {} ps", tag, i + 1, whole, rest));
+        times[i] = (whole + rest) * 1e-12;
+        if (i == 0)
+            continue;
+        if (!(times[i] > times[i - 1]))
+            throw Error(fmt::format("{}: time point {} at {} s does not follow {} s", tag, i + 1, times[i],
+                                    times[i - 1]));
+        if (times[i] - times[i - 1] > window.step * (1 + kSpacingSlack))
+            throw Error(fmt::format("{}: {} s between time points {} and {}, above the step of {} s", tag,
+                                    times[i] - times[i - 1], i, i + 1, window.step));
+    }
+
+    // each output net cut to each source edge's window
+    const double ends[2] = {pass.edge_start[1], pass.edge_start[1] + window.length[1]};
+    std::vector<std::array<NetSamples, 2>> nets(count);
+    for (size_t k = 1; k <= count; ++k)
+        for (int edge = 0; edge < 2; ++edge) {
+            NetSamples& net = nets[k - 1][size_t(edge)];
+            net.rises = node_rises(k, edge);
+            for (size_t i = 0; i < points; ++i)
+                if (times[i] >= pass.edge_start[edge] && times[i] <= ends[edge]) {
+                    net.times.push_back(times[i] - pass.edge_start[edge]);
+                    net.volts.push_back(columns[k + 1][i]);
+                }
+            if (net.times.size() < 2)
+                throw Error(fmt::format("{}: {} has {} samples in the {} window", tag, node(int(k)),
+                                        net.times.size(), edge == 0 ? "source_rise" : "source_fall"));
+        }
+    return nets;
 }
 
 // The step is set a little below the limit, because the edges move
@@ -1056,6 +1159,8 @@ ChainResult run_chain(const Chain& chain, const ChainCorner& corner, spice::Simu
                                     context, window.step * 1e12, kStepPasses));
     }
 
+    std::vector<std::array<NetSamples, 2>> nets = runner.capture(pass, window, passes);
+
     // results
     ChainResult result;
     result.chain = chain.name;
@@ -1086,6 +1191,7 @@ ChainResult run_chain(const Chain& chain, const ChainCorner& corner, spice::Simu
             timing.output_arrival = measured.output_arrival - pass.edge_start[edge];
             timing.input_final = measured.input_final;
             timing.output_final = measured.output_final;
+            timing.output_net = std::move(nets[k][size_t(edge)]);
             stage_result.edges[timing.input_rises ? 0 : 1] = timing;
         }
         result.stages.push_back(stage_result);
@@ -1093,6 +1199,156 @@ ChainResult run_chain(const Chain& chain, const ChainCorner& corner, spice::Simu
     result.path_delay[0] = pass.path[0];
     result.path_delay[1] = pass.path[1];
     return result;
+}
+
+// ---------------------------------------------------------------------------
+// net shapes
+// ---------------------------------------------------------------------------
+
+const std::vector<double>& calibration_shares()
+{
+    static const std::vector<double> shares = {0.001, 0.01, 0.03, 0.05, 0.1,  0.15, 0.2,  0.25, 0.3,
+                                               0.35,  0.4,  0.45, 0.5,  0.55, 0.6,  0.65, 0.7,  0.75,
+                                               0.8,   0.85, 0.9,  0.95, 0.97, 0.99, 0.995};
+    return shares;
+}
+
+Waveform net_shape(const StageResult& stage, int edge, double vdd, const Thresholds& thresholds,
+                   const std::vector<double>& shares)
+{
+    if (edge != 0 && edge != 1)
+        throw Error(fmt::format("{} {} to {}: no input edge {}", stage.cell, stage.input, stage.output, edge));
+    const NetSamples& net = stage.edges[edge].output_net;
+    try {
+        return from_samples(net.times, net.volts, vdd, net.rises, thresholds, shares);
+    } catch (const Error& error) {
+        throw Error(fmt::format("{} {} to {}, input {}, output {}: {}", stage.cell, stage.input, stage.output,
+                                edge == 0 ? "rise" : "fall", edge_word(net.rises), error.what()));
+    }
+}
+
+namespace {
+
+struct Contribution {
+    std::string name;
+    Waveform waveform;
+};
+
+// Mean time at each share, normalised again, because average() takes only
+// two waveforms
+Waveform mean_shape(const std::vector<Waveform>& shapes, const Thresholds& thresholds)
+{
+    if (shapes.empty())
+        throw Error("mean of no net shapes");
+    Waveform mean;
+    mean.shares = shapes.front().shares;
+    mean.times.assign(mean.shares.size(), 0.0);
+    for (const auto& shape : shapes) {
+        if (shape.shares != mean.shares || shape.times.size() != mean.shares.size())
+            throw Error("net shapes on different shares cannot be averaged");
+        for (size_t i = 0; i < mean.times.size(); ++i)
+            mean.times[i] += shape.times[i] / double(shapes.size());
+    }
+
+    const double delay = time_at(mean, thresholds.input_rise);
+    const double window = time_at(mean, thresholds.slew_upper_rise) - time_at(mean, thresholds.slew_lower_rise);
+    if (!(window > 0))
+        throw Error("mean net shape has no time between its slew thresholds");
+    for (double& time : mean.times)
+        time = (time - delay) / window;
+    validate(mean, thresholds);
+    return mean;
+}
+
+// the waveform with the contributing edge furthest from it, the first on a tie
+Shape shape_of(Waveform waveform, const std::vector<Contribution>& edges)
+{
+    Shape shape;
+    shape.waveform = std::move(waveform);
+    shape.edges = int(edges.size());
+    for (const auto& edge : edges) {
+        const double difference = largest_difference(edge.waveform, shape.waveform);
+        if (shape.widest_edge.empty() || difference > shape.largest_difference) {
+            shape.largest_difference = difference;
+            shape.widest_edge = edge.name;
+        }
+    }
+    return shape;
+}
+
+void check_fanout_stage(const ChainResult& result, const std::string& context)
+{
+    const StageResult& first = result.stages.front();
+    const std::vector<std::string> four(4, std::string(kChainEndCell) + "/" + kEndInput);
+    if (first.cell != kChainEndCell || first.input != kEndInput || first.output != kEndOutput ||
+        first.load.pins != four)
+        throw Error(fmt::format("{}: first stage is {} {} to {} loaded by {}, not an {} driving four {} inputs",
+                                context, first.cell, first.input, first.output, fmt::join(first.load.pins, ", "),
+                                kChainEndCell, kChainEndCell));
+}
+
+}  // namespace
+
+Shapes chain_shapes(const std::vector<ChainResult>& results, const ChainCorner& corner)
+{
+    const Thresholds& thresholds = corner.setup.thresholds;
+    const double vdd = corner.setup.conditions.vdd;
+    const std::vector<double>& shares = calibration_shares();
+    const std::string context = "net shapes at " + corner.setup.name;
+    if (results.empty())
+        throw Error(context + ": no chain results");
+
+    Shapes shapes;
+    shapes.corner = corner.setup.name;
+    std::set<std::string> seen;
+    bool fanout_found = false;
+    std::vector<Waveform> stage_means;
+    std::vector<Contribution> all_edges;
+
+    for (const auto& result : results) {
+        if (result.corner != corner.setup.name)
+            throw Error(fmt::format("{}: chain {} ran at {}", context, result.chain, result.corner));
+        if (!seen.insert(result.chain).second)
+            throw Error(fmt::format("{}: chain {} is given twice", context, result.chain));
+        if (result.stages.empty())
+            throw Error(fmt::format("{}: chain {} has no stage", context, result.chain));
+
+        for (size_t k = 0; k < result.stages.size(); ++k) {
+            const StageResult& stage = result.stages[k];
+            const std::string where = fmt::format("{} stage {}", result.chain, k + 1);
+
+            // output rise and fall of the stage
+            if (stage.edges[0].output_net.rises == stage.edges[1].output_net.rises)
+                throw Error(fmt::format("{}: {}: both output edges {}", context, where,
+                                        edge_word(stage.edges[0].output_net.rises)));
+            std::vector<Contribution> pair;
+            for (int edge = 0; edge < 2; ++edge) {
+                const NetSamples& net = stage.edges[edge].output_net;
+                try {
+                    pair.push_back({fmt::format("{} output {}", where, edge_word(net.rises)),
+                                    net_shape(stage, edge, vdd, thresholds, shares)});
+                } catch (const Error& error) {
+                    throw Error(fmt::format("{}: {}: {}", context, where, error.what()));
+                }
+            }
+            if (!stage.edges[0].output_net.rises)
+                std::swap(pair[0], pair[1]);
+            Waveform mean = average(pair[0].waveform, pair[1].waveform, thresholds);
+
+            if (result.chain == kFanoutChain && k == 0) {
+                check_fanout_stage(result, context + ": " + result.chain);
+                shapes.fanout_of_four = shape_of(mean, pair);
+                fanout_found = true;
+            }
+            stage_means.push_back(std::move(mean));
+            all_edges.insert(all_edges.end(), pair.begin(), pair.end());
+        }
+    }
+    if (!fanout_found)
+        throw Error(fmt::format("{}: no result of {}", context, kFanoutChain));
+
+    shapes.own_nets = shape_of(mean_shape(stage_means, thresholds), all_edges);
+    return shapes;
 }
 
 }  // namespace dapath::calibrate

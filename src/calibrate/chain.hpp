@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include "calibrate/waveform.hpp"
 #include "characterise/shard.hpp"
 #include "common/error.hpp"
 #include "spice/models.hpp"
@@ -138,6 +139,14 @@ struct Load {
 // own kit arc.
 std::vector<Load> stage_loads(const Chain& chain, const ChainCorner& corner);
 
+// A net through one source edge's window, as ngspice stepped it. Times count
+// from the start of the source edge.
+struct NetSamples {
+    std::vector<double> times;  // seconds
+    std::vector<double> volts;
+    bool rises = false;
+};
+
 // One input edge of a stage. Arrivals count from the start of the source
 // edge that caused it, and the final levels are taken at the end of that
 // edge's window.
@@ -152,6 +161,7 @@ struct StageEdge {
     double output_arrival = 0.0;
     double input_final = 0.0;   // volts
     double output_final = 0.0;
+    NetSamples output_net;      // final run only
 };
 
 struct StageResult {
@@ -194,9 +204,44 @@ std::string chain_deck(const Chain& chain);
 std::string prepare_chain_run(const std::string& run_dir, const Chain& chain);
 
 // Switches the session to the corner and simulates the chain through one
-// rising and one falling source edge. A failed or missing measurement, a
-// result line off the corner's supply or temperature and a node that does
-// not settle are errors.
+// rising and one falling source edge, then reads back every stage's output
+// net of the final run. A failed or missing measurement, a result line off
+// the corner's supply or temperature, a node that does not settle and a
+// sample line that is missing, short or garbled are errors.
 ChainResult run_chain(const Chain& chain, const ChainCorner& corner, spice::Simulator& session);
+
+// ---------------------------------------------------------------------------
+// net shapes
+// ---------------------------------------------------------------------------
+
+// first stage an sg13g2_inv_1 driving four sg13g2_inv_1 inputs
+constexpr const char* kFanoutChain = "chain_fanout";
+
+// shares of every net shape, 0.001 to 0.995 with the 20, 50 and 80% points
+const std::vector<double>& calibration_shares();
+
+// Normalised shape of a stage's output net under one input edge ([0] input
+// rising), through from_samples().
+Waveform net_shape(const StageResult& stage, int edge, double vdd, const characterise::Thresholds& thresholds,
+                   const std::vector<double>& shares);
+
+struct Shape {
+    Waveform waveform;
+    double largest_difference = 0.0;  // of any contributing edge, in the waveform's time unit
+    std::string widest_edge;          // the edge that differs most
+    int edges = 0;
+};
+
+struct Shapes {
+    std::string corner;
+    Shape fanout_of_four;  // rise and fall of chain_fanout's first stage
+    Shape own_nets;        // each stage's rise and fall averaged, then the stages
+};
+
+// Both candidate shapes from one result of each chain at the corner. A
+// result from another corner, a chain given twice, no chain_fanout result
+// or a chain_fanout whose first stage is not the fanout-of-4 inverter, and
+// a net that from_samples() refuses are errors.
+Shapes chain_shapes(const std::vector<ChainResult>& results, const ChainCorner& corner);
 
 }  // namespace dapath::calibrate

@@ -22,6 +22,7 @@ namespace dapath::calibrate {
 namespace fs = std::filesystem;
 
 using characterise::Conditions;
+using characterise::InputShape;
 using characterise::PointRequest;
 using characterise::PointResult;
 using characterise::Timing;
@@ -180,9 +181,10 @@ using characterise::side_source;
 class Emulator {
 public:
     Emulator(const Chain& chain, const ChainCorner& corner, const ChainResult& whole, const PinCaps& pins,
-             const std::string& run_dir, const characterise::SimulatorOpener& open)
+             const std::string& run_dir, const characterise::SimulatorOpener& open,
+             const std::optional<Waveform>& waveform)
         : chain_(chain), corner_(corner), whole_(whole), pins_(pins), run_dir_(run_dir), open_(open),
-          context_(chain.name + " at " + corner.setup.name)
+          context_(chain.name + " at " + corner.setup.name), shape_(input_shape(waveform))
     {
     }
 
@@ -196,13 +198,32 @@ private:
     const std::string& run_dir_;
     const characterise::SimulatorOpener& open_;
     const std::string context_;
+    const std::optional<InputShape> shape_;
     std::map<std::string, std::unique_ptr<spice::Simulator>> sessions_;
 
+    std::optional<InputShape> input_shape(const std::optional<Waveform>& waveform) const;
     void check_whole() const;
     spice::Simulator& session(const Stage& stage);
     double lumped_load(size_t k, bool output_rises) const;
     PointResult point(size_t k, int edge, double slew, double load);
 };
+
+std::optional<InputShape> Emulator::input_shape(const std::optional<Waveform>& waveform) const
+{
+    if (!waveform)
+        return std::nullopt;
+    const Thresholds& thresholds = corner_.setup.thresholds;
+    try {
+        validate(*waveform, thresholds);
+    } catch (const Error& error) {
+        throw Error(context_ + ": input " + error.what());
+    }
+    InputShape shape;
+    shape.thresholds = thresholds;
+    for (size_t index = 0; index < waveform->times.size(); ++index)
+        shape.points.emplace_back(waveform->times[index], waveform->shares[index]);
+    return shape;
+}
 
 void Emulator::check_whole() const
 {
@@ -278,18 +299,23 @@ PointResult Emulator::point(size_t k, int edge, double slew, double load)
     request.slew = slew;
     request.load = load;
     request.output_rises_first = measured.edges[0].output_rises;
+    request.shape = shape_;
 
-    // step and windows from the stage's own values in the whole chain
+    // Step and windows come from the stage's own values in the whole chain.
+    // A shaped edge outlasts the ramp of its slew, so each window starts
+    // from the whole edge.
     PointResult expected;
     for (int side = 0; side < 2; ++side) {
         expected.delay[side] = measured.edges[side].delay;
         expected.slew[side] = measured.edges[side].output_slew;
     }
     const double ramp = characterise::ramp_time(slew, setup.thresholds);
+    const double rise_edge = characterise::edge_time(request, setup.thresholds, true);
+    const double fall_edge = characterise::edge_time(request, setup.thresholds, false);
     Timing timing;
     timing.max_step = characterise::step_for(ramp, expected);
-    timing.settle_rise = ramp + 2.0 * (std::max(expected.delay[0], 0.0) + 4 * expected.slew[0]) + kWindowMargin;
-    timing.settle_fall = ramp + 2.0 * (std::max(expected.delay[1], 0.0) + 4 * expected.slew[1]) + kWindowMargin;
+    timing.settle_rise = rise_edge + 2.0 * (std::max(expected.delay[0], 0.0) + 4 * expected.slew[0]) + kWindowMargin;
+    timing.settle_fall = fall_edge + 2.0 * (std::max(expected.delay[1], 0.0) + 4 * expected.slew[1]) + kWindowMargin;
     request.timing = timing;
 
     std::vector<std::string> commands;
@@ -360,9 +386,10 @@ Emulation Emulator::run()
 }  // namespace
 
 Emulation emulate_chain(const Chain& chain, const ChainCorner& corner, const ChainResult& whole, const PinCaps& pins,
-                        const std::string& run_dir, const characterise::SimulatorOpener& open)
+                        const std::string& run_dir, const characterise::SimulatorOpener& open,
+                        const std::optional<Waveform>& waveform)
 {
-    Emulator emulator(chain, corner, whole, pins, run_dir, open);
+    Emulator emulator(chain, corner, whole, pins, run_dir, open, waveform);
     return emulator.run();
 }
 

@@ -4,10 +4,12 @@
 #pragma once
 
 #include "calibrate/chain.hpp"
+#include "calibrate/waveform.hpp"
 #include "characterise/shard.hpp"
 #include "common/error.hpp"
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -90,16 +92,19 @@ struct Emulation {
     std::vector<EmulatedStage> stages;
 };
 
-// Drives every stage of the chain alone with a straight ramp at its
-// propagated slew into its lumped load, one arc deck a cell and pin pair
-// under folders of run_dir. The first stage takes the input slew measured
-// in the whole chain, because its driver is not judged. A chain run that
-// does not match the chain, a load pin without capacitance, and a point
-// that fails a measurement, does not settle or is off the corner are
-// errors naming the stage and edge.
+// Drives every stage of the chain alone at its propagated slew into its
+// lumped load, one arc deck a cell and pin pair under folders of run_dir.
+// The input is the waveform stretched to that slew, or a straight ramp
+// without one. The first stage takes the input slew measured in the whole
+// chain, because its driver is not judged. A waveform that fails
+// validate() at the corner's thresholds, a chain run that does not match
+// the chain, a load pin without capacitance, and a point that fails a
+// measurement, does not settle or is off the corner are errors, the last
+// three naming the stage and edge.
 Emulation emulate_chain(const Chain& chain, const ChainCorner& corner, const ChainResult& whole,
                         const PinCaps& pins, const std::string& run_dir,
-                        const characterise::SimulatorOpener& open);
+                        const characterise::SimulatorOpener& open,
+                        const std::optional<Waveform>& waveform = std::nullopt);
 
 // Stage and edge of the largest error over allowance, and of the largest
 // percent by size, the first of equals.

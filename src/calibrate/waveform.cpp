@@ -353,24 +353,12 @@ std::vector<std::pair<double, double>> stretch(const Waveform& waveform, double 
     if (!(std::isfinite(vdd) && vdd > 0))
         throw Error(fmt::format("supply {} V is not a positive number", vdd));
 
-    // The end points are moved onto the rails, and the window is measured
-    // after the move, so that a threshold in the first or last segment still
-    // gives the exact slew.
-    std::vector<double> shares = waveform.shares;
-    shares.front() = 0.0;
-    shares.back() = 1.0;
-    const Levels levels = rising ? rising_levels(thresholds) : falling_levels(thresholds);
-    const double window =
-        interpolate(waveform.times, shares, levels.upper) - interpolate(waveform.times, shares, levels.lower);
-    const double scale = slew * thresholds.slew_derate / window;
-
-    std::vector<std::pair<double, double>> points;
-    for (size_t index = 0; index < shares.size(); ++index) {
-        const double time = start + (waveform.times[index] - waveform.times.front()) * scale;
-        const double volts = rising ? vdd * shares[index] : vdd * (1.0 - shares[index]);
-        points.emplace_back(time, volts);
-    }
-    return points;
+    // one rule for points and calibration
+    characterise::InputShape shape;
+    shape.thresholds = thresholds;
+    for (size_t index = 0; index < waveform.times.size(); ++index)
+        shape.points.emplace_back(waveform.times[index], waveform.shares[index]);
+    return characterise::shaped_edge(shape, slew, start, vdd, rising, thresholds);
 }
 
 // ---------------------------------------------------------------------------

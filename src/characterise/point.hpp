@@ -5,7 +5,9 @@
 
 #include "common/error.hpp"
 
+#include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace dapath::characterise {
@@ -37,8 +39,15 @@ struct Conditions {
 // step and settling windows, in seconds
 struct Timing {
     double max_step = 1e-12;
-    double settle_rise = 1e-9;   // from the start of the rising input ramp
-    double settle_fall = 1e-9;   // from the start of the falling input ramp
+    double settle_rise = 1e-9;   // from the start of the rising input edge
+    double settle_fall = 1e-9;   // from the start of the falling input edge
+};
+
+// A normalised rising edge as (time, share) pairs, the list that
+// calibrate::Waveform holds, with the thresholds it was normalised at.
+struct InputShape {
+    std::vector<std::pair<double, double>> points;
+    Thresholds thresholds;
 };
 
 struct PointRequest {
@@ -49,6 +58,7 @@ struct PointRequest {
     double load = 0.0;           // farads
     bool output_rises_first = false;  // the output edge that a rising input gives
     Timing timing;
+    std::optional<InputShape> shape;  // straight ramp when empty
 };
 
 // Edge 0 follows the rising input and edge 1 the falling input. Every value
@@ -67,7 +77,19 @@ struct PointResult {
 // full ramp time of an index slew
 double ramp_time(double slew, const Thresholds& thresholds);
 
-// commands of one point, ending in `destroy all`
+// PWL points (seconds, volts) of one shaped edge from `start`. The time
+// between the edge's slew thresholds is slew times the slew derate, as in
+// ramp_time(), and the ends lie on the rails. Throws for a shape that does
+// not rise strictly, misses a threshold or was normalised at other
+// thresholds.
+std::vector<std::pair<double, double>> shaped_edge(const InputShape& shape, double slew, double start, double vdd,
+                                                   bool rising, const Thresholds& thresholds);
+
+// time from the start of an input edge to its end, ramp_time() without a shape
+double edge_time(const PointRequest& request, const Thresholds& thresholds, bool rising);
+
+// Commands of one point, ending in `destroy all`. Each settle window counts
+// from the start of its input edge and must hold the whole edge.
 std::vector<std::string> point_commands(const PointRequest& request, const Thresholds& thresholds,
                                         const Conditions& conditions);
 
