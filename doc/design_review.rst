@@ -179,16 +179,19 @@ characterisation report under ``reports/``.
      - Each fault command runs one corner and only what its catch needs.
      - The one fault planted so far builds the patched copy and runs
        ``dapath corners`` on one supply family. signoff's ``faults`` check
-       took 73 s on 8 cores and 90 s under ``taskset -c 0,1``, both
-       copies included.
+       took 199 s on 8 cores and 192 s under ``taskset -c 0,1``, both
+       copies included, in the runs of commit ``00030c3``.
    * - B4
      - serious
      - Whole CI came to about 247 minutes on 2 cores.
      - CI rebuilds a fixed sample and compares it with the committed
        library of record.
-     - Whole CI on a fresh clone: 145 s on 8 cores and 267 s under
-       ``taskset -c 0,1``, with the Debian packages installed (the
-       characterisation report under ``reports/``).
+     - Whole CI on a fresh clone of commit ``00030c3`` under
+       ``taskset -c 0,1``: 1,468 s (24.5 minutes), with the Debian packages
+       installed (the characterisation report under ``reports/``). The
+       sample leaves sg13g2_a221oi_1 out at typ_1p20V_25C, a fixed list in
+       ``dapath.toml``, because its 2,091 core-seconds would add about 17
+       minutes.
    * - B5
      - minor
      - Kept plots grow a constraint shard to 8 GB.

@@ -177,7 +177,8 @@ def main():
         label, _, seconds = item.rpartition("=")
         lines.append(f"| {label} | {float(seconds):.0f} | {float(seconds) / 60:.1f} |")
     lines.append("")
-    lines.append("The budget is 60 minutes on 2 cores, so the sample of `dapath.toml` is not shrunk.")
+    lines.append("The budget is 60 minutes on 2 cores. The fixed list under `[sample]` in `dapath.toml` says "
+                 "which cells CI rebuilds, and its comment says what was left out for the budget.")
     lines.append("")
 
     with open(arguments.out, "w") as handle:

@@ -9,7 +9,7 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 | command | state | reads | writes |
 |---|---|---|---|
 | `dapath corners` | built | the six kit Liberty headers, `cornerMOSlv.lib` | `build/corners/pairing.csv`, `idsat.csv` |
-| `dapath calibrate` | not built | pairing, kit cell netlist, calibration chains | input waveform and capacitance definition |
+| `dapath calibrate` | partly built | pairing, kit cell netlist, calibration chains, pin capacitance of record | `build/calibrate/` stage errors and ranking of the candidates measured so far |
 | `dapath characterise` | built | pairing, kit cell netlist, kit arc lists and index grids, cell LEF | `build/lib/CORNER/*.lib`, one file a cell in `cells/` |
 | `dapath place` | not built | own design, kit LEFs | placed netlist, placement SPEF |
 | `dapath paths` | not built | placed design, SPEF, Liberty | path decks and ngspice arrivals |
@@ -32,7 +32,11 @@ The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates,
 
 Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge less leakage and, where the output rises, the load's CV². The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 71 of 90 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
-### 1.3 Library of record
+### 1.3 Calibration
+
+`dapath calibrate` runs the calibration set of `tests/cases/calibration/` (the project's own chains of kit cells, with lumped net capacitances, a fanout-of-4 net, a 50 um Metal2 net whose capacitance per um is read from the technology LEF, and an sg13g2_inv_1 at its top load index) at every corner. Each chain is simulated whole in one ngspice session, and each judged stage is then simulated alone as OpenSTA with exact tables would see it: driven by its propagated slew into its lumped load, the wire plus the pin capacitance of the library of record. A stage error is divided by its allowance, the larger of 10% of the stage's chain delay and 2 ps. Three waveforms are measured so far, each with charge over swing: the straight ramp, the normalised output of the chain's sg13g2_inv_1 fanout-of-4 net, and the mean normalised shape of every judged net of the chains, both shapes made at each corner from that corner's runs. `reports/calibration.md` gives each candidate's worst and median stage error per corner and ranks them by the worst stage error over its allowance at any corner, path error second. In run `20261220T020837Z-380161b` the straight ramp ranks first (worst 1.89 of the allowance, at chain_fanout's fanout-of-4 inverter), and both shapes do worse (2.85 and 3.04), because charge over swing overstates the load that a pin presents by its driver's 50% point and a shaped input slows the stage further. The delay-equivalent capacitances, the choice written to `lib/input_model.toml` and the deck engine driven by it stand on `signoff/pending`. The normalised waveform type, the reader and writer of `lib/input_model.toml` and the Liberty `normalized_driver_waveform` group are built and tested. OpenSTA 3.1.0 reads the waveform group and applies it only where it writes SPICE (`write_path_spice`), never in its NLDM delays, and only through each input pin's `driver_waveform_rise` and `driver_waveform_fall`.
+
+### 1.4 Library of record
 
 `lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is every combinational cell at typ_1p20V_25C but sg13g2_a221oi_1, whose 5,532 transients there took 2,091 core-seconds in the record run, 17 more minutes of CI on 2 cores, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. signoff's `arcs` check still simulates a221oi_1's committed tables afresh at every corner.
 
@@ -40,7 +44,7 @@ Pin capacitance is the input source's charge over the swing. Leakage is the powe
 
 Delays are kept as measured, negative ones included. A negative delay occurs where a large input slew meets a small load and a strong output stage, so the output crosses its 50% level before the slow input reaches its own, as for sg13g2_nand2_1 A to Y `cell_rise` at fast_1p65V_m40C with 2.5074 ns and 0.001 pF (-11.2 ps).
 
-### 1.4 Coverage
+### 1.5 Coverage
 
 The table below gives what the library of record holds, from run `20261220T003139Z-9f428b8` and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error against the kit's tables, judged by signoff per corner over every cell, lies between 2.69% (slow_1p35V_125C) and 3.49% (fast_1p32V_m40C), with the bound at 25%.
 
@@ -63,7 +67,7 @@ These two commands are all that a fresh Debian machine with the kit and tools ne
     scripts/run
     scripts/test
 
-Both install the Debian packages of section 4 that are missing (one `apt-get update`, then only what is missing) and build into `build/cmake/`. `scripts/run --record` also makes the library of record of section 1.3. The commands take `--config FILE`, `-j N` and `--corners LIST`. `-j` takes at least 1 (one worker a core when not given), and `--corners` takes only corners of the configuration, each once. In `dapath.toml`, `unseen_points` is at least 5 and `halving_every` lies between 1 and 10, because both are counts of the specification, and every key must be given with its type. `dapath characterise --jobs-file FILE` writes one shell command a shard for GNU parallel or a job array, and `--collect` then reads the run folders.
+Both install the Debian packages of section 4 that are missing (one `apt-get update`, then only what is missing) and build into `build/cmake/`. `scripts/run --record` also makes the library of record of section 1.4. The commands take `--config FILE`, `-j N` and `--corners LIST`. `-j` takes at least 1 (one worker a core when not given), and `--corners` takes only corners of the configuration, each once. In `dapath.toml`, `unseen_points` is at least 5 and `halving_every` lies between 1 and 10, because both are counts of the specification, and every key must be given with its type. `dapath characterise --jobs-file FILE` writes one shell command a shard for GNU parallel or a job array, and `--collect` then reads the run folders.
 
 ## 3 Sign-off
 
