@@ -5,6 +5,7 @@
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "direct.hpp"
+#include "chains.hpp"
 #include "helpers.hpp"
 #include "spice/models.hpp"
 #include "spice/session.hpp"
@@ -25,6 +26,8 @@ using namespace dapath;
 using namespace dapath::calibrate;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
+using dapath::test_helpers::named;
+using dapath::test_helpers::typical;
 
 namespace fs = std::filesystem;
 
@@ -34,20 +37,6 @@ const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/calibration";
 
 std::string faulty(const std::string& name) { return kCases + "/faulty/" + name + ".toml"; }
 std::string lef_case(const std::string& name) { return kCases + "/lef/" + name + ".lef"; }
-
-const Chain& named(const std::vector<Chain>& chains, const std::string& name)
-{
-    for (const auto& chain : chains)
-        if (chain.name == name)
-            return chain;
-    throw Error("no chain " + name);
-}
-
-ChainCorner typical(const std::vector<Chain>& chains)
-{
-    auto sections = spice::read_model_sections(kit::corner_models());
-    return chain_corner("typ_1p20V_25C", sections.at("mos_tt"), chains);
-}
 
 std::string run_folder(const std::string& name)
 {

@@ -5,6 +5,7 @@
 #include "calibrate/emulate.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
+#include "chains.hpp"
 #include "helpers.hpp"
 #include "replay.hpp"
 #include "spice/models.hpp"
@@ -27,6 +28,8 @@ using namespace dapath;
 using namespace dapath::calibrate;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
+using dapath::test_helpers::named;
+using dapath::test_helpers::typical;
 using dapath::test_helpers::FakeNgspice;
 using dapath::test_helpers::Request;
 
@@ -39,20 +42,6 @@ const std::string kCases  = std::string(DAPATH_TEST_DIR) + "/cases/emulate";
 const characterise::Conditions kTypical{1.2, 25};
 
 std::string case_file(const std::string& name) { return kCases + "/" + name + ".lib"; }
-
-const Chain& named(const std::vector<Chain>& chains, const std::string& name)
-{
-    for (const auto& chain : chains)
-        if (chain.name == name)
-            return chain;
-    throw Error("no chain " + name);
-}
-
-ChainCorner typical(const std::vector<Chain>& chains)
-{
-    auto sections = spice::read_model_sections(kit::corner_models());
-    return chain_corner("typ_1p20V_25C", sections.at("mos_tt"), chains);
-}
 
 std::string run_folder(const std::string& name)
 {

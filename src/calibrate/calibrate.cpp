@@ -103,15 +103,6 @@ json result_of(const Task& task)
     }
 }
 
-int usable_cores()
-{
-    cpu_set_t set;
-    CPU_ZERO(&set);
-    if (sched_getaffinity(0, sizeof set, &set) == 0)
-        return std::max(1, CPU_COUNT(&set));
-    return int(std::max(1u, std::thread::hardware_concurrency()));
-}
-
 json edge_json(const EmulatedEdge& edge)
 {
     return {{"input_rises", edge.input_rises}, {"output_rises", edge.output_rises},

@@ -5,6 +5,7 @@
 #include "characterise/characterise.hpp"
 #include "characterise/function.hpp"
 #include "characterise/point.hpp"
+#include "common/config.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
@@ -370,14 +371,7 @@ bool plain_name(const std::string& name)
 Chain read_chain_with(const std::string& path, const std::string& tech_lef, const Ports& ports,
                       std::map<std::string, LayerCapacitance>& layers)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::ostringstream message;
-        message << path << ":" << error.source().begin.line << ": " << error.description();
-        throw Error(message.str());
-    }
+    toml::table root = read_toml(path);
 
     Chain chain;
     chain.file = path;

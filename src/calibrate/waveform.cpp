@@ -2,6 +2,7 @@
 // waveform.cpp  normalised input waveform and its committed file
 // ---------------------------------------------------------------------------
 #include "calibrate/waveform.hpp"
+#include "common/config.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 
@@ -420,14 +421,7 @@ InputModel read_input_model(const std::string& path, const Thresholds& threshold
     if (!std::filesystem::is_regular_file(path))
         throw Error(path + ": input model file is missing");
 
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::ostringstream message;
-        message << path << ":" << error.source().begin.line << ": " << error.description();
-        throw Error(message.str());
-    }
+    toml::table root = read_toml(path);
 
     // top level
     InputModel model;

@@ -225,15 +225,6 @@ Plan plan(const Options& options, const std::vector<std::string>& corners,
 // workers
 // ---------------------------------------------------------------------------
 
-int usable_cores()
-{
-    // the affinity mask, so that taskset and CI limits are obeyed
-    cpu_set_t set;
-    CPU_ZERO(&set);
-    if (sched_getaffinity(0, sizeof set, &set) == 0)
-        return std::max(1, CPU_COUNT(&set));
-    return int(std::max(1u, std::thread::hardware_concurrency()));
-}
 
 std::string self_path()
 {

@@ -7,7 +7,9 @@
 #include <algorithm>
 #include <charconv>
 #include <limits>
+#include <sched.h>
 #include <set>
+#include <thread>
 #include <sstream>
 #include <toml++/toml.hpp>
 
@@ -84,20 +86,24 @@ int64_t whole_number(const toml::table& table, const std::string& key, int64_t l
 
 }  // namespace
 
+toml::table read_toml(const std::string& path)
+{
+    try {
+        return toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        std::ostringstream message;
+        message << path << ":" << error.source().begin.line << ": " << error.description();
+        throw Error(message.str());
+    }
+}
+
 // ---------------------------------------------------------------------------
 // dapath.toml
 // ---------------------------------------------------------------------------
 
 Config read_config(const std::string& path)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::ostringstream message;
-        message << path << ":" << error.source().begin.line << ": " << error.description();
-        throw Error(message.str());
-    }
+    toml::table root = read_toml(path);
 
     Config config;
     config.path = path;
@@ -166,6 +172,16 @@ std::vector<std::string> select_corners(const Config& config, const std::optiona
             return chosen;
         start = comma + 1;
     }
+}
+
+int usable_cores()
+{
+    // the affinity mask, so that taskset and CI limits are obeyed
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) == 0)
+        return std::max(1, CPU_COUNT(&set));
+    return int(std::max(1u, std::thread::hardware_concurrency()));
 }
 
 int select_jobs(const std::optional<std::string>& jobs)

@@ -7,6 +7,7 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <toml++/toml.hpp>
 #include <vector>
 
 namespace dapath {
@@ -22,6 +23,9 @@ struct Config {
     std::string build_dir = "build";
 };
 
+// a TOML file, a syntax error named by file and line
+toml::table read_toml(const std::string& path);
+
 // Every key is required with its type. A [sample] corner or cell must also
 // stand in corners or characterise.cells.
 Config read_config(const std::string& path);
@@ -32,6 +36,9 @@ Config read_config(const std::string& path);
 
 // --corners: the configuration's corners when not given, each name once
 std::vector<std::string> select_corners(const Config& config, const std::optional<std::string>& list);
+
+// cores this process may run on
+int usable_cores();
 
 // -j: 0 when not given, which means one worker a usable core
 int select_jobs(const std::optional<std::string>& jobs);

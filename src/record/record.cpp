@@ -2,6 +2,7 @@
 // record.cpp  library of record from a complete run
 // ---------------------------------------------------------------------------
 #include "record/record.hpp"
+#include "common/config.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/folders.hpp"
@@ -23,15 +24,6 @@ namespace fs = std::filesystem;
 using nlohmann::json;
 
 namespace {
-
-toml::table parse_toml(const std::string& path)
-{
-    try {
-        return toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw Error(fmt::format("{}:{}: {}", path, error.source().begin.line, error.description()));
-    }
-}
 
 std::vector<std::string> names_in(const toml::array* array, const std::string& where)
 {
@@ -57,8 +49,8 @@ struct Scope {
 Scope read_scope(const Sources& sources)
 {
     Scope scope;
-    scope.corners = names_in(parse_toml(sources.limits)["corner"].as_array(), sources.limits + ": [[corner]]");
-    scope.cells = names_in(parse_toml(sources.signoff)["library"]["cells"].as_array(),
+    scope.corners = names_in(read_toml(sources.limits)["corner"].as_array(), sources.limits + ": [[corner]]");
+    scope.cells = names_in(read_toml(sources.signoff)["library"]["cells"].as_array(),
                            sources.signoff + ": [library] cells");
 
     std::ifstream in(sources.pending);
