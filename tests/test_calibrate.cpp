@@ -65,7 +65,7 @@ TEST(CalibrateCommand, EveryCandidateGivesEveryStageEdge)
     size_t edges = 0;
     for (const auto& chain : run.results.at("chains")) {
         ASSERT_TRUE(chain.at("ok").get<bool>()) << chain.dump(1);
-        ASSERT_EQ(chain.at("candidates").size(), 3u);
+        ASSERT_EQ(chain.at("candidates").size(), 9u);
         for (const auto& candidate : chain.at("candidates")) {
             ASSERT_TRUE(candidate.at("ok").get<bool>()) << candidate.dump(1);
             edges += 2 * candidate.at("stages").size();
@@ -76,8 +76,10 @@ TEST(CalibrateCommand, EveryCandidateGivesEveryStageEdge)
         rows += c == '\n';
     EXPECT_EQ(rows, 2 + edges);
     for (const char* waveform : {"straight ramp", "inv_1 fanout-of-4 net", "chains' own nets"})
-        EXPECT_TRUE(contains(run.report, fmt::format("| {} | charge over swing | typ_1p20V_25C |", waveform)))
-            << run.report;
+        for (const char* capacitance :
+             {"charge over swing", "delay-equivalent", "mean of delay- and slew-equivalent"})
+            EXPECT_TRUE(contains(run.report, fmt::format("| {} | {} | typ_1p20V_25C |", waveform, capacitance)))
+                << run.report;
     EXPECT_TRUE(contains(run.report, "| 1 | ")) << run.report;
 }
 

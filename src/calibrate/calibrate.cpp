@@ -2,6 +2,7 @@
 // calibrate.cpp  calibration chains against stages driven alone
 // ---------------------------------------------------------------------------
 #include "calibrate/calibrate.hpp"
+#include "calibrate/capacitance.hpp"
 #include "calibrate/chain.hpp"
 #include "calibrate/emulate.hpp"
 #include "characterise/characterise.hpp"
@@ -32,10 +33,32 @@ using nlohmann::json;
 
 namespace {
 
-// Waveforms tried, each with charge over swing, the only capacitance
-// definition measured so far. The first is the pair in force.
-const std::vector<std::string> kCandidates = {"straight ramp", "inv_1 fanout-of-4 net", "chains' own nets"};
-constexpr const char* kCapacitance = "charge over swing";
+// Waveforms and capacitance definitions tried, every pairing of the two.
+// The first of each is the pair in force.
+const std::vector<std::string> kWaveforms = {"straight ramp", "inv_1 fanout-of-4 net", "chains' own nets"};
+const std::vector<std::string> kCapacitances = {"charge over swing", "delay-equivalent",
+                                                "mean of delay- and slew-equivalent"};
+
+json caps_json(const PinCaps& caps)
+{
+    json out = json::object();
+    for (const auto& [pin, value] : caps)
+        out[pin] = {value.rise, value.fall};
+    return out;
+}
+
+PinCaps caps_from(const json& in, const std::string& where)
+{
+    PinCaps caps;
+    for (const auto& [pin, value] : in.items()) {
+        PinCapacitance capacitance;
+        capacitance.rise = value.at(0);
+        capacitance.fall = value.at(1);
+        capacitance.where.file = where;
+        caps[pin] = capacitance;
+    }
+    return caps;
+}
 
 struct Task {
     const Chain* chain = nullptr;  // none for the shapes of a whole corner
@@ -51,6 +74,21 @@ Waveform waveform_from(const json& in)
     waveform.times = in.at("times").get<std::vector<double>>();
     waveform.shares = in.at("shares").get<std::vector<double>>();
     return waveform;
+}
+
+struct Candidate {
+    std::string waveform;
+    std::string capacitance;
+    std::string key() const { return waveform + " / " + capacitance; }
+};
+
+std::vector<Candidate> all_candidates()
+{
+    std::vector<Candidate> list;
+    for (const auto& waveform : kWaveforms)
+        for (const auto& capacitance : kCapacitances)
+            list.push_back({waveform, capacitance});
+    return list;
 }
 
 // Runs `work` for every task in a child process of its own, `jobs` at a
@@ -113,8 +151,10 @@ json edge_json(const EmulatedEdge& edge)
             {"over_allowance", edge.error.over_allowance}};
 }
 
-// Both candidate shapes of one corner, from every chain run whole
-json run_shapes(const Task& task, const std::vector<Chain>& chains, const ChainCorner& corner)
+// Both candidate shapes and the equivalent capacitances of one corner, from
+// every chain run whole
+json run_shapes(const Task& task, const std::vector<Chain>& chains, const ChainCorner& corner,
+                const std::string& library)
 {
     std::vector<ChainResult> results;
     for (const auto& chain : chains) {
@@ -124,18 +164,33 @@ json run_shapes(const Task& task, const std::vector<Chain>& chains, const ChainC
         results.push_back(run_chain(chain, corner, session));
     }
     Shapes shapes = chain_shapes(results, corner);
+
+    std::vector<std::string> pins;
+    for (const auto& result : results)
+        for (const auto& pin : load_pins(result))
+            if (std::find(pins.begin(), pins.end(), pin) == pins.end())
+                pins.push_back(pin);
+    PinCaps record = read_pin_caps(record_liberty(library, task.corner), corner.setup.conditions, pins);
+    auto measured = equivalent_pins(pins, record, corner, task.dir + "/pins",
+                                    [](const std::string& dir, const std::string& name) {
+                                        return std::make_unique<spice::Session>(dir, name);
+                                    });
     auto shape_json = [](const Shape& shape) {
         return json{{"waveform", waveform_json(shape.waveform)},
                     {"largest_difference", shape.largest_difference},
                     {"widest_edge", shape.widest_edge},
                     {"edges", shape.edges}};
     };
-    return {{"ok", true}, {"fanout_of_four", shape_json(shapes.fanout_of_four)}, {"own_nets", shape_json(shapes.own_nets)}};
+    return {{"ok", true},
+            {"fanout_of_four", shape_json(shapes.fanout_of_four)},
+            {"own_nets", shape_json(shapes.own_nets)},
+            {"delay_equivalent", caps_json(equivalent_caps(measured, Definition::delay_equivalent))},
+            {"delay_slew_mean", caps_json(equivalent_caps(measured, Definition::delay_slew_mean))}};
 }
 
 // One chain at one corner: whole, then alone under every candidate
 json run_task(const Task& task, const ChainCorner& corner, const std::string& library,
-              const std::vector<std::optional<Waveform>>& waveforms)
+              const std::vector<std::optional<Waveform>>& waveforms, const std::vector<PinCaps>& equivalent)
 {
     std::string deck = prepare_chain_run(task.dir + "/chain", *task.chain);
     ChainResult whole;
@@ -143,37 +198,40 @@ json run_task(const Task& task, const ChainCorner& corner, const std::string& li
         spice::Session session(task.dir + "/chain", deck);
         whole = run_chain(*task.chain, corner, session);
     }
-    PinCaps pins = read_pin_caps(record_liberty(library, task.corner), corner.setup.conditions, load_pins(whole));
+    std::vector<PinCaps> caps = {
+        read_pin_caps(record_liberty(library, task.corner), corner.setup.conditions, load_pins(whole))};
+    caps.insert(caps.end(), equivalent.begin(), equivalent.end());
 
     json candidates = json::array();
-    for (size_t candidate = 0; candidate < waveforms.size(); ++candidate) {
-        json entry = {{"candidate", kCandidates[candidate]}};
-        try {
-            Emulation alone = emulate_chain(*task.chain, corner, whole, pins,
-                                            task.dir + "/alone_" + std::to_string(candidate),
-                                            [](const std::string& dir, const std::string& name) {
-                                                return std::make_unique<spice::Session>(dir, name);
-                                            },
-                                            waveforms[candidate]);
-            json stages = json::array();
-            for (const auto& stage : alone.stages)
-                stages.push_back({{"cell", stage.cell}, {"input", stage.input}, {"output", stage.output},
-                                  {"edges", {edge_json(stage.edges[0]), edge_json(stage.edges[1])}}});
+    for (size_t waveform = 0; waveform < waveforms.size(); ++waveform)
+        for (size_t capacitance = 0; capacitance < caps.size(); ++capacitance) {
+            json entry = {{"waveform", kWaveforms[waveform]}, {"capacitance", kCapacitances[capacitance]}};
+            try {
+                Emulation alone = emulate_chain(*task.chain, corner, whole, caps[capacitance],
+                                                fmt::format("{}/alone_{}_{}", task.dir, waveform, capacitance),
+                                                [](const std::string& dir, const std::string& name) {
+                                                    return std::make_unique<spice::Session>(dir, name);
+                                                },
+                                                waveforms[waveform]);
+                json stages = json::array();
+                for (const auto& stage : alone.stages)
+                    stages.push_back({{"cell", stage.cell}, {"input", stage.input}, {"output", stage.output},
+                                      {"edges", {edge_json(stage.edges[0]), edge_json(stage.edges[1])}}});
 
-            // path by source edge, from the stage edges that each source edge reaches
-            double sums[2] = {0, 0};
-            for (size_t stage = 0; stage < whole.stages.size(); ++stage)
-                for (int edge = 0; edge < 2; ++edge)
-                    sums[whole.stages[stage].edges[edge].source_edge] += alone.stages.at(stage).edges[edge].delay;
-            entry["ok"] = true;
-            entry["stages"] = stages;
-            entry["emulated_path_delay"] = {sums[0], sums[1]};
-        } catch (const std::exception& error) {
-            entry["ok"] = false;
-            entry["failure"] = error.what();
+                // path by source edge, from the stage edges that each source edge reaches
+                double sums[2] = {0, 0};
+                for (size_t stage = 0; stage < whole.stages.size(); ++stage)
+                    for (int edge = 0; edge < 2; ++edge)
+                        sums[whole.stages[stage].edges[edge].source_edge] += alone.stages.at(stage).edges[edge].delay;
+                entry["ok"] = true;
+                entry["stages"] = stages;
+                entry["emulated_path_delay"] = {sums[0], sums[1]};
+            } catch (const std::exception& error) {
+                entry["ok"] = false;
+                entry["failure"] = error.what();
+            }
+            candidates.push_back(entry);
         }
-        candidates.push_back(entry);
-    }
     return {{"ok", true},
             {"candidates", candidates},
             {"path_delay", {whole.path_delay[0], whole.path_delay[1]}}};
@@ -218,8 +276,9 @@ int run(const Options& options)
     for (const auto& corner : corners)
         shape_tasks.push_back({nullptr, corner, runs + "shapes__" + corner});
     run_children(shape_tasks, jobs, "corner shapes",
-                 [&](const Task& task) { return run_shapes(task, chains, setups.at(task.corner)); });
+                 [&](const Task& task) { return run_shapes(task, chains, setups.at(task.corner), options.library); });
     std::map<std::string, std::vector<std::optional<Waveform>>> waveforms;
+    std::map<std::string, std::vector<PinCaps>> equivalent;
     std::map<std::string, json> shapes;
     bool failed = false;
     for (const auto& task : shape_tasks) {
@@ -235,6 +294,9 @@ int run(const Options& options)
         }
         list.push_back(waveform_from(result.at("fanout_of_four").at("waveform")));
         list.push_back(waveform_from(result.at("own_nets").at("waveform")));
+        std::string where = fmt::format("{} at {}", task.dir, task.corner);
+        equivalent[task.corner] = {caps_from(result.at("delay_equivalent"), "delay-equivalent, " + where),
+                                   caps_from(result.at("delay_slew_mean"), "delay and slew mean, " + where)};
     }
 
     // every chain alone under every candidate
@@ -243,7 +305,8 @@ int run(const Options& options)
         for (const auto& chain : chains)
             tasks.push_back({&chain, corner, runs + chain.name + "__" + corner});
     run_children(tasks, jobs, "chain runs", [&](const Task& task) {
-        return run_task(task, setups.at(task.corner), options.library, waveforms.at(task.corner));
+        return run_task(task, setups.at(task.corner), options.library, waveforms.at(task.corner),
+                        equivalent[task.corner]);
     });
 
     // figures a candidate and corner
@@ -263,12 +326,13 @@ int run(const Options& options)
             failed = true;
             std::cerr << fmt::format("calibrate: {} at {} failed: {}\n", task.chain->name, task.corner,
                                      result.value("failure", std::string("unknown")));
-            for (const auto& candidate : kCandidates)
-                figures[{candidate, task.corner}].failed = true;
+            for (const auto& candidate : all_candidates())
+                figures[{candidate.key(), task.corner}].failed = true;
             continue;
         }
         for (const auto& entry : result.at("candidates")) {
-            const std::string candidate = entry.at("candidate");
+            const std::string candidate =
+                Candidate{entry.at("waveform"), entry.at("capacitance")}.key();
             Figures& figure = figures[{candidate, task.corner}];
             if (!entry.at("ok").get<bool>()) {
                 figure.failed = true;
@@ -315,16 +379,16 @@ int run(const Options& options)
 
     // ranking: worst stage over allowance over every corner, path error second
     struct Rank {
-        std::string candidate;
+        Candidate candidate;
         double worst = 0, path = 0;
     };
     std::vector<Rank> ranks;
-    std::vector<std::string> unranked;
-    for (const auto& candidate : kCandidates) {
+    std::vector<Candidate> unranked;
+    for (const auto& candidate : all_candidates()) {
         Rank rank{candidate};
         bool complete = true;
         for (const auto& corner : corners) {
-            auto found = figures.find({candidate, corner});
+            auto found = figures.find({candidate.key(), corner});
             if (found == figures.end() || found->second.failed || found->second.ratios.empty()) {
                 complete = false;
                 break;
@@ -354,7 +418,9 @@ int run(const Options& options)
                           run_name(), options.chains, options.library);
     report += "Each stage of each chain is simulated whole in ngspice and again alone, driven by its propagated "
               "slew with the candidate waveform into the lumped load that OpenSTA would see, the wire plus the "
-              "charge-over-swing capacitance of the library of record. A stage error is the stage alone less the "
+              "candidate's pin capacitance: charge over swing from the library of record, or the capacitor that "
+              "gives the same delay, or the mean of that and the capacitor that gives the same output slew, "
+              "behind an sg13g2_inv_1 driver at 0.0966 ns. A stage error is the stage alone less the "
               "stage in the chain, and its ratio is taken over the larger of 10% of the chain delay and 2 ps. The "
               "path error compares the sum of the stages alone with the whole chain, for both source edges. "
               "The shaped waveforms are made at each corner from that corner's chains.\n\n";
@@ -362,17 +428,18 @@ int run(const Options& options)
     report += "The table below gives every candidate at every corner.\n\n";
     report += "| waveform | capacitance | corner | stage edges | worst stage / allowance | median stage error % | "
               "worst stage | path error % |\n|---|---|---|---:|---:|---:|---|---|\n";
-    for (const auto& candidate : kCandidates)
+    for (const auto& candidate : all_candidates())
         for (const auto& corner : corners) {
-            auto found = figures.find({candidate, corner});
+            auto found = figures.find({candidate.key(), corner});
             if (found == figures.end() || found->second.failed || found->second.ratios.empty()) {
-                report += fmt::format("| {} | {} | {} | 0 | failed | | | |\n", candidate, kCapacitance, corner);
+                report += fmt::format("| {} | {} | {} | 0 | failed | | | |\n", candidate.waveform,
+                                      candidate.capacitance, corner);
                 continue;
             }
             const Figures& figure = found->second;
             auto [low, high] = std::minmax_element(figure.paths.begin(), figure.paths.end());
-            report += fmt::format("| {} | {} | {} | {} | {:.2f} | {:.2f} | {} | {:+.2f} to {:+.2f} |\n", candidate,
-                                  kCapacitance, corner, figure.ratios.size(), figure.worst.first,
+            report += fmt::format("| {} | {} | {} | {} | {:.2f} | {:.2f} | {} | {:+.2f} to {:+.2f} |\n",
+                                  candidate.waveform, candidate.capacitance, corner, figure.ratios.size(), figure.worst.first,
                                   median(figure.percents), figure.worst.second, *low, *high);
         }
     report += "\n## 2 Ranking\n\n";
@@ -381,10 +448,10 @@ int run(const Options& options)
     report += "| rank | waveform | capacitance | worst stage / allowance | largest path error % |\n"
               "|---:|---|---|---:|---:|\n";
     for (size_t k = 0; k < ranks.size(); ++k)
-        report += fmt::format("| {} | {} | {} | {:.2f} | {:.2f} |\n", k + 1, ranks[k].candidate, kCapacitance,
-                              ranks[k].worst, ranks[k].path);
+        report += fmt::format("| {} | {} | {} | {:.2f} | {:.2f} |\n", k + 1, ranks[k].candidate.waveform,
+                              ranks[k].candidate.capacitance, ranks[k].worst, ranks[k].path);
     for (const auto& candidate : unranked)
-        report += fmt::format("| failed | {} | {} | | |\n", candidate, kCapacitance);
+        report += fmt::format("| failed | {} | {} | | |\n", candidate.waveform, candidate.capacitance);
     report += "\n## 3 Shapes\n\n";
     report += "Each shape is the running maximum of the nets' averaged edges, in units of the 20 to 80% time from "
               "the 50% point. The largest difference is that of any contributing edge from the average.\n\n";
@@ -398,13 +465,12 @@ int run(const Options& options)
         for (const char* name : {"fanout_of_four", "own_nets"}) {
             const json& shape = result.at(name);
             report += fmt::format("| {} | {} | {} | {:.3f} | {} |\n", corner,
-                                  std::string(name) == "own_nets" ? kCandidates[2] : kCandidates[1],
+                                  std::string(name) == "own_nets" ? kWaveforms[2] : kWaveforms[1],
                                   shape.at("edges").get<int>(), shape.at("largest_difference").get<double>(),
                                   shape.at("widest_edge").get<std::string>());
         }
     }
-    report += "\nThe delay-equivalent capacitance and the mean of the delay- and slew-equivalent capacitances, "
-              "the choice written to `lib/input_model.toml` and the deck engine driven by it are not built yet "
+    report += "\nThe choice written to `lib/input_model.toml` and the deck engine driven by it are not built yet "
               "and stand on `signoff/pending`.\n";
     write_file(out + "/report.md", report);
     std::cerr << report;
