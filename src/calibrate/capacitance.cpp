@@ -70,21 +70,10 @@ std::string instance(const std::string& name, const std::string& cell, const std
                      const std::map<std::string, std::string>& nets, const KitCell& kit,
                      const std::string& context)
 {
-    std::string line = fmt::format("{:<8}", name);
-    for (const auto& port : ports) {
-        auto found = nets.find(port);
-        if (port == "VDD")
-            line += "VDD ";
-        else if (port == "VSS")
-            line += "0 ";
-        else if (found != nets.end())
-            line += found->second + " ";
-        else if (listed(kit.outputs, port))
-            line += name + "_" + port + " ";
-        else
+    for (const auto& port : ports)
+        if (port != "VDD" && port != "VSS" && !nets.count(port) && !listed(kit.outputs, port))
             throw Error(fmt::format("{}: port {} of {} is neither connected nor a kit output", context, port, cell));
-    }
-    return line + cell;
+    return instance_line(name, cell, ports, nets, name);
 }
 
 }  // namespace

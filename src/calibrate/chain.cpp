@@ -26,6 +26,24 @@
 
 namespace dapath::calibrate {
 
+std::string instance_line(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
+                          const std::map<std::string, std::string>& nets, const std::string& open_prefix)
+{
+    std::string line = fmt::format("{:<8}", name);
+    for (const auto& port : ports) {
+        auto found = nets.find(port);
+        if (port == "VDD")
+            line += "VDD ";
+        else if (port == "VSS")
+            line += "0 ";
+        else if (found != nets.end())
+            line += found->second + " ";
+        else
+            line += open_prefix + "_" + port + " ";
+    }
+    return line + cell;
+}
+
 namespace fs = std::filesystem;
 
 using characterise::Conditions;
@@ -558,25 +576,7 @@ namespace {
 
 std::string node(int index) { return "n" + std::to_string(index); }
 
-// Ports not named go to open nodes of their own. run_chain checks first
-// that each of them is an output of the kit cell.
-std::string instance(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
-                     const std::map<std::string, std::string>& nets, const std::string& open_prefix)
-{
-    std::string line = fmt::format("{:<8}", name);
-    for (const auto& port : ports) {
-        auto found = nets.find(port);
-        if (port == "VDD")
-            line += "VDD ";
-        else if (port == "VSS")
-            line += "0 ";
-        else if (found != nets.end())
-            line += found->second + " ";
-        else
-            line += open_prefix + "_" + port + " ";
-    }
-    return line + cell;
-}
+
 
 std::map<std::string, std::string> tied(const std::map<std::string, bool>& sides)
 {
@@ -598,7 +598,7 @@ std::string chain_deck(const Chain& chain)
 
     // The ground pin goes straight to node 0, as in the arc deck, because a
     // 0 V source there stopped transients at ramp corners.
-    std::string driver = instance("X0", kChainEndCell, chain.ports.at(kChainEndCell),
+    std::string driver = instance_line("X0", kChainEndCell, chain.ports.at(kChainEndCell),
                                   {{kEndInput, "src"}, {kEndOutput, node(0)}}, "x0");
 
     std::string stages, nets, loads;
@@ -607,7 +607,7 @@ std::string chain_deck(const Chain& chain)
         auto pins = tied(stage.sides);
         pins[stage.input] = node(int(k) - 1);
         pins[stage.output] = node(int(k));
-        stages += instance("X" + std::to_string(k), stage.cell, chain.ports.at(stage.cell), pins,
+        stages += instance_line("X" + std::to_string(k), stage.cell, chain.ports.at(stage.cell), pins,
                            "x" + std::to_string(k)) + "\n";
 
         if (stage.net.top_load_index)
@@ -621,10 +621,10 @@ std::string chain_deck(const Chain& chain)
             auto load_pins = tied(load.sides);
             load_pins[load.pin] = node(int(k));
             std::string name = fmt::format("XF{}_{}", k, m + 1);
-            loads += instance(name, load.cell, chain.ports.at(load.cell), load_pins, lower(name)) + "\n";
+            loads += instance_line(name, load.cell, chain.ports.at(load.cell), load_pins, lower(name)) + "\n";
         }
     }
-    loads += instance("XEND", kChainEndCell, chain.ports.at(kChainEndCell), {{kEndInput, node(int(count))}}, "xend");
+    loads += instance_line("XEND", kChainEndCell, chain.ports.at(kChainEndCell), {{kEndInput, node(int(count))}}, "xend");
 
     auto trim = [](std::string text) {
         while (!text.empty() && text.back() == '\n')

@@ -92,6 +92,11 @@ struct Chain {
 Chain read_chain(const std::string& path, const std::string& tech_lef);
 Chain read_chain(const std::string& path);
 
+// An instance line with VDD, the ground pin on node 0, the named nets, and
+// open nodes PREFIX_PORT for the ports not named
+std::string instance_line(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
+                          const std::map<std::string, std::string>& nets, const std::string& open_prefix);
+
 // every *.toml directly in the folder, in name order
 std::vector<Chain> read_chains(const std::string& folder);
 
