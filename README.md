@@ -34,7 +34,7 @@ Pin capacitance is the input source's charge over the swing. Leakage is the powe
 
 ### 1.3 Calibration
 
-`dapath calibrate` runs the calibration set of `tests/cases/calibration/` (the project's own chains of kit cells, with lumped net capacitances, a fanout-of-4 net, a 50 um Metal2 net whose capacitance per um is read from the technology LEF, and an sg13g2_inv_1 at its top load index) at every corner. Each chain is simulated whole in one ngspice session, and each judged stage is then simulated alone as OpenSTA with exact tables would see it: driven by its propagated slew into its lumped load, the wire plus the pin capacitance of the library of record. A stage error is divided by its allowance, the larger of 10% of the stage's chain delay and 2 ps. Three waveforms (the straight ramp, the normalised output of the chain's sg13g2_inv_1 fanout-of-4 net, and the mean normalised shape of every judged net of the chains, both shapes made at each corner from that corner's runs) are paired with three pin capacitances (charge over swing from the library of record, the capacitor that gives an sg13g2_inv_1 driver at 0.0966 ns the same delay as the real pin, found by bisection, and the mean of that and the capacitor that gives the same output slew). `reports/calibration.md` gives each pair's worst and median stage error per corner and ranks the pairs by the worst stage error over its allowance at any corner, path error second. In run `20261220T022919Z-a7d005b` the pair in force ranks first (worst 1.89 of the allowance, at chain_fanout's fanout-of-4 inverter, +18.9%), ahead of the fanout-of-4 shape with the delay-equivalent capacitance (2.17), which has the lowest median stage error (4.85% against 7.10% at typ_1p20V_25C) but misses the inverter after the fanout-of-4 net by -21%. No pair tried holds every stage within its allowance. The choice written to `lib/input_model.toml` and the deck engine driven by it stand on `signoff/pending`. The normalised waveform type, the reader and writer of `lib/input_model.toml` and the Liberty `normalized_driver_waveform` group are built and tested. OpenSTA 3.1.0 reads the waveform group and applies it only where it writes SPICE (`write_path_spice`), never in its NLDM delays, and only through each input pin's `driver_waveform_rise` and `driver_waveform_fall`.
+`dapath calibrate` runs the calibration set of `tests/cases/calibration/` (the project's own chains of kit cells, with lumped net capacitances, a fanout-of-4 net, a 50 um Metal2 net whose capacitance per um is read from the technology LEF, and an sg13g2_inv_1 at its top load index) at every corner. Each chain is simulated whole in one ngspice session, and each judged stage is then simulated alone as OpenSTA with exact tables would see it: driven by its propagated slew with the candidate waveform into its lumped load, the wire plus the candidate's pin capacitance. A stage error is divided by its allowance, the larger of 10% of the stage's chain delay and 2 ps. Three waveforms (the straight ramp, the normalised output of the chain's sg13g2_inv_1 fanout-of-4 net, and the mean normalised shape of every judged net of the chains, both shapes made at each corner from that corner's runs) are paired with three pin capacitances (charge over swing from the library of record, the capacitor that gives an sg13g2_inv_1 driver at 0.0966 ns the same delay as the real pin, found by bisection, and the mean of that and the capacitor that gives the same output slew). `reports/calibration.md` gives each pair's worst and median stage error per corner and ranks the pairs by the worst stage error over its allowance at any corner, path error second. In run `20261220T022919Z-a7d005b` the pair in force ranks first (worst 1.89 of the allowance, at chain_fanout's fanout-of-4 inverter, +18.9%), ahead of the fanout-of-4 shape with the delay-equivalent capacitance (2.17), which has a lower median stage error (4.85% against 7.10% at typ_1p20V_25C) but misses the inverter after the fanout-of-4 net by -21%. No pair tried holds every stage within its allowance. The choice written to `lib/input_model.toml` and the deck engine driven by it stand on `signoff/pending`. The normalised waveform type, the reader and writer of `lib/input_model.toml` and the Liberty `normalized_driver_waveform` group are built and tested. OpenSTA 3.1.0 reads the waveform group and applies it only where it writes SPICE (`write_path_spice`), never in its NLDM delays, and only through each input pin's `driver_waveform_rise` and `driver_waveform_fall`.
 
 ### 1.4 Library of record
 
@@ -98,12 +98,12 @@ The repository is laid out as follows.
 
 | folder | contents |
 |---|---|
-| `src/` | C++ sources: `corners/`, `characterise/`, `liberty/`, `spice/`, `lef/`, `common/` |
+| `src/` | C++ sources: `corners/`, `characterise/`, `calibrate/`, `record/`, `liberty/`, `spice/`, `lef/`, `common/` |
 | `decks/` | ngspice deck templates |
 | `lib/` | library of record |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tcl/` | OpenSTA scripts (`probes/` for the review cases) |
-| `tests/` | unit tests, `cases/` (inputs written here), `faults/` (planted bugs) |
+| `tests/` | unit tests, `cases/` (inputs written here, the calibration chains and replayed ngspice lines among them), `faults/` (planted bugs) |
 | `doc/` | design review table |
 | `reports/` | measured runs, each naming its run |
-| `scripts/` | set-up, run, test and report generator |
+| `scripts/` | set-up, run, test, report generator and the recorder of the replayed lines |
