@@ -186,9 +186,10 @@ characterisation report under ``reports/``.
      - Whole CI came to about 247 minutes on 2 cores.
      - CI rebuilds a fixed sample and compares it with the committed
        library of record.
-     - Whole CI on a fresh clone of commit ``00030c3`` under
-       ``taskset -c 0,1``: 1,468 s (24.5 minutes), with the Debian packages
-       installed (the characterisation report under ``reports/``). The
+     - Whole CI on a fresh clone under ``taskset -c 0,1``, with the Debian
+       packages installed: 1,468 s (24.5 minutes) for commit ``00030c3`` and
+       1,748 s (29.1 minutes) for commit ``e92e8b8``, which adds the
+       calibration tests (the characterisation report under ``reports/``). The
        sample leaves sg13g2_a221oi_1 out at typ_1p20V_25C, a fixed list in
        ``dapath.toml``, because its 2,091 core-seconds would add about 17
        minutes.

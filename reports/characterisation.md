@@ -69,12 +69,13 @@ signoff's `reference` check gives, per corner, the median error of every delay a
 
 ## 3 CI cost
 
-The CI sample (run `20261220T014640Z-00030c3`, 2 workers) took 9094 transients and 1892 core-seconds of ngspice, 963 s wall.
+The CI sample (run `20261220T023852Z-e92e8b8`, 2 workers) took 9094 transients and 1876 core-seconds of ngspice, 956 s wall.
 
 Whole `.ci/run` on a fresh clone with an empty HOME, Debian packages already installed, measured on this machine:
 
 | machine | seconds | minutes |
 |---|---:|---:|
 | 8-core machine under taskset -c 0,1 (2 cores), commit 00030c3 | 1468 | 24.5 |
+| 8-core machine under taskset -c 0,1 (2 cores), commit e92e8b8 with the calibration tests | 1748 | 29.1 |
 
 The budget is 60 minutes on 2 cores. The fixed list under `[sample]` in `dapath.toml` says which cells CI rebuilds, and its comment says what was left out for the budget.
