@@ -647,3 +647,34 @@ TEST(ArcDeck, GroundPinIsNodeZeroWithNoSource)
     EXPECT_TRUE(contains(deck, "XDUT  Y A VDD 0  sg13g2_inv_1")) << deck;
     EXPECT_FALSE(contains(deck, "\nVSS")) << deck;
 }
+
+// ---------------------------------------------------------------------------
+// counts that a shard file cannot lower
+// ---------------------------------------------------------------------------
+
+TEST(ShardSpec, CountsBelowTheSpecificationAreRefused)
+{
+    auto refusal = [](int unseen, int halving) {
+        ShardSpec spec = synthetic_shard();
+        spec.unseen_points = unseen;
+        spec.halving_every = halving;
+        return error_of([&] { shard_from_json(to_json(spec)); });
+    };
+    EXPECT_EQ(refusal(5, 10), "no error");
+    EXPECT_EQ(refusal(5, 1), "no error");
+    EXPECT_TRUE(contains(refusal(4, 10), "unseen_points 4 is below 5"));
+    EXPECT_TRUE(contains(refusal(0, 10), "unseen_points 0 is below 5"));
+    EXPECT_TRUE(contains(refusal(5, 0), "halving_every 0 is outside 1 to 10"));
+    EXPECT_TRUE(contains(refusal(5, 11), "halving_every 11 is outside 1 to 10"));
+}
+
+TEST(SampleRun, CornerWithoutASampleListIsRefused)
+{
+    Options options;
+    options.config = read_config(kReplay + "inv_1.toml");
+    options.config.build_dir = scratch("sample") + "/build";
+    options.sample = true;
+    std::string message = error_of([&] { run(options); });
+    fs::remove_all(fs::path(options.config.build_dir).parent_path());
+    EXPECT_TRUE(contains(message, "typ_1p20V_25C has no [sample] list")) << message;
+}
