@@ -512,7 +512,7 @@ SequentialCorner::Estimate SequentialCorner::from_result(double x, const std::ve
 {
     Estimate timing;
     const double ramp = edge(x);
-    double shortest_edge = ramp_time(x, corner_.thresholds);
+    double shortest_edge = std::numeric_limits<double>::infinity();
     double shortest_delay = std::numeric_limits<double>::infinity();
     double longest = 0;
     for (const auto& outcome : result) {
@@ -527,8 +527,10 @@ SequentialCorner::Estimate SequentialCorner::from_result(double x, const std::ve
         timing.windows.push_back(window);
         longest = std::max(longest, window - ramp);
     }
-    // as step_for(): a tenth of the shortest edge, a twentieth of the shortest delay
-    timing.max_step = std::min(shortest_edge / 10, shortest_delay / 20);
+    // as step_for(), a tenth of the shortest output edge and a twentieth of
+    // the shortest delay, but a third of the input edge (kInputEdgeSteps)
+    timing.max_step = std::min({ramp_time(x, corner_.thresholds) / kInputEdgeSteps, shortest_edge / 10,
+                                shortest_delay / 20});
     timing.gap = std::max(kPrepareGap, longest);
     return timing;
 }
@@ -561,7 +563,7 @@ SequentialCorner::Estimate SequentialCorner::estimate(double x, double y) const
     Estimate timing;
     if (!nearest) {
         // first short run: a coarse step over long windows
-        timing.max_step = ramp_time(x, corner_.thresholds) / 10;
+        timing.max_step = ramp_time(x, corner_.thresholds) / 10;  // the pilot knows no output yet
         timing.gap = 4e-9;
         timing.windows.assign(events_.size(), edge(x) + 4e-9);
         return timing;
@@ -905,11 +907,13 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                 const double low = pulse ? std::max(0.0, second_to - first_to) : -(second_after + first_to + kWindowGap);
                 const double high = first_after + second_to + kWindowGap;
                 const double far = first_after + second_to + kReferenceGap;
-                // A tenth of the shortest edge, the state-setting ones included:
-                // at a 86 ps step Q was short of its rail 0.5 ns after a capture.
+                // A third of the shortest input edge, the state-setting ones
+                // included (kInputEdgeSteps): at a 86 ps step Q was short of
+                // its rail 0.5 ns after a capture.
                 const double ramp_step = std::min({ruler.length(first.slew, first.rising),
                                                    ruler.length(second.slew, second.rising),
-                                                   ruler.length(flop.prepare_slew, true)}) / 10;
+                                                   ruler.length(flop.prepare_slew, true)}) /
+                                         kInputEdgeSteps;
 
                 const std::string point_tag =
                     pulse ? fmt::format("{}/{}/{}.{}/{}/{:.6g}ns", corner.name, spec.cell, kit.timing_type, kit.pin,

@@ -20,6 +20,14 @@ constexpr double kReferenceSettle = 3e-9;    // after the later edge of the refe
 constexpr double kJudgeSettle    = 1e-9;     // after the later edge of a probe, plus 4 delays
 constexpr double kPassiveSettle  = 1e-9;     // after an input edge that leaves the outputs alone
 
+// An input edge is a ramp whose corners are ngspice breakpoints, so the step
+// needs to resolve the flop's response, which the output-slew and delay
+// terms bound, and only a third of each input edge. A tenth of it, as the
+// combinational engine takes, held a 100 ns clear sequence at a 3.1 ps step
+// (RESET_B at 18.6 ps into 0.3 pF, typ_1p20V_25C): at 10 ps its four clear
+// delays moved by 0.03% and ngspice took 8.4 s against 29.7 s.
+constexpr double kInputEdgeSteps = 3;
+
 FlopLogic flop_logic(const ShardSpec& spec);
 
 // the flop deck of a shard; `held` adds the nodesets of a held state
