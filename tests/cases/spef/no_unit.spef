@@ -1,5 +1,5 @@
 *SPEF "ieee 1481-1999"
-
+*R_UNIT 1 KOHM
 *D_NET sel 0.0035
 *CAP
 1 sel:0 0.0035

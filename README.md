@@ -82,6 +82,12 @@ sg13g2_dfrbp_1 is characterised by `dapath characterise` (section 1.2) but is no
 
 For each corner whose library holds all eight cells, the command maps the project's path design (`designs/`) with Yosys (`tcl/map.tcl`, `dfflibmap` and `abc -liberty` on the written Liberty), proves the mapped netlist equivalent to the RTL (`tcl/equiv.tcl`), places it with OpenROAD in one thread (`tcl/place.tcl`, fixed utilisation, `repair_design` with sg13g2_buf_8 as the only buffer) and writes the placed netlist, DEF and placement SPEF. OpenSTA then reads them with the same Liberty (`tcl/timing.tcl`) and a warning fails the command, as do a mapping that leaves a cell outside the library, an equivalence that is not proven and a central cell on fewer than two register-to-register paths. Each corner's results are written beside the old ones and renamed into place when complete. The placers of this OpenROAD take no seed, and two runs give the same SPEF byte for byte (test `Placement.TwoRunsGiveTheSameSpef`). No corner of the library of record holds sg13g2_dfrbp_1 yet, so the command has run only on the written library joined with a development flop, and CI runs its unit tests but not the command.
 
+### 1.7 Net model
+
+The path decks of `dapath paths` will take every net of a path from the placement SPEF as a tree of pi segments (`src/paths/net_model.cpp`). The SPEF reader converts the file's units to farads and ohms and names the file and line of a missing `*C_UNIT` or `*R_UNIT`, an unknown unit word, a garbled value, a net without `*END` and a net given twice. The tree is rooted at the net's driver, an output pin or an input port. A branch is the run of wire between the driver, a load pin and a node with more than two neighbours, and it is cut into ceil(length / 10 um) pi segments. A wire's length is its resistance over the 0.515 ohm/um that Metal2 and Metal3 share, and a technology whose two layers differ is refused. The 20 ohm vias to the pins stay lumped, and the 1e-6 kohm resistors that OpenROAD writes from a node to itself are dropped.
+
+The placement SPEF lumps half of every wire at each of its ends, so each wire's capacitance is solved from the leaves of the tree and then scaled to keep the net's total. On the typ_1p20V_25C placement this gives between 0.0919 and 0.0931 fF/um on every branch of at least 1 um, which brackets Metal3's 0.0920 and Metal2's 0.0930 fF/um. The model is written as ngspice elements and as a SPEF in fF and ohm. For net a[0], the written total, the sum of the model's capacitors and OpenSTA's `report_net` agree within the SPEF's rounding, and the AC current of the ngspice elements gives the same total within 1e-5 (tests `SpefWriter.OpenStaReadsTheModelOfNetAZero` and `SpiceNet.NgspiceSeesTheTotalCapacitance`).
+
 ## 2 Use
 
 These two commands are all that a fresh Debian machine with the kit and tools needs, run from the repository root as root. The first sets up and runs the main job, `dapath run` with the default configuration. The second sets up and runs the tests, as CI does.
@@ -120,7 +126,7 @@ The repository is laid out as follows.
 
 | folder | contents |
 |---|---|
-| `src/` | C++ sources: `corners/`, `characterise/`, `calibrate/`, `record/`, `liberty/`, `spice/`, `lef/`, `common/` |
+| `src/` | C++ sources: `corners/`, `characterise/`, `calibrate/`, `record/`, `liberty/`, `spice/`, `lef/`, `place/`, `spef/`, `paths/`, `common/` |
 | `decks/` | ngspice deck templates |
 | `lib/` | library of record |
 | `signoff/` | sign-off configuration, locked limits, pending list |
