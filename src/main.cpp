@@ -8,6 +8,7 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "corners/pairing.hpp"
+#include "paths/paths.hpp"
 #include "place/place.hpp"
 #include "record/record.hpp"
 
@@ -99,8 +100,16 @@ int main(int argc, char** argv)
     place->add_option("--top", place_options.top, "top module")->capture_default_str();
     place->add_option("--net", place_options.net, "net of the SPEF second calculation")->capture_default_str();
 
+    auto* paths = app.add_subcommand("paths", "choose the placed paths and time each in a transistor-level deck");
+    add_common(paths, common);
+    dapath::paths::Options paths_options;
+    paths->add_option("--library", paths_options.library, "folder of the corner libraries")->capture_default_str();
+    paths->add_option("--sdc", paths_options.sdc, "constraints of the path design")->capture_default_str();
+    paths->add_option("--top", paths_options.top, "top module")->capture_default_str();
+    paths->add_option("--through", paths_options.through, "only the listed paths through this cell");
+
     std::vector<CLI::App*> later;
-    for (const char* name : {"paths", "wireloads", "correlate"}) {
+    for (const char* name : {"wireloads", "correlate"}) {
         auto* command = app.add_subcommand(name, "not built yet (signoff/pending)");
         add_common(command, common);
         later.push_back(command);
@@ -138,6 +147,12 @@ int main(int argc, char** argv)
             place_options.corners = common.corners;
             place_options.corners_given = common.corners_given.has_value();
             return dapath::place::run(place_options);
+        }
+        if (paths->parsed()) {
+            paths_options.config = config;
+            paths_options.corners = common.corners;
+            paths_options.workers = common.jobs;
+            return dapath::paths::run(paths_options);
         }
         if (run->parsed()) {
             dapath::record::Sources record_sources;

@@ -29,7 +29,7 @@ namespace dapath::calibrate {
 std::string instance_line(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
                           const std::map<std::string, std::string>& nets, const std::string& open_prefix)
 {
-    std::string line = fmt::format("{:<8}", name);
+    std::string line = fmt::format("{:<7} ", name);
     for (const auto& port : ports) {
         auto found = nets.find(port);
         if (port == "VDD")

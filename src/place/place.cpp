@@ -7,6 +7,7 @@
 #include "common/folders.hpp"
 #include "common/kit.hpp"
 #include "common/numbers.hpp"
+#include "common/tool.hpp"
 #include "lef/technology.hpp"
 #include "liberty/parser.hpp"
 #include "place/layer_rc.hpp"
@@ -29,7 +30,6 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
-extern char** environ;
 
 namespace dapath::place {
 
@@ -242,89 +242,6 @@ std::string net_mismatch(double total, double elements, const WireCapacitance& w
 // ---------------------------------------------------------------------------
 
 namespace {
-
-struct ToolRun {
-    int status = 0;
-    double seconds = 0.0;
-    std::string log;
-};
-
-// Standard output and error both go to log_path.
-ToolRun run_tool(const std::vector<std::string>& command, const std::map<std::string, std::string>& settings,
-                 const std::string& log_path)
-{
-    std::vector<std::string> environment;
-    for (char** entry = environ; *entry; ++entry) {
-        std::string text = *entry;
-        std::string key = text.substr(0, text.find('='));
-        if (!settings.count(key))
-            environment.push_back(text);
-    }
-    for (const auto& [key, value] : settings)
-        environment.push_back(key + "=" + value);
-    std::vector<char*> envp;
-    for (auto& text : environment)
-        envp.push_back(text.data());
-    envp.push_back(nullptr);
-    std::vector<std::string> words = command;
-    std::vector<char*> argv;
-    for (auto& word : words)
-        argv.push_back(word.data());
-    argv.push_back(nullptr);
-
-    auto start = std::chrono::steady_clock::now();
-    pid_t pid = fork();
-    if (pid < 0)
-        throw Error(command[0] + ": cannot fork");
-    if (pid == 0) {
-        int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (log < 0)
-            _exit(126);
-        dup2(log, STDOUT_FILENO);
-        dup2(log, STDERR_FILENO);
-        int null = open("/dev/null", O_RDONLY);
-        if (null >= 0)
-            dup2(null, STDIN_FILENO);
-        execvpe(argv[0], argv.data(), envp.data());
-        _exit(127);
-    }
-
-    int status = 0;
-    while (waitpid(pid, &status, 0) < 0)
-        if (errno != EINTR)
-            throw Error(command[0] + ": lost the child process");
-
-    ToolRun run;
-    run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    if (WIFEXITED(status))
-        run.status = WEXITSTATUS(status);
-    else
-        run.status = 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
-    if (run.status == 126 || run.status == 127)
-        throw Error(fmt::format("{}: could not be started (status {})", command[0], run.status));
-    run.log = read_file(log_path);
-    return run;
-}
-
-// error lines of a failed run, or its last lines when it printed none
-std::string failure_of(const ToolRun& run, const std::string& log_path)
-{
-    std::string lines;
-    std::istringstream in(run.log);
-    std::string line;
-    std::vector<std::string> tail;
-    while (std::getline(in, line)) {
-        if (line.find("ERROR") != std::string::npos || line.find("Error") != std::string::npos)
-            lines += "\n  " + line;
-        tail.push_back(line);
-        if (tail.size() > 5)
-            tail.erase(tail.begin());
-    }
-    if (lines.empty())
-        for (const auto& last : tail)
-            lines += "\n  " + last;
-    return fmt::format("{} (exit status {}):{}", log_path, run.status, lines);
-}
 
 std::string script(const std::string& name) { return std::string(DAPATH_SOURCE_DIR) + "/tcl/" + name; }
 

@@ -1,0 +1,331 @@
+// ---------------------------------------------------------------------------
+// paths.cpp  path choice and path decks at each corner
+// ---------------------------------------------------------------------------
+#include "paths/paths.hpp"
+#include "calibrate/waveform.hpp"
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/folders.hpp"
+#include "common/kit.hpp"
+#include "common/tool.hpp"
+#include "lef/technology.hpp"
+#include "liberty/library.hpp"
+#include "paths/choice.hpp"
+#include "paths/deck.hpp"
+#include "paths/net_model.hpp"
+#include "paths/sensitise.hpp"
+#include "place/place.hpp"
+#include "spice/models.hpp"
+#include "spice/netlist.hpp"
+#include "spice/session.hpp"
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <filesystem>
+#include <fmt/format.h>
+#include <iostream>
+#include <mutex>
+#include <thread>
+
+namespace fs = std::filesystem;
+
+namespace dapath::paths {
+
+namespace {
+
+std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+
+void require_file(const std::string& path, const std::string& what)
+{
+    if (!fs::is_regular_file(path))
+        throw Error(fmt::format("missing {}: {}", what, path));
+}
+
+std::string script(const std::string& name) { return std::string(DAPATH_SOURCE_DIR) + "/tcl/" + name; }
+
+// pF on a stage's output: the net's wire and the input pins it reaches
+double stage_load(const spef::Net& net, const liberty::Library& library)
+{
+    double picofarads = net.total * 1e12;
+    for (const auto& connection : net.connections) {
+        if (connection.port || connection.direction != 'I')
+            continue;
+        const liberty::Cell* cell = library.cell(connection.cell);
+        const std::string port = connection.name.substr(connection.name.rfind(':') + 1);
+        const liberty::Pin* pin = cell ? cell->pin(port) : nullptr;
+        if (!pin)
+            throw Error(fmt::format("{}: the library has no pin {} of {}", connection.where.str(), port,
+                                    connection.cell));
+        picofarads += pin->capacitance;
+    }
+    return picofarads;
+}
+
+double wire_length(const NetModel& model)
+{
+    double length = 0;
+    for (const Branch& branch : model.branches)
+        length += branch.length;
+    return length;
+}
+
+struct Job {
+    size_t path = 0;
+    PathDeck deck;
+    std::vector<Sensitisation> sides;
+    std::string dir;
+    std::string tag;
+    bool halve = false;
+
+    bool ok = false;
+    std::string failure;
+    PathTiming timing;
+    double seconds = 0.0;
+};
+
+struct CornerWork {
+    std::string corner;
+    std::string fresh;
+    characterise::CornerSetup setup;
+    calibrate::Waveform waveform;
+    std::vector<TimedPath> chosen;
+    std::vector<std::string> refused;  // paths left out before the choice, with the reason
+    std::vector<Job> jobs;
+    std::vector<std::vector<double>> lengths;  // um of each stage's output net
+};
+
+std::string stages_csv(const CornerWork& work, const std::string& run)
+{
+    std::string text = "# run " + run + "\n";
+    text += "path,stage,instance,cell,input,output,input_edge,output_edge,when,choice,net,net_um,"
+            "sta_arrival_ns,sta_slew_ns,spice_arrival_ns,spice_slew_ns\n";
+    for (const Job& job : work.jobs) {
+        const TimedPath& path = work.chosen[job.path];
+        for (size_t s = 0; s < path.stages.size(); ++s) {
+            const TimedStage& stage = path.stages[s];
+            const size_t point = 2 * s;  // the stage's output point
+            std::string when, choice;
+            if (s > 0) {
+                when = job.sides[s - 1].when;
+                choice = choice_name(job.sides[s - 1].choice);
+            }
+            text += fmt::format("{},{},{},{},{},{},{},{},{},{},{},{:.3f},{:.6f},{:.6f},{:.6f},{:.6f}\n", job.path, s,
+                                csv_field(stage.instance), stage.cell, stage.input, stage.output,
+                                stage.input_rise ? "rise" : "fall", stage.output_rise ? "rise" : "fall",
+                                csv_field(when), choice, csv_field(job.deck.nets[s].net), work.lengths[job.path][s],
+                                stage.output_arrival, stage.output_slew, job.timing.arrivals[point] * 1e9,
+                                job.timing.slews[point] * 1e9);
+        }
+        const size_t last = path.points.size() - 1;
+        text += fmt::format("{},{},{},{},{},,{},,,,{},,{:.6f},{:.6f},{:.6f},{:.6f}\n", job.path, path.stages.size(),
+                            csv_field(path.points.back().instance), path.points.back().cell, path.points.back().port,
+                            path.points.back().rise ? "rise" : "fall", csv_field(job.deck.nets.back().net),
+                            path.points.back().arrival, path.points.back().slew, job.timing.arrivals[last] * 1e9,
+                            job.timing.slews[last] * 1e9);
+    }
+    return text;
+}
+
+}  // namespace
+
+int run(const Options& options)
+{
+    for (const char* tool : {"sta", "ngspice"})
+        try {
+            spice::require_tool(tool);
+        } catch (const Error&) {
+            throw Error(fmt::format("missing tool {}: not found on PATH", tool));
+        }
+    require_file(options.sdc, "SDC");
+    require_file(options.input_model, "input model");
+
+    for (const std::string& corner : options.corners) {
+        const std::string placed = options.config.build_dir + "/place/" + corner;
+        require_file(placed + "/placed.v", "placed netlist (run dapath place first)");
+        require_file(placed + "/placed.spef", "placement SPEF (run dapath place first)");
+        require_file(options.library + "/" + corner + "/dapath_sg13g2_" + corner + ".lib", "corner library");
+    }
+
+    const std::string run = run_name();
+    const std::string out = options.config.build_dir + "/paths";
+    const auto ports = spice::read_subckt_ports(kit::cell_netlist());
+    const double ohms_per_um = wire_ohms_per_um(lef::read_technology(kit::tech_lef()));
+    const auto pairing = characterise::read_pairing(options.config.build_dir + "/corners/pairing.csv");
+    const auto sections = spice::read_model_sections(kit::corner_models());
+
+    std::vector<CornerWork> works;
+    std::vector<Job*> queue;
+    for (const std::string& corner : options.corners) {
+        CornerWork work;
+        work.corner = corner;
+        const std::string placed = options.config.build_dir + "/place/" + corner;
+        const std::string liberty_path = options.library + "/" + corner + "/dapath_sg13g2_" + corner + ".lib";
+
+        auto paired = pairing.find(corner);
+        if (paired == pairing.end() || !paired->second.confirmed)
+            throw Error(corner + ": no confirmed pairing in build/corners/pairing.csv (run dapath corners)");
+        auto section = sections.find(paired->second.section);
+        if (section == sections.end())
+            throw Error(kit::corner_models() + ": no section " + paired->second.section);
+        liberty::Library library = liberty::read_library(liberty_path);
+        work.setup = characterise::corner_setup(corner, library.header, section->second);
+        work.waveform = calibrate::read_input_model(options.input_model, work.setup.thresholds).waveform;
+
+        work.fresh = absolute(out + "/" + corner + ".new");
+        fs::remove_all(work.fresh);
+        fs::create_directories(work.fresh);
+
+        // timed paths
+        std::string kinds;
+        for (const std::string& cell : place::central_cells())
+            kinds += (kinds.empty() ? "" : " ") + cell;
+        ToolRun timed = run_tool({"sta", "-no_init", "-no_splash", "-exit", script("paths.tcl")},
+                                 {{"DAPATH_LIBERTY", absolute(liberty_path)},
+                                  {"DAPATH_NETLIST", absolute(placed + "/placed.v")},
+                                  {"DAPATH_TOP", options.top},
+                                  {"DAPATH_SDC", absolute(options.sdc)},
+                                  {"DAPATH_SPEF", absolute(placed + "/placed.spef")},
+                                  {"DAPATH_KINDS", kinds},
+                                  {"DAPATH_OUT", work.fresh}},
+                                 work.fresh + "/paths.log");
+        if (timed.status != 0)
+            throw Error(fmt::format("{}: OpenSTA failed, {}", corner, failure_of(timed, work.fresh + "/paths.log")));
+        std::vector<std::string> warnings = place::warnings_of(timed.log);
+        if (!warnings.empty())
+            throw Error(fmt::format("{}: OpenSTA warned ({}): {}", corner, work.fresh + "/paths.log", warnings[0]));
+
+        // choice, without paths whose nets reach their own side inputs
+        spef::Spef spef = spef::read_spef(placed + "/placed.spef");
+        std::vector<TimedPath> candidates;
+        for (const TimedPath& path : flop_to_flop(read_timed_paths(work.fresh + "/timed_paths.txt"))) {
+            std::string reason = reconvergence(path, spef);
+            if (reason.empty())
+                candidates.push_back(path);
+            else
+                work.refused.push_back(fmt::format("{}: {}", path.key(), reason));
+        }
+        work.chosen = choose_paths(candidates, place::central_cells());
+        write_file(work.fresh + "/paths.csv", paths_csv(work.chosen, run));
+
+        // sensitised decks
+        for (size_t p = 0; p < work.chosen.size(); ++p) {
+            const TimedPath& path = work.chosen[p];
+            std::vector<double> lengths;
+            for (const TimedStage& stage : path.stages)
+                lengths.push_back(wire_length(model_net(net_of_pin(spef, stage.instance + "/" + stage.output),
+                                                        ohms_per_um)));
+            work.lengths.push_back(lengths);
+
+            bool through = options.through.empty();
+            for (const TimedStage& stage : path.stages)
+                through = through || stage.cell == options.through;
+            if (!through)
+                continue;
+
+            Job job;
+            job.path = p;
+            for (size_t s = 1; s < path.stages.size(); ++s) {
+                const TimedStage& timed_stage = path.stages[s];
+                Stage stage;
+                stage.cell = timed_stage.cell;
+                stage.instance = timed_stage.instance;
+                stage.input = timed_stage.input;
+                stage.output = timed_stage.output;
+                stage.input_edge = timed_stage.input_rise ? Edge::rise : Edge::fall;
+                stage.output_edge = timed_stage.output_rise ? Edge::rise : Edge::fall;
+                stage.slew = timed_stage.input_slew;
+                stage.load = stage_load(net_of_pin(spef, timed_stage.instance + "/" + timed_stage.output), library);
+                job.sides.push_back(sensitise(stage, library));
+            }
+            job.deck = path_deck(path, job.sides, spef, ohms_per_um, ports);
+            job.dir = fmt::format("{}/path_{}", work.fresh, p);
+            job.tag = fmt::format("{}/path{}", corner, p);
+            job.halve = p % kHalvingEvery == 0;
+            work.jobs.push_back(std::move(job));
+        }
+        if (work.jobs.empty())
+            throw Error(fmt::format("{}: no listed path passes {}", corner, options.through));
+        works.push_back(std::move(work));
+    }
+    for (CornerWork& work : works)
+        for (Job& job : work.jobs)
+            queue.push_back(&job);
+
+    // one ngspice session a deck, one thread a worker
+    std::map<const Job*, const CornerWork*> owner;
+    for (const CornerWork& work : works)
+        for (const Job& job : work.jobs)
+            owner[&job] = &work;
+    std::atomic<size_t> next{0};
+    std::mutex progress;
+    size_t done = 0;
+    auto worker = [&] {
+        for (size_t k = next++; k < queue.size(); k = next++) {
+            Job& job = *queue[k];
+            const CornerWork& work = *owner.at(&job);
+            auto start = std::chrono::steady_clock::now();
+            try {
+                spice::prepare_run_dir(job.dir);
+                write_file(job.dir + "/path.sp", job.deck.text);
+                spice::Session session(job.dir, "path.sp");
+                job.timing = run_path(job.deck, work.chosen[job.path], work.setup, work.waveform, job.halve, session,
+                                      job.tag);
+                job.ok = true;
+            } catch (const std::exception& error) {
+                job.failure = error.what();
+            }
+            job.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            std::lock_guard<std::mutex> lock(progress);
+            ++done;
+            std::cerr << fmt::format("paths: {}/{} decks done\r", done, queue.size());
+        }
+    };
+    const int workers = std::max(1, options.workers > 0 ? options.workers
+                                                        : static_cast<int>(std::thread::hardware_concurrency()));
+    std::vector<std::thread> threads;
+    for (int w = 0; w < std::min<int>(workers, static_cast<int>(queue.size())); ++w)
+        threads.emplace_back(worker);
+    for (auto& thread : threads)
+        thread.join();
+    std::cerr << "\n";
+
+    // results
+    std::vector<std::string> failures;
+    std::string summary = fmt::format("dapath paths: run {}\n", run);
+    summary += fmt::format("{:<18} {:>5} {:>6} {:>10} {:>8}  {}\n", "corner", "paths", "decks", "transients",
+                           "core s", "refused before the choice");
+    for (CornerWork& work : works) {
+        int transients = 0;
+        double seconds = 0;
+        bool complete = true;
+        for (const Job& job : work.jobs) {
+            transients += job.timing.transients;
+            seconds += job.seconds;
+            if (!job.ok) {
+                failures.push_back(fmt::format("{}: path {}: {}", work.corner, job.path, job.failure));
+                complete = false;
+            }
+        }
+        summary += fmt::format("{:<18} {:>5} {:>6} {:>10} {:>8.1f}  {}\n", work.corner, work.chosen.size(),
+                               work.jobs.size(), transients, seconds, work.refused.size());
+        if (!complete)
+            continue;
+        write_file(work.fresh + "/stages.csv", stages_csv(work, run));
+        std::string refused = "# run " + run + "\n";
+        for (const std::string& line : work.refused)
+            refused += line + "\n";
+        write_file(work.fresh + "/refused.txt", refused);
+        swap_in(work.fresh, out + "/" + work.corner);
+    }
+    std::cerr << summary;
+    if (!failures.empty()) {
+        for (const std::string& failure : failures)
+            std::cerr << "dapath paths: " << failure << "\n";
+        throw Error(fmt::format("{} path decks failed", failures.size()));
+    }
+    return 0;
+}
+
+}  // namespace dapath::paths
