@@ -313,6 +313,9 @@ int run(const Options& options)
         if (!complete)
             continue;
         write_file(work.fresh + "/stages.csv", stages_csv(work, run));
+        write_file(work.fresh + "/summary.txt",
+                   fmt::format("# run {}\npaths {}\ndecks {}\ntransients {}\ncore_seconds {:.1f}\nrefused {}\n", run,
+                               work.chosen.size(), work.jobs.size(), transients, seconds, work.refused.size()));
         std::string refused = "# run " + run + "\n";
         for (const std::string& line : work.refused)
             refused += line + "\n";
