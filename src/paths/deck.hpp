@@ -18,11 +18,11 @@ namespace dapath::paths {
 
 // launching clock
 constexpr double kClockSlew   = 100e-12;  // s, both clock edges and the set-up edges
-constexpr double kClearEnd    = 0.2e-9;   // RESET_B rises here
-constexpr double kFirstClock  = 1.0e-9;   // first rising clock edge starts
-constexpr double kClockFall   = 2.0e-9;
-constexpr double kDataChange  = 2.5e-9;   // D takes the value the second edge launches
-constexpr double kLaunchClock = 4.0e-9;   // second rising clock edge starts
+constexpr double kClearEnd    = 0.1e-9;   // RESET_B rises here
+constexpr double kFirstClock  = 0.9e-9;   // first rising clock edge starts
+constexpr double kClockFall   = 1.4e-9;
+constexpr double kDataChange  = 1.7e-9;   // D takes the value the second edge launches
+constexpr double kLaunchClock = 2.4e-9;   // second rising clock edge starts
 constexpr int    kHalvingEvery = 10;      // path index 0, 10, ... of a corner run again at half the step
 
 // Where a path net's pin goes in the deck

@@ -27,6 +27,7 @@
 #include <fmt/format.h>
 #include <iostream>
 #include <mutex>
+#include <set>
 #include <thread>
 
 namespace fs = std::filesystem;
@@ -208,6 +209,17 @@ int run(const Options& options)
         }
         work.chosen = choose_paths(candidates, place::central_cells());
         write_file(work.fresh + "/paths.csv", paths_csv(work.chosen, run));
+
+        // the path nets as the decks model them, for OpenSTA
+        std::vector<NetModel> models;
+        std::set<std::string> modelled;
+        for (const TimedPath& path : work.chosen)
+            for (const TimedStage& stage : path.stages) {
+                const spef::Net& net = net_of_pin(spef, stage.instance + "/" + stage.output);
+                if (modelled.insert(net.name).second)
+                    models.push_back(model_net(net, ohms_per_um));
+            }
+        write_file(work.fresh + "/paths.spef", spef_text(models, options.top));
 
         // sensitised decks
         for (size_t p = 0; p < work.chosen.size(); ++p) {

@@ -11,8 +11,8 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 | `dapath corners` | built | the six kit Liberty headers, `cornerMOSlv.lib` | `build/corners/pairing.csv`, `idsat.csv` |
 | `dapath calibrate` | built | pairing, kit cell netlist, calibration chains, pin capacitance of record | `build/calibrate/` stage errors, ranking and choice; with `--record`, `lib/input_model.toml` and `signoff/input_model.toml` |
 | `dapath characterise` | built | pairing, `lib/input_model.toml`, kit cell netlist, kit arc lists and index grids, cell LEF | `build/lib/CORNER/*.lib`, one file a cell in `cells/` |
-| `dapath place` | built, not in CI yet | own design and SDC, kit LEFs, written Liberty | `build/place/layer_rc.csv`, mapped and placed netlist, DEF, placement SPEF, timing report |
-| `dapath paths` | not built | placed design, SPEF, Liberty | path decks and ngspice arrivals |
+| `dapath place` | built, in CI | own design and SDC, kit LEFs, written Liberty | `build/place/layer_rc.csv`, mapped and placed netlist, DEF, placement SPEF, timing report |
+| `dapath paths` | built, in CI | placed design, placement SPEF, written Liberty, `lib/input_model.toml` | `build/paths/CORNER/` path list, `stages.csv` with OpenSTA and ngspice arrivals |
 | `dapath wireloads` | not built | placement SPEF, gcd nets | wire-load Liberty |
 | `dapath correlate` | not built | all of the above | `build/report/` |
 
@@ -54,7 +54,7 @@ The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,39
 
 ### 1.4 Library of record
 
-`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_dfrbp_1 and every combinational cell at typ_1p20V_25C but sg13g2_a221oi_1, whose 5,532 transients there took 2,091 core-seconds in the record run, 17 more minutes of CI on 2 cores, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. signoff's `arcs` check still simulates a221oi_1's committed tables afresh at every corner.
+`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI.
 
 `--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, with `lib/input_model.toml` when its run is the one the summary names, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
 
@@ -80,13 +80,23 @@ sg13g2_dfrbp_1 is characterised by `dapath characterise` (section 1.2) but is no
 
 `dapath place` reads every routing and cut layer of the kit's technology LEF (`sg13g2_tech.lef`) and writes `build/place/layer_rc.csv`, which gives each value with the file and line it came from, and the OpenROAD commands that set it (`set_layer_rc`, `set_wire_rc` on Metal2 and Metal3). Resistance per um is `RESISTANCE RPERSQ / WIDTH` and capacitance per um is `CAPACITANCE CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE`, both at the layer's default width, so Metal2 gives 0.515 ohm/um and 0.09302 fF/um. `reports/layer_rc.md` sets these beside the values of the ORFS ihp-sg13g2 platform, which are up to ten times higher in resistance and about twice in capacitance on Metal2 to Metal4, and changes neither.
 
-For each corner whose library holds all eight cells, the command maps the project's path design (`designs/`) with Yosys (`tcl/map.tcl`, `dfflibmap` and `abc -liberty` on the written Liberty), proves the mapped netlist equivalent to the RTL (`tcl/equiv.tcl`), places it with OpenROAD in one thread (`tcl/place.tcl`, fixed utilisation, `repair_design` with sg13g2_buf_8 as the only buffer) and writes the placed netlist, DEF and placement SPEF. OpenSTA then reads them with the same Liberty (`tcl/timing.tcl`) and a warning fails the command, as do a mapping that leaves a cell outside the library, an equivalence that is not proven and a central cell on fewer than two register-to-register paths. Each corner's results are written beside the old ones and renamed into place when complete. The placers of this OpenROAD take no seed, and two runs give the same SPEF byte for byte (test `Placement.TwoRunsGiveTheSameSpef`). No corner of the library of record holds sg13g2_dfrbp_1 yet, so the command has run only on the written library joined with a development flop, and CI runs its unit tests but not the command.
+For each corner whose library holds all eight cells, the command maps the project's path design (`designs/`) with Yosys (`tcl/map.tcl`, `dfflibmap` and `abc -liberty` on the written Liberty), proves the mapped netlist equivalent to the RTL (`tcl/equiv.tcl`), places it with OpenROAD in one thread (`tcl/place.tcl`, fixed utilisation, `repair_design` with sg13g2_buf_8 as the only buffer) and writes the placed netlist, DEF and placement SPEF. OpenSTA then reads them with the same Liberty (`tcl/timing.tcl`) and a warning fails the command, as do a mapping that leaves a cell outside the library, an equivalence that is not proven and a central cell on fewer than two register-to-register paths. Each corner's results are written beside the old ones and renamed into place when complete. The placers of this OpenROAD take no seed, and two runs give the same SPEF byte for byte (test `Placement.TwoRunsGiveTheSameSpef`). CI runs the command on the library of record at all six corners, and its time is printed by `scripts/test`.
 
 ### 1.7 Net model
 
-The path decks of `dapath paths` will take every net of a path from the placement SPEF as a tree of pi segments (`src/paths/net_model.cpp`). The SPEF reader converts the file's units to farads and ohms and names the file and line of a missing `*C_UNIT` or `*R_UNIT`, an unknown unit word, a garbled value, a net without `*END` and a net given twice. The tree is rooted at the net's driver, an output pin or an input port. A branch is the run of wire between the driver, a load pin and a node with more than two neighbours, and it is cut into ceil(length / 10 um) pi segments. A wire's length is its resistance over the 0.515 ohm/um that Metal2 and Metal3 share, and a technology whose two layers differ is refused. The 20 ohm vias to the pins stay lumped, and the 1e-6 kohm resistors that OpenROAD writes from a node to itself are dropped.
+The path decks of `dapath paths` take every net of a path from the placement SPEF as a tree of pi segments (`src/paths/net_model.cpp`). The SPEF reader converts the file's units to farads and ohms and names the file and line of a missing `*C_UNIT` or `*R_UNIT`, an unknown unit word, a garbled value, a net without `*END` and a net given twice. The tree is rooted at the net's driver, an output pin or an input port. A branch is the run of wire between the driver, a load pin and a node with more than two neighbours, and it is cut into ceil(length / 10 um) pi segments. A wire's length is its resistance over the 0.515 ohm/um that Metal2 and Metal3 share, and a technology whose two layers differ is refused. The 20 ohm vias to the pins stay lumped, and the 1e-6 kohm resistors that OpenROAD writes from a node to itself are dropped.
 
 The placement SPEF lumps half of every wire at each of its ends, so each wire's capacitance is solved from the leaves of the tree and then scaled to keep the net's total. On the typ_1p20V_25C placement this gives between 0.0919 and 0.0931 fF/um on every branch of at least 1 um, which brackets Metal3's 0.0920 and Metal2's 0.0930 fF/um. The model is written as ngspice elements and as a SPEF in fF and ohm. For net a[0], the written total, the sum of the model's capacitors and OpenSTA's `report_net` agree within the SPEF's rounding, and the AC current of the ngspice elements gives the same total within 1e-5 (tests `SpefWriter.OpenStaReadsTheModelOfNetAZero` and `SpiceNet.NgspiceSeesTheTotalCapacitance`).
+
+### 1.8 Path decks
+
+`dapath paths` works on each corner's placement from `dapath place`. OpenSTA reads the placed netlist, the corner's Liberty and the placement SPEF, and `tcl/paths.tcl` lists every register-to-register path through the six central combinational cells point by point, with pin, edge, arrival and slew. A path is kept when sg13g2_dfrbp_1 launches and captures it and none of its nets reaches a side input of a cell on the same path. From these, at most 12 paths are listed so that each central cell lies on two of them. Each step takes the path that covers most of what is still needed, then the later arrival, then the smaller pin list, so the list does not depend on the order OpenSTA gives.
+
+Every stage after the launching flop is sensitised from the corner's Liberty (`src/paths/sensitise.cpp`). When exactly one arc of the pin pair with the path's edges has a `when` that fixes every side input, its levels are taken. Otherwise the slowest sensitising state at the stage's own slew and load is taken, by the `cell_rise` or `cell_fall` table of the arc whose `when` names the state, or of the arc without `when`. States that the Liberty cannot tell apart are taken in ascending binary order of the side pins, and the reason says so. Each choice is checked by evaluating the cell's function before and after the input edge, and a stage whose output would not switch the way the path says is refused by name, which fails the command.
+
+Each path becomes one deck (`decks/path.sp`) of the kit's transistor netlists. The launching flop is cleared by RESET_B and clocked twice by the input model's waveform at a 100 ps clock slew, and D changes between the two edges so that the second edge launches the path's first edge. Side inputs are tied to the rails. Every other pin on a path net is its real cell with its other inputs low and RESET_B high, the capturing flop included, and every path net is its pi chain from section 1.7. Arrival and slew are measured at every path pin with the header thresholds, from the launching clock edge at its input threshold. The step limit is that of the deck engine (a tenth of the shortest OpenSTA slew or the clock edge, a twentieth of the shortest stage delay). The window after the launching edge is twice OpenSTA's last arrival plus four slews and 1 ns, and it is tripled once when a pin has not reached its rail. A missing measurement, a pin that starts at the wrong rail, a result line off the corner's supply or temperature, and a path whose pins do not settle fail the path. Path 0 and every tenth path of a corner run again at half the step and must agree within 0.5% or 0.2 ps.
+
+Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `summary.txt`, `refused.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
 
 ## 2 Use
 
