@@ -129,6 +129,21 @@ std::string stages_csv(const CornerWork& work, const std::string& run)
     return text;
 }
 
+// side input levels of every sensitised stage, as the decks tie them
+std::string sides_csv(const CornerWork& work, const std::string& run)
+{
+    std::string text = "# run " + run + "\n";
+    text += "path,stage,instance,cell,pin,level\n";
+    for (const Job& job : work.jobs) {
+        const TimedPath& path = work.chosen[job.path];
+        for (size_t s = 1; s < path.stages.size(); ++s)
+            for (const auto& [pin, high] : job.sides[s - 1].side)
+                text += fmt::format("{},{},{},{},{},{}\n", job.path, s, csv_field(path.stages[s].instance),
+                                    path.stages[s].cell, pin, high ? 1 : 0);
+    }
+    return text;
+}
+
 }  // namespace
 
 int run(const Options& options)
@@ -325,6 +340,7 @@ int run(const Options& options)
         if (!complete)
             continue;
         write_file(work.fresh + "/stages.csv", stages_csv(work, run));
+        write_file(work.fresh + "/sides.csv", sides_csv(work, run));
         write_file(work.fresh + "/summary.txt",
                    fmt::format("# run {}\npaths {}\ndecks {}\ntransients {}\ncore_seconds {:.1f}\nrefused {}\n", run,
                                work.chosen.size(), work.jobs.size(), transients, seconds, work.refused.size()));
