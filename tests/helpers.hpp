@@ -4,9 +4,14 @@
 #pragma once
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 
+#include <cstdlib>
+#include <filesystem>
 #include <functional>
 #include <string>
+#include <sys/wait.h>
+#include <vector>
 
 namespace dapath::test_helpers {
 
@@ -24,6 +29,33 @@ inline std::string error_of(const std::function<void()>& action)
 inline bool contains(const std::string& text, const std::string& part)
 {
     return text.find(part) != std::string::npos;
+}
+
+// A new folder under the temporary folder, named dapath_PREFIX_XXXXXX
+inline std::filesystem::path fresh_folder(const std::string& prefix)
+{
+    std::string pattern = (std::filesystem::temp_directory_path() / ("dapath_" + prefix + "_XXXXXX")).string();
+    std::vector<char> buffer(pattern.begin(), pattern.end());
+    buffer.push_back('\0');
+    if (!mkdtemp(buffer.data()))
+        throw Error("cannot make a folder from " + pattern);
+    return std::filesystem::path(buffer.data());
+}
+
+struct Outcome {
+    int status = -1;
+    std::string output;
+};
+
+// Runs a shell command in the folder, output and errors together
+inline Outcome run_in(const std::filesystem::path& folder, const std::string& command)
+{
+    std::string line = "cd '" + folder.string() + "' && (" + command + ") >output.txt 2>&1";
+    int raw = std::system(line.c_str());
+    Outcome outcome;
+    outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    outcome.output = read_file((folder / "output.txt").string());
+    return outcome;
 }
 
 }  // namespace dapath::test_helpers

@@ -21,6 +21,9 @@ using namespace dapath;
 using namespace dapath::paths;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
+using dapath::test_helpers::fresh_folder;
+using dapath::test_helpers::Outcome;
+using dapath::test_helpers::run_in;
 
 namespace fs = std::filesystem;
 
@@ -64,30 +67,6 @@ bool near(double value, double expected, double relative)
     return std::fabs(value - expected) <= relative * std::fabs(expected);
 }
 
-fs::path fresh_folder(const std::string& name)
-{
-    std::string pattern = (fs::temp_directory_path() / ("dapath_net_" + name + "_XXXXXX")).string();
-    std::vector<char> buffer(pattern.begin(), pattern.end());
-    buffer.push_back('\0');
-    if (!mkdtemp(buffer.data()))
-        throw Error("cannot make a folder from " + pattern);
-    return fs::path(buffer.data());
-}
-
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-Outcome run_in(const fs::path& folder, const std::string& command)
-{
-    std::string line = "cd '" + folder.string() + "' && (" + command + ") >output.txt 2>&1";
-    int raw = std::system(line.c_str());
-    Outcome outcome;
-    outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    outcome.output = read_file((folder / "output.txt").string());
-    return outcome;
-}
 
 }  // namespace
 
@@ -166,7 +145,7 @@ TEST(SpefReader, NameMapPortsAndCouplingCapacitors)
 TEST(SpefReader, UnreadStatementsFail)
 {
     const std::string text = read_file(kSpef + "units_ff.spef");
-    fs::path folder = fresh_folder("reader");
+    fs::path folder = fresh_folder("net_reader");
     auto error_with = [&](const std::string& from, const std::string& to) {
         std::string changed = text;
         changed.replace(changed.find(from), from.size(), to);
@@ -435,7 +414,7 @@ TEST(SpiceNet, NgspiceSeesTheTotalCapacitance)
     NetModel model = model_net(placed().net("a[0]"), ohms_per_um());
     SpiceNames names;
     SpiceNet spice = spice_net(model, names);
-    fs::path folder = fresh_folder("ngspice");
+    fs::path folder = fresh_folder("net_ngspice");
     write_file((folder / "net.sp").string(),
                "* total capacitance of one net\nVdrive " + spice.pins.at("_077_:Q") + " 0 DC 0 AC 1\n" +
                    spice.elements + ".ac lin 1 1meg 1meg\n.control\nrun\nprint imag(i(vdrive))\n.endc\n.end\n");
@@ -456,7 +435,7 @@ TEST(SpiceNet, NgspiceSeesTheTotalCapacitance)
 TEST(SpefWriter, ReadsBackToTheSameModel)
 {
     std::vector<NetModel> models = model_nets(placed(), ohms_per_um());
-    fs::path folder = fresh_folder("spef");
+    fs::path folder = fresh_folder("net_spef");
     const std::string path = (folder / "model.spef").string();
     write_file(path, spef_text(models, placed().design));
 
@@ -494,7 +473,7 @@ TEST(SpefWriter, OpenStaReadsTheModelOfNetAZero)
         segments += branch.segments();
     EXPECT_GT(segments, static_cast<int>(model.branches.size()));
 
-    fs::path folder = fresh_folder("sta");
+    fs::path folder = fresh_folder("net_sta");
     write_file((folder / "model.spef").string(), spef_text(models, placed().design));
     write_file((folder / "net.tcl").string(),
                "read_liberty " + kFunctions + "\nread_verilog " + kPlace + "placed_typ.v\nlink_design " +

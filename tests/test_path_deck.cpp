@@ -45,26 +45,6 @@ calibrate::Waveform straight()
 
 characterise::Thresholds thresholds() { return characterise::Thresholds(); }
 
-// the chosen stages' sensitisation from the committed library
-std::vector<Sensitisation> sides_of(const TimedPath& path, const liberty::Library& library, const spef::Spef& spef)
-{
-    std::vector<Sensitisation> sides;
-    for (size_t s = 1; s < path.stages.size(); ++s) {
-        const TimedStage& timed = path.stages[s];
-        Stage stage;
-        stage.cell = timed.cell;
-        stage.instance = timed.instance;
-        stage.input = timed.input;
-        stage.output = timed.output;
-        stage.input_edge = timed.input_rise ? Edge::rise : Edge::fall;
-        stage.output_edge = timed.output_rise ? Edge::rise : Edge::fall;
-        stage.slew = timed.input_slew;
-        stage.load = net_of_pin(spef, timed.instance + "/" + timed.output).total * 1e12;
-        sides.push_back(sensitise(stage, library));
-    }
-    return sides;
-}
-
 const TimedPath& path_through(const std::vector<TimedPath>& paths, const std::string& cell)
 {
     for (const TimedPath& path : paths)
@@ -178,7 +158,7 @@ TEST(PathDeck, EveryCellNetAndOffPathLoadIsInTheDeck)
     auto ports = spice::read_subckt_ports(kit::cell_netlist());
     const double ohms = wire_ohms_per_um(lef::read_technology(kit::tech_lef()));
 
-    PathDeck deck = path_deck(path, sides_of(path, library, spef), spef, ohms, ports);
+    PathDeck deck = path_deck(path, sensitise_path(path, library, spef), spef, ohms, ports);
     EXPECT_EQ(deck.nodes.size(), path.points.size());
     EXPECT_EQ(deck.nets.size(), path.stages.size());
     for (const TimedStage& stage : path.stages)
@@ -390,7 +370,7 @@ TEST(PathSecondSimulation, StageAloneAgreesWithItsPathDeck)
     auto sections = spice::read_model_sections(kit::corner_models());
     characterise::CornerSetup corner =
         characterise::corner_setup("typ_1p20V_25C", library.header, sections.at("mos_tt"));
-    auto sides = sides_of(path, library, spef);
+    auto sides = sensitise_path(path, library, spef);
 
     fs::path dir = fs::temp_directory_path() / "dapath_path_deck";
     fs::remove_all(dir);

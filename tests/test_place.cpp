@@ -19,6 +19,9 @@ using namespace dapath;
 using namespace dapath::place;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
+using dapath::test_helpers::fresh_folder;
+using dapath::test_helpers::Outcome;
+using dapath::test_helpers::run_in;
 
 namespace fs = std::filesystem;
 
@@ -29,31 +32,6 @@ const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/place/";
 const std::string kSpef = std::string(DAPATH_TEST_DIR) + "/cases/spef/";
 const std::string kFunctions = kCases + "lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib";
 
-fs::path fresh_folder(const std::string& name)
-{
-    std::string pattern = (fs::temp_directory_path() / ("dapath_place_" + name + "_XXXXXX")).string();
-    std::vector<char> buffer(pattern.begin(), pattern.end());
-    buffer.push_back('\0');
-    if (!mkdtemp(buffer.data()))
-        throw Error("cannot make a folder from " + pattern);
-    return fs::path(buffer.data());
-}
-
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-// Runs a shell command in a folder of its own, output and errors together
-Outcome run_in(const fs::path& folder, const std::string& command)
-{
-    std::string line = "cd '" + folder.string() + "' && (" + command + ") >output.txt 2>&1";
-    int raw = std::system(line.c_str());
-    Outcome outcome;
-    outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    outcome.output = read_file((folder / "output.txt").string());
-    return outcome;
-}
 
 // dapath place with the repository's configuration, design and SDC unless
 // the arguments name others
@@ -77,7 +55,7 @@ std::string yosys_script(const std::string& name, const std::string& arguments)
 
 TEST(PlaceResults, CellCountsFromYosysStat)
 {
-    fs::path folder = fresh_folder("stat");
+    fs::path folder = fresh_folder("place_stat");
     const std::string path = (folder / "cells.json").string();
     write_file(path, R"({"modules": {"\\path_design": {"num_cells": 6,
         "num_cells_by_type": {"sg13g2_nand2_1": 4, "sg13g2_dfrbp_1": 2}}}})");
@@ -224,7 +202,7 @@ TEST(SpefNet, AgreementLimitsInBothDirections)
 
 TEST(Mapping, PathDesignUsesTheCentralCells)
 {
-    fs::path folder = fresh_folder("map");
+    fs::path folder = fresh_folder("place_map");
     Outcome outcome = run_in(folder, yosys_script("map.tcl", kFunctions + " " + kSource +
                                                                  "/designs/path_design.v path_design " +
                                                                  folder.string()));
@@ -238,7 +216,7 @@ TEST(Mapping, PathDesignUsesTheCentralCells)
 
 TEST(Mapping, EquivalenceProvedAndRefused)
 {
-    fs::path folder = fresh_folder("equiv");
+    fs::path folder = fresh_folder("place_equiv");
     const std::string design = kSource + "/designs/path_design.v path_design ";
     Outcome good = run_in(folder, yosys_script("equiv.tcl", kFunctions + " " + design + kCases + "mapped_good.v"));
     EXPECT_EQ(good.status, 0) << good.output;
@@ -256,7 +234,7 @@ TEST(Mapping, EquivalenceProvedAndRefused)
 
 TEST(Placement, TwoRunsGiveTheSameSpef)
 {
-    fs::path folder = fresh_folder("repeat");
+    fs::path folder = fresh_folder("place_repeat");
     lef::Technology technology = lef::read_technology(kit::tech_lef());
     write_file((folder / "layer_rc.tcl").string(), layer_rc_tcl(technology, "test"));
 
@@ -287,7 +265,7 @@ TEST(Placement, TwoRunsGiveTheSameSpef)
 
 TEST(PlaceCommand, MissingToolIsNamed)
 {
-    fs::path folder = fresh_folder("tool");
+    fs::path folder = fresh_folder("place_tool");
     fs::create_directories(folder / "bin");
     for (const char* tool : {"openroad", "sta"}) {
         std::string found = run_in(folder, std::string("command -v ") + tool).output;
@@ -303,7 +281,7 @@ TEST(PlaceCommand, MissingToolIsNamed)
 
 TEST(PlaceCommand, MissingLefIsNamed)
 {
-    fs::path folder = fresh_folder("lef");
+    fs::path folder = fresh_folder("place_lef");
     fs::create_directories(folder / "nokit" / "ihp-sg13g2");
     Outcome outcome = run_in(folder, dapath_place("", "PDK_ROOT='" + (folder / "nokit").string() + "'"));
     EXPECT_EQ(outcome.status, 2);
@@ -314,7 +292,7 @@ TEST(PlaceCommand, MissingLefIsNamed)
 
 TEST(PlaceCommand, CellOutsideTheLibraryIsNamed)
 {
-    fs::path folder = fresh_folder("foreign");
+    fs::path folder = fresh_folder("place_foreign");
     Outcome outcome = run_in(folder, dapath_place("--corners typ_1p20V_25C --library '" + kCases + "lib' --design '" +
                                                   kCases + "foreign_cell.v'"));
     EXPECT_EQ(outcome.status, 2);
@@ -326,7 +304,7 @@ TEST(PlaceCommand, CellOutsideTheLibraryIsNamed)
 
 TEST(PlaceCommand, IncompleteLibraryNamedOrLeftOut)
 {
-    fs::path folder = fresh_folder("incomplete");
+    fs::path folder = fresh_folder("place_incomplete");
     fs::path library = folder / "lib" / "typ_1p20V_25C";
     fs::create_directories(library);
     std::string text = read_file(kFunctions);

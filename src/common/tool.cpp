@@ -20,6 +20,15 @@ namespace dapath {
 ToolRun run_tool(const std::vector<std::string>& command, const std::map<std::string, std::string>& settings,
                  const std::string& log_path)
 {
+    return run_tool_in("", command, settings, log_path, log_path);
+}
+
+ToolRun run_tool_in(const std::string& dir, const std::vector<std::string>& command,
+                    const std::map<std::string, std::string>& settings, const std::string& out_path,
+                    const std::string& err_path)
+{
+    // environment and arguments built before the fork, so the child only
+    // redirects and execs
     std::vector<std::string> environment;
     for (char** entry = environ; *entry; ++entry) {
         std::string text = *entry;
@@ -44,11 +53,12 @@ ToolRun run_tool(const std::vector<std::string>& command, const std::map<std::st
     if (pid < 0)
         throw Error(command[0] + ": cannot fork");
     if (pid == 0) {
-        int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (log < 0)
+        int out = open(out_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        int err = err_path == out_path ? out : open(err_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (out < 0 || err < 0 || (!dir.empty() && chdir(dir.c_str()) != 0))
             _exit(126);
-        dup2(log, STDOUT_FILENO);
-        dup2(log, STDERR_FILENO);
+        dup2(out, STDOUT_FILENO);
+        dup2(err, STDERR_FILENO);
         int null = open("/dev/null", O_RDONLY);
         if (null >= 0)
             dup2(null, STDIN_FILENO);
@@ -68,8 +78,9 @@ ToolRun run_tool(const std::vector<std::string>& command, const std::map<std::st
     else
         run.status = 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
     if (run.status == 126 || run.status == 127)
-        throw Error(fmt::format("{}: could not be started (status {})", command[0], run.status));
-    run.log = read_file(log_path);
+        throw Error(fmt::format("{}{}: could not be started (status {})", dir.empty() ? "" : dir + ": ", command[0],
+                                run.status));
+    run.log = read_file(out_path);
     return run;
 }
 

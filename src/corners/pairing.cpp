@@ -5,6 +5,7 @@
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "common/numbers.hpp"
+#include "common/tool.hpp"
 #include "liberty/parser.hpp"
 #include "spice/deck.hpp"
 #include "spice/session.hpp"
@@ -12,7 +13,6 @@
 #include <fmt/format.h>
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -21,9 +21,6 @@
 #include <set>
 #include <sstream>
 
-#include <fcntl.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 namespace dapath::corners {
 
@@ -251,53 +248,10 @@ Output run_ngspice(const std::string& run_dir, const std::string& deck_name,
     output.out_path = run_dir + "/" + stem + ".out";
     std::string err_path = run_dir + "/" + stem + ".log";
 
-    // environment and arguments built before the fork, so the child only
-    // redirects and execs
-    std::vector<std::string> environment;
-    for (char** entry = environ; *entry; ++entry) {
-        std::string text = *entry;
-        if (text.rfind("PDK=", 0) != 0 && text.rfind("OMP_NUM_THREADS=", 0) != 0)
-            environment.push_back(text);
-    }
-    environment.push_back("PDK=ihp-sg13g2");
-    environment.push_back("OMP_NUM_THREADS=1");
-    std::vector<char*> envp;
-    for (auto& text : environment)
-        envp.push_back(text.data());
-    envp.push_back(nullptr);
-    std::string program = "ngspice", batch = "-b", deck = deck_name;
-    std::vector<char*> argv = {program.data(), batch.data(), deck.data(), nullptr};
-
-    auto start = std::chrono::steady_clock::now();
-    pid_t pid = fork();
-    if (pid < 0)
-        throw Error("ngspice: cannot fork");
-    if (pid == 0) {
-        int out = open(output.out_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        int err = open(err_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (out < 0 || err < 0 || chdir(run_dir.c_str()) != 0)
-            _exit(126);
-        dup2(out, STDOUT_FILENO);
-        dup2(err, STDERR_FILENO);
-        int null = open("/dev/null", O_RDONLY);
-        if (null >= 0)
-            dup2(null, STDIN_FILENO);
-        execvpe(argv[0], argv.data(), envp.data());
-        _exit(127);
-    }
-
-    int status = 0;
-    while (waitpid(pid, &status, 0) < 0)
-        if (errno != EINTR)
-            throw Error("ngspice: lost the child process");
-    output.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-
-    if (WIFEXITED(status))
-        output.status = WEXITSTATUS(status);
-    else
-        output.status = 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
-    if (output.status == 126 || output.status == 127)
-        throw Error(run_dir + ": ngspice could not be started (status " + std::to_string(output.status) + ")");
+    ToolRun run = run_tool_in(run_dir, {"ngspice", "-b", deck_name}, {{"PDK", "ihp-sg13g2"}, {"OMP_NUM_THREADS", "1"}},
+                              output.out_path, err_path);
+    output.status = run.status;
+    output.seconds = run.seconds;
 
     output.out = read_file(output.out_path);
     output.err = read_file(err_path);

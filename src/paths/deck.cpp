@@ -68,6 +68,24 @@ double crossing(const std::vector<std::pair<double, double>>& points, double lev
     throw Error("launching clock: no crossing of its input threshold");
 }
 
+// pF on a stage's output: the net's wire and the input pins it reaches
+double stage_load(const spef::Net& net, const liberty::Library& library)
+{
+    double picofarads = net.total * 1e12;
+    for (const auto& connection : net.connections) {
+        if (connection.port || connection.direction != 'I')
+            continue;
+        const liberty::Cell* cell = library.cell(connection.cell);
+        const std::string port = connection.name.substr(connection.name.rfind(':') + 1);
+        const liberty::Pin* pin = cell ? cell->pin(port) : nullptr;
+        if (!pin)
+            throw Error(fmt::format("{}: the library has no pin {} of {}", connection.where.str(), port,
+                                    connection.cell));
+        picofarads += pin->capacitance;
+    }
+    return picofarads;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -105,6 +123,26 @@ std::string reconvergence(const TimedPath& path, const spef::Spef& spef)
         }
     }
     return "";
+}
+
+std::vector<Sensitisation> sensitise_path(const TimedPath& path, const liberty::Library& library,
+                                          const spef::Spef& spef)
+{
+    std::vector<Sensitisation> sides;
+    for (size_t s = 1; s < path.stages.size(); ++s) {
+        const TimedStage& timed = path.stages[s];
+        Stage stage;
+        stage.cell = timed.cell;
+        stage.instance = timed.instance;
+        stage.input = timed.input;
+        stage.output = timed.output;
+        stage.input_edge = timed.input_rise ? Edge::rise : Edge::fall;
+        stage.output_edge = timed.output_rise ? Edge::rise : Edge::fall;
+        stage.slew = timed.input_slew;
+        stage.load = stage_load(net_of_pin(spef, timed.instance + "/" + timed.output), library);
+        sides.push_back(sensitise(stage, library));
+    }
+    return sides;
 }
 
 // ---------------------------------------------------------------------------

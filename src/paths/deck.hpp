@@ -51,6 +51,11 @@ std::string reconvergence(const TimedPath& path, const spef::Spef& spef);
 // The SPEF net holding instance/port, as *CONN names it
 const spef::Net& net_of_pin(const spef::Spef& spef, const std::string& pin);
 
+// Every stage after the launching flop sensitised at OpenSTA's slew and its
+// load, the net's wire and the input pins on it (pF)
+std::vector<Sensitisation> sensitise_path(const TimedPath& path, const liberty::Library& library,
+                                          const spef::Spef& spef);
+
 // The deck of one path. Side levels come from `sides`, one entry a stage
 // after the launching flop. Fanout pins off the path are their real cells
 // with every other input low and a RESET_B high. The launching flop's D,

@@ -46,24 +46,6 @@ void require_file(const std::string& path, const std::string& what)
 
 std::string script(const std::string& name) { return std::string(DAPATH_SOURCE_DIR) + "/tcl/" + name; }
 
-// pF on a stage's output: the net's wire and the input pins it reaches
-double stage_load(const spef::Net& net, const liberty::Library& library)
-{
-    double picofarads = net.total * 1e12;
-    for (const auto& connection : net.connections) {
-        if (connection.port || connection.direction != 'I')
-            continue;
-        const liberty::Cell* cell = library.cell(connection.cell);
-        const std::string port = connection.name.substr(connection.name.rfind(':') + 1);
-        const liberty::Pin* pin = cell ? cell->pin(port) : nullptr;
-        if (!pin)
-            throw Error(fmt::format("{}: the library has no pin {} of {}", connection.where.str(), port,
-                                    connection.cell));
-        picofarads += pin->capacitance;
-    }
-    return picofarads;
-}
-
 double wire_length(const NetModel& model)
 {
     double length = 0;
@@ -253,19 +235,7 @@ int run(const Options& options)
 
             Job job;
             job.path = p;
-            for (size_t s = 1; s < path.stages.size(); ++s) {
-                const TimedStage& timed_stage = path.stages[s];
-                Stage stage;
-                stage.cell = timed_stage.cell;
-                stage.instance = timed_stage.instance;
-                stage.input = timed_stage.input;
-                stage.output = timed_stage.output;
-                stage.input_edge = timed_stage.input_rise ? Edge::rise : Edge::fall;
-                stage.output_edge = timed_stage.output_rise ? Edge::rise : Edge::fall;
-                stage.slew = timed_stage.input_slew;
-                stage.load = stage_load(net_of_pin(spef, timed_stage.instance + "/" + timed_stage.output), library);
-                job.sides.push_back(sensitise(stage, library));
-            }
+            job.sides = sensitise_path(path, library, spef);
             job.deck = path_deck(path, job.sides, spef, ohms_per_um, ports);
             job.dir = fmt::format("{}/path_{}", work.fresh, p);
             job.tag = fmt::format("{}/path{}", corner, p);
