@@ -177,7 +177,20 @@ int main(int argc, char** argv)
                 std::cerr << "dapath run: " << files.size() << " files of run " << dapath::run_name()
                           << " swapped into lib/ as the library of record\n";
             }
-            std::cerr << "dapath run: place runs alone for now; paths, wireloads and correlate are not built yet\n";
+            if (status != 0)
+                return status;
+
+            // placement and path decks on the library of record
+            place_options.config = config;
+            place_options.corners = common.corners;
+            status = dapath::place::run(place_options);
+            if (status != 0)
+                return status;
+            paths_options.config = config;
+            paths_options.corners = common.corners;
+            paths_options.workers = common.jobs;
+            status = dapath::paths::run(paths_options);
+            std::cerr << "dapath run: wireloads and correlate are not built yet\n";
             return status;
         }
     } catch (const dapath::Error& error) {
