@@ -8,6 +8,7 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "corners/pairing.hpp"
+#include "correlate/column_d.hpp"
 #include "paths/paths.hpp"
 #include "place/place.hpp"
 #include "record/record.hpp"
@@ -108,8 +109,14 @@ int main(int argc, char** argv)
     paths->add_option("--top", paths_options.top, "top module")->capture_default_str();
     paths->add_option("--through", paths_options.through, "only the listed paths through this cell");
 
+    auto* correlate = app.add_subcommand("correlate", "column D: each listed path alone in OpenSTA against its deck");
+    add_common(correlate, common);
+    dapath::correlate::Options correlate_options;
+    correlate->add_option("--library", correlate_options.library, "folder of the corner libraries")
+        ->capture_default_str();
+
     std::vector<CLI::App*> later;
-    for (const char* name : {"wireloads", "correlate"}) {
+    for (const char* name : {"wireloads"}) {
         auto* command = app.add_subcommand(name, "not built yet (signoff/pending)");
         add_common(command, common);
         later.push_back(command);
@@ -147,6 +154,11 @@ int main(int argc, char** argv)
             place_options.corners = common.corners;
             place_options.corners_given = common.corners_given.has_value();
             return dapath::place::run(place_options);
+        }
+        if (correlate->parsed()) {
+            correlate_options.config = config;
+            correlate_options.corners = common.corners;
+            return dapath::correlate::run(correlate_options);
         }
         if (paths->parsed()) {
             paths_options.config = config;

@@ -1,0 +1,107 @@
+// ---------------------------------------------------------------------------
+// column_d.hpp  OpenSTA on the written Liberty and SPEF against the decks
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "common/config.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace dapath::correlate {
+
+// bounds
+constexpr double kStageShare   = 0.10;     // of the deck's stage delay
+constexpr double kStageFloor   = 2e-3;     // ns
+constexpr double kPathShare    = 0.10;     // of the deck's arrival at the capturing D
+constexpr double kSdfAgreement = 0.1e-3;   // ns, SDF read back against the SPEF session
+
+// one row of build/paths/CORNER/stages.csv, times in ns
+struct StageRow {
+    int path = 0;
+    int stage = 0;
+    std::string instance;
+    std::string cell;
+    std::string input;
+    std::string output;  // empty on the capturing flop's row
+    bool input_rise = true;
+    bool output_rise = true;
+    std::string net;
+    double net_um = 0.0;
+    double s_arrival = 0.0;  // at the output pin, or at D on the last row
+    double s_slew = 0.0;
+};
+
+struct SideRow {
+    int path = 0;
+    std::string instance;
+    std::string pin;
+    bool level = false;
+};
+
+// A missing column, a garbled number or edge, and a file without rows are
+// errors naming the file and line.
+std::map<int, std::vector<StageRow>> read_stages(const std::string& path);
+std::vector<SideRow> read_sides(const std::string& path);
+
+// The `paths` list that column_d.tcl sources: pins and edges of each path,
+// the side levels as case settings, and every arc from a side input to the
+// stage output disabled
+std::string paths_tcl(const std::map<int, std::vector<StageRow>>& stages, const std::vector<SideRow>& sides);
+
+// a path point as OpenSTA reports it, ns
+struct Point {
+    std::string pin;
+    bool rise = true;
+    double arrival = 0.0;
+    double slew = 0.0;
+};
+
+// "dapath: path ID point PIN EDGE ARRIVAL SLEW" lines of column_d.tcl
+std::map<int, std::vector<Point>> read_points(const std::string& log, const std::string& where);
+
+struct StageFinding {
+    int path = 0;
+    int stage = 0;
+    std::string text;  // cell, arc, edges, slew, load, net and the error
+};
+
+struct PathError {
+    int path = 0;
+    double s_arrival = 0.0;
+    double d_arrival = 0.0;
+    double share = 0.0;  // (D - S) / S
+};
+
+struct Comparison {
+    std::vector<StageFinding> findings;  // stages past kStageShare or kStageFloor
+    std::vector<PathError> paths;
+    std::vector<std::string> failures;   // whole paths past kPathShare
+};
+
+// Each stage's delay (output arrival less input arrival, the launching
+// flop's from the clock edge) in both columns. A point of a path that
+// OpenSTA gives with another pin or edge is an error.
+Comparison compare(const std::map<int, std::vector<StageRow>>& stages, const std::map<int, std::vector<Point>>& d,
+                   const std::string& corner);
+
+// A stage delay past the larger of the share and the floor
+bool past_stage_bound(double s_delay, double d_delay);
+
+// A whole path past kPathShare of its deck arrival
+bool past_path_bound(double s_arrival, double d_arrival);
+
+struct Options {
+    Config config;
+    std::vector<std::string> corners;
+    std::string library = "lib";
+    std::string sdc = "designs/path_design.sdc";
+    std::string top = "path_design";
+};
+
+// Column D at each corner on build/paths/CORNER from dapath paths. Writes
+// build/paths/CORNER/column_d.csv and fails on a whole path past its bound.
+int run(const Options& options);
+
+}  // namespace dapath::correlate
