@@ -14,7 +14,7 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 | `dapath place` | built, in CI | own design and SDC, kit LEFs, written Liberty | `build/place/layer_rc.csv`, mapped and placed netlist, DEF, placement SPEF, timing report |
 | `dapath paths` | built, in CI | placed design, placement SPEF, written Liberty, `lib/input_model.toml` | `build/paths/CORNER/` path list, `stages.csv` with OpenSTA and ngspice arrivals |
 | `dapath wireloads` | not built | placement SPEF, gcd nets | wire-load Liberty |
-| `dapath correlate` | not built | all of the above | `build/report/` |
+| `dapath correlate` | column D built, not in CI | placement, `build/paths/CORNER/`, written Liberty | `build/paths/CORNER/column_d/` arrivals, findings, per-path SDF |
 
 `dapath run` runs the built commands in order with `dapath.toml`. The parts not built yet stand on `signoff/pending`.
 
@@ -97,6 +97,10 @@ Every stage after the launching flop is sensitised from the corner's Liberty (`s
 Each path becomes one deck (`decks/path.sp`) of the kit's transistor netlists. The launching flop is cleared by RESET_B and clocked twice by the input model's waveform at a 100 ps clock slew, and D changes between the two edges so that the second edge launches the path's first edge. Side inputs are tied to the rails. Every other pin on a path net is its real cell with its other inputs low and RESET_B high, the capturing flop included, and every path net is its pi chain from section 1.7. Arrival and slew are measured at every path pin with the header thresholds, from the launching clock edge at its input threshold. The step limit is that of the deck engine (a tenth of the shortest OpenSTA slew or the clock edge, a twentieth of the shortest stage delay). The window after the launching edge is twice OpenSTA's last arrival plus four slews and 1 ns, and it is tripled once when a pin has not reached its rail. A missing measurement, a pin that starts at the wrong rail, a result line off the corner's supply or temperature, and a path whose pins do not settle fail the path. Path 0 and every tenth path of a corner run again at half the step and must agree within 0.5% or 0.2 ps.
 
 Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with every side input's level, `summary.txt`, `refused.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
+
+### 1.9 Column D
+
+`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, the path is found by its pins and edges, and its SDF is written with `-digits 4`. The settings are then removed before the next path. Each path's SDF is read back in a session of its own and must give the same arrivals within 0.1 ps. A stage whose delay (output arrival less the one before) differs from the deck's by more than 10% or 2 ps is a finding, and a path whose arrival at the capturing D differs by more than 10% fails the command. The command is not in CI yet, because on the development placement of the test cases the read-back SDF misses its bound (`signoff/pending`).
 
 ## 2 Use
 
