@@ -331,9 +331,11 @@ int run(const Options& options)
                 throw Error(fmt::format("{}: path {} has {} points from its SDF, {} from the SPEF", corner, id,
                                         again.size(), first.size()));
             for (size_t k = 0; k < first.size(); ++k)
-                if (std::fabs(again[k].arrival - first[k].arrival) > kSdfAgreement)
-                    throw Error(fmt::format("{}: path {} {}: {:.6f} ns from its SDF, {:.6f} ns from the SPEF", corner,
-                                            id, first[k].pin, again[k].arrival, first[k].arrival));
+                if (std::fabs(again[k].arrival - first[k].arrival) > kSdfAgreement) {
+                    failures.push_back(fmt::format("{}: path {} {}: {:.6f} ns from its SDF, {:.6f} ns from the SPEF",
+                                                   corner, id, first[k].pin, again[k].arrival, first[k].arrival));
+                    break;
+                }
         }
 
         std::string csv = "# run " + run_name() + "\npath,s_arrival_ns,d_arrival_ns,error_percent\n";
@@ -357,8 +359,9 @@ int run(const Options& options)
     if (!failures.empty()) {
         for (const std::string& failure : failures)
             std::cerr << "dapath correlate: " << failure << "\n";
-        throw Error(fmt::format("{} whole paths differ from their decks by more than {:.0f}%", failures.size(),
-                                100 * kPathShare));
+        throw Error(fmt::format("{} paths differ from their decks by more than {:.0f}% or from their SDF by more "
+                                "than {:.1f} ps",
+                                failures.size(), 100 * kPathShare, kSdfAgreement * 1e3));
     }
     return 0;
 }
