@@ -38,8 +38,12 @@ The table below covers the ordinary-operation findings.
      - serious
      - Paths chosen before placement hold no sg13g2_buf_8 stage, and nets
        renamed by repair_design are missing from the SPEF.
-     - Paths are to be chosen on the placed, repaired netlist.
-     - Not built: ``plan:command:place`` and ``plan:command:paths``.
+     - Paths are chosen on the placed, repaired netlist.
+     - ``dapath place`` and ``dapath paths`` run in CI at all six corners.
+       In run {PATHS_RUN} on the library of record, {BUF_PATHS} of the
+       listed paths at typ_1p20V_25C pass an sg13g2_buf_8 that
+       ``repair_design`` added, and every path net is read from the
+       placement SPEF (test ``PathDeck.EveryCellNetAndOffPathLoadIsInTheDeck``).
    * - O2
      - serious
      - OpenSTA takes the largest delay over all conditional arcs and the
@@ -47,7 +51,11 @@ The table below covers the ordinary-operation findings.
        error). ``report_checks`` JSON carries no edge or arc.
      - Columns K, W and D set the side state and disable arcs that do not
        match it.
-     - Not built: ``plan:command:correlate``.
+     - The paths part is built: ``dapath paths`` takes each stage's side
+       levels from ``when`` and ``timing_sense``, or the slowest state at
+       the stage's slew and load (tests ``Sensitise.*``, run {PATHS_RUN}).
+       Column D (``dapath correlate``) applies them as case settings and
+       disables, but is not in CI: ``plan:command:correlate``.
    * - O3
      - serious
      - A session that reads only SDF loses the wires, and SDF rounds to
@@ -86,6 +94,16 @@ The table below covers the ordinary-operation findings.
      - Every table starts on the index of the same kit table.
      - Kit reader test ``LibertyKit`` (buf_8 load index ends at 2.4 pF);
        the library of record holds buf_8 to 2.4 pF at six corners.
+   * - O8
+     - serious
+     - A mapping on the kit's typical Liberty with ``dont_use`` is not the
+       library that the paths are timed with.
+     - Yosys maps the design with ``dfflibmap`` and ``abc -liberty`` on the
+       project's own library of each corner, which holds only the eight
+       cells, and the mapped netlist is proven equivalent to the RTL.
+     - ``Mapping.PathDesignUsesTheCentralCells``,
+       ``Mapping.EquivalenceProvedAndRefused``; ``dapath place`` at all six
+       corners in CI, run {PLACE_RUN} on the library of record.
 
 3 Limits, errors and mode changes
 =================================

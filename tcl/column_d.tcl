@@ -7,12 +7,7 @@
 # come from DAPATH_OUT/path_ID.sdf instead of the SPEF, and nothing is
 # written.
 
-proc input {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "column_d.tcl: $name is not set"
-    }
-    return $::env($name)
-}
+source [file join [file dirname [info script]] input.tcl]
 
 set liberty [input DAPATH_LIBERTY]
 set netlist [input DAPATH_NETLIST]

@@ -4,12 +4,7 @@
 # Run as openroad -threads 1 -exit place.tcl with the DAPATH_ variables
 # below in the environment. Outputs go to DAPATH_OUT.
 
-proc input {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "place.tcl: $name is not set"
-    }
-    return $::env($name)
-}
+source [file join [file dirname [info script]] input.tcl]
 
 set tech_lef [input DAPATH_TECH_LEF]
 set cell_lef [input DAPATH_CELL_LEF]

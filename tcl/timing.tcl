@@ -5,12 +5,7 @@
 # DAPATH_TOP, DAPATH_SDC, DAPATH_SPEF, DAPATH_KINDS, DAPATH_NET and
 # DAPATH_OUT in the environment.
 
-proc input {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "timing.tcl: $name is not set"
-    }
-    return $::env($name)
-}
+source [file join [file dirname [info script]] input.tcl]
 
 set liberty [input DAPATH_LIBERTY]
 set netlist [input DAPATH_NETLIST]
