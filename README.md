@@ -140,12 +140,12 @@ The repository is laid out as follows.
 
 | folder | contents |
 |---|---|
-| `src/` | C++ sources: `corners/`, `characterise/`, `calibrate/`, `record/`, `liberty/`, `spice/`, `lef/`, `place/`, `spef/`, `paths/`, `common/` |
+| `src/` | C++ sources: `corners/`, `characterise/`, `calibrate/`, `record/`, `liberty/`, `spice/`, `lef/`, `place/`, `spef/`, `paths/`, `correlate/`, `common/` |
 | `decks/` | ngspice deck templates |
 | `lib/` | library of record |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tcl/` | OpenSTA scripts (`probes/` for the review cases) |
+| `tcl/` | Yosys, OpenROAD and OpenSTA scripts (`probes/` for the review cases) |
 | `tests/` | unit tests, `cases/` (inputs written here, the calibration chains and replayed ngspice lines among them), `faults/` (planted bugs) |
 | `doc/` | design review table |
 | `reports/` | measured runs, each naming its run |
-| `scripts/` | set-up, run, test, report generator and the recorder of the replayed lines |
+| `scripts/` | set-up, run, test, report generators and the recorder of the replayed lines |
