@@ -18,7 +18,8 @@ that covers it. A finding whose part is not built yet names its row on
 ``signoff/pending``.
 
 Figures quoted below come from run ``20261220T003139Z-9f428b8`` (the library
-of record, seven cells at six corners) unless another run is named.
+of record of seven cells, whose tables run ``20261220T121134Z-b686a5f`` kept
+when it added sg13g2_dfrbp_1) unless another run is named.
 
 2 Ordinary operation
 ====================
@@ -40,7 +41,7 @@ The table below covers the ordinary-operation findings.
        renamed by repair_design are missing from the SPEF.
      - Paths are chosen on the placed, repaired netlist.
      - ``dapath place`` and ``dapath paths`` run in CI at all six corners.
-       In run {PATHS_RUN} on the library of record, {BUF_PATHS} of the
+       In run ``20261220T140306Z-87dfa6d`` on the library of record, 4 of the
        listed paths at typ_1p20V_25C pass an sg13g2_buf_8 that
        ``repair_design`` added, and every path net is read from the
        placement SPEF (test ``PathDeck.EveryCellNetAndOffPathLoadIsInTheDeck``).
@@ -53,7 +54,7 @@ The table below covers the ordinary-operation findings.
        match it.
      - The paths part is built: ``dapath paths`` takes each stage's side
        levels from ``when`` and ``timing_sense``, or the slowest state at
-       the stage's slew and load (tests ``Sensitise.*``, run {PATHS_RUN}).
+       the stage's slew and load (tests ``Sensitise.*``, run ``20261220T140306Z-87dfa6d``).
        Column D (``dapath correlate``) applies them as case settings and
        disables, but is not in CI: ``plan:command:correlate``.
    * - O3
@@ -103,7 +104,7 @@ The table below covers the ordinary-operation findings.
        cells, and the mapped netlist is proven equivalent to the RTL.
      - ``Mapping.PathDesignUsesTheCentralCells``,
        ``Mapping.EquivalenceProvedAndRefused``; ``dapath place`` at all six
-       corners in CI, run {PLACE_RUN} on the library of record.
+       corners in CI, run ``20261220T140253Z-87dfa6d`` on the library of record.
 
 3 Limits, errors and mode changes
 =================================
@@ -141,8 +142,9 @@ The table below covers the findings on limits, errors and mode changes.
        ``ConstraintShard.PushOutJustPastTenPercentFailsThePoint``,
        ``ConstraintShard.UnsafeEndThatPassesFailsThePoint``,
        ``ConstraintShard.StoringProbeWithoutItsDelayFailsThePoint``. The
-       library of record does not hold sg13g2_dfrbp_1 yet, and it stands
-       on the pending list as ``dapath:liberty:sg13g2_dfrbp_1/*/present``.
+       library of record holds sg13g2_dfrbp_1 at six corners (run
+       ``20261220T121134Z-b686a5f``), and signoff's ``arcs`` check passes
+       every setup, hold, recovery, removal and pulse width of it.
    * - L3
      - serious
      - A fault whose build fails is no catch, and a copied CMake folder

@@ -48,6 +48,8 @@ In run `20261220T043945Z-a9924e7` the straight ramp with charge over swing ranks
 
 The library of record was then made again from the committed model, in run `20261220T044139Z-987bdc7` (61,806 transients, 20,717 core-seconds, 60 min on 6 workers). Its tables equal those of run `20261220T003139Z-9f428b8` that it replaced, its header now holds the waveform, and signoff's median error against the kit per corner is unchanged, from 2.69% (slow_1p35V_125C) to 3.49% (fast_1p32V_m40C).
 
+The library of record with all eight cells was made in run `20261220T121134Z-b686a5f` (75,193 transients, 34,894 core-seconds, 109 min on 6 workers), after the flop's step limit changed (section 1.2). Its seven combinational cells differ from run `20261220T044139Z-987bdc7` only in the run named in the header and `comment`, and signoff passes its `liberty`, `rebuilt`, `logic`, `reference` and `arcs` checks (2,479 items, the flop's constraints among them).
+
 `dapath characterise` reads `lib/input_model.toml`, stops before writing any shard when the file is missing or unreadable, and refuses a capacitance definition other than charge over swing, which is the only one its decks measure. Every shard carries the model's run and, for a waveform that is not straight, its points. The Liberty header holds the waveform as a `normalized_driver_waveform` group named `dapath_input` on the corner's slew index, and each input pin names it for both edges. OpenSTA 3.1.0 reads that group and applies it only where it writes SPICE (`write_path_spice`), never in its NLDM delays. signoff's direct runs take the same edge from `[models] waveform` of the generated include, and a unit test checks that the include holds exactly the committed model's waveform. As a second calculation, OpenSTA times chain_seven at typ_1p20V_25C on the library of record within 2.1% of the emulated delay of every stage and edge (test `EmulateSta.SevenStagesAtTypicalAgainstOpenSta`).
 
 The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,394 transients, counted from the commands sent to ngspice, include 782 of the delay- and slew-equivalent capacitance searches. `dapath calibrate` now writes these counts into section 5 of its report. In CI the searches run in `EquivalentCapacitance.InverterPinAtTypicalAgainstASecondRun` (6.9 s) and in the shape phase of two calibrate command tests on two chains at typ_1p20V_25C (44 and 47 s each, searches and chains together), measured in the CI run of commit 31622d0 on 2 cores, whose whole `.ci/run` took 1,596 s.
@@ -62,7 +64,7 @@ Delays are kept as measured, negative ones included. A negative delay occurs whe
 
 ### 1.5 Coverage
 
-The table below gives what the library of record holds, from run `20261220T044139Z-987bdc7` and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error against the kit's tables, judged by signoff per corner over every cell, lies between 2.69% (slow_1p35V_125C) and 3.49% (fast_1p32V_m40C), with the bound at 25%.
+The table below gives what the library of record holds, from run `20261220T121134Z-b686a5f` and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error against the kit's tables, judged by signoff per corner over every cell, lies between 2.69% (slow_1p35V_125C) and 3.49% (fast_1p32V_m40C), with the bound at 25%.
 
 | cell | arc type | corners | worst unseen-point error | worst error over its bound |
 |---|---|---|---|---|
@@ -73,8 +75,9 @@ The table below gives what the library of record holds, from run `20261220T04413
 | sg13g2_a221oi_1 | combinational, negative unate, conditional | 6 | -19.34% (fast_1p65V_m40C, C1 `cell_fall` of 3.7 ps) | 0.49 (slow_1p08V_125C) |
 | sg13g2_xor2_1 | combinational, non-unate, conditional positive and negative unate | 6 | +2.85% (fast_1p65V_m40C) | 0.47 (typ_1p50V_25C) |
 | sg13g2_mux2_2 | combinational, positive unate, and non-unate S with conditional arcs | 6 | -2.11% (fast_1p65V_m40C) | 0.42 (fast_1p65V_m40C) |
+| sg13g2_dfrbp_1 | rising_edge CLK to Q and Q_N, clear and preset from RESET_B, setup, hold, recovery, removal, min_pulse_width | 6 | -2.68% (fast_1p32V_m40C) | 0.43 (fast_1p32V_m40C) |
 
-sg13g2_dfrbp_1 is characterised by `dapath characterise` (section 1.2) but is not in the library of record yet, and it stands on `signoff/pending`. The per-corner figures and costs are in `reports/characterisation.md`.
+The flop's constraint tables (setup, hold, recovery, removal and the pulse widths) are found by the bisection of section 1.2, and signoff re-simulates them roughly. The per-corner figures and costs are in `reports/characterisation.md`.
 
 ### 1.6 Placement
 
@@ -96,11 +99,13 @@ Every stage after the launching flop is sensitised from the corner's Liberty (`s
 
 Each path becomes one deck (`decks/path.sp`) of the kit's transistor netlists. The launching flop is cleared by RESET_B and clocked twice by the input model's waveform at a 100 ps clock slew, and D changes between the two edges so that the second edge launches the path's first edge. Side inputs are tied to the rails. Every other pin on a path net is its real cell with its other inputs low and RESET_B high, the capturing flop included, and every path net is its pi chain from section 1.7. Arrival and slew are measured at every path pin with the header thresholds, from the launching clock edge at its input threshold. The step limit is that of the deck engine (a tenth of the shortest OpenSTA slew or the clock edge, a twentieth of the shortest stage delay). The window after the launching edge is twice OpenSTA's last arrival plus four slews and 1 ns, and it is tripled once when a pin has not reached its rail. A missing measurement, a pin that starts at the wrong rail, a result line off the corner's supply or temperature, and a path whose pins do not settle fail the path. Path 0 and every tenth path of a corner run again at half the step and must agree within 0.5% or 0.2 ps.
 
+In run `20261220T140306Z-87dfa6d` on the library of record, 10 paths were listed at each corner, 4 of those at typ_1p20V_25C through an sg13g2_buf_8 that `repair_design` added, and the 60 decks took 66 transients and 720 core-seconds on 4 workers.
+
 Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with every side input's level, `summary.txt`, `refused.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
 
 ### 1.9 Column D
 
-`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, the path is found by its pins and edges, and its SDF is written with `-digits 4`. The settings are then removed before the next path. Each path's SDF is read back in a session of its own and must give the same arrivals within 0.1 ps. A stage whose delay (output arrival less the one before) differs from the deck's by more than 10% or 2 ps is a finding, and a path whose arrival at the capturing D differs by more than 10% fails the command. The command is not in CI yet, because on the development placement of the test cases the read-back SDF misses its bound (`signoff/pending`).
+`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, the path is found by its pins and edges, and its SDF is written with `-digits 4`. The settings are then removed before the next path. Each path's SDF is read back in a session of its own and must give the same arrivals within 0.1 ps. A stage whose delay (output arrival less the one before) differs from the deck's by more than 10% or 2 ps is a finding, and a path whose arrival at the capturing D differs by more than 10% fails the command. In run `20261220T140613Z-87dfa6d` on the library of record and the paths of run `20261220T140306Z-87dfa6d`, every listed path at every corner arrives within 1.9% of its deck (from -1.53% at slow_1p08V_125C to +1.89% at fast_1p65V_m40C), and no stage is past its bound. The command is not in CI yet, because 20 of the 60 paths miss the SDF bound: by 0.103 to 0.126 ps where the rounding of `-digits 4` adds up over several arcs, and by 15 to 55 ps on every sg13g2_xor2_1 stage, where the session that reads the SDF takes another conditional arc (`signoff/pending`).
 
 ## 2 Use
 
