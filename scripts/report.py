@@ -134,6 +134,9 @@ def kit_medians(folder, corners, figures, signoff_path):
         try:
             with open(path, newline="") as handle:
                 for number, row in enumerate(csv.DictReader(handle), start=2):
+                    # delays and slews only, as signoff's median takes them
+                    if row.get("table", "").endswith("_constraint"):
+                        continue
                     try:
                         own, kit = float(row["own_ps"]), float(row["kit_ps"])
                     except (KeyError, TypeError, ValueError):
@@ -232,16 +235,21 @@ def main():
     lines.append("## 2 Median error against the kit")
     lines.append("")
     lines.append("signoff's `reference` check gives, per corner, the median error of every delay and slew "
-                 "against the kit's table of the same corner. The bound for plain netlists is 25%.")
+                 "against the kit's table of the same corner. The bound for plain netlists is 25%. The "
+                 "flop's constraints, whose definitions differ from the kit's, have a median of their own "
+                 "that signoff reports and does not judge.")
     lines.append("")
-    lines.append("| corner | median error % |")
-    lines.append("|---|---:|")
-    corner_medians = {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}
-    if not corner_medians:
+    lines.append("| corner | delays and slews, median error % | constraints, median difference % |")
+    lines.append("|---|---:|---:|")
+    plain = {key[len("kit_median_error_"):-len("_plain_pct")]: value for key, value in figures.items()
+             if key.startswith("kit_median_error_") and key.endswith("_plain_pct")}
+    constraints = {key[len("kit_median_error_"):-len("_constraints_pct")]: value for key, value in figures.items()
+                   if key.startswith("kit_median_error_") and key.endswith("_constraints_pct")}
+    if not plain:
         sys.exit(f"report: {arguments.signoff}: no kit median figures")
-    for key, value in sorted(corner_medians.items()):
-        corner = key[len("kit_median_error_"):].replace("_plain_pct", "")
-        lines.append(f"| {corner} | {value:.2f} |")
+    for corner in sorted(plain):
+        other = f"{constraints[corner]:.2f}" if corner in constraints else "none"
+        lines.append(f"| {corner} | {plain[corner]:.2f} | {other} |")
     lines.append("")
 
     # CI

@@ -64,7 +64,7 @@ Delays are kept as measured, negative ones included. A negative delay occurs whe
 
 ### 1.5 Coverage
 
-The table below gives what the library of record holds, from run `20261220T121134Z-b686a5f` and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error against the kit's tables, judged by signoff per corner over every cell, lies between 2.69% (slow_1p35V_125C) and 3.49% (fast_1p32V_m40C), with the bound at 25%.
+The table below gives what the library of record holds, from run `20261220T121134Z-b686a5f` and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.66% (slow_1p35V_125C) and 3.43% (fast_1p32V_m40C), with the bound at 25%. The flop's constraints differ from the kit's by a median of 4.6% to 9.1% a corner, which signoff reports and does not judge, because the definitions differ.
 
 | cell | arc type | corners | worst unseen-point error | worst error over its bound |
 |---|---|---|---|---|
