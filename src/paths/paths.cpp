@@ -279,8 +279,7 @@ int run(const Options& options)
             std::cerr << fmt::format("paths: {}/{} decks done\r", done, queue.size());
         }
     };
-    const int workers = std::max(1, options.workers > 0 ? options.workers
-                                                        : static_cast<int>(std::thread::hardware_concurrency()));
+    const int workers = options.workers > 0 ? options.workers : usable_cores();
     std::vector<std::thread> threads;
     for (int w = 0; w < std::min<int>(workers, static_cast<int>(queue.size())); ++w)
         threads.emplace_back(worker);
