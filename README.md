@@ -56,7 +56,7 @@ The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,39
 
 ### 1.4 Library of record
 
-`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI.
+`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies now build in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
 
 `--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, with `lib/input_model.toml` when its run is the one the summary names, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
 
@@ -83,7 +83,7 @@ The flop's constraint tables (setup, hold, recovery, removal and the pulse width
 
 `dapath place` reads every routing and cut layer of the kit's technology LEF (`sg13g2_tech.lef`) and writes `build/place/layer_rc.csv`, which gives each value with the file and line it came from, and the OpenROAD commands that set it (`set_layer_rc`, `set_wire_rc` on Metal2 and Metal3). Resistance per um is `RESISTANCE RPERSQ / WIDTH` and capacitance per um is `CAPACITANCE CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE`, both at the layer's default width, so Metal2 gives 0.515 ohm/um and 0.09302 fF/um. `reports/layer_rc.md` sets these beside the values of the ORFS ihp-sg13g2 platform, which are up to ten times higher in resistance and about twice in capacitance on Metal2 to Metal4, and changes neither.
 
-For each corner whose library holds all eight cells, the command maps the project's path design (`designs/`) with Yosys (`tcl/map.tcl`, `dfflibmap` and `abc -liberty` on the written Liberty), proves the mapped netlist equivalent to the RTL (`tcl/equiv.tcl`), places it with OpenROAD in one thread (`tcl/place.tcl`, fixed utilisation, `repair_design` with sg13g2_buf_8 as the only buffer) and writes the placed netlist, DEF and placement SPEF. OpenSTA then reads them with the same Liberty (`tcl/timing.tcl`) and a warning fails the command, as do a mapping that leaves a cell outside the library, an equivalence that is not proven and a central cell on fewer than two register-to-register paths. Each corner's results are written beside the old ones and renamed into place when complete. The placers of this OpenROAD take no seed, and two runs give the same SPEF byte for byte (test `Placement.TwoRunsGiveTheSameSpef`). CI runs the command on the library of record at all six corners, and its time is printed by `scripts/test`.
+For each corner whose library holds all eight cells, the command maps the project's path design (`designs/`) with Yosys (`tcl/map.tcl`, `dfflibmap` and `abc -liberty` on the written Liberty), proves the mapped netlist equivalent to the RTL (`tcl/equiv.tcl`), places it with OpenROAD in one thread (`tcl/place.tcl`, fixed utilisation, `repair_design` with sg13g2_buf_8 as the only buffer) and writes the placed netlist, DEF and placement SPEF. OpenSTA then reads them with the same Liberty (`tcl/timing.tcl`) and a warning fails the command, as do a mapping that leaves a cell outside the library, an equivalence that is not proven and a central cell on fewer than two register-to-register paths. Each corner's results are written beside the old ones and renamed into place when complete. The placers of this OpenROAD take no seed, and two runs give the same SPEF byte for byte (test `Placement.TwoRunsGiveTheSameSpef`). CI runs the command on the library of record at all six corners, and `scripts/test` prints its time (9 s on 2 cores in the CI of commit cdd3bc6).
 
 ### 1.7 Net model
 
