@@ -101,6 +101,8 @@ Each path becomes one deck (`decks/path.sp`) of the kit's transistor netlists. T
 
 In run `20261220T140306Z-87dfa6d` on the library of record, 10 paths were listed at each corner, 4 of those at typ_1p20V_25C through an sg13g2_buf_8 that `repair_design` added, and the 60 decks took 66 transients and 720 core-seconds on 4 workers.
 
+In the CI of commit cdd3bc6, `dapath paths` took 298 s on 2 cores. That build started one worker a hardware thread, 8 threads on 2 cores, and with one worker a usable core the same 60 decks took 306 s under taskset -c 0,1 (run `20261220T151305Z-919f5af`, `reports/paths.md`).
+
 Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with every side input's level, `summary.txt`, `refused.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
 
 ### 1.9 Column D
