@@ -158,7 +158,7 @@ TEST(PathDeck, EveryCellNetAndOffPathLoadIsInTheDeck)
     auto ports = spice::read_subckt_ports(kit::cell_netlist());
     const double ohms = wire_ohms_per_um(lef::read_technology(kit::tech_lef()));
 
-    PathDeck deck = path_deck(path, sensitise_path(path, library, spef), spef, ohms, ports);
+    PathDeck deck = path_deck(path, sensitise_path(path, library, spef), spef, ohms, ports, library);
     EXPECT_EQ(deck.nodes.size(), path.points.size());
     EXPECT_EQ(deck.nets.size(), path.stages.size());
     for (const TimedStage& stage : path.stages)
@@ -191,6 +191,13 @@ TEST(PathDeck, NetThatReachesASideInputOfThePathIsRefused)
     std::string reason = reconvergence(path, spef);
     EXPECT_TRUE(contains(reason, other + " of path cell " + stage.instance)) << reason;
     EXPECT_TRUE(reconvergence(path, original).empty());
+
+    // the deck refuses it too
+    liberty::Library library = liberty::read_library(kLibrary);
+    auto ports = spice::read_subckt_ports(kit::cell_netlist());
+    auto sides = sensitise_path(path, library, original);
+    std::string refused = error_of([&] { path_deck(path, sides, spef, 0.515, ports, library); });
+    EXPECT_TRUE(contains(refused, "of path cell " + stage.instance)) << refused;
 }
 
 TEST(PathDeck, SideLevelsMustMatchTheStages)
@@ -199,7 +206,8 @@ TEST(PathDeck, SideLevelsMustMatchTheStages)
     spef::Spef spef = spef::read_spef(kSpef);
     const TimedPath& path = path_through(paths, "sg13g2_xor2_1");
     auto ports = spice::read_subckt_ports(kit::cell_netlist());
-    EXPECT_TRUE(contains(error_of([&] { path_deck(path, {}, spef, 0.515, ports); }), "side settings"));
+    liberty::Library library = liberty::read_library(kLibrary);
+    EXPECT_TRUE(contains(error_of([&] { path_deck(path, {}, spef, 0.515, ports, library); }), "side settings"));
 }
 
 // ---------------------------------------------------------------------------
@@ -301,8 +309,9 @@ namespace {
 // and every pin on it held quiet, the next path cell at its side levels.
 // Returns the delay from the ramp to the stage's output pin, s.
 double stage_alone(const TimedPath& path, size_t s, const std::vector<Sensitisation>& sides, const spef::Spef& spef,
-                   double ohms, const std::map<std::string, std::vector<std::string>>& ports, double slew,
-                   const characterise::CornerSetup& corner, const std::string& dir)
+                   double ohms, const std::map<std::string, std::vector<std::string>>& ports,
+                   const liberty::Library& library, double slew, const characterise::CornerSetup& corner,
+                   const std::string& dir)
 {
     const TimedStage& stage = path.stages[s];
     const double vdd = corner.conditions.vdd;
@@ -325,9 +334,8 @@ double stage_alone(const TimedPath& path, size_t s, const std::vector<Sensitisat
         if (s + 1 < path.stages.size() && instance == path.stages[s + 1].instance)
             for (const auto& [pin, high] : sides[s].side)
                 load[pin] = high ? "VDD" : "0";
-        for (const auto& other : ports.at(connection.cell))
-            if (!load.count(other) && other != "VDD" && other != "VSS" && other != "Q" && other != "Q_N" &&
-                other != "X" && other != "Y")
+        for (const auto& other : library.cell(connection.cell)->inputs())
+            if (!load.count(other))
                 load[other] = other == "RESET_B" ? "VDD" : "0";
         cells += calibrate::instance_line(fmt::format("Xload{}", count), connection.cell, ports.at(connection.cell),
                                           load, fmt::format("open_load{}", count)) +
@@ -374,7 +382,7 @@ TEST(PathSecondSimulation, StageAloneAgreesWithItsPathDeck)
 
     fs::path dir = fs::temp_directory_path() / "dapath_path_deck";
     fs::remove_all(dir);
-    PathDeck deck = path_deck(path, sides, spef, ohms, ports);
+    PathDeck deck = path_deck(path, sides, spef, ohms, ports, library);
     spice::prepare_run_dir((dir / "path").string());
     write_file((dir / "path" / "path.sp").string(), deck.text);
     PathTiming timing;
@@ -385,7 +393,7 @@ TEST(PathSecondSimulation, StageAloneAgreesWithItsPathDeck)
 
     // stage 1: input point 1, output point 2
     const double in_deck = timing.arrivals[2] - timing.arrivals[1];
-    const double alone = stage_alone(path, 1, sides, spef, ohms, ports, timing.slews[1], corner,
+    const double alone = stage_alone(path, 1, sides, spef, ohms, ports, library, timing.slews[1], corner,
                                      (dir / "alone").string());
     std::cout << fmt::format("{} {} {} to {}: {:.2f} ps in the path deck, {:.2f} ps alone\n",
                              path.stages[1].instance, path.stages[1].cell, path.stages[1].input,

@@ -12,7 +12,6 @@
 #include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
-#include <set>
 
 namespace dapath::paths {
 
@@ -36,14 +35,14 @@ std::string spef_pin(const std::string& pin)
 std::string instance_of(const std::string& spef_name) { return spef_name.substr(0, spef_name.rfind(':')); }
 std::string port_of(const std::string& spef_name) { return spef_name.substr(spef_name.rfind(':') + 1); }
 
-bool is_input(const std::map<std::string, std::vector<std::string>>& ports, const std::string& cell,
-              const std::string& port)
+// input pins of a cell as the library gives them
+bool is_input(const liberty::Library& library, const std::string& cell, const std::string& port)
 {
-    // kit cells name their outputs Q, Q_N, X and Y
-    static const std::set<std::string> outputs = {"Q", "Q_N", "X", "Y"};
-    if (!ports.count(cell))
-        throw Error("the kit netlist has no cell " + cell);
-    return !outputs.count(port) && port != "VDD" && port != "VSS";
+    const liberty::Cell* found = library.cell(cell);
+    if (!found)
+        throw Error("the library has no cell " + cell);
+    const auto inputs = found->inputs();
+    return std::find(inputs.begin(), inputs.end(), port) != inputs.end();
 }
 
 std::string pwl(const std::vector<std::pair<double, double>>& points)
@@ -76,7 +75,7 @@ double stage_load(const spef::Net& net, const liberty::Library& library)
         if (connection.port || connection.direction != 'I')
             continue;
         const liberty::Cell* cell = library.cell(connection.cell);
-        const std::string port = connection.name.substr(connection.name.rfind(':') + 1);
+        const std::string port = port_of(connection.name);
         const liberty::Pin* pin = cell ? cell->pin(port) : nullptr;
         if (!pin)
             throw Error(fmt::format("{}: the library has no pin {} of {}", connection.where.str(), port,
@@ -150,7 +149,8 @@ std::vector<Sensitisation> sensitise_path(const TimedPath& path, const liberty::
 // ---------------------------------------------------------------------------
 
 PathDeck path_deck(const TimedPath& path, const std::vector<Sensitisation>& sides, const spef::Spef& spef,
-                   double ohms_per_um, const std::map<std::string, std::vector<std::string>>& ports)
+                   double ohms_per_um, const std::map<std::string, std::vector<std::string>>& ports,
+                   const liberty::Library& library)
 {
     if (sides.size() + 1 != path.stages.size())
         throw Error(fmt::format("path {}: {} side settings for {} stages after the launching flop", path.id,
@@ -212,7 +212,7 @@ PathDeck path_deck(const TimedPath& path, const std::vector<Sensitisation>& side
         const auto& cell_ports = ports.count(stage.cell) ? ports.at(stage.cell)
                                                          : throw Error("the kit netlist has no cell " + stage.cell);
         for (const auto& port : cell_ports)
-            if (is_input(ports, stage.cell, port) && !stage_pins[k].count(port))
+            if (is_input(library, stage.cell, port) && !stage_pins[k].count(port))
                 throw Error(fmt::format("path {}: {} ({}) pin {} has no level", path.id, stage.instance, stage.cell,
                                         port));
         cells += calibrate::instance_line("X" + names.node("cell " + stage.instance), stage.cell, cell_ports,
@@ -223,7 +223,7 @@ PathDeck path_deck(const TimedPath& path, const std::vector<Sensitisation>& side
         const std::string& cell = offpath_cells.at(instance);
         const auto& cell_ports = ports.count(cell) ? ports.at(cell) : throw Error("the kit netlist has no cell " + cell);
         for (const auto& port : cell_ports)
-            if (is_input(ports, cell, port) && !pins.count(port))
+            if (is_input(library, cell, port) && !pins.count(port))
                 pins[port] = port == "RESET_B" ? "VDD" : "0";
         quiet += calibrate::instance_line("X" + names.node("cell " + instance), cell, cell_ports, pins,
                                           names.node("open " + instance)) +

@@ -61,7 +61,8 @@ std::vector<Sensitisation> sensitise_path(const TimedPath& path, const liberty::
 // with every other input low and a RESET_B high. The launching flop's D,
 // CLK and RESET_B are sources that the run sets.
 PathDeck path_deck(const TimedPath& path, const std::vector<Sensitisation>& sides, const spef::Spef& spef,
-                   double ohms_per_um, const std::map<std::string, std::vector<std::string>>& ports);
+                   double ohms_per_um, const std::map<std::string, std::vector<std::string>>& ports,
+                   const liberty::Library& library);
 
 // launching sources of one corner, as PWL points (s, V)
 struct Launch {

@@ -236,7 +236,7 @@ int run(const Options& options)
             Job job;
             job.path = p;
             job.sides = sensitise_path(path, library, spef);
-            job.deck = path_deck(path, job.sides, spef, ohms_per_um, ports);
+            job.deck = path_deck(path, job.sides, spef, ohms_per_um, ports, library);
             job.dir = fmt::format("{}/path_{}", work.fresh, p);
             job.tag = fmt::format("{}/path{}", corner, p);
             job.halve = p % kHalvingEvery == 0;
