@@ -114,6 +114,10 @@ int main(int argc, char** argv)
     dapath::correlate::Options correlate_options;
     correlate->add_option("--library", correlate_options.library, "folder of the corner libraries")
         ->capture_default_str();
+    correlate->add_option("--sdc", correlate_options.sdc, "constraints of the path design")->capture_default_str();
+    correlate->add_option("--top", correlate_options.top, "top module")->capture_default_str();
+    correlate->add_option("--through", correlate_options.through,
+                          "judge the narrowed set of dapath paths --through this cell");
 
     std::vector<CLI::App*> later;
     for (const char* name : {"wireloads"}) {
@@ -202,7 +206,14 @@ int main(int argc, char** argv)
             paths_options.corners = common.corners;
             paths_options.workers = common.jobs;
             status = dapath::paths::run(paths_options);
-            std::cerr << "dapath run: wireloads and correlate are not built yet\n";
+            if (status != 0)
+                return status;
+
+            // column D on the same paths
+            correlate_options.config = config;
+            correlate_options.corners = common.corners;
+            status = dapath::correlate::run(correlate_options);
+            std::cerr << "dapath run: wireloads is not built yet\n";
             return status;
         }
     } catch (const dapath::Error& error) {

@@ -2,10 +2,10 @@
 # column_d.tcl  each listed path alone in OpenSTA
 # ---------------------------------------------------------------------------
 # Run as sta -no_init -exit column_d.tcl with DAPATH_LIBERTY, DAPATH_NETLIST,
-# DAPATH_TOP, DAPATH_SDC, DAPATH_SPEF, DAPATH_CLOCK_SLEW (ns), DAPATH_PATHS
-# and DAPATH_OUT in the environment. With DAPATH_SDF set, each path's delays
-# come from DAPATH_OUT/path_ID.sdf instead of the SPEF, and nothing is
-# written.
+# DAPATH_TOP, DAPATH_SDC, DAPATH_SPEF, DAPATH_CLOCK_SLEW (ns),
+# DAPATH_SDF_DIGITS, DAPATH_PATHS and DAPATH_OUT in the environment. With
+# DAPATH_SDF set, each path's delays come from DAPATH_OUT/path_ID.sdf
+# instead of the SPEF, and nothing is written.
 
 source [file join [file dirname [info script]] input.tcl]
 
@@ -15,6 +15,7 @@ set top     [input DAPATH_TOP]
 set sdc     [input DAPATH_SDC]
 set slew    [input DAPATH_CLOCK_SLEW]
 set out_dir [input DAPATH_OUT]
+set digits  [input DAPATH_SDF_DIGITS]
 set from_sdf [expr {[info exists ::env(DAPATH_SDF)] && $::env(DAPATH_SDF) ne ""}]
 
 # paths: a list of {id launch capture through cases disables}, through a
@@ -55,7 +56,6 @@ foreach path $paths {
         error "column_d.tcl: path $id: [llength $found] timed paths match its pins and edges"
     }
 
-    puts [format "dapath: clock %s %.6f" $launch/CLK [get_property [get_pins $launch/CLK] slew_max_rise]]
     foreach point [get_property [lindex $found 0] points] {
         set pin  [get_property $point pin]
         set edge [$point edge]
@@ -64,7 +64,7 @@ foreach path $paths {
                   [expr {$edge eq "^" ? "rise" : "fall"}] [expr {[$point arrival] * 1e9}] $slew_here]
     }
     if {!$from_sdf} {
-        write_sdf -digits 4 $out_dir/path_$id.sdf
+        write_sdf -digits $digits $out_dir/path_$id.sdf
     }
 
     foreach {pin level} $cases {

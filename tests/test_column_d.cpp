@@ -9,11 +9,15 @@
 
 #include <filesystem>
 #include <fmt/format.h>
+#include <sstream>
 
 using namespace dapath;
 using namespace dapath::correlate;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
+using dapath::test_helpers::fresh_folder;
+using dapath::test_helpers::Outcome;
+using dapath::test_helpers::run_in;
 
 namespace fs = std::filesystem;
 
@@ -71,11 +75,11 @@ TEST(ColumnD, WholePathBoundJustPastInBothDirections)
 TEST(ColumnD, PathPastTenPercentFailsAndInsidePasses)
 {
     auto stages = read_stages(kCases + "stages_typ.csv");
-    Comparison inside = compare(stages, points_like(stages, 1.099), "typ_1p20V_25C");
+    Comparison inside = compare(stages, points_like(stages, 1.099), "typ_1p20V_25C", 0.1);
     EXPECT_TRUE(inside.failures.empty());
-    Comparison past = compare(stages, points_like(stages, 1.101), "typ_1p20V_25C");
+    Comparison past = compare(stages, points_like(stages, 1.101), "typ_1p20V_25C", 0.1);
     EXPECT_EQ(past.failures.size(), stages.size());
-    Comparison early = compare(stages, points_like(stages, 0.899), "typ_1p20V_25C");
+    Comparison early = compare(stages, points_like(stages, 0.899), "typ_1p20V_25C", 0.1);
     EXPECT_EQ(early.failures.size(), stages.size());
 }
 
@@ -84,10 +88,10 @@ TEST(ColumnD, OtherPinOrEdgeInOpenStaFails)
     auto stages = read_stages(kCases + "stages_typ.csv");
     auto points = points_like(stages, 1.0);
     points.begin()->second.back().rise = !points.begin()->second.back().rise;
-    EXPECT_TRUE(contains(error_of([&] { compare(stages, points, "typ"); }), "in OpenSTA"));
+    EXPECT_TRUE(contains(error_of([&] { compare(stages, points, "typ", 0.1); }), "in OpenSTA"));
     auto missing = points_like(stages, 1.0);
     missing.erase(missing.begin());
-    EXPECT_TRUE(contains(error_of([&] { compare(stages, missing, "typ"); }), "no points for path"));
+    EXPECT_TRUE(contains(error_of([&] { compare(stages, missing, "typ", 0.1); }), "no points for path"));
 }
 
 TEST(ColumnD, GarbledOrMissingInputsFail)
@@ -120,4 +124,286 @@ TEST(ColumnD, CasesAndDisablesOfEveryPathForOpenSta)
             << side.instance;
         EXPECT_TRUE(contains(text, side.instance + " " + side.pin + " ")) << side.instance;
     }
+}
+
+TEST(ColumnD, EveryStageIsComparedAndOnlyThePastOneIsAFinding)
+{
+    auto stages = read_stages(kCases + "stages_typ.csv");
+    auto points = points_like(stages, 1.0);
+    Comparison clean = compare(stages, points, "typ_1p20V_25C", 0.1);
+    size_t rows = 0;
+    for (const auto& [id, list] : stages)
+        rows += list.size();
+    ASSERT_EQ(clean.stages.size(), rows);
+    for (const StageResult& stage : clean.stages)
+        EXPECT_FALSE(stage.finding) << stage.path << " " << stage.stage;
+
+    // path 0 stage 2 (mux2_2 S to X) late, then early, by just over and
+    // just under its allowance, with D moved alike
+    const auto& list = stages.at(0);
+    const double delay = list[2].s_arrival - list[1].s_arrival;
+    const double allowance = std::max(0.10 * delay, 2e-3);
+    for (double sign : {1.0, -1.0})
+        for (double share : {0.99, 1.01}) {
+            auto moved = points;
+            moved.at(0)[4].arrival += sign * share * allowance;
+            moved.at(0)[5].arrival += sign * share * allowance;
+            Comparison result = compare(stages, moved, "typ_1p20V_25C", 0.1);
+            std::vector<int> found;
+            for (const StageResult& stage : result.stages)
+                if (stage.finding)
+                    found.push_back(stage.path * 100 + stage.stage);
+            if (share < 1)
+                EXPECT_TRUE(found.empty()) << sign;
+            else
+                EXPECT_EQ(found, (std::vector<int>{2})) << sign;
+        }
+}
+
+TEST(ColumnD, StagesCarryTheirInputSlewsAndTheLastRowIsTheNetIntoD)
+{
+    auto stages = read_stages(kCases + "stages_typ.csv");
+    auto points = points_like(stages, 1.0);
+    points.at(0)[1].slew = 0.0321;  // max_cap1/A
+    Comparison result = compare(stages, points, "typ_1p20V_25C", 0.1);
+    const StageResult& clock = result.stages[0];
+    EXPECT_EQ(clock.arc(), "CLK rise to Q rise");
+    EXPECT_DOUBLE_EQ(clock.d_input_slew, 0.1);
+    EXPECT_DOUBLE_EQ(clock.s_input_slew, 0.1);
+    EXPECT_DOUBLE_EQ(result.stages[1].d_input_slew, 0.0321);
+    EXPECT_DOUBLE_EQ(result.stages[1].s_input_slew, stages.at(0)[1].s_input_slew);
+    const StageResult& last = result.stages[3];
+    EXPECT_EQ(last.arc(), "net to D fall");
+    EXPECT_EQ(last.net, stages.at(0)[2].net);
+    EXPECT_DOUBLE_EQ(last.net_um, stages.at(0)[2].net_um);
+}
+
+TEST(ColumnD, FindingLineNamesCellArcSlewLoadNetAndModel)
+{
+    StageResult stage;
+    stage.path = 6;
+    stage.stage = 1;
+    stage.instance = "_056_";
+    stage.cell = "sg13g2_a221oi_1";
+    stage.input = "B2";
+    stage.output = "Y";
+    stage.input_rise = false;
+    stage.output_rise = true;
+    stage.net = "_003_[1]";
+    stage.net_um = 10.438;
+    stage.s_input_slew = 0.0784;
+    stage.d_input_slew = 0.0845;
+    stage.s_delay = 0.1000;
+    stage.d_delay = 0.1150;
+    std::string line = finding_line("typ_1p20V_25C", stage, 0.00095, 0.00248, "straight ramp of 21 points");
+    for (const char* part : {"typ_1p20V_25C path 6 stage 1", "_056_ (sg13g2_a221oi_1) B2 fall to Y rise",
+                             "input slew S 78.40 ps D 84.50 ps", "load 3.43 fF (wire 0.95, pins 2.48)",
+                             "net _003_[1] 10.4 um", "input model straight ramp of 21 points",
+                             "S 100.00 ps, D 115.00 ps, +15.00 ps (+15.0%, 1.50 of its allowance)"})
+        EXPECT_TRUE(contains(line, part)) << part << "\n" << line;
+}
+
+TEST(ColumnD, MissingInputSlewColumnFails)
+{
+    std::string stages = read_file(kCases + "stages_typ.csv");
+    stages.replace(stages.find("spice_input_slew_ns"), 19, "spice_input_slew");
+    EXPECT_TRUE(contains(error_of([&] { read_stages(written("input_slew.csv", stages)); }),
+                         "no column spice_input_slew_ns"));
+}
+
+// ---------------------------------------------------------------------------
+// the command
+// ---------------------------------------------------------------------------
+
+namespace {
+
+const std::string kSource = std::string(DAPATH_TEST_DIR) + "/..";
+const std::string kFixture = std::string(DAPATH_TEST_DIR) + "/cases/column_d/";
+
+// A project root of its own: the committed library, design and
+// configuration, and paths 0 and 6 of a typ_1p20V_25C run under build/
+fs::path correlate_root(const std::string& name)
+{
+    fs::path root = fresh_folder("correlate_" + name);
+    for (const char* entry : {"dapath.toml", "lib", "designs"})
+        fs::create_symlink(fs::path(kSource) / entry, root / entry);
+    fs::path placed = root / "build" / "place" / "typ_1p20V_25C";
+    fs::path paths = root / "build" / "paths" / "typ_1p20V_25C";
+    fs::create_directories(placed);
+    fs::create_directories(paths);
+    fs::copy(std::string(DAPATH_TEST_DIR) + "/cases/place/placed_typ.v", placed / "placed.v");
+    for (const char* file : {"stages.csv", "sides.csv", "paths.spef"})
+        fs::copy(kFixture + file, paths / file);
+    return root;
+}
+
+Outcome run_correlate(const fs::path& root, const std::string& arguments = "")
+{
+    return run_in(root, "timeout 120 '" + std::string(DAPATH_BINARY) + "' correlate --corners typ_1p20V_25C " +
+                            arguments);
+}
+
+std::string column_d(const fs::path& root, const std::string& file)
+{
+    return read_file((root / "build" / "paths" / "typ_1p20V_25C" / "column_d" / file).string());
+}
+
+// lines of a result file after its run line
+std::vector<std::string> result_lines(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line))
+        if (!line.empty() && line[0] != '#')
+            lines.push_back(line);
+    return lines;
+}
+
+// the stages.csv of the root with one deck arrival replaced
+void set_arrival(const fs::path& root, int path, int stage, double arrival)
+{
+    const std::string file = (root / "build" / "paths" / "typ_1p20V_25C" / "stages.csv").string();
+    std::istringstream stream(read_file(file));
+    std::string line, text;
+    const std::string key = fmt::format("{},{},", path, stage);
+    bool done = false;
+    while (std::getline(stream, line)) {
+        if (line.rfind(key, 0) == 0) {
+            std::vector<std::string> fields;
+            std::string field;
+            std::istringstream cells(line);
+            while (std::getline(cells, field, ','))
+                fields.push_back(field);
+            fields.resize(18);
+            fields[14] = fmt::format("{:.6f}", arrival);  // spice_arrival_ns
+            line.clear();
+            for (size_t k = 0; k < fields.size(); ++k)
+                line += (k ? "," : "") + fields[k];
+            done = true;
+        }
+        text += line + "\n";
+    }
+    ASSERT_TRUE(done) << key;
+    write_file(file, text);
+}
+
+double arrival_in(const std::string& csv, int path, int column)
+{
+    for (const std::string& line : result_lines(csv))
+        if (line.rfind(std::to_string(path) + ",", 0) == 0) {
+            std::vector<std::string> fields;
+            std::string field;
+            std::istringstream cells(line);
+            while (std::getline(cells, field, ','))
+                fields.push_back(field);
+            return std::stod(fields.at(column));
+        }
+    ADD_FAILURE() << "no path " << path;
+    return 0;
+}
+
+}  // namespace
+
+TEST(CorrelateCommand, CleanPathsPassWithEveryStageWritten)
+{
+    fs::path root = correlate_root("clean");
+    Outcome outcome = run_correlate(root);
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+    EXPECT_EQ(result_lines(column_d(root, "stages.csv")).size(), 1u + 7u);  // header and seven stages
+    EXPECT_EQ(result_lines(column_d(root, "paths.csv")).size(), 1u + 2u);
+    EXPECT_TRUE(result_lines(column_d(root, "findings.txt")).empty()) << column_d(root, "findings.txt");
+    EXPECT_TRUE(result_lines(column_d(root, "sdf_misses.txt")).empty()) << column_d(root, "sdf_misses.txt");
+    EXPECT_TRUE(contains(column_d(root, "summary.txt"), "input_model straight ramp of 21 points"));
+    EXPECT_FALSE(fs::exists(root / "build" / "paths" / "typ_1p20V_25C" / "column_d.new"));
+    fs::remove_all(root);
+}
+
+TEST(CorrelateCommand, StagePastItsAllowanceIsListedInFindings)
+{
+    // path 6: the a221oi_1 output and D 20 ps earlier in the deck, so that
+    // stage is about 15% late in column D and the path about 5%
+    fs::path root = correlate_root("finding");
+    auto stages = read_stages(kFixture + "stages.csv");
+    set_arrival(root, 6, 1, stages.at(6)[1].s_arrival - 0.020);
+    set_arrival(root, 6, 2, stages.at(6)[2].s_arrival - 0.020);
+    Outcome outcome = run_correlate(root);
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+    auto findings = result_lines(column_d(root, "findings.txt"));
+    ASSERT_EQ(findings.size(), 1u) << column_d(root, "findings.txt");
+    for (const char* part : {"typ_1p20V_25C path 6 stage 1: _056_ (sg13g2_a221oi_1) B2 fall to Y rise", "input slew S",
+                             "load ", "(wire ", "net _003_[1] 10.4 um", "input model straight ramp"})
+        EXPECT_TRUE(contains(findings[0], part)) << part << "\n" << findings[0];
+    EXPECT_TRUE(contains(column_d(root, "stages.csv"), "6,1,_056_,sg13g2_a221oi_1,B2 fall to Y rise"));
+    EXPECT_TRUE(contains(column_d(root, "summary.txt"), "findings 1"));
+    fs::remove_all(root);
+}
+
+TEST(CorrelateCommand, WholePathJustPastTenPercentFailsAndJustInsidePasses)
+{
+    fs::path root = correlate_root("whole");
+    ASSERT_EQ(run_correlate(root).status, 0);
+    const double d = arrival_in(column_d(root, "paths.csv"), 6, 2);
+    const auto stages = read_stages(kFixture + "stages.csv");
+    const auto& list = stages.at(6);
+
+    // every deck arrival of path 6 scaled so that D lies 9.9% over S, then
+    // 10.1% over and 10.1% under
+    auto scale_to = [&](double share) {
+        const double factor = d / share / list.back().s_arrival;
+        for (const StageRow& row : list)
+            set_arrival(root, 6, row.stage, row.s_arrival * factor);
+        return list.back().s_arrival * factor;
+    };
+    scale_to(1.099);
+    Outcome inside = run_correlate(root);
+    EXPECT_EQ(inside.status, 0) << inside.output;
+    for (double share : {1.101, 0.899}) {
+        const double s = scale_to(share);
+        Outcome past = run_correlate(root);
+        EXPECT_EQ(past.status, 2) << share;
+        EXPECT_TRUE(contains(past.output, "typ_1p20V_25C path 6: D")) << past.output;
+        // the judged result is written whole
+        EXPECT_NEAR(arrival_in(column_d(root, "paths.csv"), 6, 1), s, 1e-6);
+    }
+    fs::remove_all(root);
+}
+
+TEST(CorrelateCommand, BadInputLeavesTheOldResultWhole)
+{
+    fs::path root = correlate_root("whole_result");
+    ASSERT_EQ(run_correlate(root).status, 0);
+    const std::string stages = column_d(root, "stages.csv"), summary = column_d(root, "summary.txt");
+    fs::path paths = root / "build" / "paths" / "typ_1p20V_25C";
+
+    // a unit word the SPEF reader does not know
+    std::string spef = read_file((paths / "paths.spef").string());
+    std::string garbled = spef;
+    garbled.replace(garbled.find("*C_UNIT 1 FF"), 12, "*C_UNIT 1 XF");
+    write_file((paths / "paths.spef").string(), garbled);
+    Outcome bad_unit = run_correlate(root);
+    EXPECT_EQ(bad_unit.status, 2);
+    EXPECT_TRUE(contains(bad_unit.output, "paths.spef")) << bad_unit.output;
+    EXPECT_EQ(column_d(root, "stages.csv"), stages);
+    EXPECT_EQ(column_d(root, "summary.txt"), summary);
+    write_file((paths / "paths.spef").string(), spef);
+
+    // a deck arrival that is not a number
+    std::string csv = read_file((paths / "stages.csv").string());
+    std::string broken = csv;
+    broken.replace(broken.find("0.386457"), 8, "0.38x457");
+    write_file((paths / "stages.csv").string(), broken);
+    Outcome bad_number = run_correlate(root);
+    EXPECT_EQ(bad_number.status, 2);
+    EXPECT_TRUE(contains(bad_number.output, "spice_arrival_ns is not a number")) << bad_number.output;
+    EXPECT_EQ(column_d(root, "stages.csv"), stages);
+    write_file((paths / "stages.csv").string(), csv);
+
+    // no side levels
+    fs::remove(paths / "sides.csv");
+    Outcome missing = run_correlate(root);
+    EXPECT_EQ(missing.status, 2);
+    EXPECT_TRUE(contains(missing.output, "sides.csv")) << missing.output;
+    EXPECT_EQ(column_d(root, "summary.txt"), summary);
+    fs::remove_all(root);
 }

@@ -94,14 +94,9 @@ static double threshold(const liberty::Header& header, const std::string& name)
     return found->second.value;
 }
 
-CornerSetup corner_setup(const std::string& corner, const liberty::Header& header,
-                         const spice::ModelSection& section)
+Thresholds thresholds_of(const liberty::Header& header)
 {
-    CornerSetup setup;
-    setup.name = corner;
-    setup.conditions.vdd = header.nom_voltage.value;
-    setup.conditions.temperature = header.nom_temperature.value;
-    Thresholds& t = setup.thresholds;
+    Thresholds t;
     t.input_rise = threshold(header, "input_threshold_pct_rise") / 100;
     t.input_fall = threshold(header, "input_threshold_pct_fall") / 100;
     t.output_rise = threshold(header, "output_threshold_pct_rise") / 100;
@@ -111,6 +106,17 @@ CornerSetup corner_setup(const std::string& corner, const liberty::Header& heade
     t.slew_lower_fall = threshold(header, "slew_lower_threshold_pct_fall") / 100;
     t.slew_upper_fall = threshold(header, "slew_upper_threshold_pct_fall") / 100;
     t.slew_derate = threshold(header, "slew_derate_from_library");
+    return t;
+}
+
+CornerSetup corner_setup(const std::string& corner, const liberty::Header& header,
+                         const spice::ModelSection& section)
+{
+    CornerSetup setup;
+    setup.name = corner;
+    setup.conditions.vdd = header.nom_voltage.value;
+    setup.conditions.temperature = header.nom_temperature.value;
+    setup.thresholds = thresholds_of(header);
     setup.switch_commands = spice::corner_switch(section, setup.conditions.vdd, setup.conditions.temperature);
     return setup;
 }

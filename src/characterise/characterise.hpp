@@ -31,6 +31,9 @@ struct Pairing {
 };
 std::map<std::string, Pairing> read_pairing(const std::string& path);
 
+// Delay and slew thresholds of a Liberty header
+Thresholds thresholds_of(const liberty::Header& header);
+
 // Supply, temperature, thresholds and corner switch from a kit header
 CornerSetup corner_setup(const std::string& corner, const liberty::Header& header,
                          const spice::ModelSection& section);

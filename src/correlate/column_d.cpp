@@ -2,12 +2,17 @@
 // column_d.cpp  OpenSTA on the written Liberty and SPEF against the decks
 // ---------------------------------------------------------------------------
 #include "correlate/column_d.hpp"
+#include "calibrate/waveform.hpp"
+#include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/folders.hpp"
 #include "common/numbers.hpp"
 #include "common/tool.hpp"
+#include "liberty/library.hpp"
 #include "paths/deck.hpp"
 #include "place/place.hpp"
+#include "spef/reader.hpp"
 #include "spice/session.hpp"
 
 #include <algorithm>
@@ -100,7 +105,7 @@ std::map<int, std::vector<StageRow>> read_stages(const std::string& path)
     std::vector<int> lines;
     auto rows = read_csv(path,
                          {"path", "stage", "instance", "cell", "input", "output", "input_edge", "output_edge", "net",
-                          "net_um", "spice_arrival_ns", "spice_slew_ns"},
+                          "net_um", "spice_arrival_ns", "spice_slew_ns", "spice_input_slew_ns"},
                          lines);
     std::map<int, std::vector<StageRow>> stages;
     for (size_t k = 0; k < rows.size(); ++k) {
@@ -119,6 +124,7 @@ std::map<int, std::vector<StageRow>> read_stages(const std::string& path)
         stage.net_um = row["net_um"].empty() ? 0.0 : number_of(row["net_um"], path, line, "net_um");
         stage.s_arrival = number_of(row["spice_arrival_ns"], path, line, "spice_arrival_ns");
         stage.s_slew = number_of(row["spice_slew_ns"], path, line, "spice_slew_ns");
+        stage.s_input_slew = number_of(row["spice_input_slew_ns"], path, line, "spice_input_slew_ns");
         std::vector<StageRow>& list = stages[stage.path];
         if (stage.stage != static_cast<int>(list.size()))
             throw Error(fmt::format("{}:{}: stage {} of path {} out of order", path, line, stage.stage, stage.path));
@@ -203,6 +209,16 @@ std::map<int, std::vector<Point>> read_points(const std::string& log, const std:
 // comparison
 // ---------------------------------------------------------------------------
 
+std::string StageResult::arc() const
+{
+    auto edge = [](bool rise) { return rise ? "rise" : "fall"; };
+    if (output.empty())
+        return fmt::format("net to {} {}", input, edge(input_rise));
+    return fmt::format("{} {} to {} {}", input, edge(input_rise), output, edge(output_rise));
+}
+
+double StageResult::allowance() const { return std::max(kStageShare * std::fabs(s_delay), kStageFloor); }
+
 bool past_stage_bound(double s_delay, double d_delay)
 {
     return std::fabs(d_delay - s_delay) > std::max(kStageShare * std::fabs(s_delay), kStageFloor);
@@ -216,7 +232,7 @@ bool past_path_bound(double s_arrival, double d_arrival)
 }
 
 Comparison compare(const std::map<int, std::vector<StageRow>>& stages, const std::map<int, std::vector<Point>>& d,
-                   const std::string& corner)
+                   const std::string& corner, double clock_slew)
 {
     Comparison result;
     for (const auto& [id, list] : stages) {
@@ -231,25 +247,34 @@ Comparison compare(const std::map<int, std::vector<StageRow>>& stages, const std
         // the output point of each stage, then D
         double s_before = 0.0, d_before = 0.0;
         for (size_t s = 0; s < list.size(); ++s) {
-            const StageRow& stage = list[s];
+            const StageRow& row = list[s];
             const bool last = s + 1 == list.size();
-            const Point& point = points[last ? points.size() - 1 : 2 * s];
-            const std::string pin = stage.instance + "/" + (last ? stage.input : stage.output);
-            const bool rise = last ? stage.input_rise : stage.output_rise;
+            const size_t at = last ? points.size() - 1 : 2 * s;
+            const Point& point = points[at];
+            const std::string pin = row.instance + "/" + (last ? row.input : row.output);
+            const bool rise = last ? row.input_rise : row.output_rise;
             if (point.pin != pin || point.rise != rise)
                 throw Error(fmt::format("{}: path {} point {} {} in OpenSTA, {} {} in the deck", corner, id,
                                         point.pin, point.rise ? "rise" : "fall", pin, rise ? "rise" : "fall"));
-            const double s_delay = stage.s_arrival - s_before, d_delay = point.arrival - d_before;
-            if (past_stage_bound(s_delay, d_delay))
-                result.findings.push_back(
-                    {id, static_cast<int>(s),
-                     fmt::format("{} path {} stage {} {} ({}) {} {} to {} {}, net {} {:.1f} um: S {:.2f} ps, D {:.2f} "
-                                 "ps, {:+.1f}%",
-                                 corner, id, s, stage.instance, stage.cell, last ? "net to" : stage.input.c_str(),
-                                 s == 0 ? "rise" : (list[s - 1].output_rise ? "rise" : "fall"),
-                                 last ? stage.input : stage.output, rise ? "rise" : "fall", stage.net, stage.net_um,
-                                 s_delay * 1e3, d_delay * 1e3, 100 * (d_delay - s_delay) / s_delay)});
-            s_before = stage.s_arrival;
+
+            StageResult stage;
+            stage.path = id;
+            stage.stage = static_cast<int>(s);
+            stage.instance = row.instance;
+            stage.cell = row.cell;
+            stage.input = row.input;
+            stage.output = row.output;
+            stage.input_rise = last ? list[s - 1].output_rise : row.input_rise;
+            stage.output_rise = rise;
+            stage.net = row.net;
+            stage.net_um = last ? list[s - 1].net_um : row.net_um;
+            stage.s_input_slew = row.s_input_slew;
+            stage.d_input_slew = s == 0 ? clock_slew : points[at - 1].slew;
+            stage.s_delay = row.s_arrival - s_before;
+            stage.d_delay = point.arrival - d_before;
+            stage.finding = past_stage_bound(stage.s_delay, stage.d_delay);
+            result.stages.push_back(stage);
+            s_before = row.s_arrival;
             d_before = point.arrival;
         }
 
@@ -263,39 +288,134 @@ Comparison compare(const std::map<int, std::vector<StageRow>>& stages, const std
     return result;
 }
 
+std::string finding_line(const std::string& corner, const StageResult& stage, double wire, double pins,
+                         const std::string& input_model)
+{
+    return fmt::format("{} path {} stage {}: {} ({}) {}, input slew S {:.2f} ps D {:.2f} ps, load {:.2f} fF "
+                       "(wire {:.2f}, pins {:.2f}), net {} {:.1f} um, input model {}: S {:.2f} ps, D {:.2f} ps, "
+                       "{:+.2f} ps ({:+.1f}%, {:.2f} of its allowance)",
+                       corner, stage.path, stage.stage, stage.instance, stage.cell, stage.arc(),
+                       stage.s_input_slew * 1e3, stage.d_input_slew * 1e3, (wire + pins) * 1e3,
+                       wire * 1e3, pins * 1e3, stage.net, stage.net_um, input_model, stage.s_delay * 1e3,
+                       stage.d_delay * 1e3, (stage.d_delay - stage.s_delay) * 1e3,
+                       100 * (stage.d_delay - stage.s_delay) / stage.s_delay,
+                       std::fabs(stage.d_delay - stage.s_delay) / stage.allowance());
+}
+
 // ---------------------------------------------------------------------------
 // command
 // ---------------------------------------------------------------------------
 
+namespace {
+
+// "straight ramp of 21 points, charge_over_swing, calibration run NAME"
+std::string input_model_text(const std::string& path, const liberty::Header& header)
+{
+    calibrate::InputModel model = calibrate::read_input_model(path, characterise::thresholds_of(header));
+    return fmt::format("{} of {} points, {}, calibration run {}",
+                       calibrate::is_straight(model.waveform) ? "straight ramp" : "shaped waveform",
+                       model.waveform.times.size(), calibrate::capacitance_name(model.capacitance), model.run);
+}
+
+std::string stages_csv(const Comparison& comparison, const std::vector<paths::StageLoad>& loads,
+                       const std::string& run)
+{
+    std::string text = "# run " + run + "\n";
+    text += "path,stage,instance,cell,arc,net,net_um,wire_pf,pins_pf,s_input_slew_ns,d_input_slew_ns,s_delay_ns,"
+            "d_delay_ns,error_ps,error_percent,of_allowance,finding\n";
+    for (size_t k = 0; k < comparison.stages.size(); ++k) {
+        const StageResult& stage = comparison.stages[k];
+        const double error = stage.d_delay - stage.s_delay;
+        text += fmt::format("{},{},{},{},{},{},{:.3f},{:.6f},{:.6f},{:.6f},{:.6f},{:.6f},{:.6f},{:+.3f},{:+.2f},{:.3f},{}\n",
+                            stage.path, stage.stage, csv_field(stage.instance), stage.cell, stage.arc(),
+                            csv_field(stage.net), stage.net_um, loads[k].wire, loads[k].pins, stage.s_input_slew,
+                            stage.d_input_slew, stage.s_delay, stage.d_delay, error * 1e3,
+                            100 * error / stage.s_delay, std::fabs(error) / stage.allowance(),
+                            stage.finding ? 1 : 0);
+    }
+    return text;
+}
+
+// each path's arrivals from its SDF alone against the SPEF session's
+std::vector<std::string> read_back(const std::map<int, std::vector<StageRow>>& stages,
+                                   const std::vector<SideRow>& sides, const std::map<int, std::vector<Point>>& first,
+                                   std::map<std::string, std::string> settings, const std::string& out,
+                                   const std::string& corner)
+{
+    std::vector<std::string> misses;
+    for (const auto& [id, list] : stages) {
+        const std::string tcl = fmt::format("{}/path_{}.tcl", out, id);
+        write_file(tcl, paths_tcl({{id, list}}, sides));
+        settings["DAPATH_PATHS"] = tcl;
+        settings["DAPATH_SDF"] = "1";
+        const std::string log = fmt::format("{}/path_{}_sdf.log", out, id);
+        ToolRun back = run_tool({"sta", "-no_init", "-no_splash", "-exit", script("column_d.tcl")}, settings, log);
+        if (back.status != 0)
+            throw Error(fmt::format("{}: SDF of path {} failed, {}", corner, id, failure_of(back, log)));
+        auto warnings = place::warnings_of(back.log);
+        if (!warnings.empty())
+            throw Error(fmt::format("{}: OpenSTA warned reading the SDF of path {} ({}): {}", corner, id, log,
+                                    warnings[0]));
+        const auto again = read_points(back.log, log);
+        if (again.size() != 1 || !again.count(id))
+            throw Error(fmt::format("{}: {} does not give path {} alone", corner, log, id));
+        const auto& ours = first.at(id);
+        const auto& theirs = again.at(id);
+        if (theirs.size() != ours.size())
+            throw Error(fmt::format("{}: path {} has {} points from its SDF, {} from the SPEF", corner, id,
+                                    theirs.size(), ours.size()));
+        for (size_t k = 0; k < ours.size(); ++k)
+            if (theirs[k].pin != ours[k].pin || theirs[k].rise != ours[k].rise)
+                throw Error(fmt::format("{}: path {} point {} is {} from its SDF, {} from the SPEF", corner, id, k,
+                                        theirs[k].pin, ours[k].pin));
+        for (size_t k = 0; k < ours.size(); ++k)
+            if (std::fabs(theirs[k].arrival - ours[k].arrival) > kSdfAgreement) {
+                misses.push_back(fmt::format("{}: path {} {}: {:.6f} ns from its SDF, {:.6f} ns from the SPEF", corner,
+                                             id, ours[k].pin, theirs[k].arrival, ours[k].arrival));
+                break;
+            }
+    }
+    return misses;
+}
+
+}  // namespace
+
 int run(const Options& options)
 {
     spice::require_tool("sta");
+    const std::string run = run_name();
     std::vector<std::string> failures;
-    std::string summary = fmt::format("dapath correlate: run {}\n{:<18} {:>5} {:>9} {:>14}\n", run_name(), "corner",
-                                      "paths", "findings", "worst path %");
+    std::string summary = fmt::format("dapath correlate: run {}\n{:<18} {:>5} {:>9} {:>14} {:>10}\n", run, "corner",
+                                      "paths", "findings", "worst path %", "SDF misses");
     for (const std::string& corner : options.corners) {
         const std::string folder = options.config.build_dir + "/paths/" + corner;
         const std::string placed = options.config.build_dir + "/place/" + corner;
-        const std::string liberty = options.library + "/" + corner + "/dapath_sg13g2_" + corner + ".lib";
+        const std::string liberty_path = options.library + "/" + corner + "/dapath_sg13g2_" + corner + ".lib";
         for (const std::string& file : {folder + "/stages.csv", folder + "/sides.csv", folder + "/paths.spef",
-                                        placed + "/placed.v", liberty})
+                                        placed + "/placed.v", liberty_path, options.input_model})
             if (!fs::is_regular_file(file))
                 throw Error("missing " + file + " (run dapath place and dapath paths first)");
 
         auto stages = read_stages(folder + "/stages.csv");
         auto sides = read_sides(folder + "/sides.csv");
-        const std::string out = absolute(folder + "/column_d");
+        const liberty::Library library = liberty::read_library(liberty_path);
+        const spef::Spef spef = spef::read_spef(folder + "/paths.spef");
+        const std::string model = input_model_text(options.input_model, library.header);
+
+        // beside the old result until this one is whole
+        const std::string out = absolute(folder + "/column_d.new");
         fs::remove_all(out);
         fs::create_directories(out);
         write_file(out + "/paths.tcl", paths_tcl(stages, sides));
 
         std::map<std::string, std::string> settings = {
-            {"DAPATH_LIBERTY", absolute(liberty)},
+            {"DAPATH_LIBERTY", absolute(liberty_path)},
             {"DAPATH_NETLIST", absolute(placed + "/placed.v")},
             {"DAPATH_TOP", options.top},
             {"DAPATH_SDC", absolute(options.sdc)},
             {"DAPATH_SPEF", absolute(folder + "/paths.spef")},
             {"DAPATH_CLOCK_SLEW", fmt::format("{:.6f}", paths::kClockSlew * 1e9)},
+            {"DAPATH_SDF_DIGITS", std::to_string(kSdfDigits)},
             {"DAPATH_PATHS", out + "/paths.tcl"},
             {"DAPATH_OUT", out}};
         ToolRun timed = run_tool({"sta", "-no_init", "-no_splash", "-exit", script("column_d.tcl")}, settings,
@@ -306,39 +426,22 @@ int run(const Options& options)
         if (!warnings.empty())
             throw Error(fmt::format("{}: OpenSTA warned ({}): {}", corner, out + "/column_d.log", warnings[0]));
         auto points = read_points(timed.log, out + "/column_d.log");
-        Comparison comparison = compare(stages, points, corner);
+        Comparison comparison = compare(stages, points, corner, paths::kClockSlew * 1e9);
+        std::vector<std::string> misses = read_back(stages, sides, points, settings, out, corner);
 
-        // each path's SDF read back alone
-        for (const auto& [id, list] : stages) {
-            std::map<int, std::vector<StageRow>> one = {{id, list}};
-            const std::string tcl = fmt::format("{}/path_{}.tcl", out, id);
-            write_file(tcl, paths_tcl(one, sides));
-            auto back_settings = settings;
-            back_settings["DAPATH_PATHS"] = tcl;
-            back_settings["DAPATH_SDF"] = "1";
-            const std::string log = fmt::format("{}/path_{}_sdf.log", out, id);
-            ToolRun back = run_tool({"sta", "-no_init", "-no_splash", "-exit", script("column_d.tcl")}, back_settings,
-                                    log);
-            if (back.status != 0)
-                throw Error(fmt::format("{}: SDF of path {} failed, {}", corner, id, failure_of(back, log)));
-            auto back_warnings = place::warnings_of(back.log);
-            if (!back_warnings.empty())
-                throw Error(fmt::format("{}: OpenSTA warned reading the SDF of path {} ({}): {}", corner, id, log,
-                                        back_warnings[0]));
-            const auto& again = read_points(back.log, log).at(id);
-            const auto& first = points.at(id);
-            if (again.size() != first.size())
-                throw Error(fmt::format("{}: path {} has {} points from its SDF, {} from the SPEF", corner, id,
-                                        again.size(), first.size()));
-            for (size_t k = 0; k < first.size(); ++k)
-                if (std::fabs(again[k].arrival - first[k].arrival) > kSdfAgreement) {
-                    failures.push_back(fmt::format("{}: path {} {}: {:.6f} ns from its SDF, {:.6f} ns from the SPEF",
-                                                   corner, id, first[k].pin, again[k].arrival, first[k].arrival));
-                    break;
-                }
+        // loads of every stage from the nets the decks model
+        std::vector<paths::StageLoad> loads;
+        for (const StageResult& stage : comparison.stages) {
+            auto net = std::find_if(spef.nets.begin(), spef.nets.end(),
+                                    [&](const spef::Net& candidate) { return candidate.name == stage.net; });
+            if (net == spef.nets.end())
+                throw Error(fmt::format("{}: no net {} of path {} stage {}", spef.path, stage.net, stage.path,
+                                        stage.stage));
+            loads.push_back(paths::stage_load(*net, library));
         }
 
-        std::string csv = "# run " + run_name() + "\npath,s_arrival_ns,d_arrival_ns,error_percent\n";
+        // results
+        std::string csv = "# run " + run + "\npath,s_arrival_ns,d_arrival_ns,error_percent\n";
         double worst = 0;
         for (const PathError& error : comparison.paths) {
             csv += fmt::format("{},{:.6f},{:.6f},{:+.2f}\n", error.path, error.s_arrival, error.d_arrival,
@@ -346,14 +449,31 @@ int run(const Options& options)
             if (std::fabs(error.share) > std::fabs(worst))
                 worst = error.share;
         }
-        std::string findings = "# run " + run_name() + "\n";
-        for (const StageFinding& finding : comparison.findings)
-            findings += finding.text + "\n";
+        std::string findings = "# run " + run + "\n";
+        size_t found = 0;
+        for (size_t k = 0; k < comparison.stages.size(); ++k)
+            if (comparison.stages[k].finding) {
+                findings += finding_line(corner, comparison.stages[k], loads[k].wire, loads[k].pins, model) + "\n";
+                ++found;
+            }
+        std::string misses_text = "# run " + run + "\n";
+        for (const std::string& miss : misses)
+            misses_text += miss + "\n";
         write_file(out + "/paths.csv", csv);
+        write_file(out + "/stages.csv", stages_csv(comparison, loads, run));
         write_file(out + "/findings.txt", findings);
-        summary += fmt::format("{:<18} {:>5} {:>9} {:>+14.2f}\n", corner, comparison.paths.size(),
-                               comparison.findings.size(), 100 * worst);
+        write_file(out + "/sdf_misses.txt", misses_text);
+        write_file(out + "/summary.txt",
+                   fmt::format("# run {}\npaths {}\nstages {}\nfindings {}\nworst_path_percent {:+.2f}\n"
+                               "sdf_misses {}\ninput_model {}\nliberty {}\n",
+                               run, comparison.paths.size(), comparison.stages.size(), found, 100 * worst,
+                               misses.size(), model, liberty_path));
+        swap_in(out, folder + "/column_d");
+
+        summary += fmt::format("{:<18} {:>5} {:>9} {:>+14.2f} {:>10}\n", corner, comparison.paths.size(), found,
+                               100 * worst, misses.size());
         failures.insert(failures.end(), comparison.failures.begin(), comparison.failures.end());
+        failures.insert(failures.end(), misses.begin(), misses.end());
     }
     std::cerr << summary;
     if (!failures.empty()) {

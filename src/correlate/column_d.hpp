@@ -16,8 +16,9 @@ constexpr double kStageShare   = 0.10;     // of the deck's stage delay
 constexpr double kStageFloor   = 2e-3;     // ns
 constexpr double kPathShare    = 0.10;     // of the deck's arrival at the capturing D
 constexpr double kSdfAgreement = 0.1e-3;   // ns, SDF read back against the SPEF session
+constexpr int    kSdfDigits    = 6;        // write_sdf -digits
 
-// one row of build/paths/CORNER/stages.csv, times in ns
+// one row of the paths command's stages.csv, times in ns
 struct StageRow {
     int path = 0;
     int stage = 0;
@@ -31,6 +32,7 @@ struct StageRow {
     double net_um = 0.0;
     double s_arrival = 0.0;  // at the output pin, or at D on the last row
     double s_slew = 0.0;
+    double s_input_slew = 0.0;  // at the input pin, the clock's on the flop's row
 };
 
 struct SideRow {
@@ -61,10 +63,26 @@ struct Point {
 // "dapath: path ID point PIN EDGE ARRIVAL SLEW" lines of column_d.tcl
 std::map<int, std::vector<Point>> read_points(const std::string& log, const std::string& where);
 
-struct StageFinding {
+// one stage in both columns, ns
+struct StageResult {
     int path = 0;
     int stage = 0;
-    std::string text;  // cell, arc, edges, slew, load, net and the error
+    std::string instance;
+    std::string cell;
+    std::string input;    // "D" on the capturing flop's row
+    std::string output;   // empty on the capturing flop's row
+    bool input_rise = true;
+    bool output_rise = true;
+    std::string net;      // the net the stage drives, or the net into D
+    double net_um = 0.0;
+    double s_input_slew = 0.0;
+    double d_input_slew = 0.0;
+    double s_delay = 0.0;
+    double d_delay = 0.0;
+    bool finding = false;  // past kStageShare and kStageFloor
+
+    std::string arc() const;  // "A rise to X fall", "net to D rise"
+    double allowance() const;
 };
 
 struct PathError {
@@ -75,16 +93,16 @@ struct PathError {
 };
 
 struct Comparison {
-    std::vector<StageFinding> findings;  // stages past kStageShare or kStageFloor
+    std::vector<StageResult> stages;
     std::vector<PathError> paths;
-    std::vector<std::string> failures;   // whole paths past kPathShare
+    std::vector<std::string> failures;  // whole paths past kPathShare
 };
 
 // Each stage's delay (output arrival less input arrival, the launching
 // flop's from the clock edge) in both columns. A point of a path that
 // OpenSTA gives with another pin or edge is an error.
 Comparison compare(const std::map<int, std::vector<StageRow>>& stages, const std::map<int, std::vector<Point>>& d,
-                   const std::string& corner);
+                   const std::string& corner, double clock_slew);
 
 // A stage delay past the larger of the share and the floor
 bool past_stage_bound(double s_delay, double d_delay);
@@ -92,16 +110,26 @@ bool past_stage_bound(double s_delay, double d_delay);
 // A whole path past kPathShare of its deck arrival
 bool past_path_bound(double s_arrival, double d_arrival);
 
+// One findings.txt line: corner, path, stage, cell, arc and edges, input
+// slew in both columns, load (wire and pins, pF), net and length, input
+// model, both delays and the error
+std::string finding_line(const std::string& corner, const StageResult& stage, double wire, double pins,
+                         const std::string& input_model);
+
 struct Options {
     Config config;
     std::vector<std::string> corners;
     std::string library = "lib";
     std::string sdc = "designs/path_design.sdc";
     std::string top = "path_design";
+    std::string input_model = "lib/input_model.toml";
+    std::string through;  // the narrowed set of `dapath paths --through`
 };
 
-// Column D at each corner on build/paths/CORNER from dapath paths. Writes
-// build/paths/CORNER/column_d.csv and fails on a whole path past its bound.
+// Column D at each corner on the path results of `dapath paths`. Writes
+// column_d/ beside them (paths.csv, stages.csv, findings.txt, summary.txt)
+// by rename once complete, and fails on a whole path past its bound or an
+// SDF that does not read back.
 int run(const Options& options);
 
 }  // namespace dapath::correlate

@@ -67,10 +67,12 @@ double crossing(const std::vector<std::pair<double, double>>& points, double lev
     throw Error("launching clock: no crossing of its input threshold");
 }
 
-// pF on a stage's output: the net's wire and the input pins it reaches
-double stage_load(const spef::Net& net, const liberty::Library& library)
+}  // namespace
+
+StageLoad stage_load(const spef::Net& net, const liberty::Library& library)
 {
-    double picofarads = net.total * 1e12;
+    StageLoad load;
+    load.wire = net.total * 1e12;
     for (const auto& connection : net.connections) {
         if (connection.port || connection.direction != 'I')
             continue;
@@ -80,12 +82,10 @@ double stage_load(const spef::Net& net, const liberty::Library& library)
         if (!pin)
             throw Error(fmt::format("{}: the library has no pin {} of {}", connection.where.str(), port,
                                     connection.cell));
-        picofarads += pin->capacitance;
+        load.pins += pin->capacitance;
     }
-    return picofarads;
+    return load;
 }
-
-}  // namespace
 
 // ---------------------------------------------------------------------------
 // nets of a path
@@ -138,7 +138,8 @@ std::vector<Sensitisation> sensitise_path(const TimedPath& path, const liberty::
         stage.input_edge = timed.input_rise ? Edge::rise : Edge::fall;
         stage.output_edge = timed.output_rise ? Edge::rise : Edge::fall;
         stage.slew = timed.input_slew;
-        stage.load = stage_load(net_of_pin(spef, timed.instance + "/" + timed.output), library);
+        const StageLoad load = stage_load(net_of_pin(spef, timed.instance + "/" + timed.output), library);
+        stage.load = load.wire + load.pins;
         sides.push_back(sensitise(stage, library));
     }
     return sides;

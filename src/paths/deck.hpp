@@ -51,6 +51,14 @@ std::string reconvergence(const TimedPath& path, const spef::Spef& spef);
 // The SPEF net holding instance/port, as *CONN names it
 const spef::Net& net_of_pin(const spef::Spef& spef, const std::string& pin);
 
+// pF on a stage's output: the net's wire, as its SPEF total gives it, and
+// the Liberty capacitance of every input pin on the net
+struct StageLoad {
+    double wire = 0.0;
+    double pins = 0.0;
+};
+StageLoad stage_load(const spef::Net& net, const liberty::Library& library);
+
 // Every stage after the launching flop sensitised at OpenSTA's slew and its
 // load, the net's wire and the input pins on it (pF)
 std::vector<Sensitisation> sensitise_path(const TimedPath& path, const liberty::Library& library,

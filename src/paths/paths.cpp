@@ -83,30 +83,37 @@ std::string stages_csv(const CornerWork& work, const std::string& run)
 {
     std::string text = "# run " + run + "\n";
     text += "path,stage,instance,cell,input,output,input_edge,output_edge,when,choice,net,net_um,"
-            "sta_arrival_ns,sta_slew_ns,spice_arrival_ns,spice_slew_ns\n";
+            "sta_arrival_ns,sta_slew_ns,spice_arrival_ns,spice_slew_ns,sta_input_slew_ns,spice_input_slew_ns\n";
     for (const Job& job : work.jobs) {
         const TimedPath& path = work.chosen[job.path];
         for (size_t s = 0; s < path.stages.size(); ++s) {
             const TimedStage& stage = path.stages[s];
             const size_t point = 2 * s;  // the stage's output point
             std::string when, choice;
+            // the clock edge at the launching flop, the input pin's point after it
+            double sta_input_slew = kClockSlew * 1e9, spice_input_slew = kClockSlew * 1e9;
             if (s > 0) {
                 when = job.sides[s - 1].when;
                 choice = choice_name(job.sides[s - 1].choice);
+                sta_input_slew = path.points[point - 1].slew;
+                spice_input_slew = job.timing.slews[point - 1] * 1e9;
             }
-            text += fmt::format("{},{},{},{},{},{},{},{},{},{},{},{:.3f},{:.6f},{:.6f},{:.6f},{:.6f}\n", job.path, s,
+            text += fmt::format("{},{},{},{},{},{},{},{},{},{},{},{:.3f},{:.6f},{:.6f},{:.6f},{:.6f},{:.6f},{:.6f}\n",
+                                job.path, s,
                                 csv_field(stage.instance), stage.cell, stage.input, stage.output,
                                 stage.input_rise ? "rise" : "fall", stage.output_rise ? "rise" : "fall",
                                 csv_field(when), choice, csv_field(job.deck.nets[s].net), work.lengths[job.path][s],
                                 stage.output_arrival, stage.output_slew, job.timing.arrivals[point] * 1e9,
-                                job.timing.slews[point] * 1e9);
+                                job.timing.slews[point] * 1e9, sta_input_slew, spice_input_slew);
         }
+        // the net into the capturing D, driven by the last stage's output
         const size_t last = path.points.size() - 1;
-        text += fmt::format("{},{},{},{},{},,{},,,,{},,{:.6f},{:.6f},{:.6f},{:.6f}\n", job.path, path.stages.size(),
-                            csv_field(path.points.back().instance), path.points.back().cell, path.points.back().port,
-                            path.points.back().rise ? "rise" : "fall", csv_field(job.deck.nets.back().net),
-                            path.points.back().arrival, path.points.back().slew, job.timing.arrivals[last] * 1e9,
-                            job.timing.slews[last] * 1e9);
+        text += fmt::format("{},{},{},{},{},,{},,,,{},,{:.6f},{:.6f},{:.6f},{:.6f},{:.6f},{:.6f}\n", job.path,
+                            path.stages.size(), csv_field(path.points.back().instance), path.points.back().cell,
+                            path.points.back().port, path.points.back().rise ? "rise" : "fall",
+                            csv_field(job.deck.nets.back().net), path.points.back().arrival, path.points.back().slew,
+                            job.timing.arrivals[last] * 1e9, job.timing.slews[last] * 1e9,
+                            path.points[last - 1].slew, job.timing.slews[last - 1] * 1e9);
     }
     return text;
 }
