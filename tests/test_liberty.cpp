@@ -270,7 +270,8 @@ TEST(LibertyNumbers, List)
 TEST(LibertyNumbers, ListRefusesGarbage)
 {
     Location where{"list.lib", 7};
-    for (const char* text : {"1, abc", "1, , 2", "1, 2,", ",1", "1 2", "nan", "inf, 1", "0x10", "1.5.2"}) {
+    for (const char* text : {"1, abc", "1, , 2", "1, 2,", ",1", "1 2", "nan", "inf, 1", "0x10", "1.5.2",
+                             "0x1p-12", "+-1", "1e", "1, 1e999"}) {
         std::string message = error_of([&] { number_list(text, where); });
         EXPECT_TRUE(contains(message, "list.lib:7: not a number")) << text << " -> " << message;
     }

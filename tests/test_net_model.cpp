@@ -114,6 +114,22 @@ TEST(SpefReader, MissingUnknownOrGarbledUnitsFail)
     EXPECT_TRUE(contains(garbled, "garbled_value.spef:25: resistance \"12,5\"")) << garbled;
 }
 
+TEST(SpefReader, HexValueFailsWithFileAndLine)
+{
+    std::string hex = error_of([] { spef::read_spef(kSpef + "hex_value.spef"); });
+    EXPECT_TRUE(contains(hex, "hex_value.spef:22: capacitance \"0x1p-12\"")) << hex;
+
+    // the same value in decimal is read
+    fs::path folder = fresh_folder("spef_hex");
+    std::string text = read_file(kSpef + "hex_value.spef");
+    text.replace(text.find("0x1p-12"), 7, "0.000244140625");
+    const std::string decimal = (folder / "decimal.spef").string();
+    write_file(decimal, text);
+    spef::Spef spef = spef::read_spef(decimal);
+    EXPECT_DOUBLE_EQ(spef.net("n1").capacitors.at(1).farads, 0x1p-12 * 1e-15);
+    fs::remove_all(folder);
+}
+
 TEST(SpefReader, TruncatedOrRepeatedNetFails)
 {
     std::string truncated = error_of([] { spef::read_spef(kSpef + "truncated.spef"); });

@@ -4,12 +4,10 @@
 #include "liberty/parser.hpp"
 
 #include "common/files.hpp"
+#include "common/numbers.hpp"
 
-#include <charconv>
-#include <cmath>
 #include <filesystem>
 #include <string_view>
-#include <system_error>
 
 namespace dapath::liberty {
 
@@ -420,19 +418,14 @@ private:
     Token current_;
 };
 
-bool parse_number(std::string_view text, double& value)
+// A list entry or a quoted value may carry blanks around its number.
+bool trimmed_number(std::string_view text, double& value)
 {
     while (!text.empty() && (is_space(text.front()) || text.front() == '\n'))
         text.remove_prefix(1);
     while (!text.empty() && (is_space(text.back()) || text.back() == '\n'))
         text.remove_suffix(1);
-    if (!text.empty() && text.front() == '+')
-        text.remove_prefix(1);
-    if (text.empty())
-        return false;
-    const char* end = text.data() + text.size();
-    auto [stop, status] = std::from_chars(text.data(), end, value);
-    return status == std::errc() && stop == end && std::isfinite(value);
+    return parse_number(std::string(text), value);
 }
 
 }  // namespace
@@ -466,7 +459,7 @@ std::vector<double> number_list(const std::string& text, const Location& where)
         std::size_t comma = rest.find(',');
         std::string_view entry = rest.substr(0, comma);
         double value = 0.0;
-        if (!parse_number(entry, value))
+        if (!trimmed_number(entry, value))
             throw Error(where.str() + ": not a number: '" + std::string(entry) + "' in \"" + text + "\"");
         numbers.push_back(value);
         if (comma == std::string_view::npos)
@@ -505,7 +498,7 @@ double Group::number(const std::string& name) const
     }
 
     double value = 0.0;
-    if (found->complex || found->values.size() != 1 || !parse_number(found->values.front(), value))
+    if (found->complex || found->values.size() != 1 || !trimmed_number(found->values.front(), value))
         throw Error(found->where.str() + ": " + name + " is not a number: '" +
                     (found->values.empty() ? std::string() : found->values.front()) + "'");
     return value;
