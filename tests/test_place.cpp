@@ -323,3 +323,75 @@ TEST(PlaceCommand, IncompleteLibraryNamedOrLeftOut)
     EXPECT_TRUE(contains(all.output, "no corner has a complete library")) << all.output;
     fs::remove_all(folder);
 }
+
+// ---------------------------------------------------------------------------
+// layer RC kept with the placements it made
+// ---------------------------------------------------------------------------
+
+namespace {
+
+struct OldPlacement {
+    fs::path place;
+    std::string csv = "# run old\nlayer,type,quantity,value,unit,file,lines\n";
+    std::string tcl = "# layer RC of run old\n";
+    std::string summary = "# run old\ntyp_1p20V_25C\n";
+
+    explicit OldPlacement(const fs::path& folder) : place(folder / "build" / "place")
+    {
+        write_file((place / "layer_rc.csv").string(), csv);
+        write_file((place / "layer_rc.tcl").string(), tcl);
+        write_file((place / "typ_1p20V_25C" / "summary.txt").string(), summary);
+    }
+
+    bool untouched() const
+    {
+        return read_file((place / "layer_rc.csv").string()) == csv &&
+               read_file((place / "layer_rc.tcl").string()) == tcl &&
+               read_file((place / "typ_1p20V_25C" / "summary.txt").string()) == summary;
+    }
+};
+
+}  // namespace
+
+TEST(PlaceCommand, DesignThatDoesNotMapLeavesTheOldLayerRc)
+{
+    fs::path folder = fresh_folder("place_keep_map");
+    OldPlacement old(folder);
+    Outcome outcome = run_in(folder, dapath_place("--corners typ_1p20V_25C --library '" + kCases + "lib' --design '" +
+                                                  kCases + "foreign_cell.v'"));
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_TRUE(contains(outcome.output, "typ_1p20V_25C: mapping failed")) << outcome.output;
+    EXPECT_TRUE(old.untouched());
+    fs::remove_all(folder);
+}
+
+TEST(PlaceCommand, LibraryOneCellShortLeavesTheOldLayerRc)
+{
+    fs::path folder = fresh_folder("place_keep_short");
+    OldPlacement old(folder);
+    fs::path library = folder / "lib" / "typ_1p20V_25C";
+    std::string text = read_file(kSource + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib");
+    text.replace(text.find("cell (sg13g2_mux2_2)"), 20, "cell (sg13g2_mux2_9)");
+    write_file((library / "dapath_sg13g2_typ_1p20V_25C.lib").string(), text);
+
+    Outcome outcome = run_in(folder, dapath_place("--corners typ_1p20V_25C --library lib"));
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_TRUE(contains(outcome.output, "lacks sg13g2_mux2_2")) << outcome.output;
+    EXPECT_TRUE(old.untouched());
+    fs::remove_all(folder);
+}
+
+TEST(PlaceCommand, PlacedCornerPutsItsLayerRcInPlace)
+{
+    fs::path folder = fresh_folder("place_keep_good");
+    OldPlacement old(folder);
+    Outcome outcome = run_in(folder, dapath_place("--corners typ_1p20V_25C --library '" + kSource + "/lib'",
+                                                  "DAPATH_RUN=placetest"));
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+    EXPECT_EQ(read_file((old.place / "layer_rc.csv").string()).rfind("# run placetest\n", 0), 0u);
+    EXPECT_EQ(read_file((old.place / "layer_rc.tcl").string()).rfind("# layer RC of run placetest\n", 0), 0u);
+    EXPECT_EQ(read_file((old.place / "typ_1p20V_25C" / "summary.txt").string()).rfind("# run placetest\n", 0), 0u);
+    EXPECT_FALSE(fs::exists(old.place / "layer_rc.csv.new"));
+    EXPECT_FALSE(fs::exists(old.place / "layer_rc.tcl.new"));
+    fs::remove_all(folder);
+}

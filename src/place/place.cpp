@@ -416,13 +416,9 @@ int run(const Options& options)
     require_file(options.sdc, "SDC");
     require_plain(absolute(options.design));
 
-    // layer RC, whatever the libraries
     const std::string run = run_name();
     const std::string out = options.config.build_dir + "/place";
     lef::Technology technology = lef::read_technology(kit::tech_lef());
-    write_file(out + "/layer_rc.csv", layer_rc_csv(technology, run));
-    write_file(out + "/layer_rc.tcl", layer_rc_tcl(technology, run));
-    const std::string layer_rc = absolute(out + "/layer_rc.tcl");
 
     // corners whose library is complete
     std::vector<std::string> corners;
@@ -440,6 +436,16 @@ int run(const Options& options)
     }
     if (corners.empty())
         throw Error("no corner has a complete library under " + options.library);
+
+    // Layer RC goes beside the old files and is renamed into place with the
+    // first corner swapped in, so a run in which every corner fails leaves
+    // the old table with the placements it made.
+    const std::string csv = out + "/layer_rc.csv";
+    const std::string tcl = out + "/layer_rc.tcl";
+    write_file(csv + ".new", layer_rc_csv(technology, run));
+    write_file(tcl + ".new", layer_rc_tcl(technology, run));
+    std::string layer_rc = absolute(tcl + ".new");
+    bool layer_rc_placed = false;
 
     std::string summary;
     for (const std::string& corner : corners) {
@@ -459,6 +465,16 @@ int run(const Options& options)
         std::string text = summary_of(corner, result);
         write_file(fresh + "/summary.txt", "# run " + run + "\n" + text);
         swap_in(fresh, out + "/" + corner);
+        if (!layer_rc_placed) {
+            for (const std::string& file : {csv, tcl}) {
+                std::error_code error;
+                fs::rename(file + ".new", file, error);
+                if (error)
+                    throw Error(fmt::format("{}: cannot rename {}.new into place ({})", file, file, error.message()));
+            }
+            layer_rc = absolute(tcl);
+            layer_rc_placed = true;
+        }
         summary += text;
     }
     std::cerr << "dapath place: run " << run << "\n" << summary;
