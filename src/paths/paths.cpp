@@ -22,12 +22,16 @@
 
 #include <algorithm>
 #include <atomic>
+#include <cctype>
+#include <charconv>
 #include <chrono>
 #include <filesystem>
 #include <fmt/format.h>
 #include <iostream>
+#include <map>
 #include <mutex>
 #include <set>
+#include <sstream>
 #include <thread>
 
 namespace fs = std::filesystem;
@@ -128,6 +132,99 @@ std::string sides_csv(const CornerWork& work, const std::string& run)
 
 }  // namespace
 
+// ---------------------------------------------------------------------------
+// result folders
+// ---------------------------------------------------------------------------
+
+std::string result_folder(const Config& config, const std::string& through, const std::string& corner)
+{
+    const std::string folder = through.empty() ? "paths" : "paths_through_" + through;
+    return config.build_dir + "/" + folder + "/" + corner;
+}
+
+std::string selection_text(const Selection& selection)
+{
+    return fmt::format("# run {}\nthrough {}\nlisted {}\ndecks {}\n", selection.run,
+                       selection.through.empty() ? "all" : selection.through, selection.listed, selection.decks);
+}
+
+namespace {
+
+bool is_word(const std::string& text)
+{
+    return !text.empty() && std::all_of(text.begin(), text.end(), [](char c) {
+        return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-' || c == '.';
+    });
+}
+
+int whole_number(const std::string& text, const std::string& at, const std::string& key)
+{
+    int value = -1;
+    const char* last = text.data() + text.size();
+    bool digits = !text.empty() && std::all_of(text.begin(), text.end(), [](char c) { return c >= '0' && c <= '9'; });
+    auto [stop, status] = std::from_chars(text.data(), last, value);
+    if (!digits || status != std::errc() || stop != last)
+        throw Error(fmt::format("{}: {} \"{}\" is not a whole number", at, key, text));
+    return value;
+}
+
+}  // namespace
+
+Selection read_selection(const std::string& path)
+{
+    if (!fs::is_regular_file(path))
+        throw Error(path + ": no selection of paths (run dapath paths)");
+    std::istringstream in(read_file(path));
+    Selection selection;
+    std::map<std::string, int> seen;  // key -> line
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        const std::string at = Location{path, ++number}.str();
+
+        // header
+        if (number == 1) {
+            const std::string head = "# run ";
+            selection.run = line.rfind(head, 0) == 0 ? line.substr(head.size()) : "";
+            if (!is_word(selection.run))
+                throw Error(fmt::format("{}: \"{}\" is not \"# run NAME\"", at, line));
+            continue;
+        }
+
+        // KEY VALUE, one blank between
+        const size_t blank = line.find(' ');
+        const std::string key = line.substr(0, blank);
+        const std::string value = blank == std::string::npos ? "" : line.substr(blank + 1);
+        if (!is_word(key) || !is_word(value))
+            throw Error(fmt::format("{}: \"{}\" is not KEY VALUE", at, line));
+        if (key != "through" && key != "listed" && key != "decks")
+            throw Error(fmt::format("{}: unknown key {}", at, key));
+        if (auto first = seen.find(key); first != seen.end())
+            throw Error(fmt::format("{}: {} given again, first at line {}", at, key, first->second));
+        seen[key] = number;
+
+        if (key == "through")
+            selection.through = value == "all" ? "" : value;
+        else if (key == "listed")
+            selection.listed = whole_number(value, at, key);
+        else
+            selection.decks = whole_number(value, at, key);
+    }
+    if (number == 0)
+        throw Error(path + ": empty, no selection of paths");
+    for (const char* key : {"through", "listed", "decks"})
+        if (!seen.count(key))
+            throw Error(fmt::format("{}: no {} line", path, key));
+    if (selection.decks > selection.listed)
+        throw Error(fmt::format("{}: {} decks of {} listed paths", Location{path, seen.at("decks")}.str(),
+                                selection.decks, selection.listed));
+    return selection;
+}
+
+// ---------------------------------------------------------------------------
+// command
+// ---------------------------------------------------------------------------
+
 int run(const Options& options)
 {
     for (const char* tool : {"sta", "ngspice"})
@@ -147,7 +244,6 @@ int run(const Options& options)
     }
 
     const std::string run = run_name();
-    const std::string out = options.config.build_dir + "/paths";
     const auto ports = spice::read_subckt_ports(kit::cell_netlist());
     const double ohms_per_um = wire_ohms_per_um(lef::read_technology(kit::tech_lef()));
     const auto pairing = characterise::read_pairing(options.config.build_dir + "/corners/pairing.csv");
@@ -168,10 +264,12 @@ int run(const Options& options)
         if (section == sections.end())
             throw Error(kit::corner_models() + ": no section " + paired->second.section);
         liberty::Library library = liberty::read_library(liberty_path);
+        if (!options.through.empty() && !library.cell(options.through))
+            throw Error(fmt::format("{}: --through {} is not a cell of {}", corner, options.through, liberty_path));
         work.setup = characterise::corner_setup(corner, library.header, section->second);
         work.waveform = calibrate::read_input_model(options.input_model, work.setup.thresholds).waveform;
 
-        work.fresh = absolute(out + "/" + corner + ".new");
+        work.fresh = absolute(result_folder(options.config, options.through, corner) + ".new");
         fs::remove_all(work.fresh);
         fs::create_directories(work.fresh);
 
@@ -317,8 +415,15 @@ int run(const Options& options)
         for (const std::string& line : work.refused)
             refused += line + "\n";
         write_file(work.fresh + "/refused.txt", refused);
-        swap_in(work.fresh, out + "/" + work.corner);
+        write_file(work.fresh + "/selection.txt",
+                   selection_text({run, options.through, static_cast<int>(work.chosen.size()),
+                                   static_cast<int>(work.jobs.size())}));
+        swap_in(work.fresh, result_folder(options.config, options.through, work.corner));
     }
+    if (!works.empty())
+        summary += fmt::format(
+            "results in {}\n",
+            fs::path(result_folder(options.config, options.through, works.front().corner)).parent_path().string());
     std::cerr << summary;
     if (!failures.empty()) {
         for (const std::string& failure : failures)

@@ -21,10 +21,38 @@ struct Options {
     std::string through;  // only the listed paths through this cell, for a fault's catch
 };
 
+// ---------------------------------------------------------------------------
+// result folders
+// ---------------------------------------------------------------------------
+
+// BUILD/paths/CORNER for every listed path, BUILD/paths_through_CELL/CORNER
+// for the paths through one cell
+std::string result_folder(const Config& config, const std::string& through, const std::string& corner);
+
+// selection.txt of a result folder
+struct Selection {
+    std::string run;
+    std::string through;  // empty for every listed path
+    int listed = 0;       // paths in paths.csv
+    int decks = 0;        // paths with a deck in stages.csv
+};
+
+std::string selection_text(const Selection& selection);
+
+// A missing file, a garbled line, an unknown or repeated key, a count that
+// is not a whole number and more decks than listed paths are errors naming
+// the file and line.
+Selection read_selection(const std::string& path);
+
+// ---------------------------------------------------------------------------
+// command
+// ---------------------------------------------------------------------------
+
 // Reads build/place/CORNER from `dapath place`, lists and chooses the
 // paths, sensitises every stage and runs one deck a path. Results go to
-// build/paths/CORNER, swapped in whole. Any refused stage or failed path
-// fails the command after every deck has run.
+// result_folder(), swapped in whole. A --through cell that the corner's
+// Liberty does not hold is refused before any deck runs. Any refused stage
+// or failed path fails the command after every deck has run.
 int run(const Options& options);
 
 }  // namespace dapath::paths
