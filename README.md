@@ -12,7 +12,7 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 | `dapath calibrate` | built | pairing, kit cell netlist, calibration chains, pin capacitance of record | `build/calibrate/` stage errors, ranking and choice; with `--record`, `lib/input_model.toml` and `signoff/input_model.toml` |
 | `dapath characterise` | built | pairing, `lib/input_model.toml`, kit cell netlist, kit arc lists and index grids, cell LEF | `build/lib/CORNER/*.lib`, one file a cell in `cells/` |
 | `dapath place` | built, in CI | own design and SDC, kit LEFs, written Liberty | `build/place/layer_rc.csv`, mapped and placed netlist, DEF, placement SPEF, timing report |
-| `dapath paths` | built, in CI | placed design, placement SPEF, written Liberty, `lib/input_model.toml` | `build/paths/CORNER/` path list, `stages.csv` with OpenSTA and ngspice arrivals |
+| `dapath paths` | built, in CI | placed design, placement SPEF, written Liberty, `lib/input_model.toml` | `build/paths/CORNER/` path list, `stages.csv` with OpenSTA and ngspice arrivals, `selection.txt`; with `--through CELL`, `build/paths_through_CELL/CORNER/` |
 | `dapath wireloads` | not built | placement SPEF, gcd nets | wire-load Liberty |
 | `dapath correlate` | column D built, not in CI | placement, `build/paths/CORNER/`, written Liberty | `build/paths/CORNER/column_d/` arrivals, findings, per-path SDF |
 
@@ -83,11 +83,11 @@ The flop's constraint tables (setup, hold, recovery, removal and the pulse width
 
 `dapath place` reads every routing and cut layer of the kit's technology LEF (`sg13g2_tech.lef`) and writes `build/place/layer_rc.csv`, which gives each value with the file and line it came from, and the OpenROAD commands that set it (`set_layer_rc`, `set_wire_rc` on Metal2 and Metal3). Resistance per um is `RESISTANCE RPERSQ / WIDTH` and capacitance per um is `CAPACITANCE CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE`, both at the layer's default width, so Metal2 gives 0.515 ohm/um and 0.09302 fF/um. `reports/layer_rc.md` sets these beside the values of the ORFS ihp-sg13g2 platform, which are up to ten times higher in resistance and about twice in capacitance on Metal2 to Metal4, and changes neither.
 
-For each corner whose library holds all eight cells, the command maps the project's path design (`designs/`) with Yosys (`tcl/map.tcl`, `dfflibmap` and `abc -liberty` on the written Liberty), proves the mapped netlist equivalent to the RTL (`tcl/equiv.tcl`), places it with OpenROAD in one thread (`tcl/place.tcl`, fixed utilisation, `repair_design` with sg13g2_buf_8 as the only buffer) and writes the placed netlist, DEF and placement SPEF. OpenSTA then reads them with the same Liberty (`tcl/timing.tcl`) and a warning fails the command, as do a mapping that leaves a cell outside the library, an equivalence that is not proven and a central cell on fewer than two register-to-register paths. Each corner's results are written beside the old ones and renamed into place when complete. The placers of this OpenROAD take no seed, and two runs give the same SPEF byte for byte (test `Placement.TwoRunsGiveTheSameSpef`). CI runs the command on the library of record at all six corners, and `scripts/test` prints its time (9 s on 2 cores in the CI of commit cdd3bc6).
+For each corner whose library holds all eight cells, the command maps the project's path design (`designs/`) with Yosys (`tcl/map.tcl`, `dfflibmap` and `abc -liberty` on the written Liberty), proves the mapped netlist equivalent to the RTL (`tcl/equiv.tcl`), places it with OpenROAD in one thread (`tcl/place.tcl`, fixed utilisation, `repair_design` with sg13g2_buf_8 as the only buffer) and writes the placed netlist, DEF and placement SPEF. OpenSTA then reads them with the same Liberty (`tcl/timing.tcl`) and a warning fails the command, as do a mapping that leaves a cell outside the library, an equivalence that is not proven and a central cell on fewer than two register-to-register paths. Each corner's results are written beside the old ones and renamed into place when complete. The layer RC files are written first as `layer_rc.csv.new` and `layer_rc.tcl.new`, which the corners read, and are renamed over the old ones once the first corner's results are in place, so a run in which no corner succeeds leaves the old layer RC files and corner folders as they were. The placers of this OpenROAD take no seed, and two runs give the same SPEF byte for byte (test `Placement.TwoRunsGiveTheSameSpef`). CI runs the command on the library of record at all six corners, and `scripts/test` prints its time (9 s on 2 cores in the CI of commit cdd3bc6).
 
 ### 1.7 Net model
 
-The path decks of `dapath paths` take every net of a path from the placement SPEF as a tree of pi segments (`src/paths/net_model.cpp`). The SPEF reader converts the file's units to farads and ohms and names the file and line of a missing `*C_UNIT` or `*R_UNIT`, an unknown unit word, a garbled value, a net without `*END` and a net given twice. The tree is rooted at the net's driver, an output pin or an input port. A branch is the run of wire between the driver, a load pin and a node with more than two neighbours, and it is cut into ceil(length / 10 um) pi segments. A wire's length is its resistance over the 0.515 ohm/um that Metal2 and Metal3 share, and a technology whose two layers differ is refused. The 20 ohm vias to the pins stay lumped, and the 1e-6 kohm resistors that OpenROAD writes from a node to itself are dropped.
+The path decks of `dapath paths` take every net of a path from the placement SPEF as a tree of pi segments (`src/paths/net_model.cpp`). The SPEF reader converts the file's units to farads and ohms and names the file and line of a missing `*C_UNIT` or `*R_UNIT`, an unknown unit word, a garbled value, a net without `*END` and a net given twice. Every reader of the project takes a number by one decimal rule (an optional sign, digits with an optional point and an optional exponent), so blanks, hex floats such as `0x1p-12`, inf, nan and a value outside the range of a double are garbled values. The tree is rooted at the net's driver, an output pin or an input port. A branch is the run of wire between the driver, a load pin and a node with more than two neighbours, and it is cut into ceil(length / 10 um) pi segments. A wire's length is its resistance over the 0.515 ohm/um that Metal2 and Metal3 share, and a technology whose two layers differ is refused. The 20 ohm vias to the pins stay lumped, and the 1e-6 kohm resistors that OpenROAD writes from a node to itself are dropped.
 
 The placement SPEF lumps half of every wire at each of its ends, so each wire's capacitance is solved from the leaves of the tree and then scaled to keep the net's total. On the typ_1p20V_25C placement this gives between 0.0919 and 0.0931 fF/um on every branch of at least 1 um, which brackets Metal3's 0.0920 and Metal2's 0.0930 fF/um. The model is written as ngspice elements and as a SPEF in fF and ohm. For net a[0], the written total, the sum of the model's capacitors and OpenSTA's `report_net` agree within the SPEF's rounding, and the AC current of the ngspice elements gives the same total within 1e-5 (tests `SpefWriter.OpenStaReadsTheModelOfNetAZero` and `SpiceNet.NgspiceSeesTheTotalCapacitance`).
 
@@ -103,7 +103,18 @@ In run `20261220T140306Z-87dfa6d` on the library of record, 10 paths were listed
 
 In the CI of commit cdd3bc6, `dapath paths` took 298 s on 2 cores. That build started one worker a hardware thread, 8 threads on 2 cores, and with one worker a usable core the same 60 decks took 306 s under taskset -c 0,1 (run `20261220T151305Z-919f5af`, `reports/paths.md`).
 
-Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with every side input's level, `summary.txt`, `refused.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
+Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with every side input's level, `summary.txt`, `refused.txt`, `selection.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `dapath paths --through CELL` runs only the decks of the listed paths through CELL, which must be a cell of the corner's Liberty, and writes to `build/paths_through_CELL/CORNER/`, so that the complete results stay as they were. The lines of `selection.txt`, which every result folder holds, are given below.
+
+| line | meaning |
+|---|---|
+| `# run RUN` | run that wrote the folder |
+| `through all` or `through CELL` | every listed path, or those through CELL |
+| `listed N` | paths in `paths.csv` |
+| `decks N` | paths with a deck in `stages.csv` |
+
+`read_selection` (`src/paths/paths.hpp`) refuses a missing file, a garbled line, an unknown or repeated key, a count that is not a whole number and more decks than listed paths, naming the file and line. A narrowed run of the two sg13g2_xor2_1 decks at typ_1p20V_25C took 9.6 s on 2 workers (19.7 core-seconds) in test `PathsCommand.NarrowedRunKeepsTheCompleteResults`.
+
+`reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
 
 ### 1.9 Column D
 
