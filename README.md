@@ -112,7 +112,7 @@ Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with
 | `listed N` | paths in `paths.csv` |
 | `decks N` | paths with a deck in `stages.csv` |
 
-`read_selection` (`src/paths/paths.hpp`) refuses a missing file, a garbled line, an unknown or repeated key, a count that is not a whole number and more decks than listed paths, naming the file and line. A narrowed run of the two sg13g2_xor2_1 decks at typ_1p20V_25C took 9.6 s on 2 workers (19.7 core-seconds) in test `PathsCommand.NarrowedRunKeepsTheCompleteResults`.
+`read_selection` (`src/paths/paths.hpp`) refuses a missing file, a garbled line, an unknown or repeated key, a count that is not a whole number and more decks than listed paths, naming the file and line. A narrowed run of the two sg13g2_xor2_1 decks at typ_1p20V_25C takes about 20 core-seconds, 10 s on 2 workers (test `PathsCommand.NarrowedRunKeepsTheCompleteResults`).
 
 `reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
 
