@@ -232,7 +232,7 @@ fs::path correlate_root(const std::string& name)
     fs::create_directories(placed);
     fs::create_directories(paths);
     fs::copy(std::string(DAPATH_TEST_DIR) + "/cases/place/placed_typ.v", placed / "placed.v");
-    for (const char* file : {"stages.csv", "sides.csv", "paths.spef"})
+    for (const char* file : {"stages.csv", "sides.csv", "paths.spef", "selection.txt"})
         fs::copy(kFixture + file, paths / file);
     return root;
 }
@@ -405,5 +405,52 @@ TEST(CorrelateCommand, BadInputLeavesTheOldResultWhole)
     EXPECT_EQ(missing.status, 2);
     EXPECT_TRUE(contains(missing.output, "sides.csv")) << missing.output;
     EXPECT_EQ(column_d(root, "summary.txt"), summary);
+    fs::remove_all(root);
+}
+
+TEST(CorrelateCommand, NarrowedOrIncompleteSetIsJudgedOnlyWhenAskedFor)
+{
+    fs::path root = correlate_root("selection");
+    fs::path complete = root / "build" / "paths" / "typ_1p20V_25C";
+    const std::string run_line = "# run 20261220T175320Z-9471a6e-dirty\n";
+
+    // a narrowed set where the complete one belongs
+    write_file((complete / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 2\n");
+    Outcome narrowed = run_correlate(root);
+    EXPECT_EQ(narrowed.status, 2);
+    EXPECT_TRUE(contains(narrowed.output, "are narrowed to sg13g2_a221oi_1, not all listed paths")) << narrowed.output;
+
+    // decks for one path fewer than listed
+    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 3\ndecks 2\n");
+    Outcome short_set = run_correlate(root);
+    EXPECT_EQ(short_set.status, 2);
+    EXPECT_TRUE(contains(short_set.output, "decks for 2 of 3 listed paths")) << short_set.output;
+
+    // stages.csv with one path more than its selection says
+    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 1\ndecks 1\n");
+    Outcome more = run_correlate(root);
+    EXPECT_EQ(more.status, 2);
+    EXPECT_TRUE(contains(more.output, "stages.csv holds 2 paths, selection.txt 1 decks")) << more.output;
+    EXPECT_FALSE(fs::exists(complete / "column_d"));
+
+    // the same narrowed set in its own folder, asked for by name
+    fs::path own = root / "build" / "paths_through_sg13g2_a221oi_1" / "typ_1p20V_25C";
+    fs::create_directories(own.parent_path());
+    fs::rename(complete, own);
+    write_file((own / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 2\n");
+    Outcome asked = run_correlate(root, "--through sg13g2_a221oi_1");
+    EXPECT_EQ(asked.status, 0) << asked.output;
+    EXPECT_TRUE(contains(asked.output, "2 of 10 listed paths, narrowed to those through sg13g2_a221oi_1"))
+        << asked.output;
+    EXPECT_TRUE(contains(read_file((own / "column_d" / "summary.txt").string()),
+                         "judged 2 of 10 listed paths, narrowed to those through sg13g2_a221oi_1"));
+
+    // asked for another cell, or for none
+    Outcome other = run_correlate(root, "--through sg13g2_xor2_1");
+    EXPECT_EQ(other.status, 2);
+    EXPECT_TRUE(contains(other.output, "selection.txt")) << other.output;
+    Outcome none = run_correlate(root);
+    EXPECT_EQ(none.status, 2);
+    EXPECT_TRUE(contains(none.output, "missing")) << none.output;
     fs::remove_all(root);
 }

@@ -11,6 +11,7 @@
 #include "common/tool.hpp"
 #include "liberty/library.hpp"
 #include "paths/deck.hpp"
+#include "paths/paths.hpp"
 #include "place/place.hpp"
 #include "spef/reader.hpp"
 #include "spice/session.hpp"
@@ -388,16 +389,34 @@ int run(const Options& options)
     std::string summary = fmt::format("dapath correlate: run {}\n{:<18} {:>5} {:>9} {:>14} {:>10}\n", run, "corner",
                                       "paths", "findings", "worst path %", "SDF misses");
     for (const std::string& corner : options.corners) {
-        const std::string folder = options.config.build_dir + "/paths/" + corner;
+        const std::string folder = paths::result_folder(options.config, options.through, corner);
         const std::string placed = options.config.build_dir + "/place/" + corner;
         const std::string liberty_path = options.library + "/" + corner + "/dapath_sg13g2_" + corner + ".lib";
-        for (const std::string& file : {folder + "/stages.csv", folder + "/sides.csv", folder + "/paths.spef",
-                                        placed + "/placed.v", liberty_path, options.input_model})
+        for (const std::string& file : {folder + "/selection.txt", folder + "/stages.csv", folder + "/sides.csv",
+                                        folder + "/paths.spef", placed + "/placed.v", liberty_path,
+                                        options.input_model})
             if (!fs::is_regular_file(file))
                 throw Error("missing " + file + " (run dapath place and dapath paths first)");
 
+        // a complete set unless a narrowed one is asked for by name
+        const paths::Selection selection = paths::read_selection(folder + "/selection.txt");
+        if (selection.through != options.through)
+            throw Error(fmt::format("{}: the paths of run {} are {}, not {}", folder, selection.run,
+                                    selection.through.empty() ? "all listed paths" : "narrowed to " + selection.through,
+                                    options.through.empty() ? "all listed paths" : "narrowed to " + options.through));
+        if (options.through.empty() && selection.decks != selection.listed)
+            throw Error(fmt::format("{}: run {} has decks for {} of {} listed paths, not a complete set", folder,
+                                    selection.run, selection.decks, selection.listed));
         auto stages = read_stages(folder + "/stages.csv");
+        if (static_cast<int>(stages.size()) != selection.decks)
+            throw Error(fmt::format("{}: stages.csv holds {} paths, selection.txt {} decks", folder, stages.size(),
+                                    selection.decks));
         auto sides = read_sides(folder + "/sides.csv");
+        const std::string judged =
+            options.through.empty()
+                ? fmt::format("all {} listed paths", selection.listed)
+                : fmt::format("{} of {} listed paths, narrowed to those through {}", selection.decks,
+                              selection.listed, options.through);
         const liberty::Library library = liberty::read_library(liberty_path);
         const spef::Spef spef = spef::read_spef(folder + "/paths.spef");
         const std::string model = input_model_text(options.input_model, library.header);
@@ -464,14 +483,14 @@ int run(const Options& options)
         write_file(out + "/findings.txt", findings);
         write_file(out + "/sdf_misses.txt", misses_text);
         write_file(out + "/summary.txt",
-                   fmt::format("# run {}\npaths {}\nstages {}\nfindings {}\nworst_path_percent {:+.2f}\n"
-                               "sdf_misses {}\ninput_model {}\nliberty {}\n",
-                               run, comparison.paths.size(), comparison.stages.size(), found, 100 * worst,
-                               misses.size(), model, liberty_path));
+                   fmt::format("# run {}\njudged {}\npaths_run {}\npaths {}\nstages {}\nfindings {}\n"
+                               "worst_path_percent {:+.2f}\nsdf_misses {}\ninput_model {}\nliberty {}\n",
+                               run, judged, selection.run, comparison.paths.size(), comparison.stages.size(), found,
+                               100 * worst, misses.size(), model, liberty_path));
         swap_in(out, folder + "/column_d");
 
-        summary += fmt::format("{:<18} {:>5} {:>9} {:>+14.2f} {:>10}\n", corner, comparison.paths.size(), found,
-                               100 * worst, misses.size());
+        summary += fmt::format("{:<18} {:>5} {:>9} {:>+14.2f} {:>10}  {}\n", corner, comparison.paths.size(), found,
+                               100 * worst, misses.size(), judged);
         failures.insert(failures.end(), comparison.failures.begin(), comparison.failures.end());
         failures.insert(failures.end(), misses.begin(), misses.end());
     }
