@@ -13,6 +13,7 @@
 #include <map>
 #include <set>
 #include <tuple>
+#include <utility>
 
 namespace dapath::liberty {
 
@@ -630,6 +631,30 @@ private:
         out_.line(depth, "}");
     }
 
+    // OpenSTA writes the IOPATHs of a pin pair in the reverse of the Liberty
+    // order, and its SDF reader puts an IOPATH without COND on every arc of
+    // the pair, the conditional ones too. The arc without when therefore goes
+    // after the conditional arcs of its related pin, so that its IOPATH comes
+    // first in the SDF and each COND that follows restores its own arc.
+    static std::vector<const Arc*> arcs_in_sdf_order(const Cell& cell, const std::string& pin)
+    {
+        std::vector<std::string> related;
+        std::vector<const Arc*> arcs;
+        for (const auto& arc : cell.arcs) {
+            if (arc.pin != pin)
+                continue;
+            arcs.push_back(&arc);
+            if (std::find(related.begin(), related.end(), arc.related_pin) == related.end())
+                related.push_back(arc.related_pin);
+        }
+        auto rank = [&](const Arc* arc) {
+            auto place = std::find(related.begin(), related.end(), arc->related_pin) - related.begin();
+            return std::make_pair(place, arc->when.empty());
+        };
+        std::stable_sort(arcs.begin(), arcs.end(), [&](const Arc* a, const Arc* b) { return rank(a) < rank(b); });
+        return arcs;
+    }
+
     void write_pin(const Cell& cell, const Pin& pin)
     {
         std::string what = "cell " + cell.name + " pin " + pin.name;
@@ -670,9 +695,8 @@ private:
             out_.line(3, "max_capacitance : " + number(pin.max_capacitance, what) + ";");
         }
 
-        for (const auto& arc : cell.arcs)
-            if (arc.pin == pin.name)
-                write_arc(cell, arc);
+        for (const Arc* arc : arcs_in_sdf_order(cell, pin.name))
+            write_arc(cell, *arc);
         for (const auto& power : cell.power)
             if (power.pin == pin.name)
                 write_power(cell, power);
