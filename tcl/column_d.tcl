@@ -64,7 +64,7 @@ foreach path $paths {
                   [expr {$edge eq "^" ? "rise" : "fall"}] [expr {[$point arrival] * 1e9}] $slew_here]
     }
     if {!$from_sdf} {
-        write_sdf -digits 4 $out_dir/path_$id.sdf
+        write_sdf -digits 6 $out_dir/path_$id.sdf
     }
 
     foreach {pin level} $cases {
