@@ -163,12 +163,14 @@ TEST(SdfReadBack, WrittenXorGivesEveryArcBack)
 
 // OpenSTA 3.1.0 writes a pin pair's IOPATHs in the reverse of the Liberty
 // order, and its reader puts an IOPATH without COND on every arc of the
-// pair. The committed library lists the bare arc between the two
-// conditional ones, so the COND read before it loses its values: with the
-// side pin high, both pins read back the bare arc's delay. The figures are
-// those measured at 0.1 ns input slew and 5 fF, with -digits 6.
-TEST(SdfReadBack, CommittedXorReadsTheBareArcWithTheSideHigh)
+// pair. The library of record of run 20261220T121134Z-b686a5f lists the bare
+// arc between the two conditional ones, so the COND read before it loses
+// its values: with the side pin high, both pins read back the bare arc's
+// delay. The figures are those measured at 0.1 ns input slew and 5 fF, with
+// -digits 6.
+TEST(SdfReadBack, RecordOrderReadsTheBareArcWithTheSideHigh)
 {
+    const std::string liberty = kCases + "xor_record_order.lib";
     struct Measured {
         std::string pin;
         int level;
@@ -182,7 +184,7 @@ TEST(SdfReadBack, CommittedXorReadsTheBareArcWithTheSideHigh)
         {"B", 1, {87.095, 97.295}, {121.178, 126.907}},
     };
     for (const Measured& row : measured) {
-        RoundTrip trip = round_trip(kRecord, row.pin, row.level);
+        RoundTrip trip = round_trip(liberty, row.pin, row.level);
         for (int id : {0, 1}) {
             const bool output_rise = (id == 0) != (row.level == 1);
             const double first = arrival(trip.first, id, output_rise) * 1e3;
