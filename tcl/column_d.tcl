@@ -65,6 +65,8 @@ foreach path $paths {
     }
     if {!$from_sdf} {
         write_sdf -digits $digits $out_dir/path_$id.sdf
+        report_dcalc -from [get_pins $launch/CLK] -to [get_pins [lindex $through 0]] -digits 6 \
+            > $out_dir/dcalc_$id.txt
     }
 
     foreach {pin level} $cases {

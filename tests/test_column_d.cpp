@@ -221,7 +221,7 @@ const std::string kSource = std::string(DAPATH_TEST_DIR) + "/..";
 const std::string kFixture = std::string(DAPATH_TEST_DIR) + "/cases/column_d/";
 
 // A project root of its own: the committed library, design and
-// configuration, and paths 0 and 6 of a typ_1p20V_25C run under build/
+// configuration, and paths 0, 2 and 6 of a typ_1p20V_25C run under build/
 fs::path correlate_root(const std::string& name)
 {
     fs::path root = fresh_folder("correlate_" + name);
@@ -310,8 +310,8 @@ TEST(CorrelateCommand, CleanPathsPassWithEveryStageWritten)
     fs::path root = correlate_root("clean");
     Outcome outcome = run_correlate(root);
     ASSERT_EQ(outcome.status, 0) << outcome.output;
-    EXPECT_EQ(result_lines(column_d(root, "stages.csv")).size(), 1u + 7u);  // header and seven stages
-    EXPECT_EQ(result_lines(column_d(root, "paths.csv")).size(), 1u + 2u);
+    EXPECT_EQ(result_lines(column_d(root, "stages.csv")).size(), 1u + 11u);  // header and eleven stages
+    EXPECT_EQ(result_lines(column_d(root, "paths.csv")).size(), 1u + 3u);
     EXPECT_TRUE(result_lines(column_d(root, "findings.txt")).empty()) << column_d(root, "findings.txt");
     EXPECT_TRUE(result_lines(column_d(root, "sdf_misses.txt")).empty()) << column_d(root, "sdf_misses.txt");
     EXPECT_TRUE(contains(column_d(root, "summary.txt"), "input_model straight ramp of 21 points"));
@@ -415,35 +415,35 @@ TEST(CorrelateCommand, NarrowedOrIncompleteSetIsJudgedOnlyWhenAskedFor)
     const std::string run_line = "# run 20261220T175320Z-9471a6e-dirty\n";
 
     // a narrowed set where the complete one belongs
-    write_file((complete / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 2\n");
+    write_file((complete / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 3\n");
     Outcome narrowed = run_correlate(root);
     EXPECT_EQ(narrowed.status, 2);
     EXPECT_TRUE(contains(narrowed.output, "are narrowed to sg13g2_a221oi_1, not all listed paths")) << narrowed.output;
 
     // decks for one path fewer than listed
-    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 3\ndecks 2\n");
+    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 4\ndecks 3\n");
     Outcome short_set = run_correlate(root);
     EXPECT_EQ(short_set.status, 2);
-    EXPECT_TRUE(contains(short_set.output, "decks for 2 of 3 listed paths")) << short_set.output;
+    EXPECT_TRUE(contains(short_set.output, "decks for 3 of 4 listed paths")) << short_set.output;
 
     // stages.csv with one path more than its selection says
-    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 1\ndecks 1\n");
+    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 2\ndecks 2\n");
     Outcome more = run_correlate(root);
     EXPECT_EQ(more.status, 2);
-    EXPECT_TRUE(contains(more.output, "stages.csv holds 2 paths, selection.txt 1 decks")) << more.output;
+    EXPECT_TRUE(contains(more.output, "stages.csv holds 3 paths, selection.txt 2 decks")) << more.output;
     EXPECT_FALSE(fs::exists(complete / "column_d"));
 
     // the same narrowed set in its own folder, asked for by name
     fs::path own = root / "build" / "paths_through_sg13g2_a221oi_1" / "typ_1p20V_25C";
     fs::create_directories(own.parent_path());
     fs::rename(complete, own);
-    write_file((own / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 2\n");
+    write_file((own / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 3\n");
     Outcome asked = run_correlate(root, "--through sg13g2_a221oi_1");
     EXPECT_EQ(asked.status, 0) << asked.output;
-    EXPECT_TRUE(contains(asked.output, "2 of 10 listed paths, narrowed to those through sg13g2_a221oi_1"))
+    EXPECT_TRUE(contains(asked.output, "3 of 10 listed paths, narrowed to those through sg13g2_a221oi_1"))
         << asked.output;
     EXPECT_TRUE(contains(read_file((own / "column_d" / "summary.txt").string()),
-                         "judged 2 of 10 listed paths, narrowed to those through sg13g2_a221oi_1"));
+                         "judged 3 of 10 listed paths, narrowed to those through sg13g2_a221oi_1"));
 
     // asked for another cell, or for none
     Outcome other = run_correlate(root, "--through sg13g2_xor2_1");
@@ -452,5 +452,49 @@ TEST(CorrelateCommand, NarrowedOrIncompleteSetIsJudgedOnlyWhenAskedFor)
     Outcome none = run_correlate(root);
     EXPECT_EQ(none.status, 2);
     EXPECT_TRUE(contains(none.output, "missing")) << none.output;
+    fs::remove_all(root);
+}
+
+TEST(CorrelateCommand, PathWhoseSdfReadsBackOffFails)
+{
+    // The committed library with sg13g2_xor2_1 in the arc order written
+    // before the arc without when went last: OpenSTA reads path 2's xor2
+    // stage back from its own SDF at the bare arc's delay.
+    fs::path root = correlate_root("sdf");
+    const std::string library = read_file(kSource + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib");
+    const std::string old_order = read_file(std::string(DAPATH_TEST_DIR) + "/cases/sdf/xor_record_order.lib");
+    auto cell_group = [](const std::string& text) {
+        size_t start = text.find("cell (sg13g2_xor2_1)");
+        if (start == std::string::npos)
+            return std::make_pair(start, start);
+        size_t at = text.find('{', start);
+        int depth = 0;
+        for (; at < text.size(); ++at) {
+            depth += text[at] == '{' ? 1 : text[at] == '}' ? -1 : 0;
+            if (depth == 0)
+                break;
+        }
+        return std::make_pair(start, at + 1);
+    };
+    auto [start, end] = cell_group(library);
+    auto [old_start, old_end] = cell_group(old_order);
+    ASSERT_NE(start, std::string::npos);
+    ASSERT_NE(old_start, std::string::npos);
+    std::string spliced = library;
+    spliced.replace(start, end - start, old_order.substr(old_start, old_end - old_start));
+    fs::path corner = root / "old_order" / "typ_1p20V_25C";
+    fs::create_directories(corner);
+    write_file((corner / "dapath_sg13g2_typ_1p20V_25C.lib").string(), spliced);
+    fs::create_symlink(fs::path(kSource) / "lib" / "input_model.toml", root / "old_order" / "input_model.toml");
+
+    Outcome old = run_correlate(root, "--library old_order");
+    EXPECT_EQ(old.status, 2) << old.output;
+    EXPECT_TRUE(contains(old.output, "typ_1p20V_25C: path 2 _064_/X:")) << old.output;
+    EXPECT_TRUE(contains(old.output, "from its SDF")) << old.output;
+    EXPECT_EQ(result_lines(column_d(root, "sdf_misses.txt")).size(), 1u);
+
+    Outcome current = run_correlate(root);
+    EXPECT_EQ(current.status, 0) << current.output;
+    EXPECT_TRUE(result_lines(column_d(root, "sdf_misses.txt")).empty());
     fs::remove_all(root);
 }

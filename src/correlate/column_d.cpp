@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "correlate/column_d.hpp"
 #include "calibrate/waveform.hpp"
+#include "correlate/clock_slew.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -446,6 +447,26 @@ int run(const Options& options)
             throw Error(fmt::format("{}: OpenSTA warned ({}): {}", corner, out + "/column_d.log", warnings[0]));
         auto points = read_points(timed.log, out + "/column_d.log");
         Comparison comparison = compare(stages, points, corner, paths::kClockSlew * 1e9);
+
+        // the clock slew by its effect on every launching CLK to Q
+        const liberty::Cell* flop = library.cell(paths::kFlop);
+        if (!flop)
+            throw Error(fmt::format("{}: no {}", liberty_path, paths::kFlop));
+        for (const auto& [id, list] : stages) {
+            const std::string file = fmt::format("{}/dcalc_{}.txt", out, id);
+            if (!fs::is_regular_file(file))
+                throw Error(fmt::format("{}: OpenSTA wrote no {}", corner, file));
+            const std::vector<DcalcArc> arcs = read_dcalc(read_file(file), file);
+            const DcalcArc& arc = dcalc_arc(arcs, true, list[0].output_rise, file);
+            ClockToQ check = check_clock_to_q(*flop, arc, paths::kClockSlew * 1e9);
+            for (const std::string& failure : check.failures)
+                comparison.failures.push_back(fmt::format("{} path {}: {}", corner, id, failure));
+            const double arrival = points.at(id).front().arrival;
+            if (std::fabs(arrival - arc.delay) > kClockToQAgreement)
+                comparison.failures.push_back(fmt::format("{} path {}: arrival {:.6f} ns at {}, CLK to Q {:.6f} ns in "
+                                                          "report_dcalc",
+                                                          corner, id, arrival, points.at(id).front().pin, arc.delay));
+        }
         std::vector<std::string> misses = read_back(stages, sides, points, settings, out, corner);
 
         // loads of every stage from the nets the decks model
