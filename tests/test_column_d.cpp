@@ -178,6 +178,19 @@ TEST(ColumnD, StagesCarryTheirInputSlewsAndTheLastRowIsTheNetIntoD)
     EXPECT_DOUBLE_EQ(last.net_um, stages.at(0)[2].net_um);
 }
 
+TEST(ColumnD, WorstPathIsTheLargestErrorOfEitherSignInEitherOrder)
+{
+    std::vector<PathError> paths = {{0, 0.5, 0.49, -0.02}, {1, 0.4, 0.412, 0.03}};
+    EXPECT_DOUBLE_EQ(worst_share(paths), 0.03);
+    std::swap(paths[0], paths[1]);
+    EXPECT_DOUBLE_EQ(worst_share(paths), 0.03);
+    paths[1].share = -0.031;
+    EXPECT_DOUBLE_EQ(worst_share(paths), -0.031);
+    std::swap(paths[0], paths[1]);
+    EXPECT_DOUBLE_EQ(worst_share(paths), -0.031);
+    EXPECT_DOUBLE_EQ(worst_share({}), 0.0);
+}
+
 TEST(ColumnD, FindingLineNamesCellArcSlewLoadNetAndModel)
 {
     StageResult stage;

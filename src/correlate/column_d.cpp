@@ -290,6 +290,15 @@ Comparison compare(const std::map<int, std::vector<StageRow>>& stages, const std
     return result;
 }
 
+double worst_share(const std::vector<PathError>& paths)
+{
+    double worst = 0;
+    for (const PathError& error : paths)
+        if (std::fabs(error.share) > std::fabs(worst))
+            worst = error.share;
+    return worst;
+}
+
 std::string finding_line(const std::string& corner, const StageResult& stage, double wire, double pins,
                          const std::string& input_model)
 {
@@ -482,13 +491,10 @@ int run(const Options& options)
 
         // results
         std::string csv = "# run " + run + "\npath,s_arrival_ns,d_arrival_ns,error_percent\n";
-        double worst = 0;
-        for (const PathError& error : comparison.paths) {
+        for (const PathError& error : comparison.paths)
             csv += fmt::format("{},{:.6f},{:.6f},{:+.2f}\n", error.path, error.s_arrival, error.d_arrival,
                                100 * error.share);
-            if (std::fabs(error.share) > std::fabs(worst))
-                worst = error.share;
-        }
+        const double worst = worst_share(comparison.paths);
         std::string findings = "# run " + run + "\n";
         size_t found = 0;
         for (size_t k = 0; k < comparison.stages.size(); ++k)
@@ -519,8 +525,8 @@ int run(const Options& options)
     if (!failures.empty()) {
         for (const std::string& failure : failures)
             std::cerr << "dapath correlate: " << failure << "\n";
-        throw Error(fmt::format("{} paths differ from their decks by more than {:.0f}% or from their SDF by more "
-                                "than {:.1f} ps",
+        throw Error(fmt::format("{} failures: a whole path past {:.0f}% of its deck, an SDF read back past {:.1f} ps "
+                                "or a launching CLK to Q off its table",
                                 failures.size(), 100 * kPathShare, kSdfAgreement * 1e3));
     }
     return 0;

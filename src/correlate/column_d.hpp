@@ -110,6 +110,9 @@ bool past_stage_bound(double s_delay, double d_delay);
 // A whole path past kPathShare of its deck arrival
 bool past_path_bound(double s_arrival, double d_arrival);
 
+// the signed share of the path furthest from its deck, 0 for none
+double worst_share(const std::vector<PathError>& paths);
+
 // One findings.txt line: corner, path, stage, cell, arc and edges, input
 // slew in both columns, load (wire and pins, pF), net and length, input
 // model, both delays and the error
