@@ -25,6 +25,9 @@ V_RESET_B launch_clear 0 pwl(0 0 1n 0)
 * placed nets as pi chains
 {{NETS}}
 
+* history run's last state, the launching run's .ic once hold=1
+{{HELD}}
+
 * temperature probe
 BTEMP tk 0 V=temper
 RTEMP tk 0 1meg

@@ -16,7 +16,9 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fmt/format.h>
@@ -54,31 +56,46 @@ const TimedPath& path_through(const std::vector<TimedPath>& paths, const std::st
     throw Error("no two-stage path through " + cell);
 }
 
-// ngspice stand-in: answers each run with the line that `answer` makes
+// ngspice stand-in: answers each launching run with the line that `answer`
+// makes and each history run with the line that `history` makes, and keeps
+// every command it was sent
 class FakeSimulator : public spice::Simulator {
 public:
     using Answer = std::function<std::vector<double>(const std::string& role, int run)>;
-    explicit FakeSimulator(Answer answer) : answer_(std::move(answer)) {}
+    explicit FakeSimulator(Answer answer, Answer history = quiet_history)
+        : answer_(std::move(answer)), history_(std::move(history))
+    {
+    }
 
     std::vector<std::string> run(const std::vector<std::string>& commands) override
     {
-        for (const auto& command : commands)
-            if (command.rfind("echo @@P ", 0) == 0) {
-                std::string tag = command.substr(5, command.find(' ', 9) - 5);
-                std::string role = tag.substr(tag.rfind('/') + 1);
-                std::string line = tag;
-                for (double value : answer_(role, runs_))
-                    line += fmt::format(" {:.9e}", value);
-                ++runs_;
-                return {line};
-            }
+        sent.insert(sent.end(), commands.begin(), commands.end());
+        for (const auto& command : commands) {
+            const bool launching = command.rfind("echo @@P ", 0) == 0;
+            if (!launching && command.rfind("echo @@H ", 0) != 0)
+                continue;
+            std::string tag = command.substr(5, command.find(' ', 9) - 5);
+            std::string role = tag.substr(tag.rfind('/') + 1);
+            std::string line = tag;
+            for (double value : launching ? answer_(role, runs_) : history_(role, histories_))
+                line += fmt::format(" {:.9e}", value);
+            ++(launching ? runs_ : histories_);
+            return {line};
+        }
         return {};
     }
-    int transients() const override { return runs_; }
+    int transients() const override { return runs_ + histories_; }
+
+    // both held nodes at 0 V, on the corner's supply and temperature
+    static std::vector<double> quiet_history(const std::string&, int) { return {0.0, 0.0, 1.2, 25.0}; }
+
+    std::vector<std::string> sent;
 
 private:
     Answer answer_;
+    Answer history_;
     int runs_ = 0;
+    int histories_ = 0;
 };
 
 // A two-point path (Q rising, D rising) with one deck node a point
@@ -96,6 +113,7 @@ SmallPath small_path()
                          {"c/D", "c", "D", "input", "sg13g2_dfrbp_1", true, 0.21, 0.05}};
     small.deck.nodes = {"q", "d"};
     small.deck.rises = {true, true};
+    small.deck.held = {"q", "d"};
     small.deck.shortest_slew = 50e-12;
     small.deck.shortest_delay = 200e-12;
     small.deck.last_arrival = 210e-12;
@@ -103,7 +121,8 @@ SmallPath small_path()
     small.corner.name = "typ_1p20V_25C";
     small.corner.conditions.vdd = 1.2;
     small.corner.conditions.temperature = 25;
-    small.launch = launch_sources(true, straight(), small.corner.thresholds, 1.2);
+    small.corner.switch_commands = {"alterparam vdd=1.2", "reset", "option temp=25"};
+    small.launch = launch_sources(true, launch_gap(small.path), straight(), small.corner.thresholds, 1.2);
     return small;
 }
 
@@ -121,28 +140,59 @@ std::vector<double> good_line(const SmallPath& small, double scale = 1.0)
 // launching sources
 // ---------------------------------------------------------------------------
 
-TEST(LaunchSources, ClearThenTwoClockEdgesAndTheDataBetween)
+TEST(LaunchSources, ClearAndFirstEdgeInTheHistoryThenDataAndTheLaunchingEdge)
 {
     characterise::Thresholds t;
-    Launch rise = launch_sources(true, straight(), t, 1.2);
-    Launch fall = launch_sources(false, straight(), t, 1.2);
+    const double gap = 2.2e-9;
+    Launch rise = launch_sources(true, gap, straight(), t, 1.2);
+    Launch fall = launch_sources(false, gap, straight(), t, 1.2);
+    EXPECT_EQ(rise.gap, gap);
 
-    // straight 20-80% ramp: the 50% point lies half a full ramp in
+    // history: cleared, clocked once with D at the level before the launch
+    EXPECT_NEAR(rise.history_end, kFirstClock + gap - kDataLead - kHandover, 1e-18);
+    EXPECT_EQ(rise.history.clock.front().second, 0.0);
+    EXPECT_EQ(rise.history.clock.back(), std::make_pair(rise.history_end, 0.0));
+    EXPECT_EQ(rise.history.clear.front().second, 0.0);
+    EXPECT_EQ(rise.history.clear.back(), std::make_pair(rise.history_end, 1.2));
+    EXPECT_EQ(rise.history.data.front().second, 0.0);
+    EXPECT_EQ(rise.history.data.back().second, 0.0);
+    EXPECT_EQ(fall.history.data.front().second, 1.2);
+    EXPECT_EQ(fall.history.data.back().second, 1.2);
+    int rising_edges = 0;
+    for (size_t k = 1; k < rise.history.clock.size(); ++k) {
+        EXPECT_GT(rise.history.clock[k].first, rise.history.clock[k - 1].first);
+        rising_edges += rise.history.clock[k - 1].second < 0.6 && rise.history.clock[k].second >= 0.6;
+    }
+    EXPECT_EQ(rising_edges, 1);
+
+    // launching run from the history's last state: D moves, then the clock
+    // rises; a straight 20-80% ramp crosses 50% half a full ramp in
     const double ramp = characterise::ramp_time(kClockSlew, t);
-    EXPECT_NEAR(rise.reference, kLaunchClock + 0.5 * ramp, 1e-15);
-    EXPECT_EQ(rise.clock.front().second, 0.0);
-    EXPECT_EQ(rise.clock.back().second, 1.2);
-    EXPECT_EQ(rise.data.front().second, 0.0);
-    EXPECT_EQ(rise.data.back().second, 1.2);
-    EXPECT_EQ(fall.data.front().second, 1.2);
-    EXPECT_EQ(fall.data.back().second, 0.0);
-    EXPECT_EQ(rise.clear.back().second, 1.2);
+    EXPECT_NEAR(rise.edge_start, kHandover + kDataLead, 1e-18);
+    EXPECT_NEAR(rise.reference, rise.edge_start + 0.5 * ramp, 1e-15);
+    EXPECT_EQ(rise.launching.clock.front(), std::make_pair(0.0, 0.0));
+    EXPECT_EQ(rise.launching.clock.back().second, 1.2);
+    EXPECT_EQ(rise.launching.data.front(), std::make_pair(0.0, 0.0));
+    EXPECT_NEAR(rise.launching.data[1].first, kHandover, 1e-18);
+    EXPECT_EQ(rise.launching.data.back().second, 1.2);
+    EXPECT_EQ(fall.launching.data.front(), std::make_pair(0.0, 1.2));
+    EXPECT_EQ(fall.launching.data.back().second, 0.0);
+    EXPECT_EQ(rise.launching.clear.front(), std::make_pair(0.0, 1.2));
+    EXPECT_EQ(rise.launching.clear.back().second, 1.2);
+
+    // at the shortest gap every edge still ends before the next starts
     EXPECT_LT(kClearEnd + ramp, kFirstClock);
-    EXPECT_LT(kFirstClock + ramp, kClockFall);
-    EXPECT_LT(kClockFall + ramp, kDataChange);
-    EXPECT_LT(kDataChange + ramp, kLaunchClock);
-    for (size_t k = 1; k < rise.clock.size(); ++k)
-        EXPECT_GT(rise.clock[k].first, rise.clock[k - 1].first);
+    EXPECT_LT(kFirstClock + ramp, kFirstClock + kClockHigh);
+    EXPECT_LT(kFirstClock + kClockHigh + ramp, kFirstClock + kShortestGap - kDataLead - kHandover);
+    EXPECT_LT(kHandover + ramp, kHandover + kDataLead);
+}
+
+TEST(LaunchSources, GapJustBelowTheShortestIsRefused)
+{
+    characterise::Thresholds t;
+    EXPECT_TRUE(contains(error_of([&] { launch_sources(true, kShortestGap * 0.999, straight(), t, 1.2); }),
+                         "below"));
+    EXPECT_EQ(launch_sources(true, kShortestGap, straight(), t, 1.2).gap, kShortestGap);
 }
 
 // ---------------------------------------------------------------------------
@@ -222,7 +272,7 @@ TEST(PathRun, ArrivalsCountFromTheLaunchingEdge)
     EXPECT_NEAR(timing.arrivals[0], 200e-12, 1e-16);
     EXPECT_NEAR(timing.arrivals[1], 210e-12, 1e-16);
     EXPECT_NEAR(timing.slews[1], 41e-12, 1e-16);
-    EXPECT_EQ(timing.transients, 1);
+    EXPECT_EQ(timing.transients, 2);  // history and launching run
 }
 
 TEST(PathRun, MissingMeasurementFailsThePath)
@@ -245,8 +295,25 @@ TEST(PathRun, PointAtTheWrongRailBeforeTheEdgeFails)
         line[2] = 1.2;  // Q already high before it should rise
         return line;
     });
-    EXPECT_TRUE(contains(error_of([&] { run_path(small.deck, small.path, small.corner, straight(), false, fake, "t"); }),
-                         "l/Q at 1.2 V before the launching edge"));
+    std::string message = error_of([&] { run_path(small.deck, small.path, small.corner, straight(), false, fake, "t"); });
+    EXPECT_TRUE(contains(message, "l/Q at 1.2 V before the launching edge")) << message;
+    const std::string gap = fmt::format("gap of {:.4g} ns", launch_gap(small.path) * 1e9);
+    EXPECT_TRUE(contains(message, gap + " after the first clock edge was too short for the path")) << message;
+
+    // 2% of the supply from the rail it leaves is still settled, just past it is not
+    FakeSimulator inside([&](const std::string&, int) {
+        auto line = good_line(small);
+        line[2] = 0.0239;
+        return line;
+    });
+    EXPECT_NO_THROW(run_path(small.deck, small.path, small.corner, straight(), false, inside, "t"));
+    FakeSimulator past([&](const std::string&, int) {
+        auto line = good_line(small);
+        line[2] = 0.0241;
+        return line;
+    });
+    EXPECT_TRUE(contains(error_of([&] { run_path(small.deck, small.path, small.corner, straight(), false, past, "t"); }),
+                         "too short for the path"));
 }
 
 TEST(PathRun, UnsettledTwiceFailsAndOnceRunsLonger)
@@ -267,7 +334,7 @@ TEST(PathRun, UnsettledTwiceFailsAndOnceRunsLonger)
         return line;
     });
     PathTiming timing = run_path(small.deck, small.path, small.corner, straight(), false, once, "t");
-    EXPECT_EQ(timing.transients, 2);
+    EXPECT_EQ(timing.transients, 3);
     EXPECT_NEAR(timing.window, 3 * (2 * 210e-12 + 4 * 50e-12 + 1e-9), 1e-15);
 }
 
@@ -285,6 +352,120 @@ TEST(PathRun, HalvingJustPastItsBoundFailsAndJustInsidePasses)
     });
     PathTiming timing = run_path(small.deck, small.path, small.corner, straight(), true, inside, "t");
     EXPECT_TRUE(timing.halved);
+}
+
+TEST(PathRun, GapIsThePathsSettlingAndTheQuietTime)
+{
+    SmallPath small = small_path();
+    FakeSimulator fake([&](const std::string&, int) { return good_line(small); });
+    PathTiming timing = run_path(small.deck, small.path, small.corner, straight(), false, fake, "t");
+    EXPECT_NEAR(timing.gap, 2 * 0.21e-9 + 4 * 0.05e-9 + kQuietTime, 1e-18);
+
+    // the history ends kHandover before D moves, and the edge follows kDataLead after D
+    const double history_end = kFirstClock + timing.gap - kDataLead - kHandover;
+    bool history_tran = false;
+    for (const auto& command : fake.sent)
+        if (command.rfind("tran ", 0) == 0) {
+            double step = 0, stop = 0;
+            ASSERT_EQ(std::sscanf(command.c_str(), "tran %lf %lf", &step, &stop), 2) << command;
+            if (!history_tran) {
+                EXPECT_NEAR(step, history_end / kHistoryPoints, 1e-18);
+                EXPECT_NEAR(stop, history_end + step, 1e-18);
+                history_tran = true;
+            }
+        }
+    EXPECT_TRUE(history_tran);
+}
+
+TEST(PathRun, QuietTimeBelowTheMeasuredIsRefusedBeforeAnyRun)
+{
+    SmallPath small = small_path();
+    FakeSimulator fake([&](const std::string&, int) { return good_line(small); });
+    std::string message = error_of(
+        [&] { run_path(small.deck, small.path, small.corner, straight(), false, fake, "t", kQuietTime * 0.999); });
+    EXPECT_TRUE(contains(message, "below the measured")) << message;
+    EXPECT_EQ(fake.transients(), 0);
+
+    PathTiming doubled = run_path(small.deck, small.path, small.corner, straight(), false, fake, "t", 2 * kQuietTime);
+    EXPECT_NEAR(doubled.gap, launch_gap(small.path) + kQuietTime, 1e-18);
+}
+
+TEST(PathRun, HistoryStateIsTheLaunchingRunsInitialCondition)
+{
+    SmallPath small = small_path();
+    FakeSimulator fake([&](const std::string&, int) { return good_line(small); },
+                       [](const std::string&, int) { return std::vector<double>{0.125, 1.1875, 1.2, 25.0}; });
+    run_path(small.deck, small.path, small.corner, straight(), false, fake, "t");
+
+    auto at = [&](const std::string& command, size_t from = 0) {
+        auto found = std::find(fake.sent.begin() + from, fake.sent.end(), command);
+        return static_cast<size_t>(found - fake.sent.begin());
+    };
+    const size_t end = fake.sent.size();
+    const size_t released = at("alterparam hold=0");
+    const size_t held = at("alterparam hold=1");
+    const size_t first = at("alterparam ic_0=1.250000000e-01");
+    const size_t second = at("alterparam ic_1=1.187500000e+00");
+    ASSERT_LT(released, end);
+    ASSERT_LT(held, end);
+    ASSERT_LT(first, end);
+    ASSERT_LT(second, end);
+    EXPECT_LT(released, held);
+
+    // the values take effect at the reset before the launching run
+    const size_t reset = at("reset", second);
+    ASSERT_LT(reset, end);
+    size_t launching = end;
+    for (size_t k = reset; k < end; ++k)
+        if (fake.sent[k].rfind("tran ", 0) == 0) {
+            launching = k;
+            break;
+        }
+    EXPECT_LT(launching, end);
+}
+
+TEST(PathRun, MissingHistoryMeasurementFailsThePath)
+{
+    SmallPath small = small_path();
+    FakeSimulator fake([&](const std::string&, int) { return good_line(small); },
+                       [](const std::string&, int) { return std::vector<double>{0.0, 1.2, 25.0}; });
+    EXPECT_TRUE(contains(error_of([&] { run_path(small.deck, small.path, small.corner, straight(), false, fake, "t"); }),
+                         "t/history: 3 values on the result line, 4 expected"));
+}
+
+TEST(PathRun, HistoryOffTheCornerFails)
+{
+    SmallPath small = small_path();
+    FakeSimulator supply([&](const std::string&, int) { return good_line(small); },
+                         [](const std::string&, int) { return std::vector<double>{0.0, 0.0, 1.1, 25.0}; });
+    EXPECT_NE(error_of([&] { run_path(small.deck, small.path, small.corner, straight(), false, supply, "t"); }),
+              "no error");
+    FakeSimulator temperature([&](const std::string&, int) { return good_line(small); },
+                              [](const std::string&, int) { return std::vector<double>{0.0, 0.0, 1.2, 125.0}; });
+    EXPECT_NE(error_of([&] { run_path(small.deck, small.path, small.corner, straight(), false, temperature, "t"); }),
+              "no error");
+}
+
+TEST(PathRun, HalvingRunsTheHistoryAgainAtHalfItsStep)
+{
+    SmallPath small = small_path();
+    FakeSimulator fake([&](const std::string&, int) { return good_line(small); });
+    PathTiming timing = run_path(small.deck, small.path, small.corner, straight(), true, fake, "t");
+    EXPECT_EQ(timing.transients, 4);
+
+    std::vector<double> history_steps;
+    for (size_t k = 0; k < fake.sent.size(); ++k)
+        if (fake.sent[k].rfind("echo @@H ", 0) == 0) {
+            for (size_t j = k; j-- > 0;)
+                if (fake.sent[j].rfind("tran ", 0) == 0) {
+                    double step = 0;
+                    ASSERT_EQ(std::sscanf(fake.sent[j].c_str(), "tran %lf", &step), 1);
+                    history_steps.push_back(step);
+                    break;
+                }
+        }
+    ASSERT_EQ(history_steps.size(), 2u);
+    EXPECT_NEAR(history_steps[1], history_steps[0] / 2, 1e-20);
 }
 
 TEST(PathRun, LineOffTheCornerSupplyFails)

@@ -6,12 +6,16 @@
 #include "characterise/point.hpp"
 #include "characterise/table.hpp"
 #include "common/error.hpp"
+#include "common/kit.hpp"
 #include "common/numbers.hpp"
 #include "spice/deck.hpp"
+#include "spice/netlist.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
+#include <set>
+#include <sstream>
 
 namespace dapath::paths {
 
@@ -83,6 +87,63 @@ double stage_load(const spef::Net& net, const liberty::Library& library)
         picofarads += pin->capacitance;
     }
     return picofarads;
+}
+
+// Every node of the deck's cell and net lines that a source does not
+// drive, then the nodes inside each cell instance
+std::vector<std::string> held_nodes(const std::string& lines)
+{
+    static const std::set<std::string> driven = {"0", "VDD", "launch_clk", "launch_d", "launch_clear"};
+    std::vector<std::string> nodes, inside;
+    std::set<std::string> seen;
+    std::map<std::string, std::vector<std::string>> cell_nodes;
+    auto add = [&](const std::string& node) {
+        if (!driven.count(node) && seen.insert(node).second)
+            nodes.push_back(node);
+    };
+
+    std::istringstream stream(lines);
+    for (std::string line; std::getline(stream, line);) {
+        std::istringstream words(line);
+        std::vector<std::string> tokens;
+        for (std::string word; words >> word;)
+            tokens.push_back(word);
+        if (tokens.empty() || tokens[0][0] == '*')
+            continue;
+        const char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(tokens[0][0])));
+        if (kind == 'X' && tokens.size() >= 3) {
+            for (size_t k = 1; k + 1 < tokens.size(); ++k)
+                add(tokens[k]);
+            const std::string& cell = tokens.back();
+            if (!cell_nodes.count(cell))
+                cell_nodes[cell] = spice::read_subckt_nodes(kit::cell_netlist(), cell);
+            for (const auto& node : cell_nodes[cell])
+                inside.push_back(tokens[0] + "." + node);
+        } else if ((kind == 'R' || kind == 'C') && tokens.size() >= 4) {
+            add(tokens[1]);
+            add(tokens[2]);
+        } else {
+            throw Error("path deck: unexpected line " + line);
+        }
+    }
+    nodes.insert(nodes.end(), inside.begin(), inside.end());
+    return nodes;
+}
+
+// .param and .ic lines that hold the history's last state once hold=1
+std::string held_lines(const std::vector<std::string>& nodes)
+{
+    std::string text = ".param hold=0\n";
+    for (size_t k = 0; k < nodes.size(); k += 8) {
+        text += ".param";
+        for (size_t j = k; j < std::min(nodes.size(), k + 8); ++j)
+            text += fmt::format(" ic_{}=0", j);
+        text += "\n";
+    }
+    text += ".if (hold == 1)\n";
+    for (size_t k = 0; k < nodes.size(); ++k)
+        text += fmt::format(".ic v({})={{ic_{}}}\n", nodes[k], k);
+    return text + ".endif";
 }
 
 }  // namespace
@@ -262,10 +323,12 @@ PathDeck path_deck(const TimedPath& path, const std::vector<Sensitisation>& side
             text.pop_back();
         return text;
     };
+    deck.held = held_nodes(cells + quiet + nets);
     deck.text = spice::render_deck("path.sp", {{"PATH", fmt::format("path {} to {}", path.id, path.capture)},
                                                {"CELLS", trim(cells)},
                                                {"QUIET", trim(quiet.empty() ? "* none" : quiet)},
-                                               {"NETS", trim(nets)}});
+                                               {"NETS", trim(nets)},
+                                               {"HELD", held_lines(deck.held)}});
     return deck;
 }
 
@@ -273,9 +336,32 @@ PathDeck path_deck(const TimedPath& path, const std::vector<Sensitisation>& side
 // launching sources
 // ---------------------------------------------------------------------------
 
-Launch launch_sources(bool q_rises, const calibrate::Waveform& waveform, const characterise::Thresholds& thresholds,
-                      double vdd)
+double launch_gap(const TimedPath& path, double quiet)
 {
+    if (!(quiet >= kQuietTime))
+        throw Error(fmt::format("path {}: a quiet time of {:.4g} ns is below the measured {:.4g} ns", path.id,
+                                quiet * 1e9, kQuietTime * 1e9));
+    if (path.points.empty())
+        throw Error(fmt::format("path {}: no points, so no launch gap", path.id));
+    const double arrival = path.points.back().arrival * 1e-9;
+    if (!(arrival > 0) || !std::isfinite(arrival))
+        throw Error(fmt::format("path {}: last arrival {:.6g} ns, so no launch gap", path.id, arrival * 1e9));
+    double largest_slew = 0.0;
+    for (const Point& point : path.points) {
+        if (!(point.slew > 0) || !std::isfinite(point.slew))
+            throw Error(fmt::format("path {}: {} has slew {:.6g} ns, so no launch gap", path.id, point.pin,
+                                    point.slew));
+        largest_slew = std::max(largest_slew, point.slew * 1e-9);
+    }
+    return 2 * arrival + 4 * largest_slew + quiet;
+}
+
+Launch launch_sources(bool q_rises, double gap, const calibrate::Waveform& waveform,
+                      const characterise::Thresholds& thresholds, double vdd)
+{
+    if (!(gap >= kShortestGap))
+        throw Error(fmt::format("launching sources: a gap of {:.4g} ns is below {:.4g} ns", gap * 1e9,
+                                kShortestGap * 1e9));
     auto edge = [&](double start, bool rising) {
         return calibrate::stretch(waveform, kClockSlew, start, vdd, rising, thresholds);
     };
@@ -286,24 +372,51 @@ Launch launch_sources(bool q_rises, const calibrate::Waveform& waveform, const c
             into.push_back(point);
         }
     };
+    const double before = q_rises ? 0.0 : vdd;  // D through the first edge
 
     Launch launch;
-    launch.clock = {{0.0, 0.0}};
-    join(launch.clock, edge(kFirstClock, true));
-    join(launch.clock, edge(kClockFall, false));
-    join(launch.clock, edge(kLaunchClock, true));
+    launch.gap = gap;
+    launch.history_end = kFirstClock + gap - kDataLead - kHandover;
 
-    // Q rising: D low through the first edge, then high
-    const double first_level = q_rises ? 0.0 : vdd;
-    launch.data = {{0.0, first_level}};
-    join(launch.data, edge(kDataChange, q_rises));
+    // history: clear, first edge and its fall, each ramp over before it ends
+    launch.history.clock = {{0.0, 0.0}};
+    join(launch.history.clock, edge(kFirstClock, true));
+    join(launch.history.clock, edge(kFirstClock + kClockHigh, false));
+    join(launch.history.clock, {{launch.history_end, 0.0}});
+    launch.history.data = {{0.0, before}, {launch.history_end, before}};
+    launch.history.clear = {{0.0, 0.0}};
+    join(launch.history.clear, edge(kClearEnd, true));
+    join(launch.history.clear, {{launch.history_end, vdd}});
 
-    launch.clear = {{0.0, 0.0}};
-    join(launch.clear, edge(kClearEnd, true));
+    // launching run: D, then the launching edge
+    launch.edge_start = kHandover + kDataLead;
+    launch.launching.clock = {{0.0, 0.0}};
+    join(launch.launching.clock, edge(launch.edge_start, true));
+    launch.launching.data = {{0.0, before}};
+    join(launch.launching.data, edge(kHandover, q_rises));
+    launch.launching.clear = {{0.0, vdd}, {launch.edge_start, vdd}};
 
-    launch.edge_start = kLaunchClock;
-    launch.reference = crossing(launch.clock, thresholds.input_rise * vdd, true, kLaunchClock);
+    launch.reference = crossing(launch.launching.clock, thresholds.input_rise * vdd, true, launch.edge_start);
     return launch;
+}
+
+double largest_move(const std::vector<double>& arrivals, const std::vector<double>& other)
+{
+    if (arrivals.size() != other.size() || arrivals.empty())
+        throw Error(fmt::format("arrivals of {} and {} points cannot be compared", arrivals.size(), other.size()));
+    double largest = 0.0;
+    for (size_t k = 0; k < arrivals.size(); ++k) {
+        const double move = std::fabs(arrivals[k] - other[k]);
+        if (!std::isfinite(move))
+            throw Error(fmt::format("point {}: arrival {:.6g} s against {:.6g} s", k, arrivals[k], other[k]));
+        largest = std::max(largest, move);
+    }
+    return largest;
+}
+
+bool quiet_agrees(const std::vector<double>& arrivals, const std::vector<double>& doubled)
+{
+    return largest_move(arrivals, doubled) <= kQuietAgreement;
 }
 
 // ---------------------------------------------------------------------------
@@ -312,31 +425,81 @@ Launch launch_sources(bool q_rises, const calibrate::Waveform& waveform, const c
 
 PathTiming run_path(const PathDeck& deck, const TimedPath& path, const characterise::CornerSetup& corner,
                     const calibrate::Waveform& waveform, bool halve, spice::Simulator& session,
-                    const std::string& tag)
+                    const std::string& tag, double quiet)
 {
     const characterise::Thresholds& t = corner.thresholds;
     const double vdd = corner.conditions.vdd;
     const bool q_rises = path.points.front().rise;
-    Launch launch = launch_sources(q_rises, waveform, t, vdd);
+    Launch launch = launch_sources(q_rises, launch_gap(path, quiet), waveform, t, vdd);
 
     PathTiming timing;
+    timing.gap = launch.gap;
     timing.max_step = calibrate::step_limit({deck.shortest_slew * t.slew_derate, kClockSlew * t.slew_derate},
                                             {deck.shortest_delay});
     timing.window = 2 * deck.last_arrival + 4 * deck.largest_slew + kWindowMargin;
 
-    session.run(corner.switch_commands);
     const size_t count = deck.nodes.size();
+    auto sources = [&](const Sources& from) {
+        return std::vector<std::string>{"alter @V_CLK[pwl] = [ " + pwl(from.clock) + "]",
+                                        "alter @V_D[pwl] = [ " + pwl(from.data) + "]",
+                                        "alter @V_RESET_B[pwl] = [ " + pwl(from.clear) + "]"};
+    };
+    auto append = [](std::vector<std::string>& into, const std::vector<std::string>& more) {
+        into.insert(into.end(), more.begin(), more.end());
+    };
+
+    // history run, its last state held as .ic for the launching runs
+    auto history = [&](double step, const std::string& role) {
+        std::vector<std::string> commands = {"alterparam hold=0"};
+        append(commands, corner.switch_commands);
+        commands.push_back("destroy all");
+        append(commands, sources(launch.history));
+        const double end = launch.history_end;
+        // one step past the end, so that the measurements at the end lie inside the run
+        commands.push_back(fmt::format("tran {} {} 0 {}", number(step), number(end + step), number(step)));
+        std::string echo = "echo @@H " + tag + "/" + role;
+        for (size_t k = 0; k < deck.held.size(); ++k) {
+            commands.push_back(fmt::format("meas tran h{} find v({}) at={}", k, deck.held[k], number(end)));
+            echo += fmt::format(" $&h{}", k);
+        }
+        commands.push_back("meas tran vs find v(VDD) at=" + number(end));
+        commands.push_back("meas tran tk find v(tk) at=" + number(end));
+        commands.push_back(echo + " $&vs $&tk");
+        std::vector<std::string> lines = session.run(commands);
+        ++timing.transients;
+
+        const std::string prefix = "@@H " + tag + "/" + role + " ";
+        const std::string* found = nullptr;
+        for (const auto& line : lines)
+            if (line.rfind(prefix, 0) == 0) {
+                if (found)
+                    throw Error(tag + "/" + role + ": two result lines");
+                found = &line;
+            }
+        if (!found)
+            throw Error(tag + "/" + role + ": no result line");
+        std::vector<double> values = parse_numbers(found->substr(prefix.size()), tag);
+        const size_t held = deck.held.size();
+        if (values.size() != held + 2)
+            throw Error(fmt::format("{}/{}: {} values on the result line, {} expected (a measurement failed)", tag,
+                                    role, values.size(), held + 2));
+        characterise::check_conditions(values[held], values[held + 1], corner.conditions, tag);
+
+        commands = {"alterparam hold=1"};
+        for (size_t k = 0; k < held; ++k)
+            commands.push_back(fmt::format("alterparam ic_{}={}", k, number(values[k])));
+        append(commands, corner.switch_commands);
+        session.run(commands);
+    };
 
     auto pass = [&](double step, double window, const std::string& role, std::vector<double>& arrivals,
                     std::vector<double>& slews) {
         const double stop = launch.edge_start + characterise::ramp_time(kClockSlew, t) + window;
-        std::vector<std::string> commands = {"destroy all",
-                                             "alter @V_CLK[pwl] = [ " + pwl(launch.clock) + "]",
-                                             "alter @V_D[pwl] = [ " + pwl(launch.data) + "]",
-                                             "alter @V_RESET_B[pwl] = [ " + pwl(launch.clear) + "]",
-                                             fmt::format("tran {} {} 0 {}", number(step), number(stop), number(step)),
-                                             "meas tran vs find v(VDD) at=" + number(launch.edge_start),
-                                             "meas tran tk find v(tk) at=" + number(launch.edge_start)};
+        std::vector<std::string> commands = {"destroy all"};
+        append(commands, sources(launch.launching));
+        append(commands, {fmt::format("tran {} {} 0 {}", number(step), number(stop), number(step)),
+                          "meas tran vs find v(VDD) at=" + number(launch.edge_start),
+                          "meas tran tk find v(tk) at=" + number(launch.edge_start)});
         std::string echo = "echo @@P " + tag + "/" + role;
         const std::string td = " td=" + number(launch.edge_start);
         for (size_t k = 0; k < count; ++k) {
@@ -382,8 +545,10 @@ PathTiming run_path(const PathDeck& deck, const TimedPath& path, const character
             const bool rises = deck.rises[k];
             double before = values[4 * k + 2], after = values[4 * k + 3];
             if (std::fabs(before - (rises ? 0.0 : vdd)) > kSettledFraction * vdd)
-                throw Error(fmt::format("{}: {} at {:.4g} V before the launching edge, not at the rail it leaves",
-                                        tag, path.points[k].pin, before));
+                throw Error(fmt::format("{}: {} at {:.4g} V before the launching edge, not at the rail it leaves: "
+                                        "the deck's gap of {:.4g} ns after the first clock edge was too short "
+                                        "for the path",
+                                        tag, path.points[k].pin, before, launch.gap * 1e9));
             if (std::fabs(after - (rises ? vdd : 0.0)) > kSettledFraction * vdd)
                 settled = false;
             arrivals[k] = values[4 * k] - launch.reference;
@@ -395,6 +560,8 @@ PathTiming run_path(const PathDeck& deck, const TimedPath& path, const character
         return settled;
     };
 
+    const double history_step = launch.history_end / kHistoryPoints;
+    history(history_step, "history");
     if (!pass(timing.max_step, timing.window, "run", timing.arrivals, timing.slews)) {
         timing.window *= kWindowGrowth;
         if (!pass(timing.max_step, timing.window, "longer", timing.arrivals, timing.slews))
@@ -402,6 +569,7 @@ PathTiming run_path(const PathDeck& deck, const TimedPath& path, const character
     }
     if (halve) {
         timing.halved = true;
+        history(history_step / 2, "history_halved");
         if (!pass(timing.max_step / 2, timing.window, "halved", timing.halved_arrivals, timing.halved_slews))
             throw Error(tag + ": a path point did not settle at half the step");
         for (size_t k = 0; k < count; ++k)
