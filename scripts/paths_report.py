@@ -64,9 +64,51 @@ def read_summary(path):
     return values
 
 
+def read_quiet(path):
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        fail(f"{path}: {error}")
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows:
+        fail(f"{path}: no measurement")
+    for index, row in enumerate(rows):
+        for name in ("corner", "quiet_us", "doubled_us", "paths", "points", "largest_move_ps", "where"):
+            if not row.get(name):
+                fail(f"{path}: row {index} has no {name}")
+        try:
+            float(row["quiet_us"])
+            float(row["doubled_us"])
+            float(row["largest_move_ps"])
+        except ValueError:
+            fail(f"{path}: row {index}: a figure is not a number")
+    return notes, rows
+
+
+# Largest move of any stage's deck arrival between two runs, over the stages
+# that name the same path, stage and instance in both
+def largest_move(stages, baseline):
+    largest, where, compared = 0.0, "", 0
+    for row in stages:
+        match = [other for other in baseline
+                 if other["path"] == row["path"] and other["stage"] == row["stage"]
+                 and other["instance"] == row["instance"]]
+        if not match:
+            continue
+        compared += 1
+        move = float(row["spice_arrival_ns"]) - float(match[0]["spice_arrival_ns"])
+        if abs(move) > abs(largest):
+            largest, where = move, f"path {row['path']} {row['instance']} ({row['cell']})"
+    return largest, where, compared
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--paths", default="build/paths", help="folder of the corner results")
+    parser.add_argument("--baseline", help="folder of an earlier run's corner results to compare with")
+    parser.add_argument("--quiet", help="CSV of the quiet-time measurements")
     parser.add_argument("--ci", action="append", default=[], help="LABEL=SECONDS of a whole .ci/run")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
@@ -102,6 +144,30 @@ def main():
     out.append(f"| all | | {total[0]} | {total[1]} | {total[2]:.1f} |")
     out.append("")
 
+    if args.baseline:
+        base_stages, base_summaries, base_runs = {}, {}, set()
+        for corner in CORNERS:
+            folder = os.path.join(args.baseline, corner)
+            base_stages[corner] = read_stages(os.path.join(folder, "stages.csv"))
+            base_summaries[corner] = read_summary(os.path.join(folder, "summary.txt"))
+            base_runs.add(read_run(os.path.join(folder, "stages.csv")))
+        names = ", ".join(f"`{run}`" for run in sorted(base_runs))
+        out.append(f"The table below sets each corner against run {names}. The largest move is that of any "
+                   "stage's deck arrival, over the stages that name the same path, stage and instance in both "
+                   "runs, in ps.")
+        out.append("")
+        out.append("| corner | transients | earlier | core s | earlier | stages compared | largest move ps | at |")
+        out.append("|---|---:|---:|---:|---:|---:|---:|---|")
+        for corner in CORNERS:
+            summary, base = summaries[corner], base_summaries[corner]
+            move, where, compared = largest_move(stages[corner], base_stages[corner])
+            if compared == 0:
+                fail(f"{corner}: no stage in common with {args.baseline}")
+            out.append(f"| {corner} | {int(summary['transients'])} | {int(base['transients'])} | "
+                       f"{summary['core_seconds']:.1f} | {base['core_seconds']:.1f} | {compared} | "
+                       f"{move * 1e3:+.2f} | {where} |")
+        out.append("")
+
     if args.ci:
         out.append("The whole `.ci/run` on a fresh clone with an empty HOME, measured on this machine:")
         out.append("")
@@ -112,7 +178,22 @@ def main():
             out.append(f"| {label} | {float(seconds):.0f} | {float(seconds) / 60:.1f} |")
         out.append("")
 
-    out.append("## 2 Stages")
+    section = 2
+    if args.quiet:
+        notes, rows = read_quiet(args.quiet)
+        out.append(f"## {section} Quiet time")
+        out.append("")
+        out.append(" ".join(notes))
+        out.append("")
+        out.append("| corner | quiet time us | doubled us | paths | points | largest move ps | at |")
+        out.append("|---|---:|---:|---:|---:|---:|---|")
+        for row in rows:
+            out.append(f"| {row['corner']} | {float(row['quiet_us']):g} | {float(row['doubled_us']):g} | "
+                       f"{row['paths']} | {row['points']} | {float(row['largest_move_ps']):.2f} | {row['where']} |")
+        out.append("")
+        section += 1
+
+    out.append(f"## {section} Stages")
     out.append("")
     out.append("Each row is one stage of a listed path, its arc and edges at typ_1p20V_25C, the length of the "
                "net it drives, and the arrival at its output pin in the path deck (column S) at each corner, "
