@@ -97,9 +97,23 @@ The placement SPEF lumps half of every wire at each of its ends, so each wire's 
 
 Every stage after the launching flop is sensitised from the corner's Liberty (`src/paths/sensitise.cpp`). When exactly one arc of the pin pair with the path's edges has a `when` that fixes every side input, its levels are taken. Otherwise the slowest sensitising state at the stage's own slew and load is taken, by the `cell_rise` or `cell_fall` table of the arc whose `when` names the state, or of the arc without `when`. States that the Liberty cannot tell apart are taken in ascending binary order of the side pins, and the reason says so. Each choice is checked by evaluating the cell's function before and after the input edge, and a stage whose output would not switch the way the path says is refused by name, which fails the command.
 
-Each path becomes one deck (`decks/path.sp`) of the kit's transistor netlists. The launching flop is cleared by RESET_B and clocked twice by the input model's waveform at a 100 ps clock slew, and D changes between the two edges so that the second edge launches the path's first edge. Side inputs are tied to the rails. Every other pin on a path net is its real cell with its other inputs low and RESET_B high, the capturing flop included, and every path net is its pi chain from section 1.7. Arrival and slew are measured at every path pin with the header thresholds, from the launching clock edge at its input threshold. The step limit is that of the deck engine (a tenth of the shortest OpenSTA slew or the clock edge, a twentieth of the shortest stage delay). The window after the launching edge is twice OpenSTA's last arrival plus four slews and 1 ns, and it is tripled once when a pin has not reached its rail. A missing measurement, a pin that starts at the wrong rail, a result line off the corner's supply or temperature, and a path whose pins do not settle fail the path. Path 0 and every tenth path of a corner run again at half the step and must agree within 0.5% or 0.2 ps.
+Each path becomes one deck (`decks/path.sp`) of the kit's transistor netlists. Side inputs are tied to the rails. Every other pin on a path net is its real cell with its other inputs low and RESET_B high, the capturing flop included, and every path net is its pi chain from section 1.7.
 
-In run `20261220T140306Z-87dfa6d` on the library of record, 10 paths were listed at each corner, 4 of those at typ_1p20V_25C through an sg13g2_buf_8 that `repair_design` added, and the 60 decks took 66 transients and 720 core-seconds on 4 workers.
+The launching flop is cleared by RESET_B and clocked twice by the input model's waveform at a 100 ps clock slew, and D changes between the two edges so that the second edge launches the path's first edge. The deck runs as two transients in one session. The history run holds the clear, the first clock edge and the time after it, and ends 0.1 ns before D changes. Each node it solves (the path nets and every node of each cell, 70 to 121 in the decks of the listed paths) is then fixed at its last value by an `.ic`, which the deck parameter `hold` switches on, and the launching run starts from that state with its own time. The edges start at the following times.
+
+| edge | history run | launching run |
+|---|---|---|
+| RESET_B rises | 0.1 ns | high |
+| first clock edge rises | 0.9 ns | |
+| clock falls | 1.4 ns | low until the launching edge |
+| D takes the launching value | | 0.1 ns |
+| launching clock edge rises | | 0.8 ns |
+
+The history run ends at 0.9 ns plus the gap less 0.8 ns, where the gap runs from the first clock edge to the launching edge. On a path launched by a falling Q, the first edge sends the opposite of every listed edge down the path. The gap is therefore twice OpenSTA's arrival at the capturing D plus four of the path's largest slews, in which that edge settles, plus a quiet time of 10 us. The quiet time is needed because that edge leaves stack nodes floating (the two nodes below the A1 and A2 pull-ups of sg13g2_a221oi_1), and these leak to their DC level over about 1 us at slow_1p08V_125C and 20 us at fast_1p32V_m40C. It was chosen so that doubling it moves no arrival by more than 0.2 ps, and at 10 us doubling moved none by more than 0.04 ps at any corner (`reports/paths.md`, section 2). A quiet time below 10 us is refused wherever it is given, and so is a path without a positive last arrival and positive slews, from which no gap can be derived. The history run takes steps of at most its length over 200, so its length costs few steps. Against one continuous transient with no quiet time and with 4 ns of it, the handover moved no arrival of path 7 at slow_1p08V_125C by more than 0.04 ps.
+
+Arrival and slew are measured at every path pin with the header thresholds, from the launching clock edge at its input threshold. The launching run's step limit is that of the deck engine (a tenth of the shortest OpenSTA slew or the clock edge, a twentieth of the shortest stage delay). The window after the launching edge is twice OpenSTA's last arrival plus four slews and 1 ns, and it is tripled once when a pin has not reached its rail. A missing measurement, a result line off the corner's supply or temperature, and a path whose pins do not settle fail the path. So does a pin that is more than 2% of the supply from the rail it leaves when the launching edge starts, and the message names the gap, which was too short for the path. Path 0 and every tenth path of a corner run both transients again at half their steps and must agree within 0.5% or 0.2 ps.
+
+In run `20261220T185228Z-badf1ee` on the library of record and the placements of run `20261220T174621Z-9471a6e`, 10 paths were listed at each corner, 4 of those at typ_1p20V_25C through an sg13g2_buf_8 that `repair_design` added, and the 60 decks took 132 transients and 447 core-seconds on 2 workers (228 s). The same decks with the earlier fixed 1.5 ns gap took 66 transients and 670 core-seconds on 6 workers in run `20261220T174631Z-9471a6e`. The paths launched by a rising Q moved by at most 0.01 ps, and every path launched by a falling Q arrives later, by up to 18.0 ps at slow_1p08V_125C (path 7, `reports/paths.md`). The test case of `tests/cases/chain/`, nine cells from a falling Q with 2.208 ns in OpenSTA at slow_1p08V_125C, now settles and arrives at 2.156 ns in its deck.
 
 In the CI of commit cdd3bc6, `dapath paths` took 298 s on 2 cores. That build started one worker a hardware thread, 8 threads on 2 cores, and with one worker a usable core the same 60 decks took 306 s under taskset -c 0,1 (run `20261220T151305Z-919f5af`, `reports/paths.md`).
 
