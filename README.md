@@ -121,7 +121,7 @@ Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with
 
 ### 1.9 Column D
 
-`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, the path is found by its pins and edges, and its SDF is written with `-digits 4`. The settings are then removed before the next path. Each path's SDF is read back in a session of its own and must give the same arrivals within 0.1 ps. A stage whose delay (output arrival less the one before) differs from the deck's by more than 10% or 2 ps is a finding, and a path whose arrival at the capturing D differs by more than 10% fails the command. In run `20261220T140613Z-87dfa6d` on the library of record and the paths of run `20261220T140306Z-87dfa6d`, every listed path at every corner arrives within 1.9% of its deck (from -1.53% at slow_1p08V_125C to +1.89% at fast_1p65V_m40C), and no stage is past its bound. The command is not in CI yet, because 20 of the 60 paths miss the SDF bound: by 0.103 to 0.126 ps where the rounding of `-digits 4` adds up over several arcs, and by 15 to 55 ps on every sg13g2_xor2_1 stage, where the session that reads the SDF takes another conditional arc (`signoff/pending`).
+`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, the path is found by its pins and edges, and its SDF is written with `-digits 4`. The settings are then removed before the next path. Each path's SDF is read back in a session of its own and must give the same arrivals within 0.1 ps. A stage whose delay (output arrival less the one before) differs from the deck's by more than 10% or 2 ps is a finding, and a path whose arrival at the capturing D differs by more than 10% fails the command. In run `20261220T140613Z-87dfa6d` on the library of record and the paths of run `20261220T140306Z-87dfa6d`, every listed path at every corner arrives within 1.9% of its deck (from -1.53% at slow_1p08V_125C to +1.89% at fast_1p65V_m40C), and no stage is past its bound. On the decks of run `20261220T185228Z-badf1ee` (section 1.8), run `20261220T191535Z-222f8c1` puts every path within 3.72% of its deck (typ_1p20V_25C) and finds one stage past its bound, sg13g2_a221oi_1 `_056_` A2 fall to Y rise on path 7 at typ_1p20V_25C, with 157.35 ps in the deck against 141.50 ps (-10.1%). The command is not in CI yet, because 20 of the 60 paths miss the SDF bound: by 0.103 to 0.126 ps where the rounding of `-digits 4` adds up over several arcs, and by 15 to 55 ps on every sg13g2_xor2_1 stage, where the session that reads the SDF takes another conditional arc (`signoff/pending`).
 
 ## 2 Use
 
