@@ -2,8 +2,8 @@
 # paths.tcl  register-to-register paths point by point
 # ---------------------------------------------------------------------------
 # Run as sta -no_init -exit paths.tcl with DAPATH_LIBERTY, DAPATH_NETLIST,
-# DAPATH_TOP, DAPATH_SDC, DAPATH_SPEF, DAPATH_KINDS and DAPATH_OUT in the
-# environment. Writes DAPATH_OUT/timed_paths.txt.
+# DAPATH_TOP, DAPATH_SDC, DAPATH_SPEF, DAPATH_KINDS, DAPATH_CLOCK_SLEW (ns)
+# and DAPATH_OUT in the environment. Writes DAPATH_OUT/timed_paths.txt.
 
 source [file join [file dirname [info script]] input.tcl]
 
@@ -13,6 +13,7 @@ set top     [input DAPATH_TOP]
 set sdc     [input DAPATH_SDC]
 set spef    [input DAPATH_SPEF]
 set kinds   [input DAPATH_KINDS]
+set slew    [input DAPATH_CLOCK_SLEW]
 set out_dir [input DAPATH_OUT]
 
 # paths enumerated through one kind
@@ -23,6 +24,10 @@ read_verilog $netlist
 link_design $top
 read_sdc $sdc
 read_spef $spef
+
+# An ideal clock takes its slew from set_clock_transition only, as in the
+# decks and column D.
+set_clock_transition $slew [all_clocks]
 
 set starts [all_registers -clock_pins]
 set ends   [all_registers -data_pins]

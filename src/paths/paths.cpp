@@ -291,6 +291,7 @@ int run(const Options& options)
                                   {"DAPATH_SDC", absolute(options.sdc)},
                                   {"DAPATH_SPEF", absolute(placed + "/placed.spef")},
                                   {"DAPATH_KINDS", kinds},
+                                  {"DAPATH_CLOCK_SLEW", fmt::format("{:.6f}", kClockSlew * 1e9)},
                                   {"DAPATH_OUT", work.fresh}},
                                  work.fresh + "/paths.log");
         if (timed.status != 0)

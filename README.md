@@ -14,7 +14,7 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 | `dapath place` | built, in CI | own design and SDC, kit LEFs, written Liberty | `build/place/layer_rc.csv`, mapped and placed netlist, DEF, placement SPEF, timing report |
 | `dapath paths` | built, in CI | placed design, placement SPEF, written Liberty, `lib/input_model.toml` | `build/paths/CORNER/` path list, `stages.csv` with OpenSTA and ngspice arrivals, `selection.txt`; with `--through CELL`, `build/paths_through_CELL/CORNER/` |
 | `dapath wireloads` | not built | placement SPEF, gcd nets | wire-load Liberty |
-| `dapath correlate` | column D built, not in CI | placement, `build/paths/CORNER/`, written Liberty | `build/paths/CORNER/column_d/` arrivals, findings, per-path SDF |
+| `dapath correlate` | column D built, in CI | placement, `build/paths/CORNER/`, written Liberty | `build/paths/CORNER/column_d/` arrivals, stages, findings, per-path SDF |
 
 `dapath run` runs the built commands in order with `dapath.toml`. The parts not built yet stand on `signoff/pending`.
 
@@ -132,7 +132,35 @@ Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with
 
 ### 1.9 Column D
 
-`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, the path is found by its pins and edges, and its SDF is written with `-digits 4`. The settings are then removed before the next path. Each path's SDF is read back in a session of its own and must give the same arrivals within 0.1 ps. A stage whose delay (output arrival less the one before) differs from the deck's by more than 10% or 2 ps is a finding, and a path whose arrival at the capturing D differs by more than 10% fails the command. In run `20261220T140613Z-87dfa6d` on the library of record and the paths of run `20261220T140306Z-87dfa6d`, every listed path at every corner arrives within 1.9% of its deck (from -1.53% at slow_1p08V_125C to +1.89% at fast_1p65V_m40C), and no stage is past its bound. On the decks of run `20261220T185228Z-badf1ee` (section 1.8), run `20261220T191535Z-222f8c1` puts every path within 3.72% of its deck (typ_1p20V_25C) and finds one stage past its bound, sg13g2_a221oi_1 `_056_` A2 fall to Y rise on path 7 at typ_1p20V_25C, with 157.35 ps in the deck against 141.50 ps (-10.1%). The command is not in CI yet, because 20 of the 60 paths miss the SDF bound: by 0.103 to 0.126 ps where the rounding of `-digits 4` adds up over several arcs, and by 15 to 55 ps on every sg13g2_xor2_1 stage, where the session that reads the SDF takes another conditional arc (`signoff/pending`).
+`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, and the path is found by its pins and edges. Its SDF is written with `-digits 6`, because `-digits 4` rounds every arc to 0.1 ps and a path of several arcs then cannot read back within 0.1 ps. The settings are removed before the next path. Each path's SDF is then read in a session of its own that applies the same settings and disables without the SPEF, and its arrivals must equal the first session's within 0.1 ps. Slews are always taken from the session that holds the wires.
+
+The command judges the results of `dapath paths` at each corner as `selection.txt` records them. With no `--through` it judges only a complete set, whose decks cover every listed path, and refuses a narrowed one. With `--through CELL` it judges the narrowed set of `build/paths_through_CELL/CORNER/` and says so in its summary. Results are written to `column_d.new/` beside the old `column_d/` and renamed over it once complete, so bad input (a garbled SPEF unit, a deck arrival that is not a number, a missing file) leaves the old result whole. The command fails on any of the following.
+
+| check | bound |
+|---|---|
+| whole path, D against S at the capturing D | 10% |
+| SDF read back against the SPEF session, every point | 0.1 ps |
+| launching CLK to Q, OpenSTA against the flop's `cell_rise` or `cell_fall` at 0.1 ns and the effective capacitance of `report_dcalc` | 0.05 ps |
+| the same lookup at 0.1 ns against 0 ns | more than 1 ps |
+
+`get_property slew_max_rise` reads 0 at an ideal clock pin, so the clock slew is checked by its effect. At typ_1p20V_25C, `_090_` CLK to Q rise is 278.619 ps in OpenSTA, 278.618 ps in the table at 0.1 ns and 0.025865 pF, and 236.028 ps at 0 ns (test `ClockSlew.*`).
+
+A stage whose delay (output arrival less the one before) differs from the deck's by more than 10% or 2 ps is a finding. Findings do not fail the command. Each is one line of `findings.txt` with its cell, arc and edges, input slew in both columns, load (wire and pins), net and length, and the input model in force. The files of `build/paths/CORNER/column_d/` are listed below.
+
+| file | contents |
+|---|---|
+| `paths.csv` | each path's arrival at D in columns S and D, and the error |
+| `stages.csv` | each stage's arc, net, load, input slews, both delays, the error and its share of the allowance |
+| `findings.txt` | stages past their allowance |
+| `sdf_misses.txt` | paths whose SDF does not read back |
+| `summary.txt` | run, judged set, counts, worst path, input model and Liberty |
+| `path_ID.sdf`, `dcalc_ID.txt` | each path's SDF and its launching CLK to Q from `report_dcalc` |
+
+`reports/column_d.md`, made by `scripts/column_d_report.py`, gives every path and stage of a run at the six corners. CI runs the command at all six corners after `dapath paths`, and so does `dapath run`.
+
+The sg13g2_xor2_1 stages once read back 15 to 55 ps late. OpenSTA writes a pin pair's IOPATHs in the reverse of the Liberty order, and reads an IOPATH without COND onto every arc of the pair, conditional ones included. The kit's arc order (`!B`, the arc without `when`, `B`) therefore put the bare arc's delay on the `B` arc. The writer now puts each pin pair's arc without `when` after its conditional arcs, so the bare IOPATH comes first in the SDF and every COND after it restores its own arc. The one-instance case of `tests/cases/sdf/` reads every xor2_1 arc back within 0.1 ps in the new order, and keeps the old order as a test that shows OpenSTA's reading (`SdfReadBack.*`).
+
+RESULTS_PLACEHOLDER
 
 ## 2 Use
 
