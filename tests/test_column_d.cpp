@@ -511,3 +511,49 @@ TEST(CorrelateCommand, PathWhoseSdfReadsBackOffFails)
     EXPECT_TRUE(result_lines(column_d(root, "sdf_misses.txt")).empty());
     fs::remove_all(root);
 }
+
+TEST(CorrelateCommand, ClockToQThatCannotSeeTheClockSlewFails)
+{
+    // The committed library with every row of the flop's CLK to Q delay
+    // tables made equal to its first, so the clock's slew moves nothing
+    fs::path root = correlate_root("clock");
+    std::string library = read_file(kSource + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib");
+    const size_t flop = library.find("cell (sg13g2_dfrbp_1)");
+    ASSERT_NE(flop, std::string::npos);
+    int flattened = 0;
+    for (size_t at = library.find("timing_type : rising_edge;", flop); at != std::string::npos;
+         at = library.find("timing_type : rising_edge;", at + 1)) {
+        for (const char* name : {"cell_rise (", "cell_fall ("}) {
+            const size_t table = library.find(name, at);
+            const size_t values = library.find("values ( \\\n", table);
+            const size_t end = library.find(");", values);
+            ASSERT_NE(end, std::string::npos);
+            std::istringstream rows(library.substr(values, end - values));
+            std::string line, first, text;
+            while (std::getline(rows, line)) {
+                const size_t open = line.find('"');
+                if (open != std::string::npos) {
+                    const std::string row = line.substr(open, line.rfind('"') - open + 1);
+                    if (first.empty())
+                        first = row;
+                    line.replace(open, row.size(), first);
+                }
+                text += line + "\n";
+            }
+            library.replace(values, end - values, text);
+            ++flattened;
+        }
+    }
+    ASSERT_GE(flattened, 4);  // Q and Q_N, both edges
+    fs::path corner = root / "flat_clock" / "typ_1p20V_25C";
+    fs::create_directories(corner);
+    write_file((corner / "dapath_sg13g2_typ_1p20V_25C.lib").string(), library);
+    fs::create_symlink(fs::path(kSource) / "lib" / "input_model.toml", root / "flat_clock" / "input_model.toml");
+
+    Outcome flat = run_correlate(root, "--library flat_clock");
+    EXPECT_EQ(flat.status, 2) << flat.output;
+    for (const char* part : {"typ_1p20V_25C path 0: sg13g2_dfrbp_1 CLK rise to Q rise: cell_rise moves by only",
+                             "typ_1p20V_25C path 6: sg13g2_dfrbp_1 CLK rise to Q fall: cell_fall moves by only"})
+        EXPECT_TRUE(contains(flat.output, part)) << part << "\n" << flat.output;
+    fs::remove_all(root);
+}
