@@ -52,17 +52,21 @@ The table below covers the ordinary-operation findings.
        error). ``report_checks`` JSON carries no edge or arc.
      - Columns K, W and D set the side state and disable arcs that do not
        match it.
-     - The paths part is built: ``dapath paths`` takes each stage's side
-       levels from ``when`` and ``timing_sense``, or the slowest state at
-       the stage's slew and load (tests ``Sensitise.*``, run ``20261220T140306Z-87dfa6d``).
-       Column D (``dapath correlate``) applies them as case settings and
-       disables, but is not in CI: ``plan:command:correlate``.
+     - ``dapath paths`` takes each stage's side levels from ``when`` and
+       ``timing_sense``, or the slowest state at the stage's slew and load
+       (tests ``Sensitise.*``). Column D (``dapath correlate``) applies them
+       as case settings and disables and runs in CI at six corners
+       (``CorrelateCommand.*``, run RUN_CORRELATE). Columns K and W:
+       ``plan:command:correlate``.
    * - O3
      - serious
      - A session that reads only SDF loses the wires, and SDF rounds to
        1 ps by default.
-     - Slews from the session that holds the wires, SDF with ``-digits 4``.
-     - Not built: ``plan:command:correlate``.
+     - Slews from the session that holds the wires. SDF with ``-digits 6``
+       (the amended plan), read back in a session with the same case
+       settings and disables.
+     - Every path at six corners reads back within 0.1 ps in run
+       RUN_CORRELATE; ``CorrelateCommand.PathWhoseSdfReadsBackOffFails``.
    * - O4
      - serious
      - A fixed 10 ps step gave inv_1 a fall slew of 10.19 ps against
@@ -264,7 +268,8 @@ OpenSTA on the kit's typical Liberty.
        removed time both paths. Each path's settings and disables are
        applied alone, the path is reported, its SDF written and read back,
        and the settings removed before the next path.
-     - ``tcl/probes/shared_cell.tcl``; not built:
+     - ``tcl/probes/shared_cell.tcl``; column D in run RUN_CORRELATE (each
+       path's settings in ``column_d/paths.tcl``). Columns K and W:
        ``plan:correlate:per_path``.
    * - S3
      - The plan lets a class of arcs carry a bound of up to twice 5% or
@@ -312,8 +317,16 @@ the pin capacitance itself.
    * - W2
      - An ideal clock in OpenSTA ignores ``set_input_transition`` on its
        port, so CLK to Q comes out about 20% fast.
-     - Not built yet. It belongs to the path decks and column D.
-     - ``plan:command:paths``, ``plan:command:correlate``.
+     - The clock stays ideal and ``set_clock_transition`` sets the decks'
+       100 ps in ``paths.tcl`` and ``column_d.tcl``. ``get_property
+       slew_max_rise`` reads 0 at an ideal clock pin, so column D checks
+       the slew by its effect: every launching CLK to Q must equal the
+       flop's table at 0.1 ns and the effective capacitance of
+       ``report_dcalc`` within 0.05 ps, and differ from the same at 0 ns
+       by more than 1 ps.
+     - ``ClockSlew.*``,
+       ``CorrelateCommand.ClockToQThatCannotSeeTheClockSlewFails``; run
+       RUN_CORRELATE at six corners.
    * - W3
      - Under ``[models] differs`` signoff compares no capacitance, and a
        spread of two drivers with no bound passes an error both share.
@@ -354,3 +367,93 @@ the pin capacitance itself.
      - ``StageAllowance.*``, ``ChoiceRule.*``,
        ``CalibrateCommand.FailedChainIsListedAndNeverRanked``,
        ``CalibrateCommand.RecordRefusesAFailedRunAndWritesNothing``.
+
+7 Column D in CI
+================
+
+The findings below came from putting column D in CI and from an audit of
+bad input on a clone of commit ``9471a6e``. Each row gives the fix and its
+test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 25
+
+   * - id
+     - case
+     - fix in dapath
+     - test or run
+   * - D1
+     - ``write_sdf -digits 4`` rounds every arc to 0.1 ps, so a path of
+       several arcs read back 0.103 to 0.156 ps off.
+     - SDF is written with ``-digits 6``. The worst read-back of the paths
+       without an sg13g2_xor2_1 stage became 0.002 ps.
+     - ``CorrelateCommand.CleanPathsPassWithEveryStageWritten``; run
+       RUN_CORRELATE.
+   * - D2
+     - Every sg13g2_xor2_1 stage with B high read back 15 to 55 ps late.
+       OpenSTA writes a pin pair's IOPATHs in the reverse of the Liberty
+       order and reads an IOPATH without COND onto every arc of the pair,
+       so the kit's order (``!B``, bare arc, ``B``) gave the ``B`` arc the
+       bare arc's delay.
+     - The Liberty writer puts each pin pair's arc without ``when`` after
+       its conditional arcs, and the library of record was written again
+       in that order (run RUN_RECORD).
+     - ``SdfReadBack.WrittenXorGivesEveryArcBack``,
+       ``SdfReadBack.RecordOrderReadsTheBareArcWithTheSideHigh`` (the old
+       order, kept to show OpenSTA's reading),
+       ``CorrelateCommand.PathWhoseSdfReadsBackOffFails``.
+   * - D3
+     - ``dapath paths --through`` swapped a 2-deck result over the complete
+       one, and ``correlate`` judged it as whole. ``correlate`` removed its
+       old result before it ran, ``place`` rewrote the layer RC files before
+       any corner succeeded, and the SPEF reader took hex floats.
+     - Narrowed runs go to ``build/paths_through_CELL/CORNER/``, and every
+       result folder records its selection in ``selection.txt``.
+       ``correlate`` judges a complete set, or the narrowed set named by
+       ``--through``, writes beside its old result and renames. ``place``
+       renames its layer RC files into place with the first corner.
+       Every number is read by one strict decimal rule.
+     - ``PathsCommand.NarrowedRunKeepsTheCompleteResults``,
+       ``Selection.*``,
+       ``CorrelateCommand.NarrowedOrIncompleteSetIsJudgedOnlyWhenAskedFor``,
+       ``CorrelateCommand.BadInputLeavesTheOldResultWhole``,
+       ``PlaceCommand.*LeavesTheOldLayerRc``,
+       ``SpefReader.HexValueFailsWithFileAndLine``, ``ParseNumber.*``.
+   * - D4
+     - The first clock edge and the launching edge were 1.5 ns apart
+       whatever the path, so a nine-cell chain arriving after 1.46 ns at
+       slow_1p08V_125C was refused, and a221oi_1's stack nodes, left
+       floating by the first edge, moved its stage by 3.6 ps when the
+       launch came later.
+     - The gap is twice OpenSTA's arrival at D plus four of the path's
+       largest slews plus a quiet time of 10 us, run as a history
+       transient whose last state starts the launching run. Doubling the
+       quiet time moves no arrival by more than 0.2 ps.
+     - ``PathQuiet.*`` (slow_1p08V_125C and fast_1p32V_m40C),
+       ``LaunchGap.*``, ``LongChain.*`` (``tests/cases/chain/``); run
+       RUN_PATHS.
+   * - C3
+     - A fault command narrowed by ``--through`` met a ``correlate`` that
+       refused an incomplete set, and a default ``correlate`` in a copy
+       judged the main run's copied ``build/``.
+     - As D3: a narrowed run has its own folder and ``correlate --through``
+       judges it as recorded there.
+     - ``CorrelateCommand.NarrowedOrIncompleteSetIsJudgedOnlyWhenAskedFor``.
+   * - C7
+     - A gap derived from arrival and slews cannot follow the relaxation of
+       internal nodes, slowest where leakage is lowest.
+     - As D4: the quiet time was measured at every corner and is doubled
+       in tests at slow_1p08V_125C and fast_1p32V_m40C.
+     - ``PathQuiet.*``; the sweep in ``reports/paths.md``, section 2.
+   * - C8
+     - With SPEF, OpenSTA looks a delay up at an effective capacitance, so
+       a check at the net's total misses by more than 0.1 ps.
+     - The clock-slew check interpolates at the slew and effective
+       capacitance that ``report_dcalc`` prints.
+     - ``ClockSlew.*``; every launching CLK to Q in run RUN_CORRELATE.
+
+The other findings of that review stand on ``signoff/pending``: C1 as
+``plan:faults:ccache``, C2 and C4 as ``plan:paths:both_q_edges``,
+``plan:paths:weak_stages`` and the fault rows, and C5 and C6 as
+``plan:command:wireloads``.
