@@ -34,11 +34,11 @@ const std::string kXor     = "sg13g2_xor2_1";
 // Liberty
 // ---------------------------------------------------------------------------
 
-// The committed xor2_1 written again by the writer, with its arcs in `order`
-// of the committed file's indices
+// The xor2_1 of the old arc order written again by the writer, with its
+// arcs in `order` of that file's indices
 std::string rewritten(const std::vector<size_t>& order)
 {
-    liberty::Library library = liberty::read_library(kRecord, {kXor});
+    liberty::Library library = liberty::read_library(kCases + "xor_record_order.lib", {kXor});
     liberty::Cell cell = *library.cell(kXor);
     std::vector<liberty::Arc> arcs;
     for (size_t index : order)
@@ -119,7 +119,7 @@ double arrival(const std::map<int, std::vector<Point>>& points, int id, bool out
 
 TEST(SdfArcOrder, BareArcFollowsTheConditionalArcsOfItsPin)
 {
-    // committed order: A !B, A bare, A B, B !A, B bare, B A
+    // old order: A !B, A bare, A B, B !A, B bare, B A
     const std::vector<std::string> expected = {"A !B", "A B", "A -", "B !A", "B A", "B -"};
     EXPECT_EQ(arc_order(rewritten({0, 1, 2, 3, 4, 5})), expected);
     EXPECT_EQ(arc_order(rewritten({1, 0, 2, 4, 3, 5})), expected);

@@ -50,6 +50,8 @@ The library of record was then made again from the committed model, in run `2026
 
 The library of record with all eight cells was made in run `20261220T121134Z-b686a5f` (75,193 transients, 34,894 core-seconds, 109 min on 6 workers), after the flop's step limit changed (section 1.2). Its seven combinational cells differ from run `20261220T044139Z-987bdc7` only in the run named in the header and `comment`, and signoff passes its `liberty`, `rebuilt`, `logic`, `reference` and `arcs` checks (2,479 items, the flop's constraints among them).
 
+The library of record was written again in run `20261220T182709Z-cb28f4e` (75,193 transients, 36,722 core-seconds, 106 min on 6 workers), after the writer put each pin pair's arc without `when` after its conditional arcs (section 1.9). Every one of its 54 files holds the lines of run `20261220T121134Z-b686a5f` in another order, apart from the run's name.
+
 `dapath characterise` reads `lib/input_model.toml`, stops before writing any shard when the file is missing or unreadable, and refuses a capacitance definition other than charge over swing, which is the only one its decks measure. Every shard carries the model's run and, for a waveform that is not straight, its points. The Liberty header holds the waveform as a `normalized_driver_waveform` group named `dapath_input` on the corner's slew index, and each input pin names it for both edges. OpenSTA 3.1.0 reads that group and applies it only where it writes SPICE (`write_path_spice`), never in its NLDM delays. signoff's direct runs take the same edge from `[models] waveform` of the generated include, and a unit test checks that the include holds exactly the committed model's waveform. As a second calculation, OpenSTA times chain_seven at typ_1p20V_25C on the library of record within 2.1% of the emulated delay of every stage and edge (test `EmulateSta.SevenStagesAtTypicalAgainstOpenSta`).
 
 The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,394 transients, counted from the commands sent to ngspice, include 782 of the delay- and slew-equivalent capacitance searches. `dapath calibrate` now writes these counts into section 5 of its report. In CI the searches run in `EquivalentCapacitance.InverterPinAtTypicalAgainstASecondRun` (6.9 s) and in the shape phase of two calibrate command tests on two chains at typ_1p20V_25C (44 and 47 s each, searches and chains together), measured in the CI run of commit 31622d0 on 2 cores, whose whole `.ci/run` took 1,596 s.
@@ -64,7 +66,7 @@ Delays are kept as measured, negative ones included. A negative delay occurs whe
 
 ### 1.5 Coverage
 
-The table below gives what the library of record holds, from run `20261220T121134Z-b686a5f` and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.66% (slow_1p35V_125C) and 3.43% (fast_1p32V_m40C), with the bound at 25%. The flop's constraints differ from the kit's by a median of 4.6% to 9.1% a corner, which signoff reports and does not judge, because the definitions differ.
+The table below gives what the library of record holds, from run `20261220T121134Z-b686a5f`, whose figures run `20261220T182709Z-cb28f4e` repeats, and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.66% (slow_1p35V_125C) and 3.43% (fast_1p32V_m40C), with the bound at 25%. The flop's constraints differ from the kit's by a median of 4.6% to 9.1% a corner, which signoff reports and does not judge, because the definitions differ.
 
 | cell | arc type | corners | worst unseen-point error | worst error over its bound |
 |---|---|---|---|---|
