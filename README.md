@@ -162,7 +162,7 @@ A stage whose delay (output arrival less the one before) differs from the deck's
 
 The sg13g2_xor2_1 stages once read back 15 to 55 ps late. OpenSTA writes a pin pair's IOPATHs in the reverse of the Liberty order, and reads an IOPATH without COND onto every arc of the pair, conditional ones included. The kit's arc order (`!B`, the arc without `when`, `B`) therefore put the bare arc's delay on the `B` arc. The writer now puts each pin pair's arc without `when` after its conditional arcs, so the bare IOPATH comes first in the SDF and every COND after it restores its own arc. The one-instance case of `tests/cases/sdf/` reads every xor2_1 arc back within 0.1 ps in the new order, and keeps the old order as a test that shows OpenSTA's reading (`SdfReadBack.*`).
 
-RESULTS_PLACEHOLDER
+In run `20261220T202048Z-c94dc4e`, on the library of record of run `20261220T182709Z-cb28f4e` and the path decks of run `20261220T201933Z-c94dc4e`, every listed path at every corner arrives within 3.72% of its deck (path 7 at typ_1p20V_25C), every SDF reads back within 0.1 ps, and every launching CLK to Q passes the clock-slew check. One stage is past its allowance: sg13g2_a221oi_1 `_056_` A2 fall to Y rise on path 7 at typ_1p20V_25C, 141.50 ps in column D against 157.34 ps in its deck (-10.1%, 1.01 of its allowance). The same stage lies at -9.84% at slow_1p35V_125C and -8.76% at typ_1p50V_25C. With the fixed 1.5 ns gap of the earlier decks it was 11.3 ps faster in its deck (run `20261220T174631Z-9471a6e`), because the two stack nodes under the A1 and A2 pull-ups, left floating by the first edge, had not leaked to their DC level by the launch. The characterisation decks measure the falling input edge shortly after the rising one in the same transient, and whether the tables therefore carry that history was not measured here. The whole command took 8 to 12 s for the six corners in these runs, one OpenSTA session a corner and one a path for the read-back.
 
 ## 2 Use
 
