@@ -12,9 +12,11 @@ dapath design review: findings table
 Two sets of findings on the plan came before this build. The first worked
 concrete cases for ordinary operation (O), limits and mode changes (L) and
 budgets (B). The second came from reading the plan and the specification,
-with nothing simulated (cases S1 to S3). This table gives, for each finding, the
-failing case in short, its severity, the fix in dapath, and the test or run
-that covers it. A finding whose part is not built yet names its row on
+with nothing simulated (cases S1 to S3). Later reviews covered the input
+model (W1 to W6) and column D in CI, wire loads and the correlation report
+(C1 to C8), and an audit of bad input gave D1 to D4. This table gives, for
+each finding, the failing case in short, its severity, the fix in dapath,
+and the test or run that covers it. A finding whose part is not built yet names its row on
 ``signoff/pending``.
 
 Figures quoted below come from run ``20261220T003139Z-9f428b8`` (the library
@@ -56,7 +58,7 @@ The table below covers the ordinary-operation findings.
        ``timing_sense``, or the slowest state at the stage's slew and load
        (tests ``Sensitise.*``). Column D (``dapath correlate``) applies them
        as case settings and disables and runs in CI at six corners
-       (``CorrelateCommand.*``, run RUN_CORRELATE). Columns K and W:
+       (``CorrelateCommand.*``, run ``20261220T202048Z-c94dc4e``). Columns K and W:
        ``plan:command:correlate``.
    * - O3
      - serious
@@ -66,7 +68,7 @@ The table below covers the ordinary-operation findings.
        (the amended plan), read back in a session with the same case
        settings and disables.
      - Every path at six corners reads back within 0.1 ps in run
-       RUN_CORRELATE; ``CorrelateCommand.PathWhoseSdfReadsBackOffFails``.
+       ``20261220T202048Z-c94dc4e``; ``CorrelateCommand.PathWhoseSdfReadsBackOffFails``.
    * - O4
      - serious
      - A fixed 10 ps step gave inv_1 a fall slew of 10.19 ps against
@@ -268,7 +270,7 @@ OpenSTA on the kit's typical Liberty.
        removed time both paths. Each path's settings and disables are
        applied alone, the path is reported, its SDF written and read back,
        and the settings removed before the next path.
-     - ``tcl/probes/shared_cell.tcl``; column D in run RUN_CORRELATE (each
+     - ``tcl/probes/shared_cell.tcl``; column D in run ``20261220T202048Z-c94dc4e`` (each
        path's settings in ``column_d/paths.tcl``). Columns K and W:
        ``plan:correlate:per_path``.
    * - S3
@@ -326,7 +328,7 @@ the pin capacitance itself.
        by more than 1 ps.
      - ``ClockSlew.*``,
        ``CorrelateCommand.ClockToQThatCannotSeeTheClockSlewFails``; run
-       RUN_CORRELATE at six corners.
+       ``20261220T202048Z-c94dc4e`` at six corners.
    * - W3
      - Under ``[models] differs`` signoff compares no capacitance, and a
        spread of two drivers with no bound passes an error both share.
@@ -389,7 +391,7 @@ test.
      - SDF is written with ``-digits 6``. The worst read-back of the paths
        without an sg13g2_xor2_1 stage became 0.002 ps.
      - ``CorrelateCommand.CleanPathsPassWithEveryStageWritten``; run
-       RUN_CORRELATE.
+       ``20261220T202048Z-c94dc4e``.
    * - D2
      - Every sg13g2_xor2_1 stage with B high read back 15 to 55 ps late.
        OpenSTA writes a pin pair's IOPATHs in the reverse of the Liberty
@@ -398,7 +400,7 @@ test.
        bare arc's delay.
      - The Liberty writer puts each pin pair's arc without ``when`` after
        its conditional arcs, and the library of record was written again
-       in that order (run RUN_RECORD).
+       in that order (run ``20261220T182709Z-cb28f4e``).
      - ``SdfReadBack.WrittenXorGivesEveryArcBack``,
        ``SdfReadBack.RecordOrderReadsTheBareArcWithTheSideHigh`` (the old
        order, kept to show OpenSTA's reading),
@@ -432,7 +434,7 @@ test.
        quiet time moves no arrival by more than 0.2 ps.
      - ``PathQuiet.*`` (slow_1p08V_125C and fast_1p32V_m40C),
        ``LaunchGap.*``, ``LongChain.*`` (``tests/cases/chain/``); run
-       RUN_PATHS.
+       ``20261220T201933Z-c94dc4e``.
    * - C3
      - A fault command narrowed by ``--through`` met a ``correlate`` that
        refused an incomplete set, and a default ``correlate`` in a copy
@@ -451,7 +453,7 @@ test.
        a check at the net's total misses by more than 0.1 ps.
      - The clock-slew check interpolates at the slew and effective
        capacitance that ``report_dcalc`` prints.
-     - ``ClockSlew.*``; every launching CLK to Q in run RUN_CORRELATE.
+     - ``ClockSlew.*``; every launching CLK to Q in run ``20261220T202048Z-c94dc4e``.
 
 The other findings of that review stand on ``signoff/pending``: C1 as
 ``plan:faults:ccache``, C2 and C4 as ``plan:paths:both_q_edges``,
