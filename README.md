@@ -60,6 +60,21 @@ The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,39
 
 `lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies now build in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
 
+With column D at six corners and the decks' quiet time, the whole `.ci/run` of commit 2a97aae took 3,477 s (58.0 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, and ended in `SIGNOFF PASS`. Its steps are given below.
+
+| step | seconds |
+|---|---:|
+| `scripts/setup`, Debian packages present and the Release build | 327 |
+| unit tests, 559 under `ctest -j 2` | 202 |
+| `dapath corners` | 1 |
+| `dapath characterise --sample`, 2 workers | 1,842 |
+| `dapath place`, six corners | 8 |
+| `dapath paths`, 60 decks | 256 |
+| `dapath correlate`, six corners | 10 |
+| `signoff run`, the rest (`arcs` 315 s, both faults 514 s) | 831 |
+
+The sample took 1,842 s, against 1,504 s in the CI of commit cdd3bc6, and the flop 2,986 core-seconds of it, against 2,822 in the CI of commit b686a5f. The margin to the 60-minute budget is two minutes, and `plan:sample:typ_cells` stands until the flop's cost is halved.
+
 `--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, with `lib/input_model.toml` when its run is the one the summary names, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
 
 Delays are kept as measured, negative ones included. A negative delay occurs where a large input slew meets a small load and a strong output stage, so the output crosses its 50% level before the slow input reaches its own, as for sg13g2_nand2_1 A to Y `cell_rise` at fast_1p65V_m40C with 2.5074 ns and 0.001 pF (-11.2 ps).
@@ -117,7 +132,7 @@ Arrival and slew are measured at every path pin with the header thresholds, from
 
 In run `20261220T185228Z-badf1ee` on the library of record and the placements of run `20261220T174621Z-9471a6e`, 10 paths were listed at each corner, 4 of those at typ_1p20V_25C through an sg13g2_buf_8 that `repair_design` added, and the 60 decks took 132 transients and 447 core-seconds on 2 workers (228 s). The same decks with the earlier fixed 1.5 ns gap took 66 transients and 670 core-seconds on 6 workers in run `20261220T174631Z-9471a6e`. The paths launched by a rising Q moved by at most 0.01 ps, and every path launched by a falling Q arrives later, by up to 18.0 ps at slow_1p08V_125C (path 7, `reports/paths.md`). The test case of `tests/cases/chain/`, nine cells from a falling Q with 2.208 ns in OpenSTA at slow_1p08V_125C, now settles and arrives at 2.156 ns in its deck.
 
-In the CI of commit cdd3bc6, `dapath paths` took 298 s on 2 cores. That build started one worker a hardware thread, 8 threads on 2 cores, and with one worker a usable core the same 60 decks took 306 s under taskset -c 0,1 (run `20261220T151305Z-919f5af`, `reports/paths.md`).
+In the CI of commit 2a97aae, `dapath paths` took 256 s for the 60 decks with their history runs under taskset -c 0,1 (run `20261220T210105Z-2a97aae`), against 298 s in the CI of commit cdd3bc6 with the fixed gap.
 
 Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with every side input's level, `summary.txt`, `refused.txt`, `selection.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `dapath paths --through CELL` runs only the decks of the listed paths through CELL, which must be a cell of the corner's Liberty, and writes to `build/paths_through_CELL/CORNER/`, so that the complete results stay as they were. The lines of `selection.txt`, which every result folder holds, are given below.
 
