@@ -75,7 +75,9 @@ Session::Session(const std::string& run_dir, const std::string& deck_name) : run
     signal(SIGPIPE, SIG_IGN);
 
     log_.open(run_dir + "/session.ctl");
-    log_ << "* dapath session on " << deck_name << "\n.control\n";
+    // *ng_script makes `source` run the file against the loaded deck
+    // instead of replacing it with an empty circuit
+    log_ << "*ng_script\n* dapath session on " << deck_name << "\n.control\n";
     stdout_log_.open(run_dir + "/ngspice.out");
     run({"set num_threads=1"});
 }

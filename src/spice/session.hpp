@@ -20,8 +20,9 @@ public:
 };
 
 // ngspice in pipe mode, one process a run folder. Every command sent is
-// appended to session.ctl, so `source session.ctl` after loading the deck
-// replays the session.
+// appended to the script session.ctl, which `source session.ctl` runs again
+// against the loaded deck (its result lines come out at 27 C, because
+// `option temp` after `reset` does not take in a script).
 class Session : public Simulator {
 public:
     Session(const std::string& run_dir, const std::string& deck_name);

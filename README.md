@@ -24,7 +24,7 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 
 ### 1.2 Deck engine
 
-`dapath characterise` splits the work into shards of one cell, one related pin and one corner, each run by a worker with its own run folder under `build/runs/characterise/` and one single-threaded ngspice process in pipe mode. A session loads `mos_tt` once and switches corner with `alterparam` on every section parameter and `vdd`, then `reset`, then `option temp`. Slews and loads change by `alter` inside the corner. Every result line repeats v(VDD) and the temperature in force, and a line whose values differ from the corner's is refused. Decks are rendered from the templates in `decks/`, whose `{{FIELD}}` placeholders are all filled by one function. The rendered deck in a run folder runs in ngspice as it is (with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside it), and `source session.ctl` after loading it replays the session.
+`dapath characterise` splits the work into shards of one cell, one related pin and one corner, each run by a worker with its own run folder under `build/runs/characterise/` and one single-threaded ngspice process in pipe mode. A session loads `mos_tt` once and switches corner with `alterparam` on every section parameter and `vdd`, then `reset`, then `option temp`. Slews and loads change by `alter` inside the corner. Every result line repeats v(VDD) and the temperature in force, and a line whose values differ from the corner's is refused. Decks are rendered from the templates in `decks/`, whose `{{FIELD}}` placeholders are all filled by one function. The rendered deck in a run folder runs in ngspice as it is (with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside it). Every command sent is kept in `session.ctl`, a script (`*ng_script`) that `source session.ctl` runs again against the loaded deck. Such a replay of an sg13g2_inv_1 shard at typ_1p20V_25C gave every result line at 27 C instead of 25 C, because `option temp` after `reset` did not take in the script as it does in the pipe session, so its lines are refused by the readers as off the corner.
 
 Each table starts on the kit table's own index. Every point is one transient that drives a rising then a falling straight ramp, whose 20 to 80% time equals the index slew, into the related pin. Its maximum step is one tenth of the shortest of the ramp and the two output transitions expected from the nearest point already measured (a short first run gives the first), and at most one twentieth of the shorter expected delay, counted as 40 ps where it is shorter. The delay term was added because a221oi_1 C1 at 2.2 ns and 3.8 fF, with a 29 ps step, moved its delay by 0.6% when the step was halved. Every tenth point of a session runs again at half the step and must agree within 0.5% or 0.2 ps. A transient that ngspice stops early (a221oi_1 C1 at fast_1p65V_m40C stopped at a ramp corner with "timestep too small") leaves a value missing from its result line, and it runs once more at 0.7 times the step. A second stop fails the point. The centre of every grid cell is a probe. Where bilinear interpolation misses a probe by more than half of 5% or 2 ps, an index value is added on the axis that bends, up to 13 an axis, and a table whose probe still misses by the whole bound at that count is left out. Half the bound is used because the centre sees the mean of a cell's two edges, and the worse edge can miss by twice as much (mux2_2 A0 `rise_transition` at 0.48 ns and 3.5 fF missed an unseen point by 1.08 times the bound when cells were split at the whole bound). Five unseen points per arc, drawn from a fixed seed off the grid and one in the last interval, then judge all four timing tables of the arc at the whole bound. A cell with a failed point or a missed bound is left out of that corner's library and listed with its measured error.
 
