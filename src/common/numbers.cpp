@@ -5,6 +5,7 @@
 #include "common/error.hpp"
 
 #include <charconv>
+#include <fmt/format.h>
 #include <cmath>
 #include <sstream>
 
@@ -63,6 +64,14 @@ bool parse_number(const std::string& text, double& value)
         return false;
     value = parsed;
     return true;
+}
+
+double number_at(const std::string& text, const Location& where, const char* what)
+{
+    double value = 0;
+    if (!parse_number(text, value))
+        throw Error(fmt::format("{}: {} is not a number: {}", where.str(), what, text));
+    return value;
 }
 
 std::vector<double> parse_numbers(const std::string& text, const std::string& context)

@@ -18,14 +18,6 @@ namespace {
 
 const char* edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
-double number_of(const std::string& text, const std::string& where, int line, const char* what)
-{
-    double value = 0.0;
-    if (!parse_number(text, value))
-        throw Error(fmt::format("{}:{}: {} is not a number: {}", where, line, what, text));
-    return value;
-}
-
 struct Pending {
     DcalcArc arc;
     int line = 0;
@@ -94,23 +86,23 @@ std::vector<DcalcArc> read_dcalc(const std::string& text, const std::string& whe
                 throw Error(fmt::format("{}:{}: Delay line outside an arc: {}", where, number, line));
             if (!std::regex_match(line, match, delay_line))
                 throw Error(fmt::format("{}:{}: unread line: {}", where, number, line));
-            pending->delay = number_of(match[1], where, number, "Delay");
+            pending->delay = number_at(match[1], Location{where, number}, "Delay");
         } else if (!delay_table) {
             continue;
         } else if (line.rfind("Pi model", 0) == 0) {
             if (!std::regex_match(line, match, pi_model))
                 throw Error(fmt::format("{}:{}: unread line: {}", where, number, line));
-            pending->ceff = number_of(match[1], where, number, "Ceff");
+            pending->ceff = number_at(match[1], Location{where, number}, "Ceff");
         } else if (line.rfind("-------", 0) == 0 && !pending->slew) {
             if (!std::regex_match(line, match, slew_line))
                 throw Error(fmt::format("{}:{}: the delay table's first axis is not input_net_transition: {}", where,
                                         number, line));
-            pending->slew = number_of(match[1], where, number, "input_net_transition");
+            pending->slew = number_at(match[1], Location{where, number}, "input_net_transition");
         } else if (line.rfind("|", 0) == 0 && line.find(" = ") != std::string::npos && !pending->load) {
             if (!std::regex_match(line, match, load_line))
                 throw Error(fmt::format("{}:{}: the delay table's second axis is not total_output_net_capacitance: {}",
                                         where, number, line));
-            pending->load = number_of(match[1], where, number, "total_output_net_capacitance");
+            pending->load = number_at(match[1], Location{where, number}, "total_output_net_capacitance");
         }
     }
     if (pending)

@@ -78,14 +78,6 @@ std::vector<std::map<std::string, std::string>> read_csv(const std::string& path
     return rows;
 }
 
-double number_of(const std::string& text, const std::string& path, int line, const char* what)
-{
-    double value = 0;
-    if (!parse_number(text, value))
-        throw Error(fmt::format("{}:{}: {} is not a number: {}", path, line, what, text));
-    return value;
-}
-
 bool edge_of(const std::string& text, const std::string& path, int line)
 {
     if (text != "rise" && text != "fall")
@@ -114,8 +106,8 @@ std::map<int, std::vector<StageRow>> read_stages(const std::string& path)
         auto& row = rows[k];
         const int line = lines[k];
         StageRow stage;
-        stage.path = static_cast<int>(number_of(row["path"], path, line, "path"));
-        stage.stage = static_cast<int>(number_of(row["stage"], path, line, "stage"));
+        stage.path = static_cast<int>(number_at(row["path"], Location{path, line}, "path"));
+        stage.stage = static_cast<int>(number_at(row["stage"], Location{path, line}, "stage"));
         stage.instance = row["instance"];
         stage.cell = row["cell"];
         stage.input = row["input"];
@@ -123,10 +115,10 @@ std::map<int, std::vector<StageRow>> read_stages(const std::string& path)
         stage.input_rise = edge_of(row["input_edge"], path, line);
         stage.output_rise = stage.output.empty() ? stage.input_rise : edge_of(row["output_edge"], path, line);
         stage.net = row["net"];
-        stage.net_um = row["net_um"].empty() ? 0.0 : number_of(row["net_um"], path, line, "net_um");
-        stage.s_arrival = number_of(row["spice_arrival_ns"], path, line, "spice_arrival_ns");
-        stage.s_slew = number_of(row["spice_slew_ns"], path, line, "spice_slew_ns");
-        stage.s_input_slew = number_of(row["spice_input_slew_ns"], path, line, "spice_input_slew_ns");
+        stage.net_um = row["net_um"].empty() ? 0.0 : number_at(row["net_um"], Location{path, line}, "net_um");
+        stage.s_arrival = number_at(row["spice_arrival_ns"], Location{path, line}, "spice_arrival_ns");
+        stage.s_slew = number_at(row["spice_slew_ns"], Location{path, line}, "spice_slew_ns");
+        stage.s_input_slew = number_at(row["spice_input_slew_ns"], Location{path, line}, "spice_input_slew_ns");
         std::vector<StageRow>& list = stages[stage.path];
         if (stage.stage != static_cast<int>(list.size()))
             throw Error(fmt::format("{}:{}: stage {} of path {} out of order", path, line, stage.stage, stage.path));
@@ -145,7 +137,7 @@ std::vector<SideRow> read_sides(const std::string& path)
     std::vector<SideRow> sides;
     for (size_t k = 0; k < rows.size(); ++k) {
         SideRow side;
-        side.path = static_cast<int>(number_of(rows[k]["path"], path, lines[k], "path"));
+        side.path = static_cast<int>(number_at(rows[k]["path"], Location{path, lines[k]}, "path"));
         side.instance = rows[k]["instance"];
         side.pin = rows[k]["pin"];
         if (rows[k]["level"] != "0" && rows[k]["level"] != "1")
@@ -198,8 +190,8 @@ std::map<int, std::vector<Point>> read_points(const std::string& log, const std:
         Point point;
         point.pin = match[2];
         point.rise = match[3] == "rise";
-        point.arrival = number_of(match[4], where, number, "arrival");
-        point.slew = number_of(match[5], where, number, "slew");
+        point.arrival = number_at(match[4], Location{where, number}, "arrival");
+        point.slew = number_at(match[5], Location{where, number}, "slew");
         points[std::stoi(match[1])].push_back(point);
     }
     if (points.empty())

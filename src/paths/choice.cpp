@@ -25,14 +25,6 @@ std::vector<std::string> words_of(const std::string& line)
     return words;
 }
 
-double number_at(const std::string& text, const Location& where, const char* what)
-{
-    double value = 0;
-    if (!parse_number(text, value))
-        throw Error(fmt::format("{}: {} is not a number: {}", where.str(), what, text));
-    return value;
-}
-
 Point point_of(const std::vector<std::string>& words, const Location& where)
 {
     if (words.size() != 7)

@@ -71,6 +71,27 @@ double crossing(const std::vector<std::pair<double, double>>& points, double lev
     throw Error("launching clock: no crossing of its input threshold");
 }
 
+// The values of the one line that starts with `prefix`, which must hold
+// exactly `expected` of them; `where` names the run in errors
+std::vector<double> result_values(const std::vector<std::string>& lines, const std::string& prefix, size_t expected,
+                                  const std::string& where)
+{
+    const std::string* found = nullptr;
+    for (const auto& line : lines)
+        if (line.rfind(prefix, 0) == 0) {
+            if (found)
+                throw Error(where + ": two result lines");
+            found = &line;
+        }
+    if (!found)
+        throw Error(where + ": no result line");
+    std::vector<double> values = parse_numbers(found->substr(prefix.size()), where);
+    if (values.size() != expected)
+        throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)", where,
+                                values.size(), expected));
+    return values;
+}
+
 }  // namespace
 
 StageLoad stage_load(const spef::Net& net, const liberty::Library& library)
@@ -473,21 +494,9 @@ PathTiming run_path(const PathDeck& deck, const TimedPath& path, const character
         std::vector<std::string> lines = session.run(commands);
         ++timing.transients;
 
-        const std::string prefix = "@@H " + tag + "/" + role + " ";
-        const std::string* found = nullptr;
-        for (const auto& line : lines)
-            if (line.rfind(prefix, 0) == 0) {
-                if (found)
-                    throw Error(tag + "/" + role + ": two result lines");
-                found = &line;
-            }
-        if (!found)
-            throw Error(tag + "/" + role + ": no result line");
-        std::vector<double> values = parse_numbers(found->substr(prefix.size()), tag);
         const size_t held = deck.held.size();
-        if (values.size() != held + 2)
-            throw Error(fmt::format("{}/{}: {} values on the result line, {} expected (a measurement failed)", tag,
-                                    role, values.size(), held + 2));
+        std::vector<double> values =
+            result_values(lines, "@@H " + tag + "/" + role + " ", held + 2, tag + "/" + role);
         characterise::check_conditions(values[held], values[held + 1], corner.conditions, tag);
 
         commands = {"alterparam hold=1"};
@@ -527,20 +536,8 @@ PathTiming run_path(const PathDeck& deck, const TimedPath& path, const character
         std::vector<std::string> lines = session.run(commands);
         ++timing.transients;
 
-        const std::string prefix = "@@P " + tag + "/" + role + " ";
-        const std::string* found = nullptr;
-        for (const auto& line : lines)
-            if (line.rfind(prefix, 0) == 0) {
-                if (found)
-                    throw Error(tag + ": two result lines");
-                found = &line;
-            }
-        if (!found)
-            throw Error(tag + "/" + role + ": no result line");
-        std::vector<double> values = parse_numbers(found->substr(prefix.size()), tag);
-        if (values.size() != 4 * count + 2)
-            throw Error(fmt::format("{}/{}: {} values on the result line, {} expected (a measurement failed)", tag,
-                                    role, values.size(), 4 * count + 2));
+        std::vector<double> values =
+            result_values(lines, "@@P " + tag + "/" + role + " ", 4 * count + 2, tag + "/" + role);
         characterise::check_conditions(values[4 * count], values[4 * count + 1], corner.conditions, tag);
 
         bool settled = true;
