@@ -118,6 +118,8 @@ int main(int argc, char** argv)
     correlate->add_option("--top", correlate_options.top, "top module")->capture_default_str();
     correlate->add_option("--through", correlate_options.through,
                           "judge the narrowed set of dapath paths --through this cell");
+    correlate->add_option("--stage", correlate_options.stage,
+                          "a stage that must lie within 0.8 of its allowance: \"PATH INSTANCE INPUT EDGE OUTPUT EDGE\"");
 
     std::vector<CLI::App*> later;
     for (const char* name : {"wireloads"}) {

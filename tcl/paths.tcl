@@ -29,8 +29,9 @@ read_spef $spef
 # decks and column D.
 set_clock_transition $slew [all_clocks]
 
-set starts [all_registers -clock_pins]
-set ends   [all_registers -data_pins]
+set starts   [all_registers -clock_pins]
+set launches [all_registers -output_pins]
+set ends     [all_registers -data_pins]
 
 # ---------------------------------------------------------------------------
 # one line a point
@@ -50,7 +51,10 @@ proc point_line {point} {
 }
 
 # A path is its pins and edges. OpenSTA returns the same pins once for each
-# conditional arc, so paths are kept by that key.
+# conditional arc, so paths are kept by that key. Without an edge at the
+# launching Q, -unique_paths_to_endpoint keeps only the worse Q edge of each
+# pin list, so each kind is searched once with Q rising and once with Q
+# falling.
 set found [dict create]
 foreach kind $kinds {
     set cells [get_cells -quiet -filter "ref_name == $kind" *]
@@ -58,22 +62,24 @@ foreach kind $kinds {
         continue
     }
     set pins [get_pins -of_objects $cells -filter "direction == output"]
-    set paths [find_timing_paths -from $starts -through $pins -to $ends -path_delay max \
-                   -group_path_count $path_limit -endpoint_path_count $path_limit \
-                   -unique_paths_to_endpoint]
-    if {[llength $paths] >= $path_limit} {
-        error "paths.tcl: $path_limit paths through $kind, the count is cut off"
-    }
-    foreach path $paths {
-        set lines {}
-        set key {}
-        foreach point [get_property $path points] {
-            set line [point_line $point]
-            lappend lines $line
-            lappend key [lrange $line 1 4]
+    foreach launch {-rise_through -fall_through} {
+        set paths [find_timing_paths -from $starts $launch $launches -through $pins -to $ends -path_delay max \
+                       -group_path_count $path_limit -endpoint_path_count $path_limit \
+                       -unique_paths_to_endpoint]
+        if {[llength $paths] >= $path_limit} {
+            error "paths.tcl: $path_limit paths through $kind, the count is cut off"
         }
-        if {![dict exists $found $key]} {
-            dict set found $key [list [get_property $path slack] $lines]
+        foreach path $paths {
+            set lines {}
+            set key {}
+            foreach point [get_property $path points] {
+                set line [point_line $point]
+                lappend lines $line
+                lappend key [lrange $line 1 4]
+            }
+            if {![dict exists $found $key]} {
+                dict set found $key [list [get_property $path slack] $lines]
+            }
         }
     }
 }

@@ -22,6 +22,7 @@
 #include <filesystem>
 #include <fmt/format.h>
 #include <iostream>
+#include <optional>
 #include <regex>
 #include <sstream>
 
@@ -306,6 +307,73 @@ std::string finding_line(const std::string& corner, const StageResult& stage, do
 }
 
 // ---------------------------------------------------------------------------
+// named stage
+// ---------------------------------------------------------------------------
+
+NamedStage parse_named_stage(const std::string& text)
+{
+    std::istringstream stream(text);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    const bool digits = !words.empty() && !words[0].empty() &&
+                        std::all_of(words[0].begin(), words[0].end(), [](char c) { return c >= '0' && c <= '9'; });
+    auto is_edge = [](const std::string& word) { return word == "rise" || word == "fall"; };
+    if (words.size() != 6 || !digits || words[0].size() > 4 || !is_edge(words[3]) || !is_edge(words[5]))
+        throw Error(fmt::format("stage \"{}\" is not PATH INSTANCE INPUT EDGE OUTPUT EDGE", text));
+    NamedStage named;
+    named.path = std::stoi(words[0]);
+    named.instance = words[1];
+    named.input = words[2];
+    named.input_rise = words[3] == "rise";
+    named.output = words[4];
+    named.output_rise = words[5] == "rise";
+    return named;
+}
+
+StageVerdict judge_named_stage(const Comparison& comparison, const NamedStage& named, const std::string& corner)
+{
+    auto edge = [](bool rise) { return rise ? "rise" : "fall"; };
+    const std::string asked = fmt::format("path {} {} {} {} to {} {}", named.path, named.instance, named.input,
+                                          edge(named.input_rise), named.output, edge(named.output_rise));
+    bool judged = false;
+    for (const StageResult& stage : comparison.stages) {
+        if (stage.path != named.path)
+            continue;
+        judged = true;
+        if (stage.instance != named.instance || stage.input != named.input || stage.output != named.output ||
+            stage.input_rise != named.input_rise || stage.output_rise != named.output_rise)
+            continue;
+
+        const double share = std::fabs(stage.d_delay - stage.s_delay) / stage.allowance();
+        StageVerdict result;
+        std::string word, bound;
+        if (share <= kCleanMargin) {
+            result.verdict = Verdict::within;
+            word = "within";
+            bound = fmt::format("at most {:.1f}", kCleanMargin);
+        } else if (share >= kCaughtMargin) {
+            result.verdict = Verdict::caught;
+            word = "caught";
+            bound = fmt::format("at least {:.1f}", kCaughtMargin);
+        } else {
+            result.verdict = Verdict::undecided;
+            word = "undecided";
+            bound = fmt::format("between {:.1f} and {:.1f}", kCleanMargin, kCaughtMargin);
+        }
+        result.line = fmt::format("{}: {} path {} stage {} {} ({}) {}: S {:.2f} ps, D {:.2f} ps, {:+.1f}%, {:.2f} of "
+                                  "its allowance, {}",
+                                  word, corner, stage.path, stage.stage, stage.instance, stage.cell, stage.arc(),
+                                  stage.s_delay * 1e3, stage.d_delay * 1e3,
+                                  100 * (stage.d_delay - stage.s_delay) / stage.s_delay, share, bound);
+        return result;
+    }
+    if (!judged)
+        throw Error(fmt::format("{}: the named stage's path {} was not judged", corner, named.path));
+    throw Error(fmt::format("{}: no stage {}", corner, asked));
+}
+
+// ---------------------------------------------------------------------------
 // command
 // ---------------------------------------------------------------------------
 
@@ -386,6 +454,9 @@ std::vector<std::string> read_back(const std::map<int, std::vector<StageRow>>& s
 int run(const Options& options)
 {
     spice::require_tool("sta");
+    std::optional<NamedStage> named;
+    if (!options.stage.empty())
+        named = parse_named_stage(options.stage);
     const std::string run = run_name();
     std::vector<std::string> failures;
     std::string summary = fmt::format("dapath correlate: run {}\n{:<18} {:>5} {:>9} {:>14} {:>10}\n", run, "corner",
@@ -510,6 +581,14 @@ int run(const Options& options)
 
         summary += fmt::format("{:<18} {:>5} {:>9} {:>+14.2f} {:>10}  {}\n", corner, comparison.paths.size(), found,
                                100 * worst, misses.size(), judged);
+
+        // a fault's catch names its stage and never counts findings
+        if (named) {
+            StageVerdict verdict = judge_named_stage(comparison, *named, corner);
+            summary += verdict.line + "\n";
+            if (verdict.verdict != Verdict::within)
+                failures.push_back(verdict.line);
+        }
         failures.insert(failures.end(), comparison.failures.begin(), comparison.failures.end());
         failures.insert(failures.end(), misses.begin(), misses.end());
     }
@@ -517,9 +596,10 @@ int run(const Options& options)
     if (!failures.empty()) {
         for (const std::string& failure : failures)
             std::cerr << "dapath correlate: " << failure << "\n";
-        throw Error(fmt::format("{} failures: a whole path past {:.0f}% of its deck, an SDF read back past {:.1f} ps "
-                                "or a launching CLK to Q off its table",
-                                failures.size(), 100 * kPathShare, kSdfAgreement * 1e3));
+        throw Error(fmt::format("{} failures: a whole path past {:.0f}% of its deck, an SDF read back past {:.1f} ps, "
+                                "a launching CLK to Q off its table or a named stage not within {:.1f} of its "
+                                "allowance",
+                                failures.size(), 100 * kPathShare, kSdfAgreement * 1e3, kCleanMargin));
     }
     return 0;
 }

@@ -119,6 +119,35 @@ double worst_share(const std::vector<PathError>& paths);
 std::string finding_line(const std::string& corner, const StageResult& stage, double wire, double pins,
                          const std::string& input_model);
 
+// A fault's catch on one named stage, in shares of the stage's allowance
+constexpr double kCleanMargin  = 0.8;  // at most, without the fault
+constexpr double kCaughtMargin = 1.2;  // at least, with it
+
+// "PATH INSTANCE INPUT EDGE OUTPUT EDGE", for example "3 max_cap2 A fall X fall"
+struct NamedStage {
+    int path = 0;
+    std::string instance;
+    std::string input;
+    std::string output;
+    bool input_rise = true;
+    bool output_rise = true;
+};
+
+// A garbled name is an error quoting it.
+NamedStage parse_named_stage(const std::string& text);
+
+enum class Verdict { within, undecided, caught };
+
+struct StageVerdict {
+    Verdict verdict = Verdict::undecided;
+    std::string line;
+};
+
+// The named stage within kCleanMargin of its allowance, past kCaughtMargin,
+// or between them. A path that was not judged, or that holds no stage with
+// those pins and edges, is an error.
+StageVerdict judge_named_stage(const Comparison& comparison, const NamedStage& named, const std::string& corner);
+
 struct Options {
     Config config;
     std::vector<std::string> corners;
@@ -127,12 +156,14 @@ struct Options {
     std::string top = "path_design";
     std::string input_model = "lib/input_model.toml";
     std::string through;  // the narrowed set of `dapath paths --through`
+    std::string stage;    // a named stage to judge, for a fault's catch
 };
 
 // Column D at each corner on the path results of `dapath paths`. Writes
 // column_d/ beside them (paths.csv, stages.csv, findings.txt, summary.txt)
 // by rename once complete, and fails on a whole path past its bound or an
-// SDF that does not read back.
+// SDF that does not read back. A named stage that is not within
+// kCleanMargin of its allowance fails too.
 int run(const Options& options);
 
 }  // namespace dapath::correlate

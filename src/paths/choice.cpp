@@ -172,19 +172,31 @@ std::vector<TimedPath> flop_to_flop(const std::vector<TimedPath>& paths)
 // choice
 // ---------------------------------------------------------------------------
 
-std::vector<TimedPath> choose_paths(const std::vector<TimedPath>& paths, const std::vector<std::string>& cells)
+bool launched_rising(const TimedPath& path) { return path.stages.front().output_rise; }
+
+PathList choose_paths(const std::vector<TimedPath>& paths, const std::vector<std::string>& cells)
 {
-    std::map<std::string, int> needed, available;
-    for (const std::string& cell : cells)
-        needed[cell] = kPassesNeeded;
+    // cover items: a cell kind and the Q edge that launches the path
+    using Item = std::pair<std::string, bool>;
+    std::map<Item, int> available, needed;
     for (const TimedPath& path : paths)
         for (const std::string& kind : kinds_on(path))
-            ++available[kind];
+            ++available[{kind, launched_rising(path)}];
 
+    PathList choice;
     std::vector<std::string> short_cells;
-    for (const std::string& cell : cells)
-        if (available[cell] < kPassesNeeded)
-            short_cells.push_back(fmt::format("{} on {} of {} paths", cell, available[cell], kPassesNeeded));
+    for (const std::string& cell : cells) {
+        const int rising = available[{cell, true}], falling = available[{cell, false}];
+        if (rising + falling < kPassesNeeded) {
+            short_cells.push_back(fmt::format("{} on {} of {} paths", cell, rising + falling, kPassesNeeded));
+        } else if (rising > 0 && falling > 0) {
+            needed[{cell, true}] = kPassesNeeded / 2;
+            needed[{cell, false}] = kPassesNeeded - kPassesNeeded / 2;
+        } else {
+            needed[{cell, rising > 0}] = kPassesNeeded;
+            choice.left_out[cell] = rising > 0 ? "falling Q" : "rising Q";
+        }
+    }
     if (!short_cells.empty()) {
         std::string text;
         for (const std::string& item : short_cells)
@@ -192,8 +204,16 @@ std::vector<TimedPath> choose_paths(const std::vector<TimedPath>& paths, const s
         throw Error("the timed paths cannot pass every central cell twice: " + text);
     }
 
-    std::vector<TimedPath> chosen;
     std::vector<bool> taken(paths.size(), false);
+    auto gain_of = [&](const TimedPath& path) {
+        int gain = 0;
+        for (const std::string& kind : kinds_on(path)) {
+            auto item = needed.find({kind, launched_rising(path)});
+            if (item != needed.end() && item->second > 0)
+                ++gain;
+        }
+        return gain;
+    };
     auto still_needed = [&] {
         return std::any_of(needed.begin(), needed.end(), [](const auto& entry) { return entry.second > 0; });
     };
@@ -202,10 +222,7 @@ std::vector<TimedPath> choose_paths(const std::vector<TimedPath>& paths, const s
         for (size_t k = 0; k < paths.size(); ++k) {
             if (taken[k])
                 continue;
-            int gain = 0;
-            for (const std::string& kind : kinds_on(paths[k]))
-                if (needed.count(kind) && needed[kind] > 0)
-                    ++gain;
+            const int gain = gain_of(paths[k]);
             if (gain == 0)
                 continue;
             bool better = false;
@@ -223,15 +240,36 @@ std::vector<TimedPath> choose_paths(const std::vector<TimedPath>& paths, const s
         if (best < 0)
             throw Error("no timed path covers what is still needed");
         taken[best] = true;
-        for (const std::string& kind : kinds_on(paths[best]))
-            if (needed.count(kind) && needed[kind] > 0)
-                --needed[kind];
-        chosen.push_back(paths[best]);
+        for (const std::string& kind : kinds_on(paths[best])) {
+            auto item = needed.find({kind, launched_rising(paths[best])});
+            if (item != needed.end() && item->second > 0)
+                --item->second;
+        }
+        choice.paths.push_back(paths[best]);
     }
-    if (static_cast<int>(chosen.size()) > kPathLimit)
-        throw Error(fmt::format("{} paths are needed to pass every central cell twice, more than {}", chosen.size(),
-                                kPathLimit));
-    return chosen;
+    if (static_cast<int>(choice.paths.size()) > kPathLimit)
+        throw Error(fmt::format("{} paths are needed to pass every central cell twice with both Q edges, more than {}",
+                                choice.paths.size(), kPathLimit));
+    return choice;
+}
+
+std::string cover_csv(const PathList& choice, const std::vector<std::string>& cells, const std::string& run)
+{
+    std::string text = "# run " + run + "\n";
+    text += "cell,rising_q_paths,falling_q_paths,left_out\n";
+    for (const std::string& cell : cells) {
+        std::string rising, falling;
+        for (size_t p = 0; p < choice.paths.size(); ++p) {
+            if (!kinds_on(choice.paths[p]).count(cell))
+                continue;
+            std::string& list = launched_rising(choice.paths[p]) ? rising : falling;
+            list += (list.empty() ? "" : " ") + std::to_string(p);
+        }
+        auto left_out = choice.left_out.find(cell);
+        text += fmt::format("{},{},{},{}\n", cell, rising, falling,
+                            left_out == choice.left_out.end() ? "" : left_out->second);
+    }
+    return text;
 }
 
 std::string paths_csv(const std::vector<TimedPath>& chosen, const std::string& run)

@@ -57,12 +57,28 @@ std::vector<TimedPath> read_timed_paths(const std::string& path);
 // paths launched and captured by kFlop
 std::vector<TimedPath> flop_to_flop(const std::vector<TimedPath>& paths);
 
+// The list, and each central cell that no candidate path reaches with one
+// of the two Q edges, with the edge the logic leaves out
+struct PathList {
+    std::vector<TimedPath> paths;
+    std::map<std::string, std::string> left_out;  // cell -> "rising Q" or "falling Q"
+};
+
+// The Q edge that launches a path
+bool launched_rising(const TimedPath& path);
+
 // At most kPathLimit paths that together pass every central cell kind on
-// kPassesNeeded paths. Each step takes the path that covers the most of
-// what is still needed, then the later arrival, then the smaller key, so
-// the list does not depend on the order of the input. A cell that the
-// paths cannot cover is an error naming it with its count.
-std::vector<TimedPath> choose_paths(const std::vector<TimedPath>& paths, const std::vector<std::string>& cells);
+// kPassesNeeded paths, one launched by a rising Q and one by a falling Q
+// where the candidates hold both, two of the one edge where they do not.
+// Each step takes the path that covers the most of what is still needed,
+// then the later arrival, then the smaller key, so the list does not depend
+// on the order of the input. A cell that the paths cannot cover is an error
+// naming it with its count.
+PathList choose_paths(const std::vector<TimedPath>& paths, const std::vector<std::string>& cells);
+
+// cover.csv of the list: each central cell with the listed paths through it
+// launched by a rising and by a falling Q, and the edge the logic leaves out
+std::string cover_csv(const PathList& choice, const std::vector<std::string>& cells, const std::string& run);
 
 // paths.csv of the list, one row a stage, headed with the run name
 std::string paths_csv(const std::vector<TimedPath>& chosen, const std::string& run);

@@ -79,6 +79,7 @@ struct CornerWork {
     calibrate::Waveform waveform;
     std::vector<TimedPath> chosen;
     std::vector<std::string> refused;  // paths left out before the choice, with the reason
+    std::map<std::string, std::string> left_out;  // cell -> the Q edge no candidate path gives it
     std::vector<Job> jobs;
     std::vector<std::vector<double>> lengths;  // um of each stage's output net
 };
@@ -310,8 +311,11 @@ int run(const Options& options)
             else
                 work.refused.push_back(fmt::format("{}: {}", path.key(), reason));
         }
-        work.chosen = choose_paths(candidates, place::central_cells());
+        PathList choice = choose_paths(candidates, place::central_cells());
+        work.chosen = choice.paths;
+        work.left_out = choice.left_out;
         write_file(work.fresh + "/paths.csv", paths_csv(work.chosen, run));
+        write_file(work.fresh + "/cover.csv", cover_csv(choice, place::central_cells(), run));
 
         // the path nets as the decks model them, for OpenSTA
         std::vector<NetModel> models;
@@ -412,6 +416,9 @@ int run(const Options& options)
         }
         summary += fmt::format("{:<18} {:>5} {:>6} {:>10} {:>8.1f}  {}\n", work.corner, work.chosen.size(),
                                work.jobs.size(), transients, seconds, work.refused.size());
+        for (const auto& [cell, edge] : work.left_out)
+            summary += fmt::format("{:<18} no candidate path through {} is launched by a {}\n", work.corner, cell,
+                                   edge);
         if (!complete)
             continue;
         write_file(work.fresh + "/stages.csv", stages_csv(work, run));
