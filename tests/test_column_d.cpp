@@ -428,19 +428,19 @@ TEST(CorrelateCommand, NarrowedOrIncompleteSetIsJudgedOnlyWhenAskedFor)
     const std::string run_line = "# run 20261220T175320Z-9471a6e-dirty\n";
 
     // a narrowed set where the complete one belongs
-    write_file((complete / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 3\n");
+    write_file((complete / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 3\npairing confirmed\n");
     Outcome narrowed = run_correlate(root);
     EXPECT_EQ(narrowed.status, 2);
     EXPECT_TRUE(contains(narrowed.output, "are narrowed to sg13g2_a221oi_1, not all listed paths")) << narrowed.output;
 
     // decks for one path fewer than listed
-    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 4\ndecks 3\n");
+    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 4\ndecks 3\npairing confirmed\n");
     Outcome short_set = run_correlate(root);
     EXPECT_EQ(short_set.status, 2);
     EXPECT_TRUE(contains(short_set.output, "decks for 3 of 4 listed paths")) << short_set.output;
 
     // stages.csv with one path more than its selection says
-    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 2\ndecks 2\n");
+    write_file((complete / "selection.txt").string(), run_line + "through all\nlisted 2\ndecks 2\npairing confirmed\n");
     Outcome more = run_correlate(root);
     EXPECT_EQ(more.status, 2);
     EXPECT_TRUE(contains(more.output, "stages.csv holds 3 paths, selection.txt 2 decks")) << more.output;
@@ -450,7 +450,7 @@ TEST(CorrelateCommand, NarrowedOrIncompleteSetIsJudgedOnlyWhenAskedFor)
     fs::path own = root / "build" / "paths_through_sg13g2_a221oi_1" / "typ_1p20V_25C";
     fs::create_directories(own.parent_path());
     fs::rename(complete, own);
-    write_file((own / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 3\n");
+    write_file((own / "selection.txt").string(), run_line + "through sg13g2_a221oi_1\nlisted 10\ndecks 3\npairing confirmed\n");
     Outcome asked = run_correlate(root, "--through sg13g2_a221oi_1");
     EXPECT_EQ(asked.status, 0) << asked.output;
     EXPECT_TRUE(contains(asked.output, "3 of 10 listed paths, narrowed to those through sg13g2_a221oi_1"))
@@ -555,5 +555,107 @@ TEST(CorrelateCommand, ClockToQThatCannotSeeTheClockSlewFails)
     for (const char* part : {"typ_1p20V_25C path 0: sg13g2_dfrbp_1 CLK rise to Q rise: cell_rise moves by only",
                              "typ_1p20V_25C path 6: sg13g2_dfrbp_1 CLK rise to Q fall: cell_fall moves by only"})
         EXPECT_TRUE(contains(flat.output, part)) << part << "\n" << flat.output;
+    fs::remove_all(root);
+}
+
+// ---------------------------------------------------------------------------
+// a fault's named stage
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// d_delay_ns of one stage in column D's stages.csv
+double d_delay_of(const std::string& csv, int path, int stage)
+{
+    for (const std::string& line : result_lines(csv))
+        if (line.rfind(fmt::format("{},{},", path, stage), 0) == 0) {
+            std::vector<std::string> fields;
+            std::string field;
+            std::istringstream cells(line);
+            while (std::getline(cells, field, ','))
+                fields.push_back(field);
+            return std::stod(fields.at(12));
+        }
+    ADD_FAILURE() << "no stage " << path << "," << stage;
+    return 0;
+}
+
+}  // namespace
+
+// Path 6 stage 1, the a221oi_1, with its deck delay set so that column D
+// lies a given share of its allowance away, above and below
+TEST(CorrelateCommand, NamedStageIsJudgedAtBothMargins)
+{
+    fs::path root = correlate_root("named");
+    ASSERT_EQ(run_correlate(root).status, 0);
+    const double d = d_delay_of(column_d(root, "stages.csv"), 6, 1);
+    const auto stages = read_stages(kFixture + "stages.csv");
+    const auto& list = stages.at(6);
+    const std::string named = " --stage '6 _056_ B2 fall Y rise'";
+
+    // S delay for |D - S| = share * 10% of S, D late (+1) or early (-1)
+    auto set_share = [&](double share, int sign) {
+        const double s = d / (1 + sign * kStageShare * share);
+        const double shift = list[0].s_arrival + s - list[1].s_arrival;
+        set_arrival(root, 6, 1, list[1].s_arrival + shift);
+        set_arrival(root, 6, 2, list[2].s_arrival + shift);
+    };
+    const struct {
+        double share;
+        int sign;
+        int status;
+        const char* word;
+    } cases[] = {
+        {0.79, +1, 0, "within: "},    {0.79, -1, 0, "within: "},    {0.81, +1, 2, "undecided: "},
+        {1.19, -1, 2, "undecided: "}, {1.21, +1, 2, "caught: "},    {1.21, -1, 2, "caught: "},
+    };
+    for (const auto& item : cases) {
+        set_share(item.share, item.sign);
+        Outcome outcome = run_correlate(root, named);
+        EXPECT_EQ(outcome.status, item.status) << item.share << " " << item.sign << "\n" << outcome.output;
+        const std::string line =
+            std::string(item.word) + "typ_1p20V_25C path 6 stage 1 _056_ (sg13g2_a221oi_1) B2 fall to Y rise";
+        EXPECT_TRUE(contains(outcome.output, line)) << item.share << " " << item.sign << "\n" << outcome.output;
+        EXPECT_TRUE(contains(outcome.output, fmt::format("{:.2f} of its allowance", item.share))) << outcome.output;
+    }
+    fs::remove_all(root);
+}
+
+TEST(CorrelateCommand, NamedStageMissingOrGarbledFails)
+{
+    fs::path root = correlate_root("named_bad");
+    const std::pair<const char*, const char*> cases[] = {
+        {"6 _056_ B2 fall Y", "is not PATH INSTANCE INPUT EDGE OUTPUT EDGE"},
+        {"6 _056_ B2 down Y rise", "is not PATH INSTANCE INPUT EDGE OUTPUT EDGE"},
+        {"six _056_ B2 fall Y rise", "is not PATH INSTANCE INPUT EDGE OUTPUT EDGE"},
+        {"9 _056_ B2 fall Y rise", "the named stage's path 9 was not judged"},
+        {"6 _056_ B2 rise Y fall", "no stage path 6 _056_ B2 rise to Y fall"},
+        {"6 _057_ B2 fall Y rise", "no stage path 6 _057_ B2 fall to Y rise"},
+    };
+    for (const auto& [stage, expected] : cases) {
+        Outcome outcome = run_correlate(root, std::string(" --stage '") + stage + "'");
+        EXPECT_EQ(outcome.status, 2) << stage;
+        EXPECT_TRUE(contains(outcome.output, expected)) << stage << "\n" << outcome.output;
+        EXPECT_FALSE(contains(outcome.output, "within: ")) << outcome.output;
+    }
+    fs::remove_all(root);
+}
+
+// Paths that ran on an unconfirmed pairing are judged, marked, and fail.
+TEST(CorrelateCommand, UnconfirmedPairingIsJudgedMarkedAndFails)
+{
+    fs::path root = correlate_root("unconfirmed");
+    fs::path paths = root / "build" / "paths" / "typ_1p20V_25C";
+    std::string selection = read_file((paths / "selection.txt").string());
+    selection.replace(selection.find("pairing confirmed"), 17, "pairing unconfirmed");
+    write_file((paths / "selection.txt").string(), selection);
+
+    Outcome outcome = run_correlate(root, " --stage '6 _056_ B2 fall Y rise'");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_TRUE(contains(outcome.output, "typ_1p20V_25C: the paths ran on an unconfirmed pairing")) << outcome.output;
+    EXPECT_TRUE(contains(outcome.output, "within: typ_1p20V_25C path 6 stage 1")) << outcome.output;
+    EXPECT_TRUE(contains(column_d(root, "summary.txt"), "pairing unconfirmed\n"));
+    for (const char* file : {"stages.csv", "paths.csv", "findings.txt"})
+        EXPECT_EQ(column_d(root, file).rfind("# pairing unconfirmed\n", 0), 0u) << file;
     fs::remove_all(root);
 }

@@ -89,24 +89,26 @@ TEST(ResultFolder, CompleteAndNarrowedRunsApart)
 
 TEST(Selection, WrittenAndReadBack)
 {
-    EXPECT_EQ(selection_text({"r1", "", 10, 10}), "# run r1\nthrough all\nlisted 10\ndecks 10\n");
+    EXPECT_EQ(selection_text({"r1", "", 10, 10}), "# run r1\nthrough all\nlisted 10\ndecks 10\npairing confirmed\n");
     Selection all = selection_of(selection_text({"r1", "", 10, 10}));
     EXPECT_EQ(all.run, "r1");
     EXPECT_EQ(all.through, "");
     EXPECT_EQ(all.listed, 10);
     EXPECT_EQ(all.decks, 10);
+    EXPECT_TRUE(all.confirmed);
 
     Selection narrowed = selection_of("# run 20261220T151305Z-919f5af-dirty\nthrough sg13g2_xor2_1\n"
-                                      "listed 10\ndecks 2\n");
+                                      "listed 10\ndecks 2\npairing unconfirmed\n");
     EXPECT_EQ(narrowed.run, "20261220T151305Z-919f5af-dirty");
+    EXPECT_FALSE(narrowed.confirmed);
     EXPECT_EQ(narrowed.through, "sg13g2_xor2_1");
     EXPECT_EQ(narrowed.decks, 2);
 }
 
 TEST(Selection, DecksJustPastTheListedPathsFail)
 {
-    EXPECT_EQ(selection_of("# run r\nthrough all\nlisted 10\ndecks 10\n").decks, 10);
-    std::string message = refusal("# run r\nthrough all\nlisted 10\ndecks 11\n");
+    EXPECT_EQ(selection_of("# run r\nthrough all\nlisted 10\ndecks 10\npairing confirmed\n").decks, 10);
+    std::string message = refusal("# run r\nthrough all\nlisted 10\ndecks 11\npairing confirmed\n");
     EXPECT_TRUE(contains(message, "selection.txt:4: 11 decks of 10 listed paths")) << message;
 }
 
@@ -130,6 +132,9 @@ TEST(Selection, MissingOrGarbledFails)
         {"# run r\nthrough all\nlisted 1e1\ndecks 1\n", "selection.txt:3: listed \"1e1\" is not a whole number"},
         {"# run r\nthrough all\nlisted 99999999999\ndecks 1\n", "selection.txt:3: listed \"99999999999\""},
         {"# run r\nthrough all\nlisted 1\n", "selection.txt: no decks line"},
+        {"# run r\nthrough all\nlisted 1\ndecks 1\n", "selection.txt: no pairing line"},
+        {"# run r\nthrough all\nlisted 1\ndecks 1\npairing maybe\n",
+         "selection.txt:5: pairing \"maybe\" is neither confirmed nor unconfirmed"},
         {"# run r\nlisted 1\ndecks 1\n", "selection.txt: no through line"},
     };
     for (const auto& [text, expected] : cases) {
@@ -194,5 +199,22 @@ TEST(PathsCommand, NarrowedRunKeepsTheCompleteResults)
     EXPECT_LT(held.decks, held.listed);
     for (const std::string& id : decks)
         EXPECT_TRUE(contains(cells_of_path((through / "stages.csv").string(), id), ",sg13g2_xor2_1,")) << id;
+    EXPECT_TRUE(held.confirmed);
+
+    // an unconfirmed pairing still runs, marks every result and exits 2
+    const fs::path pairing = folder / "build" / "corners" / "pairing.csv";
+    std::string text = read_file(pairing.string());
+    const size_t at = text.find(",confirmed,");
+    ASSERT_NE(at, std::string::npos);
+    text.replace(at, 11, ",unconfirmed,");
+    write_file(pairing.string(), text);
+    Outcome unconfirmed = dapath("paths" + corner + sdc + " -j 2 --through sg13g2_xor2_1");
+    EXPECT_EQ(unconfirmed.status, 2) << unconfirmed.output;
+    EXPECT_TRUE(contains(unconfirmed.output, "pairing unconfirmed: every result of this corner carries the mark"))
+        << unconfirmed.output;
+    EXPECT_FALSE(read_selection((through / "selection.txt").string()).confirmed);
+    for (const char* file : {"stages.csv", "sides.csv"})
+        EXPECT_EQ(read_file((through / file).string()).rfind("# pairing unconfirmed\n", 0), 0u) << file;
+    EXPECT_TRUE(contains(read_file((through / "summary.txt").string()), "pairing unconfirmed\n"));
     fs::remove_all(folder);
 }

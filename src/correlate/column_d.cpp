@@ -458,7 +458,7 @@ int run(const Options& options)
     if (!options.stage.empty())
         named = parse_named_stage(options.stage);
     const std::string run = run_name();
-    std::vector<std::string> failures;
+    std::vector<std::string> failures, unconfirmed;
     std::string summary = fmt::format("dapath correlate: run {}\n{:<18} {:>5} {:>9} {:>14} {:>10}\n", run, "corner",
                                       "paths", "findings", "worst path %", "SDF misses");
     for (const std::string& corner : options.corners) {
@@ -480,6 +480,8 @@ int run(const Options& options)
         if (options.through.empty() && selection.decks != selection.listed)
             throw Error(fmt::format("{}: run {} has decks for {} of {} listed paths, not a complete set", folder,
                                     selection.run, selection.decks, selection.listed));
+        if (!selection.confirmed)
+            unconfirmed.push_back(corner);
         auto stages = read_stages(folder + "/stages.csv");
         if (static_cast<int>(stages.size()) != selection.decks)
             throw Error(fmt::format("{}: stages.csv holds {} paths, selection.txt {} decks", folder, stages.size(),
@@ -558,7 +560,9 @@ int run(const Options& options)
             csv += fmt::format("{},{:.6f},{:.6f},{:+.2f}\n", error.path, error.s_arrival, error.d_arrival,
                                100 * error.share);
         const double worst = worst_share(comparison.paths);
-        std::string findings = "# run " + run + "\n";
+        const std::string mark = selection.confirmed ? "" : std::string("# ") + characterise::kUnconfirmed + "\n";
+        csv = mark + csv;
+        std::string findings = mark + "# run " + run + "\n";
         size_t found = 0;
         for (size_t k = 0; k < comparison.stages.size(); ++k)
             if (comparison.stages[k].finding) {
@@ -569,18 +573,20 @@ int run(const Options& options)
         for (const std::string& miss : misses)
             misses_text += miss + "\n";
         write_file(out + "/paths.csv", csv);
-        write_file(out + "/stages.csv", stages_csv(comparison, loads, run));
+        write_file(out + "/stages.csv", mark + stages_csv(comparison, loads, run));
         write_file(out + "/findings.txt", findings);
         write_file(out + "/sdf_misses.txt", misses_text);
         write_file(out + "/summary.txt",
                    fmt::format("# run {}\njudged {}\npaths_run {}\npaths {}\nstages {}\nfindings {}\n"
-                               "worst_path_percent {:+.2f}\nsdf_misses {}\ninput_model {}\nliberty {}\n",
+                               "worst_path_percent {:+.2f}\nsdf_misses {}\ninput_model {}\nliberty {}\npairing {}\n",
                                run, judged, selection.run, comparison.paths.size(), comparison.stages.size(), found,
-                               100 * worst, misses.size(), model, liberty_path));
+                               100 * worst, misses.size(), model, liberty_path,
+                               selection.confirmed ? "confirmed" : "unconfirmed"));
         swap_in(out, folder + "/column_d");
 
-        summary += fmt::format("{:<18} {:>5} {:>9} {:>+14.2f} {:>10}  {}\n", corner, comparison.paths.size(), found,
-                               100 * worst, misses.size(), judged);
+        summary += fmt::format("{:<18} {:>5} {:>9} {:>+14.2f} {:>10}  {}{}\n", corner, comparison.paths.size(), found,
+                               100 * worst, misses.size(), judged,
+                               selection.confirmed ? "" : std::string(", ") + characterise::kUnconfirmed);
 
         // a fault's catch names its stage and never counts findings
         if (named) {
@@ -593,12 +599,16 @@ int run(const Options& options)
         failures.insert(failures.end(), misses.begin(), misses.end());
     }
     std::cerr << summary;
+    for (const std::string& corner : unconfirmed)
+        failures.push_back(fmt::format("{}: the paths ran on an unconfirmed pairing, so every figure of the corner "
+                                       "carries the mark \"{}\"",
+                                       corner, characterise::kUnconfirmed));
     if (!failures.empty()) {
         for (const std::string& failure : failures)
             std::cerr << "dapath correlate: " << failure << "\n";
         throw Error(fmt::format("{} failures: a whole path past {:.0f}% of its deck, an SDF read back past {:.1f} ps, "
-                                "a launching CLK to Q off its table or a named stage not within {:.1f} of its "
-                                "allowance",
+                                "a launching CLK to Q off its table, a named stage not within {:.1f} of its "
+                                "allowance or an unconfirmed pairing",
                                 failures.size(), 100 * kPathShare, kSdfAgreement * 1e3, kCleanMargin));
     }
     return 0;

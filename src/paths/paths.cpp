@@ -80,6 +80,7 @@ struct CornerWork {
     std::vector<TimedPath> chosen;
     std::vector<std::string> refused;  // paths left out before the choice, with the reason
     std::map<std::string, std::string> left_out;  // cell -> the Q edge no candidate path gives it
+    bool confirmed = true;
     std::vector<Job> jobs;
     std::vector<std::vector<double>> lengths;  // um of each stage's output net
 };
@@ -152,8 +153,9 @@ std::string result_folder(const Config& config, const std::string& through, cons
 
 std::string selection_text(const Selection& selection)
 {
-    return fmt::format("# run {}\nthrough {}\nlisted {}\ndecks {}\n", selection.run,
-                       selection.through.empty() ? "all" : selection.through, selection.listed, selection.decks);
+    return fmt::format("# run {}\nthrough {}\nlisted {}\ndecks {}\npairing {}\n", selection.run,
+                       selection.through.empty() ? "all" : selection.through, selection.listed, selection.decks,
+                       selection.confirmed ? "confirmed" : "unconfirmed");
 }
 
 namespace {
@@ -205,7 +207,7 @@ Selection read_selection(const std::string& path)
         const std::string value = blank == std::string::npos ? "" : line.substr(blank + 1);
         if (!is_word(key) || !is_word(value))
             throw Error(fmt::format("{}: \"{}\" is not KEY VALUE", at, line));
-        if (key != "through" && key != "listed" && key != "decks")
+        if (key != "through" && key != "listed" && key != "decks" && key != "pairing")
             throw Error(fmt::format("{}: unknown key {}", at, key));
         if (auto first = seen.find(key); first != seen.end())
             throw Error(fmt::format("{}: {} given again, first at line {}", at, key, first->second));
@@ -213,6 +215,10 @@ Selection read_selection(const std::string& path)
 
         if (key == "through")
             selection.through = value == "all" ? "" : value;
+        else if (key == "pairing" && (value == "confirmed" || value == "unconfirmed"))
+            selection.confirmed = value == "confirmed";
+        else if (key == "pairing")
+            throw Error(fmt::format("{}: pairing \"{}\" is neither confirmed nor unconfirmed", at, value));
         else if (key == "listed")
             selection.listed = whole_number(value, at, key);
         else
@@ -220,7 +226,7 @@ Selection read_selection(const std::string& path)
     }
     if (number == 0)
         throw Error(path + ": empty, no selection of paths");
-    for (const char* key : {"through", "listed", "decks"})
+    for (const char* key : {"through", "listed", "decks", "pairing"})
         if (!seen.count(key))
             throw Error(fmt::format("{}: no {} line", path, key));
     if (selection.decks > selection.listed)
@@ -265,9 +271,12 @@ int run(const Options& options)
         const std::string placed = options.config.build_dir + "/place/" + corner;
         const std::string liberty_path = options.library + "/" + corner + "/dapath_sg13g2_" + corner + ".lib";
 
+        // An unconfirmed corner still runs, so that the pairing's effect can be
+        // seen, and every result of it carries the mark.
         auto paired = pairing.find(corner);
-        if (paired == pairing.end() || !paired->second.confirmed)
-            throw Error(corner + ": no confirmed pairing in build/corners/pairing.csv (run dapath corners)");
+        if (paired == pairing.end())
+            throw Error(corner + ": no pairing in build/corners/pairing.csv (run dapath corners)");
+        work.confirmed = paired->second.confirmed;
         auto section = sections.find(paired->second.section);
         if (section == sections.end())
             throw Error(kit::corner_models() + ": no section " + paired->second.section);
@@ -416,23 +425,29 @@ int run(const Options& options)
         }
         summary += fmt::format("{:<18} {:>5} {:>6} {:>10} {:>8.1f}  {}\n", work.corner, work.chosen.size(),
                                work.jobs.size(), transients, seconds, work.refused.size());
+        if (!work.confirmed)
+            summary += fmt::format("{:<18} {}: every result of this corner carries the mark\n", work.corner,
+                                   characterise::kUnconfirmed);
         for (const auto& [cell, edge] : work.left_out)
             summary += fmt::format("{:<18} no candidate path through {} is launched by a {}\n", work.corner, cell,
                                    edge);
         if (!complete)
             continue;
-        write_file(work.fresh + "/stages.csv", stages_csv(work, run));
-        write_file(work.fresh + "/sides.csv", sides_csv(work, run));
+        const std::string mark = work.confirmed ? "" : std::string("# ") + characterise::kUnconfirmed + "\n";
+        write_file(work.fresh + "/stages.csv", mark + stages_csv(work, run));
+        write_file(work.fresh + "/sides.csv", mark + sides_csv(work, run));
         write_file(work.fresh + "/summary.txt",
-                   fmt::format("# run {}\npaths {}\ndecks {}\ntransients {}\ncore_seconds {:.1f}\nrefused {}\n", run,
-                               work.chosen.size(), work.jobs.size(), transients, seconds, work.refused.size()));
+                   fmt::format("# run {}\npaths {}\ndecks {}\ntransients {}\ncore_seconds {:.1f}\nrefused {}\n"
+                               "pairing {}\n",
+                               run, work.chosen.size(), work.jobs.size(), transients, seconds, work.refused.size(),
+                               work.confirmed ? "confirmed" : "unconfirmed"));
         std::string refused = "# run " + run + "\n";
         for (const std::string& line : work.refused)
             refused += line + "\n";
         write_file(work.fresh + "/refused.txt", refused);
         write_file(work.fresh + "/selection.txt",
                    selection_text({run, options.through, static_cast<int>(work.chosen.size()),
-                                   static_cast<int>(work.jobs.size())}));
+                                   static_cast<int>(work.jobs.size()), work.confirmed}));
         swap_in(work.fresh, result_folder(options.config, options.through, work.corner));
     }
     if (!works.empty())
@@ -445,6 +460,12 @@ int run(const Options& options)
             std::cerr << "dapath paths: " << failure << "\n";
         throw Error(fmt::format("{} path decks failed", failures.size()));
     }
+    for (const CornerWork& work : works)
+        if (!work.confirmed) {
+            std::cerr << "dapath paths: the pairing of a corner is unconfirmed; its results carry the mark \""
+                      << characterise::kUnconfirmed << "\", and the command exits 2\n";
+            return 2;
+        }
     return 0;
 }
 

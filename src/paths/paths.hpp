@@ -35,6 +35,7 @@ struct Selection {
     std::string through;  // empty for every listed path
     int listed = 0;       // paths in paths.csv
     int decks = 0;        // paths with a deck in stages.csv
+    bool confirmed = true;  // pairing of the corner's device section
 };
 
 std::string selection_text(const Selection& selection);
