@@ -201,7 +201,8 @@ TEST(PathsCommand, NarrowedRunKeepsTheCompleteResults)
         EXPECT_TRUE(contains(cells_of_path((through / "stages.csv").string(), id), ",sg13g2_xor2_1,")) << id;
     EXPECT_TRUE(held.confirmed);
 
-    // an unconfirmed pairing still runs, marks every result and exits 2
+    // an unconfirmed pairing still runs, marks every result and exits 1, as
+    // dapath corners does
     const fs::path pairing = folder / "build" / "corners" / "pairing.csv";
     std::string text = read_file(pairing.string());
     const size_t at = text.find(",confirmed,");
@@ -209,7 +210,7 @@ TEST(PathsCommand, NarrowedRunKeepsTheCompleteResults)
     text.replace(at, 11, ",unconfirmed,");
     write_file(pairing.string(), text);
     Outcome unconfirmed = dapath("paths" + corner + sdc + " -j 2 --through sg13g2_xor2_1");
-    EXPECT_EQ(unconfirmed.status, 2) << unconfirmed.output;
+    EXPECT_EQ(unconfirmed.status, 1) << unconfirmed.output;
     EXPECT_TRUE(contains(unconfirmed.output, "pairing unconfirmed: every result of this corner carries the mark"))
         << unconfirmed.output;
     EXPECT_FALSE(read_selection((through / "selection.txt").string()).confirmed);

@@ -463,8 +463,8 @@ int run(const Options& options)
     for (const CornerWork& work : works)
         if (!work.confirmed) {
             std::cerr << "dapath paths: the pairing of a corner is unconfirmed; its results carry the mark \""
-                      << characterise::kUnconfirmed << "\", and the command exits 2\n";
-            return 2;
+                      << characterise::kUnconfirmed << "\", and the command exits 1\n";
+            return 1;
         }
     return 0;
 }

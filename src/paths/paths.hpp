@@ -53,7 +53,9 @@ Selection read_selection(const std::string& path);
 // paths, sensitises every stage and runs one deck a path. Results go to
 // result_folder(), swapped in whole. A --through cell that the corner's
 // Liberty does not hold is refused before any deck runs. Any refused stage
-// or failed path fails the command after every deck has run.
+// or failed path fails the command after every deck has run. A corner of
+// unconfirmed pairing runs, its results carry the mark, and the command
+// returns 1.
 int run(const Options& options);
 
 }  // namespace dapath::paths
