@@ -455,7 +455,31 @@ test.
        capacitance that ``report_dcalc`` prints.
      - ``ClockSlew.*``; every launching CLK to Q in run ``20261220T202048Z-c94dc4e``.
 
+   * - C2
+     - sg13g2_buf_8 lay only on stages whose output rises, so the pull-down
+       fault had no falling buf_8 stage to move, and the one buf_8 stage
+       sat at -9.95% against a 10% tolerance, where noise decides a catch.
+     - The path choice takes each central cell on a path launched by a
+       rising Q and on one launched by a falling Q, and names a cell that
+       no kept path reaches with one edge. A fault's named stage must lie
+       within 0.8 of its allowance in the clean copy and past 1.2 in the
+       patched one, and between the two the catch is undecided and fails.
+     - ``PathChoice.BothQEdgesAreTakenWhereTheCandidatesHoldThem``,
+       ``PathChoice.CellReachedByOneQEdgeTakesTwoPathsAndIsListed``,
+       ``PathChoice.PlacedDesignPassesEveryCentralCellWithBothQEdgesInTwelve``,
+       ``CorrelateCommand.NamedStageIsJudgedAtBothMargins``; the faults
+       ``buf8_pulldown``, ``spef_unit`` and ``pairing_stages``.
+   * - C4
+     - inv_1 is not a central cell, so a greedy cover never picks the
+       fanout-of-4 path, and a catch that counts any finding would pass on
+       a clean copy that holds that stage.
+     - Every stage-level catch names its stage (path, instance, pins and
+       edges) through ``correlate --stage`` and never counts findings. The
+       fanout-of-4 stage and the deep path as required cover items wait
+       for the grown path design.
+     - ``CorrelateCommand.NamedStageIsJudgedAtBothMargins``,
+       ``CorrelateCommand.NamedStageMissingOrGarbledFails``; the cover
+       items stand on ``signoff/pending`` as ``plan:paths:weak_stages``.
+
 The other findings of that review stand on ``signoff/pending``: C1 as
-``plan:faults:ccache``, C2 and C4 as ``plan:paths:both_q_edges``,
-``plan:paths:weak_stages`` and the fault rows, and C5 and C6 as
-``plan:command:wireloads``.
+``plan:faults:ccache``, and C5 and C6 as ``plan:command:wireloads``.

@@ -55,7 +55,7 @@ def read_summary(path):
                 if line.startswith("#") or not line.strip():
                     continue
                 key, value = line.split()
-                values[key] = float(value)
+                values[key] = value if key == "pairing" else float(value)
     except (OSError, ValueError) as error:
         fail(f"{path}: {error}")
     for key in ("paths", "decks", "transients", "core_seconds"):

@@ -110,7 +110,7 @@ The placement SPEF lumps half of every wire at each of its ends, so each wire's 
 
 ### 1.8 Path decks
 
-`dapath paths` works on each corner's placement from `dapath place`. OpenSTA reads the placed netlist, the corner's Liberty and the placement SPEF, and `tcl/paths.tcl` lists every register-to-register path through the six central combinational cells point by point, with pin, edge, arrival and slew. A path is kept when sg13g2_dfrbp_1 launches and captures it and none of its nets reaches a side input of a cell on the same path. From these, at most 12 paths are listed so that each central cell lies on two of them. Each step takes the path that covers most of what is still needed, then the later arrival, then the smaller pin list, so the list does not depend on the order OpenSTA gives.
+`dapath paths` works on each corner's placement from `dapath place`. OpenSTA reads the placed netlist, the corner's Liberty and the placement SPEF, and `tcl/paths.tcl` lists every register-to-register path through the six central combinational cells point by point, with pin, edge, arrival and slew. Each cell is searched once with the launching Q rising and once with it falling, because `-unique_paths_to_endpoint` keeps only the worse Q edge of each pin list. A path is kept when sg13g2_dfrbp_1 launches and captures it and none of its nets reaches a side input of a cell on the same path. From these, at most 12 paths are listed so that each central cell lies on two of them, one launched by a rising Q and one by a falling Q. A cell that no kept path reaches with one of the two edges takes two paths of the other, and the command's summary and `cover.csv` name the edge that the logic leaves out. Each step takes the path that covers most of what is still needed (a cell with its Q edge), then the later arrival, then the smaller pin list, so the list does not depend on the order OpenSTA gives. In run `20261220T225953Z-89e423f-dirty` ten paths cover both edges of every central cell at every corner, and sg13g2_buf_8 drives a falling output on paths 1 and 5.
 
 Every stage after the launching flop is sensitised from the corner's Liberty (`src/paths/sensitise.cpp`). When exactly one arc of the pin pair with the path's edges has a `when` that fixes every side input, its levels are taken. Otherwise the slowest sensitising state at the stage's own slew and load is taken, by the `cell_rise` or `cell_fall` table of the arc whose `when` names the state, or of the arc without `when`. States that the Liberty cannot tell apart are taken in ascending binary order of the side pins, and the reason says so. Each choice is checked by evaluating the cell's function before and after the input edge, and a stage whose output would not switch the way the path says is refused by name, which fails the command.
 
@@ -142,8 +142,11 @@ Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with
 | `through all` or `through CELL` | every listed path, or those through CELL |
 | `listed N` | paths in `paths.csv` |
 | `decks N` | paths with a deck in `stages.csv` |
+| `pairing confirmed` or `pairing unconfirmed` | the pairing of the corner in `build/corners/pairing.csv` |
 
-`read_selection` (`src/paths/paths.hpp`) refuses a missing file, a garbled line, an unknown or repeated key, a count that is not a whole number and more decks than listed paths, naming the file and line. A narrowed run of the two sg13g2_xor2_1 decks at typ_1p20V_25C takes about 20 core-seconds, 10 s on 2 workers (test `PathsCommand.NarrowedRunKeepsTheCompleteResults`).
+`read_selection` (`src/paths/paths.hpp`) refuses a missing file, a garbled line, an unknown, repeated or missing key, a count that is not a whole number and more decks than listed paths, naming the file and line.
+
+At a corner that `dapath corners` left unconfirmed, `dapath paths` still runs its decks with the paired section, so that the effect of the pairing can be seen. `stages.csv` and `sides.csv` then begin with `# pairing unconfirmed`, `selection.txt` and `summary.txt` say `pairing unconfirmed`, and the command exits 1, as `dapath corners` does. A narrowed run of the two sg13g2_xor2_1 decks at typ_1p20V_25C takes about 20 core-seconds, 10 s on 2 workers (test `PathsCommand.NarrowedRunKeepsTheCompleteResults`).
 
 `reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
 
@@ -173,11 +176,27 @@ A stage whose delay (output arrival less the one before) differs from the deck's
 | `summary.txt` | run, judged set, counts, worst path, input model and Liberty |
 | `path_ID.sdf`, `dcalc_ID.txt` | each path's SDF and its launching CLK to Q from `report_dcalc` |
 
+A planted fault's catch names one stage with `--stage "PATH INSTANCE INPUT EDGE OUTPUT EDGE"` and never counts findings, because the clean run has findings of its own. Within 0.8 of its allowance the command prints `within:` and goes on. Past 1.2 it prints `caught:` and fails, and between the two it prints `undecided:` and fails, so that a few tenths of a picosecond cannot decide a catch. A path that was not judged, or that holds no stage with those pins and edges, is an error. Results that `dapath paths` marked as run on an unconfirmed pairing are judged, their files carry the same mark, and the command fails.
+
 `reports/column_d.md`, made by `scripts/column_d_report.py`, gives every path and stage of a run at the six corners. CI runs the command at all six corners after `dapath paths`, and so does `dapath run`.
 
 The sg13g2_xor2_1 stages once read back 15 to 55 ps late. OpenSTA writes a pin pair's IOPATHs in the reverse of the Liberty order, and reads an IOPATH without COND onto every arc of the pair, conditional ones included. The kit's arc order (`!B`, the arc without `when`, `B`) therefore put the bare arc's delay on the `B` arc. The writer now puts each pin pair's arc without `when` after its conditional arcs, so the bare IOPATH comes first in the SDF and every COND after it restores its own arc. The one-instance case of `tests/cases/sdf/` reads every xor2_1 arc back within 0.1 ps in the new order, and keeps the old order as a test that shows OpenSTA's reading (`SdfReadBack.*`).
 
 In run `20261220T202048Z-c94dc4e`, on the library of record of run `20261220T182709Z-cb28f4e` and the path decks of run `20261220T201933Z-c94dc4e`, every listed path at every corner arrives within 3.72% of its deck (path 7 at typ_1p20V_25C), every SDF reads back within 0.1 ps, and every launching CLK to Q passes the clock-slew check. One stage is past its allowance: sg13g2_a221oi_1 `_056_` A2 fall to Y rise on path 7 at typ_1p20V_25C, 141.50 ps in column D against 157.34 ps in its deck (-10.1%, 1.01 of its allowance). The same stage lies at -9.84% at slow_1p35V_125C and -8.76% at typ_1p50V_25C. With the fixed 1.5 ns gap of the earlier decks it was 11.3 ps faster in its deck (run `20261220T174631Z-9471a6e`), because the two stack nodes under the A1 and A2 pull-ups, left floating by the first edge, had not leaked to their DC level by the launch. The characterisation decks measure the falling input edge shortly after the rising one in the same transient, and whether the tables therefore carry that history was not measured here. The whole command took 8 to 12 s for the six corners in these runs, one OpenSTA session a corner and one a path for the read-back.
+
+### 1.10 Planted faults
+
+Each fault of `signoff/dapath.toml` is a patch under `tests/faults/` that signoff applies to a fresh copy of the project. Its command builds that copy with `scripts/fault_build`, runs what the catch needs at one corner, and must exit 0 on the clean copy and fail on the patched one with the text given as `says`. The stage-level faults run `dapath paths --through sg13g2_nand2_1`, whose two decks are the paths through the nand2 stage `_054_`, and name one stage of them, chosen from the clean column D. The shares below are of the stage's allowance, from the fault runs of section 3.
+
+| fault | part | corner | named stage | clean | patched |
+|---|---|---|---|---:|---:|
+| `pairing_slow_fast` | pairing | slow_1p08V_125C | none; `dapath corners` leaves the corner unconfirmed | | |
+| `pairing_stages` | pairing, seen in the decks | slow_1p08V_125C | path 4 stage 0, `_113_` CLK rise to Q rise | 0.34 | 5.86 |
+| `buf8_pulldown` | path deck netlist | slow_1p08V_125C | path 5 stage 2, `_054_` A fall to Y rise, driven by the falling buf_8 `max_cap2` | 0.69 | 1.48 |
+| `spef_unit` | SPEF writer | typ_1p20V_25C | path 4 stage 2, `_054_` A rise to Y fall, on 14.0 um of wire | 0.58 | 2.18 |
+| `xor2_sense` | sensitiser | typ_1p20V_25C | the xor2_1 stage, refused by `dapath paths` | | |
+
+The doubled pull-down of `buf8_pulldown` moves the falling buf_8 stage itself only from 0.38 to 0.92 of its allowance, because the longer device also loads the buffer's inner node, and the rising buf_8 stage, slowed through that node, sits at 0.94 of its allowance in the clean run. The stage that the buffer drives takes its slower edge past 1.2. The nets longer than 14 um on the listed paths (the launching Q nets and the buf_8 outputs, 34 to 72 um) belong to stages that are past 0.8 of their allowance in the clean run, or that `spef_unit` moves less than 1.2, so `spef_unit` names the nand2 stage.
 
 ## 2 Use
 
