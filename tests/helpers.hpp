@@ -5,6 +5,7 @@
 
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/folders.hpp"
 
 #include <cstdlib>
 #include <filesystem>
@@ -14,6 +15,12 @@
 #include <vector>
 
 namespace dapath::test_helpers {
+
+// tests/ of the project root found at run time
+inline std::string test_folder() { return project_root() + "/tests"; }
+
+// dapath built beside the test binary
+inline std::string dapath_binary() { return executable_folder() + "/dapath"; }
 
 // Message of the Error that `action` throws, or "no error".
 inline std::string error_of(const std::function<void()>& action)

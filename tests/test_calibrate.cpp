@@ -22,7 +22,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kTests = DAPATH_TEST_DIR;
+const std::string kTests = test_folder();
 
 struct Calibration {
     int status = -1;

@@ -37,7 +37,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kChains = std::string(DAPATH_TEST_DIR) + "/cases/calibration";
+const std::string kChains = test_helpers::test_folder() + "/cases/calibration";
 
 constexpr double kPico  = 1e-12;
 constexpr double kFemto = 1e-15;
@@ -632,7 +632,7 @@ TEST(EquivalentCapacitance, InverterPinAtTypicalAgainstASecondRun)
     auto sections = spice::read_model_sections(kit::corner_models());
     ChainCorner corner = chain_corner("typ_1p20V_25C", sections.at("mos_tt"), chains);
     const std::string pin = "sg13g2_inv_1/A";
-    const std::string liberty = record_liberty(std::string(DAPATH_SOURCE_DIR) + "/lib", corner.setup.name);
+    const std::string liberty = record_liberty(project_root() + "/lib", corner.setup.name);
     PinCaps record = read_pin_caps(liberty, corner.setup.conditions, {pin});
     std::string dir = run_folder("inverter");
 

@@ -33,7 +33,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/calibration";
+const std::string kCases = test_helpers::test_folder() + "/cases/calibration";
 
 std::string faulty(const std::string& name) { return kCases + "/faulty/" + name + ".toml"; }
 std::string lef_case(const std::string& name) { return kCases + "/lef/" + name + ".lef"; }

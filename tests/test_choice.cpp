@@ -22,7 +22,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/paths/";
+const std::string kCases = test_helpers::test_folder() + "/cases/paths/";
 
 std::string written(const std::string& name, const std::string& text)
 {

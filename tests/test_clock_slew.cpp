@@ -28,7 +28,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kTests   = std::string(DAPATH_TEST_DIR);
+const std::string kTests   = test_helpers::test_folder();
 const std::string kRecord  = kTests + "/../lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib";
 const std::string kReport  = kTests + "/cases/clock/dcalc_typ.txt";
 const std::string kFlop    = "sg13g2_dfrbp_1";

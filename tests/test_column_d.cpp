@@ -23,7 +23,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/paths/";
+const std::string kCases = test_helpers::test_folder() + "/cases/paths/";
 
 // OpenSTA's points of every path, each arrival the deck's times `scale`
 std::map<int, std::vector<Point>> points_like(const std::map<int, std::vector<StageRow>>& stages, double scale)
@@ -230,8 +230,8 @@ TEST(ColumnD, MissingInputSlewColumnFails)
 
 namespace {
 
-const std::string kSource = std::string(DAPATH_TEST_DIR) + "/..";
-const std::string kFixture = std::string(DAPATH_TEST_DIR) + "/cases/column_d/";
+const std::string kSource = project_root();
+const std::string kFixture = test_helpers::test_folder() + "/cases/column_d/";
 
 // A project root of its own: the committed library, design and
 // configuration, and paths 0, 2 and 6 of a typ_1p20V_25C run under build/
@@ -244,7 +244,7 @@ fs::path correlate_root(const std::string& name)
     fs::path paths = root / "build" / "paths" / "typ_1p20V_25C";
     fs::create_directories(placed);
     fs::create_directories(paths);
-    fs::copy(std::string(DAPATH_TEST_DIR) + "/cases/place/placed_typ.v", placed / "placed.v");
+    fs::copy(test_helpers::test_folder() + "/cases/place/placed_typ.v", placed / "placed.v");
     for (const char* file : {"stages.csv", "sides.csv", "paths.spef", "selection.txt"})
         fs::copy(kFixture + file, paths / file);
     return root;
@@ -252,7 +252,7 @@ fs::path correlate_root(const std::string& name)
 
 Outcome run_correlate(const fs::path& root, const std::string& arguments = "")
 {
-    return run_in(root, "timeout 120 '" + std::string(DAPATH_BINARY) + "' correlate --corners typ_1p20V_25C " +
+    return run_in(root, "timeout 120 '" + test_helpers::dapath_binary() + "' correlate --corners typ_1p20V_25C " +
                             arguments);
 }
 
@@ -475,7 +475,7 @@ TEST(CorrelateCommand, PathWhoseSdfReadsBackOffFails)
     // stage back from its own SDF at the bare arc's delay.
     fs::path root = correlate_root("sdf");
     const std::string library = read_file(kSource + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib");
-    const std::string old_order = read_file(std::string(DAPATH_TEST_DIR) + "/cases/sdf/xor_record_order.lib");
+    const std::string old_order = read_file(test_helpers::test_folder() + "/cases/sdf/xor_record_order.lib");
     auto cell_group = [](const std::string& text) {
         size_t start = text.find("cell (sg13g2_xor2_1)");
         if (start == std::string::npos)

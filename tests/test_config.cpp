@@ -23,7 +23,7 @@ namespace {
 
 std::string case_path(const std::string& name)
 {
-    return std::string(DAPATH_TEST_DIR) + "/cases/config/" + name + ".toml";
+    return test_helpers::test_folder() + "/cases/config/" + name + ".toml";
 }
 
 std::string refusal(const std::string& name)
@@ -39,7 +39,7 @@ std::string refusal(const std::string& name)
 
 TEST(Configuration, RepositoryDefaultReads)
 {
-    Config config = read_config(std::string(DAPATH_TEST_DIR) + "/../dapath.toml");
+    Config config = read_config(project_root() + "/dapath.toml");
     EXPECT_EQ(config.corners.size(), 6u);
     EXPECT_FALSE(config.cells.empty());
     EXPECT_EQ(config.unseen_points, 5);
@@ -61,8 +61,8 @@ TEST(Configuration, SmallCaseReadsEveryValue)
 
 TEST(Configuration, UnknownKeyAndMissingFileFail)
 {
-    EXPECT_THROW(read_config(std::string(DAPATH_TEST_DIR) + "/cases/config/unknown_key.toml"), Error);
-    EXPECT_THROW(read_config(std::string(DAPATH_TEST_DIR) + "/cases/config/missing.toml"), Error);
+    EXPECT_THROW(read_config(test_helpers::test_folder() + "/cases/config/unknown_key.toml"), Error);
+    EXPECT_THROW(read_config(test_helpers::test_folder() + "/cases/config/missing.toml"), Error);
 }
 
 // ---------------------------------------------------------------------------
@@ -328,8 +328,8 @@ Outcome run_dapath(const std::string& arguments)
         throw Error("cannot make a folder from " + pattern);
     const fs::path folder(buffer.data());
 
-    const std::string command = "cd '" + folder.string() + "' && timeout 60 '" + DAPATH_BINARY + "' " + arguments +
-                                " >/dev/null 2>errors.txt";
+    const std::string command = "cd '" + folder.string() + "' && timeout 60 '" + test_helpers::dapath_binary() + "' " +
+                                arguments + " >/dev/null 2>errors.txt";
     const int raw = std::system(command.c_str());
 
     Outcome outcome;

@@ -27,7 +27,7 @@ namespace {
 
 std::string case_path(const std::string& name)
 {
-    return std::string(DAPATH_TEST_DIR) + "/cases/corners/" + name;
+    return test_helpers::test_folder() + "/cases/corners/" + name;
 }
 
 // A run folder under the system temporary folder, removed with the guard

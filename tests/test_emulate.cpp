@@ -37,8 +37,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kChains = std::string(DAPATH_TEST_DIR) + "/cases/calibration";
-const std::string kCases  = std::string(DAPATH_TEST_DIR) + "/cases/emulate";
+const std::string kChains = test_helpers::test_folder() + "/cases/calibration";
+const std::string kCases  = test_helpers::test_folder() + "/cases/emulate";
 const characterise::Conditions kTypical{1.2, 25};
 
 std::string case_file(const std::string& name) { return kCases + "/" + name + ".lib"; }
@@ -101,7 +101,7 @@ TEST(PinCapacitance, ReadsRiseAndFallInFarads)
 
 TEST(PinCapacitance, LibraryOfRecordReadsAtTypical)
 {
-    const std::string path = record_liberty(std::string(DAPATH_SOURCE_DIR) + "/lib", "typ_1p20V_25C");
+    const std::string path = record_liberty(project_root() + "/lib", "typ_1p20V_25C");
     EXPECT_TRUE(contains(path, "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib")) << path;
     PinCaps pins = read_pin_caps(path, kTypical, {"sg13g2_inv_1/A", "sg13g2_buf_8/A"});
     for (const auto& [name, capacitance] : pins) {
@@ -730,7 +730,7 @@ TEST(EmulateChain, SevenStagesAtTypicalAgainstTheWholeChain)
             spice::Session session(dir + "/chain", prepare_chain_run(dir + "/chain", seven));
             whole = run_chain(seven, corner, session);
         }
-        const std::string liberty = record_liberty(std::string(DAPATH_SOURCE_DIR) + "/lib", corner.setup.name);
+        const std::string liberty = record_liberty(project_root() + "/lib", corner.setup.name);
         PinCaps pins = read_pin_caps(liberty, corner.setup.conditions, load_pins(whole));
         emulation = emulate_chain(seven, corner, whole, pins, dir + "/stages",
                                   [](const std::string& folder, const std::string& deck) {
@@ -794,7 +794,7 @@ TEST(EmulateChain, FirstStageUnderARampAndATailedWaveform)
         }
         ChainResult head = whole;
         head.stages.resize(1);
-        const std::string liberty = record_liberty(std::string(DAPATH_SOURCE_DIR) + "/lib", corner.setup.name);
+        const std::string liberty = record_liberty(project_root() + "/lib", corner.setup.name);
         PinCaps pins = read_pin_caps(liberty, corner.setup.conditions, load_pins(head));
         auto open = [](const std::string& folder, const std::string& deck) {
             return std::make_unique<spice::Session>(folder, deck);

@@ -36,8 +36,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kChains = std::string(DAPATH_TEST_DIR) + "/cases/calibration";
-const std::string kCases  = std::string(DAPATH_TEST_DIR) + "/cases/calibration_sta";
+const std::string kChains = test_helpers::test_folder() + "/cases/calibration";
+const std::string kCases  = test_helpers::test_folder() + "/cases/calibration_sta";
 
 // OpenSTA interpolates the table while the emulation is exact, so they may
 // differ by the characterisation's bound at a point between index values.
@@ -446,7 +446,7 @@ TEST(EmulateSta, SevenStagesAtTypicalAgainstOpenSta)
     std::vector<Chain> chains = read_chains(kChains);
     const Chain& seven = named(chains, "chain_seven");
     ChainCorner corner = typical(chains);
-    const std::string liberty = record_liberty(std::string(DAPATH_SOURCE_DIR) + "/lib", corner.setup.name);
+    const std::string liberty = record_liberty(project_root() + "/lib", corner.setup.name);
     std::string dir = run_folder("seven");
 
     // whole chain, each stage alone, then the same chain in OpenSTA

@@ -30,7 +30,7 @@ namespace {
 
 std::string record_cell(const std::string& corner, const std::string& cell)
 {
-    return (fs::path(DAPATH_TEST_DIR).parent_path() / "lib" / corner / "cells" / (cell + ".lib")).string();
+    return (fs::path(project_root()) / "lib" / corner / "cells" / (cell + ".lib")).string();
 }
 
 // Seconds, farads or volts in one header unit, for example "1ns" with base

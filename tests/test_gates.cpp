@@ -24,8 +24,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kReplay = std::string(DAPATH_TEST_DIR) + "/cases/replay/";
-const std::string kInputModel = std::string(DAPATH_TEST_DIR) + "/../lib/input_model.toml";
+const std::string kReplay = test_folder() + "/cases/replay/";
+const std::string kInputModel = project_root() + "/lib/input_model.toml";
 
 std::string scratch(const std::string& name)
 {

@@ -35,8 +35,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kSource = std::string(DAPATH_TEST_DIR) + "/..";
-const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases";
+const std::string kSource = project_root();
+const std::string kCases = test_helpers::test_folder() + "/cases";
 
 std::string library_of(const std::string& corner)
 {

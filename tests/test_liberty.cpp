@@ -24,7 +24,7 @@ namespace {
 
 std::string case_path(const std::string& name)
 {
-    return std::string(DAPATH_TEST_DIR) + "/cases/liberty/" + name;
+    return test_helpers::test_folder() + "/cases/liberty/" + name;
 }
 
 // small.lib with one piece of text replaced, which must occur exactly once
@@ -250,7 +250,7 @@ TEST(LibertyParser, MissingFile)
     message = error_of([&] { read_library(path); });
     EXPECT_TRUE(contains(message, path + ": cannot read")) << message;
 
-    message = error_of([] { parse_file(std::string(DAPATH_TEST_DIR) + "/cases/liberty"); });
+    message = error_of([] { parse_file(test_helpers::test_folder() + "/cases/liberty"); });
     EXPECT_TRUE(contains(message, "cannot read")) << message;
 }
 

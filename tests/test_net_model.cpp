@@ -29,9 +29,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kSource = std::string(DAPATH_TEST_DIR) + "/..";
-const std::string kSpef = std::string(DAPATH_TEST_DIR) + "/cases/spef/";
-const std::string kPlace = std::string(DAPATH_TEST_DIR) + "/cases/place/";
+const std::string kSource = project_root();
+const std::string kSpef = test_helpers::test_folder() + "/cases/spef/";
+const std::string kPlace = test_helpers::test_folder() + "/cases/place/";
 const std::string kPlaced = kSpef + "placed_typ.spef";
 const std::string kFunctions = kPlace + "lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib";
 

@@ -34,9 +34,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kSource = std::string(DAPATH_TEST_DIR) + "/..";
-const std::string kPaths = std::string(DAPATH_TEST_DIR) + "/cases/paths/timed_paths_typ.txt";
-const std::string kSpef = std::string(DAPATH_TEST_DIR) + "/cases/spef/placed_typ.spef";
+const std::string kSource = project_root();
+const std::string kPaths = test_helpers::test_folder() + "/cases/paths/timed_paths_typ.txt";
+const std::string kSpef = test_helpers::test_folder() + "/cases/spef/placed_typ.spef";
 const std::string kLibrary = kSource + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib";
 
 // the committed input model, a straight ramp
@@ -594,7 +594,7 @@ TEST(PathsCommand, MissingPlacementOrToolIsNamed)
     fs::create_directories(folder / "bin");
     auto run = [&](const std::string& environment) {
         std::string line = "cd '" + folder.string() + "' && timeout 60 env " + environment + " '" +
-                           std::string(DAPATH_BINARY) + "' paths --config '" + kSource + "/dapath.toml' --sdc '" +
+                           test_helpers::dapath_binary() + "' paths --config '" + kSource + "/dapath.toml' --sdc '" +
                            kSource + "/designs/path_design.sdc' --library '" + kSource +
                            "/lib' --corners typ_1p20V_25C > output.txt 2>&1";
         int raw = std::system(line.c_str());

@@ -27,9 +27,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kSource = std::string(DAPATH_TEST_DIR) + "/..";
-const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/place/";
-const std::string kSpef = std::string(DAPATH_TEST_DIR) + "/cases/spef/";
+const std::string kSource = project_root();
+const std::string kCases = test_helpers::test_folder() + "/cases/place/";
+const std::string kSpef = test_helpers::test_folder() + "/cases/spef/";
 const std::string kFunctions = kCases + "lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib";
 
 
@@ -38,7 +38,7 @@ const std::string kFunctions = kCases + "lib/typ_1p20V_25C/dapath_sg13g2_typ_1p2
 std::string dapath_place(const std::string& arguments, const std::string& environment = "")
 {
     std::string design = contains(arguments, "--design") ? "" : " --design '" + kSource + "/designs/path_design.v'";
-    return "timeout 120 env " + environment + " '" + std::string(DAPATH_BINARY) + "' place --config '" + kSource +
+    return "timeout 120 env " + environment + " '" + test_helpers::dapath_binary() + "' place --config '" + kSource +
            "/dapath.toml' --sdc '" + kSource + "/designs/path_design.sdc'" + design + " " + arguments;
 }
 

@@ -25,8 +25,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/record/";
-const std::string kLimits = std::string(DAPATH_TEST_DIR) + "/../signoff/dapath.limits.toml";
+const std::string kCases = test_folder() + "/cases/record/";
+const std::string kLimits = project_root() + "/signoff/dapath.limits.toml";
 const std::vector<std::string> kCorners = {"typ_1p20V_25C",   "typ_1p50V_25C",   "slow_1p08V_125C",
                                            "slow_1p35V_125C", "fast_1p32V_m40C", "fast_1p65V_m40C"};
 
@@ -319,7 +319,7 @@ TEST(Record, CommandRefusesAOneCellConfiguration)
     fs::copy_file(kLimits, tree.root + "/signoff/dapath.limits.toml");
     fs::copy_file(kCases + "pending", tree.root + "/signoff/pending");
     std::string command = fmt::format("cd '{}' && timeout 60 '{}' run --record --config '{}' 2>&1", tree.root,
-                                      DAPATH_BINARY, kCases + "one_cell.toml");
+                                      dapath_binary(), kCases + "one_cell.toml");
     FILE* pipe = popen(command.c_str(), "r");
     ASSERT_NE(pipe, nullptr);
     std::string output;

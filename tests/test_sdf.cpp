@@ -26,8 +26,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kCases   = std::string(DAPATH_TEST_DIR) + "/cases/sdf/";
-const std::string kRecord  = std::string(DAPATH_TEST_DIR) + "/../lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib";
+const std::string kCases   = test_helpers::test_folder() + "/cases/sdf/";
+const std::string kRecord  = project_root() + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib";
 const std::string kXor     = "sg13g2_xor2_1";
 
 // ---------------------------------------------------------------------------

@@ -26,7 +26,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kSource = std::string(DAPATH_TEST_DIR) + "/..";
+const std::string kSource = project_root();
 
 // read_selection of TEXT written to a file of its own
 std::string refusal(const std::string& text)
@@ -154,7 +154,7 @@ TEST(PathsCommand, NarrowedRunKeepsTheCompleteResults)
     const std::string corner = " --config '" + kSource + "/dapath.toml' --corners typ_1p20V_25C";
     const std::string sdc = " --sdc '" + kSource + "/designs/path_design.sdc'";
     auto dapath = [&](const std::string& arguments) {
-        return run_in(folder, "timeout 600 '" + std::string(DAPATH_BINARY) + "' " + arguments);
+        return run_in(folder, "timeout 600 '" + test_helpers::dapath_binary() + "' " + arguments);
     };
 
     Outcome corners = dapath("corners" + corner);

@@ -30,13 +30,13 @@ namespace {
 const liberty::Library& record()
 {
     static const liberty::Library library = liberty::read_library(
-        std::string(DAPATH_SOURCE_DIR) + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib");
+        project_root() + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib");
     return library;
 }
 
 std::string case_path(const std::string& name)
 {
-    return std::string(DAPATH_TEST_DIR) + "/cases/sensitise/" + name;
+    return test_helpers::test_folder() + "/cases/sensitise/" + name;
 }
 
 const liberty::Library& cases()

@@ -17,7 +17,7 @@ using dapath::test_helpers::error_of;
 
 namespace {
 
-const std::string kCases = std::string(DAPATH_TEST_DIR) + "/cases/lef/";
+const std::string kCases = test_helpers::test_folder() + "/cases/lef/";
 
 std::string lef_case(const std::string& name) { return kCases + name + ".lef"; }
 

@@ -29,7 +29,7 @@ const double kNaN = std::numeric_limits<double>::quiet_NaN();
 
 std::string case_path(const std::string& name)
 {
-    return std::string(DAPATH_TEST_DIR) + "/cases/waveform/" + name + ".toml";
+    return test_helpers::test_folder() + "/cases/waveform/" + name + ".toml";
 }
 
 std::string refusal(const std::string& name)
@@ -778,7 +778,7 @@ TEST(SignoffInclude, MissingOrGarbledIncludeFails)
 // The committed model and its generated include land together.
 TEST(SignoffInclude, CommittedIncludeAgreesWithTheCommittedModel)
 {
-    const std::string root = std::string(DAPATH_TEST_DIR) + "/..";
+    const std::string root = project_root();
     EXPECT_NO_THROW(check_include(root + "/signoff/input_model.toml", root + "/lib/input_model.toml", Thresholds{}));
     const std::string include = read_file(root + "/signoff/input_model.toml");
     const InputModel model = read_input_model(root + "/lib/input_model.toml", Thresholds{});

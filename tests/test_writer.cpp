@@ -4,6 +4,7 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
+#include "helpers.hpp"
 #include "lef/cells.hpp"
 #include "liberty/library.hpp"
 #include "liberty/parser.hpp"
@@ -249,7 +250,7 @@ WriteOptions options(const std::string& run = "20261219T000000Z-test")
     return {"dapath_test_typ", run, "dapath test", ""};
 }
 
-const std::string cases = std::string(DAPATH_TEST_DIR) + "/cases/writer/";
+const std::string cases = test_helpers::test_folder() + "/cases/writer/";
 
 // Each row stretches one curve, t = slew / 0.6 * share^power, so a power of
 // 1 is the straight ramp and a larger power a slow tail. Slews and shares

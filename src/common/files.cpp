@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "common/files.hpp"
 #include "common/error.hpp"
+#include "common/folders.hpp"
 
 #include <array>
 #include <cstdio>
@@ -18,7 +19,7 @@ namespace {
 
 std::string describe()
 {
-    std::string command = "git -C '" DAPATH_SOURCE_DIR "' describe --always --dirty 2>/dev/null";
+    std::string command = "git -C '" + project_root() + "' describe --always --dirty 2>/dev/null";
     FILE* pipe = popen(command.c_str(), "r");
     if (!pipe)
         return "nogit";
@@ -94,11 +95,6 @@ std::string csv_field(const std::string& text)
         quoted += c;
     }
     return quoted + "\"";
-}
-
-std::string deck_template(const std::string& name)
-{
-    return std::string(DAPATH_SOURCE_DIR) + "/decks/" + name;
 }
 
 std::string read_file(const std::string& path)

@@ -7,7 +7,7 @@
 
 namespace dapath {
 
-// UTC time and `git describe --always --dirty` of the source tree
+// UTC time and `git describe --always --dirty` of the project root
 // (20261219T213000Z-1a2b3c4-dirty). DAPATH_RUN overrides it, so that shards
 // started from a jobs file carry the name of their run.
 std::string run_name();
@@ -21,8 +21,5 @@ std::string portable(const std::string& path);
 
 // quoted where the text holds a comma, a quote or a newline
 std::string csv_field(const std::string& text);
-
-// path of decks/NAME in the source tree
-std::string deck_template(const std::string& name);
 
 }  // namespace dapath

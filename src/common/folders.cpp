@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// folders.cpp  whole folders swapped in by rename
+// folders.cpp  project root, its scripts and folder swaps
 // ---------------------------------------------------------------------------
 #include "common/folders.hpp"
 #include "common/error.hpp"
@@ -9,6 +9,59 @@
 namespace dapath {
 
 namespace fs = std::filesystem;
+
+// ---------------------------------------------------------------------------
+// project root
+// ---------------------------------------------------------------------------
+
+namespace {
+
+bool holds_layout(const fs::path& folder)
+{
+    std::error_code error;
+    return fs::is_regular_file(folder / "tcl" / "input.tcl", error) && fs::is_directory(folder / "decks", error);
+}
+
+}  // namespace
+
+std::string executable_folder()
+{
+    std::error_code error;
+    fs::path executable = fs::canonical("/proc/self/exe", error);
+    if (error)
+        throw Error("/proc/self/exe: cannot resolve the running executable (" + error.message() + ")");
+    return executable.parent_path().string();
+}
+
+std::string find_root(const std::string& start)
+{
+    fs::path first = fs::absolute(start).lexically_normal();
+    if (!first.has_filename() && first.has_parent_path())
+        first = first.parent_path();
+    for (fs::path folder = first;; folder = folder.parent_path()) {
+        if (holds_layout(folder))
+            return folder.string();
+        if (folder == folder.parent_path())
+            break;
+    }
+    throw Error("no project root (tcl/input.tcl and decks/) in " + first.string() + " or any folder above it");
+}
+
+std::string project_root()
+{
+    static const std::string root = find_root(executable_folder());
+    return root;
+}
+
+std::string script(const std::string& name) { return project_root() + "/tcl/" + name; }
+
+std::string deck_template(const std::string& name) { return project_root() + "/decks/" + name; }
+
+std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+
+// ---------------------------------------------------------------------------
+// swaps
+// ---------------------------------------------------------------------------
 
 void swap_in(const std::string& fresh, const std::string& target)
 {

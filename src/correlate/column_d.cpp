@@ -86,9 +86,6 @@ bool edge_of(const std::string& text, const std::string& path, int line)
     return text == "rise";
 }
 
-std::string script(const std::string& name) { return std::string(DAPATH_SOURCE_DIR) + "/tcl/" + name; }
-std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
-
 }  // namespace
 
 // ---------------------------------------------------------------------------

@@ -40,15 +40,11 @@ namespace dapath::paths {
 
 namespace {
 
-std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
-
 void require_file(const std::string& path, const std::string& what)
 {
     if (!fs::is_regular_file(path))
         throw Error(fmt::format("missing {}: {}", what, path));
 }
-
-std::string script(const std::string& name) { return std::string(DAPATH_SOURCE_DIR) + "/tcl/" + name; }
 
 double wire_length(const NetModel& model)
 {

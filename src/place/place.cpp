@@ -243,10 +243,6 @@ std::string net_mismatch(double total, double elements, const WireCapacitance& w
 
 namespace {
 
-std::string script(const std::string& name) { return std::string(DAPATH_SOURCE_DIR) + "/tcl/" + name; }
-
-std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
-
 void require_file(const std::string& path, const std::string& what)
 {
     if (!fs::is_regular_file(path))

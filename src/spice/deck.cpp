@@ -4,6 +4,7 @@
 #include "spice/deck.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/folders.hpp"
 
 #include <cctype>
 #include <filesystem>
