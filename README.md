@@ -58,7 +58,7 @@ The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,39
 
 ### 1.4 Library of record
 
-`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies now build in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
+`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies then built in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
 
 With column D at six corners and the decks' quiet time, the whole `.ci/run` of commit 2a97aae took 3,477 s (58.0 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, and ended in `SIGNOFF PASS`. Its steps are given below.
 
@@ -192,6 +192,8 @@ Both install the Debian packages of section 4 that are missing (one `apt-get upd
 
 The machine's `signoff` command is a tool this project needs. `signoff run signoff/dapath.toml` judges the library of record: reading in OpenSTA and Yosys, logic, delays and slews on and between grid points against fresh ngspice runs, the median error against the kit's tables, and capacitance, leakage and energy roughly. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which also lists every part of the plan not built yet.
 
+Each planted fault under `tests/faults/` is a `[[fault]]` whose command signoff runs twice, in a clean and in a patched copy of the tree at `/var/tmp/signoff-XXXX/NAME`. Every command starts with `scripts/fault_build`, which builds `dapath` in the copy's `build/fault` through ccache, so that a copy compiles only its patched file. `scripts/setup` configures the main build through a link at the same depth, `/var/tmp/dapath-TAG/NAME`, where TAG is a short hash of the clone's real path, and both builds take the Release type and the compiler launcher of `scripts/build_settings`. The launcher sets `CCACHE_BASEDIR=/var/tmp`, so paths are hashed relative to the build folder, and `CCACHE_DIR=/var/tmp/dapath-ccache`, which every copy reaches whatever HOME is. Each fault's log under `build/signoff/` holds this build's ccache figures, `ccache -s` and a line such as `43 of 43 objects from the cache`. `fault_build` fails and names the files when it compiles a source that the copy does not change against git HEAD and that includes no changed file, because the main build is then older than the sources or hashes differently. No compile line carries the source folder, and `dapath` finds its root at run time as the first folder above its own executable that holds `tcl/input.tcl` and `decks/`.
+
 ## 4 Packages
 
 The build uses the following Debian packages. Each is served by the Debian archive under its own name, so none is replaced.
@@ -208,6 +210,7 @@ The build uses the following Debian packages. Each is served by the Debian archi
 | rsync | copying the locked limits |
 | gnuplot-nox | histograms of the correlation report (later step) |
 | git | run names |
+| ccache | compiler cache shared by the main build and the fault copies |
 
 The tools ngspice, OpenSTA (`sta`), Yosys, OpenROAD and `signoff`, and the kit under `$PDK_ROOT/ihp-sg13g2`, are part of the machine and are not installed by the scripts, which stop with the tool's name when one is missing.
 
@@ -225,4 +228,4 @@ The repository is laid out as follows.
 | `tests/` | unit tests, `cases/` (inputs written here, the calibration chains and replayed ngspice lines among them), `faults/` (planted bugs) |
 | `doc/` | design review table |
 | `reports/` | measured runs, each naming its run |
-| `scripts/` | set-up, run, test, report generators and the recorder of the replayed lines |
+| `scripts/` | set-up, run, test, fault builds, report generators and the recorder of the replayed lines |
