@@ -455,6 +455,20 @@ test.
        capacitance that ``report_dcalc`` prints.
      - ``ClockSlew.*``; every launching CLK to Q in run ``20261220T202048Z-c94dc4e``.
 
+   * - C1
+     - signoff runs every fault command in a clean and a patched copy, so
+       five faults are ten builds, and ``-DDAPATH_SOURCE_DIR`` on every
+       compile line kept ccache from ever hitting.
+     - No compile line carries the source folder, and ``dapath`` finds its
+       root at run time. ``scripts/setup`` builds through ccache with the
+       settings of ``scripts/build_settings``, configured through a link
+       at the depth of signoff's copies below ``/var/tmp`` with
+       ``CCACHE_BASEDIR=/var/tmp`` and a fixed cache folder, and every
+       fault command builds with ``scripts/fault_build``, which prints the
+       cache figures and fails when it compiles a file that the copy does
+       not change.
+     - ``FaultBuild.*``, ``ProjectRoot.*``; the fault logs of the CI run
+       in ``reports/characterisation.md``, section 3.
    * - C2
      - sg13g2_buf_8 lay only on stages whose output rises, so the pull-down
        fault had no falling buf_8 stage to move, and the one buf_8 stage
@@ -481,5 +495,5 @@ test.
        ``CorrelateCommand.NamedStageMissingOrGarbledFails``; the cover
        items stand on ``signoff/pending`` as ``plan:paths:weak_stages``.
 
-The other findings of that review stand on ``signoff/pending``: C1 as
-``plan:faults:ccache``, and C5 and C6 as ``plan:command:wireloads``.
+The other findings of that review, C5 and C6, stand on ``signoff/pending``
+as ``plan:command:wireloads``.

@@ -161,17 +161,190 @@ def kit_medians(folder, corners, figures, signoff_path):
     return medians
 
 
+def csv_number(row, index, name, path):
+    value = row.get(name)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if not math.isfinite(number):
+        sys.exit(f"report: {path}: row {index}: {name} is not a finite number: {value!r}")
+    return number
+
+
+def ci_runs(path):
+    """LABEL,SECONDS rows of whole .ci/run times"""
+    rows = []
+    try:
+        with open(path) as handle:
+            reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+            for index, row in enumerate(reader, 1):
+                rows.append((text_field(row, index, "label", path), csv_number(row, index, "seconds", path)))
+    except OSError as error:
+        sys.exit(f"report: {error}")
+    if not rows:
+        sys.exit(f"report: {path}: no runs")
+    return rows
+
+
+def fault_builds(path):
+    """before and after of each fault copy, with the comment lines that name the runs"""
+    notes, rows = [], []
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        sys.exit(f"report: {error}")
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    reader = csv.DictReader(line for line in lines if not line.startswith("#"))
+    for index, row in enumerate(reader, 1):
+        rows.append((text_field(row, index, "fault", path), text_field(row, index, "copy", path),
+                     csv_number(row, index, "before_s", path), csv_number(row, index, "after_s", path),
+                     text_field(row, index, "objects_after", path)))
+    if not rows:
+        sys.exit(f"report: {path}: no faults")
+    return notes, rows
+
+
+def fault_logs(config, folder):
+    """each [[fault]] of the configuration in its clean and patched copy, from signoff's logs"""
+    import hashlib
+    import re
+    import tomllib
+    try:
+        with open(config, "rb") as handle:
+            faults = tomllib.load(handle).get("fault", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"report: {config}: {error}")
+    if not faults:
+        sys.exit(f"report: {config}: no [[fault]]")
+    rows = []
+    for fault in faults:
+        name, command = fault.get("name"), fault.get("command")
+        if not name or not command:
+            sys.exit(f"report: {config}: a [[fault]] without name or command")
+        clean = os.path.join(folder, f"clean-{hashlib.sha256(command.encode()).hexdigest()[:8]}.log")
+        patched = os.path.join(folder, name, "command.log")
+        for copy, log in (("clean", clean), ("patched", patched)):
+            try:
+                seconds = os.path.getmtime(log) - os.path.getmtime(log + ".cmd")
+                with open(log, errors="replace") as handle:
+                    text = handle.read()
+            except OSError as error:
+                sys.exit(f"report: {error}")
+            objects = re.search(r"^fault_build: (\d+) of (\d+) objects from the cache in \d+ s, compiled: (.*)$",
+                                text, re.M)
+            if not objects:
+                sys.exit(f"report: {log}: no fault_build line")
+            stage = re.search(r"^(within|caught|undecided): .*? of its allowance", text, re.M)
+            rows.append((name, copy, seconds, f"{objects.group(1)} of {objects.group(2)}",
+                         objects.group(3), stage.group(0) if stage else ""))
+    return rows
+
+
+def ci_section(arguments):
+    lines = ["## 3 CI cost", ""]
+    if arguments.sample:
+        sample = read_json(arguments.sample)
+        sample_transients = sum(row["transients"] for row in sample["cells"])
+        sample_seconds = sum(row["core_seconds"] for row in sample["cells"])
+        lines.append(f"The CI sample (run `{sample['run']}`, {sample['jobs']} workers) took "
+                     f"{sample_transients} transients and {sample_seconds:.0f} core-seconds of ngspice, "
+                     f"{sample['wall_seconds']:.0f} s wall.")
+        lines.append("")
+    runs = [(label, float(seconds)) for label, _, seconds in (item.rpartition("=") for item in arguments.ci)]
+    if arguments.ci_runs:
+        runs = ci_runs(arguments.ci_runs) + runs
+    lines.append("Whole `.ci/run` on a fresh clone with an empty HOME, Debian packages already installed, "
+                 "measured on this machine:")
+    lines.append("")
+    lines.append("| machine | seconds | minutes |")
+    lines.append("|---|---:|---:|")
+    for label, seconds in runs:
+        lines.append(f"| {label} | {seconds:.0f} | {seconds / 60:.1f} |")
+    lines.append("")
+    lines.append("The budget is 60 minutes on 2 cores. The fixed list under `[sample]` in `dapath.toml` says "
+                 "which cells CI rebuilds, and its comment says what was left out for the budget.")
+    lines.append("")
+
+    if arguments.faults:
+        notes, rows = fault_builds(arguments.faults)
+        lines.append("Each planted fault builds `dapath` in both of signoff's copies of the tree. The table below "
+                     "gives each fault command's time, from the start to the end of its log under "
+                     "`build/signoff/dapath/faults/`, before and after the fault builds went through ccache. "
+                     + " ".join(notes))
+        lines.append("")
+        lines.append("| fault | copy | before (s) | after (s) | objects from the cache, after |")
+        lines.append("|---|---|---:|---:|---|")
+        for fault, copy, before, after, objects in rows:
+            lines.append(f"| {fault} | {copy} | {before:.0f} | {after:.0f} | {objects} |")
+        lines.append("")
+
+    if arguments.fault_logs:
+        if not arguments.config:
+            sys.exit("report: --fault-logs needs --config")
+        rows = fault_logs(arguments.config, arguments.fault_logs)
+        lines.append(f"Each fault of `{arguments.config}` in the CI run named above, from signoff's logs: the "
+                     "command's time in each copy, the objects that `scripts/fault_build` took from the cache and "
+                     "those it compiled, and the named stage's verdict where the fault names one.")
+        lines.append("")
+        lines.append("| fault | copy | seconds | objects from the cache | compiled | named stage |")
+        lines.append("|---|---|---:|---|---|---|")
+        for name, copy, seconds, objects, compiled, stage in rows:
+            lines.append(f"| {name} | {copy} | {seconds:.0f} | {objects} | {compiled} | {stage} |")
+        lines.append("")
+    return lines
+
+
+def update_ci_section(path, arguments):
+    """the report at PATH with section 3 written afresh and its header saying so"""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        sys.exit(f"report: {error}")
+    start, end = text.find("## 3 CI cost\n"), text.find("\n## 4 ")
+    if start < 0 or end < start:
+        sys.exit(f"report: {path}: no section 3 followed by section 4")
+    header_end = text.find("\n\n## 1 ")
+    if header_end < 0:
+        sys.exit(f"report: {path}: no section 1")
+    header = text[:header_end]
+    mark = " Section 3 was written again by `scripts/report.py --update`"
+    if mark in header:
+        header = header[:header.index(mark)]
+    header += f"{mark} from {arguments.source}."
+    return header + text[header_end:start] + "\n".join(ci_section(arguments)) + text[end:]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--summary", required=True)
-    parser.add_argument("--signoff", required=True)
-    parser.add_argument("--reference", required=True, help="signoff's models folder with reference.CORNER.csv")
+    parser.add_argument("--summary")
+    parser.add_argument("--signoff")
+    parser.add_argument("--reference", help="signoff's models folder with reference.CORNER.csv")
     parser.add_argument("--sample", help="summary.json of the CI sample run")
     parser.add_argument("--ci", action="append", default=[], help="LABEL=SECONDS of a whole .ci/run")
+    parser.add_argument("--ci-runs", help="CSV of label,seconds of whole .ci/run times")
+    parser.add_argument("--faults", help="CSV of fault builds before and after ccache")
+    parser.add_argument("--fault-logs", help="build/signoff/dapath/faults of a CI run")
+    parser.add_argument("--config", help="signoff configuration whose [[fault]] entries --fault-logs reads")
+    parser.add_argument("--update", help="an earlier report whose section 3 alone is written again")
+    parser.add_argument("--source", help="with --update, what section 3 comes from, for the header")
     parser.add_argument("--library", help="library of record, for the flop's constraints")
     parser.add_argument("--kit", help="kit Liberty with {corner}, for the flop's constraints")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
+
+    if arguments.update:
+        if not arguments.source:
+            sys.exit("report: --update needs --source")
+        text = update_ci_section(arguments.update, arguments)
+        with open(arguments.out, "w") as handle:
+            handle.write(text)
+        return
+    for name in ("summary", "signoff", "reference"):
+        if not getattr(arguments, name):
+            sys.exit(f"report: --{name} is needed")
 
     summary = read_json(arguments.summary)
     signoff = read_json(arguments.signoff)
@@ -252,29 +425,7 @@ def main():
         lines.append(f"| {corner} | {plain[corner]:.2f} | {other} |")
     lines.append("")
 
-    # CI
-    lines.append("## 3 CI cost")
-    lines.append("")
-    if arguments.sample:
-        sample = read_json(arguments.sample)
-        sample_transients = sum(row["transients"] for row in sample["cells"])
-        sample_seconds = sum(row["core_seconds"] for row in sample["cells"])
-        lines.append(f"The CI sample (run `{sample['run']}`, {sample['jobs']} workers) took "
-                     f"{sample_transients} transients and {sample_seconds:.0f} core-seconds of ngspice, "
-                     f"{sample['wall_seconds']:.0f} s wall.")
-        lines.append("")
-    lines.append("Whole `.ci/run` on a fresh clone with an empty HOME, Debian packages already installed, "
-                 "measured on this machine:")
-    lines.append("")
-    lines.append("| machine | seconds | minutes |")
-    lines.append("|---|---:|---:|")
-    for item in arguments.ci:
-        label, _, seconds = item.rpartition("=")
-        lines.append(f"| {label} | {float(seconds):.0f} | {float(seconds) / 60:.1f} |")
-    lines.append("")
-    lines.append("The budget is 60 minutes on 2 cores. The fixed list under `[sample]` in `dapath.toml` says "
-                 "which cells CI rebuilds, and its comment says what was left out for the budget.")
-    lines.append("")
+    lines.extend(ci_section(arguments))
 
     # flop
     if bool(arguments.library) != bool(arguments.kit):

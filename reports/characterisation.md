@@ -90,17 +90,6 @@ Whole `.ci/run` on a fresh clone with an empty HOME, Debian packages already ins
 
 The budget is 60 minutes on 2 cores. The fixed list under `[sample]` in `dapath.toml` says which cells CI rebuilds, and its comment says what was left out for the budget.
 
-The planted faults build `dapath` in each of signoff's copies of the tree. The table below gives each fault command's time, from the start to the end of its log under `build/signoff/dapath/faults/`, in `taskset -c 0,1 signoff run signoff/dapath.toml --only faults` run from the root of a fresh clone. Before is commit 89e423f, whose commands configure `build/fault` in Debug without a cache. After is commit 152576c, whose commands start with `scripts/fault_build`, run after `scripts/setup` had filled an emptied cache (`/var/tmp/dapath-ccache` moved aside, HOME empty). signoff runs two faults side by side on 2 cores in both, and each build takes 2 jobs.
-
-| fault | copy | before (s) | after (s) | objects from the cache, after |
-|---|---|---:|---:|---|
-| pairing_slow_fast | clean | 270 | 6 | 43 of 43 |
-| pairing_slow_fast | patched | 298 | 29 | 42 of 43, `src/corners/pairing.cpp` compiled |
-| xor2_sense | clean | 283 | 23 | 43 of 43 |
-| xor2_sense | patched | 295 | 17 | 42 of 43, `src/paths/sensitise.cpp` compiled |
-
-The check took 580 s before, with these two faults, and 153 s after, with five. Of the other three patched copies, buf8_pulldown and spef_unit compiled `src/paths/deck.cpp` and `src/paths/net_model.cpp` alone, and pairing_stages compiled nothing, because it plants the patch that pairing_slow_fast had already compiled into the cache. Every clean copy took 43 of 43 objects from the cache and built in 3 to 5 s. `scripts/setup` with the emptied cache took 412 s and compiled all 76 objects (dapath and the unit tests). A fresh clone of commit 152576c at another path, configured by `scripts/setup` with an empty HOME on a cache that another clone's main build had filled, took all 76 objects from the cache, and the whole setup took 7 s.
-
 ## 4 Flop constraints against the kit
 
 Each row compares one constraint table of sg13g2_dfrbp_1 in the library of record with the kit's table of the same corner, at the index points both hold. The definitions differ (dapath takes the offset where Q is stored and CLK to Q pushes out by at most 10%), so the comparison is for information. Differences are own less kit, in ps.
