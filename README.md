@@ -60,20 +60,20 @@ The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,39
 
 `lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies then built in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
 
-With column D at six corners and the decks' quiet time, the whole `.ci/run` of commit 2a97aae took 3,477 s (58.0 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, and ended in `SIGNOFF PASS`. Its steps are given below.
+With both Q edges in the path choice, five planted faults and fault builds through ccache, the whole `.ci/run` of commit 8590344 took 3,529 s (58.8 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, with the ccache folder emptied first, and ended in `SIGNOFF PASS`. Its steps are given below.
 
 | step | seconds |
 |---|---:|
-| `scripts/setup`, Debian packages present and the Release build | 327 |
-| unit tests, 559 under `ctest -j 2` | 202 |
+| `scripts/setup`, Debian packages present, the Release build of 76 objects through an empty cache | 478 |
+| unit tests, 575 under `ctest -j 2` | 253 |
 | `dapath corners` | 1 |
-| `dapath characterise --sample`, 2 workers | 1,842 |
-| `dapath place`, six corners | 8 |
-| `dapath paths`, 60 decks | 256 |
-| `dapath correlate`, six corners | 10 |
-| `signoff run`, the rest (`arcs` 315 s, both faults 514 s) | 831 |
+| `dapath characterise --sample`, 2 workers | 1,989 |
+| `dapath place`, six corners | 9 |
+| `dapath paths`, 60 decks | 323 |
+| `dapath correlate`, six corners | 9 |
+| `signoff run`, the rest (`arcs` 325 s, five faults 139 s) | 467 |
 
-The sample took 1,842 s, against 1,504 s in the CI of commit cdd3bc6, and the flop 2,986 core-seconds of it, against 2,822 in the CI of commit b686a5f. The margin to the 60-minute budget is two minutes, and `plan:sample:typ_cells` stands until the flop's cost is halved.
+The same steps took 327, 202, 1, 1,842, 8, 256, 10 and 831 s in the CI of commit 2a97aae (3,477 s), whose two faults built in Debug without a cache (514 s). Each fault's time in both copies is in `reports/characterisation.md`, section 3. The sample took 147 s longer on the same 8,284 transients, the path decks 67 s longer on the list with both Q edges, and the setup 151 s longer, so the margin to the 60-minute budget is 71 s. `plan:sample:typ_cells` stands until the flop's cost is halved, and that is the next issue.
 
 `--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, with `lib/input_model.toml` when its run is the one the summary names, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
 
@@ -110,7 +110,7 @@ The placement SPEF lumps half of every wire at each of its ends, so each wire's 
 
 ### 1.8 Path decks
 
-`dapath paths` works on each corner's placement from `dapath place`. OpenSTA reads the placed netlist, the corner's Liberty and the placement SPEF, and `tcl/paths.tcl` lists every register-to-register path through the six central combinational cells point by point, with pin, edge, arrival and slew. Each cell is searched once with the launching Q rising and once with it falling, because `-unique_paths_to_endpoint` keeps only the worse Q edge of each pin list. A path is kept when sg13g2_dfrbp_1 launches and captures it and none of its nets reaches a side input of a cell on the same path. From these, at most 12 paths are listed so that each central cell lies on two of them, one launched by a rising Q and one by a falling Q. A cell that no kept path reaches with one of the two edges takes two paths of the other, and the command's summary and `cover.csv` name the edge that the logic leaves out. Each step takes the path that covers most of what is still needed (a cell with its Q edge), then the later arrival, then the smaller pin list, so the list does not depend on the order OpenSTA gives. In run `20261220T225953Z-89e423f-dirty` ten paths cover both edges of every central cell at every corner, and sg13g2_buf_8 drives a falling output on paths 1 and 5.
+`dapath paths` works on each corner's placement from `dapath place`. OpenSTA reads the placed netlist, the corner's Liberty and the placement SPEF, and `tcl/paths.tcl` lists every register-to-register path through the six central combinational cells point by point, with pin, edge, arrival and slew. Each cell is searched once with the launching Q rising and once with it falling, because `-unique_paths_to_endpoint` keeps only the worse Q edge of each pin list. A path is kept when sg13g2_dfrbp_1 launches and captures it and none of its nets reaches a side input of a cell on the same path. From these, at most 12 paths are listed so that each central cell lies on two of them, one launched by a rising Q and one by a falling Q. A cell that no kept path reaches with one of the two edges takes two paths of the other, and the command's summary and `cover.csv` name the edge that the logic leaves out. Each step takes the path that covers most of what is still needed (a cell with its Q edge), then the later arrival, then the smaller pin list, so the list does not depend on the order OpenSTA gives. In the CI run of commit 8590344 (`dapath paths` run `20261221T004454Z-8590344`) ten paths cover both edges of every central cell at every corner, and sg13g2_buf_8 drives a falling output on paths 1 and 5.
 
 Every stage after the launching flop is sensitised from the corner's Liberty (`src/paths/sensitise.cpp`). When exactly one arc of the pin pair with the path's edges has a `when` that fixes every side input, its levels are taken. Otherwise the slowest sensitising state at the stage's own slew and load is taken, by the `cell_rise` or `cell_fall` table of the arc whose `when` names the state, or of the arc without `when`. States that the Liberty cannot tell apart are taken in ascending binary order of the side pins, and the reason says so. Each choice is checked by evaluating the cell's function before and after the input edge, and a stage whose output would not switch the way the path says is refused by name, which fails the command.
 
@@ -132,9 +132,9 @@ Arrival and slew are measured at every path pin with the header thresholds, from
 
 In run `20261220T185228Z-badf1ee` on the library of record and the placements of run `20261220T174621Z-9471a6e`, 10 paths were listed at each corner, 4 of those at typ_1p20V_25C through an sg13g2_buf_8 that `repair_design` added, and the 60 decks took 132 transients and 447 core-seconds on 2 workers (228 s). The same decks with the earlier fixed 1.5 ns gap took 66 transients and 670 core-seconds on 6 workers in run `20261220T174631Z-9471a6e`. The paths launched by a rising Q moved by at most 0.01 ps, and every path launched by a falling Q arrives later, by up to 18.0 ps at slow_1p08V_125C (path 7, `reports/paths.md`). The test case of `tests/cases/chain/`, nine cells from a falling Q with 2.208 ns in OpenSTA at slow_1p08V_125C, now settles and arrives at 2.156 ns in its deck.
 
-In the CI of commit 2a97aae, `dapath paths` took 256 s for the 60 decks with their history runs under taskset -c 0,1 (run `20261220T210105Z-2a97aae`), against 298 s in the CI of commit cdd3bc6 with the fixed gap.
+In the CI of commit 2a97aae, `dapath paths` took 256 s for the 60 decks with their history runs under taskset -c 0,1 (run `20261220T210105Z-2a97aae`), against 298 s in the CI of commit cdd3bc6 with the fixed gap, and 323 s in the CI of commit 8590344 on the list with both Q edges (run `20261221T004454Z-8590344`).
 
-Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with every side input's level, `summary.txt`, `refused.txt`, `selection.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `dapath paths --through CELL` runs only the decks of the listed paths through CELL, which must be a cell of the corner's Liberty, and writes to `build/paths_through_CELL/CORNER/`, so that the complete results stay as they were. The lines of `selection.txt`, which every result folder holds, are given below.
+Results go to `build/paths/CORNER/` (`paths.csv`, `cover.csv` with the listed paths through each central cell by Q edge, `stages.csv`, `sides.csv` with every side input's level, `summary.txt`, `refused.txt`, `selection.txt`, and `paths.spef`, the path nets as the decks model them), swapped in whole. `dapath paths --through CELL` runs only the decks of the listed paths through CELL, which must be a cell of the corner's Liberty, and writes to `build/paths_through_CELL/CORNER/`, so that the complete results stay as they were. The lines of `selection.txt`, which every result folder holds, are given below.
 
 | line | meaning |
 |---|---|
@@ -148,7 +148,7 @@ Results go to `build/paths/CORNER/` (`paths.csv`, `stages.csv`, `sides.csv` with
 
 At a corner that `dapath corners` left unconfirmed, `dapath paths` still runs its decks with the paired section, so that the effect of the pairing can be seen. `stages.csv` and `sides.csv` then begin with `# pairing unconfirmed`, `selection.txt` and `summary.txt` say `pairing unconfirmed`, and the command exits 1, as `dapath corners` does. A narrowed run of the two sg13g2_xor2_1 decks at typ_1p20V_25C takes about 20 core-seconds, 10 s on 2 workers (test `PathsCommand.NarrowedRunKeepsTheCompleteResults`).
 
-`reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
+`reports/paths.md`, made by `scripts/paths_report.py`, gives each listed path's stages with cell, arc, edges, net length and arrival per corner for run `20261220T185228Z-badf1ee`, whose list took one Q edge a path; `reports/column_d.md` gives the present list. As a second simulation, sg13g2_xor2_1 `_064_` A to X, driven alone by a straight ramp at its slew in the path deck and loaded by its placed net and pins, gives 89.4 ps against 98.4 ps in the path deck on the typ_1p20V_25C placement of the test cases (test `PathSecondSimulation.StageAloneAgreesWithItsPathDeck`, bound 10%); the path deck's input is the flop's Q through 69 um of wire, not a ramp. The fault `xor2_sense` reads the sense of every sg13g2_xor2_1 arc backwards, and `dapath paths` refuses the xor2 stage by name.
 
 ### 1.9 Column D
 
@@ -173,7 +173,7 @@ A stage whose delay (output arrival less the one before) differs from the deck's
 | `stages.csv` | each stage's arc, net, load, input slews, both delays, the error and its share of the allowance |
 | `findings.txt` | stages past their allowance |
 | `sdf_misses.txt` | paths whose SDF does not read back |
-| `summary.txt` | run, judged set, counts, worst path, input model and Liberty |
+| `summary.txt` | run, judged set, counts, worst path, input model, Liberty and pairing |
 | `path_ID.sdf`, `dcalc_ID.txt` | each path's SDF and its launching CLK to Q from `report_dcalc` |
 
 A planted fault's catch names one stage with `--stage "PATH INSTANCE INPUT EDGE OUTPUT EDGE"` and never counts findings, because the clean run has findings of its own. Within 0.8 of its allowance the command prints `within:` and goes on. Past 1.2 it prints `caught:` and fails, and between the two it prints `undecided:` and fails, so that a few tenths of a picosecond cannot decide a catch. A path that was not judged, or that holds no stage with those pins and edges, is an error. Results that `dapath paths` marked as run on an unconfirmed pairing are judged, their files carry the same mark, and the command fails.
@@ -182,11 +182,11 @@ A planted fault's catch names one stage with `--stage "PATH INSTANCE INPUT EDGE 
 
 The sg13g2_xor2_1 stages once read back 15 to 55 ps late. OpenSTA writes a pin pair's IOPATHs in the reverse of the Liberty order, and reads an IOPATH without COND onto every arc of the pair, conditional ones included. The kit's arc order (`!B`, the arc without `when`, `B`) therefore put the bare arc's delay on the `B` arc. The writer now puts each pin pair's arc without `when` after its conditional arcs, so the bare IOPATH comes first in the SDF and every COND after it restores its own arc. The one-instance case of `tests/cases/sdf/` reads every xor2_1 arc back within 0.1 ps in the new order, and keeps the old order as a test that shows OpenSTA's reading (`SdfReadBack.*`).
 
-In run `20261220T202048Z-c94dc4e`, on the library of record of run `20261220T182709Z-cb28f4e` and the path decks of run `20261220T201933Z-c94dc4e`, every listed path at every corner arrives within 3.72% of its deck (path 7 at typ_1p20V_25C), every SDF reads back within 0.1 ps, and every launching CLK to Q passes the clock-slew check. One stage is past its allowance: sg13g2_a221oi_1 `_056_` A2 fall to Y rise on path 7 at typ_1p20V_25C, 141.50 ps in column D against 157.34 ps in its deck (-10.1%, 1.01 of its allowance). The same stage lies at -9.84% at slow_1p35V_125C and -8.76% at typ_1p50V_25C. With the fixed 1.5 ns gap of the earlier decks it was 11.3 ps faster in its deck (run `20261220T174631Z-9471a6e`), because the two stack nodes under the A1 and A2 pull-ups, left floating by the first edge, had not leaked to their DC level by the launch. The characterisation decks measure the falling input edge shortly after the rising one in the same transient, and whether the tables therefore carry that history was not measured here. The whole command took 8 to 12 s for the six corners in these runs, one OpenSTA session a corner and one a path for the read-back.
+In run `20261221T005017Z-8590344` of the CI of commit 8590344, on the library of record of run `20261220T182709Z-cb28f4e` and the path decks of run `20261221T004454Z-8590344`, every listed path at every corner arrives within 4.45% of its deck (path 3 at slow_1p35V_125C), every SDF reads back within 0.1 ps, and every launching CLK to Q passes the clock-slew check. Two stages are past their allowance at every corner. sg13g2_a221oi_1 `_056_` B2 rise to Y fall on path 7 is 86.94 ps in column D against 100.35 ps in its deck at typ_1p20V_25C (-13.4%, 1.34 of its allowance), and -11.3% to -13.4% at the other corners. sg13g2_mux2_2 `_065_` A1 fall to X fall on path 3 is +11.0% to +12.8% late. Its input slew, the output slew of the xor2_1 stage `_064_` A fall to X fall, is 51.15 ps in column D against 29.82 ps in the deck at typ_1p20V_25C, while that xor2_1 stage's own delay agrees within 1.7%, so the mux stage's error comes from the slew that column D hands it. Why the xor2_1 falling output slew is 72% slower in column D than in the deck was not measured here. The earlier list's finding, `_056_` A2 fall to Y rise launched by a falling Q, is no longer listed, because the choice now takes the B2 pin for both Q edges. With the fixed 1.5 ns gap of the earlier decks that stage was 11.3 ps faster in its deck (run `20261220T174631Z-9471a6e`), because the two stack nodes under the A1 and A2 pull-ups, left floating by the first edge, had not leaked to their DC level by the launch. The characterisation decks measure the falling input edge shortly after the rising one in the same transient, and whether the tables therefore carry that history was not measured here. The whole command took 9 s for the six corners in the CI run, one OpenSTA session a corner and one a path for the read-back.
 
 ### 1.10 Planted faults
 
-Each fault of `signoff/dapath.toml` is a patch under `tests/faults/` that signoff applies to a fresh copy of the project. Its command builds that copy with `scripts/fault_build`, runs what the catch needs at one corner, and must exit 0 on the clean copy and fail on the patched one with the text given as `says`. The stage-level faults run `dapath paths --through sg13g2_nand2_1`, whose two decks are the paths through the nand2 stage `_054_`, and name one stage of them, chosen from the clean column D. The shares below are of the stage's allowance, from the fault runs of section 3.
+Each fault of `signoff/dapath.toml` is a patch under `tests/faults/` that signoff applies to a fresh copy of the project. Its command builds that copy with `scripts/fault_build`, runs what the catch needs at one corner, and must exit 0 on the clean copy and fail on the patched one with the text given as `says`. The stage-level faults run `dapath paths --through sg13g2_nand2_1`, whose two decks are the paths through the nand2 stage `_054_`, and name one stage of them, chosen from the clean column D. The shares below are of the stage's allowance, from the fault logs of the CI of commit 8590344 (`reports/characterisation.md`, section 3).
 
 | fault | part | corner | named stage | clean | patched |
 |---|---|---|---|---:|---:|
