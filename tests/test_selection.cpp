@@ -201,6 +201,25 @@ TEST(PathsCommand, NarrowedRunKeepsTheCompleteResults)
         EXPECT_TRUE(contains(cells_of_path((through / "stages.csv").string(), id), ",sg13g2_xor2_1,")) << id;
     EXPECT_TRUE(held.confirmed);
 
+    // paths.tcl searches both Q edges, so every central cell has a listed
+    // path of each
+    std::istringstream cover(read_file((through / "cover.csv").string()));
+    int cells = 0;
+    for (std::string line; std::getline(cover, line);) {
+        if (line.empty() || line[0] == '#' || line.rfind("cell,", 0) == 0)
+            continue;
+        std::vector<std::string> fields;
+        std::istringstream row(line);
+        for (std::string field; std::getline(row, field, ',');)
+            fields.push_back(field);
+        fields.resize(4);
+        EXPECT_FALSE(fields[1].empty()) << line;
+        EXPECT_FALSE(fields[2].empty()) << line;
+        EXPECT_TRUE(fields[3].empty()) << line;
+        ++cells;
+    }
+    EXPECT_EQ(cells, 6);
+
     // an unconfirmed pairing still runs, marks every result and exits 1, as
     // dapath corners does
     const fs::path pairing = folder / "build" / "corners" / "pairing.csv";
