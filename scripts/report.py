@@ -5,11 +5,14 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import os
+import re
 import statistics
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import liberty_read  # noqa: E402
@@ -208,9 +211,6 @@ def fault_builds(path):
 
 def fault_logs(config, folder):
     """each [[fault]] of the configuration in its clean and patched copy, from signoff's logs"""
-    import hashlib
-    import re
-    import tomllib
     try:
         with open(config, "rb") as handle:
             faults = tomllib.load(handle).get("fault", [])

@@ -45,8 +45,6 @@ calibrate::Waveform straight()
     return calibrate::read_input_model(kSource + "/lib/input_model.toml", characterise::Thresholds()).waveform;
 }
 
-characterise::Thresholds thresholds() { return characterise::Thresholds(); }
-
 const TimedPath& path_through(const std::vector<TimedPath>& paths, const std::string& cell)
 {
     for (const TimedPath& path : paths)

@@ -932,7 +932,7 @@ int run(const Options& options)
             json row = {{"corner", corner},
                         {"cell", cell_name},
                         {"written", outcome.ok},
-                        {"pairing", confirmed ? "confirmed" : "unconfirmed"},
+                        {"pairing", pairing_word(confirmed)},
                         {"transients", outcome.transients},
                         {"core_seconds", outcome.core_seconds},
                         {"grids", outcome.grids},

@@ -41,6 +41,15 @@ CornerSetup corner_setup(const std::string& corner, const liberty::Header& heade
 // Written into the Liberty and summary of a corner whose pairing failed
 constexpr const char* kUnconfirmed = "pairing unconfirmed";
 
+// "confirmed" or "unconfirmed", as result files give the pairing
+inline const char* pairing_word(bool confirmed) { return confirmed ? "confirmed" : "unconfirmed"; }
+
+// The first line of a result file of an unconfirmed corner, empty otherwise
+inline std::string unconfirmed_mark(bool confirmed)
+{
+    return confirmed ? "" : std::string("# ") + kUnconfirmed + "\n";
+}
+
 // 0 all written, 1 a cell left out, 2 a pairing unconfirmed
 int run(const Options& options);
 

@@ -557,7 +557,7 @@ int run(const Options& options)
             csv += fmt::format("{},{:.6f},{:.6f},{:+.2f}\n", error.path, error.s_arrival, error.d_arrival,
                                100 * error.share);
         const double worst = worst_share(comparison.paths);
-        const std::string mark = selection.confirmed ? "" : std::string("# ") + characterise::kUnconfirmed + "\n";
+        const std::string mark = characterise::unconfirmed_mark(selection.confirmed);
         csv = mark + csv;
         std::string findings = mark + "# run " + run + "\n";
         size_t found = 0;
@@ -578,7 +578,7 @@ int run(const Options& options)
                                "worst_path_percent {:+.2f}\nsdf_misses {}\ninput_model {}\nliberty {}\npairing {}\n",
                                run, judged, selection.run, comparison.paths.size(), comparison.stages.size(), found,
                                100 * worst, misses.size(), model, liberty_path,
-                               selection.confirmed ? "confirmed" : "unconfirmed"));
+                               characterise::pairing_word(selection.confirmed)));
         swap_in(out, folder + "/column_d");
 
         summary += fmt::format("{:<18} {:>5} {:>9} {:>+14.2f} {:>10}  {}{}\n", corner, comparison.paths.size(), found,

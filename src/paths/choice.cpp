@@ -190,8 +190,8 @@ PathList choose_paths(const std::vector<TimedPath>& paths, const std::vector<std
         if (rising + falling < kPassesNeeded) {
             short_cells.push_back(fmt::format("{} on {} of {} paths", cell, rising + falling, kPassesNeeded));
         } else if (rising > 0 && falling > 0) {
-            needed[{cell, true}] = kPassesNeeded / 2;
-            needed[{cell, false}] = kPassesNeeded - kPassesNeeded / 2;
+            needed[{cell, true}] = 1;
+            needed[{cell, false}] = 1;
         } else {
             needed[{cell, rising > 0}] = kPassesNeeded;
             choice.left_out[cell] = rising > 0 ? "falling Q" : "rising Q";

@@ -11,7 +11,7 @@ namespace dapath::paths {
 
 constexpr const char* kFlop = "sg13g2_dfrbp_1";
 constexpr int kPathLimit   = 12;  // paths in the list
-constexpr int kPassesNeeded = 2;  // listed paths through each central cell
+constexpr int kPassesNeeded = 2;  // listed paths through each central cell, one a Q edge
 
 // one pin of a timed path as OpenSTA gives it, times in ns
 struct Point {

@@ -151,7 +151,7 @@ std::string selection_text(const Selection& selection)
 {
     return fmt::format("# run {}\nthrough {}\nlisted {}\ndecks {}\npairing {}\n", selection.run,
                        selection.through.empty() ? "all" : selection.through, selection.listed, selection.decks,
-                       selection.confirmed ? "confirmed" : "unconfirmed");
+                       characterise::pairing_word(selection.confirmed));
 }
 
 namespace {
@@ -429,14 +429,14 @@ int run(const Options& options)
                                    edge);
         if (!complete)
             continue;
-        const std::string mark = work.confirmed ? "" : std::string("# ") + characterise::kUnconfirmed + "\n";
+        const std::string mark = characterise::unconfirmed_mark(work.confirmed);
         write_file(work.fresh + "/stages.csv", mark + stages_csv(work, run));
         write_file(work.fresh + "/sides.csv", mark + sides_csv(work, run));
         write_file(work.fresh + "/summary.txt",
                    fmt::format("# run {}\npaths {}\ndecks {}\ntransients {}\ncore_seconds {:.1f}\nrefused {}\n"
                                "pairing {}\n",
                                run, work.chosen.size(), work.jobs.size(), transients, seconds, work.refused.size(),
-                               work.confirmed ? "confirmed" : "unconfirmed"));
+                               characterise::pairing_word(work.confirmed)));
         std::string refused = "# run " + run + "\n";
         for (const std::string& line : work.refused)
             refused += line + "\n";
