@@ -11,14 +11,14 @@
 * supplies
 VDD   VDD 0 {vdd}
 
-* The pwl and load values are placeholders. Every point sets its own with
-* alter, and every sequence starts with the clear asserted.
+* The pwl and load values are placeholders. Every transient sets its own
+* with alter.
 {{INPUT_SOURCES}}
 XDUT  {{PORTS}} {{CELL}}
 {{LOADS}}
 
 * Internal nodes of a held state, set with alterparam before the operating
-* point that measures its leakage.
+* point that a transient starts from or that measures its leakage.
 {{NODESETS}}
 
 * temperature probe

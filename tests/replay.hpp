@@ -20,7 +20,7 @@
 namespace dapath::test_helpers {
 
 // One result line asked for: its prefix ("@@P", "@@L", or a flop's "@@C",
-// "@@F" and "@@H"), its tag, and the words after the tag, of which a
+// "@@F", "@@H" and "@@S"), its tag, and the words after the tag, of which a
 // point's last two are its window lengths.
 struct Request {
     std::string prefix;
@@ -42,7 +42,7 @@ public:
             if (command.rfind("tran ", 0) == 0)
                 ++transients_;
             bool answered = false;
-            for (const char* prefix : {"echo @@P ", "echo @@L ", "echo @@C ", "echo @@F ", "echo @@H "})
+            for (const char* prefix : {"echo @@P ", "echo @@L ", "echo @@C ", "echo @@F ", "echo @@H ", "echo @@S "})
                 answered = answered || command.rfind(prefix, 0) == 0;
             if (!answered)
                 continue;
@@ -104,6 +104,23 @@ public:
 private:
     std::map<std::string, std::deque<std::vector<double>>> lines_;
 };
+
+// A flop's held states for `answer`: the cleared operating point's nodes
+// ("@@S") and the state reached before a held transient ("@@H": supply,
+// temperature, Q and Q_N of the label's Q, then the nodes), each at 0.6 V.
+inline Answer with_held(Answer answer, double vdd)
+{
+    return [answer, vdd](const Request& request) -> std::vector<double> {
+        if (request.prefix == "@@S")
+            return std::vector<double>(request.words.size(), 0.6);
+        if (request.prefix != "@@H" || request.tag.find("/held/") == std::string::npos)
+            return answer(request);
+        bool q = request.tag.find("Q=1") != std::string::npos;
+        std::vector<double> values = {vdd, 25, q ? vdd : 0.0, q ? 0.0 : vdd};
+        values.resize(request.words.size(), 0.6);
+        return values;
+    };
+}
 
 inline std::function<std::unique_ptr<spice::Simulator>(const std::string&, const std::string&)>
 opener(const Answer& answer)

@@ -495,7 +495,7 @@ json run_flop_shard(const std::string& name, const ShardSpec& spec, const Answer
     fs::remove_all(dir);
     fs::create_directories(dir);
     write_file(dir + "/shard.json", to_json(spec).dump());
-    int status = run_shard(dir, opener(answer));
+    int status = run_shard(dir, opener(with_held(answer, kVdd)));
     json corner = json::parse(read_file(dir + "/result.json")).at("corners").at(0);
     EXPECT_EQ(status, corner.at("ok").get<bool>() ? 0 : 1);
     fs::remove_all(dir);
@@ -715,9 +715,10 @@ namespace {
 // stays as it is.
 double plane(double base, double x, double y) { return base + 0.02 * x + 100.0 * y; }
 
-// Answers a sequence line: supply, temperature, then per event the levels
-// of Q and Q_N at its start and end, energy, leakage, charge, and the delay
-// and slew of Q and Q_N. `delays[k]` is event k's base delay in seconds.
+// Answers the line of event k, the tag's last part: supply, temperature,
+// the levels of Q and Q_N at its start and end, energy, leakage, charge,
+// and the delay and slew of Q and Q_N. `delays[k]` is event k's base delay
+// in seconds.
 Answer sequence_answer(const std::vector<std::pair<bool, bool>>& q_edges, const std::vector<double>& delays)
 {
     return [q_edges, delays](const Request& request) {
@@ -726,14 +727,12 @@ Answer sequence_answer(const std::vector<std::pair<bool, bool>>& q_edges, const 
         for (std::string part; std::getline(in, part, '/');)
             parts.push_back(part);
         double x = std::stod(parts[4]) * 1e-9, y = std::stod(parts[5]) * 1e-12;
-        std::vector<double> values = {kVdd, 25};
-        for (size_t k = 0; k < q_edges.size(); ++k) {
-            auto [before, after] = q_edges[k];
-            values.insert(values.end(), {before ? kVdd : 0.0, after ? kVdd : 0.0, before ? 0.0 : kVdd,
-                                         after ? 0.0 : kVdd, -2e-14, -4e-10, -3e-15});
-            double delay = plane(delays[k], x, y);
-            values.insert(values.end(), {delay, plane(20e-12, x, y), delay + 7e-12, plane(25e-12, x, y)});
-        }
+        size_t k = std::stoul(parts.back());
+        auto [before, after] = q_edges.at(k);
+        std::vector<double> values = {kVdd, 25, before ? kVdd : 0.0, after ? kVdd : 0.0, before ? 0.0 : kVdd,
+                                      after ? 0.0 : kVdd, -2e-14, -4e-10, -3e-15};
+        double delay = plane(delays[k], x, y);
+        values.insert(values.end(), {delay, plane(20e-12, x, y), delay + 7e-12, plane(25e-12, x, y)});
         return values;
     };
 }
@@ -842,7 +841,8 @@ TEST(SequentialShard, MissingShortOrUnsettledLineFails)
     // Q left high after the third clear in every run
     corner = run_flop_shard("clear_unsettled", sequential_shard("RESET_B"), [full](const Request& request) {
         std::vector<double> values = full(request);
-        values[2 + 2 * 11 + 1] = kVdd;
+        if (request.tag.size() > 2 && request.tag.substr(request.tag.size() - 2) == "/2")
+            values[3] = kVdd;
         return values;
     });
     EXPECT_FALSE(corner.at("ok").get<bool>());

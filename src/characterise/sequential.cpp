@@ -22,9 +22,6 @@ using nlohmann::json;
 
 namespace {
 
-constexpr double kFirstEdge = 10e-12;  // first edge starts after the operating point
-constexpr double kQuietMean = 100e-12;  // leakage is the mean supply current over this before an edge
-
 std::string number(double value) { return fmt::format("{:.9e}", value); }
 
 const char* edge_word(bool rising) { return rising ? "rise" : "fall"; }
@@ -94,7 +91,7 @@ FlopLogic flop_logic(const ShardSpec& spec)
     return logic;
 }
 
-std::string flop_deck(const ShardSpec& spec, bool held)
+std::string flop_deck(const ShardSpec& spec)
 {
     FlopLogic logic = flop_logic(spec);
     std::string sources, ports, loads, nodesets;
@@ -106,21 +103,19 @@ std::string flop_deck(const ShardSpec& spec, bool held)
         loads += fmt::format("{:<10} {} 0 1f\n", load_name(pin), pin);
 
     const auto& nodes = flop_of(spec).nodes;
-    if (held) {
-        if (nodes.empty())
-            throw Error("shard " + spec.name + ": no internal nodes to hold a state with");
-        std::string params = ".param";
-        for (size_t k = 0; k < nodes.size(); ++k) {
-            params += fmt::format(" ns_{}=0", k);
-            nodesets += fmt::format(".nodeset v(xdut.{})={{ns_{}}}\n", nodes[k], k);
-        }
-        nodesets = params + "\n" + nodesets;
+    if (nodes.empty())
+        throw Error("shard " + spec.name + ": no internal nodes to hold a state with");
+    std::string params = ".param";
+    for (size_t k = 0; k < nodes.size(); ++k) {
+        params += fmt::format(" ns_{}=0", k);
+        nodesets += fmt::format(".nodeset v(xdut.{0})={{ns_{1}}}\n.ic v(xdut.{0})={{ns_{1}}}\n", nodes[k], k);
     }
+    nodesets = params + "\n" + nodesets;
     return spice::render_deck("flop.sp", {{"CELL", spec.cell},
                                           {"INPUT_SOURCES", sources},
                                           {"PORTS", ports},
                                           {"LOADS", loads},
-                                          {"NODESETS", held ? nodesets : "* none"}});
+                                          {"NODESETS", nodesets}});
 }
 
 // ---------------------------------------------------------------------------
@@ -140,7 +135,131 @@ std::vector<Event> switching_events(const FlopLogic& logic, const std::string& p
     return events;
 }
 
-std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogic& logic,
+// ---------------------------------------------------------------------------
+// held states
+// ---------------------------------------------------------------------------
+
+HeldStates::HeldStates(spice::Simulator& session, const FlopLogic& logic, const FlopSpec& flop,
+                       const CornerSetup& corner, const std::optional<InputShape>& shape)
+    : session_(session), logic_(logic), flop_(flop), corner_(corner), shape_(shape)
+{
+    if (flop.nodes.empty())
+        throw Error("no internal nodes of " + logic.pins().q + "'s flop to hold a state with");
+}
+
+const std::vector<double>& HeldStates::nodes(const FlopState& target)
+{
+    const std::string label = logic_.label(target);
+    auto found = nodes_.find(label);
+    if (found != nodes_.end())
+        return found->second;
+
+    // reach the state from the cleared flop's operating point
+    load_start();
+    const std::string tag = fmt::format("{}/held/{}", corner_.name, label);
+    const double vdd = corner_.conditions.vdd;
+    Stimulus stimulus(logic_.start().inputs, corner_.thresholds, vdd, shape_);
+    FlopState state = logic_.start();
+    double cursor = kFirstEdge;
+    for (const auto& [pin, level] : logic_.path(state, target)) {
+        stimulus.add({pin, level, flop_.prepare_slew, cursor});
+        cursor += stimulus.length(flop_.prepare_slew, level) + kPrepareGap;
+        state = logic_.apply(state, pin, level);
+    }
+    const double end = cursor;
+    const double step = ramp_time(flop_.prepare_slew, corner_.thresholds) / 10;
+    const std::string at = number(end - 0.5 * step);
+    Recipe recipe("@@H", tag);
+    recipe.measure("supply", "find v(VDD) at=" + at);
+    recipe.measure("temperature", "find v(tk) at=" + at);
+    for (const auto& [pin, level] : logic_.outputs(target))
+        recipe.measure("output." + pin, "find v(" + pin + ") at=" + at);
+    for (size_t k = 0; k < flop_.nodes.size(); ++k)
+        recipe.measure("node." + std::to_string(k), fmt::format("find v(xdut.{}) at={}", flop_.nodes[k], at));
+    std::vector<std::string> commands = stimulus.commands();
+    append(commands, load_commands(logic_, flop_.quiet_load));
+    commands = with_tran(commands, step, end);
+    append(commands, recipe.commands());
+    commands.push_back("destroy all");
+    std::map<std::string, double> values = recipe.read(session_.run(commands));
+    check_conditions(values.at("supply"), values.at("temperature"), corner_.conditions, tag);
+    for (const auto& [pin, level] : logic_.outputs(target)) {
+        auto rail = rail_of(values.at("output." + pin), vdd);
+        if (!rail || *rail != level)
+            throw Error(fmt::format("{}: {} at {:.4g} V after the edges that set the state", tag, pin,
+                                    values.at("output." + pin)));
+    }
+
+    std::vector<double> voltages;
+    for (size_t k = 0; k < flop_.nodes.size(); ++k)
+        voltages.push_back(values.at("node." + std::to_string(k)));
+    return nodes_.emplace(label, voltages).first->second;
+}
+
+void HeldStates::load(const FlopState& state)
+{
+    const std::string label = logic_.label(state);
+    if (label != loaded_)
+        set(label, nodes(state));
+}
+
+void HeldStates::set(const std::string& label, const std::vector<double>& voltages)
+{
+    // The initial conditions are parameters of the deck, so they take
+    // effect at the reset in the corner's switch commands.
+    std::vector<std::string> commands;
+    for (size_t k = 0; k < voltages.size(); ++k)
+        commands.push_back(fmt::format("alterparam ns_{} = {}", k, number(voltages[k])));
+    append(commands, corner_.switch_commands);
+    session_.run(commands);
+    loaded_ = label;
+    ++loads_;
+}
+
+// An operating point ignores .ic, so the cleared flop's own one gives the
+// initial conditions that leave its transients free.
+void HeldStates::load_start()
+{
+    const std::string label = "cleared";
+    if (loaded_ == label)
+        return;
+    if (start_nodes_.empty()) {
+        const std::string tag = fmt::format("{}/held/{}", corner_.name, label);
+        const double vdd = corner_.conditions.vdd;
+        std::vector<std::string> commands;
+        for (const auto& [pin, level] : logic_.start().inputs)
+            commands.push_back(fmt::format("alter @{}[pwl] = [ 0 {} 1 {} ]", side_source(pin),
+                                           number(level ? vdd : 0.0), number(level ? vdd : 0.0)));
+        commands.push_back("op");
+        std::string echo = "echo @@S " + tag;
+        for (size_t k = 0; k < flop_.nodes.size(); ++k) {
+            commands.push_back(fmt::format("let node_{} = v(xdut.{})", k, flop_.nodes[k]));
+            echo += fmt::format(" $&node_{}", k);
+        }
+        commands.push_back(echo);
+        commands.push_back("destroy all");
+        const std::string head = "@@S " + tag + " ";
+        std::optional<std::string> found;
+        for (const auto& line : session_.run(commands))
+            if (line.rfind(head, 0) == 0) {
+                if (found)
+                    throw Error(tag + ": two result lines");
+                found = line.substr(head.size());
+            }
+        if (!found)
+            throw Error(tag + ": no result line");
+        start_nodes_ = parse_numbers(*found, tag);
+        if (start_nodes_.size() != flop_.nodes.size())
+            throw Error(tag + ": a node voltage is missing");
+    }
+    set(label, start_nodes_);
+}
+
+// ---------------------------------------------------------------------------
+// measured edges
+// ---------------------------------------------------------------------------
+
+std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogic& logic, HeldStates& held,
                                        const SequenceRequest& request, const CornerSetup& corner,
                                        const std::optional<InputShape>& shape)
 {
@@ -149,60 +268,39 @@ std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogi
     if (request.events.empty() || request.windows.size() != request.events.size())
         throw Error(request.tag + ": one window an event is needed");
 
-    // edges
-    struct Span {
-        double start, end;
-        double quiet;  // since the last edge before this one ended
-        FlopState before, after;
-    };
-    Stimulus stimulus(logic.start().inputs, thresholds, vdd, shape);
-    std::vector<Span> spans;
-    FlopState state = logic.start();
-    double cursor = kFirstEdge, last_edge_end = 0.0;
+    std::vector<EventOutcome> outcomes;
     for (size_t k = 0; k < request.events.size(); ++k) {
         const Event& event = request.events[k];
-        for (const auto& [pin, level] : logic.path(state, event.before)) {
-            stimulus.add({pin, level, request.prepare_slew, cursor});
-            FlopState next = logic.apply(state, pin, level);
-            last_edge_end = cursor + stimulus.length(request.prepare_slew, level);
-            cursor = last_edge_end + (next.q != state.q ? request.switch_gap : request.prepare_gap);
-            state = next;
-        }
-        double length = stimulus.length(request.slew, event.rising);
+        const std::string tag = fmt::format("{}/{}", request.tag, k);
+        const FlopState& before_state = event.before;
+        const FlopState after_state = logic.apply(before_state, event.pin, event.rising);
+
+        // the edge after a quiet stretch for the leakage mean
+        Stimulus stimulus(before_state.inputs, thresholds, vdd, shape);
+        const double start = kFirstEdge + kQuietMean;
+        const double length = stimulus.length(request.slew, event.rising);
         if (!(request.windows[k] >= length))
             throw Error(fmt::format("{}: window {} is shorter than its input edge", request.tag, k));
-        stimulus.add({event.pin, event.rising, request.slew, cursor});
-        FlopState after = logic.apply(state, event.pin, event.rising);
-        spans.push_back({cursor, cursor + request.windows[k], cursor - last_edge_end, state, after});
-        last_edge_end = cursor + length;
-        cursor += request.windows[k];
-        state = after;
-    }
-    const double stop = cursor, step = request.max_step;
+        stimulus.add({event.pin, event.rising, request.slew, start});
+        const double stop = start + request.windows[k], step = request.max_step;
 
-    // measurements
-    Recipe recipe("@@F", request.tag);
-    recipe.measure("supply", "find v(VDD) at=" + number(spans.front().start));
-    recipe.measure("temperature", "find v(tk) at=" + number(spans.front().start));
-    for (size_t k = 0; k < spans.size(); ++k) {
-        const Span& span = spans[k];
-        const Event& event = request.events[k];
-        const std::string key = std::to_string(k) + ".";
-        const std::string from = number(span.start);
-        const std::string to = number(k + 1 == spans.size() ? stop - 0.5 * step : span.end);
-        auto before = logic.outputs(span.before), after = logic.outputs(span.after);
+        // measurements
+        Recipe recipe("@@F", tag);
+        const std::string from = number(start);
+        const std::string to = number(stop - 0.5 * step);
+        auto before = logic.outputs(before_state), after = logic.outputs(after_state);
+        recipe.measure("supply", "find v(VDD) at=" + from);
+        recipe.measure("temperature", "find v(tk) at=" + from);
         for (const auto& [pin, level] : before) {
-            recipe.measure(key + "start." + pin, "find v(" + pin + ") at=" + from);
-            recipe.measure(key + "end." + pin, "find v(" + pin + ") at=" + to);
+            recipe.measure("start." + pin, "find v(" + pin + ") at=" + from);
+            recipe.measure("end." + pin, "find v(" + pin + ") at=" + to);
         }
-        recipe.measure(key + "energy", "integ i(VDD) from=" + from + " to=" + number(span.end));
+        recipe.measure("energy", "integ i(VDD) from=" + from + " to=" + number(stop));
         // The supply current of a single time point swings by microamperes
         // in a quiet flop (0.0966 ns on D, typ_1p20V_25C), so leakage is
         // the mean over the quiet stretch before the edge.
-        recipe.measure(key + "leakage", "avg i(VDD) from=" + number(span.start - std::min(span.quiet, kQuietMean)) +
-                                            " to=" + from);
-        recipe.measure(key + "charge",
-                       "integ i(" + side_source(event.pin) + ") from=" + from + " to=" + number(span.end));
+        recipe.measure("leakage", "avg i(VDD) from=" + number(start - kQuietMean) + " to=" + from);
+        recipe.measure("charge", "integ i(" + side_source(event.pin) + ") from=" + from + " to=" + number(stop));
         for (const auto& [pin, level] : before) {
             if (after.at(pin) == level)
                 continue;
@@ -212,67 +310,56 @@ std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogi
             double low = (rises ? thresholds.slew_lower_rise : thresholds.slew_upper_fall) * vdd;
             double high = (rises ? thresholds.slew_upper_rise : thresholds.slew_lower_fall) * vdd;
             const std::string td = " td=" + from;
-            recipe.measure(key + "delay." + pin,
+            recipe.measure("delay." + pin,
                            fmt::format("trig v({}) val={} {}=1{} targ v({}) val={} {}=1{}", event.pin,
                                        number(in_level), edge_word(event.rising), td, pin, number(out_level),
                                        edge_word(rises), td));
-            recipe.measure(key + "slew." + pin,
+            recipe.measure("slew." + pin,
                            fmt::format("trig v({}) val={} {}=1{} targ v({}) val={} {}=1{}", pin, number(low),
                                        edge_word(rises), td, pin, number(high), edge_word(rises), td));
         }
-    }
 
-    std::vector<std::string> commands = stimulus.commands();
-    append(commands, load_commands(logic, request.load));
-    commands = with_tran(commands, step, stop);
-    append(commands, recipe.commands());
-    commands.push_back("destroy all");
-    std::map<std::string, double> values = recipe.read(session.run(commands));
-    check_conditions(values.at("supply"), values.at("temperature"), corner.conditions, request.tag);
+        held.load(before_state);
+        std::vector<std::string> commands = stimulus.commands();
+        append(commands, load_commands(logic, request.load));
+        commands = with_tran(commands, step, stop);
+        append(commands, recipe.commands());
+        commands.push_back("destroy all");
+        std::map<std::string, double> values = recipe.read(session.run(commands));
+        check_conditions(values.at("supply"), values.at("temperature"), corner.conditions, tag);
 
-    // outcomes
-    std::vector<EventOutcome> outcomes;
-    for (size_t k = 0; k < spans.size(); ++k) {
-        const Span& span = spans[k];
-        const Event& event = request.events[k];
-        const std::string key = std::to_string(k) + ".";
-        auto before = logic.outputs(span.before), after = logic.outputs(span.after);
-
-        // An unsettled window before this one is rerun as a whole, so only a
-        // settled one makes a wrong starting level an error.
-        bool previous_settled = k == 0 || outcomes.back().settled;
+        // outcome
         for (const auto& [pin, level] : before) {
-            double volts = values.at(key + "start." + pin);
+            double volts = values.at("start." + pin);
             auto rail = rail_of(volts, vdd);
-            if (previous_settled && (!rail || *rail != level))
-                throw Error(fmt::format("{}: {} at {:.4g} V before edge {} of {}, not at the rail of {}", request.tag,
-                                        pin, volts, k, event.pin, logic.label(span.before)));
+            if (!rail || *rail != level)
+                throw Error(fmt::format("{}: {} at {:.4g} V before the edge of {}, not at the rail of {}", tag, pin,
+                                        volts, event.pin, logic.label(before_state)));
         }
-
         EventOutcome outcome;
         outcome.settled = true;
         for (const auto& [pin, level] : after) {
-            auto rail = rail_of(values.at(key + "end." + pin), vdd);
+            auto rail = rail_of(values.at("end." + pin), vdd);
             if (!rail || *rail != level)
                 outcome.settled = false;
         }
-        double window = span.end - span.start;
-        double supplied = -values.at(key + "energy") * vdd;
-        double leakage = -values.at(key + "leakage") * vdd * window;
+        double window = stop - start;
+        double supplied = -values.at("energy") * vdd;
+        double leakage = -values.at("leakage") * vdd * window;
         double load_energy = 0.0;
         for (const auto& [pin, level] : after)
             if (level && !before.at(pin))
                 load_energy += request.load * vdd * vdd;
         outcome.energy = supplied - leakage - load_energy;
-        outcome.charge = std::fabs(values.at(key + "charge"));
+        outcome.charge = std::fabs(values.at("charge"));
         for (const auto& [pin, level] : before) {
             if (after.at(pin) == level)
                 continue;
             outcome.rises[pin] = after.at(pin);
-            outcome.delay[pin] = values.at(key + "delay." + pin);
-            outcome.slew[pin] = values.at(key + "slew." + pin) / thresholds.slew_derate;
+            outcome.delay[pin] = values.at("delay." + pin);
+            outcome.slew[pin] = values.at("slew." + pin) / thresholds.slew_derate;
             if (!(outcome.slew[pin] > 0))
-                throw Error(fmt::format("{}: non-positive slew of {} at edge {}", request.tag, pin, k));
+                throw Error(fmt::format("{}: non-positive slew of {}", tag, pin));
         }
         outcomes.push_back(outcome);
     }
@@ -283,22 +370,14 @@ std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogi
 // constraint probes
 // ---------------------------------------------------------------------------
 
-ProbeResult run_probe(spice::Simulator& session, const FlopLogic& logic, const ProbeRequest& request,
+ProbeResult run_probe(spice::Simulator& session, const FlopLogic& logic, HeldStates& held, const ProbeRequest& request,
                       const CornerSetup& corner, const std::optional<InputShape>& shape)
 {
     const double vdd = corner.conditions.vdd;
     const Thresholds& thresholds = corner.thresholds;
     const std::string& q = logic.pins().q;
-
-    // preparation
-    Stimulus stimulus(logic.start().inputs, thresholds, vdd, shape);
-    FlopState state = logic.start();
-    double cursor = kFirstEdge;
-    for (const auto& [pin, level] : logic.path(state, request.before)) {
-        stimulus.add({pin, level, request.prepare_slew, cursor});
-        cursor += stimulus.length(request.prepare_slew, level) + kPrepareGap;
-        state = logic.apply(state, pin, level);
-    }
+    Stimulus stimulus(request.before.inputs, thresholds, vdd, shape);
+    const double cursor = kFirstEdge;
 
     // the two edges, the earlier of them starting at the cursor
     InputEdge first = request.first, second = request.second;
@@ -345,6 +424,7 @@ ProbeResult run_probe(spice::Simulator& session, const FlopLogic& logic, const P
         throw Error(request.tag + ": the delay counts from edge 1 or 2");
     }
 
+    held.load(request.before);
     std::vector<std::string> commands = stimulus.commands();
     append(commands, load_commands(logic, request.load));
     commands = with_tran(commands, step, end);
@@ -466,7 +546,8 @@ public:
     SequentialCorner(const ShardSpec& spec, const CornerSetup& corner, spice::Simulator& session, int& point_count)
         : spec_(spec), corner_(corner), session_(session), point_count_(point_count), logic_(flop_logic(spec)),
           shape_(shape_of(spec, corner)), ruler_(logic_.start().inputs, corner.thresholds, corner.conditions.vdd,
-                                                 shape_of(spec, corner))
+                                                 shape_of(spec, corner)),
+          held_(session, logic_, flop_of(spec), corner, shape_)
     {
     }
 
@@ -475,7 +556,6 @@ public:
 private:
     struct Estimate {
         double max_step = 0;
-        double gap = 0;
         std::vector<double> windows;
     };
     using Point = std::pair<double, double>;
@@ -487,6 +567,7 @@ private:
     FlopLogic logic_;
     std::optional<InputShape> shape_;
     Stimulus ruler_;
+    HeldStates held_;
 
     std::vector<Event> events_;
     std::vector<std::vector<size_t>> arc_events_;  // per kit arc, indices into events_
@@ -514,7 +595,6 @@ SequentialCorner::Estimate SequentialCorner::from_result(double x, const std::ve
     const double ramp = edge(x);
     double shortest_edge = std::numeric_limits<double>::infinity();
     double shortest_delay = std::numeric_limits<double>::infinity();
-    double longest = 0;
     for (const auto& outcome : result) {
         double reach = 0;
         for (const auto& [pin, delay] : outcome.delay) {
@@ -525,13 +605,11 @@ SequentialCorner::Estimate SequentialCorner::from_result(double x, const std::ve
         }
         double window = ramp + 2.0 * scale * reach + 20e-12;
         timing.windows.push_back(window);
-        longest = std::max(longest, window - ramp);
     }
     // as step_for(), a tenth of the shortest output edge and a twentieth of
     // the shortest delay, but a third of the input edge (kInputEdgeSteps)
     timing.max_step = std::min({ramp_time(x, corner_.thresholds) / kInputEdgeSteps, shortest_edge / 10,
                                 shortest_delay / 20});
-    timing.gap = std::max(kPrepareGap, longest);
     return timing;
 }
 
@@ -564,7 +642,6 @@ SequentialCorner::Estimate SequentialCorner::estimate(double x, double y) const
     if (!nearest) {
         // first short run: a coarse step over long windows
         timing.max_step = ramp_time(x, corner_.thresholds) / 10;  // the pilot knows no output yet
-        timing.gap = 4e-9;
         timing.windows.assign(events_.size(), edge(x) + 4e-9);
         return timing;
     }
@@ -586,14 +663,11 @@ std::vector<EventOutcome> SequentialCorner::run_point(double x, double y, const 
     request.tag = tag;
     request.events = events_;
     request.slew = x;
-    request.prepare_slew = flop_of(spec_).prepare_slew;
-    request.prepare_gap = kPrepareGap;
-    request.switch_gap = timing.gap;
     request.load = y;
     request.max_step = timing.max_step;
     request.windows = timing.windows;
     return with_rerun(request, counts_, [&](const SequenceRequest& attempt) {
-        return run_sequence(session_, logic_, attempt, corner_, shape_);
+        return run_sequence(session_, logic_, held_, attempt, corner_, shape_);
     });
 }
 
@@ -621,7 +695,6 @@ const std::vector<EventOutcome>& SequentialCorner::simulate(double x, double y, 
         ++counts_["rerun_window"];
         for (double& window : timing.windows)
             window *= 3;
-        timing.gap *= 3;
         result = run_point(x, y, timing, tag);
         if (!settled(result))
             throw Error(tag + ": outputs did not settle within the window");
@@ -833,6 +906,8 @@ json SequentialCorner::run()
         arcs.push_back(entry);
     }
 
+    counts_["held_states"] = held_.reached();
+    counts_["held_loads"] = held_.loads();
     json events = json::array();
     for (const auto& event : events_)
         events.push_back(fmt::format("{} {}", event.pin, edge_word(event.rising)) + " from " +
@@ -870,6 +945,7 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
     const KitConstraint& kit = spec.constraints.front();
     const bool pulse = kit.timing_type == "min_pulse_width";
     Stimulus ruler(logic.start().inputs, corner.thresholds, corner.conditions.vdd, shape);
+    HeldStates held(session, logic, flop, corner, shape);
 
     std::map<std::string, int> counts;
     json tables = json::array();
@@ -934,13 +1010,12 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                         request.second = second;
                         request.offset = offset;
                         request.delay_from = plan.delay_from;
-                        request.prepare_slew = flop.prepare_slew;
                         request.load = flop.quiet_load;
                         request.max_step = step;
                         request.settle = settle;
                         ++counts[role];
                         return with_rerun(request, counts, [&](const ProbeRequest& attempt) {
-                            return run_probe(session, logic, attempt, corner, shape);
+                            return run_probe(session, logic, held, attempt, corner, shape);
                         });
                     };
 
@@ -984,9 +1059,16 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                         return verdict;
                     };
 
-                    bool neighbour = !pulse && j > 0 && found[i][j - 1];
-                    SearchWindow window =
-                        neighbour ? neighbour_window(per_state[index][i][j - 1]) : whole_window(low, high);
+                    // The point before in the row, else a straight line through
+                    // the two before in the column of a two-axis table. A pulse
+                    // width follows its own edge's length, which grows faster
+                    // than the window between kit slews, so it has no neighbour.
+                    std::optional<double> neighbour;
+                    if (!pulse && j > 0 && found[i][j - 1])
+                        neighbour = per_state[index][i][j - 1];
+                    else if (!pulse && i > 1 && found[i - 1][j] && found[i - 2][j])
+                        neighbour = 2 * per_state[index][i - 1][j] - per_state[index][i - 2][j];
+                    SearchWindow window = neighbour ? neighbour_window(*neighbour) : whole_window(low, high);
                     record["window"] = {window.low, window.high, window.steps};
                     SearchOutcome outcome = bisect(window, [&](double offset) {
                         return judge_probe(probe(offset, "probe", settle, step), offset);
@@ -1065,6 +1147,8 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                           {"points", points}});
     }
 
+    counts["held_states"] = held.reached();
+    counts["held_loads"] = held.loads();
     json result = {{"corner", corner.name},  {"ok", failures.empty()},         {"pin", kit.pin},
                    {"related", kit.related}, {"timing_type", kit.timing_type}, {"tables", tables},
                    {"failures", failures},   {"halving", halving},             {"counts", counts}};
@@ -1087,6 +1171,7 @@ json pin_power_corner(const ShardSpec& spec, const CornerSetup& corner, spice::S
     if (!logic.start().inputs.count(pin))
         throw Error("shard " + spec.name + ": " + pin + " is not an input");
     Stimulus ruler(logic.start().inputs, corner.thresholds, vdd, shape);
+    HeldStates held(session, logic, flop, corner, shape);
 
     std::map<std::string, int> counts;
     std::vector<double> rise_charges, fall_charges;
@@ -1125,15 +1210,12 @@ json pin_power_corner(const ShardSpec& spec, const CornerSetup& corner, spice::S
             request.tag = fmt::format("{}/{}/{}.power/{}/{:.6g}ns", corner.name, spec.cell, pin, g, x * 1e9);
             request.events = events;
             request.slew = x;
-            request.prepare_slew = flop.prepare_slew;
-            request.prepare_gap = kPrepareGap;
-            request.switch_gap = kPrepareGap;
             request.load = flop.quiet_load;
             request.max_step = std::min(ruler.length(x, true), ruler.length(flop.prepare_slew, true)) / 10;
             for (const auto& event : events)
                 request.windows.push_back(ruler.length(x, event.rising) + kPassiveSettle);
             std::vector<EventOutcome> outcomes = with_rerun(request, counts, [&](const SequenceRequest& attempt) {
-                return run_sequence(session, logic, attempt, corner, shape);
+                return run_sequence(session, logic, held, attempt, corner, shape);
             });
             ++counts["point"];
             for (size_t k = 0; k < events.size(); ++k) {
@@ -1223,41 +1305,15 @@ json flop_leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice
     if (flop.nodes.empty())
         throw Error("shard " + spec.name + ": no internal nodes to hold a state with");
 
+    HeldStates held(session, logic, flop, corner, shape);
     int simulated = 0;
     auto leakage_of = [&](const FlopState& target) {
         const std::string tag = fmt::format("{}/{}/leakage/{}", corner.name, spec.cell, simulated++);
 
-        // reach and hold the state
-        Stimulus stimulus(logic.start().inputs, corner.thresholds, vdd, shape);
-        FlopState state = logic.start();
-        double cursor = kFirstEdge;
-        for (const auto& [pin, level] : logic.path(state, target)) {
-            stimulus.add({pin, level, flop.prepare_slew, cursor});
-            cursor += stimulus.length(flop.prepare_slew, level) + kPrepareGap;
-            state = logic.apply(state, pin, level);
-        }
-        const double end = cursor + kPrepareGap;
-        const double step = ramp_time(flop.prepare_slew, corner.thresholds) / 10;
-        Recipe held("@@H", tag + "/held");
-        held.measure("supply", "find v(VDD) at=" + number(end));
-        held.measure("temperature", "find v(tk) at=" + number(end));
-        for (size_t k = 0; k < flop.nodes.size(); ++k)
-            held.measure("node." + std::to_string(k), fmt::format("find v(xdut.{}) at={}", flop.nodes[k],
-                                                                  number(end - 0.5 * step)));
-        std::vector<std::string> commands = stimulus.commands();
-        append(commands, load_commands(logic, flop.quiet_load));
-        commands = with_tran(commands, step, end);
-        append(commands, held.commands());
-        commands.push_back("destroy all");
-        std::map<std::string, double> nodes = held.read(session.run(commands));
-        check_conditions(nodes.at("supply"), nodes.at("temperature"), corner.conditions, tag);
-
         // An operating point has two solutions in a held state, so the
-        // internal nodes of the transient's end guide it to the one reached.
-        commands.clear();
-        for (size_t k = 0; k < flop.nodes.size(); ++k)
-            commands.push_back(fmt::format("alterparam ns_{} = {}", k, number(nodes.at("node." + std::to_string(k)))));
-        append(commands, corner.switch_commands);
+        // internal nodes of the state reached guide it to that one.
+        held.load(target);
+        std::vector<std::string> commands;
         for (const auto& [pin, level] : target.inputs)
             commands.push_back(fmt::format("alter @{}[pwl] = [ 0 {} 1 {} ]", side_source(pin),
                                            number(level ? vdd : 0.0), number(level ? vdd : 0.0)));

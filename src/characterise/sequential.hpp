@@ -19,6 +19,8 @@ constexpr double kReferenceGap   = 1.5e-9;   // the push-out reference: edges th
 constexpr double kReferenceSettle = 3e-9;    // after the later edge of the reference
 constexpr double kJudgeSettle    = 1e-9;     // after the later edge of a probe, plus 4 delays
 constexpr double kPassiveSettle  = 1e-9;     // after an input edge that leaves the outputs alone
+constexpr double kFirstEdge      = 10e-12;   // first edge starts after the operating point
+constexpr double kQuietMean      = 100e-12;  // leakage is the mean supply current over this before an edge
 
 // An input edge is a ramp whose corners are ngspice breakpoints, so the step
 // needs to resolve the flop's response, which the output-slew and delay
@@ -30,8 +32,8 @@ constexpr double kInputEdgeSteps = 3;
 
 FlopLogic flop_logic(const ShardSpec& spec);
 
-// the flop deck of a shard; `held` adds the nodesets of a held state
-std::string flop_deck(const ShardSpec& spec, bool held);
+// the flop deck of a shard, with nodesets that hold a state
+std::string flop_deck(const ShardSpec& spec);
 
 // One corner of each flop shard kind, as ArcCorner::run() gives it for a
 // combinational arc shard. `point_count` counts points for the halving
@@ -46,7 +48,7 @@ nlohmann::json flop_leakage_corner(const ShardSpec& spec, const CornerSetup& cor
 // pieces open to the tests
 // ---------------------------------------------------------------------------
 
-// A measured edge of one pin from a state the deck reaches first
+// A measured edge of one pin from a held state
 struct Event {
     FlopState before;
     std::string pin;
@@ -66,19 +68,53 @@ struct EventOutcome {
     bool settled = false;
 };
 
-struct SequenceRequest {
-    std::string tag;
-    std::vector<Event> events;
-    double slew = 0.0;          // every measured edge
-    double prepare_slew = 0.0;  // edges that only set a state
-    double prepare_gap = 0.0;   // after such an edge
-    double switch_gap = 0.0;    // after one that switches the outputs
-    double load = 0.0;          // both outputs
-    double max_step = 0.0;
-    std::vector<double> windows;  // from each measured edge's start to the next edge
+// Every measured transient starts from a held state instead of a sequence of
+// edges out of the cleared flop. Each state is reached once by such a
+// sequence, and its internal node voltages become the initial conditions of
+// later transients. Nodes between stacked devices float in a held state
+// and keep the charge of the last edges (0.79 V against 1.03 V at the
+// operating point, typ_1p20V_25C), so an operating point alone moved a hold
+// time by 10 ps.
+class HeldStates {
+public:
+    HeldStates(spice::Simulator& session, const FlopLogic& logic, const FlopSpec& flop, const CornerSetup& corner,
+               const std::optional<InputShape>& shape);
+
+    // internal node voltages, in the order of FlopSpec::nodes
+    const std::vector<double>& nodes(const FlopState& state);
+
+    // Sets the initial conditions of `state` in the deck, unless they are
+    // set already.
+    void load(const FlopState& state);
+
+    int reached() const { return int(nodes_.size()); }
+    int loads() const { return loads_; }
+
+private:
+    spice::Simulator& session_;
+    const FlopLogic& logic_;
+    const FlopSpec& flop_;
+    const CornerSetup& corner_;
+    std::optional<InputShape> shape_;
+    std::map<std::string, std::vector<double>> nodes_;
+    std::vector<double> start_nodes_;
+    std::string loaded_;
+    int loads_ = 0;
+
+    void set(const std::string& label, const std::vector<double>& voltages);
+    void load_start();
 };
 
-std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogic& logic,
+struct SequenceRequest {
+    std::string tag;
+    std::vector<Event> events;  // each from its own held state, in its own transient
+    double slew = 0.0;          // every measured edge
+    double load = 0.0;          // both outputs
+    double max_step = 0.0;
+    std::vector<double> windows;  // from each measured edge's start to the end of its transient
+};
+
+std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogic& logic, HeldStates& held,
                                        const SequenceRequest& request, const CornerSetup& corner,
                                        const std::optional<InputShape>& shape);
 
@@ -91,7 +127,6 @@ struct ProbeRequest {
     InputEdge second;
     double offset = 0.0;
     int delay_from = 0;  // 1 or 2: the edge that Q's delay counts from, 0 for none
-    double prepare_slew = 0.0;
     double load = 0.0;
     double max_step = 0.0;
     double settle = 0.0;  // after the later edge
@@ -104,7 +139,7 @@ struct ProbeResult {
 };
 
 // Throws when Q starts away from the state before or ends at neither rail.
-ProbeResult run_probe(spice::Simulator& session, const FlopLogic& logic, const ProbeRequest& request,
+ProbeResult run_probe(spice::Simulator& session, const FlopLogic& logic, HeldStates& held, const ProbeRequest& request,
                       const CornerSetup& corner, const std::optional<InputShape>& shape);
 
 // The edges, states and expectations of one constraint table

@@ -772,7 +772,7 @@ int run_shard(const std::string& run_dir, const SimulatorOpener& open)
         if (!spec.flop)
             throw Error("shard " + spec.name + ": kind " + spec.kind + " needs the flop's pins");
         deck_name = "flop.sp";
-        write_file(run_dir + "/" + deck_name, flop_deck(spec, spec.kind == "leakage"));
+        write_file(run_dir + "/" + deck_name, flop_deck(spec));
     } else if (spec.kind == "arc") {
         deck_name = "arc.sp";
         write_file(run_dir + "/" + deck_name,
