@@ -17,9 +17,13 @@ VDD   VDD 0 {vdd}
 XDUT  {{PORTS}} {{CELL}}
 {{LOADS}}
 
-* Internal nodes of a held state, set with alterparam before the operating
-* point that a transient starts from or that measures its leakage.
+* Internal nodes of a held state: nodesets, set with alterparam before the
+* operating point that measures its leakage, and clamps that alter closes
+* for the operating point of a transient and opens after it.
 {{NODESETS}}
+VHOLD      hold 0 pwl(0 0 1 0)
+.model held_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+{{CLAMPS}}
 
 * temperature probe
 BTEMP tk 0 V=temper

@@ -24,6 +24,14 @@ namespace {
 
 std::string number(double value) { return fmt::format("{:.9e}", value); }
 
+std::string clamp_source(size_t k) { return fmt::format("VIC_{}", k); }
+std::string clamp_switch(size_t k) { return fmt::format("SIC_{}", k); }
+std::string clamp_node(size_t k) { return fmt::format("ic_{}", k); }
+
+// The clamps close for the operating point and open at 1.5 ps.
+const char* const kClampsClosed = "alter @VHOLD[pwl] = [ 0 1 1e-12 1 2e-12 0 ]";
+const char* const kClampsOpen   = "alter @VHOLD[pwl] = [ 0 0 1 0 ]";
+
 const char* edge_word(bool rising) { return rising ? "rise" : "fall"; }
 
 std::optional<InputShape> shape_of(const ShardSpec& spec, const CornerSetup& corner)
@@ -105,17 +113,20 @@ std::string flop_deck(const ShardSpec& spec)
     const auto& nodes = flop_of(spec).nodes;
     if (nodes.empty())
         throw Error("shard " + spec.name + ": no internal nodes to hold a state with");
-    std::string params = ".param";
+    std::string params = ".param", clamps;
     for (size_t k = 0; k < nodes.size(); ++k) {
         params += fmt::format(" ns_{}=0", k);
-        nodesets += fmt::format(".nodeset v(xdut.{0})={{ns_{1}}}\n.ic v(xdut.{0})={{ns_{1}}}\n", nodes[k], k);
+        nodesets += fmt::format(".nodeset v(xdut.{})={{ns_{}}}\n", nodes[k], k);
+        clamps += fmt::format("{:<10} {} 0 dc 0\n", clamp_source(k), clamp_node(k));
+        clamps += fmt::format("{:<10} xdut.{} {} hold 0 held_switch\n", clamp_switch(k), nodes[k], clamp_node(k));
     }
     nodesets = params + "\n" + nodesets;
     return spice::render_deck("flop.sp", {{"CELL", spec.cell},
                                           {"INPUT_SOURCES", sources},
                                           {"PORTS", ports},
                                           {"LOADS", loads},
-                                          {"NODESETS", nodesets}});
+                                          {"NODESETS", nodesets},
+                                          {"CLAMPS", clamps}});
 }
 
 // ---------------------------------------------------------------------------
@@ -154,8 +165,7 @@ const std::vector<double>& HeldStates::nodes(const FlopState& target)
     if (found != nodes_.end())
         return found->second;
 
-    // reach the state from the cleared flop's operating point
-    load_start();
+    // reach the state from the cleared flop's own operating point
     const std::string tag = fmt::format("{}/held/{}", corner_.name, label);
     const double vdd = corner_.conditions.vdd;
     Stimulus stimulus(logic_.start().inputs, corner_.thresholds, vdd, shape_);
@@ -177,6 +187,7 @@ const std::vector<double>& HeldStates::nodes(const FlopState& target)
     for (size_t k = 0; k < flop_.nodes.size(); ++k)
         recipe.measure("node." + std::to_string(k), fmt::format("find v(xdut.{}) at={}", flop_.nodes[k], at));
     std::vector<std::string> commands = stimulus.commands();
+    commands.push_back(kClampsOpen);
     append(commands, load_commands(logic_, flop_.quiet_load));
     commands = with_tran(commands, step, end);
     append(commands, recipe.commands());
@@ -196,63 +207,30 @@ const std::vector<double>& HeldStates::nodes(const FlopState& target)
     return nodes_.emplace(label, voltages).first->second;
 }
 
-void HeldStates::load(const FlopState& state)
+std::vector<std::string> HeldStates::hold(const FlopState& state)
 {
-    const std::string label = logic_.label(state);
-    if (label != loaded_)
-        set(label, nodes(state));
+    const std::vector<double>& voltages = nodes(state);
+    std::vector<std::string> commands;
+    for (size_t k = 0; k < voltages.size(); ++k)
+        commands.push_back(fmt::format("alter {} dc = {}", clamp_source(k), number(voltages[k])));
+    commands.push_back(kClampsClosed);
+    ++holds_;
+    return commands;
 }
 
-void HeldStates::set(const std::string& label, const std::vector<double>& voltages)
+void HeldStates::load_nodesets(const FlopState& state)
 {
-    // The initial conditions are parameters of the deck, so they take
-    // effect at the reset in the corner's switch commands.
+    // The nodesets are parameters of the deck, so they take effect at the
+    // reset in the corner's switch commands.
+    const std::vector<double>& voltages = nodes(state);
     std::vector<std::string> commands;
     for (size_t k = 0; k < voltages.size(); ++k)
         commands.push_back(fmt::format("alterparam ns_{} = {}", k, number(voltages[k])));
     append(commands, corner_.switch_commands);
+    for (size_t k = 0; k < voltages.size(); ++k)
+        commands.push_back(fmt::format("alter {} dc = {}", clamp_source(k), number(voltages[k])));
+    commands.push_back(kClampsOpen);
     session_.run(commands);
-    loaded_ = label;
-    ++loads_;
-}
-
-// An operating point ignores .ic, so the cleared flop's own one gives the
-// initial conditions that leave its transients free.
-void HeldStates::load_start()
-{
-    const std::string label = "cleared";
-    if (loaded_ == label)
-        return;
-    if (start_nodes_.empty()) {
-        const std::string tag = fmt::format("{}/held/{}", corner_.name, label);
-        const double vdd = corner_.conditions.vdd;
-        std::vector<std::string> commands;
-        for (const auto& [pin, level] : logic_.start().inputs)
-            commands.push_back(fmt::format("alter @{}[pwl] = [ 0 {} 1 {} ]", side_source(pin),
-                                           number(level ? vdd : 0.0), number(level ? vdd : 0.0)));
-        commands.push_back("op");
-        std::string echo = "echo @@S " + tag;
-        for (size_t k = 0; k < flop_.nodes.size(); ++k) {
-            commands.push_back(fmt::format("let node_{} = v(xdut.{})", k, flop_.nodes[k]));
-            echo += fmt::format(" $&node_{}", k);
-        }
-        commands.push_back(echo);
-        commands.push_back("destroy all");
-        const std::string head = "@@S " + tag + " ";
-        std::optional<std::string> found;
-        for (const auto& line : session_.run(commands))
-            if (line.rfind(head, 0) == 0) {
-                if (found)
-                    throw Error(tag + ": two result lines");
-                found = line.substr(head.size());
-            }
-        if (!found)
-            throw Error(tag + ": no result line");
-        start_nodes_ = parse_numbers(*found, tag);
-        if (start_nodes_.size() != flop_.nodes.size())
-            throw Error(tag + ": a node voltage is missing");
-    }
-    set(label, start_nodes_);
 }
 
 // ---------------------------------------------------------------------------
@@ -319,8 +297,8 @@ std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogi
                                        edge_word(rises), td, pin, number(high), edge_word(rises), td));
         }
 
-        held.load(before_state);
-        std::vector<std::string> commands = stimulus.commands();
+        std::vector<std::string> commands = held.hold(before_state);
+        append(commands, stimulus.commands());
         append(commands, load_commands(logic, request.load));
         commands = with_tran(commands, step, stop);
         append(commands, recipe.commands());
@@ -390,9 +368,7 @@ ProbeResult run_probe(spice::Simulator& session, const FlopLogic& logic, HeldSta
         throw Error(request.tag + ": the pulse's second edge would start before its first");
     stimulus.add(first);
     stimulus.add(second);
-    const double end = std::max(first.start + stimulus.length(first.slew, first.rising),
-                                second.start + stimulus.length(second.slew, second.rising)) +
-                       request.settle;
+    const double end = std::max(first_cross, first_cross + request.offset) + request.settle;
     const double step = request.max_step;
 
     Recipe recipe("@@C", request.tag);
@@ -424,8 +400,8 @@ ProbeResult run_probe(spice::Simulator& session, const FlopLogic& logic, HeldSta
         throw Error(request.tag + ": the delay counts from edge 1 or 2");
     }
 
-    held.load(request.before);
-    std::vector<std::string> commands = stimulus.commands();
+    std::vector<std::string> commands = held.hold(request.before);
+    append(commands, stimulus.commands());
     append(commands, load_commands(logic, request.load));
     commands = with_tran(commands, step, end);
     append(commands, recipe.commands());
@@ -603,7 +579,7 @@ SequentialCorner::Estimate SequentialCorner::from_result(double x, const std::ve
             shortest_delay = std::min(shortest_delay, std::max(std::fabs(delay), 40e-12));
             reach = std::max(reach, std::max(delay, 0.0) + 4 * slew);
         }
-        double window = ramp + 2.0 * scale * reach + 20e-12;
+        double window = ramp + scale * reach + 20e-12;
         timing.windows.push_back(window);
     }
     // as step_for(), a tenth of the shortest output edge and a twentieth of
@@ -907,7 +883,6 @@ json SequentialCorner::run()
     }
 
     counts_["held_states"] = held_.reached();
-    counts_["held_loads"] = held_.loads();
     json events = json::array();
     for (const auto& event : events_)
         events.push_back(fmt::format("{} {}", event.pin, edge_word(event.rising)) + " from " +
@@ -1148,7 +1123,6 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
     }
 
     counts["held_states"] = held.reached();
-    counts["held_loads"] = held.loads();
     json result = {{"corner", corner.name},  {"ok", failures.empty()},         {"pin", kit.pin},
                    {"related", kit.related}, {"timing_type", kit.timing_type}, {"tables", tables},
                    {"failures", failures},   {"halving", halving},             {"counts", counts}};
@@ -1312,7 +1286,7 @@ json flop_leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice
 
         // An operating point has two solutions in a held state, so the
         // internal nodes of the state reached guide it to that one.
-        held.load(target);
+        held.load_nodesets(target);
         std::vector<std::string> commands;
         for (const auto& [pin, level] : target.inputs)
             commands.push_back(fmt::format("alter @{}[pwl] = [ 0 {} 1 {} ]", side_source(pin),

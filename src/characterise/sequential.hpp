@@ -16,8 +16,8 @@ namespace dapath::characterise {
 constexpr double kPrepareGap     = 0.5e-9;   // after an edge that only sets a state
 constexpr double kWindowGap      = 0.5e-9;   // whole search window: edges this far apart
 constexpr double kReferenceGap   = 1.5e-9;   // the push-out reference: edges this far apart
-constexpr double kReferenceSettle = 3e-9;    // after the later edge of the reference
-constexpr double kJudgeSettle    = 1e-9;     // after the later edge of a probe, plus 4 delays
+constexpr double kReferenceSettle = 3e-9;    // after the later input threshold of the reference
+constexpr double kJudgeSettle    = 1e-9;     // after the later input threshold of a probe, plus 4 delays
 constexpr double kPassiveSettle  = 1e-9;     // after an input edge that leaves the outputs alone
 constexpr double kFirstEdge      = 10e-12;   // first edge starts after the operating point
 constexpr double kQuietMean      = 100e-12;  // leakage is the mean supply current over this before an edge
@@ -70,11 +70,13 @@ struct EventOutcome {
 
 // Every measured transient starts from a held state instead of a sequence of
 // edges out of the cleared flop. Each state is reached once by such a
-// sequence, and its internal node voltages become the initial conditions of
-// later transients. Nodes between stacked devices float in a held state
-// and keep the charge of the last edges (0.79 V against 1.03 V at the
-// operating point, typ_1p20V_25C), so an operating point alone moved a hold
-// time by 10 ps.
+// sequence, and its internal node voltages are clamped for the operating
+// point of every later transient and let go at 1.5 ps. Nodes between
+// stacked devices float in a held state and keep the charge of the last
+// edges (0.79 V against 1.03 V at the operating point, typ_1p20V_25C), so
+// nodesets alone moved a hold time by 10 ps. The clamps are sources and
+// switches that alter sets, because parameters need a reset, which took
+// 0.15 s a transient.
 class HeldStates {
 public:
     HeldStates(spice::Simulator& session, const FlopLogic& logic, const FlopSpec& flop, const CornerSetup& corner,
@@ -83,12 +85,15 @@ public:
     // internal node voltages, in the order of FlopSpec::nodes
     const std::vector<double>& nodes(const FlopState& state);
 
-    // Sets the initial conditions of `state` in the deck, unless they are
-    // set already.
-    void load(const FlopState& state);
+    // commands that start the next transient in `state`
+    std::vector<std::string> hold(const FlopState& state);
+
+    // Sets the nodesets of `state` for an operating point of its own, with
+    // the clamps open.
+    void load_nodesets(const FlopState& state);
 
     int reached() const { return int(nodes_.size()); }
-    int loads() const { return loads_; }
+    int holds() const { return holds_; }
 
 private:
     spice::Simulator& session_;
@@ -97,12 +102,7 @@ private:
     const CornerSetup& corner_;
     std::optional<InputShape> shape_;
     std::map<std::string, std::vector<double>> nodes_;
-    std::vector<double> start_nodes_;
-    std::string loaded_;
-    int loads_ = 0;
-
-    void set(const std::string& label, const std::vector<double>& voltages);
-    void load_start();
+    int holds_ = 0;
 };
 
 struct SequenceRequest {
@@ -129,7 +129,7 @@ struct ProbeRequest {
     int delay_from = 0;  // 1 or 2: the edge that Q's delay counts from, 0 for none
     double load = 0.0;
     double max_step = 0.0;
-    double settle = 0.0;  // after the later edge
+    double settle = 0.0;  // after the later edge's input threshold
 };
 
 struct ProbeResult {
