@@ -569,6 +569,7 @@ SequentialCorner::Estimate SequentialCorner::from_result(double x, const std::ve
 {
     Estimate timing;
     const double ramp = edge(x);
+    const double crossing = std::max(ruler_.to_threshold(x, true), ruler_.to_threshold(x, false));
     double shortest_edge = std::numeric_limits<double>::infinity();
     double shortest_delay = std::numeric_limits<double>::infinity();
     for (const auto& outcome : result) {
@@ -579,7 +580,8 @@ SequentialCorner::Estimate SequentialCorner::from_result(double x, const std::ve
             shortest_delay = std::min(shortest_delay, std::max(std::fabs(delay), 40e-12));
             reach = std::max(reach, std::max(delay, 0.0) + 4 * slew);
         }
-        double window = ramp + scale * reach + 20e-12;
+        // to the end of the input edge, and one delay and four slews past its threshold
+        double window = std::max(ramp, crossing + scale * reach) + 20e-12;
         timing.windows.push_back(window);
     }
     // as step_for(), a tenth of the shortest output edge and a twentieth of
@@ -958,13 +960,15 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                 const double low = pulse ? std::max(0.0, second_to - first_to) : -(second_after + first_to + kWindowGap);
                 const double high = first_after + second_to + kWindowGap;
                 const double far = first_after + second_to + kReferenceGap;
-                // A third of the shortest input edge, the state-setting ones
-                // included (kInputEdgeSteps): at a 86 ps step Q was short of
-                // its rail 0.5 ns after a capture.
-                const double ramp_step = std::min({ruler.length(first.slew, first.rising),
-                                                   ruler.length(second.slew, second.rising),
-                                                   ruler.length(flop.prepare_slew, true)}) /
+                // A third of the shortest input edge and of the least kit
+                // slew's edge (kInputEdgeSteps): at a 86 ps step Q was short
+                // of its rail 0.5 ns after a capture. A push-out probe takes
+                // a tenth of the reference delay and its own edges instead.
+                const double edge_step = std::min(ruler.length(first.slew, first.rising),
+                                                  ruler.length(second.slew, second.rising)) /
                                          kInputEdgeSteps;
+                const double ramp_step =
+                    std::min(edge_step, ruler.length(flop.prepare_slew, true) / kInputEdgeSteps);
 
                 const std::string point_tag =
                     pulse ? fmt::format("{}/{}/{}.{}/{}/{:.6g}ns", corner.name, spec.cell, kit.timing_type, kit.pin,
@@ -1007,7 +1011,7 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                     }
                     const double settle = plan.push_out ? kJudgeSettle + 4 * reference : 2 * kJudgeSettle;
                     const double step =
-                        plan.push_out ? std::min(ramp_step, std::max(reference, 40e-12) / 20) : ramp_step;
+                        plan.push_out ? std::min(edge_step, std::max(reference, 40e-12) / 10) : ramp_step;
 
                     auto judge_probe = [&](const ProbeResult& result, double offset) {
                         ProbeVerdict verdict;
@@ -1035,15 +1039,21 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                     };
 
                     // The point before in the row, else a straight line through
-                    // the two before in the column of a two-axis table. A pulse
-                    // width follows its own edge's length, which grows faster
-                    // than the window between kit slews, so it has no neighbour.
+                    // the two before in the column of a two-axis table, else
+                    // the first side state's answer at this point. A pulse width
+                    // follows its own edge's length, which grows faster than
+                    // the window between kit slews, so it takes no other slew's.
                     std::optional<double> neighbour;
                     if (!pulse && j > 0 && found[i][j - 1])
                         neighbour = per_state[index][i][j - 1];
                     else if (!pulse && i > 1 && found[i - 1][j] && found[i - 2][j])
                         neighbour = 2 * per_state[index][i - 1][j] - per_state[index][i - 2][j];
+                    else if (index > 0 && !std::isnan(per_state[0][i][j]))
+                        neighbour = per_state[0][i][j];  // the first side state at this point
                     SearchWindow window = neighbour ? neighbour_window(*neighbour) : whole_window(low, high);
+                    // a pulse shorter than its own first edge does not exist
+                    if (pulse)
+                        window.low = std::max(window.low, low);
                     record["window"] = {window.low, window.high, window.steps};
                     SearchOutcome outcome = bisect(window, [&](double offset) {
                         return judge_probe(probe(offset, "probe", settle, step), offset);
