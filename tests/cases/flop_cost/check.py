@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# check.py  flop_cost.py on made-up run folders
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPTS = os.path.join(HERE, "..", "..", "..", "scripts")
+CELL, CORNER = "sg13g2_dfrbp_1", "typ_1p20V_25C"
+
+# case -> words the message must hold
+FAILURES = {
+    "no_result": "result.json",
+    "bad_tran": "cannot read the tran line",
+    "no_start_arc": "no measured start",
+    "no_start_probe": "no measured start",
+    "no_quiet": "avg i(VDD)",
+    "window_past_stop": "after the stop",
+    "start_past_stop": "is not inside",
+    "unknown_kind": "shard kind skew_D is not known",
+    "count_mismatch": "2 transients against 3",
+    "not_finished": "did not finish",
+    "no_seconds": "core_seconds is not a positive number",
+    "open_session": "no .endc",
+    "two_runs": "come from runs",
+    "no_shard": "no shard of",
+}
+
+def run(command):
+    return subprocess.run([sys.executable] + command, capture_output=True, text=True)
+
+
+def flop_cost(folder):
+    return run([os.path.join(SCRIPTS, "flop_cost.py"), folder, CELL, CORNER])
+
+
+def check(case):
+    if case == "table":
+        result = flop_cost(os.path.join(HERE, "table", "runs", "characterise"))
+        with open(os.path.join(HERE, "table", "expected.md")) as handle:
+            expected = handle.read()
+        if result.returncode != 0 or result.stdout != expected:
+            return f"exit {result.returncode}\n{result.stderr}\ngot:\n{result.stdout}\nexpected:\n{expected}"
+        return None
+    if case in FAILURES:
+        result = flop_cost(os.path.join(HERE, case))
+        if result.returncode == 0 or FAILURES[case] not in result.stderr or result.stdout:
+            return f"exit {result.returncode}, output {result.stdout!r}, message {result.stderr!r}"
+        return None
+    return f"no case {case}"
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: check.py CASE")
+    problem = check(sys.argv[1])
+    if problem:
+        sys.exit(f"{sys.argv[1]}: {problem}")
+    print(f"{sys.argv[1]}: as expected")
+
+
+if __name__ == "__main__":
+    main()
