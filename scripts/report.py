@@ -15,6 +15,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import flop_cost  # noqa: E402
 import liberty_read  # noqa: E402
 
 
@@ -242,6 +243,44 @@ def fault_logs(config, folder):
     return rows
 
 
+def flop_cost_section(run_folder):
+    """the flop's core-seconds by shard kind at each corner of a run"""
+    summary_path = os.path.normpath(os.path.join(run_folder, "..", "..", "lib", "summary.json"))
+    summary = read_json(summary_path)
+    rows = sorted((row for row in summary.get("cells", []) if row.get("cell") == FLOP),
+                  key=lambda row: row.get("corner", ""))
+    if not rows:
+        sys.exit(f"report: {summary_path}: no {FLOP} row")
+    lines = ["### 3.1 Flop cost by shard kind", ""]
+    for row in rows:
+        corner = row.get("corner")
+        try:
+            table, shards = flop_cost.cost_table(run_folder, FLOP, corner)
+        except flop_cost.CostError as error:
+            sys.exit(f"report: {error}")
+        run = shards[0].run
+        seconds = sum(shard.seconds for shard in shards)
+        transients = sum(len(shard.transients) for shard in shards)
+        expected = row.get("core_seconds")
+        if run != summary.get("run") or transients != row.get("transients") \
+                or not isinstance(expected, (int, float)) or abs(seconds - expected) > 0.01:
+            sys.exit(f"report: {run_folder}: {FLOP} at {corner} has {transients} transients and {seconds:.2f} "
+                     f"core-seconds of run {run}, the summary {summary_path} says {row.get('transients')} and "
+                     f"{expected} of run {summary.get('run')}")
+        what = "CI sample" if summary.get("sample") else "full"
+        lines.append(f"The table below splits the {seconds:.0f} core-seconds of {FLOP} at {corner} in the {what} "
+                     f"run `{run}` ({summary.get('jobs')} workers) by shard kind, as printed by "
+                     f"`scripts/flop_cost.py build/runs/characterise {FLOP} {corner}` in that run's tree.")
+        lines.append("")
+        lines.extend(table)
+        if any(shard.family == "leakage" for shard in shards):
+            lines.append("")
+            lines.append("A leakage transient only sets the held state, so all of it counts as set-up, and the "
+                         "operating points that measure the leakage have no time points.")
+        lines.append("")
+    return lines
+
+
 def ci_section(arguments):
     lines = ["## 3 CI cost", ""]
     if arguments.sample:
@@ -293,6 +332,9 @@ def ci_section(arguments):
         for name, copy, seconds, objects, compiled, stage in rows:
             lines.append(f"| {name} | {copy} | {seconds:.0f} | {objects} | {compiled} | {stage} |")
         lines.append("")
+
+    if arguments.flop_cost:
+        lines.extend(flop_cost_section(arguments.flop_cost))
     return lines
 
 
@@ -328,6 +370,7 @@ def main():
     parser.add_argument("--faults", help="CSV of fault builds before and after ccache")
     parser.add_argument("--fault-logs", help="build/signoff/dapath/faults of a CI run")
     parser.add_argument("--config", help="signoff configuration whose [[fault]] entries --fault-logs reads")
+    parser.add_argument("--flop-cost", help="build/runs/characterise of a run, for the flop's cost by shard kind")
     parser.add_argument("--update", help="an earlier report whose section 3 alone is written again")
     parser.add_argument("--source", help="with --update, what section 3 comes from, for the header")
     parser.add_argument("--library", help="library of record, for the flop's constraints")

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# check.py  flop_cost.py on made-up run folders
+# check.py  flop_cost.py and report.py on made-up run folders
 # ---------------------------------------------------------------------------
 
 import os
 import subprocess
 import sys
+import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPTS = os.path.join(HERE, "..", "..", "..", "scripts")
@@ -29,12 +30,35 @@ FAILURES = {
     "no_shard": "no shard of",
 }
 
+REPORT = """# Characterisation report
+
+Generated from a made-up run. Do not edit.
+
+## 1 Cells and corners
+
+## 3 CI cost
+
+Old text.
+
+## 4 Flop constraints against the kit
+"""
+
+
 def run(command):
     return subprocess.run([sys.executable] + command, capture_output=True, text=True)
 
 
 def flop_cost(folder):
     return run([os.path.join(SCRIPTS, "flop_cost.py"), folder, CELL, CORNER])
+
+
+def report(folder, out):
+    with tempfile.NamedTemporaryFile("w", suffix=".md", delete=False) as handle:
+        handle.write(REPORT)
+    result = run([os.path.join(SCRIPTS, "report.py"), "--update", handle.name, "--source", "made-up runs",
+                  "--ci", "machine=60", "--flop-cost", folder, "--out", out])
+    os.unlink(handle.name)
+    return result
 
 
 def check(case):
@@ -44,6 +68,29 @@ def check(case):
             expected = handle.read()
         if result.returncode != 0 or result.stdout != expected:
             return f"exit {result.returncode}\n{result.stderr}\ngot:\n{result.stdout}\nexpected:\n{expected}"
+        return None
+    if case == "report":
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "report.md")
+            result = report(os.path.join(HERE, "table", "runs", "characterise"), out)
+            if result.returncode != 0:
+                return f"report.py exited {result.returncode}: {result.stderr}"
+            with open(out) as handle:
+                text = handle.read()
+        with open(os.path.join(HERE, "table", "expected.md")) as handle:
+            table = handle.read()
+        wanted = ["### 3.1 Flop cost by shard kind", "run `20990101T000000Z-0000000`", "2 workers",
+                  "`scripts/flop_cost.py build/runs/characterise sg13g2_dfrbp_1 typ_1p20V_25C`", table]
+        missing = [text_part for text_part in wanted if text_part not in text]
+        if missing or "Old text." in text or not text.endswith("## 4 Flop constraints against the kit\n"):
+            return f"missing {missing} in:\n{text}"
+        return None
+    if case == "report_mismatch":
+        with tempfile.TemporaryDirectory() as folder:
+            result = report(os.path.join(HERE, "summary_mismatch", "runs", "characterise"),
+                            os.path.join(folder, "report.md"))
+        if result.returncode == 0 or "summary" not in result.stderr:
+            return f"exit {result.returncode}, message: {result.stderr}"
         return None
     if case in FAILURES:
         result = flop_cost(os.path.join(HERE, case))
