@@ -237,7 +237,8 @@ def read_shards(run_folder, cell, corner):
     for kind, folder in shard_folders(run_folder, cell, corner):
         setup = read_json(os.path.join(folder, "shard.json"))
         inputs = setup.get("inputs")
-        q_pin = setup.get("flop", {}).get("q")
+        flop = setup.get("flop")
+        q_pin = flop.get("q") if isinstance(flop, dict) else None
         if not isinstance(inputs, list) or not q_pin:
             raise CostError(f"{folder}/shard.json: no inputs or flop q pin")
         family, order = family_of(kind, inputs, folder)

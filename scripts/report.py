@@ -273,10 +273,11 @@ def flop_cost_section(run_folder):
                      f"`scripts/flop_cost.py build/runs/characterise {FLOP} {corner}` in that run's tree.")
         lines.append("")
         lines.extend(table)
-        if any(shard.family == "leakage" for shard in shards):
+        operating_points = sum(shard.operating_points for shard in shards if shard.family == "leakage")
+        if operating_points:
             lines.append("")
             lines.append("A leakage transient only sets the held state, so all of it counts as set-up, and the "
-                         "operating points that measure the leakage have no time points.")
+                         f"{operating_points} operating points that measure the leakage have no time points.")
         lines.append("")
     return lines
 

@@ -28,6 +28,7 @@ FAILURES = {
     "open_session": "no .endc",
     "two_runs": "come from runs",
     "no_shard": "no shard of",
+    "garbled_shard": "no inputs or flop q pin",
 }
 
 REPORT = """# Characterisation report

@@ -137,7 +137,7 @@ The table below splits the 2964 core-seconds of sg13g2_dfrbp_1 at typ_1p20V_25C 
 
 Time points are counted as the stop over the step limit of each `tran`, and each shard kind's core-seconds are split between set-up and measured part in proportion to them.
 
-A leakage transient only sets the held state, so all of it counts as set-up, and the operating points that measure the leakage have no time points.
+A leakage transient only sets the held state, so all of it counts as set-up, and the 12 operating points that measure the leakage have no time points.
 
 ## 4 Flop constraints against the kit
 
