@@ -71,8 +71,10 @@ def read_library(path):
             root = liberty_read.parse(handle.read())
     except (OSError, UnicodeDecodeError) as error:
         raise Unreadable(str(error))
-    except (ValueError, IndexError) as error:
-        raise Unreadable(f"unreadable Liberty ({error or 'text ends inside a group'})")
+    except ValueError as error:
+        raise Unreadable(f"unreadable Liberty ({error})")
+    except IndexError:
+        raise Unreadable("unreadable Liberty (the text ends inside a statement or group)")
     libraries = root.find("library")
     if len(libraries) != 1 or root.attributes or len(root.groups) != 1:
         raise Unreadable("the file does not hold exactly one library group")
@@ -180,7 +182,7 @@ def cell_tables(cell, library):
                     raise Unreadable(f"{name} pin {pin} {label}: table {group.kind} is not compared")
                 where = f"{pin} {group.kind}{when}" if row[0] == ARCS else f"{group.kind}{when}"
                 add(("timing", pin) + context + (group.kind,),
-                    Table(row, label, where, limit, *read_table(group, f"{pin} {label} {group.kind}")))
+                    Table(row, label, where, limit, *read_table(group, f"{label} {pin} {group.kind}")))
         for power in pin_group.find("internal_power"):
             context = tuple(words(power.attributes.get(attribute, ""))
                             for attribute in ("related_pin", "related_pg_pin", "when"))
@@ -357,7 +359,8 @@ def main():
         for path, library in zip((arguments.old, arguments.new), libraries):
             found = [cell for cell in library.find("cell") if cell.args == [name]]
             if len(found) != 1:
-                problems.append(f"{path}: {len(found)} cells named {name}")
+                problems.append(f"{path}: no cell named {name}" if not found
+                                else f"{path}: {len(found)} cells named {name}")
                 continue
             try:
                 cells.append(cell_tables(found[0], library))
@@ -397,7 +400,7 @@ def main():
     label, move = worst
     print()
     print(f"Largest move against its limit: {label}, {move.where()}, {move.size()}, "
-          f"{100 * move.share:.0f}% of {move.bound()}; {failures} of {len(limited)} limited rows fail.")
+          f"{100 * move.share:.1f}% of {move.bound()}; {failures} of {len(limited)} limited rows fail.")
     sys.exit(1 if failures else 0)
 
 
