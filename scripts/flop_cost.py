@@ -173,6 +173,10 @@ def measured_start(lines, signal, stop, where):
 def read_transient(lines, family, q_pin, where):
     trans = [line for line in lines if line.split()[:1] == ["tran"]]
     step, stop = read_tran(trans[0], where)
+
+    # the sequence that reaches a held state is set-up as a whole
+    if any(line.startswith("echo @@H ") and "/held/" in line.split()[2] for line in lines):
+        return Transient(lines, step, stop, stop, stop)
     if family in ("arc", "power"):
         windows = measured_windows(lines, stop, where)
         return Transient(lines, step, stop, stop - covered(windows), windows[0][0])

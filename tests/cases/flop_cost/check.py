@@ -70,6 +70,13 @@ def check(case):
         if result.returncode != 0 or result.stdout != expected:
             return f"exit {result.returncode}\n{result.stderr}\ngot:\n{result.stdout}\nexpected:\n{expected}"
         return None
+    if case == "held":
+        # 2,000 points reaching the state, 550 from it of which the first 5 are before the quiet mean
+        result = flop_cost(os.path.join(HERE, "held", "runs", "characterise"))
+        row = "| CLK | 2 | 10.0 | 100.0 | 5.00 | 1.50 | 1.00 | 1.55 | 1275 | 78.6 | 7.9 | 2.1 |"
+        if result.returncode != 0 or row not in result.stdout.splitlines():
+            return f"exit {result.returncode}\n{result.stderr}\ngot:\n{result.stdout}\nexpected the row:\n{row}"
+        return None
     if case == "report":
         with tempfile.TemporaryDirectory() as folder:
             out = os.path.join(folder, "report.md")
