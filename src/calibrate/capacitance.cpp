@@ -7,9 +7,9 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
-#include "common/numbers.hpp"
 #include "spice/deck.hpp"
 #include "spice/netlist.hpp"
+#include "spice/result_line.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -285,17 +285,7 @@ LoadRun PinLoad::simulate(double capacitance, const Timing& timing, const std::s
 
     // result line
     const std::vector<std::string> lines = session_->run(commands);
-    const std::string prefix = "@@P " + tag + " ";
-    const std::string* found = nullptr;
-    for (const auto& line : lines)
-        if (line.rfind(prefix, 0) == 0) {
-            if (found)
-                throw Error(tag + ": two result lines");
-            found = &line;
-        }
-    if (!found)
-        throw Error(tag + ": no result line");
-    const std::vector<double> numbers = parse_numbers(found->substr(prefix.size()), tag);
+    const std::vector<double> numbers = spice::result_values(lines, "@@P", tag);
     if (numbers.size() != kValues)
         throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)", tag,
                                 numbers.size(), kValues));

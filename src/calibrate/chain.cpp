@@ -9,10 +9,10 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
-#include "common/numbers.hpp"
 #include "liberty/library.hpp"
 #include "spice/deck.hpp"
 #include "spice/netlist.hpp"
+#include "spice/result_line.hpp"
 
 #include <algorithm>
 #include <array>
@@ -707,24 +707,14 @@ private:
     spice::Simulator& session_;
     std::vector<bool> rising_;
 
-    std::vector<double> line(const std::vector<std::string>& lines, const std::string& prefix, size_t count,
-                             Pass& pass) const;
+    std::vector<double> line(const std::vector<std::string>& lines, const std::string& marker,
+                             const std::string& tag, size_t count, Pass& pass) const;
 };
 
-std::vector<double> ChainRun::line(const std::vector<std::string>& lines, const std::string& prefix, size_t count,
-                                   Pass& pass) const
+std::vector<double> ChainRun::line(const std::vector<std::string>& lines, const std::string& marker,
+                                   const std::string& tag, size_t count, Pass& pass) const
 {
-    const std::string* found = nullptr;
-    for (const auto& text : lines)
-        if (text.rfind(prefix + " ", 0) == 0) {
-            if (found)
-                throw Error(prefix + ": two result lines");
-            found = &text;
-        }
-    if (!found)
-        throw Error(prefix + ": no result line");
-    const std::string tag = prefix.substr(prefix.find(' ') + 1);
-    std::vector<double> values = parse_numbers(found->substr(prefix.size() + 1), tag);
+    std::vector<double> values = spice::result_values(lines, marker, tag);
     if (values.size() != count) {
         if (pass.trouble.empty())
             pass.trouble = fmt::format("{}: {} values on the result line, {} expected (a measurement failed)", tag,
@@ -808,7 +798,7 @@ Pass ChainRun::run(const Window& window, int number_of_pass)
     pass.stages.resize(count);
     for (int edge = 0; edge < 2; ++edge) {
         for (size_t k = 1; k <= count; ++k) {
-            std::vector<double> values = line(lines, "@@C " + tag(fmt::format("s{}", k), edge), 8, pass);
+            std::vector<double> values = line(lines, "@@C", tag(fmt::format("s{}", k), edge), 8, pass);
             if (values.empty())
                 continue;
             Measured& measured = pass.stages[k - 1][size_t(edge)];
@@ -824,7 +814,7 @@ Pass ChainRun::run(const Window& window, int number_of_pass)
                     pass.trouble = fmt::format("{}: a node at {} V at the end of its window",
                                                tag(fmt::format("s{}", k), edge), level);
         }
-        std::vector<double> path = line(lines, "@@K " + tag("path", edge), 3, pass);
+        std::vector<double> path = line(lines, "@@K", tag("path", edge), 3, pass);
         if (!path.empty())
             pass.path[edge] = path[0];
     }
@@ -836,17 +826,7 @@ Pass ChainRun::run(const Window& window, int number_of_pass)
 std::vector<double> sample_values(const std::vector<std::string>& lines, const std::string& marker,
                                   const std::string& tag, size_t count)
 {
-    const std::string prefix = marker + " " + tag + " ";
-    const std::string* found = nullptr;
-    for (const auto& text : lines)
-        if (text.rfind(prefix, 0) == 0) {
-            if (found)
-                throw Error(tag + ": two sample lines");
-            found = &text;
-        }
-    if (!found)
-        throw Error(tag + ": no sample line");
-    std::vector<double> values = parse_numbers(found->substr(prefix.size()), tag);
+    std::vector<double> values = spice::result_values(lines, marker, tag, "sample");
     if (values.size() != count)
         throw Error(fmt::format("{}: {} values on the sample line, {} expected", tag, values.size(), count));
     return values;

@@ -4,7 +4,7 @@
 #include "characterise/flop.hpp"
 #include "characterise/shard.hpp"
 #include "common/error.hpp"
-#include "common/numbers.hpp"
+#include "spice/result_line.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -330,18 +330,7 @@ std::vector<std::string> Recipe::commands() const
 
 std::map<std::string, double> Recipe::read(const std::vector<std::string>& lines) const
 {
-    const std::string head = prefix_ + " " + tag_;
-    const std::string* found = nullptr;
-    for (const auto& line : lines)
-        if (line == head || line.rfind(head + " ", 0) == 0) {
-            if (found)
-                throw Error(tag_ + ": two result lines");
-            found = &line;
-        }
-    if (!found)
-        throw Error(tag_ + ": no result line");
-
-    std::vector<double> values = parse_numbers(found->substr(head.size()), tag_);
+    std::vector<double> values = spice::result_values(lines, prefix_, tag_);
     size_t expected = entries_.size();
     bool short_by_optional = has_optional_ && values.size() + 1 == expected;
     if (values.size() != expected && !short_by_optional)

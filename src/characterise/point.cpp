@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "characterise/point.hpp"
 #include "common/error.hpp"
-#include "common/numbers.hpp"
+#include "spice/result_line.hpp"
 
 #include <cmath>
 #include <fmt/format.h>
@@ -251,18 +251,7 @@ void check_conditions(double supply, double temperature, const Conditions& condi
 PointResult read_point(const std::vector<std::string>& lines, const PointRequest& request,
                        const Thresholds& thresholds, const Conditions& conditions)
 {
-    const std::string prefix = "@@P " + request.tag + " ";
-    const std::string* found = nullptr;
-    for (const auto& line : lines)
-        if (line.rfind(prefix, 0) == 0) {
-            if (found)
-                throw Error(request.tag + ": two result lines");
-            found = &line;
-        }
-    if (!found)
-        throw Error(request.tag + ": no result line");
-
-    std::vector<double> values = parse_numbers(found->substr(prefix.size()), request.tag);
+    std::vector<double> values = spice::result_values(lines, "@@P", request.tag);
     if (values.size() != kValues)
         throw MeasurementFailed(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)",
                                 request.tag, values.size(), kValues));

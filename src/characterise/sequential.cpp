@@ -6,8 +6,8 @@
 #include "characterise/search.hpp"
 #include "characterise/table.hpp"
 #include "common/error.hpp"
-#include "common/numbers.hpp"
 #include "spice/deck.hpp"
+#include "spice/result_line.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -1279,18 +1279,7 @@ json flop_leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice
         commands.push_back("destroy all");
         auto lines = session.run(commands);
 
-        const std::string prefix = "@@L " + tag + " ";
-        std::vector<double> numbers;
-        bool seen = false;
-        for (const auto& line : lines)
-            if (line.rfind(prefix, 0) == 0) {
-                if (seen)
-                    throw Error(tag + ": two result lines");
-                seen = true;
-                numbers = parse_numbers(line.substr(prefix.size()), tag);
-            }
-        if (!seen)
-            throw Error(tag + ": no result line");
+        std::vector<double> numbers = spice::result_values(lines, "@@L", tag);
         if (numbers.size() != 3 + outputs.size())
             throw Error(tag + ": a measurement failed");
         check_conditions(numbers[1], numbers[2], corner.conditions, tag);

@@ -7,8 +7,8 @@
 #include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
-#include "common/numbers.hpp"
 #include "spice/deck.hpp"
+#include "spice/result_line.hpp"
 #include "spice/session.hpp"
 
 #include <algorithm>
@@ -689,16 +689,7 @@ json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Sim
         commands.push_back("destroy all");
         auto lines = session.run(commands);
 
-        const std::string prefix = "@@L " + tag + " ";
-        std::vector<double> numbers;
-        bool seen = false;
-        for (const auto& line : lines)
-            if (line.rfind(prefix, 0) == 0) {
-                seen = true;
-                numbers = parse_numbers(line.substr(prefix.size()), tag);
-            }
-        if (!seen)
-            throw Error(tag + ": no result line");
+        std::vector<double> numbers = spice::result_values(lines, "@@L", tag);
         if (numbers.size() != 3)
             throw Error(tag + ": a measurement failed");
         check_conditions(numbers[1], numbers[2], corner.conditions, tag);

@@ -7,9 +7,9 @@
 #include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
-#include "common/numbers.hpp"
 #include "spice/deck.hpp"
 #include "spice/netlist.hpp"
+#include "spice/result_line.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -71,23 +71,13 @@ double crossing(const std::vector<std::pair<double, double>>& points, double lev
     throw Error("launching clock: no crossing of its input threshold");
 }
 
-// The values of the one line that starts with `prefix`, which must hold
-// exactly `expected` of them; `where` names the run in errors
-std::vector<double> result_values(const std::vector<std::string>& lines, const std::string& prefix, size_t expected,
-                                  const std::string& where)
+// the values of the one line of the tag, exactly `expected` of them
+std::vector<double> result_values(const std::vector<std::string>& lines, const std::string& marker,
+                                  const std::string& tag, size_t expected)
 {
-    const std::string* found = nullptr;
-    for (const auto& line : lines)
-        if (line.rfind(prefix, 0) == 0) {
-            if (found)
-                throw Error(where + ": two result lines");
-            found = &line;
-        }
-    if (!found)
-        throw Error(where + ": no result line");
-    std::vector<double> values = parse_numbers(found->substr(prefix.size()), where);
+    std::vector<double> values = spice::result_values(lines, marker, tag);
     if (values.size() != expected)
-        throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)", where,
+        throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)", tag,
                                 values.size(), expected));
     return values;
 }
@@ -495,8 +485,7 @@ PathTiming run_path(const PathDeck& deck, const TimedPath& path, const character
         ++timing.transients;
 
         const size_t held = deck.held.size();
-        std::vector<double> values =
-            result_values(lines, "@@H " + tag + "/" + role + " ", held + 2, tag + "/" + role);
+        std::vector<double> values = result_values(lines, "@@H", tag + "/" + role, held + 2);
         characterise::check_conditions(values[held], values[held + 1], corner.conditions, tag);
 
         commands = {"alterparam hold=1"};
@@ -536,8 +525,7 @@ PathTiming run_path(const PathDeck& deck, const TimedPath& path, const character
         std::vector<std::string> lines = session.run(commands);
         ++timing.transients;
 
-        std::vector<double> values =
-            result_values(lines, "@@P " + tag + "/" + role + " ", 4 * count + 2, tag + "/" + role);
+        std::vector<double> values = result_values(lines, "@@P", tag + "/" + role, 4 * count + 2);
         characterise::check_conditions(values[4 * count], values[4 * count + 1], corner.conditions, tag);
 
         bool settled = true;
