@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "characterise/sequential.hpp"
 #include "characterise/function.hpp"
+#include "characterise/neighbours.hpp"
 #include "characterise/search.hpp"
 #include "characterise/table.hpp"
 #include "common/error.hpp"
@@ -537,45 +538,21 @@ SequentialCorner::Estimate SequentialCorner::from_result(double x, const std::ve
 
 SequentialCorner::Estimate SequentialCorner::estimate(double x, double y) const
 {
-    const std::vector<EventOutcome>* below = nullptr;
-    const std::vector<EventOutcome>* above = nullptr;
-    const std::vector<EventOutcome>* nearest = nullptr;
-    double below_distance = 1e300, above_distance = 1e300, nearest_distance = 1e300;
-    double nearest_x = 0, nearest_y = 0;
-    for (const auto& [key, result] : measured_) {
-        double distance = std::hypot(std::log(key.first / x), std::log((key.second + 1e-15) / (y + 1e-15)));
-        if (key.first <= x * (1 + 1e-9) && key.second <= y * (1 + 1e-9) && distance < below_distance) {
-            below = &result;
-            below_distance = distance;
-        }
-        if (key.first >= x * (1 - 1e-9) && key.second >= y * (1 - 1e-9) && distance < above_distance) {
-            above = &result;
-            above_distance = distance;
-        }
-        if (distance < nearest_distance) {
-            nearest = &result;
-            nearest_distance = distance;
-            nearest_x = key.first;
-            nearest_y = key.second;
-        }
-    }
+    Neighbours<std::vector<EventOutcome>> neighbours(x, y);
+    for (const auto& [key, result] : measured_)
+        neighbours.offer(key.first, key.second, result);
 
     Estimate timing;
-    if (!nearest) {
+    if (neighbours.empty()) {
         // first short run: a coarse step over long windows
         timing.max_step = ramp_time(x, corner_.thresholds) / 10;  // the pilot knows no output yet
         timing.gap = 4e-9;
         timing.windows.assign(events_.size(), edge(x) + 4e-9);
         return timing;
     }
-    double scale = 1.0;
-    const std::vector<EventOutcome>* window_from = above;
-    if (!window_from) {
-        window_from = nearest;
-        scale = std::max(1.0, (y + 2e-15) / (nearest_y + 2e-15)) * std::max(1.0, (x + 20e-12) / (nearest_x + 20e-12));
-    }
+    const auto [window_from, scale] = neighbours.for_window();
     timing = from_result(x, *window_from, scale);
-    timing.max_step = from_result(x, below ? *below : *nearest, 1.0).max_step;
+    timing.max_step = from_result(x, neighbours.for_step(), 1.0).max_step;
     return timing;
 }
 

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "characterise/shard.hpp"
 #include "characterise/function.hpp"
+#include "characterise/neighbours.hpp"
 #include "characterise/sequential.hpp"
 #include "characterise/table.hpp"
 #include "common/error.hpp"
@@ -363,48 +364,22 @@ Timing ArcCorner::estimate(size_t state, double x, double y)
 {
     const double ramp = input_edge(x);
     const double straight = ramp_time(x, corner_.thresholds);
-    const PointResult* below = nullptr;
-    const PointResult* above = nullptr;
-    double below_distance = 1e300, above_distance = 1e300;
-    const PointResult* nearest = nullptr;
-    double nearest_distance = 1e300;
-    double nearest_x = 0, nearest_y = 0;
-    for (const auto& [key, result] : measured_) {
-        if (key.state != state)
-            continue;
-        double distance = std::hypot(std::log(key.x / x), std::log((key.y + 1e-15) / (y + 1e-15)));
-        if (key.x <= x * (1 + 1e-9) && key.y <= y * (1 + 1e-9) && distance < below_distance) {
-            below = &result;
-            below_distance = distance;
-        }
-        if (key.x >= x * (1 - 1e-9) && key.y >= y * (1 - 1e-9) && distance < above_distance) {
-            above = &result;
-            above_distance = distance;
-        }
-        if (distance < nearest_distance) {
-            nearest = &result;
-            nearest_distance = distance;
-            nearest_x = key.x;
-            nearest_y = key.y;
-        }
-    }
+    Neighbours<PointResult> neighbours(x, y);
+    for (const auto& [key, result] : measured_)
+        if (key.state == state)
+            neighbours.offer(key.x, key.y, result);
 
     Timing timing;
-    if (!nearest) {
+    if (neighbours.empty()) {
         // first short run: a coarse step over a long window
         timing.max_step = straight / 10;
         timing.settle_rise = timing.settle_fall = ramp + 4e-9;
         return timing;
     }
 
-    timing.max_step = step_for(straight, below ? *below : *nearest);
+    timing.max_step = step_for(straight, neighbours.for_step());
 
-    double scale = 1.0;
-    const PointResult* window_from = above;
-    if (!window_from) {
-        window_from = nearest;
-        scale = std::max(1.0, (y + 2e-15) / (nearest_y + 2e-15)) * std::max(1.0, (x + 20e-12) / (nearest_x + 20e-12));
-    }
+    const auto [window_from, scale] = neighbours.for_window();
     for (int edge = 0; edge < 2; ++edge) {
         double settle = ramp + 2.0 * scale * (std::max(window_from->delay[edge], 0.0) + 4 * window_from->slew[edge]) +
                         20e-12;
