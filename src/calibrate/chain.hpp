@@ -4,7 +4,7 @@
 #pragma once
 
 #include "calibrate/waveform.hpp"
-#include "characterise/shard.hpp"
+#include "characterise/spec.hpp"
 #include "common/error.hpp"
 #include "lef/technology.hpp"
 #include "spice/models.hpp"

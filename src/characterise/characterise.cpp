@@ -5,7 +5,7 @@
 #include "calibrate/waveform.hpp"
 #include "characterise/function.hpp"
 #include "characterise/sequential.hpp"
-#include "characterise/shard.hpp"
+#include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/folders.hpp"

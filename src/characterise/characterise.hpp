@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include "characterise/shard.hpp"
+#include "characterise/spec.hpp"
 #include "common/config.hpp"
 #include "liberty/library.hpp"
 #include "spice/models.hpp"

@@ -2,7 +2,7 @@
 // flop.cpp  flip-flop logic, input sequences and result lines
 // ---------------------------------------------------------------------------
 #include "characterise/flop.hpp"
-#include "characterise/shard.hpp"
+#include "characterise/spec.hpp"
 #include "common/error.hpp"
 #include "spice/result_line.hpp"
 

@@ -4,7 +4,7 @@
 #pragma once
 
 #include "characterise/flop.hpp"
-#include "characterise/shard.hpp"
+#include "characterise/spec.hpp"
 #include "spice/session.hpp"
 
 #include <nlohmann/json.hpp>

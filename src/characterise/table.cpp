@@ -1,11 +1,13 @@
 // ---------------------------------------------------------------------------
-// table.cpp  grids, bilinear lookup and error bounds
+// table.cpp  grids, bilinear lookup, error bounds and unseen points
 // ---------------------------------------------------------------------------
 #include "characterise/table.hpp"
+#include "characterise/function.hpp"
 #include "common/error.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <random>
 #include <set>
 
 namespace dapath::characterise {
@@ -134,6 +136,56 @@ nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
         std::sort(ys.begin(), ys.end());
     }
     return misses;
+}
+
+// ---------------------------------------------------------------------------
+// unseen points
+// ---------------------------------------------------------------------------
+
+unsigned name_seed(const std::string& text, unsigned seed)
+{
+    // FNV-1a, so the draw does not depend on the standard library's hash
+    unsigned hash = 2166136261u ^ seed;
+    for (unsigned char c : text) {
+        hash ^= c;
+        hash *= 16777619u;
+    }
+    return hash;
+}
+
+std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& index_1,
+                                                     const std::vector<double>& index_2, int count,
+                                                     unsigned seed)
+{
+    if (index_1.size() < 2 || index_2.size() < 2)
+        throw Error("unseen points need two or more index values an axis");
+    std::mt19937 generator(seed);
+    auto uniform = [&] { return double(generator() >> 8) / double(1u << 24); };
+    auto place = [&](const std::vector<double>& axis, bool last) {
+        size_t intervals = axis.size() - 1;
+        size_t k = last ? intervals - 1 : size_t(generator() % intervals);
+        double u = 0.2 + 0.6 * uniform();
+        return axis[k] + u * (axis[k + 1] - axis[k]);
+    };
+    std::vector<std::pair<double, double>> points;
+    for (int n = 0; n < count; ++n) {
+        double x = place(index_1, n == 0);
+        double y = place(index_2, n == 0);
+        points.emplace_back(x, y);
+    }
+    return points;
+}
+
+Worst worst_of(const std::vector<Judgement>& verdicts)
+{
+    if (verdicts.empty())
+        throw Error("no unseen points to judge");
+    std::vector<double> over_bound, percent;
+    for (const auto& verdict : verdicts) {
+        over_bound.push_back(std::fabs(verdict.error) / verdict.bound);
+        percent.push_back(std::fabs(verdict.percent()));
+    }
+    return {slowest(over_bound), slowest(percent)};
 }
 
 }  // namespace dapath::characterise

@@ -1,11 +1,12 @@
 // ---------------------------------------------------------------------------
-// table.hpp  grids, bilinear lookup and error bounds
+// table.hpp  grids, bilinear lookup, error bounds and unseen points
 // ---------------------------------------------------------------------------
 #pragma once
 
 #include <functional>
 #include <nlohmann/json.hpp>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace dapath::characterise {
@@ -59,5 +60,25 @@ nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
                            const EachTable& each_table);
 
 bool halving_agrees(double coarse, double fine);
+
+// ---------------------------------------------------------------------------
+// unseen points
+// ---------------------------------------------------------------------------
+
+// The unseen point furthest past its bound, and the one of the largest
+// percent, which can differ when the 2 ps bound governs.
+struct Worst {
+    size_t by_bound = 0;
+    size_t by_percent = 0;
+};
+Worst worst_of(const std::vector<Judgement>& verdicts);
+
+// Unseen points: off the grid in both axes, the first in the last
+// interval of both, from a fixed seed.
+std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& index_1,
+                                                     const std::vector<double>& index_2, int count,
+                                                     unsigned seed);
+
+unsigned name_seed(const std::string& text, unsigned seed);
 
 }  // namespace dapath::characterise

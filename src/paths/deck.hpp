@@ -4,7 +4,7 @@
 #pragma once
 
 #include "calibrate/waveform.hpp"
-#include "characterise/shard.hpp"
+#include "characterise/spec.hpp"
 #include "paths/choice.hpp"
 #include "paths/net_model.hpp"
 #include "paths/sensitise.hpp"
