@@ -3,10 +3,10 @@
 // ---------------------------------------------------------------------------
 #include "calibrate/calibrate.hpp"
 #include "calibrate/choice.hpp"
-#include "calibrate/waveform.hpp"
 #include "common/config.hpp"
 #include "common/files.hpp"
 #include "helpers.hpp"
+#include "spice/waveform.hpp"
 
 #include <cmath>
 #include <filesystem>
@@ -71,8 +71,8 @@ Calibration calibrate_metal2(const std::string& name, const std::string& library
     run.model_written = fs::exists(options.model);
     run.include_written = fs::exists(options.include);
     try {
-        calibrate::check_include(root + "/build/calibrate/signoff_input_model.toml",
-                                 root + "/build/calibrate/input_model.toml", calibrate::Thresholds{});
+        spice::check_include(root + "/build/calibrate/signoff_input_model.toml",
+                                 root + "/build/calibrate/input_model.toml", spice::Thresholds{});
         run.choice_agrees = true;
     } catch (const std::exception&) {
     }

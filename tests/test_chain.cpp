@@ -24,6 +24,7 @@
 
 using namespace dapath;
 using namespace dapath::calibrate;
+using namespace dapath::spice;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
 using dapath::test_helpers::named;
@@ -385,28 +386,8 @@ TEST(ChainCorner, SourceSlewMustMatchAKitIndexValue)
 }
 
 // ---------------------------------------------------------------------------
-// step and windows
+// windows
 // ---------------------------------------------------------------------------
-
-TEST(ChainStep, ShortestEdgeOrDelayInEitherOrder)
-{
-    // the edge governs
-    EXPECT_DOUBLE_EQ(step_limit({30e-12, 20e-12}, {100e-12, 60e-12}), 2e-12);
-    EXPECT_DOUBLE_EQ(step_limit({20e-12, 30e-12}, {60e-12, 100e-12}), 2e-12);
-
-    // the delay governs, a negative one by its size
-    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {50e-12, 45e-12}), 2.25e-12);
-    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {45e-12, 50e-12}), 2.25e-12);
-    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {-50e-12, 60e-12}), 2.5e-12);
-
-    // delays shorter than 40 ps count as 40 ps
-    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {10e-12}), 2e-12);
-    EXPECT_DOUBLE_EQ(step_limit({100e-12}, {41e-12}), 2.05e-12);
-
-    EXPECT_THROW(step_limit({}, {50e-12}), Error);
-    EXPECT_THROW(step_limit({20e-12}, {}), Error);
-    EXPECT_THROW(step_limit({20e-12, 0.0}, {50e-12}), Error);
-}
 
 TEST(ChainStep, WindowEndsFourTransitionsAfterTheLatestCrossing)
 {

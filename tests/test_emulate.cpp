@@ -26,6 +26,7 @@
 
 using namespace dapath;
 using namespace dapath::calibrate;
+using namespace dapath::spice;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
 using dapath::test_helpers::named;

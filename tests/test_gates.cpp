@@ -1,13 +1,13 @@
 // ---------------------------------------------------------------------------
 // test_gates.cpp  deck-engine gates on replayed result lines
 // ---------------------------------------------------------------------------
-#include "calibrate/waveform.hpp"
 #include "characterise/characterise.hpp"
 #include "characterise/shard.hpp"
 #include "common/config.hpp"
 #include "common/files.hpp"
 #include "helpers.hpp"
 #include "replay.hpp"
+#include "spice/waveform.hpp"
 
 #include <cmath>
 #include <filesystem>
@@ -732,8 +732,8 @@ TEST(InputModelGate, CommittedModelReachesEveryShard)
     for (const auto& entry : fs::directory_iterator(root + "/build/runs/characterise")) {
         const ShardSpec spec = shard_from_json(json::parse(read_file(entry.path().string() + "/shard.json")));
         EXPECT_FALSE(spec.input_run.empty()) << spec.name;
-        const auto model = calibrate::read_input_model(kInputModel, spec.corners.at(0).thresholds);
-        EXPECT_EQ(spec.waveform.empty(), calibrate::is_straight(model.waveform)) << spec.name;
+        const auto model = spice::read_input_model(kInputModel, spec.corners.at(0).thresholds);
+        EXPECT_EQ(spec.waveform.empty(), spice::is_straight(model.waveform)) << spec.name;
         EXPECT_EQ(spec.input_run, model.run) << spec.name;
         ++shards;
     }

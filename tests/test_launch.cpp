@@ -1,7 +1,6 @@
 // ---------------------------------------------------------------------------
 // test_launch.cpp  launch gap, quiet time and the long chain
 // ---------------------------------------------------------------------------
-#include "calibrate/waveform.hpp"
 #include "characterise/characterise.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
@@ -11,6 +10,7 @@
 #include "paths/deck.hpp"
 #include "spice/models.hpp"
 #include "spice/netlist.hpp"
+#include "spice/waveform.hpp"
 
 #include <gtest/gtest.h>
 
@@ -62,7 +62,7 @@ struct Corner {
     std::map<std::string, std::vector<std::string>> ports;
     double ohms = 0.0;
     characterise::CornerSetup setup;
-    calibrate::Waveform waveform;
+    spice::Waveform waveform;
 };
 
 Corner corner_of(const std::string& name, const std::string& section, const std::string& spef)
@@ -74,7 +74,7 @@ Corner corner_of(const std::string& name, const std::string& section, const std:
     corner.ohms = wire_ohms_per_um(lef::read_technology(kit::tech_lef()));
     auto sections = spice::read_model_sections(kit::corner_models());
     corner.setup = characterise::corner_setup(name, corner.library.header, sections.at(section));
-    corner.waveform = calibrate::read_input_model(kSource + "/lib/input_model.toml", corner.setup.thresholds).waveform;
+    corner.waveform = spice::read_input_model(kSource + "/lib/input_model.toml", corner.setup.thresholds).waveform;
     return corner;
 }
 

@@ -1,7 +1,6 @@
 // ---------------------------------------------------------------------------
 // test_path_deck.cpp  path decks, their runs and one stage alone
 // ---------------------------------------------------------------------------
-#include "calibrate/chain.hpp"
 #include "characterise/characterise.hpp"
 #include "characterise/point.hpp"
 #include "common/files.hpp"
@@ -11,6 +10,7 @@
 #include "lef/technology.hpp"
 #include "liberty/library.hpp"
 #include "paths/deck.hpp"
+#include "spice/deck.hpp"
 #include "spice/models.hpp"
 #include "spice/netlist.hpp"
 
@@ -40,9 +40,9 @@ const std::string kSpef = test_helpers::test_folder() + "/cases/spef/placed_typ.
 const std::string kLibrary = kSource + "/lib/typ_1p20V_25C/dapath_sg13g2_typ_1p20V_25C.lib";
 
 // the committed input model, a straight ramp
-calibrate::Waveform straight()
+spice::Waveform straight()
 {
-    return calibrate::read_input_model(kSource + "/lib/input_model.toml", characterise::Thresholds()).waveform;
+    return spice::read_input_model(kSource + "/lib/input_model.toml", characterise::Thresholds()).waveform;
 }
 
 const TimedPath& path_through(const std::vector<TimedPath>& paths, const std::string& cell)
@@ -502,7 +502,7 @@ double stage_alone(const TimedPath& path, size_t s, const std::vector<Sensitisat
     std::map<std::string, std::string> pins = {{stage.input, "stage_in"}, {stage.output, out}};
     for (const auto& [pin, high] : sides[s - 1].side)
         pins[pin] = high ? "VDD" : "0";
-    std::string cells = calibrate::instance_line("Xstage", stage.cell, ports.at(stage.cell), pins, "open_stage") + "\n";
+    std::string cells = spice::instance_line("Xstage", stage.cell, ports.at(stage.cell), pins, "open_stage") + "\n";
     int count = 0;
     for (const auto& connection : net_of_pin(spef, stage.instance + "/" + stage.output).connections) {
         if (connection.port || connection.direction != 'I')
@@ -516,8 +516,8 @@ double stage_alone(const TimedPath& path, size_t s, const std::vector<Sensitisat
         for (const auto& other : library.cell(connection.cell)->inputs())
             if (!load.count(other))
                 load[other] = other == "RESET_B" ? "VDD" : "0";
-        cells += calibrate::instance_line(fmt::format("Xload{}", count), connection.cell, ports.at(connection.cell),
-                                          load, fmt::format("open_load{}", count)) +
+        cells += spice::instance_line(fmt::format("Xload{}", count), connection.cell, ports.at(connection.cell),
+                                      load, fmt::format("open_load{}", count)) +
                  "\n";
         ++count;
     }

@@ -1,10 +1,10 @@
 // ---------------------------------------------------------------------------
 // test_point.cpp  point commands under a ramp and a shaped input
 // ---------------------------------------------------------------------------
-#include "calibrate/waveform.hpp"
 #include "characterise/point.hpp"
 #include "common/numbers.hpp"
 #include "helpers.hpp"
+#include "spice/waveform.hpp"
 
 #include <gtest/gtest.h>
 
@@ -56,7 +56,7 @@ PointRequest buffer_request()
 double tail_time(double share) { return share <= 0.6 ? share : 0.6 - 0.4 * std::log((1.0 - share) / 0.4); }
 
 // tailed edge normalised at the rising thresholds, which lie on its points
-calibrate::Waveform tailed(const Thresholds& thresholds)
+spice::Waveform tailed(const Thresholds& thresholds)
 {
     std::set<double> shares = {0.98, 0.99, 0.995, thresholds.slew_lower_rise, thresholds.slew_upper_rise,
                                thresholds.input_rise};
@@ -65,16 +65,16 @@ calibrate::Waveform tailed(const Thresholds& thresholds)
     const double origin = tail_time(thresholds.input_rise);
     const double window = tail_time(thresholds.slew_upper_rise) - tail_time(thresholds.slew_lower_rise);
 
-    calibrate::Waveform waveform;
+    spice::Waveform waveform;
     for (double share : shares) {
         waveform.shares.push_back(share);
         waveform.times.push_back((tail_time(share) - origin) / window);
     }
-    calibrate::validate(waveform, thresholds);
+    spice::validate(waveform, thresholds);
     return waveform;
 }
 
-InputShape shape_of(const calibrate::Waveform& waveform, const Thresholds& thresholds)
+InputShape shape_of(const spice::Waveform& waveform, const Thresholds& thresholds)
 {
     InputShape shape;
     shape.thresholds = thresholds;
@@ -232,10 +232,10 @@ TEST(PointCommands, ShapedEdgesSpanTheSlewBetweenThresholds)
 TEST(PointCommands, ShapedEdgeIsTheStretchedWaveform)
 {
     for (const Thresholds& thresholds : {Thresholds{}, kUneven}) {
-        const calibrate::Waveform waveform = tailed(thresholds);
+        const spice::Waveform waveform = tailed(thresholds);
         const InputShape shape = shape_of(waveform, thresholds);
         for (bool rising : {true, false}) {
-            const Pwl stretched = calibrate::stretch(waveform, 37e-12, 0.4e-9, 1.2, rising, thresholds);
+            const Pwl stretched = spice::stretch(waveform, 37e-12, 0.4e-9, 1.2, rising, thresholds);
             const Pwl edge = shaped_edge(shape, 37e-12, 0.4e-9, 1.2, rising, thresholds);
             ASSERT_EQ(edge.size(), stretched.size());
             for (size_t index = 0; index < edge.size(); ++index) {
@@ -269,7 +269,7 @@ TEST(PointCommands, StraightRampShapeGivesTheRamp)
 {
     PointRequest request = nand_request();
     const double ramp = ramp_time(request.slew, Thresholds{});
-    request.shape = shape_of(calibrate::straight_ramp(Thresholds{}), Thresholds{});
+    request.shape = shape_of(spice::straight_ramp(Thresholds{}), Thresholds{});
     EXPECT_NEAR(edge_time(request, Thresholds{}, true), ramp, 1e-12 * ramp);
     EXPECT_NEAR(edge_time(request, Thresholds{}, false), ramp, 1e-12 * ramp);
 

@@ -1,10 +1,10 @@
 // ---------------------------------------------------------------------------
 // test_waveform.cpp  normalised input waveform and input model file
 // ---------------------------------------------------------------------------
-#include "helpers.hpp"
-#include "calibrate/waveform.hpp"
 #include "characterise/point.hpp"
 #include "common/files.hpp"
+#include "helpers.hpp"
+#include "spice/waveform.hpp"
 
 #include <gtest/gtest.h>
 
@@ -15,7 +15,7 @@
 #include <unistd.h>
 
 using namespace dapath;
-using namespace dapath::calibrate;
+using namespace dapath::spice;
 
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;

@@ -71,11 +71,11 @@ struct Task {
     std::string dir;
 };
 
-json waveform_json(const Waveform& waveform) { return {{"times", waveform.times}, {"shares", waveform.shares}}; }
+json waveform_json(const spice::Waveform& waveform) { return {{"times", waveform.times}, {"shares", waveform.shares}}; }
 
-Waveform waveform_from(const json& in)
+spice::Waveform waveform_from(const json& in)
 {
-    Waveform waveform;
+    spice::Waveform waveform;
     waveform.times = in.at("times").get<std::vector<double>>();
     waveform.shares = in.at("shares").get<std::vector<double>>();
     return waveform;
@@ -195,7 +195,7 @@ json run_shapes(const Task& task, const std::vector<Chain>& chains, const ChainC
 
 // One chain at one corner: whole, then alone under every candidate
 json run_task(const Task& task, const ChainCorner& corner, const std::string& library,
-              const std::vector<std::optional<Waveform>>& waveforms, const std::vector<PinCaps>& equivalent)
+              const std::vector<std::optional<spice::Waveform>>& waveforms, const std::vector<PinCaps>& equivalent)
 {
     std::string deck = prepare_chain_run(task.dir + "/chain", *task.chain);
     ChainResult whole;
@@ -322,16 +322,16 @@ int run(const Options& options)
         shape_tasks.push_back({nullptr, corner, runs + "shapes__" + corner});
     run_children(shape_tasks, jobs, "corner shapes",
                  [&](const Task& task) { return run_shapes(task, chains, setups.at(task.corner), options.library); });
-    std::map<std::string, std::vector<std::optional<Waveform>>> waveforms;
+    std::map<std::string, std::vector<std::optional<spice::Waveform>>> waveforms;
     std::map<std::string, std::vector<PinCaps>> equivalent;
     std::map<std::string, json> shapes;
     bool failed = false;
-    const Thresholds& thresholds = setups.at(corners.front()).setup.thresholds;
+    const spice::Thresholds& thresholds = setups.at(corners.front()).setup.thresholds;
     for (const auto& corner : corners)
         if (!same_thresholds(setups.at(corner).setup.thresholds, thresholds))
             throw Error(fmt::format("calibrate: {} and {} differ in thresholds, so one waveform cannot serve both",
                                     corners.front(), corner));
-    std::vector<Waveform> corner_shapes[2];
+    std::vector<spice::Waveform> corner_shapes[2];
     for (const auto& task : shape_tasks) {
         json result = result_of(task);
         shapes[task.corner] = result;
@@ -350,13 +350,13 @@ int run(const Options& options)
 
     // One list of each shape serves every corner, the list a choice would
     // write. A corner without shapes leaves both shaped waveforms unjudged.
-    std::vector<std::optional<Waveform>> judged = {std::nullopt};
+    std::vector<std::optional<spice::Waveform>> judged = {std::nullopt};
     std::vector<std::map<std::string, double>> corner_difference(2);
     if (!failed) {
         for (int kind = 0; kind < 2; ++kind) {
-            Waveform mean = average_all(corner_shapes[kind], thresholds);
+            spice::Waveform mean = spice::average_all(corner_shapes[kind], thresholds);
             for (size_t index = 0; index < corners.size(); ++index)
-                corner_difference[kind][corners[index]] = largest_difference(corner_shapes[kind][index], mean);
+                corner_difference[kind][corners[index]] = spice::largest_difference(corner_shapes[kind][index], mean);
             judged.push_back(mean);
         }
     }
@@ -543,7 +543,7 @@ int run(const Options& options)
 
     // choice
     report += "\n## 4 Choice\n\n";
-    std::optional<InputModel> chosen;
+    std::optional<spice::InputModel> chosen;
     if (failed || ranking.ranked.empty()) {
         report += "No choice is made, because a candidate or a corner failed.\n";
     } else {
@@ -552,9 +552,9 @@ int run(const Options& options)
                                        kWaveforms.begin());
         const size_t capacitance = size_t(std::find(kCapacitances.begin(), kCapacitances.end(), best.capacitance) -
                                           kCapacitances.begin());
-        InputModel model;
-        model.waveform = waveform == 0 ? straight_ramp(thresholds) : *judged.at(waveform);
-        model.capacitance = Capacitance(capacitance);
+        spice::InputModel model;
+        model.waveform = waveform == 0 ? spice::straight_ramp(thresholds) : *judged.at(waveform);
+        model.capacitance = spice::Capacitance(capacitance);
         model.run = run_name();
         chosen = model;
         if (options.record)
@@ -604,8 +604,8 @@ int run(const Options& options)
 
     // the choice beside the run, and with --record in place
     if (chosen) {
-        write_input_model(out + "/input_model.toml", *chosen, thresholds);
-        write_file(out + "/signoff_input_model.toml", signoff_include(*chosen, options.model, thresholds));
+        spice::write_input_model(out + "/input_model.toml", *chosen, thresholds);
+        write_file(out + "/signoff_input_model.toml", spice::signoff_include(*chosen, options.model, thresholds));
     }
     if (options.record) {
         if (!chosen)

@@ -73,7 +73,7 @@ std::string instance(const std::string& name, const std::string& cell, const std
     for (const auto& port : ports)
         if (port != "VDD" && port != "VSS" && !nets.count(port) && !listed(kit.outputs, port))
             throw Error(fmt::format("{}: port {} of {} is neither connected nor a kit output", context, port, cell));
-    return instance_line(name, cell, ports, nets, name);
+    return spice::instance_line(name, cell, ports, nets, name);
 }
 
 }  // namespace
@@ -231,7 +231,7 @@ LoadRun PinLoad::simulate(double capacitance, const Timing& timing, const std::s
 {
     if (!(std::isfinite(capacitance) && capacitance > 0))
         throw Error(fmt::format("{} at {}: capacitor of {} F", pin_, setup_.name, capacitance));
-    const Thresholds& thresholds = setup_.thresholds;
+    const spice::Thresholds& thresholds = setup_.thresholds;
     const double vdd = setup_.conditions.vdd;
     const double ramp = characterise::ramp_time(kReferenceSlew, thresholds);
     const double rise_start = kStart;

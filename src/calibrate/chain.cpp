@@ -26,24 +26,6 @@
 
 namespace dapath::calibrate {
 
-std::string instance_line(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
-                          const std::map<std::string, std::string>& nets, const std::string& open_prefix)
-{
-    std::string line = fmt::format("{:<7} ", name);
-    for (const auto& port : ports) {
-        auto found = nets.find(port);
-        if (port == "VDD")
-            line += "VDD ";
-        else if (port == "VSS")
-            line += "0 ";
-        else if (found != nets.end())
-            line += found->second + " ";
-        else
-            line += open_prefix + "_" + port + " ";
-    }
-    return line + cell;
-}
-
 namespace fs = std::filesystem;
 
 using characterise::Conditions;
@@ -61,7 +43,6 @@ constexpr int    kWindowDoublings = 5;
 constexpr double kFirstSteps      = 1500;    // steps an edge window in the first run
 constexpr int    kStepPasses      = 3;
 constexpr double kStepMargin      = 0.95;
-constexpr double kDelayFloor      = 40e-12;
 constexpr double kSameIndex       = 1e-6;    // relative, source slew against the kit index
 constexpr size_t kSamplesPerLine  = 2000;    // echo refuses a line of about 10,000 words
 // ngspice overshoots its maximum step by parts in a million (1.3e-6 in
@@ -453,8 +434,8 @@ std::string chain_deck(const Chain& chain)
 
     // The ground pin goes straight to node 0, as in the arc deck, because a
     // 0 V source there stopped transients at ramp corners.
-    std::string driver = instance_line("X0", kChainEndCell, chain.ports.at(kChainEndCell),
-                                  {{kEndInput, "src"}, {kEndOutput, node(0)}}, "x0");
+    std::string driver = spice::instance_line("X0", kChainEndCell, chain.ports.at(kChainEndCell),
+                                              {{kEndInput, "src"}, {kEndOutput, node(0)}}, "x0");
 
     std::string stages, nets, loads;
     for (size_t k = 1; k <= count; ++k) {
@@ -462,8 +443,9 @@ std::string chain_deck(const Chain& chain)
         auto pins = tied(stage.sides);
         pins[stage.input] = node(int(k) - 1);
         pins[stage.output] = node(int(k));
-        stages += instance_line("X" + std::to_string(k), stage.cell, chain.ports.at(stage.cell), pins,
-                           "x" + std::to_string(k)) + "\n";
+        stages += spice::instance_line("X" + std::to_string(k), stage.cell, chain.ports.at(stage.cell), pins,
+                                       "x" + std::to_string(k)) +
+                  "\n";
 
         if (stage.net.top_load_index)
             nets += fmt::format("* {} takes the top load index of {} {} to {}\n", stage_net_name(k), stage.cell,
@@ -476,10 +458,11 @@ std::string chain_deck(const Chain& chain)
             auto load_pins = tied(load.sides);
             load_pins[load.pin] = node(int(k));
             std::string name = fmt::format("XF{}_{}", k, m + 1);
-            loads += instance_line(name, load.cell, chain.ports.at(load.cell), load_pins, lower(name)) + "\n";
+            loads += spice::instance_line(name, load.cell, chain.ports.at(load.cell), load_pins, lower(name)) + "\n";
         }
     }
-    loads += instance_line("XEND", kChainEndCell, chain.ports.at(kChainEndCell), {{kEndInput, node(int(count))}}, "xend");
+    loads += spice::instance_line("XEND", kChainEndCell, chain.ports.at(kChainEndCell),
+                                  {{kEndInput, node(int(count))}}, "xend");
 
     auto trim = [](std::string text) {
         while (!text.empty() && text.back() == '\n')
@@ -504,21 +487,8 @@ std::string prepare_chain_run(const std::string& run_dir, const Chain& chain)
 // step and windows
 // ---------------------------------------------------------------------------
 
-double step_limit(const std::vector<double>& edges, const std::vector<double>& delays)
-{
-    if (edges.empty() || delays.empty())
-        throw Error("step limit of a run without edges or delays");
-    double shortest_edge = *std::min_element(edges.begin(), edges.end());
-    double shortest_delay = 1e300;
-    for (double delay : delays)
-        shortest_delay = std::min(shortest_delay, std::fabs(delay));
-    if (!(shortest_edge > 0))
-        throw Error(fmt::format("step limit: an edge of {} s", shortest_edge));
-    return std::min(shortest_edge / 10, std::max(shortest_delay, kDelayFloor) / 20);
-}
-
 double edge_window(const std::vector<std::pair<double, double>>& crossings, double ramp,
-                   const Thresholds& thresholds)
+                   const spice::Thresholds& thresholds)
 {
     double length = 5 * ramp;
     for (const auto& [arrival, slew] : crossings)
@@ -728,7 +698,7 @@ std::vector<double> ChainRun::line(const std::vector<std::string>& lines, const 
 Pass ChainRun::run(const Window& window, int number_of_pass)
 {
     const Conditions& conditions = corner_.setup.conditions;
-    const Thresholds& t = corner_.setup.thresholds;
+    const spice::Thresholds& t = corner_.setup.thresholds;
     const double vdd = conditions.vdd;
     const double ramp = characterise::ramp_time(chain_.source_slew, t);
     const double step = window.step;
@@ -920,10 +890,10 @@ double pass_step_limit(const Pass& pass, double source_slew)
             edges.push_back(measured.output_slew);
             delays.push_back(measured.output_arrival - measured.input_arrival);
         }
-    return step_limit(edges, delays);
+    return spice::step_limit(edges, delays);
 }
 
-Window window_from(const Pass& pass, double source_slew, const Thresholds& thresholds)
+Window window_from(const Pass& pass, double source_slew, const spice::Thresholds& thresholds)
 {
     Window window;
     window.step = kStepMargin * pass_step_limit(pass, source_slew);
@@ -951,7 +921,7 @@ ChainResult run_chain(const Chain& chain, const ChainCorner& corner, spice::Simu
     if (chain.stages.empty())
         throw Error(chain.file + ": chain " + chain.name + " has no stage");
     const Resolved resolved = resolve(chain, corner);
-    const Thresholds& thresholds = corner.setup.thresholds;
+    const spice::Thresholds& thresholds = corner.setup.thresholds;
     const std::string context = chain.name + " at " + corner.setup.name;
 
     session.run(corner.setup.switch_commands);
@@ -1042,14 +1012,14 @@ const std::vector<double>& calibration_shares()
     return shares;
 }
 
-Waveform net_shape(const StageResult& stage, int edge, double vdd, const Thresholds& thresholds,
-                   const std::vector<double>& shares)
+spice::Waveform net_shape(const StageResult& stage, int edge, double vdd, const spice::Thresholds& thresholds,
+                          const std::vector<double>& shares)
 {
     if (edge != 0 && edge != 1)
         throw Error(fmt::format("{} {} to {}: no input edge {}", stage.cell, stage.input, stage.output, edge));
     const NetSamples& net = stage.edges[edge].output_net;
     try {
-        return from_samples(net.times, net.volts, vdd, net.rises, thresholds, shares);
+        return spice::from_samples(net.times, net.volts, vdd, net.rises, thresholds, shares);
     } catch (const Error& error) {
         throw Error(fmt::format("{} {} to {}, input {}, output {}: {}", stage.cell, stage.input, stage.output,
                                 edge == 0 ? "rise" : "fall", edge_word(net.rises), error.what()));
@@ -1060,16 +1030,16 @@ namespace {
 
 struct Contribution {
     std::string name;
-    Waveform waveform;
+    spice::Waveform waveform;
 };
 
 // Mean time at each share, normalised again, because average() takes only
 // two waveforms
-Waveform mean_shape(const std::vector<Waveform>& shapes, const Thresholds& thresholds)
+spice::Waveform mean_shape(const std::vector<spice::Waveform>& shapes, const spice::Thresholds& thresholds)
 {
     if (shapes.empty())
         throw Error("mean of no net shapes");
-    Waveform mean;
+    spice::Waveform mean;
     mean.shares = shapes.front().shares;
     mean.times.assign(mean.shares.size(), 0.0);
     for (const auto& shape : shapes) {
@@ -1079,24 +1049,25 @@ Waveform mean_shape(const std::vector<Waveform>& shapes, const Thresholds& thres
             mean.times[i] += shape.times[i] / double(shapes.size());
     }
 
-    const double delay = time_at(mean, thresholds.input_rise);
-    const double window = time_at(mean, thresholds.slew_upper_rise) - time_at(mean, thresholds.slew_lower_rise);
+    const double delay = spice::time_at(mean, thresholds.input_rise);
+    const double window =
+        spice::time_at(mean, thresholds.slew_upper_rise) - spice::time_at(mean, thresholds.slew_lower_rise);
     if (!(window > 0))
         throw Error("mean net shape has no time between its slew thresholds");
     for (double& time : mean.times)
         time = (time - delay) / window;
-    validate(mean, thresholds);
+    spice::validate(mean, thresholds);
     return mean;
 }
 
 // the waveform with the contributing edge furthest from it, the first on a tie
-Shape shape_of(Waveform waveform, const std::vector<Contribution>& edges)
+Shape shape_of(spice::Waveform waveform, const std::vector<Contribution>& edges)
 {
     Shape shape;
     shape.waveform = std::move(waveform);
     shape.edges = int(edges.size());
     for (const auto& edge : edges) {
-        const double difference = largest_difference(edge.waveform, shape.waveform);
+        const double difference = spice::largest_difference(edge.waveform, shape.waveform);
         if (shape.widest_edge.empty() || difference > shape.largest_difference) {
             shape.largest_difference = difference;
             shape.widest_edge = edge.name;
@@ -1120,7 +1091,7 @@ void check_fanout_stage(const ChainResult& result, const std::string& context)
 
 Shapes chain_shapes(const std::vector<ChainResult>& results, const ChainCorner& corner)
 {
-    const Thresholds& thresholds = corner.setup.thresholds;
+    const spice::Thresholds& thresholds = corner.setup.thresholds;
     const double vdd = corner.setup.conditions.vdd;
     const std::vector<double>& shares = calibration_shares();
     const std::string context = "net shapes at " + corner.setup.name;
@@ -1131,7 +1102,7 @@ Shapes chain_shapes(const std::vector<ChainResult>& results, const ChainCorner& 
     shapes.corner = corner.setup.name;
     std::set<std::string> seen;
     bool fanout_found = false;
-    std::vector<Waveform> stage_means;
+    std::vector<spice::Waveform> stage_means;
     std::vector<Contribution> all_edges;
 
     for (const auto& result : results) {
@@ -1162,7 +1133,7 @@ Shapes chain_shapes(const std::vector<ChainResult>& results, const ChainCorner& 
             }
             if (!stage.edges[0].output_net.rises)
                 std::swap(pair[0], pair[1]);
-            Waveform mean = average(pair[0].waveform, pair[1].waveform, thresholds);
+            spice::Waveform mean = spice::average(pair[0].waveform, pair[1].waveform, thresholds);
 
             if (result.chain == kFanoutChain && k == 0) {
                 check_fanout_stage(result, context + ": " + result.chain);

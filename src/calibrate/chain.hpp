@@ -3,12 +3,12 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include "calibrate/waveform.hpp"
 #include "characterise/spec.hpp"
 #include "common/error.hpp"
 #include "lef/technology.hpp"
 #include "spice/models.hpp"
 #include "spice/session.hpp"
+#include "spice/waveform.hpp"
 
 #include <map>
 #include <optional>
@@ -70,11 +70,6 @@ struct Chain {
 // netlist lacks and a pin that the cell lacks are errors naming key and file.
 Chain read_chain(const std::string& path, const std::string& tech_lef);
 Chain read_chain(const std::string& path);
-
-// An instance line with VDD, the ground pin on node 0, the named nets, and
-// open nodes PREFIX_PORT for the ports not named
-std::string instance_line(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
-                          const std::map<std::string, std::string>& nets, const std::string& open_prefix);
 
 // every *.toml directly in the folder, in name order
 std::vector<Chain> read_chains(const std::string& folder);
@@ -169,11 +164,6 @@ struct ChainResult {
     int passes = 0;
 };
 
-// The smaller of a tenth of the shortest edge and a twentieth of the
-// shortest delay, a delay counted as 40 ps where it is shorter (seconds).
-// Edges are 20 to 80% times.
-double step_limit(const std::vector<double>& edges, const std::vector<double>& delays);
-
 // Window of one source edge, four full transitions after its latest
 // crossing and at least five source ramps. A crossing is its time from the
 // start of the edge and its slew.
@@ -206,11 +196,11 @@ const std::vector<double>& calibration_shares();
 
 // Normalised shape of a stage's output net under one input edge ([0] input
 // rising), through from_samples().
-Waveform net_shape(const StageResult& stage, int edge, double vdd, const characterise::Thresholds& thresholds,
-                   const std::vector<double>& shares);
+spice::Waveform net_shape(const StageResult& stage, int edge, double vdd, const characterise::Thresholds& thresholds,
+                          const std::vector<double>& shares);
 
 struct Shape {
-    Waveform waveform;
+    spice::Waveform waveform;
     double largest_difference = 0.0;  // of any contributing edge, in the waveform's time unit
     std::string widest_edge;          // the edge that differs most
     int edges = 0;

@@ -182,7 +182,7 @@ class Emulator {
 public:
     Emulator(const Chain& chain, const ChainCorner& corner, const ChainResult& whole, const PinCaps& pins,
              const std::string& run_dir, const characterise::SimulatorOpener& open,
-             const std::optional<Waveform>& waveform)
+             const std::optional<spice::Waveform>& waveform)
         : chain_(chain), corner_(corner), whole_(whole), pins_(pins), run_dir_(run_dir), open_(open),
           context_(chain.name + " at " + corner.setup.name), shape_(input_shape(waveform))
     {
@@ -201,20 +201,20 @@ private:
     const std::optional<InputShape> shape_;
     std::map<std::string, std::unique_ptr<spice::Simulator>> sessions_;
 
-    std::optional<InputShape> input_shape(const std::optional<Waveform>& waveform) const;
+    std::optional<InputShape> input_shape(const std::optional<spice::Waveform>& waveform) const;
     void check_whole() const;
     spice::Simulator& session(const Stage& stage);
     double lumped_load(size_t k, bool output_rises) const;
     PointResult point(size_t k, int edge, double slew, double load);
 };
 
-std::optional<InputShape> Emulator::input_shape(const std::optional<Waveform>& waveform) const
+std::optional<InputShape> Emulator::input_shape(const std::optional<spice::Waveform>& waveform) const
 {
     if (!waveform)
         return std::nullopt;
-    const Thresholds& thresholds = corner_.setup.thresholds;
+    const spice::Thresholds& thresholds = corner_.setup.thresholds;
     try {
-        validate(*waveform, thresholds);
+        spice::validate(*waveform, thresholds);
     } catch (const Error& error) {
         throw Error(context_ + ": input " + error.what());
     }
@@ -387,7 +387,7 @@ Emulation Emulator::run()
 
 Emulation emulate_chain(const Chain& chain, const ChainCorner& corner, const ChainResult& whole, const PinCaps& pins,
                         const std::string& run_dir, const characterise::SimulatorOpener& open,
-                        const std::optional<Waveform>& waveform)
+                        const std::optional<spice::Waveform>& waveform)
 {
     Emulator emulator(chain, corner, whole, pins, run_dir, open, waveform);
     return emulator.run();

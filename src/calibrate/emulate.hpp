@@ -4,9 +4,9 @@
 #pragma once
 
 #include "calibrate/chain.hpp"
-#include "calibrate/waveform.hpp"
 #include "characterise/shard.hpp"
 #include "common/error.hpp"
+#include "spice/waveform.hpp"
 
 #include <map>
 #include <optional>
@@ -104,7 +104,7 @@ struct Emulation {
 Emulation emulate_chain(const Chain& chain, const ChainCorner& corner, const ChainResult& whole,
                         const PinCaps& pins, const std::string& run_dir,
                         const characterise::SimulatorOpener& open,
-                        const std::optional<Waveform>& waveform = std::nullopt);
+                        const std::optional<spice::Waveform>& waveform = std::nullopt);
 
 // Stage and edge of the largest error over allowance, and of the largest
 // percent by size, the first of equals.

@@ -2,7 +2,6 @@
 // characterise.cpp  shards, workers and the written library
 // ---------------------------------------------------------------------------
 #include "characterise/characterise.hpp"
-#include "calibrate/waveform.hpp"
 #include "characterise/function.hpp"
 #include "characterise/sequential.hpp"
 #include "characterise/table.hpp"
@@ -16,6 +15,7 @@
 #include "spice/models.hpp"
 #include "spice/netlist.hpp"
 #include "spice/session.hpp"
+#include "spice/waveform.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -142,17 +142,17 @@ struct Plan {
 // The committed input model drives every point. A missing or unreadable
 // file stops the run, and a capacitance other than charge over swing is
 // refused because the decks measure only that one.
-calibrate::InputModel input_model(const std::string& path, const Thresholds& thresholds)
+spice::InputModel input_model(const std::string& path, const Thresholds& thresholds)
 {
-    calibrate::InputModel model = calibrate::read_input_model(path, thresholds);
-    if (model.capacitance != calibrate::Capacitance::charge_over_swing)
+    spice::InputModel model = spice::read_input_model(path, thresholds);
+    if (model.capacitance != spice::Capacitance::charge_over_swing)
         throw Error(fmt::format("{}: capacitance {} is not measured by the deck engine", path,
-                                calibrate::capacitance_name(model.capacitance)));
+                                spice::capacitance_name(model.capacitance)));
     return model;
 }
 
 // the model's edge at every slew index of the corner's kit arcs
-liberty::DriverWaveform driver_waveform(const calibrate::Waveform& waveform, const liberty::Library& library,
+liberty::DriverWaveform driver_waveform(const spice::Waveform& waveform, const liberty::Library& library,
                                         const Thresholds& thresholds)
 {
     std::set<double> slews;
@@ -170,7 +170,7 @@ liberty::DriverWaveform driver_waveform(const calibrate::Waveform& waveform, con
     for (double slew : driver.slews) {
         std::vector<double> times;
         std::vector<double> voltages;
-        for (const auto& [time, share] : calibrate::stretch(waveform, slew * 1e-9, 0.0, 1.0, true, thresholds)) {
+        for (const auto& [time, share] : spice::stretch(waveform, slew * 1e-9, 0.0, 1.0, true, thresholds)) {
             times.push_back(time * 1e9);
             voltages.push_back(share);
         }
@@ -391,14 +391,14 @@ Plan plan(const Options& options, const std::vector<std::string>& corners,
         if (section == sections.end())
             throw Error(kit::corner_models() + ": no section " + paired->second.section);
         CornerSetup setup = corner_setup(corner, library.header, section->second);
-        const calibrate::InputModel model = input_model(options.input_model, setup.thresholds);
+        const spice::InputModel model = input_model(options.input_model, setup.thresholds);
         plan.waveform.emplace(corner, driver_waveform(model.waveform, library, setup.thresholds));
         plan.input_model_run = model.run;
         plan.input_model = fmt::format("input model of calibration run {}, {} points, {}", model.run,
                                        model.waveform.times.size(),
-                                       calibrate::capacitance_name(model.capacitance));
+                                       spice::capacitance_name(model.capacitance));
         std::vector<std::pair<double, double>> shape_points;
-        if (auto shape = calibrate::deck_shape(model.waveform, setup.thresholds))
+        if (auto shape = spice::deck_shape(model.waveform, setup.thresholds))
             shape_points = shape->points;
 
         for (const auto& cell_name : cells) {

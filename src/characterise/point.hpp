@@ -4,6 +4,7 @@
 #pragma once
 
 #include "common/error.hpp"
+#include "spice/edges.hpp"
 
 #include <optional>
 #include <string>
@@ -18,17 +19,11 @@ public:
     using Error::Error;
 };
 
-struct Thresholds {
-    double input_rise  = 0.5;
-    double input_fall  = 0.5;
-    double output_rise = 0.5;
-    double output_fall = 0.5;
-    double slew_lower_rise = 0.2;
-    double slew_upper_rise = 0.8;
-    double slew_lower_fall = 0.2;
-    double slew_upper_fall = 0.8;
-    double slew_derate = 1.0;
-};
+using spice::InputShape;
+using spice::Thresholds;
+using spice::ramp_time;
+using spice::same_thresholds;
+using spice::shaped_edge;
 
 // Conditions of the session, which every result line must repeat.
 struct Conditions {
@@ -41,13 +36,6 @@ struct Timing {
     double max_step = 1e-12;
     double settle_rise = 1e-9;   // from the start of the rising input edge
     double settle_fall = 1e-9;   // from the start of the falling input edge
-};
-
-// A normalised rising edge as (time, share) pairs, the list that
-// calibrate::Waveform holds, with the thresholds it was normalised at.
-struct InputShape {
-    std::vector<std::pair<double, double>> points;
-    Thresholds thresholds;
 };
 
 struct PointRequest {
@@ -73,20 +61,6 @@ struct PointResult {
     double temperature = 0.0;
     bool settled = false;
 };
-
-// every threshold and the derate equal
-bool same_thresholds(const Thresholds& first, const Thresholds& second);
-
-// full ramp time of an index slew
-double ramp_time(double slew, const Thresholds& thresholds);
-
-// PWL points (seconds, volts) of one shaped edge from `start`. The time
-// between the edge's slew thresholds is slew times the slew derate, as in
-// ramp_time(), and the ends lie on the rails. Throws for a shape that does
-// not rise strictly, misses a threshold or was normalised at other
-// thresholds.
-std::vector<std::pair<double, double>> shaped_edge(const InputShape& shape, double slew, double start, double vdd,
-                                                   bool rising, const Thresholds& thresholds);
 
 // time from the start of an input edge to its end, ramp_time() without a shape
 double edge_time(const PointRequest& request, const Thresholds& thresholds, bool rising);

@@ -2,20 +2,20 @@
 // column_d.cpp  OpenSTA on the written Liberty and SPEF against the decks
 // ---------------------------------------------------------------------------
 #include "correlate/column_d.hpp"
-#include "calibrate/waveform.hpp"
-#include "correlate/clock_slew.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/folders.hpp"
 #include "common/numbers.hpp"
 #include "common/tool.hpp"
+#include "correlate/clock_slew.hpp"
 #include "liberty/library.hpp"
 #include "paths/deck.hpp"
 #include "paths/paths.hpp"
 #include "place/place.hpp"
 #include "spef/reader.hpp"
 #include "spice/session.hpp"
+#include "spice/waveform.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -379,10 +379,10 @@ namespace {
 // "straight ramp of 21 points, charge_over_swing, calibration run NAME"
 std::string input_model_text(const std::string& path, const liberty::Header& header)
 {
-    calibrate::InputModel model = calibrate::read_input_model(path, characterise::thresholds_of(header));
+    spice::InputModel model = spice::read_input_model(path, characterise::thresholds_of(header));
     return fmt::format("{} of {} points, {}, calibration run {}",
-                       calibrate::is_straight(model.waveform) ? "straight ramp" : "shaped waveform",
-                       model.waveform.times.size(), calibrate::capacitance_name(model.capacitance), model.run);
+                       spice::is_straight(model.waveform) ? "straight ramp" : "shaped waveform",
+                       model.waveform.times.size(), spice::capacitance_name(model.capacitance), model.run);
 }
 
 std::string stages_csv(const Comparison& comparison, const std::vector<paths::StageLoad>& loads,

@@ -2,12 +2,12 @@
 // deck.cpp  transistor-level path decks
 // ---------------------------------------------------------------------------
 #include "paths/deck.hpp"
-#include "calibrate/chain.hpp"
 #include "characterise/point.hpp"
 #include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "spice/deck.hpp"
+#include "spice/edges.hpp"
 #include "spice/netlist.hpp"
 #include "spice/result_line.hpp"
 
@@ -292,8 +292,8 @@ PathDeck path_deck(const TimedPath& path, const std::vector<Sensitisation>& side
             if (is_input(library, stage.cell, port) && !stage_pins[k].count(port))
                 throw Error(fmt::format("path {}: {} ({}) pin {} has no level", path.id, stage.instance, stage.cell,
                                         port));
-        cells += calibrate::instance_line("X" + names.node("cell " + stage.instance), stage.cell, cell_ports,
-                                          stage_pins[k], names.node("open " + stage.instance)) +
+        cells += spice::instance_line("X" + names.node("cell " + stage.instance), stage.cell, cell_ports,
+                                      stage_pins[k], names.node("open " + stage.instance)) +
                  "\n";
     }
     for (auto& [instance, pins] : offpath) {
@@ -302,8 +302,8 @@ PathDeck path_deck(const TimedPath& path, const std::vector<Sensitisation>& side
         for (const auto& port : cell_ports)
             if (is_input(library, cell, port) && !pins.count(port))
                 pins[port] = port == "RESET_B" ? "VDD" : "0";
-        quiet += calibrate::instance_line("X" + names.node("cell " + instance), cell, cell_ports, pins,
-                                          names.node("open " + instance)) +
+        quiet += spice::instance_line("X" + names.node("cell " + instance), cell, cell_ports, pins,
+                                      names.node("open " + instance)) +
                  "\n";
         deck.offpath.push_back(instance);
     }
@@ -372,14 +372,14 @@ double launch_gap(const TimedPath& path, double quiet)
     return 2 * arrival + 4 * largest_slew + quiet;
 }
 
-Launch launch_sources(bool q_rises, double gap, const calibrate::Waveform& waveform,
+Launch launch_sources(bool q_rises, double gap, const spice::Waveform& waveform,
                       const characterise::Thresholds& thresholds, double vdd)
 {
     if (!(gap >= kShortestGap))
         throw Error(fmt::format("launching sources: a gap of {:.4g} ns is below {:.4g} ns", gap * 1e9,
                                 kShortestGap * 1e9));
     auto edge = [&](double start, bool rising) {
-        return calibrate::stretch(waveform, kClockSlew, start, vdd, rising, thresholds);
+        return spice::stretch(waveform, kClockSlew, start, vdd, rising, thresholds);
     };
     auto join = [](std::vector<std::pair<double, double>>& into, const std::vector<std::pair<double, double>>& more) {
         for (const auto& point : more) {
@@ -440,7 +440,7 @@ bool quiet_agrees(const std::vector<double>& arrivals, const std::vector<double>
 // ---------------------------------------------------------------------------
 
 PathTiming run_path(const PathDeck& deck, const TimedPath& path, const characterise::CornerSetup& corner,
-                    const calibrate::Waveform& waveform, bool halve, spice::Simulator& session,
+                    const spice::Waveform& waveform, bool halve, spice::Simulator& session,
                     const std::string& tag, double quiet)
 {
     const characterise::Thresholds& t = corner.thresholds;
@@ -450,7 +450,7 @@ PathTiming run_path(const PathDeck& deck, const TimedPath& path, const character
 
     PathTiming timing;
     timing.gap = launch.gap;
-    timing.max_step = calibrate::step_limit({deck.shortest_slew * t.slew_derate, kClockSlew * t.slew_derate},
+    timing.max_step = spice::step_limit({deck.shortest_slew * t.slew_derate, kClockSlew * t.slew_derate},
                                             {deck.shortest_delay});
     timing.window = 2 * deck.last_arrival + 4 * deck.largest_slew + kWindowMargin;
 

@@ -3,12 +3,12 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include "calibrate/waveform.hpp"
 #include "characterise/spec.hpp"
 #include "paths/choice.hpp"
 #include "paths/net_model.hpp"
 #include "paths/sensitise.hpp"
 #include "spice/session.hpp"
+#include "spice/waveform.hpp"
 
 #include <map>
 #include <string>
@@ -111,7 +111,7 @@ struct Launch {
 };
 
 // A gap below kShortestGap is refused.
-Launch launch_sources(bool q_rises, double gap, const calibrate::Waveform& waveform,
+Launch launch_sources(bool q_rises, double gap, const spice::Waveform& waveform,
                       const characterise::Thresholds& thresholds, double vdd);
 
 // arrival (from the launching clock edge) and slew of every path point, s
@@ -139,7 +139,7 @@ struct PathTiming {
 // half their steps) that moves an arrival or slew past 0.5% or 0.2 ps fail
 // the path.
 PathTiming run_path(const PathDeck& deck, const TimedPath& path, const characterise::CornerSetup& corner,
-                    const calibrate::Waveform& waveform, bool halve, spice::Simulator& session,
+                    const spice::Waveform& waveform, bool halve, spice::Simulator& session,
                     const std::string& tag, double quiet = kQuietTime);
 
 // Largest difference between two runs' arrivals of the same points, s.

@@ -2,7 +2,6 @@
 // paths.cpp  path choice and path decks at each corner
 // ---------------------------------------------------------------------------
 #include "paths/paths.hpp"
-#include "calibrate/waveform.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -19,6 +18,7 @@
 #include "spice/models.hpp"
 #include "spice/netlist.hpp"
 #include "spice/session.hpp"
+#include "spice/waveform.hpp"
 
 #include <algorithm>
 #include <atomic>
@@ -72,7 +72,7 @@ struct CornerWork {
     std::string corner;
     std::string fresh;
     characterise::CornerSetup setup;
-    calibrate::Waveform waveform;
+    spice::Waveform waveform;
     std::vector<TimedPath> chosen;
     std::vector<std::string> refused;  // paths left out before the choice, with the reason
     std::map<std::string, std::string> left_out;  // cell -> the Q edge no candidate path gives it
@@ -280,7 +280,7 @@ int run(const Options& options)
         if (!options.through.empty() && !library.cell(options.through))
             throw Error(fmt::format("{}: --through {} is not a cell of {}", corner, options.through, liberty_path));
         work.setup = characterise::corner_setup(corner, library.header, section->second);
-        work.waveform = calibrate::read_input_model(options.input_model, work.setup.thresholds).waveform;
+        work.waveform = spice::read_input_model(options.input_model, work.setup.thresholds).waveform;
 
         work.fresh = absolute(result_folder(options.config, options.through, corner) + ".new");
         fs::remove_all(work.fresh);

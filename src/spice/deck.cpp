@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// deck.cpp  deck templates filled by field name
+// deck.cpp  deck templates and instance lines
 // ---------------------------------------------------------------------------
 #include "spice/deck.hpp"
 #include "common/error.hpp"
@@ -7,6 +7,7 @@
 #include "common/folders.hpp"
 
 #include <cctype>
+#include <fmt/format.h>
 #include <filesystem>
 #include <set>
 
@@ -80,6 +81,24 @@ std::string render_deck(const std::string& template_name,
     if (!std::filesystem::is_regular_file(path))
         throw Error("deck template " + template_name + ": no file " + path);
     return fill_template(read_file(path), template_name, fields);
+}
+
+std::string instance_line(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
+                          const std::map<std::string, std::string>& nets, const std::string& open_prefix)
+{
+    std::string line = fmt::format("{:<7} ", name);
+    for (const auto& port : ports) {
+        auto found = nets.find(port);
+        if (port == "VDD")
+            line += "VDD ";
+        else if (port == "VSS")
+            line += "0 ";
+        else if (found != nets.end())
+            line += found->second + " ";
+        else
+            line += open_prefix + "_" + port + " ";
+    }
+    return line + cell;
 }
 
 }  // namespace dapath::spice

@@ -1,10 +1,11 @@
 // ---------------------------------------------------------------------------
-// deck.hpp  deck templates filled by field name
+// deck.hpp  deck templates and instance lines
 // ---------------------------------------------------------------------------
 #pragma once
 
 #include <map>
 #include <string>
+#include <vector>
 
 namespace dapath::spice {
 
@@ -18,5 +19,10 @@ std::string render_deck(const std::string& template_name,
 // render_deck on template text already read
 std::string fill_template(const std::string& text, const std::string& template_name,
                           const std::map<std::string, std::string>& fields);
+
+// An instance line with VDD, the ground pin on node 0, the named nets, and
+// open nodes PREFIX_PORT for the ports not named
+std::string instance_line(const std::string& name, const std::string& cell, const std::vector<std::string>& ports,
+                          const std::map<std::string, std::string>& nets, const std::string& open_prefix);
 
 }  // namespace dapath::spice

@@ -3,17 +3,15 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include "characterise/point.hpp"
 #include "common/error.hpp"
+#include "spice/edges.hpp"
 
 #include <optional>
 #include <string>
 #include <utility>
 #include <vector>
 
-namespace dapath::calibrate {
-
-using characterise::Thresholds;
+namespace dapath::spice {
 
 // A rising edge as share of the swing (0 to 1) against time. Time is counted
 // from the delay-threshold crossing, in units of the time from the lower to
@@ -61,7 +59,7 @@ bool is_straight(const Waveform& waveform);
 
 // the deck engine's form of a waveform: none for a straight line, which the
 // decks drive as a two-point ramp of the same slew
-std::optional<characterise::InputShape> deck_shape(const Waveform& waveform, const Thresholds& thresholds);
+std::optional<InputShape> deck_shape(const Waveform& waveform, const Thresholds& thresholds);
 
 // straight line from share 0 to 1, the ramp of ramp_time()
 Waveform straight_ramp(const Thresholds& thresholds, int points = 21);
@@ -111,4 +109,4 @@ std::vector<std::pair<double, double>> read_signoff_waveform(const std::string& 
 // The include must hold exactly the waveform of the model file.
 void check_include(const std::string& include_path, const std::string& model_path, const Thresholds& thresholds);
 
-}  // namespace dapath::calibrate
+}  // namespace dapath::spice

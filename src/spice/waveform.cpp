@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // waveform.cpp  normalised input waveform and its committed file
 // ---------------------------------------------------------------------------
-#include "calibrate/waveform.hpp"
+#include "spice/waveform.hpp"
 #include "common/config.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -14,7 +14,7 @@
 #include <sstream>
 #include <toml++/toml.hpp>
 
-namespace dapath::calibrate {
+namespace dapath::spice {
 
 namespace {
 
@@ -364,12 +364,12 @@ bool is_straight(const Waveform& waveform)
     return true;
 }
 
-std::optional<characterise::InputShape> deck_shape(const Waveform& waveform, const Thresholds& thresholds)
+std::optional<InputShape> deck_shape(const Waveform& waveform, const Thresholds& thresholds)
 {
     validate(waveform, thresholds);
     if (is_straight(waveform))
         return std::nullopt;
-    characterise::InputShape shape;
+    InputShape shape;
     shape.thresholds = thresholds;
     for (size_t index = 0; index < waveform.times.size(); ++index)
         shape.points.emplace_back(waveform.times[index], waveform.shares[index]);
@@ -405,11 +405,11 @@ std::vector<std::pair<double, double>> stretch(const Waveform& waveform, double 
         throw Error(fmt::format("supply {} V is not a positive number", vdd));
 
     // one rule for points and calibration
-    characterise::InputShape shape;
+    InputShape shape;
     shape.thresholds = thresholds;
     for (size_t index = 0; index < waveform.times.size(); ++index)
         shape.points.emplace_back(waveform.times[index], waveform.shares[index]);
-    return characterise::shaped_edge(shape, slew, start, vdd, rising, thresholds);
+    return shaped_edge(shape, slew, start, vdd, rising, thresholds);
 }
 
 // ---------------------------------------------------------------------------
@@ -569,4 +569,4 @@ void check_include(const std::string& include_path, const std::string& model_pat
     }
 }
 
-}  // namespace dapath::calibrate
+}  // namespace dapath::spice
