@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "spice/models.hpp"

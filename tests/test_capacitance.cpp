@@ -2,7 +2,7 @@
 // test_capacitance.cpp  delay- and slew-equivalent pin capacitance
 // ---------------------------------------------------------------------------
 #include "calibrate/capacitance.hpp"
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "calibrate/emulate.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"

@@ -1,7 +1,8 @@
 // ---------------------------------------------------------------------------
 // test_chain.cpp  calibration chains and their whole-chain runs
 // ---------------------------------------------------------------------------
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
+#include "calibrate/net_shape.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "direct.hpp"

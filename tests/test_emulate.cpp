@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_emulate.cpp  chain stages emulated alone against the whole chain
 // ---------------------------------------------------------------------------
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "calibrate/emulate.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"

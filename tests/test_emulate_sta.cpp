@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_emulate_sta.cpp  emulated chain stages against OpenSTA
 // ---------------------------------------------------------------------------
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "calibrate/emulate.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "calibrate/emulate.hpp"
 #include "characterise/shard.hpp"
 #include "spice/session.hpp"

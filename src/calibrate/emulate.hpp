@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "characterise/shard.hpp"
 #include "common/error.hpp"
 #include "spice/waveform.hpp"
