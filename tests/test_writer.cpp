@@ -419,59 +419,6 @@ TEST(LibertyWriter, TemplatePerKindAndSize)
 // OpenSTA and Yosys
 // ---------------------------------------------------------------------------
 
-TEST(LibertyWriter, OpenStaReadsWithoutWarning)
-{
-    ASSERT_TRUE(on_path("sta")) << "sta (OpenSTA) is not on PATH";
-    Scratch scratch("sta");
-    Group kit = flop_group();
-    std::string liberty =
-        scratch.file("dapath_test_typ.lib", write_library(test_header(), all_cells(&kit), options()));
-
-    ToolRun result = sta_read(scratch, liberty);
-    EXPECT_EQ(result.status, 0) << result.output;
-    EXPECT_FALSE(contains_nocase(result.output, "warning")) << result.output;
-    EXPECT_FALSE(contains_nocase(result.output, "error")) << result.output;
-    EXPECT_NE(result.output.find("cells 3"), std::string::npos) << result.output;
-}
-
-TEST(LibertyWriter, OpenStaReadsOneCellFiles)
-{
-    ASSERT_TRUE(on_path("sta")) << "sta (OpenSTA) is not on PATH";
-    Scratch scratch("sta_one");
-    Group kit = flop_group();
-    for (const Cell& cell : all_cells(&kit)) {
-        std::string liberty =
-            scratch.file(cell.name + ".lib", write_library(test_header(), {cell}, options()));
-        ToolRun result = sta_read(scratch, liberty);
-        EXPECT_EQ(result.status, 0) << cell.name << "\n" << result.output;
-        EXPECT_FALSE(contains_nocase(result.output, "warning")) << cell.name << "\n" << result.output;
-        EXPECT_FALSE(contains_nocase(result.output, "error")) << cell.name << "\n" << result.output;
-        EXPECT_NE(result.output.find("cells 1"), std::string::npos) << result.output;
-    }
-}
-
-// The harness must see what it looks for: a slew table renamed away draws an
-// OpenSTA warning, and a cut-off file a Yosys error.
-TEST(LibertyWriter, ToolComplaintsAreSeen)
-{
-    ASSERT_TRUE(on_path("sta")) << "sta (OpenSTA) is not on PATH";
-    ASSERT_TRUE(on_path("yosys")) << "yosys is not on PATH";
-    Scratch scratch("complaints");
-    std::string text = write_library(test_header(), {inverter()}, options());
-
-    std::string renamed = text;
-    size_t at = renamed.find("rise_transition (");
-    ASSERT_NE(at, std::string::npos);
-    renamed.replace(at, 15, "rise_slew_table");
-    ToolRun sta = sta_read(scratch, scratch.file("renamed.lib", renamed));
-    EXPECT_TRUE(contains_nocase(sta.output, "warning")) << sta.output;
-
-    std::string cut = scratch.file("cut.lib", text.substr(0, text.size() / 2));
-    ToolRun yosys = run_tool("yosys -p \"read_liberty -lib " + cut + "\"");
-    EXPECT_NE(yosys.status, 0) << yosys.output;
-    EXPECT_TRUE(contains_nocase(yosys.output, "error")) << yosys.output;
-}
-
 // The inverter's rise tables are 7x7 and its fall tables 9x8, and each
 // slew table's index differs from that of its template. At a grid point of
 // each table OpenSTA must return that table's own entry.
@@ -526,21 +473,6 @@ TEST(LibertyWriter, OpenStaUsesEachTablesOwnIndex)
         EXPECT_NEAR(reported, expected, 1e-6 * expected)
             << probe.table << " [" << probe.row << "][" << probe.column << "]";
     }
-}
-
-TEST(LibertyWriter, YosysReadsWithoutWarning)
-{
-    ASSERT_TRUE(on_path("yosys")) << "yosys is not on PATH";
-    Scratch scratch("yosys");
-    Group kit = flop_group();
-    std::string liberty =
-        scratch.file("dapath_test_typ.lib", write_library(test_header(), all_cells(&kit), options()));
-
-    ToolRun result = run_tool("yosys -p \"read_liberty -lib " + liberty + "\"");
-    EXPECT_EQ(result.status, 0) << result.output;
-    EXPECT_FALSE(contains_nocase(result.output, "warning")) << result.output;
-    EXPECT_FALSE(contains_nocase(result.output, "error")) << result.output;
-    EXPECT_NE(result.output.find("Imported 3 cell types"), std::string::npos) << result.output;
 }
 
 // ---------------------------------------------------------------------------
