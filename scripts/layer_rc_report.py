@@ -100,11 +100,14 @@ def ratio(flow, lef):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default="build/place/layer_rc.csv")
-    parser.add_argument("--flow", default=os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    parser.add_argument("--flow", help="flow folder (default: $FLOW_HOME)")
     parser.add_argument("--out", default="reports/layer_rc.md")
     options = parser.parse_args()
 
-    platform = os.path.join(options.flow, "platforms", "ihp-sg13g2")
+    flow = options.flow or os.environ.get("FLOW_HOME")
+    if not flow:
+        fail("FLOW_HOME is not set, so the flow's platform files cannot be found (or give --flow)")
+    platform = os.path.join(flow, "platforms", "ihp-sg13g2")
     set_rc = os.path.join(platform, "setRC.tcl")
     liberty = os.path.join(platform, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
     run, lef_layers, lef_cuts = read_lef_table(options.table)
