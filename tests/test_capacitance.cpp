@@ -2,7 +2,7 @@
 // test_capacitance.cpp  delay- and slew-equivalent pin capacitance
 // ---------------------------------------------------------------------------
 #include "calibrate/capacitance.hpp"
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "calibrate/emulate.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
@@ -28,6 +28,7 @@
 
 using namespace dapath;
 using namespace dapath::calibrate;
+using namespace dapath::spice;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
 using dapath::test_helpers::FakeNgspice;

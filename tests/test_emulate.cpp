@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_emulate.cpp  chain stages emulated alone against the whole chain
 // ---------------------------------------------------------------------------
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "calibrate/emulate.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
@@ -26,6 +26,7 @@
 
 using namespace dapath;
 using namespace dapath::calibrate;
+using namespace dapath::spice;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
 using dapath::test_helpers::named;

@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_emulate_sta.cpp  emulated chain stages against OpenSTA
 // ---------------------------------------------------------------------------
-#include "calibrate/chain.hpp"
+#include "calibrate/chain_run.hpp"
 #include "calibrate/emulate.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -27,6 +27,7 @@
 
 using namespace dapath;
 using namespace dapath::calibrate;
+using namespace dapath::spice;
 using dapath::test_helpers::contains;
 using dapath::test_helpers::error_of;
 using dapath::test_helpers::named;

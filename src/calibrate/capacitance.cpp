@@ -7,9 +7,9 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
-#include "common/numbers.hpp"
 #include "spice/deck.hpp"
 #include "spice/netlist.hpp"
+#include "spice/result_line.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -73,7 +73,7 @@ std::string instance(const std::string& name, const std::string& cell, const std
     for (const auto& port : ports)
         if (port != "VDD" && port != "VSS" && !nets.count(port) && !listed(kit.outputs, port))
             throw Error(fmt::format("{}: port {} of {} is neither connected nor a kit output", context, port, cell));
-    return instance_line(name, cell, ports, nets, name);
+    return spice::instance_line(name, cell, ports, nets, name);
 }
 
 }  // namespace
@@ -231,7 +231,7 @@ LoadRun PinLoad::simulate(double capacitance, const Timing& timing, const std::s
 {
     if (!(std::isfinite(capacitance) && capacitance > 0))
         throw Error(fmt::format("{} at {}: capacitor of {} F", pin_, setup_.name, capacitance));
-    const Thresholds& thresholds = setup_.thresholds;
+    const spice::Thresholds& thresholds = setup_.thresholds;
     const double vdd = setup_.conditions.vdd;
     const double ramp = characterise::ramp_time(kReferenceSlew, thresholds);
     const double rise_start = kStart;
@@ -285,17 +285,7 @@ LoadRun PinLoad::simulate(double capacitance, const Timing& timing, const std::s
 
     // result line
     const std::vector<std::string> lines = session_->run(commands);
-    const std::string prefix = "@@P " + tag + " ";
-    const std::string* found = nullptr;
-    for (const auto& line : lines)
-        if (line.rfind(prefix, 0) == 0) {
-            if (found)
-                throw Error(tag + ": two result lines");
-            found = &line;
-        }
-    if (!found)
-        throw Error(tag + ": no result line");
-    const std::vector<double> numbers = parse_numbers(found->substr(prefix.size()), tag);
+    const std::vector<double> numbers = spice::result_values(lines, "@@P", tag);
     if (numbers.size() != kValues)
         throw Error(fmt::format("{}: {} values on the result line, {} expected (a measurement failed)", tag,
                                 numbers.size(), kValues));

@@ -3,12 +3,13 @@
 // ---------------------------------------------------------------------------
 #include "characterise/shard.hpp"
 #include "characterise/function.hpp"
+#include "characterise/neighbours.hpp"
 #include "characterise/sequential.hpp"
 #include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
-#include "common/numbers.hpp"
 #include "spice/deck.hpp"
+#include "spice/result_line.hpp"
 #include "spice/session.hpp"
 
 #include <algorithm>
@@ -16,7 +17,6 @@
 #include <cmath>
 #include <fmt/format.h>
 #include <map>
-#include <random>
 #include <set>
 #include <sstream>
 #include <sys/resource.h>
@@ -24,194 +24,6 @@
 namespace dapath::characterise {
 
 using nlohmann::json;
-
-// ---------------------------------------------------------------------------
-// spec files
-// ---------------------------------------------------------------------------
-
-json to_json(const ShardSpec& spec)
-{
-    json corners = json::array();
-    for (const auto& corner : spec.corners) {
-        const auto& t = corner.thresholds;
-        corners.push_back({{"name", corner.name},
-                           {"vdd", corner.conditions.vdd},
-                           {"temperature", corner.conditions.temperature},
-                           {"thresholds",
-                            {t.input_rise, t.input_fall, t.output_rise, t.output_fall, t.slew_lower_rise,
-                             t.slew_upper_rise, t.slew_lower_fall, t.slew_upper_fall, t.slew_derate}},
-                           {"switch", corner.switch_commands}});
-    }
-    json arcs = json::array();
-    for (const auto& arc : spec.arcs) {
-        json entry = {{"output", arc.output},
-                      {"when", arc.when},
-                      {"sdf_cond", arc.sdf_cond},
-                      {"timing_sense", arc.timing_sense},
-                      {"timing_type", arc.timing_type},
-                      {"index_1", arc.index_1},
-                      {"index_2", arc.index_2}};
-        if (!arc.tables.empty())
-            entry["tables"] = arc.tables;
-        arcs.push_back(entry);
-    }
-    json out = {{"name", spec.name},         {"kind", spec.kind},
-                {"cell", spec.cell},         {"related", spec.related},
-                {"ports", spec.ports},       {"inputs", spec.inputs},
-                {"functions", spec.functions}, {"arcs", arcs},
-                {"leakage_when", spec.leakage_when}, {"corners", corners},
-                {"seed", spec.seed},         {"unseen_points", spec.unseen_points},
-                {"halving_every", spec.halving_every}, {"input_run", spec.input_run},
-                {"waveform", spec.waveform}};
-
-    // flip-flop parts, only where a shard has them
-    if (spec.flop) {
-        const FlopSpec& flop = *spec.flop;
-        out["flop"] = {{"clock", flop.clock},
-                       {"data", flop.data},
-                       {"clear", flop.clear},
-                       {"q", flop.q},
-                       {"q_n", flop.q_n},
-                       {"prepare_slew", flop.prepare_slew},
-                       {"quiet_load", flop.quiet_load},
-                       {"nodes", flop.nodes}};
-    }
-    if (!spec.constraints.empty()) {
-        json constraints = json::array();
-        for (const auto& constraint : spec.constraints) {
-            json tables = json::array();
-            for (const auto& table : constraint.tables)
-                tables.push_back({{"name", table.name}, {"index_1", table.index_1}, {"index_2", table.index_2}});
-            constraints.push_back({{"pin", constraint.pin},
-                                   {"related", constraint.related},
-                                   {"timing_type", constraint.timing_type},
-                                   {"tables", tables}});
-        }
-        out["constraints"] = constraints;
-    }
-    if (!spec.pin.empty())
-        out["pin"] = spec.pin;
-    if (!spec.pin_power.empty()) {
-        json groups = json::array();
-        for (const auto& group : spec.pin_power)
-            groups.push_back({{"when", group.when}, {"index_1", group.index_1}});
-        out["pin_power"] = groups;
-    }
-    return out;
-}
-
-ShardSpec shard_from_json(const json& in)
-{
-    ShardSpec spec;
-    spec.name = in.at("name");
-    spec.kind = in.at("kind");
-    spec.cell = in.at("cell");
-    spec.related = in.at("related");
-    spec.ports = in.at("ports").get<std::vector<std::string>>();
-    spec.inputs = in.at("inputs").get<std::vector<std::string>>();
-    spec.functions = in.at("functions").get<std::map<std::string, std::string>>();
-    for (const auto& arc : in.at("arcs"))
-        spec.arcs.push_back({arc.at("output"), arc.at("when"), arc.at("sdf_cond"), arc.at("timing_sense"),
-                             arc.at("timing_type"), arc.at("index_1").get<std::vector<double>>(),
-                             arc.at("index_2").get<std::vector<double>>(),
-                             arc.value("tables", std::vector<std::string>{})});
-    spec.leakage_when = in.at("leakage_when").get<std::vector<std::string>>();
-    for (const auto& corner : in.at("corners")) {
-        CornerSetup setup;
-        setup.name = corner.at("name");
-        setup.conditions.vdd = corner.at("vdd");
-        setup.conditions.temperature = corner.at("temperature");
-        auto t = corner.at("thresholds").get<std::vector<double>>();
-        if (t.size() != 9)
-            throw Error("shard " + spec.name + ": thresholds need nine values");
-        setup.thresholds = {t[0], t[1], t[2], t[3], t[4], t[5], t[6], t[7], t[8]};
-        setup.switch_commands = corner.at("switch").get<std::vector<std::string>>();
-        spec.corners.push_back(setup);
-    }
-    spec.seed = in.at("seed");
-    spec.unseen_points = in.at("unseen_points");
-    spec.halving_every = in.at("halving_every");
-    spec.input_run = in.at("input_run");
-    if (spec.input_run.empty())
-        throw Error("shard " + spec.name + ": no input model run");
-    spec.waveform = in.at("waveform").get<std::vector<std::pair<double, double>>>();
-
-    if (in.contains("flop")) {
-        const json& flop = in.at("flop");
-        spec.flop = FlopSpec{flop.at("clock"),        flop.at("data"),       flop.at("clear"),
-                             flop.at("q"),            flop.at("q_n"),        flop.at("prepare_slew"),
-                             flop.at("quiet_load"),   flop.at("nodes").get<std::vector<std::string>>()};
-    }
-    if (in.contains("constraints"))
-        for (const auto& constraint : in.at("constraints")) {
-            KitConstraint kit{constraint.at("pin"), constraint.at("related"), constraint.at("timing_type"), {}};
-            for (const auto& table : constraint.at("tables"))
-                kit.tables.push_back({table.at("name"), table.at("index_1").get<std::vector<double>>(),
-                                      table.at("index_2").get<std::vector<double>>()});
-            spec.constraints.push_back(kit);
-        }
-    spec.pin = in.value("pin", std::string());
-    if (in.contains("pin_power"))
-        for (const auto& group : in.at("pin_power"))
-            spec.pin_power.push_back({group.at("when"), group.at("index_1").get<std::vector<double>>()});
-
-    // the specification's counts, whatever wrote the file
-    if (spec.unseen_points < 5)
-        throw Error(fmt::format("shard {}: unseen_points {} is below 5", spec.name, spec.unseen_points));
-    if (spec.halving_every < 1 || spec.halving_every > 10)
-        throw Error(fmt::format("shard {}: halving_every {} is outside 1 to 10", spec.name, spec.halving_every));
-    return spec;
-}
-
-// ---------------------------------------------------------------------------
-// unseen points
-// ---------------------------------------------------------------------------
-
-unsigned name_seed(const std::string& text, unsigned seed)
-{
-    // FNV-1a, so the draw does not depend on the standard library's hash
-    unsigned hash = 2166136261u ^ seed;
-    for (unsigned char c : text) {
-        hash ^= c;
-        hash *= 16777619u;
-    }
-    return hash;
-}
-
-std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& index_1,
-                                                     const std::vector<double>& index_2, int count,
-                                                     unsigned seed)
-{
-    if (index_1.size() < 2 || index_2.size() < 2)
-        throw Error("unseen points need two or more index values an axis");
-    std::mt19937 generator(seed);
-    auto uniform = [&] { return double(generator() >> 8) / double(1u << 24); };
-    auto place = [&](const std::vector<double>& axis, bool last) {
-        size_t intervals = axis.size() - 1;
-        size_t k = last ? intervals - 1 : size_t(generator() % intervals);
-        double u = 0.2 + 0.6 * uniform();
-        return axis[k] + u * (axis[k + 1] - axis[k]);
-    };
-    std::vector<std::pair<double, double>> points;
-    for (int n = 0; n < count; ++n) {
-        double x = place(index_1, n == 0);
-        double y = place(index_2, n == 0);
-        points.emplace_back(x, y);
-    }
-    return points;
-}
-
-Worst worst_of(const std::vector<Judgement>& verdicts)
-{
-    if (verdicts.empty())
-        throw Error("no unseen points to judge");
-    std::vector<double> over_bound, percent;
-    for (const auto& verdict : verdicts) {
-        over_bound.push_back(std::fabs(verdict.error) / verdict.bound);
-        percent.push_back(std::fabs(verdict.percent()));
-    }
-    return {slowest(over_bound), slowest(percent)};
-}
 
 double step_for(double ramp, const PointResult& expected)
 {
@@ -224,8 +36,6 @@ double step_for(double ramp, const PointResult& expected)
                              std::max(std::fabs(expected.delay[1]), 40e-12)) / 20;
     return std::min(edges, delays);
 }
-
-std::string side_source(const std::string& pin) { return "V_" + pin; }
 
 std::string arc_deck(const std::string& cell, const std::string& related, const std::string& output,
                      const std::vector<std::string>& ports, const std::vector<std::string>& inputs)
@@ -363,48 +173,22 @@ Timing ArcCorner::estimate(size_t state, double x, double y)
 {
     const double ramp = input_edge(x);
     const double straight = ramp_time(x, corner_.thresholds);
-    const PointResult* below = nullptr;
-    const PointResult* above = nullptr;
-    double below_distance = 1e300, above_distance = 1e300;
-    const PointResult* nearest = nullptr;
-    double nearest_distance = 1e300;
-    double nearest_x = 0, nearest_y = 0;
-    for (const auto& [key, result] : measured_) {
-        if (key.state != state)
-            continue;
-        double distance = std::hypot(std::log(key.x / x), std::log((key.y + 1e-15) / (y + 1e-15)));
-        if (key.x <= x * (1 + 1e-9) && key.y <= y * (1 + 1e-9) && distance < below_distance) {
-            below = &result;
-            below_distance = distance;
-        }
-        if (key.x >= x * (1 - 1e-9) && key.y >= y * (1 - 1e-9) && distance < above_distance) {
-            above = &result;
-            above_distance = distance;
-        }
-        if (distance < nearest_distance) {
-            nearest = &result;
-            nearest_distance = distance;
-            nearest_x = key.x;
-            nearest_y = key.y;
-        }
-    }
+    Neighbours<PointResult> neighbours(x, y);
+    for (const auto& [key, result] : measured_)
+        if (key.state == state)
+            neighbours.offer(key.x, key.y, result);
 
     Timing timing;
-    if (!nearest) {
+    if (neighbours.empty()) {
         // first short run: a coarse step over a long window
         timing.max_step = straight / 10;
         timing.settle_rise = timing.settle_fall = ramp + 4e-9;
         return timing;
     }
 
-    timing.max_step = step_for(straight, below ? *below : *nearest);
+    timing.max_step = step_for(straight, neighbours.for_step());
 
-    double scale = 1.0;
-    const PointResult* window_from = above;
-    if (!window_from) {
-        window_from = nearest;
-        scale = std::max(1.0, (y + 2e-15) / (nearest_y + 2e-15)) * std::max(1.0, (x + 20e-12) / (nearest_x + 20e-12));
-    }
+    const auto [window_from, scale] = neighbours.for_window();
     for (int edge = 0; edge < 2; ++edge) {
         double settle = ramp + 2.0 * scale * (std::max(window_from->delay[edge], 0.0) + 4 * window_from->slew[edge]) +
                         20e-12;
@@ -689,16 +473,7 @@ json leakage_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Sim
         commands.push_back("destroy all");
         auto lines = session.run(commands);
 
-        const std::string prefix = "@@L " + tag + " ";
-        std::vector<double> numbers;
-        bool seen = false;
-        for (const auto& line : lines)
-            if (line.rfind(prefix, 0) == 0) {
-                seen = true;
-                numbers = parse_numbers(line.substr(prefix.size()), tag);
-            }
-        if (!seen)
-            throw Error(tag + ": no result line");
+        std::vector<double> numbers = spice::result_values(lines, "@@L", tag);
         if (numbers.size() != 3)
             throw Error(tag + ": a measurement failed");
         check_conditions(numbers[1], numbers[2], corner.conditions, tag);
