@@ -31,12 +31,17 @@ struct Request {
 // Returns the numbers of the line, or no numbers for a missing line.
 using Answer = std::function<std::vector<double>(const Request& request)>;
 
+// every batch of commands sent, one entry a run() call
+using Sent = std::vector<std::vector<std::string>>;
+
 class FakeNgspice : public spice::Simulator {
 public:
-    explicit FakeNgspice(Answer answer) : answer_(std::move(answer)) {}
+    explicit FakeNgspice(Answer answer, Sent* sent = nullptr) : answer_(std::move(answer)), sent_(sent) {}
 
     std::vector<std::string> run(const std::vector<std::string>& commands) override
     {
+        if (sent_)
+            sent_->push_back(commands);
         std::vector<std::string> lines;
         for (const auto& command : commands) {
             if (command.rfind("tran ", 0) == 0)
@@ -67,6 +72,7 @@ public:
 
 private:
     Answer answer_;
+    Sent* sent_;
     int transients_ = 0;
 };
 
@@ -123,9 +129,11 @@ inline Answer with_held(Answer answer, double vdd)
 }
 
 inline std::function<std::unique_ptr<spice::Simulator>(const std::string&, const std::string&)>
-opener(const Answer& answer)
+opener(const Answer& answer, Sent* sent = nullptr)
 {
-    return [answer](const std::string&, const std::string&) { return std::make_unique<FakeNgspice>(answer); };
+    return [answer, sent](const std::string&, const std::string&) {
+        return std::make_unique<FakeNgspice>(answer, sent);
+    };
 }
 
 }  // namespace dapath::test_helpers
