@@ -448,6 +448,7 @@ struct ProbeTag {
     double related_slew = 0;
     std::string role;
     double offset = 0;
+    double slew = 0;  // constrained pin
 };
 
 ProbeTag parse_probe(const std::string& tag)
@@ -458,7 +459,7 @@ ProbeTag parse_probe(const std::string& tag)
         parts.push_back(part);
     if (parts.size() < 8)
         throw Error("probe tag " + tag + ": too few parts");
-    return {std::stod(parts[5]) * 1e-9, parts[6], std::stod(parts[7]) * 1e-12};
+    return {std::stod(parts[5]) * 1e-9, parts[6], std::stod(parts[7]) * 1e-12, std::stod(parts[4]) * 1e-9};
 }
 
 // A flop that stores D once it leads the clock by `capture`, with a CLK-to-Q
@@ -468,9 +469,19 @@ struct SetupModel {
     double capture_fast = 100e-12;  // at the fast clock slew
     double capture_slow = 60e-12;   // at the slow one
     double reference = 150e-12;
+    std::vector<std::pair<double, double>> by_slew;  // (D slew, capture) in place of the two above
     std::function<void(const ProbeTag&, std::vector<double>&)> edit = [](const ProbeTag&, std::vector<double>&) {};
 
     double capture(double related_slew) const { return related_slew < 0.1e-9 ? capture_fast : capture_slow; }
+    double capture(const ProbeTag& tag) const
+    {
+        if (by_slew.empty())
+            return capture(tag.related_slew);
+        for (const auto& [slew, lead] : by_slew)
+            if (std::fabs(slew - tag.slew) < 1e-15)
+                return lead;
+        throw Error(fmt::format("setup model: no capture at D slew {} s", tag.slew));
+    }
     double knee(double related_slew) const { return capture(related_slew) + 20e-12 * std::log(5.0); }
 
     Answer answer() const
@@ -478,7 +489,7 @@ struct SetupModel {
         SetupModel model = *this;
         return [model](const Request& request) {
             ProbeTag tag = parse_probe(request.tag);
-            double capture = model.capture(tag.related_slew);
+            double capture = model.capture(tag);
             bool stored = tag.offset >= capture;
             std::vector<double> values = {kVdd, 25, 0.0, stored ? kVdd : 0.0};
             if (stored)
@@ -489,17 +500,23 @@ struct SetupModel {
     }
 };
 
-json run_flop_shard(const std::string& name, const ShardSpec& spec, const Answer& answer)
+// the first corner of a shard on a stand-in that answers with `answer` alone
+json run_flop_shard_as_is(const std::string& name, const ShardSpec& spec, const Answer& answer, Sent* sent = nullptr)
 {
     std::string dir = (fs::temp_directory_path() / fmt::format("dapath_flop_{}_{}", name, getpid())).string();
     fs::remove_all(dir);
     fs::create_directories(dir);
     write_file(dir + "/shard.json", to_json(spec).dump());
-    int status = run_shard(dir, opener(with_held(answer, kVdd)));
+    int status = run_shard(dir, opener(answer, sent));
     json corner = json::parse(read_file(dir + "/result.json")).at("corners").at(0);
     EXPECT_EQ(status, corner.at("ok").get<bool>() ? 0 : 1);
     fs::remove_all(dir);
     return corner;
+}
+
+json run_flop_shard(const std::string& name, const ShardSpec& spec, const Answer& answer, Sent* sent = nullptr)
+{
+    return run_flop_shard_as_is(name, spec, with_held(answer, kVdd), sent);
 }
 
 const json& setup_point(const json& corner, size_t column)
@@ -847,4 +864,474 @@ TEST(SequentialShard, MissingShortOrUnsettledLineFails)
     });
     EXPECT_FALSE(corner.at("ok").get<bool>());
     EXPECT_TRUE(contains(corner.value("failure", ""), "did not settle")) << corner.value("failure", "");
+}
+
+// ---------------------------------------------------------------------------
+// sent commands
+// ---------------------------------------------------------------------------
+
+namespace {
+
+const std::string kClampsClosed = "alter @VHOLD[pwl] = [ 0 1 1e-12 1 2e-12 0 ]";
+const std::string kClampsOpen   = "alter @VHOLD[pwl] = [ 0 0 1 0 ]";
+
+bool starts_with(const std::string& text, const std::string& head) { return text.rfind(head, 0) == 0; }
+
+std::vector<std::string> split(const std::string& text, char separator)
+{
+    std::vector<std::string> parts;
+    std::istringstream in(text);
+    for (std::string part; std::getline(in, part, separator);)
+        parts.push_back(part);
+    return parts;
+}
+
+std::string last_part(const std::string& tag) { return tag.substr(tag.rfind('/') + 1); }
+
+// tag of the batch's result line with `prefix`, or empty
+std::string tag_of(const std::vector<std::string>& batch, const std::string& prefix)
+{
+    for (const auto& command : batch)
+        if (starts_with(command, "echo " + prefix + " "))
+            return split(command, ' ').at(2);
+    return "";
+}
+
+size_t place_of(const std::vector<std::string>& batch, const std::string& command)
+{
+    auto found = std::find(batch.begin(), batch.end(), command);
+    return found == batch.end() ? std::string::npos : size_t(found - batch.begin());
+}
+
+struct Tran {
+    double step = 0;
+    double stop = 0;
+    size_t place = 0;
+};
+
+// the batch's one tran line
+Tran tran_of(const std::vector<std::string>& batch)
+{
+    std::vector<Tran> found;
+    for (size_t k = 0; k < batch.size(); ++k)
+        if (starts_with(batch[k], "tran ")) {
+            auto words = split(batch[k], ' ');
+            found.push_back({std::stod(words.at(1)), std::stod(words.at(2)), k});
+        }
+    if (found.size() != 1)
+        throw Error(fmt::format("{} tran lines in a batch", found.size()));
+    return found.front();
+}
+
+// clamp voltages of a batch, VIC_0 first; every one before its tran line
+std::vector<double> clamp_values(const std::vector<std::string>& batch)
+{
+    std::vector<double> values;
+    for (size_t k = 0; k < batch.size(); ++k) {
+        if (!starts_with(batch[k], "alter VIC_"))
+            continue;
+        auto words = split(batch[k], ' ');
+        if (words.size() != 5 || words[2] != "dc" || std::stoul(words[1].substr(4)) != values.size() ||
+            k > tran_of(batch).place)
+            throw Error("clamp out of place: " + batch[k]);
+        values.push_back(std::stod(words[4]));
+    }
+    return values;
+}
+
+Pwl pwl_of(const std::vector<std::string>& batch, const std::string& pin)
+{
+    const std::string head = "alter @" + side_source(pin) + "[pwl] = [";
+    for (const auto& command : batch) {
+        if (!starts_with(command, head))
+            continue;
+        std::istringstream words(command.substr(head.size()));
+        Pwl wave;
+        double time = 0, volts = 0;
+        while (words >> time >> volts)
+            wave.emplace_back(time, volts);
+        return wave;
+    }
+    throw Error("no pwl of " + pin);
+}
+
+// first time the waveform passes `level`
+double crossing(const Pwl& wave, double level)
+{
+    for (size_t k = 1; k < wave.size(); ++k) {
+        auto [t0, v0] = wave[k - 1];
+        auto [t1, v1] = wave[k];
+        if ((v0 - level) * (v1 - level) <= 0 && v0 != v1)
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0);
+    }
+    throw Error("the waveform misses its threshold");
+}
+
+// a label's levels in order as bits, Q lowest
+unsigned state_bits(const std::string& label)
+{
+    unsigned bits = 0;
+    for (const auto& part : split(label, '.'))
+        bits = 2 * bits + (split(part, '=').at(1) == "1" ? 1 : 0);
+    return bits;
+}
+
+// node k of a held state at a voltage of its own
+double node_voltage(const std::string& label, size_t k) { return 0.1 + 0.04 * state_bits(label) + 0.013 * double(k); }
+
+using HeldEdit = std::function<void(const std::string& label, std::vector<double>& values)>;
+
+// The reaching line of each held state ("@@H": supply, temperature, Q and
+// Q_N at the rails of the label's Q, then node_voltage() of every node),
+// passed through `edit`, and `answer` for every other line.
+Answer with_nodes(const Answer& answer, const HeldEdit& edit = [](const std::string&, std::vector<double>&) {})
+{
+    return [answer, edit](const Request& request) -> std::vector<double> {
+        if (request.prefix != "@@H" || !contains(request.tag, "/held/"))
+            return answer(request);
+        const std::string label = last_part(request.tag);
+        const bool q = state_bits(label) & 1;
+        std::vector<double> values = {kVdd, 25, q ? kVdd : 0.0, q ? 0.0 : kVdd};
+        for (size_t k = 0; values.size() < request.words.size(); ++k)
+            values.push_back(node_voltage(label, k));
+        edit(label, values);
+        return values;
+    };
+}
+
+Answer clock_events() { return sequence_answer({{true, false}, {false, true}}, {150e-12, 170e-12}); }
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// held states on a stand-in
+// ---------------------------------------------------------------------------
+
+TEST(HeldStates, EachStateIsReachedOnceAndClampedInEveryTransient)
+{
+    FlopLogic logic(kPins);
+    const std::vector<Event> events = switching_events(logic, "CLK");
+    Sent sent;
+    json corner = run_flop_shard_as_is("held_clamps", sequential_shard("CLK"), with_nodes(clock_events()), &sent);
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+
+    std::map<std::string, int> reached;
+    int held = 0;
+    for (const auto& batch : sent) {
+        std::string tag = tag_of(batch, "@@H");
+        if (contains(tag, "/held/")) {
+            ++reached[last_part(tag)];
+            EXPECT_TRUE(clamp_values(batch).empty()) << tag;
+            EXPECT_LT(place_of(batch, kClampsOpen), tran_of(batch).place) << tag;
+            EXPECT_EQ(place_of(batch, kClampsClosed), std::string::npos) << tag;
+            continue;
+        }
+        tag = tag_of(batch, "@@F");
+        if (tag.empty())
+            continue;
+        ++held;
+        const std::string label = logic.label(events.at(std::stoul(last_part(tag))).before);
+        ASSERT_EQ(reached.count(label), 1u) << tag << ": held before its state was reached";
+        std::vector<double> clamps = clamp_values(batch);
+        ASSERT_EQ(clamps.size(), 2u) << tag;
+        for (size_t k = 0; k < clamps.size(); ++k)
+            EXPECT_NEAR(clamps[k], node_voltage(label, k), 1e-12) << tag << " node " << k;
+        EXPECT_LT(place_of(batch, kClampsClosed), tran_of(batch).place) << tag;
+        EXPECT_EQ(place_of(batch, kClampsOpen), std::string::npos) << tag;
+    }
+    EXPECT_GE(held, 8) << "pilot and four points, two events each";
+    std::map<std::string, int> once = {{"CLK=0.D=0.RESET_B=1.Q=1", 1}, {"CLK=0.D=1.RESET_B=1.Q=0", 1}};
+    EXPECT_EQ(reached, once);
+    EXPECT_EQ(corner.at("counts").at("held_states").get<int>(), 2);
+}
+
+TEST(HeldStates, ReachingLineOffItsRailMissingOrShortFails)
+{
+    // Q of the Q=1 state just inside and just past 2% of the supply
+    for (double volts : {1.1761, 1.1759}) {
+        json corner = run_flop_shard_as_is(
+            "held_rail", sequential_shard("CLK"),
+            with_nodes(clock_events(), [volts](const std::string& label, std::vector<double>& values) {
+                if (state_bits(label) & 1)
+                    values[2] = volts;
+            }));
+        EXPECT_EQ(corner.at("ok").get<bool>(), volts > 1.176) << volts << " " << corner.value("failure", "");
+        if (volts < 1.176)
+            EXPECT_TRUE(contains(corner.value("failure", ""),
+                                 "held/CLK=0.D=0.RESET_B=1.Q=1: Q at 1.176 V after the edges that set the state"))
+                << corner.value("failure", "");
+    }
+
+    // Q_N of the Q=0 state just past its rail
+    json corner = run_flop_shard_as_is("held_rail_qn", sequential_shard("CLK"),
+                                       with_nodes(clock_events(), [](const std::string& label, std::vector<double>& values) {
+                                           if (!(state_bits(label) & 1))
+                                               values[3] = 1.1759;
+                                       }));
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(contains(corner.value("failure", ""), "Q=0: Q_N at 1.176 V after the edges that set the state"))
+        << corner.value("failure", "");
+
+    const std::vector<std::pair<std::string, HeldEdit>> broken = {
+        {"no result line", [](const std::string&, std::vector<double>& values) { values.clear(); }},
+        {"a measurement failed", [](const std::string&, std::vector<double>& values) { values.pop_back(); }},
+        {"non-numeric value 'nan'", [](const std::string&, std::vector<double>& values) { values[4] = std::nan(""); }},
+    };
+    for (const auto& [expected, edit] : broken) {
+        corner = run_flop_shard_as_is("held_broken", sequential_shard("CLK"), with_nodes(clock_events(), edit));
+        EXPECT_FALSE(corner.at("ok").get<bool>()) << expected;
+        EXPECT_TRUE(contains(corner.value("failure", ""), expected)) << corner.value("failure", "");
+    }
+}
+
+TEST(HeldStates, ArcEventAwayFromItsStateOrWithoutItsLineFails)
+{
+    // one word of event `event`'s line set to `volts`, or the line left out
+    auto edited = [](size_t event, size_t word, double volts) -> Answer {
+        Answer full = clock_events();
+        return [=](const Request& request) {
+            std::vector<double> values = full(request);
+            if (last_part(request.tag) != std::to_string(event))
+                return values;
+            if (word >= values.size())
+                return std::vector<double>{};
+            values[word] = volts;
+            return values;
+        };
+    };
+
+    // event 1 starts from Q=0: Q just inside and just past its rail
+    json corner = run_flop_shard("event_inside", sequential_shard("CLK"), edited(1, 2, 0.0239));
+    EXPECT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    corner = run_flop_shard("event_past", sequential_shard("CLK"), edited(1, 2, 0.0241));
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(contains(corner.value("failure", ""),
+                         "/1: Q at 0.0241 V before the edge of CLK, not at the rail of CLK=0.D=1.RESET_B=1.Q=0"))
+        << corner.value("failure", "");
+
+    // event 0 starts from Q=1: Q_N just past its rail
+    corner = run_flop_shard("event_past_qn", sequential_shard("CLK"), edited(0, 4, 0.0241));
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(contains(corner.value("failure", ""), "/0: Q_N at 0.0241 V before the edge of CLK"))
+        << corner.value("failure", "");
+
+    // no line for event 1 alone
+    corner = run_flop_shard("event_missing", sequential_shard("CLK"), edited(1, 99, 0.0));
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(contains(corner.value("failure", ""), "/1: no result line")) << corner.value("failure", "");
+}
+
+// ---------------------------------------------------------------------------
+// arc windows
+// ---------------------------------------------------------------------------
+
+TEST(SequentialShard, WindowAfterThePilotIsTheLaterOfEdgeEndAndDelayPastThreshold)
+{
+    Thresholds thresholds;
+    Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
+    for (bool slow : {false, true}) {
+        ShardSpec spec = sequential_shard("CLK");
+        if (slow)
+            for (auto& arc : spec.arcs)
+                arc.index_1 = {2e-9, 3e-9};
+        std::map<std::string, std::vector<double>> answered;
+        Answer full = clock_events();
+        Sent sent;
+        json corner = run_flop_shard(slow ? "window_edge" : "window_delay", spec,
+                                     [&answered, full](const Request& request) {
+                                         return answered[request.tag] = full(request);
+                                     },
+                                     &sent);
+        ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+
+        int checked = 0;
+        for (size_t b = 0; b < sent.size(); ++b) {
+            const std::string pilot = tag_of(sent[b], "@@F");
+            const size_t at = pilot.find("/pilot/");
+            if (at == std::string::npos)
+                continue;
+            const std::string measured = pilot.substr(0, at) + pilot.substr(at + 6);
+            const double x = std::stod(split(pilot, '/').at(4)) * 1e-9;
+
+            // Q's and Q_N's delay and four slews, past the input threshold
+            const std::vector<double>& line = answered.at(pilot);
+            const double reach = std::max(line.at(9) + 4 * line.at(10), line.at(11) + 4 * line.at(12));
+            const double edge = ruler.length(x, true), past = ruler.to_threshold(x, true) + reach;
+            EXPECT_EQ(edge > past, slow) << pilot;
+            for (size_t c = b + 1; c < sent.size(); ++c)
+                if (tag_of(sent[c], "@@F") == measured) {
+                    EXPECT_NEAR(tran_of(sent[c]).stop, 110e-12 + std::max(edge, past) + 20e-12, 1e-17) << measured;
+                    ++checked;
+                    break;
+                }
+        }
+        EXPECT_EQ(checked, 2) << "both events of the first point";
+    }
+}
+
+// ---------------------------------------------------------------------------
+// constraint search starts and probe stops
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// setup of D rising over three D slews and two clock slews
+ShardSpec setup_grid_shard()
+{
+    ShardSpec spec = setup_shard();
+    spec.name = "dfrbp_1_setup_grid_synthetic";
+    spec.constraints = {
+        {"D", "CLK", "setup_rising", {{"rise_constraint", {0.02e-9, 0.2e-9, 0.5e-9}, {0.02e-9, 0.5e-9}}}}};
+    return spec;
+}
+
+const json& grid_search(const json& corner, size_t i, size_t j)
+{
+    return corner.at("tables").at(0).at("points").at(2 * i + j).at("states").at(0);
+}
+
+// the clock's high pulse over three slews, from its two side states
+ShardSpec clock_pulse_shard()
+{
+    ShardSpec spec = flop_base();
+    spec.name = "dfrbp_1_clock_pulse_synthetic";
+    spec.kind = "constraint";
+    spec.related = "CLK";
+    spec.constraints = {{"CLK", "CLK", "min_pulse_width", {{"rise_constraint", {0.02e-9, 0.04e-9, 0.5e-9}, {}}}}};
+    return spec;
+}
+
+// tag: corner/cell/type.pin/table/Xns/STATE/role/+OFFSETps; Q starts at the
+// state's own level and a pulse of `needs` or more flips it, 150 ps after
+// the clock's edge
+Answer clock_pulse(const std::map<std::string, double>& needs)
+{
+    return [needs](const Request& request) {
+        auto parts = split(request.tag, '/');
+        const bool q = state_bits(parts.at(5)) & 1;
+        double need = needs.at(parts.at(5)), width = std::stod(parts.at(7)) * 1e-12;
+        bool flipped = width >= need;
+        std::vector<double> values = {kVdd, 25, q ? kVdd : 0.0, flipped != q ? kVdd : 0.0};
+        if (flipped && request.words.size() == 5)
+            values.push_back(150e-12 * (1 + 0.5 * std::exp(-(width - need) / 20e-12)));
+        return values;
+    };
+}
+
+}  // namespace
+
+TEST(ConstraintSearchStart, ColumnLineThroughTheTwoPointsBefore)
+{
+    SetupModel model;
+    model.by_slew = {{0.02e-9, 100e-12}, {0.2e-9, 160e-12}, {0.5e-9, 240e-12}};
+    json corner = run_flop_shard("setup_grid", setup_grid_shard(), model.answer());
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    const json& values = corner.at("tables").at(0).at("values");
+    const double first = values.at(0).at(0), second = values.at(1).at(0);
+    ASSERT_GT(second - first, 50e-12) << "the two must differ for an exchange to move the line";
+
+    EXPECT_EQ(grid_search(corner, 0, 0).at("window").at(2), 14);
+    EXPECT_EQ(grid_search(corner, 1, 0).at("window").at(2), 14) << "one point before in the column";
+    const json& window = grid_search(corner, 2, 0).at("window");
+    EXPECT_EQ(window.at(2), 9);
+    EXPECT_NEAR(window.at(0).get<double>(), 2 * second - first - 250e-12, 1e-18);
+    EXPECT_NEAR(window.at(1).get<double>(), 2 * second - first + 250e-12, 1e-18);
+    EXPECT_NEAR(values.at(2).at(0).get<double>(), 240e-12 + 20e-12 * std::log(5.0), 1e-12);
+
+    // the point before in the row still comes first
+    EXPECT_NEAR(grid_search(corner, 2, 1).at("window").at(0).get<double>(),
+                values.at(2).at(0).get<double>() - 250e-12, 1e-18);
+}
+
+TEST(ConstraintSearchStart, FailedPointBeforeInTheColumnGivesTheWholeWindow)
+{
+    SetupModel model;
+    model.by_slew = {{0.02e-9, 100e-12}, {0.2e-9, 10e-9}, {0.5e-9, 240e-12}};
+    json corner = run_flop_shard("setup_grid_gap", setup_grid_shard(), model.answer());
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(grid_search(corner, 1, 0).contains("failure"));
+    EXPECT_EQ(grid_search(corner, 2, 0).at("window").at(2), 14);
+    EXPECT_NEAR(corner.at("tables").at(0).at("values").at(2).at(0).get<double>(),
+                240e-12 + 20e-12 * std::log(5.0), 1e-12);
+}
+
+TEST(ConstraintSearchStart, SecondSideStateStartsFromTheFirstsAnswer)
+{
+    // A falling threshold of 30% puts the least pulse at a fifth of the edge.
+    const std::string first = "CLK=0.D=0.RESET_B=1.Q=1", second = "CLK=0.D=1.RESET_B=1.Q=0";
+    ShardSpec spec = clock_pulse_shard();
+    spec.corners[0].thresholds.input_fall = 0.3;
+    Stimulus ruler({{"CLK", false}}, spec.corners[0].thresholds, kVdd, std::nullopt);
+    auto least = [&](double x) { return ruler.to_threshold(x, false) - ruler.to_threshold(x, true); };
+
+    json corner = run_flop_shard("clock_pulse", spec, clock_pulse({{first, 100e-12}, {second, 120e-12}}));
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    auto states = [&](size_t i) -> const json& { return corner.at("tables").at(0).at("points").at(i).at("states"); };
+    for (size_t i = 0; i < 3; ++i) {
+        ASSERT_EQ(states(i).at(0).at("state"), first);
+        EXPECT_EQ(states(i).at(0).at("window").at(2), 14) << "a pulse takes no other slew's answer, " << i;
+        EXPECT_EQ(states(i).at(1).at("window").at(2), 9) << i;
+    }
+
+    // 0.02 ns: 250 ps below the first state's answer is short of the least pulse
+    double answer = states(0).at(0).at("value");
+    ASSERT_LT(answer - 250e-12, least(0.02e-9));
+    EXPECT_NEAR(states(0).at(1).at("window").at(0).get<double>(), least(0.02e-9), 1e-18);
+    EXPECT_NEAR(states(0).at(1).at("window").at(1).get<double>(), answer + 250e-12, 1e-18);
+
+    // 0.5 ns: it is not
+    answer = states(2).at(0).at("value");
+    ASSERT_GT(answer - 250e-12, least(0.5e-9));
+    EXPECT_NEAR(states(2).at(1).at("window").at(0).get<double>(), answer - 250e-12, 1e-18);
+    EXPECT_NEAR(states(2).at(1).at("window").at(1).get<double>(), answer + 250e-12, 1e-18);
+
+    // the first state failing at every point
+    corner = run_flop_shard("clock_pulse_gap", spec, clock_pulse({{first, 10e-9}, {second, 120e-12}}));
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(states(0).at(0).contains("failure"));
+    EXPECT_EQ(states(0).at(1).at("window").at(2), 14);
+    EXPECT_NEAR(states(0).at(1).at("window").at(0).get<double>(), least(0.02e-9), 1e-18);
+    EXPECT_TRUE(states(0).at(1).contains("value"));
+}
+
+TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
+{
+    // A 300 ps reference steps 15 ps: past the 11.1 ps of a 0.02 ns clock
+    // edge and short of the 278 ps of a 0.5 ns one.
+    SetupModel model;
+    model.reference = 300e-12;
+    Sent sent;
+    json corner = run_flop_shard("setup_stop", setup_shard(), model.answer(), &sent);
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+
+    Thresholds thresholds;
+    Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
+    int data_later = 0, clock_later = 0;
+    std::set<std::string> winners;
+    for (const auto& batch : sent) {
+        const std::string tag = tag_of(batch, "@@C");
+        if (tag.empty())
+            continue;
+        ProbeTag probe = parse_probe(tag);
+        const size_t column = probe.related_slew < 0.1e-9 ? 0 : 1;
+        const double reference = setup_search(corner, column).at("reference_delay");
+        const double data = crossing(pwl_of(batch, "D"), 0.5 * kVdd);
+        const double clock = crossing(pwl_of(batch, "CLK"), 0.5 * kVdd);
+        ++(data > clock ? data_later : clock_later);
+
+        const Tran tran = tran_of(batch);
+        const double settle = probe.role == "reference" ? 3e-9 : 1e-9 + 4 * reference;
+        EXPECT_NEAR(tran.stop, std::max(data, clock) + settle, 1e-17) << tag;
+
+        const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 3;
+        if (probe.role == "reference") {
+            EXPECT_NEAR(tran.step, std::min(edges, ruler.length(18.6e-12, true) / 3), 1e-20) << tag;
+        } else {
+            EXPECT_NEAR(tran.step, std::min(edges, reference / 20), 1e-20) << tag;
+            winners.insert(edges < reference / 20 ? "edge" : "reference");
+        }
+    }
+    EXPECT_GT(data_later, 0);
+    EXPECT_GT(clock_later, 0);
+    EXPECT_EQ(winners.size(), 2u);
 }
