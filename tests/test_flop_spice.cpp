@@ -8,12 +8,14 @@
 #include "direct.hpp"
 #include "spice/models.hpp"
 #include "spice/netlist.hpp"
+#include "spice/session.hpp"
 
 #include <cmath>
 #include <filesystem>
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <iostream>
+#include <map>
 #include <nlohmann/json.hpp>
 #include <unistd.h>
 
@@ -332,4 +334,61 @@ TEST(FlopSecondSimulation, ClockToQMatchesAPlainDeck)
                              plain[0] * 1e12, rise * 1e12, plain[1] * 1e12, fall * 1e12);
     EXPECT_NEAR(rise, plain[0], std::max(0.005 * plain[0], 0.2e-12));
     EXPECT_NEAR(fall, plain[1], std::max(0.005 * plain[1], 0.2e-12));
+}
+
+// ---------------------------------------------------------------------------
+// clamps of a held state
+// ---------------------------------------------------------------------------
+
+TEST(FlopSecondSimulation, ClampsHoldTheReachedNodes)
+{
+    // Without the clamps a floating node starts at the operating point's
+    // 1.03 V instead of the 0.79 V reached, so every node is compared.
+    ShardSpec spec = flop_shard("sequential", "clamps");
+    const CornerSetup& corner = spec.corners.front();
+    const FlopSpec& flop = *spec.flop;
+    std::string dir = (fs::temp_directory_path() / fmt::format("dapath_flop_clamps_{}", getpid())).string();
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    write_file(dir + "/flop.sp", flop_deck(spec));
+    spice::prepare_run_dir(dir);
+
+    FlopState state;
+    state.inputs = {{"CLK", false}, {"D", false}, {"RESET_B", true}};
+    state.q = true;
+    std::vector<double> reached;
+    std::map<std::string, double> held;
+    {
+        spice::Session session(dir, "flop.sp");
+        session.run(corner.switch_commands);
+        FlopLogic logic = flop_logic(spec);
+        HeldStates states(session, logic, flop, corner, std::nullopt);
+        reached = states.nodes(state);
+
+        // a held transient with no edge, to 110 ps
+        std::vector<std::string> commands = states.hold(state);
+        for (const auto& command : Stimulus(state.inputs, corner.thresholds, kVdd, std::nullopt).commands())
+            commands.push_back(command);
+        for (const char* pin : {"Q", "Q_N"})
+            commands.push_back(fmt::format("alter {} = {:.9e}", load_name(pin), flop.quiet_load));
+        commands.push_back("tran 1e-12 111e-12 0 1e-12");
+        Recipe recipe("@@K", corner.name + "/clamped");
+        for (size_t k = 0; k < flop.nodes.size(); ++k)
+            recipe.measure("node." + std::to_string(k), fmt::format("find v(xdut.{}) at=110e-12", flop.nodes[k]));
+        for (const auto& command : recipe.commands())
+            commands.push_back(command);
+        commands.push_back("destroy all");
+        held = recipe.read(session.run(commands));
+    }
+    fs::remove_all(dir);
+
+    ASSERT_EQ(reached.size(), flop.nodes.size());
+    double widest = 0;
+    for (size_t k = 0; k < reached.size(); ++k) {
+        double moved = held.at("node." + std::to_string(k)) - reached[k];
+        widest = std::max(widest, std::fabs(moved));
+        EXPECT_NEAR(moved, 0.0, 5e-3) << flop.nodes[k] << " reached at " << reached[k] << " V";
+    }
+    std::cout << fmt::format("clamped nodes at 110 ps: {} nodes, widest move {:.2f} mV\n", reached.size(),
+                             widest * 1e3);
 }
