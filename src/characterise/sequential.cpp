@@ -939,15 +939,15 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                 const double far = first_after + second_to + kReferenceGap;
                 // A third of the shortest input edge and of the least kit
                 // slew's edge (kInputEdgeSteps): at a 86 ps step Q was short
-                // of its rail 0.5 ns after a capture. A push-out probe takes
-                // a twentieth of the reference delay and its own edges
-                // instead; a tenth moved a setup delay by 0.57% at half the
-                // step (typ_1p20V_25C, 1.263 ns D, 0.516 ns CLK).
-                const double edge_step = std::min(ruler.length(first.slew, first.rising),
-                                                  ruler.length(second.slew, second.rising)) /
+                // of its rail 0.5 ns after a capture. Without the least
+                // slew's edge, push-out probes at a twentieth of the
+                // reference delay moved constraints by up to 4.0 ps at
+                // slow_1p08V_125C, and at a tenth a setup delay moved by
+                // 0.57% at half the step.
+                const double ramp_step = std::min({ruler.length(first.slew, first.rising),
+                                                   ruler.length(second.slew, second.rising),
+                                                   ruler.length(flop.prepare_slew, true)}) /
                                          kInputEdgeSteps;
-                const double ramp_step =
-                    std::min(edge_step, ruler.length(flop.prepare_slew, true) / kInputEdgeSteps);
 
                 const std::string point_tag =
                     pulse ? fmt::format("{}/{}/{}.{}/{}/{:.6g}ns", corner.name, spec.cell, kit.timing_type, kit.pin,
@@ -990,7 +990,7 @@ json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::
                     }
                     const double settle = plan.push_out ? kJudgeSettle + 4 * reference : 2 * kJudgeSettle;
                     const double step =
-                        plan.push_out ? std::min(edge_step, std::max(reference, 40e-12) / 20) : ramp_step;
+                        plan.push_out ? std::min(ramp_step, std::max(reference, 40e-12) / 20) : ramp_step;
 
                     auto judge_probe = [&](const ProbeResult& result, double offset) {
                         ProbeVerdict verdict;
