@@ -1296,16 +1296,25 @@ TEST(ConstraintSearchStart, SecondSideStateStartsFromTheFirstsAnswer)
 
 TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
 {
-    // A 300 ps reference steps 15 ps: past the 11.1 ps of a 0.02 ns clock
-    // edge and short of the 278 ps of a 0.5 ns one.
+    // A push-out probe steps the least of a third of its own edges, a third
+    // of the 18.6 ps kit slew's edge (10.3 ps) and a twentieth of the
+    // reference. Clock edges of 0.01, 0.02 and 0.5 ns with references of
+    // 300, 300 and 150 ps let each of the three win once.
     SetupModel model;
     model.reference = 300e-12;
+    model.edit = [](const ProbeTag& tag, std::vector<double>& values) {
+        if (tag.related_slew > 0.1e-9 && values.size() == 5)
+            values[4] *= 0.5;
+    };
+    ShardSpec spec = setup_shard();
+    spec.constraints[0].tables[0].index_2 = {0.01e-9, 0.02e-9, 0.5e-9};
     Sent sent;
-    json corner = run_flop_shard("setup_stop", setup_shard(), model.answer(), &sent);
+    json corner = run_flop_shard("setup_stop", spec, model.answer(), &sent);
     ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
 
     Thresholds thresholds;
     Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
+    const double kit = ruler.length(18.6e-12, true) / 3;
     int data_later = 0, clock_later = 0;
     std::set<std::string> winners;
     for (const auto& batch : sent) {
@@ -1313,7 +1322,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
         if (tag.empty())
             continue;
         ProbeTag probe = parse_probe(tag);
-        const size_t column = probe.related_slew < 0.1e-9 ? 0 : 1;
+        const size_t column = probe.related_slew < 0.015e-9 ? 0 : probe.related_slew < 0.1e-9 ? 1 : 2;
         const double reference = setup_search(corner, column).at("reference_delay");
         const double data = crossing(pwl_of(batch, "D"), 0.5 * kVdd);
         const double clock = crossing(pwl_of(batch, "CLK"), 0.5 * kVdd);
@@ -1325,13 +1334,14 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
 
         const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 3;
         if (probe.role == "reference") {
-            EXPECT_NEAR(tran.step, std::min(edges, ruler.length(18.6e-12, true) / 3), 1e-20) << tag;
-        } else {
-            EXPECT_NEAR(tran.step, std::min(edges, reference / 20), 1e-20) << tag;
-            winners.insert(edges < reference / 20 ? "edge" : "reference");
+            EXPECT_NEAR(tran.step, std::min(edges, kit), 1e-20) << tag;
+            continue;
         }
+        const double least = std::min({edges, kit, reference / 20});
+        EXPECT_NEAR(tran.step, least, 1e-20) << tag;
+        winners.insert(least == edges ? "edges" : least == kit ? "kit" : "reference");
     }
     EXPECT_GT(data_later, 0);
     EXPECT_GT(clock_later, 0);
-    EXPECT_EQ(winners.size(), 2u);
+    EXPECT_EQ(winners, (std::set<std::string>{"edges", "kit", "reference"}));
 }
