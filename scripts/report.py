@@ -243,15 +243,23 @@ def fault_logs(config, folder):
     return rows
 
 
-def flop_cost_section(run_folder):
-    """the flop's core-seconds by shard kind at each corner of a run"""
+def flop_cost_section(run_folders, corners):
+    """the flop's core-seconds by shard kind at each corner of each run, or at the corners named"""
+    lines = ["### 3.1 Flop cost by shard kind", ""]
+    for run_folder in run_folders:
+        lines.extend(flop_cost_tables(run_folder, corners))
+    return lines
+
+
+def flop_cost_tables(run_folder, corners):
     summary_path = os.path.normpath(os.path.join(run_folder, "..", "..", "lib", "summary.json"))
     summary = read_json(summary_path)
-    rows = sorted((row for row in summary.get("cells", []) if row.get("cell") == FLOP),
+    rows = sorted((row for row in summary.get("cells", []) if row.get("cell") == FLOP
+                   and (not corners or row.get("corner") in corners)),
                   key=lambda row: row.get("corner", ""))
     if not rows:
-        sys.exit(f"report: {summary_path}: no {FLOP} row")
-    lines = ["### 3.1 Flop cost by shard kind", ""]
+        sys.exit(f"report: {summary_path}: no {FLOP} row" + (f" at {', '.join(corners)}" if corners else ""))
+    lines = []
     for row in rows:
         corner = row.get("corner")
         try:
@@ -335,7 +343,8 @@ def ci_section(arguments):
         lines.append("")
 
     if arguments.flop_cost:
-        lines.extend(flop_cost_section(arguments.flop_cost))
+        corners = arguments.flop_corners.split(",") if arguments.flop_corners else []
+        lines.extend(flop_cost_section(arguments.flop_cost, corners))
     return lines
 
 
@@ -371,7 +380,9 @@ def main():
     parser.add_argument("--faults", help="CSV of fault builds before and after ccache")
     parser.add_argument("--fault-logs", help="build/signoff/dapath/faults of a CI run")
     parser.add_argument("--config", help="signoff configuration whose [[fault]] entries --fault-logs reads")
-    parser.add_argument("--flop-cost", help="build/runs/characterise of a run, for the flop's cost by shard kind")
+    parser.add_argument("--flop-cost", action="append", default=[],
+                        help="build/runs/characterise of a run, for the flop's cost by shard kind (repeatable)")
+    parser.add_argument("--flop-corners", help="comma-separated corners of the --flop-cost tables (default every one)")
     parser.add_argument("--update", help="an earlier report whose section 3 alone is written again")
     parser.add_argument("--source", help="with --update, what section 3 comes from, for the header")
     parser.add_argument("--library", help="library of record, for the flop's constraints")

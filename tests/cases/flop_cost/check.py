@@ -53,11 +53,11 @@ def flop_cost(folder):
     return run([os.path.join(SCRIPTS, "flop_cost.py"), folder, CELL, CORNER])
 
 
-def report(folder, out):
+def report(folder, out, extra=()):
     with tempfile.NamedTemporaryFile("w", suffix=".md", delete=False) as handle:
         handle.write(REPORT)
     result = run([os.path.join(SCRIPTS, "report.py"), "--update", handle.name, "--source", "made-up runs",
-                  "--ci", "machine=60", "--flop-cost", folder, "--out", out])
+                  "--ci", "machine=60", "--flop-cost", folder, "--out", out] + list(extra))
     os.unlink(handle.name)
     return result
 
@@ -92,6 +92,13 @@ def check(case):
         missing = [text_part for text_part in wanted if text_part not in text]
         if missing or "Old text." in text or not text.endswith("## 4 Flop constraints against the kit\n"):
             return f"missing {missing} in:\n{text}"
+        return None
+    if case == "report_corner_absent":
+        with tempfile.TemporaryDirectory() as folder:
+            result = report(os.path.join(HERE, "table", "runs", "characterise"), os.path.join(folder, "report.md"),
+                            ["--flop-corners", "fast_1p65V_m40C"])
+        if result.returncode == 0 or "no sg13g2_dfrbp_1 row at fast_1p65V_m40C" not in result.stderr:
+            return f"exit {result.returncode}, message: {result.stderr}"
         return None
     if case == "report_mismatch":
         with tempfile.TemporaryDirectory() as folder:

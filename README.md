@@ -32,9 +32,13 @@ The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates,
 
 Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge less leakage and, where the output rises, the load's CV². The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 71 of 90 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
-sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (`src/characterise/sequential.cpp`, deck `decks/flop.sp`). Every transient reaches the state before its measured edge by its own sequence of input edges from the cleared flop. The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of the neighbouring point's answer, or 14 steps over the whole window. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. The flop's arcs and probes take a third of each input edge as their step limit, not the tenth that a combinational arc takes, because the long state-setting sequences held most of their time at a step set by the fastest ramp while the outputs were quiet; the output-slew and delay terms are those of a combinational arc. At typ_1p20V_25C this took the flop from 5,228 to 2,953 core-seconds on 8 workers (development runs 20261220T113332Z-a00d5d4 and 20261220T115124Z-a00d5d4-dirty, the same 2,251 transients). Between the two, delays and slews moved by at most 0.18%, constraints by at most 2.2 ps (median 0.3 ps), and internal power by at most 4.6%, at 0.3 pF where the leakage taken off over a 10 ns window moves with the step. Leakage is an operating point at each state the kit lists, held by nodesets taken from the end of the transient that reaches it.
+sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (`src/characterise/sequential.cpp`, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of a neighbouring answer, or 14 steps over the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
-At typ_1p20V_25C, development run `20261220T070745Z-8eb5fa2` wrote the flop with 2,251 transients and 4,738 core-seconds (42 min on 2 workers). Its worst unseen point is -1.32% (0.26 of the bound), and CLK to Q and Q_N lie a median of 2.96% below the kit's tables. signoff's `arcs` check of that file passed all 45 items, among them every setup, hold, recovery, removal and pulse width, at each of which the cell works a little above the table's value and is disturbed 30% short of it. Development run `20261220T071520Z-df9e3b0` wrote the flop at the other five corners with 11,136 transients and 21,929 core-seconds (93 min on 4 workers), with the worst unseen point at 0.43 of the bound, and signoff's `liberty`, `logic` and `arcs` checks of the six corners' files passed (269 `arcs` items). The library of record does not hold the flop yet, and CI does not characterise it, because its cost at one corner on 2 cores is about 40 minutes and the CI budget is 60 minutes in all.
+Every measured transient starts from a held state. Each state is reached once a shard, by a sequence of input edges from the cleared flop, and the voltages of the cell's 15 internal nodes at its end are kept. Before each later transient from that state, `alter` sets a source per node to its voltage and closes a switch from the source to the node for the operating point, and the switches open at 1.5 ps. The clamps are needed because the nodes between stacked devices float in a held state and keep the charge of the last edges (0.79 V where the operating point gives 1.03 V, typ_1p20V_25C), and a start from nodesets alone moved a hold time by 10 ps. Sources and switches are used rather than parameters, because a parameter takes a `reset`, which cost 0.15 s a transient. Each side state of an arc point is then a transient of its own, with its edge after 100 ps of quiet for the leakage mean, and its window ends at the later of the input edge's end and one delay and four output slews past the input threshold. A constraint probe starts its edges 10 ps after the operating point and ends its settle time after the later input threshold, where it ended it after the later edge's end before.
+
+The flop's arcs and probes take a third of each input edge as their step limit, not the tenth that a combinational arc takes, and the output-slew and delay terms of a combinational arc. Probes also take a third of the least kit slew's edge (18.6 ps, so 10.3 ps), which the edges that set the state needed when they ran in the same transient. Without it, push-out probes at a twentieth of the reference delay moved the flop's constraints by up to 4.0 ps at slow_1p08V_125C against the library of record (development run `20261221T032925Z-9154cd3`), and at a tenth of it, in a development run of commit f41c801, the halving check failed on setup, recovery and a RESET_B pulse width. The term stays, so the constraints keep the library's step. The third of the input edge took the flop from 5,228 to 2,953 core-seconds at typ_1p20V_25C, with delays and slews within 0.18% and constraints within 2.2 ps, when it replaced the tenth (development runs `20261220T113332Z-a00d5d4` and `20261220T115124Z-a00d5d4-dirty`).
+
+FLOPMETHODRESULT
 
 ### 1.3 Calibration
 
