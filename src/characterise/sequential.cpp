@@ -513,11 +513,6 @@ const char* const kTableNames[kTableKinds] = {"cell_rise", "rise_transition", "c
 bool rising_kind(int kind) { return kind == kCellRise || kind == kRiseTransition; }
 bool delay_kind(int kind) { return kind == kCellRise || kind == kCellFall; }
 
-json table_json(const std::vector<double>& index_1, const std::vector<double>& index_2, const Grid& values)
-{
-    return {{"index_1", index_1}, {"index_2", index_2}, {"values", values}};
-}
-
 class SequentialCorner {
 public:
     SequentialCorner(const ShardSpec& spec, const CornerSetup& corner, spice::Simulator& session, int& point_count)

@@ -288,11 +288,6 @@ const PointResult& ArcCorner::simulate(size_t state, double x, double y, const s
     return measured_.emplace(Key{state, x, y}, result).first->second;
 }
 
-json table_json(const std::vector<double>& index_1, const std::vector<double>& index_2, const Grid& values)
-{
-    return {{"index_1", index_1}, {"index_2", index_2}, {"values", values}};
-}
-
 json ArcCorner::run()
 {
     // states and arcs

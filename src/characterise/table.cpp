@@ -41,6 +41,11 @@ double bilinear(const std::vector<double>& index_1, const std::vector<double>& i
            (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1];
 }
 
+nlohmann::json table_json(const std::vector<double>& index_1, const std::vector<double>& index_2, const Grid& values)
+{
+    return {{"index_1", index_1}, {"index_2", index_2}, {"values", values}};
+}
+
 double arc_bound(double reference)
 {
     return std::max(kArcErrorFraction * std::fabs(reference), kArcErrorSeconds);

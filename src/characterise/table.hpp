@@ -30,6 +30,9 @@ using Grid = std::vector<std::vector<double>>;  // [index_1][index_2]
 double bilinear(const std::vector<double>& index_1, const std::vector<double>& index_2,
                 const Grid& values, double x, double y);
 
+// one table of a shard result
+nlohmann::json table_json(const std::vector<double>& index_1, const std::vector<double>& index_2, const Grid& values);
+
 // k with axis[k] <= x <= axis[k+1], clamped to the end intervals
 size_t interval_of(const std::vector<double>& axis, double x);
 
