@@ -2,6 +2,7 @@
 // sequential.cpp  flip-flop arcs, constraints, pin power and leakage
 // ---------------------------------------------------------------------------
 #include "characterise/sequential.hpp"
+#include "characterise/flop_helpers.hpp"
 #include "characterise/function.hpp"
 #include "characterise/neighbours.hpp"
 #include "characterise/search.hpp"
@@ -23,8 +24,6 @@ using nlohmann::json;
 
 namespace {
 
-std::string number(double value) { return fmt::format("{:.9e}", value); }
-
 std::string clamp_source(size_t k) { return fmt::format("VIC_{}", k); }
 std::string clamp_switch(size_t k) { return fmt::format("SIC_{}", k); }
 std::string clamp_node(size_t k) { return fmt::format("ic_{}", k); }
@@ -32,22 +31,6 @@ std::string clamp_node(size_t k) { return fmt::format("ic_{}", k); }
 // The clamps close for the operating point and open at 1.5 ps.
 const char* const kClampsClosed = "alter @VHOLD[pwl] = [ 0 1 1e-12 1 2e-12 0 ]";
 const char* const kClampsOpen   = "alter @VHOLD[pwl] = [ 0 0 1 0 ]";
-
-const char* edge_word(bool rising) { return rising ? "rise" : "fall"; }
-
-std::optional<InputShape> shape_of(const ShardSpec& spec, const CornerSetup& corner)
-{
-    if (spec.waveform.empty())
-        return std::nullopt;
-    return InputShape{spec.waveform, corner.thresholds};
-}
-
-const FlopSpec& flop_of(const ShardSpec& spec)
-{
-    if (!spec.flop)
-        throw Error("shard " + spec.name + ": no flop pins");
-    return *spec.flop;
-}
 
 std::vector<std::string> load_commands(const FlopLogic& logic, double load)
 {
@@ -66,21 +49,6 @@ std::vector<std::string> with_tran(std::vector<std::string> commands, double ste
 void append(std::vector<std::string>& commands, const std::vector<std::string>& more)
 {
     commands.insert(commands.end(), more.begin(), more.end());
-}
-
-// A transient that ngspice stops early ("timestep too small") drops the
-// values after the stop; one more run at a smaller step gets past it or fails.
-template <typename Request, typename Run>
-auto with_rerun(Request request, std::map<std::string, int>& counts, const Run& run)
-{
-    try {
-        return run(request);
-    } catch (const MeasurementFailed&) {
-        ++counts["rerun_step"];
-        request.tag += "/step";
-        request.max_step *= 0.7;
-        return run(request);
-    }
 }
 
 }  // namespace
