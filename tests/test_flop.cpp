@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_flop.cpp  flip-flop logic, sequences, searches and shards on stand-ins
 // ---------------------------------------------------------------------------
+#include "characterise/constraint.hpp"
 #include "characterise/flop.hpp"
 #include "characterise/search.hpp"
 #include "characterise/sequential.hpp"

@@ -2,6 +2,7 @@
 // characterise.cpp  shards, workers and the written library
 // ---------------------------------------------------------------------------
 #include "characterise/characterise.hpp"
+#include "characterise/constraint.hpp"
 #include "characterise/function.hpp"
 #include "characterise/sequential.hpp"
 #include "characterise/table.hpp"

@@ -2,6 +2,7 @@
 // shard.cpp  one cell and arc group over its corners
 // ---------------------------------------------------------------------------
 #include "characterise/shard.hpp"
+#include "characterise/constraint.hpp"
 #include "characterise/function.hpp"
 #include "characterise/neighbours.hpp"
 #include "characterise/sequential.hpp"
