@@ -3,8 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "characterise/constraint.hpp"
 #include "characterise/flop.hpp"
+#include "characterise/flop_runs.hpp"
 #include "characterise/search.hpp"
-#include "characterise/sequential.hpp"
 #include "characterise/shard.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"

@@ -3,8 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "characterise/characterise.hpp"
 #include "characterise/constraint.hpp"
+#include "characterise/flop_runs.hpp"
 #include "characterise/function.hpp"
-#include "characterise/sequential.hpp"
 #include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "characterise/shard.hpp"
 #include "characterise/constraint.hpp"
+#include "characterise/flop_power.hpp"
+#include "characterise/flop_runs.hpp"
 #include "characterise/function.hpp"
 #include "characterise/neighbours.hpp"
 #include "characterise/sequential.hpp"
