@@ -32,7 +32,7 @@ The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates,
 
 Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge less leakage and, where the output rises, the load's CV². The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 71 of 90 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
-sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (`src/characterise/sequential.cpp`, deck `decks/flop.sp`). Every transient reaches the state before its measured edge by its own sequence of input edges from the cleared flop. The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of the neighbouring point's answer, or 14 steps over the whole window. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. The flop's arcs and probes take a third of each input edge as their step limit, not the tenth that a combinational arc takes, because the long state-setting sequences held most of their time at a step set by the fastest ramp while the outputs were quiet; the output-slew and delay terms are those of a combinational arc. At typ_1p20V_25C this took the flop from 5,228 to 2,953 core-seconds on 8 workers (development runs 20261220T113332Z-a00d5d4 and 20261220T115124Z-a00d5d4-dirty, the same 2,251 transients). Between the two, delays and slews moved by at most 0.18%, constraints by at most 2.2 ps (median 0.3 ps), and internal power by at most 4.6%, at 0.3 pF where the leakage taken off over a 10 ns window moves with the step. Leakage is an operating point at each state the kit lists, held by nodesets taken from the end of the transient that reaches it.
+sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). Every transient reaches the state before its measured edge by its own sequence of input edges from the cleared flop. The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of the neighbouring point's answer, or 14 steps over the whole window. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. The flop's arcs and probes take a third of each input edge as their step limit, not the tenth that a combinational arc takes, because the long state-setting sequences held most of their time at a step set by the fastest ramp while the outputs were quiet; the output-slew and delay terms are those of a combinational arc. At typ_1p20V_25C this took the flop from 5,228 to 2,953 core-seconds on 8 workers (development runs 20261220T113332Z-a00d5d4 and 20261220T115124Z-a00d5d4-dirty, the same 2,251 transients). Between the two, delays and slews moved by at most 0.18%, constraints by at most 2.2 ps (median 0.3 ps), and internal power by at most 4.6%, at 0.3 pF where the leakage taken off over a 10 ns window moves with the step. Leakage is an operating point at each state the kit lists, held by nodesets taken from the end of the transient that reaches it.
 
 At typ_1p20V_25C, development run `20261220T070745Z-8eb5fa2` wrote the flop with 2,251 transients and 4,738 core-seconds (42 min on 2 workers). Its worst unseen point is -1.32% (0.26 of the bound), and CLK to Q and Q_N lie a median of 2.96% below the kit's tables. signoff's `arcs` check of that file passed all 45 items, among them every setup, hold, recovery, removal and pulse width, at each of which the cell works a little above the table's value and is disturbed 30% short of it. Development run `20261220T071520Z-df9e3b0` wrote the flop at the other five corners with 11,136 transients and 21,929 core-seconds (93 min on 4 workers), with the worst unseen point at 0.43 of the bound, and signoff's `liberty`, `logic` and `arcs` checks of the six corners' files passed (269 `arcs` items). The library of record does not hold the flop yet, and CI does not characterise it, because its cost at one corner on 2 cores is about 40 minutes and the CI budget is 60 minutes in all.
 
