@@ -1,9 +1,10 @@
 // ---------------------------------------------------------------------------
 // test_flop.cpp  flip-flop logic, sequences, searches and shards on stand-ins
 // ---------------------------------------------------------------------------
+#include "characterise/constraint.hpp"
 #include "characterise/flop.hpp"
+#include "characterise/flop_runs.hpp"
 #include "characterise/search.hpp"
-#include "characterise/sequential.hpp"
 #include "characterise/shard.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"

@@ -2,8 +2,9 @@
 // characterise.cpp  shards, workers and the written library
 // ---------------------------------------------------------------------------
 #include "characterise/characterise.hpp"
+#include "characterise/constraint.hpp"
+#include "characterise/flop_runs.hpp"
 #include "characterise/function.hpp"
-#include "characterise/sequential.hpp"
 #include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"

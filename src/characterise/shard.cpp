@@ -2,6 +2,9 @@
 // shard.cpp  one cell and arc group over its corners
 // ---------------------------------------------------------------------------
 #include "characterise/shard.hpp"
+#include "characterise/constraint.hpp"
+#include "characterise/flop_power.hpp"
+#include "characterise/flop_runs.hpp"
 #include "characterise/function.hpp"
 #include "characterise/neighbours.hpp"
 #include "characterise/sequential.hpp"
@@ -286,11 +289,6 @@ const PointResult& ArcCorner::simulate(size_t state, double x, double y, const s
             throw Error(tag + ": timestep halving moved the delay or slew past 0.5% or 0.2 ps");
     }
     return measured_.emplace(Key{state, x, y}, result).first->second;
-}
-
-json table_json(const std::vector<double>& index_1, const std::vector<double>& index_2, const Grid& values)
-{
-    return {{"index_1", index_1}, {"index_2", index_2}, {"values", values}};
 }
 
 json ArcCorner::run()

@@ -32,7 +32,7 @@ The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates,
 
 Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge less leakage and, where the output rises, the load's CV². The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 71 of 90 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
-sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (`src/characterise/sequential.cpp`, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of a neighbouring answer, or 14 steps over the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
+sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of a neighbouring answer, or 14 steps over the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
 Every measured transient starts from a held state. Each state is reached once a shard, by a sequence of input edges from the cleared flop, and the voltages of the cell's 15 internal nodes at its end are kept. Before each later transient from that state, `alter` sets a source per node to its voltage and closes a switch from the source to the node for the operating point, and the switches open at 1.5 ps. The clamps are needed because the nodes between stacked devices float in a held state and keep the charge of the last edges (0.79 V where the operating point gives 1.03 V, typ_1p20V_25C), and a start from nodesets alone moved a hold time by 10 ps. Sources and switches are used rather than parameters, because a parameter takes a `reset`, which cost 0.15 s a transient. Each side state of an arc point is then a transient of its own, with its edge after 100 ps of quiet for the leakage mean, and its window ends at the later of the input edge's end and one delay and four output slews past the input threshold. A constraint probe starts its edges 10 ps after the operating point and ends its settle time after the later input threshold, where it ended it after the later edge's end before.
 
