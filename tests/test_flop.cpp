@@ -1057,10 +1057,11 @@ TEST(HeldStates, ReachingLineOffItsRailMissingOrShortFails)
                     values[2] = volts;
             }));
         EXPECT_EQ(corner.at("ok").get<bool>(), volts > 1.176) << volts << " " << corner.value("failure", "");
-        if (volts < 1.176)
+        if (volts < 1.176) {
             EXPECT_TRUE(contains(corner.value("failure", ""),
                                  "held/CLK=0.D=0.RESET_B=1.Q=1: Q at 1.176 V after the edges that set the state"))
                 << corner.value("failure", "");
+        }
     }
 
     // Q_N of the Q=0 state just past its rail

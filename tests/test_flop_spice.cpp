@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_flop_spice.cpp  sg13g2_dfrbp_1 shards against plain ngspice decks
 // ---------------------------------------------------------------------------
+#include "characterise/flop_runs.hpp"
 #include "characterise/sequential.hpp"
 #include "characterise/shard.hpp"
 #include "common/files.hpp"
