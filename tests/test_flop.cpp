@@ -990,7 +990,8 @@ Answer with_nodes(const Answer& answer, const HeldEdit& edit = [](const std::str
     return [answer, edit](const Request& request) -> std::vector<double> {
         if (request.prefix != "@@H" || !contains(request.tag, "/held/"))
             return answer(request);
-        const std::string label = last_part(request.tag);
+        // the part after "held/", before a rerun's "/step"
+        const std::string label = split(request.tag.substr(request.tag.find("/held/") + 6), '/').at(0);
         const bool q = state_bits(label) & 1;
         std::vector<double> values = {kVdd, 25, q ? kVdd : 0.0, q ? 0.0 : kVdd};
         for (size_t k = 0; values.size() < request.words.size(); ++k)
@@ -1084,6 +1085,36 @@ TEST(HeldStates, ReachingLineOffItsRailMissingOrShortFails)
         EXPECT_FALSE(corner.at("ok").get<bool>()) << expected;
         EXPECT_TRUE(contains(corner.value("failure", ""), expected)) << corner.value("failure", "");
     }
+}
+
+TEST(HeldStates, ReachingLineCutShortRunsOnceMoreAtASmallerStep)
+{
+    // every first reaching line short, every rerun whole
+    Answer whole = with_nodes(clock_events());
+    int reruns = 0;
+    json corner = run_flop_shard_as_is("held_rerun", sequential_shard("CLK"),
+                                       [&whole, &reruns](const Request& request) -> std::vector<double> {
+                                           std::vector<double> values = whole(request);
+                                           if (request.prefix == "@@H" && contains(request.tag, "/held/")) {
+                                               if (contains(request.tag, "/step"))
+                                                   ++reruns;
+                                               else
+                                                   values.pop_back();
+                                           }
+                                           return values;
+                                       });
+    EXPECT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    EXPECT_EQ(reruns, 2);  // the two CLK side states
+
+    // short again on the rerun
+    corner = run_flop_shard_as_is("held_rerun_short", sequential_shard("CLK"), [&whole](const Request& request) {
+        std::vector<double> values = whole(request);
+        if (request.prefix == "@@H" && contains(request.tag, "/held/"))
+            values.pop_back();
+        return values;
+    });
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(contains(corner.value("failure", ""), "/step")) << corner.value("failure", "");
 }
 
 TEST(HeldStates, ArcEventAwayFromItsStateOrWithoutItsLineFails)

@@ -137,22 +137,33 @@ const std::vector<double>& HeldStates::nodes(const FlopState& target)
         state = logic_.apply(state, pin, level);
     }
     const double end = cursor;
+    auto reach = [&](const std::string& attempt, double step) {
+        const std::string at = number(end - 0.5 * step);
+        Recipe recipe("@@H", attempt);
+        recipe.measure("supply", "find v(VDD) at=" + at);
+        recipe.measure("temperature", "find v(tk) at=" + at);
+        for (const auto& [pin, level] : logic_.outputs(target))
+            recipe.measure("output." + pin, "find v(" + pin + ") at=" + at);
+        for (size_t k = 0; k < flop_.nodes.size(); ++k)
+            recipe.measure("node." + std::to_string(k), fmt::format("find v(xdut.{}) at={}", flop_.nodes[k], at));
+        std::vector<std::string> commands = stimulus.commands();
+        commands.push_back(kClampsOpen);
+        append(commands, load_commands(logic_, flop_.quiet_load));
+        commands = with_tran(commands, step, end);
+        append(commands, recipe.commands());
+        commands.push_back("destroy all");
+        return recipe.read(session_.run(commands));
+    };
+
+    // As with_rerun(): a transient that ngspice stops early runs once more
+    // at a smaller step. The caller's own rerun would repeat this one as it is.
     const double step = ramp_time(flop_.prepare_slew, corner_.thresholds) / 10;
-    const std::string at = number(end - 0.5 * step);
-    Recipe recipe("@@H", tag);
-    recipe.measure("supply", "find v(VDD) at=" + at);
-    recipe.measure("temperature", "find v(tk) at=" + at);
-    for (const auto& [pin, level] : logic_.outputs(target))
-        recipe.measure("output." + pin, "find v(" + pin + ") at=" + at);
-    for (size_t k = 0; k < flop_.nodes.size(); ++k)
-        recipe.measure("node." + std::to_string(k), fmt::format("find v(xdut.{}) at={}", flop_.nodes[k], at));
-    std::vector<std::string> commands = stimulus.commands();
-    commands.push_back(kClampsOpen);
-    append(commands, load_commands(logic_, flop_.quiet_load));
-    commands = with_tran(commands, step, end);
-    append(commands, recipe.commands());
-    commands.push_back("destroy all");
-    std::map<std::string, double> values = recipe.read(session_.run(commands));
+    std::map<std::string, double> values;
+    try {
+        values = reach(tag, step);
+    } catch (const MeasurementFailed&) {
+        values = reach(tag + "/step", 0.7 * step);
+    }
     check_conditions(values.at("supply"), values.at("temperature"), corner_.conditions, tag);
     for (const auto& [pin, level] : logic_.outputs(target)) {
         auto rail = rail_of(values.at("output." + pin), vdd);
