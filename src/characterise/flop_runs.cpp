@@ -208,6 +208,27 @@ void HeldStates::load_nodesets(const FlopState& state)
 // measured edges
 // ---------------------------------------------------------------------------
 
+namespace {
+
+// one transient from a held state, read back with its supply and temperature checked
+std::map<std::string, double> run_held(spice::Simulator& session, const FlopLogic& logic, HeldStates& held,
+                                       const FlopState& state, const Stimulus& stimulus, double load, double step,
+                                       double stop, const Recipe& recipe, const CornerSetup& corner,
+                                       const std::string& tag)
+{
+    std::vector<std::string> commands = held.hold(state);
+    append(commands, stimulus.commands());
+    append(commands, load_commands(logic, load));
+    commands = with_tran(commands, step, stop);
+    append(commands, recipe.commands());
+    commands.push_back("destroy all");
+    std::map<std::string, double> values = recipe.read(session.run(commands));
+    check_conditions(values.at("supply"), values.at("temperature"), corner.conditions, tag);
+    return values;
+}
+
+}  // namespace
+
 std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogic& logic, HeldStates& held,
                                        const SequenceRequest& request, const CornerSetup& corner,
                                        const std::optional<InputShape>& shape)
@@ -268,14 +289,8 @@ std::vector<EventOutcome> run_sequence(spice::Simulator& session, const FlopLogi
                                        edge_word(rises), td, pin, number(high), edge_word(rises), td));
         }
 
-        std::vector<std::string> commands = held.hold(before_state);
-        append(commands, stimulus.commands());
-        append(commands, load_commands(logic, request.load));
-        commands = with_tran(commands, step, stop);
-        append(commands, recipe.commands());
-        commands.push_back("destroy all");
-        std::map<std::string, double> values = recipe.read(session.run(commands));
-        check_conditions(values.at("supply"), values.at("temperature"), corner.conditions, tag);
+        std::map<std::string, double> values =
+            run_held(session, logic, held, before_state, stimulus, request.load, step, stop, recipe, corner, tag);
 
         // outcome
         for (const auto& [pin, level] : before) {
@@ -371,14 +386,8 @@ ProbeResult run_probe(spice::Simulator& session, const FlopLogic& logic, HeldSta
         throw Error(request.tag + ": the delay counts from edge 1 or 2");
     }
 
-    std::vector<std::string> commands = held.hold(request.before);
-    append(commands, stimulus.commands());
-    append(commands, load_commands(logic, request.load));
-    commands = with_tran(commands, step, end);
-    append(commands, recipe.commands());
-    commands.push_back("destroy all");
-    std::map<std::string, double> values = recipe.read(session.run(commands));
-    check_conditions(values.at("supply"), values.at("temperature"), corner.conditions, request.tag);
+    std::map<std::string, double> values = run_held(session, logic, held, request.before, stimulus, request.load,
+                                                    step, end, recipe, corner, request.tag);
 
     auto start = rail_of(values.at("start"), vdd);
     if (!start || *start != request.before.q)
