@@ -38,7 +38,7 @@ Every measured transient starts from a held state. Each state is reached once a 
 
 The flop's arcs and probes take a third of each input edge as their step limit, not the tenth that a combinational arc takes, and the output-slew and delay terms of a combinational arc. Probes also take a third of the least kit slew's edge (18.6 ps, so 10.3 ps), which the edges that set the state needed when they ran in the same transient. Without it, push-out probes at a twentieth of the reference delay moved the flop's constraints by up to 4.0 ps at slow_1p08V_125C against the library of record (development run `20261221T032925Z-9154cd3`), and at a tenth of it, in a development run of commit f41c801, the halving check failed on setup, recovery and a RESET_B pulse width. The term stays, so the constraints keep the library's step. The third of the input edge took the flop from 5,228 to 2,953 core-seconds at typ_1p20V_25C, with delays and slews within 0.18% and constraints within 2.2 ps, when it replaced the tenth (development runs `20261220T113332Z-a00d5d4` and `20261220T115124Z-a00d5d4-dirty`).
 
-FLOPMETHODRESULT
+The library of record of run `20261221T034449Z-fd6401c` was made with this method (section 1.4). At typ_1p20V_25C the flop took 2,888 transients and 1,455 core-seconds there, against 2,251 transients and 2,762 core-seconds in run `20261220T182709Z-cb28f4e`, with the other cells' runs beside it on 6 workers. Each shard kind's share, step limit and set-up time before and after is in `reports/characterisation.md` section 3.1. The 1,200 core-seconds asked for are not reached, and `signoff/pending` says so. Against run `20261220T182709Z-cb28f4e` at typ_1p20V_25C and slow_1p08V_125C (`reports/flop_moves.md`), every delay and slew moved by at most 0.29%, the largest RESET_B to Q `cell_fall` at 2.5 ns and 0.3 pF (-4.08 ps, 58% of its 0.5%), and every constraint by at most 1.01 ps (hold, D rising, at 2.5 ns D and 0.52 ns CLK, slow_1p08V_125C). The seven combinational cells, run again with the same method and seeds, did not move. Internal energy moved by up to 14 times (Q `fall_power` of a CLK edge at 2.5 ns and 0.3 pF, slow_1p08V_125C, from 0.0015 to 0.0214 pJ), and RESET_B's pin energies of about 1e-5 pJ changed sign. The leakage taken off over an edge's window now comes from a quiet held state. The mean supply current over the 100 ps before a measured edge of the old sequences read 1 to 180 nA at typ_1p20V_25C in CI sample run `20261221T010610Z-7609812`, against 0.17 to 0.38 nA in a held state, and it was taken off over the whole window, which is longest at 0.3 pF.
 
 ### 1.3 Calibration
 
@@ -64,28 +64,30 @@ The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,39
 
 `lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies then built in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
 
-With both Q edges in the path choice, five planted faults and fault builds through ccache, the whole `.ci/run` of commit 8590344 took 3,529 s (58.8 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, with the ccache folder emptied first, and ended in `SIGNOFF PASS`. Its steps are given below.
+With the flop started from held states (section 1.2), the whole `.ci/run` of commit 4e33e08 took 2,945 s (49.1 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, with the ccache folder emptied first, while the record run named below used six workers on the machine for its first 40 minutes. Its signoff failed only its `rebuilt` check, because the library of record was still that of run `20261220T182709Z-cb28f4e`, whose flop energies differ (section 1.2). The flop that CI rebuilt in that run equals the one of run `20261221T034449Z-fd6401c` line for line apart from the run's name. Its steps are given below, beside those of commit 8590344 (3,529 s with the earlier flop method).
 
-| step | seconds |
-|---|---:|
-| `scripts/setup`, Debian packages present, the Release build of 76 objects through an empty cache | 478 |
-| unit tests, 575 under `ctest -j 2` | 253 |
-| `dapath corners` | 1 |
-| `dapath characterise --sample`, 2 workers | 1,989 |
-| `dapath place`, six corners | 9 |
-| `dapath paths`, 60 decks | 323 |
-| `dapath correlate`, six corners | 9 |
-| `signoff run`, the rest (`arcs` 325 s, five faults 139 s) | 467 |
+| step | 4e33e08 (s) | 8590344 (s) |
+|---|---:|---:|
+| `scripts/setup`, Debian packages present, the Release build through an empty cache (88 objects against 76) | 591 | 478 |
+| unit tests under `ctest -j 2` (633 against 575) | 343 | 253 |
+| `dapath corners` | 1 | 1 |
+| `dapath characterise --sample`, 2 workers | 1,161 | 1,989 |
+| `dapath place`, six corners | 9 | 9 |
+| `dapath paths`, 60 decks | 366 | 323 |
+| `dapath correlate`, six corners | 9 | 9 |
+| `signoff run`, the rest (`arcs` 324 s, five faults 139 s) | 465 | 467 |
 
-The same steps took 327, 202, 1, 1,842, 8, 256, 10 and 831 s in the CI of commit 2a97aae (3,477 s), whose two faults built in Debug without a cache (514 s). Each fault's time in both copies is in `reports/characterisation.md`, section 3. The sample took 147 s longer on the same 8,284 transients, the path decks 67 s longer on the list with both Q edges, and the setup 151 s longer, so the margin to the 60-minute budget is 71 s. `plan:sample:typ_cells` stands until the flop's cost is halved, and that is the next issue.
+The sample fell by 828 s, the flop at typ_1p20V_25C taking 1,458 core-seconds there against 2,964 in CI sample run `20261221T010610Z-7609812`. The whole run stays above the 45 minutes within which sg13g2_nor3_2, sg13g2_xor2_1 and sg13g2_mux2_2 were to come back into the sample at typ_1p20V_25C, and those three took 1,055 core-seconds in run `20261221T034449Z-fd6401c`, about 530 s more on 2 workers. They stay out, and `plan:sample:typ_cells` stands.
 
 `--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, with `lib/input_model.toml` when its run is the one the summary names, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
+
+The library of record was made again in run `20261221T034449Z-fd6401c` (78,722 transients, 32,210 core-seconds, 97 min on 6 workers), after every flop transient came to start from a held state (section 1.2). Its seven combinational cells hold the tables of run `20261220T182709Z-cb28f4e`, and its flop moved as section 1.2 gives. The flop's worst unseen points are those of the earlier run at every corner, from 0.18 of the bound (fast_1p65V_m40C) to 0.43 (fast_1p32V_m40C).
 
 Delays are kept as measured, negative ones included. A negative delay occurs where a large input slew meets a small load and a strong output stage, so the output crosses its 50% level before the slow input reaches its own, as for sg13g2_nand2_1 A to Y `cell_rise` at fast_1p65V_m40C with 2.5074 ns and 0.001 pF (-11.2 ps).
 
 ### 1.5 Coverage
 
-The table below gives what the library of record holds, from run `20261220T121134Z-b686a5f`, whose figures run `20261220T182709Z-cb28f4e` repeats, and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.66% (slow_1p35V_125C) and 3.43% (fast_1p32V_m40C), with the bound at 25%. The flop's constraints differ from the kit's by a median of 4.6% to 9.1% a corner, which signoff reports and does not judge, because the definitions differ.
+The table below gives what the library of record holds, from run `20261221T034449Z-fd6401c`, and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.66% (slow_1p35V_125C) and 3.43% (fast_1p32V_m40C), with the bound at 25%. The flop's constraints differ from the kit's by a median of 4.6% to 9.1% a corner, which signoff reports and does not judge, because the definitions differ.
 
 | cell | arc type | corners | worst unseen-point error | worst error over its bound |
 |---|---|---|---|---|
