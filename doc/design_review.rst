@@ -232,6 +232,17 @@ characterisation report under ``reports/``.
        ngspice resident size over the 144 shards of the record run was
        91 MB, for a221oi_1 C1 at fast_1p65V_m40C (``ngspice_max_rss_kb``
        in each shard's ``result.json``).
+   * - B6
+     - serious
+     - sg13g2_dfrbp_1 took 2,762 core-seconds at typ_1p20V_25C, most of the
+       CI sample, because every transient reached its state by a sequence
+       of edges from the cleared flop.
+     - Each state is reached once a shard, and later transients start
+       from it with its internal nodes clamped for the operating point.
+     - Record run ``20261221T034449Z-fd6401c``: 1,455 core-seconds, with
+       delays and slews within 0.29% and constraints within 1.01 ps of the
+       earlier library (``reports/flop_moves.md``). The 1,200 asked for is
+       not reached (``plan:cost:flop_typ``).
 
 5 Second review
 ===============

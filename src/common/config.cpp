@@ -15,14 +15,22 @@
 
 namespace dapath {
 
-namespace {
-
-// file:line of a node, or the file alone when the parser kept no line
-std::string place(const std::string& path, const toml::node& node)
+std::string toml_place(const std::string& path, const toml::node& node)
 {
     const auto line = node.source().begin.line;
     return line > 0 ? path + ":" + std::to_string(line) : path;
 }
+
+const toml::node& toml_required(const toml::table& table, const std::string& key, const std::string& name,
+                                const std::string& path)
+{
+    const toml::node* node = table.get(key);
+    if (!node)
+        throw Error(path + ": " + name + " is missing");
+    return *node;
+}
+
+namespace {
 
 bool listed(const std::vector<std::string>& list, const std::string& name)
 {
@@ -36,33 +44,24 @@ void only_keys(const toml::table& table, const std::set<std::string>& allowed, c
             throw Error(where + ": unknown key " + std::string(key.str()));
 }
 
-const toml::node& required(const toml::table& table, const std::string& key, const std::string& name,
-                           const std::string& path)
-{
-    const toml::node* node = table.get(key);
-    if (!node)
-        throw Error(path + ": " + name + " is missing");
-    return *node;
-}
-
 std::vector<std::string> names(const toml::node& node, const std::string& name, const std::string& path)
 {
     const toml::array* array = node.as_array();
     if (!array)
-        throw Error(place(path, node) + ": " + name + " must be a list of names");
+        throw Error(toml_place(path, node) + ": " + name + " must be a list of names");
     if (array->empty())
-        throw Error(place(path, node) + ": " + name + " lists no name");
+        throw Error(toml_place(path, node) + ": " + name + " lists no name");
 
     std::vector<std::string> list;
     for (const toml::node& item : *array) {
         const toml::value<std::string>* text = item.as_string();
         if (!text)
-            throw Error(place(path, item) + ": " + name + " must be a list of names");
+            throw Error(toml_place(path, item) + ": " + name + " must be a list of names");
         const std::string& value = text->get();
         if (value.empty())
-            throw Error(place(path, item) + ": " + name + " holds an empty name");
+            throw Error(toml_place(path, item) + ": " + name + " holds an empty name");
         if (listed(list, value))
-            throw Error(place(path, item) + ": " + name + " lists " + value + " twice");
+            throw Error(toml_place(path, item) + ": " + name + " lists " + value + " twice");
         list.push_back(value);
     }
     return list;
@@ -74,13 +73,13 @@ int64_t whole_number(const toml::table& table, const std::string& key, int64_t l
     const std::string name = "characterise." + key;
     const std::string range = "a whole number from " + std::to_string(least) + " to " + std::to_string(most);
 
-    const toml::node& node = required(table, key, name, path);
+    const toml::node& node = toml_required(table, key, name, path);
     const toml::value<int64_t>* number = node.as_integer();
     if (!number)
-        throw Error(place(path, node) + ": " + name + " must be " + range);
+        throw Error(toml_place(path, node) + ": " + name + " must be " + range);
     const int64_t value = number->get();
     if (value < least || value > most)
-        throw Error(place(path, node) + ": " + name + " must be " + range + ", not " + std::to_string(value));
+        throw Error(toml_place(path, node) + ": " + name + " must be " + range + ", not " + std::to_string(value));
     return value;
 }
 
@@ -108,15 +107,15 @@ Config read_config(const std::string& path)
     Config config;
     config.path = path;
     only_keys(root, {"corners", "characterise", "sample"}, path);
-    config.corners = names(required(root, "corners", "corners", path), "corners", path);
+    config.corners = names(toml_required(root, "corners", "corners", path), "corners", path);
 
     // [characterise]
-    const toml::node& section = required(root, "characterise", "[characterise]", path);
+    const toml::node& section = toml_required(root, "characterise", "[characterise]", path);
     const toml::table* characterise = section.as_table();
     if (!characterise)
-        throw Error(place(path, section) + ": characterise must be a table");
+        throw Error(toml_place(path, section) + ": characterise must be a table");
     only_keys(*characterise, {"cells", "seed", "unseen_points", "halving_every"}, path + ": [characterise]");
-    config.cells = names(required(*characterise, "cells", "characterise.cells", path), "characterise.cells", path);
+    config.cells = names(toml_required(*characterise, "cells", "characterise.cells", path), "characterise.cells", path);
 
     // Five unseen points an arc and a halved step every tenth point are the
     // specification's least checks, so a value that would weaken either gate
@@ -129,16 +128,16 @@ Config read_config(const std::string& path)
     if (const toml::node* node = root.get("sample")) {
         const toml::table* sample = node->as_table();
         if (!sample)
-            throw Error(place(path, *node) + ": sample must be a table");
+            throw Error(toml_place(path, *node) + ": sample must be a table");
         for (const auto& [key, cells] : *sample) {
             const std::string corner(key.str());
             const std::string name = "sample." + corner;
             if (!listed(config.corners, corner))
-                throw Error(place(path, cells) + ": " + name + " is not one of corners");
+                throw Error(toml_place(path, cells) + ": " + name + " is not one of corners");
             std::vector<std::string> list = names(cells, name, path);
             for (const auto& cell : list)
                 if (!listed(config.cells, cell))
-                    throw Error(place(path, cells) + ": " + name + " names " + cell +
+                    throw Error(toml_place(path, cells) + ": " + name + " names " + cell +
                                 ", which is not in characterise.cells");
             config.sample[corner] = list;
         }

@@ -26,6 +26,13 @@ struct Config {
 // a TOML file, a syntax error named by file and line
 toml::table read_toml(const std::string& path);
 
+// file:line of a node, or the file alone when the parser kept no line
+std::string toml_place(const std::string& path, const toml::node& node);
+
+// the node of a key that must be given, `name` naming it in the error
+const toml::node& toml_required(const toml::table& table, const std::string& key, const std::string& name,
+                                const std::string& path);
+
 // Every key is required with its type. A [sample] corner or cell must also
 // stand in corners or characterise.cells.
 Config read_config(const std::string& path);

@@ -130,34 +130,19 @@ std::string toml_array(const std::vector<double>& values)
     return text + "]\n";
 }
 
-std::string place(const std::string& path, const toml::node& node)
-{
-    const auto line = node.source().begin.line;
-    return line > 0 ? path + ":" + std::to_string(line) : path;
-}
-
 void only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& path,
                const std::string& prefix)
 {
     for (const auto& [key, value] : table)
         if (!allowed.count(std::string(key.str())))
-            throw Error(place(path, value) + ": unknown key " + prefix + std::string(key.str()));
-}
-
-const toml::node& required(const toml::table& table, const std::string& key, const std::string& name,
-                           const std::string& path)
-{
-    const toml::node* node = table.get(key);
-    if (!node)
-        throw Error(path + ": " + name + " is missing");
-    return *node;
+            throw Error(toml_place(path, value) + ": unknown key " + prefix + std::string(key.str()));
 }
 
 std::string text_value(const toml::node& node, const std::string& name, const std::string& path)
 {
     const toml::value<std::string>* text = node.as_string();
     if (!text)
-        throw Error(place(path, node) + ": " + name + " must be a string");
+        throw Error(toml_place(path, node) + ": " + name + " must be a string");
     return text->get();
 }
 
@@ -165,7 +150,7 @@ std::vector<double> number_list(const toml::node& node, const std::string& name,
 {
     const toml::array* array = node.as_array();
     if (!array)
-        throw Error(place(path, node) + ": " + name + " must be a list of numbers");
+        throw Error(toml_place(path, node) + ": " + name + " must be a list of numbers");
     std::vector<double> values;
     for (const toml::node& item : *array) {
         if (const auto* real = item.as_floating_point())
@@ -173,9 +158,9 @@ std::vector<double> number_list(const toml::node& node, const std::string& name,
         else if (const auto* whole = item.as_integer())
             values.push_back(double(whole->get()));
         else
-            throw Error(place(path, item) + ": " + name + " must be a list of numbers");
+            throw Error(toml_place(path, item) + ": " + name + " must be a list of numbers");
         if (!std::isfinite(values.back()))
-            throw Error(place(path, item) + ": " + name + " holds a value that is not finite");
+            throw Error(toml_place(path, item) + ": " + name + " holds a value that is not finite");
     }
     return values;
 }
@@ -476,30 +461,30 @@ InputModel read_input_model(const std::string& path, const Thresholds& threshold
     // top level
     InputModel model;
     only_keys(root, {"run", "capacitance", "waveform"}, path, "");
-    model.run = text_value(required(root, "run", "run", path), "run", path);
+    model.run = text_value(toml_required(root, "run", "run", path), "run", path);
     if (model.run.empty())
-        throw Error(place(path, *root.get("run")) + ": run is empty");
-    const toml::node& capacitance = required(root, "capacitance", "capacitance", path);
+        throw Error(toml_place(path, *root.get("run")) + ": run is empty");
+    const toml::node& capacitance = toml_required(root, "capacitance", "capacitance", path);
     try {
         model.capacitance = capacitance_named(text_value(capacitance, "capacitance", path));
     } catch (const Error& error) {
-        throw Error(place(path, capacitance) + ": " + error.what());
+        throw Error(toml_place(path, capacitance) + ": " + error.what());
     }
 
     // [waveform]
-    const toml::node& section = required(root, "waveform", "[waveform]", path);
+    const toml::node& section = toml_required(root, "waveform", "[waveform]", path);
     const toml::table* waveform = section.as_table();
     if (!waveform)
-        throw Error(place(path, section) + ": waveform must be a table");
+        throw Error(toml_place(path, section) + ": waveform must be a table");
     only_keys(*waveform, {"shares", "times"}, path, "waveform.");
     model.waveform.shares =
-        number_list(required(*waveform, "shares", "waveform.shares", path), "waveform.shares", path);
+        number_list(toml_required(*waveform, "shares", "waveform.shares", path), "waveform.shares", path);
     model.waveform.times =
-        number_list(required(*waveform, "times", "waveform.times", path), "waveform.times", path);
+        number_list(toml_required(*waveform, "times", "waveform.times", path), "waveform.times", path);
     try {
         validate(model.waveform, thresholds);
     } catch (const Error& error) {
-        throw Error(place(path, section) + ": " + error.what());
+        throw Error(toml_place(path, section) + ": " + error.what());
     }
     return model;
 }
@@ -532,20 +517,20 @@ std::vector<std::pair<double, double>> read_signoff_waveform(const std::string& 
         throw Error(path + ": signoff include is missing");
     toml::table root = read_toml(path);
     only_keys(root, {"models"}, path, "");
-    const toml::table* models = required(root, "models", "[models]", path).as_table();
+    const toml::table* models = toml_required(root, "models", "[models]", path).as_table();
     if (!models)
         throw Error(path + ": models must be a table");
     only_keys(*models, {"waveform"}, path, "models.");
-    const toml::node& list = required(*models, "waveform", "models.waveform", path);
+    const toml::node& list = toml_required(*models, "waveform", "models.waveform", path);
     const toml::array* pairs = list.as_array();
     if (!pairs || pairs->empty())
-        throw Error(place(path, list) + ": models.waveform must be a list of [time, share] pairs");
+        throw Error(toml_place(path, list) + ": models.waveform must be a list of [time, share] pairs");
 
     std::vector<std::pair<double, double>> points;
     for (const toml::node& item : *pairs) {
         std::vector<double> pair = number_list(item, "models.waveform entry", path);
         if (pair.size() != 2)
-            throw Error(place(path, item) + ": models.waveform entry must be [time, share]");
+            throw Error(toml_place(path, item) + ": models.waveform entry must be [time, share]");
         points.emplace_back(pair[0], pair[1]);
     }
     return points;
