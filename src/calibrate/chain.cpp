@@ -23,34 +23,11 @@ namespace {
 
 using Ports = std::map<std::string, std::vector<std::string>>;
 
-bool supply_port(const std::string& port) { return port == "VDD" || port == "VSS"; }
-
-std::string place(const std::string& path, const toml::node& node)
-{
-    const auto line = node.source().begin.line;
-    return line > 0 ? path + ":" + std::to_string(line) : path;
-}
-
-void only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& where)
-{
-    for (const auto& [key, value] : table)
-        if (!allowed.count(std::string(key.str())))
-            throw Error(where + ": unknown key " + std::string(key.str()));
-}
-
-const toml::node& required(const toml::table& table, const std::string& key, const std::string& where)
-{
-    const toml::node* node = table.get(key);
-    if (!node)
-        throw Error(where + ": " + key + " is missing");
-    return *node;
-}
-
 std::string text_of(const toml::node& node, const std::string& key, const std::string& path)
 {
     const toml::value<std::string>* text = node.as_string();
     if (!text || text->get().empty())
-        throw Error(place(path, node) + ": " + key + " must be a name");
+        throw Error(toml_place(path, node) + ": " + key + " must be a name");
     return text->get();
 }
 
@@ -60,9 +37,9 @@ double positive_of(const toml::node& node, const std::string& key, const std::st
     if (node.is_integer() || node.is_floating_point())
         value = node.value<double>();
     if (!value || !std::isfinite(*value))
-        throw Error(place(path, node) + ": " + key + " must be a number");
+        throw Error(toml_place(path, node) + ": " + key + " must be a number");
     if (!(*value > 0))
-        throw Error(place(path, node) + ": " + key + " must be above 0");
+        throw Error(toml_place(path, node) + ": " + key + " must be above 0");
     return *value;
 }
 
@@ -70,7 +47,7 @@ const toml::table& table_of(const toml::node& node, const std::string& key, cons
 {
     const toml::table* table = node.as_table();
     if (!table)
-        throw Error(place(path, node) + ": " + key + " must be a table");
+        throw Error(toml_place(path, node) + ": " + key + " must be a table");
     return *table;
 }
 
@@ -78,9 +55,9 @@ const toml::array& list_of(const toml::node& node, const std::string& key, const
 {
     const toml::array* array = node.as_array();
     if (!array)
-        throw Error(place(path, node) + ": " + key + " must be a list");
+        throw Error(toml_place(path, node) + ": " + key + " must be a list");
     if (array->empty())
-        throw Error(place(path, node) + ": " + key + " is an empty list");
+        throw Error(toml_place(path, node) + ": " + key + " is an empty list");
     return *array;
 }
 
@@ -113,7 +90,7 @@ std::map<std::string, bool> levels_of(const toml::table& owner, const std::strin
     const toml::table& table = table_of(*node, "sides", path);
     for (const auto& [key, value] : table) {
         std::string pin(key.str());
-        const std::string where = place(path, value);
+        const std::string where = toml_place(path, value);
         check_pin(ports, cell, pin, where);
         if (taken.count(pin))
             throw Error(where + ": sides sets " + pin + ", which is on the path");
@@ -146,13 +123,13 @@ Net net_of(const toml::table& stage, const std::string& where, const std::string
     if (fixed) {
         double femtofarads = positive_of(*fixed, "net_ff", path);
         net.capacitance = femtofarads * 1e-15;
-        net.origin = fmt::format("{} fF from {}", femtofarads, place(path, *fixed));
+        net.origin = fmt::format("{} fF from {}", femtofarads, toml_place(path, *fixed));
     } else if (route) {
         const toml::table& table = table_of(*route, "net_route", path);
-        const std::string inner = place(path, *route) + ": net_route";
-        only_keys(table, {"layer", "length_um"}, inner);
-        net.route_layer = text_of(required(table, "layer", inner), "net_route.layer", path);
-        net.route_um = positive_of(required(table, "length_um", inner), "net_route.length_um", path);
+        const std::string inner = toml_place(path, *route) + ": net_route";
+        toml_only_keys(table, {"layer", "length_um"}, inner);
+        net.route_layer = text_of(toml_required(table, "layer", "layer", inner), "net_route.layer", path);
+        net.route_um = positive_of(toml_required(table, "length_um", "length_um", inner), "net_route.length_um", path);
         auto found = layers.find(net.route_layer);
         if (found == layers.end())
             found = layers.emplace(net.route_layer, read_layer_capacitance(tech_lef, net.route_layer)).first;
@@ -162,7 +139,7 @@ Net net_of(const toml::table& stage, const std::string& where, const std::string
     } else {
         const toml::value<bool>* flag = top->as_boolean();
         if (!flag || !flag->get())
-            throw Error(place(path, *top) + ": net_top_load_index must be true where it is given");
+            throw Error(toml_place(path, *top) + ": net_top_load_index must be true where it is given");
         net.top_load_index = true;
         net.origin = "top load index of the stage's kit arc";
     }
@@ -186,30 +163,30 @@ Chain read_chain_with(const std::string& path, const std::string& tech_lef, cons
 
     Chain chain;
     chain.file = path;
-    only_keys(root, {"name", "source_slew_ns", "stage"}, path);
-    chain.name = text_of(required(root, "name", path), "name", path);
+    toml_only_keys(root, {"name", "source_slew_ns", "stage"}, path);
+    chain.name = text_of(toml_required(root, "name", "name", path), "name", path);
     if (!plain_name(chain.name))
-        throw Error(place(path, *root.get("name")) + ": name must be letters, digits, _ and -");
-    chain.source_slew = positive_of(required(root, "source_slew_ns", path), "source_slew_ns", path) * 1e-9;
+        throw Error(toml_place(path, *root.get("name")) + ": name must be letters, digits, _ and -");
+    chain.source_slew = positive_of(toml_required(root, "source_slew_ns", "source_slew_ns", path), "source_slew_ns", path) * 1e-9;
 
     for (const char* pin : {kChainEndInput, kChainEndOutput})
         check_pin(ports_of(ports, kChainEndCell, path), kChainEndCell, pin, path);
     chain.ports[kChainEndCell] = ports.at(kChainEndCell);
 
-    const toml::array& stages = list_of(required(root, "stage", path), "stage", path);
+    const toml::array& stages = list_of(toml_required(root, "stage", "stage", path), "stage", path);
     for (size_t number = 1; number <= stages.size(); ++number) {
         const toml::node& node = *stages.get(number - 1);
         const toml::table& table = table_of(node, "stage", path);
-        const std::string where = fmt::format("{}: stage {}", place(path, node), number);
-        only_keys(table, {"cell", "input", "output", "sides", "net_ff", "net_route", "net_top_load_index", "fanout"},
+        const std::string where = fmt::format("{}: stage {}", toml_place(path, node), number);
+        toml_only_keys(table, {"cell", "input", "output", "sides", "net_ff", "net_route", "net_top_load_index", "fanout"},
                   where);
 
         Stage stage;
         stage.where = {path, int(node.source().begin.line)};
-        stage.cell = text_of(required(table, "cell", where), "cell", path);
+        stage.cell = text_of(toml_required(table, "cell", "cell", where), "cell", path);
         const auto& cell_ports = ports_of(ports, stage.cell, where);
-        stage.input = text_of(required(table, "input", where), "input", path);
-        stage.output = text_of(required(table, "output", where), "output", path);
+        stage.input = text_of(toml_required(table, "input", "input", where), "input", path);
+        stage.output = text_of(toml_required(table, "output", "output", where), "output", path);
         check_pin(cell_ports, stage.cell, stage.input, where);
         check_pin(cell_ports, stage.cell, stage.output, where);
         if (stage.input == stage.output)
@@ -223,12 +200,12 @@ Chain read_chain_with(const std::string& path, const std::string& tech_lef, cons
             const toml::array& items = list_of(*fanout, "fanout", path);
             for (const toml::node& item : items) {
                 const toml::table& entry = table_of(item, "fanout", path);
-                const std::string inner = place(path, item) + ": fanout";
-                only_keys(entry, {"cell", "pin", "sides"}, inner);
+                const std::string inner = toml_place(path, item) + ": fanout";
+                toml_only_keys(entry, {"cell", "pin", "sides"}, inner);
                 Fanout load;
-                load.cell = text_of(required(entry, "cell", inner), "fanout.cell", path);
+                load.cell = text_of(toml_required(entry, "cell", "cell", inner), "fanout.cell", path);
                 const auto& load_ports = ports_of(ports, load.cell, inner);
-                load.pin = text_of(required(entry, "pin", inner), "fanout.pin", path);
+                load.pin = text_of(toml_required(entry, "pin", "pin", inner), "fanout.pin", path);
                 check_pin(load_ports, load.cell, load.pin, inner);
                 load.sides = levels_of(entry, load.cell, load_ports, {load.pin}, path);
                 chain.ports[load.cell] = load_ports;
@@ -241,6 +218,8 @@ Chain read_chain_with(const std::string& path, const std::string& tech_lef, cons
 }
 
 }  // namespace
+
+bool supply_port(const std::string& port) { return port == "VDD" || port == "VSS"; }
 
 Chain read_chain(const std::string& path, const std::string& tech_lef)
 {

@@ -14,6 +14,9 @@
 
 namespace dapath::calibrate {
 
+// VDD or VSS, the kit's supply ports
+bool supply_port(const std::string& port);
+
 // Every chain's source feeds this cell, which is not judged, and its last
 // stage drives one more. Both use pin A to Y.
 constexpr const char* kChainEndCell   = "sg13g2_inv_1";

@@ -47,8 +47,6 @@ std::string lower(std::string text)
     return text;
 }
 
-bool supply_port(const std::string& port) { return port == "VDD" || port == "VSS"; }
-
 }  // namespace
 
 // ---------------------------------------------------------------------------

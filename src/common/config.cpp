@@ -21,6 +21,13 @@ std::string toml_place(const std::string& path, const toml::node& node)
     return line > 0 ? path + ":" + std::to_string(line) : path;
 }
 
+void toml_only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& where)
+{
+    for (const auto& [key, value] : table)
+        if (!allowed.count(std::string(key.str())))
+            throw Error(where + ": unknown key " + std::string(key.str()));
+}
+
 const toml::node& toml_required(const toml::table& table, const std::string& key, const std::string& name,
                                 const std::string& path)
 {
@@ -35,13 +42,6 @@ namespace {
 bool listed(const std::vector<std::string>& list, const std::string& name)
 {
     return std::find(list.begin(), list.end(), name) != list.end();
-}
-
-void only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& where)
-{
-    for (const auto& [key, value] : table)
-        if (!allowed.count(std::string(key.str())))
-            throw Error(where + ": unknown key " + std::string(key.str()));
 }
 
 std::vector<std::string> names(const toml::node& node, const std::string& name, const std::string& path)
@@ -106,7 +106,7 @@ Config read_config(const std::string& path)
 
     Config config;
     config.path = path;
-    only_keys(root, {"corners", "characterise", "sample"}, path);
+    toml_only_keys(root, {"corners", "characterise", "sample"}, path);
     config.corners = names(toml_required(root, "corners", "corners", path), "corners", path);
 
     // [characterise]
@@ -114,7 +114,7 @@ Config read_config(const std::string& path)
     const toml::table* characterise = section.as_table();
     if (!characterise)
         throw Error(toml_place(path, section) + ": characterise must be a table");
-    only_keys(*characterise, {"cells", "seed", "unseen_points", "halving_every"}, path + ": [characterise]");
+    toml_only_keys(*characterise, {"cells", "seed", "unseen_points", "halving_every"}, path + ": [characterise]");
     config.cells = names(toml_required(*characterise, "cells", "characterise.cells", path), "characterise.cells", path);
 
     // Five unseen points an arc and a halved step every tenth point are the

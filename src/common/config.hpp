@@ -7,6 +7,7 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <set>
 #include <toml++/toml.hpp>
 #include <vector>
 
@@ -28,6 +29,9 @@ toml::table read_toml(const std::string& path);
 
 // file:line of a node, or the file alone when the parser kept no line
 std::string toml_place(const std::string& path, const toml::node& node);
+
+// refuses a key of `table` that `allowed` does not hold
+void toml_only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& where);
 
 // the node of a key that must be given, `name` naming it in the error
 const toml::node& toml_required(const toml::table& table, const std::string& key, const std::string& name,
