@@ -446,6 +446,11 @@ test.
      - ``PathQuiet.*`` (slow_1p08V_125C and fast_1p32V_m40C),
        ``LaunchGap.*``, ``LongChain.*`` (``tests/cases/chain/``); run
        ``20261220T201933Z-c94dc4e``.
+   * - D5
+     - OpenSTA took a stage's slew from the largest arc of its pin pair,
+       so each nand2_1 after an a221oi_1 sat at 1.9 of its allowance.
+     - Column D disables the arcs that the side levels rule out.
+     - ``WholePath.*``, ``ColumnD.ConditionsAreJudgedByTheCaseLevels``.
    * - C3
      - A fault command narrowed by ``--through`` met a ``correlate`` that
        refused an incomplete set, and a default ``correlate`` in a copy

@@ -86,7 +86,9 @@ def main():
                f"(`dapath correlate`) on the path decks of run `{deck_run}` (`dapath paths`). Do not edit.")
     out.append("")
     out.append("Column D is OpenSTA with the library of record, the decks' net models (`paths.spef`) and each "
-               "path's side levels as case settings. Column S is the path's ngspice deck. Errors are D less S. "
+               "path's side levels as case settings, with every arc from a side input and every arc of the path's "
+               "pin pair that the side levels rule out disabled. Column S is the path's ngspice deck. "
+               "Errors are D less S. "
                "A whole path fails the command past 10% of S, and a stage is a finding past 10% of its S delay "
                "or 2 ps, whichever is larger (the last column gives the error over that allowance).")
     out.append("")

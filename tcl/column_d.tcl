@@ -8,6 +8,7 @@
 # instead of the SPEF, and nothing is written.
 
 source [file join [file dirname [info script]] input.tcl]
+source [file join [file dirname [info script]] side_states.tcl]
 
 set liberty [input DAPATH_LIBERTY]
 set netlist [input DAPATH_NETLIST]
@@ -44,6 +45,10 @@ foreach path $paths {
     foreach {instance from to} $disables {
         set_disable_timing -from $from -to $to [get_cells $instance]
     }
+    set other_states [other_side_states $through $cases]
+    foreach edge $other_states {
+        set_disable_timing $edge
+    }
 
     set arguments [list -from [get_pins $launch/CLK] -path_delay max]
     foreach {pin edge} [lrange $through 0 end-2] {
@@ -74,5 +79,8 @@ foreach path $paths {
     }
     foreach {instance from to} $disables {
         unset_disable_timing -from $from -to $to [get_cells $instance]
+    }
+    foreach edge $other_states {
+        unset_disable_timing $edge
     }
 }

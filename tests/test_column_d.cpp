@@ -126,6 +126,32 @@ TEST(ColumnD, CasesAndDisablesOfEveryPathForOpenSta)
     }
 }
 
+// the rule of tcl/side_states.tcl in OpenSTA's own Tcl
+TEST(ColumnD, ConditionsAreJudgedByTheCaseLevels)
+{
+    fs::path dir = fresh_folder("side_states");
+    write_file((dir / "check.tcl").string(),
+               "source " + project_root() + "/tcl/side_states.tcl\n"
+               "set levels [dict create u1/A2 1 u1/B1 0 u1/B2 0 u1/C1 0]\n"
+               "foreach condition {((A2*!B1)*!B2)*!C1 ((A2*B1)*!B2)*!C1 ((A2*!B1)*B2)*!C1 !A2 A2 {(A2 * !C1)}} {\n"
+               "    puts \"holds $condition [condition_holds u1 $condition $levels]\"\n"
+               "}\n"
+               "foreach condition {A2+B1 {A2 & B1} A2^B1 {} D*A2} {\n"
+               "    if {[catch {condition_holds u1 $condition $levels} message]} { puts \"refused $message\" }\n"
+               "}\n");
+    Outcome outcome = run_in(dir, "sta -no_init -no_splash -exit check.tcl");
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+    for (const char* line : {"holds ((A2*!B1)*!B2)*!C1 1", "holds ((A2*B1)*!B2)*!C1 0", "holds ((A2*!B1)*B2)*!C1 0",
+                             "holds !A2 0", "holds A2 1", "holds (A2 * !C1) 1"})
+        EXPECT_TRUE(contains(outcome.output, line)) << line << "\n" << outcome.output;
+    for (const char* condition : {"A2+B1", "A2 & B1", "A2^B1"})
+        EXPECT_TRUE(contains(outcome.output, fmt::format("condition {} is not a product of pins", condition)))
+            << condition << "\n" << outcome.output;
+    EXPECT_TRUE(contains(outcome.output, "condition  is not a product of pins")) << outcome.output;
+    EXPECT_TRUE(contains(outcome.output, "condition D*A2 names D, which has no case level")) << outcome.output;
+    fs::remove_all(dir);
+}
+
 TEST(ColumnD, EveryStageIsComparedAndOnlyThePastOneIsAFinding)
 {
     auto stages = read_stages(kCases + "stages_typ.csv");

@@ -158,7 +158,7 @@ At a corner that `dapath corners` left unconfirmed, `dapath paths` still runs it
 
 ### 1.9 Column D
 
-`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, and the path is found by its pins and edges. Its SDF is written with `-digits 6`, because `-digits 4` rounds every arc to 0.1 ps and a path of several arcs then cannot read back within 0.1 ps. The settings are removed before the next path. Each path's SDF is then read in a session of its own that applies the same settings and disables without the SPEF, and its arrivals must equal the first session's within 0.1 ps. Slews are always taken from the session that holds the wires.
+`dapath correlate` times each listed path alone in OpenSTA (`tcl/column_d.tcl`) with the corner's Liberty, the placed netlist and `paths.spef`, with the clock's slew set by `set_clock_transition` to the decks' 100 ps. Each side level of `sides.csv` is a case setting, every arc from a side input to its stage's output is disabled, and the path is found by its pins and edges. OpenSTA takes a stage's delay from the arc that the case settings select, but its output slew from the largest of every arc of the pin pair, so each stage also disables the arcs of its path pin pair whose `when` the side levels make false, and the arc without `when` where a conditional arc holds (`tcl/side_states.tcl`). A `when` that is not a product of pins, a pin of it without a case level, and a stage on which two conditional arcs hold or no arc holds fail the command. Its SDF is written with `-digits 6`, because `-digits 4` rounds every arc to 0.1 ps and a path of several arcs then cannot read back within 0.1 ps. The settings are removed before the next path. Each path's SDF is then read in a session of its own that applies the same settings and disables without the SPEF, and its arrivals must equal the first session's within 0.1 ps. Slews are always taken from the session that holds the wires.
 
 The command judges the results of `dapath paths` at each corner as `selection.txt` records them. With no `--through` it judges only a complete set, whose decks cover every listed path, and refuses a narrowed one. With `--through CELL` it judges the narrowed set of `build/paths_through_CELL/CORNER/` and says so in its summary. Results are written to `column_d.new/` beside the old `column_d/` and renamed over it once complete, so bad input (a garbled SPEF unit, a deck arrival that is not a number, a missing file) leaves the old result whole. The command fails on any of the following.
 
@@ -188,7 +188,20 @@ A planted fault's catch names one stage with `--stage "PATH INSTANCE INPUT EDGE 
 
 The sg13g2_xor2_1 stages once read back 15 to 55 ps late. OpenSTA writes a pin pair's IOPATHs in the reverse of the Liberty order, and reads an IOPATH without COND onto every arc of the pair, conditional ones included. The kit's arc order (`!B`, the arc without `when`, `B`) therefore put the bare arc's delay on the `B` arc. The writer now puts each pin pair's arc without `when` after its conditional arcs, so the bare IOPATH comes first in the SDF and every COND after it restores its own arc. The one-instance case of `tests/cases/sdf/` reads every xor2_1 arc back within 0.1 ps in the new order, and keeps the old order as a test that shows OpenSTA's reading (`SdfReadBack.*`).
 
-In run `20261221T005017Z-8590344` of the CI of commit 8590344, on the library of record of run `20261220T182709Z-cb28f4e` and the path decks of run `20261221T004454Z-8590344`, every listed path at every corner arrives within 4.45% of its deck (path 3 at slow_1p35V_125C), every SDF reads back within 0.1 ps, and every launching CLK to Q passes the clock-slew check. Two stages are past their allowance at every corner. sg13g2_a221oi_1 `_056_` B2 rise to Y fall on path 7 is 86.94 ps in column D against 100.35 ps in its deck at typ_1p20V_25C (-13.4%, 1.34 of its allowance), and -11.3% to -13.4% at the other corners. sg13g2_mux2_2 `_065_` A1 fall to X fall on path 3 is +11.0% to +12.8% late. Its input slew, the output slew of the xor2_1 stage `_064_` A fall to X fall, is 51.15 ps in column D against 29.82 ps in the deck at typ_1p20V_25C, while that xor2_1 stage's own delay agrees within 1.7%, so the mux stage's error comes from the slew that column D hands it. Why the xor2_1 falling output slew is 72% slower in column D than in the deck was not measured here. The earlier list's finding, `_056_` A2 fall to Y rise launched by a falling Q, is no longer listed, because the choice now takes the B2 pin for both Q edges. With the fixed 1.5 ns gap of the earlier decks that stage was 11.3 ps faster in its deck (run `20261220T174631Z-9471a6e`), because the two stack nodes under the A1 and A2 pull-ups, left floating by the first edge, had not leaked to their DC level by the launch. The characterisation decks measure the falling input edge shortly after the rising one in the same transient, and whether the tables therefore carry that history was not measured here. The whole command took 9 s for the six corners in the CI run, one OpenSTA session a corner and one a path for the read-back.
+In run `20261221T142319Z-daac680-dirty` of `dapath correlate`, on the library of record of run `20261221T034449Z-fd6401c` and the path decks of run `20261221T142119Z-daac680-dirty`, every listed path at every corner arrives within 2.99% of its deck (path 3 at slow_1p35V_125C), every SDF reads back within 0.1 ps, and every launching CLK to Q passes the clock-slew check (`reports/column_d.md`). One stage is past its allowance at every corner. sg13g2_a221oi_1 `_056_` B2 rise to Y fall on path 7 is 86.94 ps in column D against 100.35 ps in its deck at typ_1p20V_25C (-13.4%, 1.34 of its allowance), and -11.3% to -12.9% at the other corners. The sg13g2_mux2_2 `_065_` A1 fall to X fall stage on path 3, after the sg13g2_xor2_1 stage `_064_` A fall to X fall, is +3.4% to +6.7%, and its input slew is 30.93 ps in column D against 29.82 ps in the deck at typ_1p20V_25C. The earlier list's finding, `_056_` A2 fall to Y rise launched by a falling Q, is no longer listed, because the choice now takes the B2 pin for both Q edges. With the fixed 1.5 ns gap of the earlier decks that stage was 11.3 ps faster in its deck (run `20261220T174631Z-9471a6e`), because the two stack nodes under the A1 and A2 pull-ups, left floating by the first edge, had not leaked to their DC level by the launch. The characterisation decks measure the falling input edge shortly after the rising one in the same transient, and whether the tables therefore carry that history was not measured here. The whole command took 9 s for the six corners in the CI run, one OpenSTA session a corner and one a path for the read-back.
+
+The test `WholePath.*` (`tests/cases/long_path/`) times a path of twenty logic stages in the project's path deck and by `dapath correlate` at each corner. sg13g2_dfrbp_1 launches into ten pairs of sg13g2_a221oi_1 (A1 on the path, A2 high, B1, B2 and C1 low) and sg13g2_nand2_1 (A on the path, B high), and every path net carries one more input of the next stage's kind and 2 fF of wire. The whole path into a falling capturing D must lie within 10% and every stage within its allowance. The table gives the figures of the run of the test on commit daac680 with `tcl/side_states.tcl` in place.
+
+| corner | deck (ns) | column D (ns) | error | worst stage, of its allowance |
+|---|---:|---:|---:|---:|
+| typ_1p20V_25C | 2.7555 | 2.7899 | +1.25% | 0.53 |
+| typ_1p50V_25C | 1.8127 | 1.8757 | +3.48% | 0.83 |
+| slow_1p08V_125C | 4.3316 | 4.3731 | +0.96% | 0.50 |
+| slow_1p35V_125C | 2.7298 | 2.8100 | +2.94% | 0.67 |
+| fast_1p32V_m40C | 1.7982 | 1.8399 | +2.32% | 0.66 |
+| fast_1p65V_m40C | 1.2417 | 1.2924 | +4.08% | 0.86 |
+
+The worst stage is the first sg13g2_nand2_1 at every corner.
 
 ### 1.10 Planted faults
 
