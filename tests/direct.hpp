@@ -201,6 +201,67 @@ inline double nand2_rise_delay(const Corner& corner, double ramp, double load)
 }
 
 // ---------------------------------------------------------------------------
+// sg13g2_xor2_1, one cycle of A with B held
+// ---------------------------------------------------------------------------
+
+// Internal energy of one rising and one falling ramp of A, in joules: the
+// supply's energy less its quiet current before each edge over that edge's
+// window, less one C VDD^2 of the load. Each window is 3 ns past its ramp,
+// and X must have settled at the end of each.
+inline double xor2_a_cycle(const Corner& corner, double ramp, double load, bool side_high)
+{
+    const double vdd = corner.vdd;
+    const double window = ramp + 3e-9;
+    const double rise_start = kStart, fall_start = kStart + window, stop = fall_start + window;
+    constexpr double step = 0.5e-12;
+
+    std::vector<std::string> order = spice::read_subckt_ports(kit::cell_netlist()).at("sg13g2_xor2_1");
+    std::string ports;
+    for (const auto& port : order)
+        ports += port + " ";
+
+    std::string deck = fmt::format(
+        "* second simulation: sg13g2_xor2_1 A through one cycle, B held at {side} V\n"
+        ".lib cornerMOSlv.lib {section}\n"
+        ".include sg13g2_stdcell.spice\n"
+        ".temp {temperature}\n"
+        "VDD VDD 0 {vdd}\n"
+        "VSS VSS 0 0\n"
+        "VB B 0 {side}\n"
+        "VIN A 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd} {t2:.6e} {vdd} {t3:.6e} 0)\n"
+        "X1 {ports}sg13g2_xor2_1\n"
+        "CL X 0 {load:.6e}\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "meas tran q0 integ i(VDD) from={t0:.6e} to={t2:.6e}\n"
+        "meas tran q1 integ i(VDD) from={t2:.6e} to={stop:.6e}\n"
+        "meas tran l0 find i(VDD) at={t0:.6e}\n"
+        "meas tran l1 find i(VDD) at={quiet:.6e}\n"
+        "meas tran x0 find v(X) at={t2:.6e}\n"
+        "meas tran x1 find v(X) at={end:.6e}\n"
+        "echo @@D $&q0 $&q1 $&l0 $&l1 $&x0 $&x1\n"
+        ".endc\n"
+        ".end\n",
+        fmt::arg("section", corner.section), fmt::arg("temperature", corner.temperature),
+        fmt::arg("vdd", vdd), fmt::arg("side", side_high ? vdd : 0.0), fmt::arg("t0", rise_start),
+        fmt::arg("t1", rise_start + ramp), fmt::arg("t2", fall_start), fmt::arg("t3", fall_start + ramp),
+        fmt::arg("quiet", fall_start - step), fmt::arg("ports", ports), fmt::arg("load", load),
+        fmt::arg("step", step), fmt::arg("stop", stop), fmt::arg("end", stop - step));
+    std::vector<double> values = run_deck(side_high ? "xor2_cycle_b_high" : "xor2_cycle_b_low", deck, 6);
+
+    // X follows A with B low and opposes it with B high
+    const double high_after_rise = side_high ? 0.0 : vdd;
+    if (!settled(values[4], high_after_rise, vdd) || !settled(values[5], vdd - high_after_rise, vdd))
+        throw Error(fmt::format("xor2_a_cycle: X not settled ({} V, {} V)", values[4], values[5]));
+
+    // i(VDD) is negative while the supply delivers
+    const double supplied = -(values[0] + values[1]) * vdd;
+    const double leakage = -values[2] * vdd * window - values[3] * vdd * window;
+    return supplied - leakage - load * vdd * vdd;
+}
+
+// ---------------------------------------------------------------------------
 // sg13g2_xor2_1, A rising with B held
 // ---------------------------------------------------------------------------
 

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_figures.cpp  library-of-record figures against direct decks
 // ---------------------------------------------------------------------------
+#include "characterise/table.hpp"
 #include "common/error.hpp"
 #include "direct.hpp"
 #include "helpers.hpp"
@@ -12,6 +13,8 @@
 #include <cctype>
 #include <cmath>
 #include <filesystem>
+#include <iostream>
+#include <fmt/format.h>
 #include <map>
 #include <string>
 #include <utility>
@@ -192,6 +195,73 @@ TEST(Figures, InverterCycleEnergyIsRisePlusFallPower)
     RecordProperty("direct_falling_output_pJ", std::to_string(cycle.energy_fall * 1e12));
     EXPECT_NEAR(cycle.energy_cycle, rise + fall, tolerance);
     EXPECT_LT(cycle.energy_fall, 0.0);
+}
+
+// ---------------------------------------------------------------------------
+// Internal power group without `when` of a non-unate pin
+// ---------------------------------------------------------------------------
+
+namespace {
+
+const liberty::PowerArc& power_group(const liberty::Cell& cell, const std::string& pin, const std::string& related,
+                                     const std::string& when)
+{
+    for (const auto& arc : cell.power)
+        if (arc.pin == pin && arc.related_pin == related && arc.when == when)
+            return arc;
+    throw Error(fmt::format("{}: no internal_power group {} to {} when \"{}\"", cell.name, related, pin, when));
+}
+
+// rise_power plus fall_power, interpolated, in joules
+double cycle_of(const liberty::PowerArc& group, double slew, double load, const Scales& scales)
+{
+    double sum = 0.0;
+    for (const char* name : {"rise_power", "fall_power"}) {
+        const liberty::Table& table = table_of(group.tables, name);
+        characterise::Grid grid(table.values.begin(), table.values.end());
+        sum += characterise::bilinear(table.index_1, table.index_2, grid, slew, load);
+    }
+    return sum * scales.energy;
+}
+
+}  // namespace
+
+// A power tool without a state for B charges a cycle of A as rise_power plus
+// fall_power of the group without `when`. That sum must be the mean of the
+// two states' cycles, at a grid point and between grid points, within 5% of
+// a direct run of each state.
+TEST(Figures, XorGroupWithoutWhenHoldsTheMeanCycleOfItsStates)
+{
+    liberty::Library library = liberty::read_library(record_cell("typ_1p20V_25C", "sg13g2_xor2_1"));
+    const liberty::Header& header = library.header;
+    Scales scales = header_scales(header);
+    const liberty::Cell* cell = library.cell("sg13g2_xor2_1");
+    ASSERT_NE(cell, nullptr);
+    const liberty::PowerArc& bare = power_group(*cell, "X", "A", "");
+    const liberty::PowerArc& low = power_group(*cell, "X", "A", "!B");
+    const liberty::PowerArc& high = power_group(*cell, "X", "A", "B");
+
+    // a grid point of the refined table, and a point between grid points
+    const liberty::Table& rise = table_of(bare.tables, "rise_power");
+    ASSERT_NO_THROW(position(rise.index_1, 0.3294));
+    ASSERT_NO_THROW(position(rise.index_2, 0.0234));
+    for (const auto& [slew, load] : {std::pair{0.3294, 0.0234}, std::pair{0.318, 0.0211}}) {
+        const double ramp = ramp_of(header, slew * scales.time, "rise");
+        const double direct_low = direct::xor2_a_cycle({"mos_tt", 1.2, 25.0}, ramp, load * scales.capacitance, false);
+        const double direct_high = direct::xor2_a_cycle({"mos_tt", 1.2, 25.0}, ramp, load * scales.capacitance, true);
+        const double mean = 0.5 * (direct_low + direct_high);
+        const double table = cycle_of(bare, slew, load, scales);
+        std::cout << fmt::format("xor2_1 A cycle at {} ns, {} pF: without when {:.3f} fJ, mean of the direct runs "
+                                 "{:.3f} fJ ({:+.2f}%), B low {:.3f} fJ against {:.3f} fJ, B high {:.3f} fJ against "
+                                 "{:.3f} fJ\n",
+                                 slew, load, table * 1e15, mean * 1e15, 100 * (table - mean) / mean,
+                                 cycle_of(low, slew, load, scales) * 1e15, direct_low * 1e15,
+                                 cycle_of(high, slew, load, scales) * 1e15, direct_high * 1e15);
+        ASSERT_GT(std::fabs(direct_low - direct_high), 0.2 * mean) << "the states must differ";
+        EXPECT_NEAR(table, mean, 0.05 * mean) << slew << " ns, " << load << " pF";
+        EXPECT_NEAR(cycle_of(low, slew, load, scales), direct_low, 0.05 * direct_low);
+        EXPECT_NEAR(cycle_of(high, slew, load, scales), direct_high, 0.05 * direct_high);
+    }
 }
 
 // ---------------------------------------------------------------------------

@@ -28,6 +28,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <nlohmann/json.hpp>
 #include <set>
 #include <sstream>
@@ -655,6 +656,8 @@ struct CellOutcome {
     std::vector<std::string> grids;
     int constraint_points = 0;
     int constraint_failures = 0;
+    std::optional<double> cycle_percent;  // worst group without `when` at the unseen points
+    std::string cycle_where;
 };
 
 // constraint tables of one kit group, in ns; a failed point leaves its
@@ -878,6 +881,16 @@ int run(const Options& options)
                     return UnseenFigure{std::fabs(verdict.error) / verdict.bound, verdict.percent(), verdict.error,
                                         unseen_place(arc_name, entry)};
                 };
+                if (arc.contains("cycle_unseen_worst_percent") && arc.at("when").get<std::string>().empty()) {
+                    const double percent = arc.at("cycle_unseen_worst_percent");
+                    if (!outcome.cycle_percent || std::fabs(percent) > std::fabs(*outcome.cycle_percent)) {
+                        const json& at_point = arc.at("cycle_unseen_worst_at");
+                        outcome.cycle_percent = percent;
+                        outcome.cycle_where = fmt::format("{} at {:.4g} ns, {:.4g} pF", arc_name,
+                                                          at_point.at("slew").get<double>() * 1e9,
+                                                          at_point.at("load").get<double>() * 1e12);
+                    }
+                }
                 UnseenFigure worst = figure(bound_at);
                 outcome.unseen.push_back(worst);
                 outcome.unseen.push_back(figure(percent_at));
@@ -949,6 +962,10 @@ int run(const Options& options)
                 row["worst_unseen_over_bound_where"] = worst.by_bound.where;
                 row["worst_unseen_percent"] = worst.by_percent.percent;
                 row["worst_unseen_percent_where"] = worst.by_percent.where;
+            }
+            if (outcome.cycle_percent) {
+                row["worst_cycle_percent"] = *outcome.cycle_percent;
+                row["worst_cycle_where"] = outcome.cycle_where;
             }
             summary.push_back(row);
             if (!outcome.ok) {

@@ -147,13 +147,21 @@ double ArcCorner::value(size_t arc, TableKind kind, double x, double y, size_t* 
     return candidates[pick];
 }
 
+// The mean over the arc's states, so that rise_power plus fall_power of an
+// arc without `when` is the mean cycle energy of its states. On a non-unate
+// pin the output rise and fall of one state come from opposite input edges,
+// and the slowest state of each table would add the edges of two states.
 double ArcCorner::energy(size_t arc, bool output_rises, double x, double y)
 {
-    size_t state = 0;
-    value(arc, output_rises ? kCellRise : kCellFall, x, y, &state);
-    const PointResult& result = measured_.at({state, x, y});
-    int edge_rise = rise_edge(states_[state]);
-    return result.internal_energy[output_rises ? edge_rise : 1 - edge_rise];
+    double sum = 0.0;
+    for (size_t state : arc_states_[arc]) {
+        auto found = measured_.find({state, x, y});
+        if (found == measured_.end())
+            throw Error(fmt::format("{} {}: point ({}, {}) not measured", spec_.cell, corner_.name, x, y));
+        const int edge_rise = rise_edge(states_[state]);
+        sum += found->second.internal_energy[output_rises ? edge_rise : 1 - edge_rise];
+    }
+    return sum / static_cast<double>(arc_states_[arc].size());
 }
 
 std::optional<InputShape> ArcCorner::shape() const
@@ -363,6 +371,28 @@ json ArcCorner::run()
                 fall_power[i][j] = energy(arc, false, xs[i], ys[j]);
             }
 
+        // cycle energy at the unseen points, the tables against the mean of
+        // the states measured there
+        json cycles = json::array();
+        double cycle_worst = 0.0;
+        size_t cycle_worst_at = 0;
+        for (const auto& [x, y] : points) {
+            double reference = 0.0;
+            for (size_t state : arc_states_[arc]) {
+                const PointResult& result = measured_.at({state, x, y});
+                reference += result.internal_energy[0] + result.internal_energy[1];
+            }
+            reference /= static_cast<double>(arc_states_[arc].size());
+            const double model = bilinear(xs, ys, rise_power, x, y) + bilinear(xs, ys, fall_power, x, y);
+            const double percent = 100.0 * (model - reference) / std::fabs(reference);
+            if (cycles.empty() || std::fabs(percent) > std::fabs(cycle_worst)) {
+                cycle_worst = percent;
+                cycle_worst_at = cycles.size();
+            }
+            cycles.push_back({{"slew", x}, {"load", y}, {"model", model}, {"states_mean", reference},
+                              {"percent", percent}});
+        }
+
         // unseen-point gate on all four tables
         json unseen = json::array();
         std::vector<Judgement> verdicts;
@@ -403,7 +433,10 @@ json ArcCorner::run()
                         {"unseen_worst_seconds", by_bound.error},
                         {"unseen_worst_percent", by_percent.percent()},
                         {"unseen_worst_percent_at", unseen.at(worst.by_percent)},
-                        {"unseen_passes", passes}});
+                        {"unseen_passes", passes},
+                        {"cycle_unseen", cycles},
+                        {"cycle_unseen_worst_percent", cycle_worst},
+                        {"cycle_unseen_worst_at", cycles.at(cycle_worst_at)}});
     }
 
     // pin capacitance over the grid points of every state
