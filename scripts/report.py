@@ -459,6 +459,24 @@ def main():
                  f"{1000.0 * total_seconds / max(total_transients, 1):.0f} | | | |")
     lines.append("")
 
+    # groups without when
+    cycles = [row for row in summary["cells"] if "worst_cycle_percent" in row]
+    if cycles:
+        lines.append("### 1.1 Internal power groups without `when`")
+        lines.append("")
+        lines.append("A group without `when` holds, entry by entry, the mean of its states' energies. The "
+                     "table gives, for each cell and corner, the worst error of its rise_power plus "
+                     "fall_power, interpolated at the five unseen points of each arc, against the mean of "
+                     "the cycle energies that the shard measured for its states at the same point.")
+        lines.append("")
+        lines.append("| corner | cell | worst cycle error % | where |")
+        lines.append("|---|---|---:|---|")
+        for index, row in enumerate(cycles):
+            percent = number_field(row, index, "worst_cycle_percent", arguments.summary)
+            where = text_field(row, index, "worst_cycle_where", arguments.summary)
+            lines.append(f"| {row['corner']} | {row['cell']} | {percent:+.2f} | {where} |")
+        lines.append("")
+
     # kit median
     lines.append("## 2 Median error against the kit")
     lines.append("")

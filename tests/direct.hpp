@@ -201,6 +201,24 @@ inline double nand2_rise_delay(const Corner& corner, double ramp, double load)
 }
 
 // ---------------------------------------------------------------------------
+// sg13g2_xor2_1 ports
+// ---------------------------------------------------------------------------
+
+// The kit's port order of sg13g2_xor2_1, each followed by a space. Nodes
+// take the names of the ports.
+inline std::string xor2_ports()
+{
+    std::vector<std::string> order = spice::read_subckt_ports(kit::cell_netlist()).at("sg13g2_xor2_1");
+    for (const char* pin : {"A", "B", "X", "VDD", "VSS"})
+        if (std::find(order.begin(), order.end(), pin) == order.end())
+            throw Error(std::string("sg13g2_xor2_1 has no port ") + pin);
+    std::string ports;
+    for (const auto& port : order)
+        ports += port + " ";
+    return ports;
+}
+
+// ---------------------------------------------------------------------------
 // sg13g2_xor2_1, one cycle of A with B held
 // ---------------------------------------------------------------------------
 
@@ -215,10 +233,7 @@ inline double xor2_a_cycle(const Corner& corner, double ramp, double load, bool 
     const double rise_start = kStart, fall_start = kStart + window, stop = fall_start + window;
     constexpr double step = 0.5e-12;
 
-    std::vector<std::string> order = spice::read_subckt_ports(kit::cell_netlist()).at("sg13g2_xor2_1");
-    std::string ports;
-    for (const auto& port : order)
-        ports += port + " ";
+    const std::string ports = xor2_ports();
 
     std::string deck = fmt::format(
         "* second simulation: sg13g2_xor2_1 A through one cycle, B held at {side} V\n"
@@ -281,14 +296,7 @@ inline XorEdge xor2_a_rising(const Corner& corner, double ramp, double load, boo
     const double vdd = corner.vdd, half = 0.5 * vdd;
     const double stop = kStart + ramp + 2e-9;
 
-    // nodes take the names of the kit's own ports
-    std::vector<std::string> order = spice::read_subckt_ports(kit::cell_netlist()).at("sg13g2_xor2_1");
-    std::string ports;
-    for (const char* pin : {"A", "B", "X", "VDD", "VSS"})
-        if (std::find(order.begin(), order.end(), pin) == order.end())
-            throw Error(std::string("xor2_a_rising: sg13g2_xor2_1 has no port ") + pin);
-    for (const auto& port : order)
-        ports += port + " ";
+    const std::string ports = xor2_ports();
 
     std::string deck = fmt::format(
         "* second simulation: sg13g2_xor2_1 A rising, B held at {side} V\n"

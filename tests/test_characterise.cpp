@@ -323,6 +323,17 @@ TEST(RunName, TimeAndDescription)
 // slowest side state
 // ---------------------------------------------------------------------------
 
+TEST(FarthestValue, PicksTheLargerMagnitudeInEitherOrderAndSign)
+{
+    EXPECT_EQ(farthest({3.9, -4.2}), 1u);
+    EXPECT_EQ(farthest({-4.2, 3.9}), 0u);
+    EXPECT_EQ(farthest({-1.0, 2.0}), 1u);
+    EXPECT_EQ(farthest({2.0, -1.0}), 0u);
+    EXPECT_EQ(farthest({-2.0, 2.0}), 0u);
+    EXPECT_THROW(farthest({}), Error);
+    EXPECT_THROW(farthest({1.0, std::nan("")}), Error);
+}
+
 TEST(SlowestState, PicksTheLargerInEitherOrder)
 {
     EXPECT_EQ(slowest({60e-12, 75e-12}), 1u);

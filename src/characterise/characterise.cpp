@@ -883,7 +883,7 @@ int run(const Options& options)
                 };
                 if (arc.contains("cycle_unseen_worst_percent") && arc.at("when").get<std::string>().empty()) {
                     const double percent = arc.at("cycle_unseen_worst_percent");
-                    if (!outcome.cycle_percent || std::fabs(percent) > std::fabs(*outcome.cycle_percent)) {
+                    if (!outcome.cycle_percent || farthest({*outcome.cycle_percent, percent}) == 1) {
                         const json& at_point = arc.at("cycle_unseen_worst_at");
                         outcome.cycle_percent = percent;
                         outcome.cycle_where = fmt::format("{} at {:.4g} ns, {:.4g} pF", arc_name,

@@ -271,6 +271,14 @@ std::vector<SideState> states_for_when(const std::vector<SideState>& all,
     return chosen;
 }
 
+size_t farthest(const std::vector<double>& values)
+{
+    std::vector<double> magnitudes;
+    for (double value : values)
+        magnitudes.push_back(std::fabs(value));
+    return slowest(magnitudes);
+}
+
 size_t slowest(const std::vector<double>& values)
 {
     if (values.empty())

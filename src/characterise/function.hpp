@@ -53,6 +53,9 @@ std::vector<SideState> states_for_when(const std::vector<SideState>& all,
 // index of the largest value, the first of equals
 size_t slowest(const std::vector<double>& values);
 
+// index of the value of largest magnitude, either sign, the first of equals
+size_t farthest(const std::vector<double>& values);
+
 // positive_unate, negative_unate or non_unate
 std::string sense_of(const std::vector<SideState>& states);
 

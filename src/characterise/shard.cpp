@@ -374,8 +374,7 @@ json ArcCorner::run()
         // cycle energy at the unseen points, the tables against the mean of
         // the states measured there
         json cycles = json::array();
-        double cycle_worst = 0.0;
-        size_t cycle_worst_at = 0;
+        std::vector<double> cycle_percents;
         for (const auto& [x, y] : points) {
             double reference = 0.0;
             for (size_t state : arc_states_[arc]) {
@@ -384,14 +383,11 @@ json ArcCorner::run()
             }
             reference /= static_cast<double>(arc_states_[arc].size());
             const double model = bilinear(xs, ys, rise_power, x, y) + bilinear(xs, ys, fall_power, x, y);
-            const double percent = 100.0 * (model - reference) / std::fabs(reference);
-            if (cycles.empty() || std::fabs(percent) > std::fabs(cycle_worst)) {
-                cycle_worst = percent;
-                cycle_worst_at = cycles.size();
-            }
+            cycle_percents.push_back(100.0 * (model - reference) / std::fabs(reference));
             cycles.push_back({{"slew", x}, {"load", y}, {"model", model}, {"states_mean", reference},
-                              {"percent", percent}});
+                              {"percent", cycle_percents.back()}});
         }
+        const size_t cycle_worst = farthest(cycle_percents);
 
         // unseen-point gate on all four tables
         json unseen = json::array();
@@ -435,8 +431,8 @@ json ArcCorner::run()
                         {"unseen_worst_percent_at", unseen.at(worst.by_percent)},
                         {"unseen_passes", passes},
                         {"cycle_unseen", cycles},
-                        {"cycle_unseen_worst_percent", cycle_worst},
-                        {"cycle_unseen_worst_at", cycles.at(cycle_worst_at)}});
+                        {"cycle_unseen_worst_percent", cycle_percents.at(cycle_worst)},
+                        {"cycle_unseen_worst_at", cycles.at(cycle_worst)}});
     }
 
     // pin capacitance over the grid points of every state
