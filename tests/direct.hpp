@@ -16,6 +16,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -219,33 +220,48 @@ inline std::string xor2_ports()
 }
 
 // ---------------------------------------------------------------------------
-// sg13g2_xor2_1, one cycle of A with B held
+// One cycle of an input with the other inputs held
 // ---------------------------------------------------------------------------
 
-// Internal energy of one rising and one falling ramp of A, in joules: the
-// supply's energy less its quiet current before each edge over that edge's
-// window, less one C VDD^2 of the load. Each window is 3 ns past its ramp,
-// and X must have settled at the end of each.
-inline double xor2_a_cycle(const Corner& corner, double ramp, double load, bool side_high)
+struct Cycle {
+    double rising_input = 0;   // internal energy of the edge, joules
+    double falling_input = 0;
+    double whole = 0;          // the sum
+};
+
+// One rising and one falling ramp of `related`, the other inputs held at
+// `sides`. Each edge's internal energy is the supply's energy over its
+// window, less the quiet current at the window's start over the window,
+// less one C VDD^2 where the output rises. Each window is `settle` past its
+// ramp, and the output must have reached a rail at the end of each.
+inline Cycle cycle_energy(const Corner& corner, const std::string& cell, const std::string& related,
+                          const std::string& output, const std::map<std::string, bool>& sides,
+                          double ramp, double load, double settle = 3e-9)
 {
     const double vdd = corner.vdd;
-    const double window = ramp + 3e-9;
+    const double window = ramp + settle;
     const double rise_start = kStart, fall_start = kStart + window, stop = fall_start + window;
     constexpr double step = 0.5e-12;
 
-    const std::string ports = xor2_ports();
+    const auto order = spice::read_subckt_ports(kit::cell_netlist());
+    std::string ports;
+    for (const auto& port : order.at(cell))
+        ports += port + " ";
+    std::string held;
+    for (const auto& [pin, high] : sides)
+        held += fmt::format("V{0} {0} 0 {1}\n", pin, high ? vdd : 0.0);
 
     std::string deck = fmt::format(
-        "* second simulation: sg13g2_xor2_1 A through one cycle, B held at {side} V\n"
+        "* second simulation: {cell} {related} through one cycle\n"
         ".lib cornerMOSlv.lib {section}\n"
         ".include sg13g2_stdcell.spice\n"
         ".temp {temperature}\n"
         "VDD VDD 0 {vdd}\n"
         "VSS VSS 0 0\n"
-        "VB B 0 {side}\n"
-        "VIN A 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd} {t2:.6e} {vdd} {t3:.6e} 0)\n"
-        "X1 {ports}sg13g2_xor2_1\n"
-        "CL X 0 {load:.6e}\n"
+        "{held}"
+        "VIN {related} 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd} {t2:.6e} {vdd} {t3:.6e} 0)\n"
+        "X1 {ports}{cell}\n"
+        "CL {output} 0 {load:.6e}\n"
         ".control\n"
         "set num_threads=1\n"
         "tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
@@ -253,27 +269,35 @@ inline double xor2_a_cycle(const Corner& corner, double ramp, double load, bool 
         "meas tran q1 integ i(VDD) from={t2:.6e} to={stop:.6e}\n"
         "meas tran l0 find i(VDD) at={t0:.6e}\n"
         "meas tran l1 find i(VDD) at={quiet:.6e}\n"
-        "meas tran x0 find v(X) at={t2:.6e}\n"
-        "meas tran x1 find v(X) at={end:.6e}\n"
-        "echo @@D $&q0 $&q1 $&l0 $&l1 $&x0 $&x1\n"
+        "meas tran y0 find v({output}) at={t0:.6e}\n"
+        "meas tran y1 find v({output}) at={t2:.6e}\n"
+        "meas tran y2 find v({output}) at={end:.6e}\n"
+        "echo @@D $&q0 $&q1 $&l0 $&l1 $&y0 $&y1 $&y2\n"
         ".endc\n"
         ".end\n",
-        fmt::arg("section", corner.section), fmt::arg("temperature", corner.temperature),
-        fmt::arg("vdd", vdd), fmt::arg("side", side_high ? vdd : 0.0), fmt::arg("t0", rise_start),
-        fmt::arg("t1", rise_start + ramp), fmt::arg("t2", fall_start), fmt::arg("t3", fall_start + ramp),
-        fmt::arg("quiet", fall_start - step), fmt::arg("ports", ports), fmt::arg("load", load),
-        fmt::arg("step", step), fmt::arg("stop", stop), fmt::arg("end", stop - step));
-    std::vector<double> values = run_deck(side_high ? "xor2_cycle_b_high" : "xor2_cycle_b_low", deck, 6);
+        fmt::arg("cell", cell), fmt::arg("related", related), fmt::arg("output", output),
+        fmt::arg("section", corner.section), fmt::arg("temperature", corner.temperature), fmt::arg("vdd", vdd),
+        fmt::arg("held", held), fmt::arg("t0", rise_start), fmt::arg("t1", rise_start + ramp),
+        fmt::arg("t2", fall_start), fmt::arg("t3", fall_start + ramp), fmt::arg("quiet", fall_start - step),
+        fmt::arg("ports", ports), fmt::arg("load", load), fmt::arg("step", step), fmt::arg("stop", stop),
+        fmt::arg("end", stop - step));
+    std::vector<double> values = run_deck(cell + "_" + related + "_cycle", deck, 7);
 
-    // X follows A with B low and opposes it with B high
-    const double high_after_rise = side_high ? 0.0 : vdd;
-    if (!settled(values[4], high_after_rise, vdd) || !settled(values[5], vdd - high_after_rise, vdd))
-        throw Error(fmt::format("xor2_a_cycle: X not settled ({} V, {} V)", values[4], values[5]));
+    const double before = values[4], after_rise = values[5], after_fall = values[6];
+    const bool at_rail = (settled(before, 0.0, vdd) || settled(before, vdd, vdd)) &&
+                         (settled(after_rise, 0.0, vdd) || settled(after_rise, vdd, vdd)) &&
+                         settled(after_fall, before, vdd);
+    if (!at_rail || settled(after_rise, before, vdd))
+        throw Error(fmt::format("cycle_energy: {} {}: {} does not switch and settle ({} V, {} V, {} V)", cell,
+                                related, output, before, after_rise, after_fall));
+    const bool output_rises_first = after_rise > before;
 
     // i(VDD) is negative while the supply delivers
-    const double supplied = -(values[0] + values[1]) * vdd;
-    const double leakage = -values[2] * vdd * window - values[3] * vdd * window;
-    return supplied - leakage - load * vdd * vdd;
+    Cycle cycle;
+    cycle.rising_input = -values[0] * vdd + values[2] * vdd * window - (output_rises_first ? load * vdd * vdd : 0.0);
+    cycle.falling_input = -values[1] * vdd + values[3] * vdd * window - (output_rises_first ? 0.0 : load * vdd * vdd);
+    cycle.whole = cycle.rising_input + cycle.falling_input;
+    return cycle;
 }
 
 // ---------------------------------------------------------------------------

@@ -247,8 +247,10 @@ TEST(Figures, XorGroupWithoutWhenHoldsTheMeanCycleOfItsStates)
     ASSERT_NO_THROW(position(rise.index_2, 0.0234));
     for (const auto& [slew, load] : {std::pair{0.3294, 0.0234}, std::pair{0.318, 0.0211}}) {
         const double ramp = ramp_of(header, slew * scales.time, "rise");
-        const double direct_low = direct::xor2_a_cycle({"mos_tt", 1.2, 25.0}, ramp, load * scales.capacitance, false);
-        const double direct_high = direct::xor2_a_cycle({"mos_tt", 1.2, 25.0}, ramp, load * scales.capacitance, true);
+        const double direct_low = direct::cycle_energy({"mos_tt", 1.2, 25.0}, "sg13g2_xor2_1", "A", "X",
+                                                       {{"B", false}}, ramp, load * scales.capacitance).whole;
+        const double direct_high = direct::cycle_energy({"mos_tt", 1.2, 25.0}, "sg13g2_xor2_1", "A", "X",
+                                                        {{"B", true}}, ramp, load * scales.capacitance).whole;
         const double mean = 0.5 * (direct_low + direct_high);
         const double table = cycle_of(bare, slew, load, scales);
         std::cout << fmt::format("xor2_1 A cycle at {} ns, {} pF: without when {:.3f} fJ, mean of the direct runs "
