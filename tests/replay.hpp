@@ -19,7 +19,7 @@
 
 namespace dapath::test_helpers {
 
-// One result line asked for: its prefix ("@@P", "@@L", or a flop's "@@C",
+// One result line asked for: its prefix ("@@P", "@@Q", "@@L", or a flop's "@@C",
 // "@@F", "@@H" and "@@S"), its tag, and the words after the tag, of which a
 // point's last two are its window lengths.
 struct Request {
@@ -47,7 +47,7 @@ public:
             if (command.rfind("tran ", 0) == 0)
                 ++transients_;
             bool answered = false;
-            for (const char* prefix : {"echo @@P ", "echo @@L ", "echo @@C ", "echo @@F ", "echo @@H ", "echo @@S "})
+            for (const char* prefix : {"echo @@P ", "echo @@Q ", "echo @@L ", "echo @@C ", "echo @@F ", "echo @@H ", "echo @@S "})
                 answered = answered || command.rfind(prefix, 0) == 0;
             if (!answered)
                 continue;

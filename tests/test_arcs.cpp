@@ -175,6 +175,8 @@ int side_of(const std::string& state)
 Answer xor_stand_in(const Bases& bases, const std::function<int(int side)>& rails_of = [](int side) { return side; })
 {
     return [bases, rails_of](const Request& request) {
+        if (request.prefix == "@@Q")
+            return std::vector<double>{-3.4e-11, kVdd, 25};
         Point point = parse_point(request.tag);
         int side = side_of(point.state);
         double x = point.slew, y = point.load;
@@ -185,7 +187,6 @@ Answer xor_stand_in(const Bases& bases, const std::function<int(int side)>& rail
                                    delay_of(bases, side, 1, x, y), slew_of(bases, side, 1, x, y),
                                    -2e-15,                         -6e-15,
                                    -4.5e-15,                       4.5e-15,
-                                   -3.4e-11,                       -3.4e-11,
                                    kVdd,                           25,
                                    rises_first ? kVdd : 0.0,       rises_first ? 0.0 : kVdd,
                                    first_window,                   second_window};
@@ -369,6 +370,8 @@ TEST(NonUnateEdges, MissingLineOfOneStateFailsTheCorner)
     const Bases bases = {{{30, 18}, {34, 22}}};
     Answer full = xor_stand_in(bases);
     Answer without_high = [full](const Request& request) {
+        if (request.prefix == "@@Q")
+            return full(request);
         return parse_point(request.tag).state == "B=1" ? std::vector<double>{} : full(request);
     };
     json corner = run_xor("missing_high", xor_shard(), without_high);

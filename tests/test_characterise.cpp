@@ -224,13 +224,12 @@ PointRequest request()
     return r;
 }
 
-// d0 s0 d1 s1 q0 q1 c0 c1 l0 l1 vs tk e0 e1 window0 window1
+// d0 s0 d1 s1 q0 q1 c0 c1 vs tk e0 e1 window0 window1
 std::string line(const std::string& supply = "1.2", const std::string& temperature = "25",
                  const std::string& delay = "3.9e-11")
 {
-    return "@@P typ/inv/A/-/grid/1 " + delay +
-           " 2.1e-11 4.5e-11 2.8e-11 1e-16 -1.6e-14 -4.5e-15 4.5e-15 -4e-11 -5e-11 " + supply + " " +
-           temperature + " 0.001 1.199 1e-9 1e-9";
+    return "@@P typ/inv/A/-/grid/1 " + delay + " 2.1e-11 4.5e-11 2.8e-11 1e-16 -1.6e-14 -4.5e-15 4.5e-15 " + supply +
+           " " + temperature + " 0.001 1.199 1e-9 2e-9";
 }
 
 }  // namespace
@@ -238,14 +237,23 @@ std::string line(const std::string& supply = "1.2", const std::string& temperatu
 TEST(ResultLine, ReadsAGoodLine)
 {
     Conditions conditions{1.2, 25};
-    PointResult result = read_point({"@@other", line()}, request(), Thresholds{}, conditions);
+    PointRequest asked = request();
+    asked.quiet_supply = std::array<double, 2>{-4e-11, -5e-11};
+    PointResult result = read_point({"@@other", line()}, asked, Thresholds{}, conditions);
     EXPECT_DOUBLE_EQ(result.delay[0], 3.9e-11);
     EXPECT_DOUBLE_EQ(result.slew[1], 2.8e-11);
     EXPECT_TRUE(result.settled);
-    // hand value: output rises on edge 1, so CV^2 comes off that edge
-    double supplied = 1.6e-14 * 1.2, leakage = 5e-11 * 1.2 * 1e-9, load = 10e-15 * 1.2 * 1.2;
-    EXPECT_NEAR(result.internal_energy[1], supplied - leakage - load, 1e-21);
+    // hand values: the input-low current over the first window, the
+    // input-high current over the 2 ns second window, and the output rising
+    // on edge 1, so CV^2 comes off that edge
+    double load = 10e-15 * 1.2 * 1.2;
+    EXPECT_NEAR(result.internal_energy[0], -1e-16 * 1.2 - 4e-11 * 1.2 * 1e-9, 1e-21);
+    EXPECT_NEAR(result.internal_energy[1], 1.6e-14 * 1.2 - 5e-11 * 1.2 * 2e-9 - load, 1e-21);
     EXPECT_NEAR(result.input_capacitance[0], 4.5e-15 / 1.2, 1e-21);
+
+    // without the quiet currents no energy is measured
+    PointResult bare = read_point({line()}, request(), Thresholds{}, conditions);
+    EXPECT_TRUE(std::isnan(bare.internal_energy[0]) && std::isnan(bare.internal_energy[1]));
 }
 
 TEST(ResultLine, MissingLineFails)

@@ -287,8 +287,6 @@ std::vector<double> point_line(const Request& request)
             -6e-15,
             -4.5e-15,
             4.5e-15,
-            -3.4e-11,
-            -3.4e-11,
             1.2,
             25,
             rises_first ? 1.2 : 0.0,
@@ -557,7 +555,7 @@ TEST(EmulateChain, WaveformDrivesEveryStageAndWidensItsWindows)
     std::vector<std::array<double, 2>> ramp_windows, shaped_windows;
     auto keep = [](std::vector<std::array<double, 2>>& windows) {
         return [&windows](const PointTag&, std::vector<double>& values) {
-            windows.push_back({values[14], values[15]});
+            windows.push_back({values[12], values[13]});
         };
     };
 

@@ -267,6 +267,66 @@ TEST(Figures, XorGroupWithoutWhenHoldsTheMeanCycleOfItsStates)
 }
 
 // ---------------------------------------------------------------------------
+// Cycle energy of one side state against a direct run
+// ---------------------------------------------------------------------------
+
+namespace {
+
+struct StateCycle {
+    const char* corner;
+    direct::Corner conditions;
+    const char* cell;
+    const char* related;
+    const char* output;
+    const char* when;                 // of the internal_power group
+    std::map<std::string, bool> sides;
+    double slew;                      // ns
+    double load;                      // pF
+};
+
+// the group's rise_power plus fall_power against a direct run, with 10 ns
+// of settling after each ramp
+void cycle_within_five_percent(const StateCycle& point)
+{
+    liberty::Library library = liberty::read_library(record_cell(point.corner, point.cell));
+    Scales scales = header_scales(library.header);
+    const liberty::Cell* cell = library.cell(point.cell);
+    ASSERT_NE(cell, nullptr);
+    const liberty::PowerArc& group = power_group(*cell, point.output, point.related, point.when);
+    const double ramp = ramp_of(library.header, point.slew * scales.time, "rise");
+    const direct::Cycle run = direct::cycle_energy(point.conditions, point.cell, point.related, point.output,
+                                                   point.sides, ramp, point.load * scales.capacitance, 10e-9);
+    const double table = cycle_of(group, point.slew, point.load, scales);
+    std::cout << fmt::format("{} {} {} when \"{}\" at {}, {} ns, {} pF: table {:.3f} fJ, direct {:.3f} fJ "
+                             "({:+.2f}%)\n",
+                             point.cell, point.related, point.output, point.when, point.corner, point.slew,
+                             point.load, table * 1e15, run.whole * 1e15, 100 * (table - run.whole) / run.whole);
+    EXPECT_NEAR(table, run.whole, 0.05 * std::fabs(run.whole));
+}
+
+const direct::Corner kSlow = {"mos_ss", 1.08, 125.0};
+
+}  // namespace
+
+TEST(Figures, Mux2SelectCycleAtAGridPointAtSlow)
+{
+    cycle_within_five_percent({"slow_1p08V_125C", kSlow, "sg13g2_mux2_2", "S", "X", "(A0 * !A1)",
+                               {{"A0", true}, {"A1", false}}, 0.0966, 0.216});
+}
+
+TEST(Figures, Mux2SelectCycleBetweenGridPointsAtSlow)
+{
+    cycle_within_five_percent({"slow_1p08V_125C", kSlow, "sg13g2_mux2_2", "S", "X", "(A0 * !A1)",
+                               {{"A0", true}, {"A1", false}}, 0.0486, 0.1336});
+}
+
+TEST(Figures, Nor3CycleBetweenGridPointsAtSlow)
+{
+    cycle_within_five_percent({"slow_1p08V_125C", kSlow, "sg13g2_nor3_2", "A", "Y", "",
+                               {{"B", false}, {"C", false}}, 0.028, 0.0022});
+}
+
+// ---------------------------------------------------------------------------
 // Negative delay
 // ---------------------------------------------------------------------------
 

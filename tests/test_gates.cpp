@@ -78,14 +78,16 @@ double rise_slew(double x, double y) { return 5e-12 + 0.01 * x + 180.0 * y; }
 // edge 0 is the falling output.
 std::vector<double> inverter_line(const Request& request, const Surface& delay_fall)
 {
+    if (request.prefix == "@@Q")
+        return {-3.4e-11, 1.2, 25};
     Tag tag = parse_tag(request.tag);
     double x = tag.slew, y = tag.load;
     double first_window = std::stod(request.words.at(request.words.size() - 2));
     double second_window = std::stod(request.words.back());
     return {delay_fall(x, y), fall_slew(x, y), rise_delay(x, y), rise_slew(x, y),
             -2e-15,           -6e-15,          -4.5e-15,         4.5e-15,
-            -3.4e-11,         -3.4e-11,        1.2,              25,
-            0.0,              1.2,             first_window,     second_window};
+            1.2,              25,              0.0,              1.2,
+            first_window,     second_window};
 }
 
 ShardSpec synthetic_shard()
@@ -142,6 +144,8 @@ Answer first_unseen_moved(double shift)
     auto first = std::make_shared<std::string>();
     return [first, shift](const Request& request) {
         std::vector<double> values = inverter_line(request, fall_delay);
+        if (request.prefix == "@@Q")
+            return values;
         Tag tag = parse_tag(request.tag);
         if (tag.kind == "unseen" && first->empty())
             *first = tag.base;

@@ -136,14 +136,12 @@ TEST(PointCommands, RampCommandsAreUnchanged)
         "meas tran q1 integ i(VDD) from=4.100000e-10 to=7.600000e-10",
         "meas tran c0 integ i(VIN) from=1.000000e-11 to=4.100000e-10",
         "meas tran c1 integ i(VIN) from=4.100000e-10 to=7.600000e-10",
-        "meas tran l0 find i(VDD) at=1.000000e-11",
-        "meas tran l1 find i(VDD) at=4.100000e-10",
         "meas tran vs find v(VDD) at=1.000000e-11",
         "meas tran tk find v(tk) at=1.000000e-11",
         "meas tran e0 find v(Y) at=4.100000e-10",
         "meas tran e1 find v(Y) at=7.597500e-10",
         "echo @@P typ_1p20V_25C/sg13g2_nand2_1/A/B=1/grid/0.0186ns/0.01pF $&d0 $&s0 $&d1 $&s1 $&q0 $&q1 $&c0 "
-        "$&c1 $&l0 $&l1 $&vs $&tk $&e0 $&e1 4.000000e-10 3.500000e-10",
+        "$&c1 $&vs $&tk $&e0 $&e1 4.000000e-10 3.500000e-10",
         "destroy all",
     };
     EXPECT_EQ(point_commands(nand_request(), Thresholds{}, kTypical), nand);
@@ -162,14 +160,12 @@ TEST(PointCommands, RampCommandsAreUnchanged)
         "meas tran q1 integ i(VDD) from=1.510000e-09 to=2.760000e-09",
         "meas tran c0 integ i(VIN) from=1.000000e-11 to=1.510000e-09",
         "meas tran c1 integ i(VIN) from=1.510000e-09 to=2.760000e-09",
-        "meas tran l0 find i(VDD) at=1.000000e-11",
-        "meas tran l1 find i(VDD) at=1.510000e-09",
         "meas tran vs find v(VDD) at=1.000000e-11",
         "meas tran tk find v(tk) at=1.000000e-11",
         "meas tran e0 find v(X) at=1.510000e-09",
         "meas tran e1 find v(X) at=2.759000e-09",
         "echo @@P slow_1p08V_125C/sg13g2_buf_8/A/-/grid/0.2ns/0.6pF $&d0 $&s0 $&d1 $&s1 $&q0 $&q1 $&c0 $&c1 "
-        "$&l0 $&l1 $&vs $&tk $&e0 $&e1 1.500000e-09 1.250000e-09",
+        "$&vs $&tk $&e0 $&e1 1.500000e-09 1.250000e-09",
         "destroy all",
     };
     EXPECT_EQ(point_commands(buffer_request(), derated, kSlow), buffer);

@@ -15,7 +15,7 @@ namespace {
 
 constexpr double kStart = 10e-12;          // first edge starts after the DC point
 constexpr double kSettledFraction = 0.02;  // output within 2% of its rail
-constexpr size_t kValues = 16;
+constexpr size_t kValues = 14;
 
 std::string number(double value) { return fmt::format("{:.6e}", value); }
 
@@ -96,14 +96,12 @@ std::vector<std::string> point_commands(const PointRequest& request, const Thres
     commands.push_back(fmt::format("meas tran q1 integ i(VDD) from={} to={}", number(fall_start), number(stop)));
     commands.push_back(fmt::format("meas tran c0 integ i(VIN) from={} to={}", number(rise_start), number(fall_start)));
     commands.push_back(fmt::format("meas tran c1 integ i(VIN) from={} to={}", number(fall_start), number(stop)));
-    commands.push_back(fmt::format("meas tran l0 find i(VDD) at={}", number(rise_start)));
-    commands.push_back(fmt::format("meas tran l1 find i(VDD) at={}", number(fall_start)));
     commands.push_back(fmt::format("meas tran vs find v(VDD) at={}", number(rise_start)));
     commands.push_back(fmt::format("meas tran tk find v(tk) at={}", number(rise_start)));
     commands.push_back(fmt::format("meas tran e0 find v(OUT_NODE) at={}", number(fall_start)));
     commands.push_back(fmt::format("meas tran e1 find v(OUT_NODE) at={}", number(stop - 0.5 * step)));
     commands.push_back("echo @@P " + request.tag +
-                       " $&d0 $&s0 $&d1 $&s1 $&q0 $&q1 $&c0 $&c1 $&l0 $&l1 $&vs $&tk $&e0 $&e1"
+                       " $&d0 $&s0 $&d1 $&s1 $&q0 $&q1 $&c0 $&c1 $&vs $&tk $&e0 $&e1"
                        " " + number(fall_start - rise_start) + " " + number(stop - fall_start));
     commands.push_back("destroy all");
     for (auto& command : commands) {
@@ -133,13 +131,13 @@ PointResult read_point(const std::vector<std::string>& lines, const PointRequest
                                 request.tag, values.size(), kValues));
 
     PointResult result;
-    result.supply = values[10];
-    result.temperature = values[11];
+    result.supply = values[8];
+    result.temperature = values[9];
     check_conditions(result.supply, result.temperature, conditions, request.tag);
 
     const double vdd = conditions.vdd;
     const double derate = thresholds.slew_derate;
-    const double window[2] = {values[14], values[15]};
+    const double window[2] = {values[12], values[13]};
     result.delay[0] = values[0];
     result.slew[0] = values[1] / derate;
     result.delay[1] = values[2];
@@ -147,19 +145,23 @@ PointResult read_point(const std::vector<std::string>& lines, const PointRequest
 
     // settling: the first edge ends at its final rail before the second starts
     const bool first_rises = request.output_rises_first;
-    double end_first = values[12], end_second = values[13];
+    double end_first = values[10], end_second = values[11];
     double target_first = first_rises ? vdd : 0.0, target_second = first_rises ? 0.0 : vdd;
     result.settled = std::fabs(end_first - target_first) <= kSettledFraction * vdd &&
                      std::fabs(end_second - target_second) <= kSettledFraction * vdd;
 
+    // i(VDD) is negative while the supply delivers
     for (int edge = 0; edge < 2; ++edge) {
+        result.input_capacitance[edge] = std::fabs(values[6 + edge]) / vdd;
+        if (!request.quiet_supply) {
+            result.internal_energy[edge] = std::nan("");
+            continue;
+        }
         double supplied = -values[4 + edge] * vdd;
-        double leakage = -values[8 + edge] * vdd * window[edge];
+        double leakage = -(*request.quiet_supply)[edge] * vdd * window[edge];
         bool output_rises = edge == 0 ? first_rises : !first_rises;
         double load_energy = output_rises ? request.load * vdd * vdd : 0.0;
         result.internal_energy[edge] = supplied - leakage - load_energy;
-        result.input_capacitance[edge] = std::fabs(values[6 + edge]) / vdd;
-        result.leakage_current[edge] = -values[8 + edge];
     }
     for (int edge = 0; edge < 2; ++edge)
         if (!(result.slew[edge] > 0))

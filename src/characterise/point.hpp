@@ -6,6 +6,7 @@
 #include "common/error.hpp"
 #include "spice/edges.hpp"
 
+#include <array>
 #include <optional>
 #include <string>
 #include <utility>
@@ -47,6 +48,10 @@ struct PointRequest {
     bool output_rises_first = false;  // the output edge that a rising input gives
     Timing timing;
     std::optional<InputShape> shape;  // straight ramp when empty
+    // i(VDD) at the operating point with the input low and with it high,
+    // the leakage taken off each edge's window; without it the energies are
+    // not measured
+    std::optional<std::array<double, 2>> quiet_supply;
 };
 
 // Edge 0 follows the rising input and edge 1 the falling input. Every value
@@ -56,7 +61,6 @@ struct PointResult {
     double slew[2] = {0, 0};
     double internal_energy[2] = {0, 0};
     double input_capacitance[2] = {0, 0};
-    double leakage_current[2] = {0, 0};
     double supply = 0.0;
     double temperature = 0.0;
     bool settled = false;

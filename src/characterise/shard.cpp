@@ -16,6 +16,7 @@
 #include "spice/session.hpp"
 
 #include <algorithm>
+#include <array>
 #include <chrono>
 #include <cmath>
 #include <fmt/format.h>
@@ -108,6 +109,7 @@ private:
     std::vector<SideState> states_;
     std::vector<std::vector<size_t>> arc_states_;  // per kit arc, indices into states_
     std::map<Key, PointResult> measured_;
+    std::map<size_t, std::array<double, 2>> quiet_;  // per state, i(VDD) with the input low and high
     std::vector<Failure> failures_;
     json halving_ = json::array();
     std::map<std::string, int> counts_;
@@ -117,6 +119,7 @@ private:
     double input_edge(double x) const;
     PointResult run_point(size_t state, double x, double y, const Timing& timing, const std::string& tag);
     Timing estimate(size_t state, double x, double y);
+    const std::array<double, 2>& quiet_supply(size_t state);
     double value(size_t arc, TableKind kind, double x, double y, size_t* chosen = nullptr);
     double energy(size_t arc, bool output_rises, double x, double y);
 };
@@ -208,6 +211,42 @@ Timing ArcCorner::estimate(size_t state, double x, double y)
     return timing;
 }
 
+// The leakage taken off an edge's window is the supply current of the state
+// before the edge at its operating point. A sample of i(VDD) at the edge's
+// start swings by a microampere between time points at a coarse step, and
+// holds the tail of an earlier edge that has not settled.
+const std::array<double, 2>& ArcCorner::quiet_supply(size_t state)
+{
+    auto found = quiet_.find(state);
+    if (found != quiet_.end())
+        return found->second;
+    std::array<double, 2> currents{};
+    for (int level = 0; level < 2; ++level) {
+        const double volts = level ? corner_.conditions.vdd : 0.0;
+        std::string tag = fmt::format("{}/{}/{}/{}/quiet/{}", corner_.name, spec_.cell, spec_.related,
+                                      states_[state].label(), level ? "high" : "low");
+        for (char& c : tag)
+            if (c == ' ')
+                c = '.';
+        std::vector<std::string> commands;
+        for (const auto& [pin, high] : states_[state].side)
+            commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin), high ? corner_.conditions.vdd : 0.0));
+        commands.push_back(fmt::format("alter @VIN[pwl] = [ 0 {0:.6e} 1 {0:.6e} ]", volts));
+        commands.push_back("op");
+        commands.push_back("let iq = vdd#branch");
+        commands.push_back("let vsup = v(VDD)");
+        commands.push_back("let tk = v(tk)");
+        commands.push_back("echo @@Q " + tag + " $&iq $&vsup $&tk");
+        commands.push_back("destroy all");
+        std::vector<double> numbers = spice::result_values(session_.run(commands), "@@Q", tag);
+        if (numbers.size() != 3)
+            throw Error(tag + ": a measurement failed");
+        check_conditions(numbers[1], numbers[2], corner_.conditions, tag);
+        currents[level] = numbers[0];
+    }
+    return quiet_[state] = currents;
+}
+
 PointResult ArcCorner::run_point(size_t state, double x, double y, const Timing& timing, const std::string& tag)
 {
     PointRequest request;
@@ -219,6 +258,7 @@ PointResult ArcCorner::run_point(size_t state, double x, double y, const Timing&
     request.output_rises_first = states_[state].output_rises_with_input;
     request.timing = timing;
     request.shape = shape();
+    request.quiet_supply = quiet_supply(state);
 
     std::vector<std::string> commands;
     for (const auto& [pin, high] : states_[state].side)
