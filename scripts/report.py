@@ -469,12 +469,18 @@ def main():
                      "fall_power, interpolated at the five unseen points of each arc, against the mean of "
                      "the cycle energies that the shard measured for its states at the same point.")
         lines.append("")
-        lines.append("| corner | cell | worst cycle error % | where |")
-        lines.append("|---|---|---:|---|")
+        lines.append("The last two columns give the same figure over every group of the cell, conditional "
+                     "groups against their one state.")
+        lines.append("")
+        lines.append("| corner | cell | without `when`, worst cycle error % | where | every group, worst % | where |")
+        lines.append("|---|---|---:|---|---:|---|")
         for index, row in enumerate(cycles):
             percent = number_field(row, index, "worst_cycle_percent", arguments.summary)
             where = text_field(row, index, "worst_cycle_where", arguments.summary)
-            lines.append(f"| {row['corner']} | {row['cell']} | {percent:+.2f} | {where} |")
+            every = number_field(row, index, "worst_group_cycle_percent", arguments.summary)
+            every_where = text_field(row, index, "worst_group_cycle_where", arguments.summary)
+            lines.append(f"| {row['corner']} | {row['cell']} | {percent:+.2f} | {where} | {every:+.2f} | "
+                         f"{every_where} |")
         lines.append("")
 
     # kit median

@@ -646,6 +646,11 @@ liberty::Table row_table(const std::string& name, const json& index, const json&
     return table;
 }
 
+struct CycleFigure {
+    std::optional<double> percent;
+    std::string where;
+};
+
 struct CellOutcome {
     bool ok = true;
     std::vector<std::string> reasons;
@@ -656,8 +661,8 @@ struct CellOutcome {
     std::vector<std::string> grids;
     int constraint_points = 0;
     int constraint_failures = 0;
-    std::optional<double> cycle_percent;  // worst group without `when` at the unseen points
-    std::string cycle_where;
+    CycleFigure bare_cycle;  // worst group without `when` at the unseen points
+    CycleFigure any_cycle;   // worst group
 };
 
 // constraint tables of one kit group, in ns; a failed point leaves its
@@ -881,15 +886,22 @@ int run(const Options& options)
                     return UnseenFigure{std::fabs(verdict.error) / verdict.bound, verdict.percent(), verdict.error,
                                         unseen_place(arc_name, entry)};
                 };
-                if (arc.contains("cycle_unseen_worst_percent") && arc.at("when").get<std::string>().empty()) {
+                // worst cycle energy of the groups without `when`, and of every group
+                if (arc.contains("cycle_unseen_worst_percent")) {
                     const double percent = arc.at("cycle_unseen_worst_percent");
-                    if (!outcome.cycle_percent || farthest({*outcome.cycle_percent, percent}) == 1) {
-                        const json& at_point = arc.at("cycle_unseen_worst_at");
-                        outcome.cycle_percent = percent;
-                        outcome.cycle_where = fmt::format("{} at {:.4g} ns, {:.4g} pF", arc_name,
+                    const json& at_point = arc.at("cycle_unseen_worst_at");
+                    const std::string where = fmt::format("{} at {:.4g} ns, {:.4g} pF", arc_name,
                                                           at_point.at("slew").get<double>() * 1e9,
                                                           at_point.at("load").get<double>() * 1e12);
-                    }
+                    auto keep = [&](CycleFigure& figure) {
+                        if (!figure.percent || farthest({*figure.percent, percent}) == 1) {
+                            figure.percent = percent;
+                            figure.where = where;
+                        }
+                    };
+                    keep(outcome.any_cycle);
+                    if (arc.at("when").get<std::string>().empty())
+                        keep(outcome.bare_cycle);
                 }
                 UnseenFigure worst = figure(bound_at);
                 outcome.unseen.push_back(worst);
@@ -963,9 +975,13 @@ int run(const Options& options)
                 row["worst_unseen_percent"] = worst.by_percent.percent;
                 row["worst_unseen_percent_where"] = worst.by_percent.where;
             }
-            if (outcome.cycle_percent) {
-                row["worst_cycle_percent"] = *outcome.cycle_percent;
-                row["worst_cycle_where"] = outcome.cycle_where;
+            if (outcome.bare_cycle.percent) {
+                row["worst_cycle_percent"] = *outcome.bare_cycle.percent;
+                row["worst_cycle_where"] = outcome.bare_cycle.where;
+            }
+            if (outcome.any_cycle.percent) {
+                row["worst_group_cycle_percent"] = *outcome.any_cycle.percent;
+                row["worst_group_cycle_where"] = outcome.any_cycle.where;
             }
             summary.push_back(row);
             if (!outcome.ok) {
