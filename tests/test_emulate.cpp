@@ -657,17 +657,17 @@ TEST(EmulateChain, FailedPointsFailTheirStage)
 
     // a result line off the corner's supply
     std::string supply =
-        emulation_failure(standin, "supply", on_stage(2, true, [](auto& values) { values[10] = 1.08; }));
+        emulation_failure(standin, "supply", on_stage(2, true, [](auto& values) { values[8] = 1.08; }));
     EXPECT_TRUE(contains(supply, "stage 2")) << supply;
     EXPECT_TRUE(contains(supply, "supply 1.08 V")) << supply;
 
     // an output 2.1% short of its rail fails, 1.9% short passes
     std::string unsettled =
-        emulation_failure(standin, "unsettled", on_stage(5, true, [](auto& values) { values[13] = 1.2 * 0.979; }));
+        emulation_failure(standin, "unsettled", on_stage(5, true, [](auto& values) { values[11] = 1.2 * 0.979; }));
     EXPECT_TRUE(contains(unsettled, "stage 5")) << unsettled;
     EXPECT_TRUE(contains(unsettled, "did not settle")) << unsettled;
     std::string settled =
-        emulation_failure(standin, "settled", on_stage(5, true, [](auto& values) { values[13] = 1.2 * 0.981; }));
+        emulation_failure(standin, "settled", on_stage(5, true, [](auto& values) { values[11] = 1.2 * 0.981; }));
     EXPECT_EQ(settled, "no error");
 
     // a missing line

@@ -194,6 +194,8 @@ Answer halved_moved(double shift)
 {
     return [shift](const Request& request) {
         std::vector<double> values = inverter_line(request, fall_delay);
+        if (request.prefix == "@@Q")
+            return values;
         if (parse_tag(request.tag).suffix == "halved")
             values[0] -= shift;
         return values;
@@ -544,11 +546,13 @@ Answer first_probe_stopped(bool rerun_answers)
     auto first = std::make_shared<std::string>();
     return [first, rerun_answers](const Request& request) {
         std::vector<double> values = inverter_line(request, fall_delay);
+        if (request.prefix == "@@Q")
+            return values;
         Tag tag = parse_tag(request.tag);
         if (tag.kind == "probe" && first->empty())
             *first = tag.base;
         if (tag.base == *first && (tag.suffix.empty() || (tag.suffix == "step" && !rerun_answers)))
-            values.erase(values.begin() + 13);
+            values.erase(values.begin() + 11);
         return values;
     };
 }
@@ -566,7 +570,7 @@ TEST(StoppedTransient, SecondStopFailsThePoint)
 {
     json corner = run_synthetic("stopped_twice", first_probe_stopped(false));
     EXPECT_FALSE(corner.at("ok").get<bool>());
-    EXPECT_TRUE(contains(corner.value("failure", ""), "/step: 15 values on the result line")) << corner.dump(1);
+    EXPECT_TRUE(contains(corner.value("failure", ""), "/step: 13 values on the result line")) << corner.dump(1);
 }
 
 TEST(CommandGates, UnconfirmedCornerIsMarkedInLibertyAndSummary)
