@@ -462,7 +462,7 @@ def main():
     # groups without when
     cycles = [row for row in summary["cells"] if "worst_cycle_percent" in row]
     if cycles:
-        lines.append("### 1.1 Internal power groups without `when`")
+        lines.append("### 1.1 Cycle energy of the internal power groups")
         lines.append("")
         lines.append("A group without `when` holds, entry by entry, the mean of its states' energies. The "
                      "table gives, for each cell and corner, the worst error of its rise_power plus "

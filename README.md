@@ -28,9 +28,9 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 
 Each table starts on the kit table's own index. Every point is one transient that drives a rising then a falling straight ramp, whose 20 to 80% time equals the index slew, into the related pin. Its maximum step is one tenth of the shortest of the ramp and the two output transitions expected from the nearest point already measured (a short first run gives the first), and at most one twentieth of the shorter expected delay, counted as 40 ps where it is shorter. The delay term was added because a221oi_1 C1 at 2.2 ns and 3.8 fF, with a 29 ps step, moved its delay by 0.6% when the step was halved. Every tenth point of a session runs again at half the step and must agree within 0.5% or 0.2 ps. A transient that ngspice stops early (a221oi_1 C1 at fast_1p65V_m40C stopped at a ramp corner with "timestep too small") leaves a value missing from its result line, and it runs once more at 0.7 times the step. A second stop fails the point. The centre of every grid cell is a probe. Where bilinear interpolation misses a probe by more than half of 5% or 2 ps, an index value is added on the axis that bends, up to 13 an axis, and a table whose probe still misses by the whole bound at that count is left out. Half the bound is used because the centre sees the mean of a cell's two edges, and the worse edge can miss by twice as much (mux2_2 A0 `rise_transition` at 0.48 ns and 3.5 fF missed an unseen point by 1.08 times the bound when cells were split at the whole bound). Five unseen points per arc, drawn from a fixed seed off the grid and one in the last interval, then judge all four timing tables of the arc at the whole bound. A cell with a failed point or a missed bound is left out of that corner's library and listed with its measured error.
 
-The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates, at every point, every side state under which its related pin switches the output, counted from the cell's function (21 states for a221oi_1 over its five pins, 9 of them for C1, of which the kit's conditional arcs name 5). A conditional arc takes the state that its `when` fixes, and an arc without `when` takes, table by table, the slowest of its states. The internal_power group without `when` holds, entry by entry, the mean of its states' energies, so its `rise_power` plus `fall_power` is the mean cycle energy of its states at and between grid points. The edges of a non-unate arc (xor2_1, the S pin of mux2_2) follow the function at each state, and its positive and negative unate conditional arcs are written as the kit writes them. A `when` that no state satisfies, or a kit sense that the function contradicts, fails the shard.
+The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates, at every point, every side state under which its related pin switches the output, counted from the cell's function (21 states for a221oi_1 over its five pins, 9 of them for C1, of which the kit's conditional arcs name 5). A conditional arc takes the state that its `when` fixes, and an arc without `when` takes, table by table, the slowest of its states. The internal_power group without `when` holds, entry by entry, the mean of its states' energies, so its `rise_power` plus `fall_power` is the mean cycle energy of its states at and between grid points. At the five unseen points of every arc, that sum lies within -4.87% to +3.76% of the mean of the cycles that the shard measured for the states there, at every corner (run `20261221T155829Z-83677ba`, `reports/characterisation.md` section 1.1). The edges of a non-unate arc (xor2_1, the S pin of mux2_2) follow the function at each state, and its positive and negative unate conditional arcs are written as the kit writes them. A `when` that no state satisfies, or a kit sense that the function contradicts, fails the shard.
 
-Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge less leakage and, where the output rises, the load's CV². The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 71 of 90 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
+Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge over its window less leakage and, where the output rises, the load's CV². The leakage is VDD's current at the operating point of the state before the edge, the input held at its level, over the window, because a sample of the supply current at the edge's start swung by a microampere between time points at a coarse step and held the tail of an earlier edge. The window ends when the output has settled, so the current that stack nodes left floating by an edge draw for microseconds after it is not counted. For sg13g2_nor3_2 A with B and C low at slow_1p08V_125C, 0.028 ns and 2.2 fF, a direct run gives 12.86 fJ a cycle with 0.5 ns of settling after each ramp, 13.84 fJ with 10 ns and 14.02 fJ with 20 ns, against 12.877 fJ in the table (`signoff/pending`). The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 71 of 90 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
 sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of a neighbouring answer, or 14 steps over the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
@@ -38,7 +38,7 @@ Every measured transient starts from a held state. Each state is reached once a 
 
 The flop's arcs and probes take a third of each input edge as their step limit, not the tenth that a combinational arc takes, and the output-slew and delay terms of a combinational arc. Probes also take a third of the least kit slew's edge (18.6 ps, so 10.3 ps), which the edges that set the state needed when they ran in the same transient. Without it, push-out probes at a twentieth of the reference delay moved the flop's constraints by up to 4.0 ps at slow_1p08V_125C against the library of record (development run `20261221T032925Z-9154cd3`), and at a tenth of it, in a development run of commit f41c801, the halving check failed on setup, recovery and a RESET_B pulse width. The term stays, so the constraints keep the library's step. The third of the input edge took the flop from 5,228 to 2,953 core-seconds at typ_1p20V_25C, with delays and slews within 0.18% and constraints within 2.2 ps, when it replaced the tenth (development runs `20261220T113332Z-a00d5d4` and `20261220T115124Z-a00d5d4-dirty`).
 
-The library of record of run `20261221T034449Z-fd6401c` was made with this method (section 1.4). At typ_1p20V_25C the flop took 2,888 transients and 1,455 core-seconds there, against 2,251 transients and 2,762 core-seconds in run `20261220T182709Z-cb28f4e`, with the other cells' runs beside it on 6 workers. Each shard kind's share, step limit and set-up time before and after is in `reports/characterisation.md` section 3.1. The 1,200 core-seconds asked for are not reached, and `signoff/pending` says so. Against run `20261220T182709Z-cb28f4e` at typ_1p20V_25C and slow_1p08V_125C (`reports/flop_moves.md`), every delay and slew moved by at most 0.29%, the largest RESET_B to Q `cell_fall` at 2.5 ns and 0.3 pF (-4.08 ps, 58% of its 0.5%), and every constraint by at most 1.01 ps (hold, D rising, at 2.5 ns D and 0.52 ns CLK, slow_1p08V_125C). The seven combinational cells, run again with the same method and seeds, did not move. signoff's `liberty`, `reference`, `logic` and `arcs` checks pass on this library (2,479 `arcs` items, each pin's energy among them). Internal energy moved by up to 14 times (Q `fall_power` of a CLK edge at 2.5 ns and 0.3 pF, slow_1p08V_125C, from 0.0015 to 0.0214 pJ), and RESET_B's pin energies, below 3e-5 pJ, changed sign at typ_1p20V_25C. The leakage taken off over an edge's window now comes from a quiet held state. The mean supply current over the 100 ps before a measured edge of the old sequences read 1 to 180 nA at typ_1p20V_25C in CI sample run `20261221T010610Z-7609812`, against 0.17 to 0.38 nA in a held state, and it was taken off over the whole window, which is longest at 0.3 pF.
+The library of record of run `20261221T034449Z-fd6401c` was made with this method (section 1.4). At typ_1p20V_25C the flop took 2,888 transients and 1,455 core-seconds there, against 2,251 transients and 2,762 core-seconds in run `20261220T182709Z-cb28f4e`, with the other cells' runs beside it on 6 workers. Each shard kind's share, step limit and set-up time in record run `20261221T155829Z-83677ba` is in `reports/characterisation.md` section 3.1. The 1,200 core-seconds asked for are not reached, and `signoff/pending` says so. Against run `20261220T182709Z-cb28f4e` at typ_1p20V_25C and slow_1p08V_125C (`reports/flop_moves.md`), every delay and slew moved by at most 0.29%, the largest RESET_B to Q `cell_fall` at 2.5 ns and 0.3 pF (-4.08 ps, 58% of its 0.5%), and every constraint by at most 1.01 ps (hold, D rising, at 2.5 ns D and 0.52 ns CLK, slow_1p08V_125C). The seven combinational cells, run again with the same method and seeds, did not move. signoff's `liberty`, `reference`, `logic` and `arcs` checks pass on this library (2,479 `arcs` items, each pin's energy among them). Internal energy moved by up to 14 times (Q `fall_power` of a CLK edge at 2.5 ns and 0.3 pF, slow_1p08V_125C, from 0.0015 to 0.0214 pJ), and RESET_B's pin energies, below 3e-5 pJ, changed sign at typ_1p20V_25C. The leakage taken off over an edge's window now comes from a quiet held state. The mean supply current over the 100 ps before a measured edge of the old sequences read 1 to 180 nA at typ_1p20V_25C in CI sample run `20261221T010610Z-7609812`, against 0.17 to 0.38 nA in a held state, and it was taken off over the whole window, which is longest at 0.3 pF.
 
 ### 1.3 Calibration
 
@@ -85,11 +85,13 @@ The library of record was made again in run `20261221T034449Z-fd6401c` (78,722 t
 
 The library of record was made again in run `20261221T144349Z-01993e1` (78,722 transients, 24,489 core-seconds, 71 min on 6 workers), after the internal_power group without `when` came to hold the mean of its states (section 1.2). Only those groups of sg13g2_a221oi_1, sg13g2_xor2_1 and sg13g2_mux2_2 moved, and every other line, the unseen-point errors of section 1.5 included, equals run `20261221T034449Z-fd6401c` apart from the run's name. At typ_1p20V_25C the sg13g2_xor2_1 A group without `when` now holds 12.644 fJ a cycle at 0.3294 ns and 0.0234 pF, where it held 1.111 fJ, against 12.637 fJ for the mean of direct runs of its two states, and 12.593 fJ against 12.603 fJ at 0.318 ns and 0.0211 pF (test `Figures.XorGroupWithoutWhenHoldsTheMeanCycleOfItsStates`).
 
+The library of record was made again in run `20261221T155829Z-83677ba` (78,722 transients, 26,492 core-seconds, 75 min on 6 workers), after each edge's leakage came from the operating point of the state before it (section 1.2). Every table of delay, slew and constraint, and the flop's energies, equal those of run `20261221T144349Z-01993e1`, and every energy of the seven combinational cells moved. At slow_1p08V_125C the sg13g2_mux2_2 S group `(A0 * !A1)` holds 26.015 fJ a cycle at 0.0966 ns and 0.216 pF, where it held 16.867 fJ, against 26.106 fJ in a direct run with 10 ns of settling after each ramp, and 26.185 fJ against 26.198 fJ at 0.0486 ns and 0.1336 pF (tests `Figures.Mux2Select*`). At the five unseen points of every arc, the cycle of every group lies within -4.87% to +6.37% of the cycles that the shard measured there, the largest the sg13g2_mux2_2 S group `(A0 * !A1)` at typ_1p20V_25C, 0.2409 ns and 0.4466 pF (`reports/characterisation.md` section 1.1). The energy tables take no index values of their own, so such a point stands on `signoff/pending`.
+
 Delays are kept as measured, negative ones included. A negative delay occurs where a large input slew meets a small load and a strong output stage, so the output crosses its 50% level before the slow input reaches its own, as for sg13g2_nand2_1 A to Y `cell_rise` at fast_1p65V_m40C with 2.5074 ns and 0.001 pF (-11.2 ps).
 
 ### 1.5 Coverage
 
-The table below gives what the library of record holds, from run `20261221T034449Z-fd6401c`, and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.66% (slow_1p35V_125C) and 3.43% (fast_1p32V_m40C), with the bound at 25%. The flop's constraints differ from the kit's by a median of 4.6% to 9.1% a corner, which signoff reports and does not judge, because the definitions differ.
+The table below gives what the library of record holds, from run `20261221T155829Z-83677ba`, and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.66% (slow_1p35V_125C) and 3.43% (fast_1p32V_m40C), with the bound at 25%. The flop's constraints differ from the kit's by a median of 4.6% to 9.1% a corner, which signoff reports and does not judge, because the definitions differ.
 
 | cell | arc type | corners | worst unseen-point error | worst error over its bound |
 |---|---|---|---|---|
