@@ -30,7 +30,7 @@ Each table starts on the kit table's own index. Every point is one transient tha
 
 The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates, at every point, every side state under which its related pin switches the output, counted from the cell's function (21 states for a221oi_1 over its five pins, 9 of them for C1, of which the kit's conditional arcs name 5). A conditional arc takes the state that its `when` fixes, and an arc without `when` takes, table by table, the slowest of its states. The internal_power group without `when` holds, entry by entry, the mean of its states' energies, so its `rise_power` plus `fall_power` is the mean cycle energy of its states at and between grid points. At the five unseen points of every arc, that sum lies within -4.87% to +3.76% of the mean of the cycles that the shard measured for the states there, at every corner (run `20261221T155829Z-83677ba`, `reports/characterisation.md` section 1.1). The edges of a non-unate arc (xor2_1, the S pin of mux2_2) follow the function at each state, and its positive and negative unate conditional arcs are written as the kit writes them. A `when` that no state satisfies, or a kit sense that the function contradicts, fails the shard.
 
-Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge over its window less leakage and, where the output rises, the load's CV². The leakage is VDD's current at the operating point of the state before the edge, the input held at its level, over the window, because a sample of the supply current at the edge's start swung by a microampere between time points at a coarse step and held the tail of an earlier edge. The window ends when the output has settled, so the current that stack nodes left floating by an edge draw for microseconds after it is not counted. For sg13g2_nor3_2 A with B and C low at slow_1p08V_125C, 0.028 ns and 2.2 fF, a direct run gives 12.86 fJ a cycle with 0.5 ns of settling after each ramp, 13.84 fJ with 10 ns and 14.02 fJ with 20 ns, against 12.877 fJ in the table (`signoff/pending`). The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 71 of 90 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
+Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge over its window less leakage and, where the output rises, the load's CV². The leakage is VDD's current at the operating point of the state before the edge, the input held at its level, over the window, because a sample of the supply current at the edge's start swung by a microampere between time points at a coarse step and held the tail of an earlier edge. The window ends when the output has settled, so the current that stack nodes left floating by an edge draw for microseconds after it is not counted. For sg13g2_nor3_2 A with B and C low at slow_1p08V_125C, 0.028 ns and 2.2 fF, a direct run gives 12.86 fJ a cycle with 0.5 ns of settling after each ramp, 13.84 fJ with 10 ns and 14.02 fJ with 20 ns, against 12.877 fJ in the table (`signoff/pending`). The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 105 of the 143 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
 sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of a neighbouring answer, or 14 steps over the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
@@ -62,7 +62,7 @@ The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,39
 
 ### 1.4 Library of record
 
-`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies then built in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
+`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. A path timed in OpenSTA with this library agrees with its deck as section 1.9 gives only when it is set up as column D sets it up: each side input's level is a case setting, every arc from a side input to its stage's output is disabled, and so is every arc of the path's pin pair whose `when` the side levels rule out, with the arc without `when` where a conditional arc holds (`tcl/side_states.tcl`), because OpenSTA otherwise hands the next stage the output slew of the slowest arc of the pin pair. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies then built in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
 
 With the flop started from held states (section 1.2), the whole `.ci/run` of commit 4e33e08 took 2,945 s (49.1 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, with the ccache folder emptied first, while the record run named below used six workers on the machine for its first 40 minutes. Its signoff failed only its `rebuilt` check, because the library of record was still that of run `20261220T182709Z-cb28f4e`, whose flop energies differ (section 1.2). The flop that CI rebuilt in that run equals the one of run `20261221T034449Z-fd6401c` line for line apart from the run's name. Its steps are given below, beside those of commit 8590344 (3,529 s with the earlier flop method).
 
