@@ -365,6 +365,75 @@ TEST(NonUnateEdges, StateWithBHighAtTheRailsOfBLowIsRefused)
     EXPECT_TRUE(contains(failure, "did not settle")) << failure;
 }
 
+// B high draws `factor` times the supply charge of B low on both edges
+Answer charge_of_b_high(const Bases& bases, double factor)
+{
+    Answer base = xor_stand_in(bases);
+    return [base, factor](const Request& request) {
+        std::vector<double> values = base(request);
+        if (request.prefix == "@@P" && parse_point(request.tag).state == "B=1") {
+            values[4] *= factor;
+            values[5] *= factor;
+        }
+        return values;
+    };
+}
+
+// The arc without `when` holds the mean of its two states' energies, entry
+// by entry, whichever state draws more
+TEST(NonUnateEdges, ArcWithoutWhenHoldsTheMeanEnergyOfItsStates)
+{
+    const Bases bases = {{{30, 18}, {34, 22}}};
+    for (double factor : {2.0, 0.5}) {
+        json corner = run_xor(factor > 1 ? "mean_high" : "mean_low", xor_shard(), charge_of_b_high(bases, factor));
+        ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.dump(1);
+        std::map<std::string, const json*> by_when;
+        for (const json& arc : corner.at("arcs"))
+            by_when[arc.at("when").get<std::string>()] = &arc;
+        ASSERT_EQ(by_when.size(), 3u);
+        for (const char* table : {"rise_power", "fall_power"}) {
+            const json& bare = by_when.at("")->at(table).at("values");
+            const json& low = by_when.at("!B")->at(table).at("values");
+            const json& high = by_when.at("B")->at(table).at("values");
+            for (size_t i = 0; i < bare.size(); ++i)
+                for (size_t j = 0; j < bare[i].size(); ++j) {
+                    const double a = low[i][j], b = high[i][j];
+                    EXPECT_GT(std::fabs(a - b), 1e-3 * std::max(std::fabs(a), std::fabs(b))) << table;
+                    EXPECT_NEAR(bare[i][j].get<double>(), 0.5 * (a + b), 1e-9 * std::fabs(a + b)) << table;
+                }
+        }
+        // off the grid only the leakage over the window bends, so the cycle
+        // figure stays far inside 5%
+        EXPECT_LT(std::fabs(by_when.at("")->at("cycle_unseen_worst_percent").get<double>()), 0.01);
+    }
+}
+
+// A quiet operating point that gives no line, or one off the corner's
+// supply, fails the corner
+TEST(NonUnateEdges, MissingOrOffSupplyQuietPointFailsTheCorner)
+{
+    const Bases bases = {{{30, 18}, {34, 22}}};
+    Answer full = xor_stand_in(bases);
+    Answer missing = [full](const Request& request) {
+        return request.prefix == "@@Q" && request.tag.find("B=1/quiet/high") != std::string::npos
+                   ? std::vector<double>{}
+                   : full(request);
+    };
+    json without = run_xor("quiet_missing", xor_shard(), missing);
+    EXPECT_FALSE(without.at("ok").get<bool>());
+    EXPECT_TRUE(contains(without.value("failure", ""), "B=1/quiet/high")) << without.value("failure", "");
+
+    Answer off = [full](const Request& request) {
+        std::vector<double> values = full(request);
+        if (request.prefix == "@@Q")
+            values[1] = 1.08;
+        return values;
+    };
+    json off_supply = run_xor("quiet_off_supply", xor_shard(), off);
+    EXPECT_FALSE(off_supply.at("ok").get<bool>());
+    EXPECT_TRUE(contains(off_supply.value("failure", ""), "supply 1.08 V")) << off_supply.value("failure", "");
+}
+
 TEST(NonUnateEdges, MissingLineOfOneStateFailsTheCorner)
 {
     const Bases bases = {{{30, 18}, {34, 22}}};

@@ -120,6 +120,7 @@ private:
     PointResult run_point(size_t state, double x, double y, const Timing& timing, const std::string& tag);
     Timing estimate(size_t state, double x, double y);
     const std::array<double, 2>& quiet_supply(size_t state);
+    std::vector<std::string> side_levels(size_t state) const;
     double value(size_t arc, TableKind kind, double x, double y, size_t* chosen = nullptr);
     double energy(size_t arc, bool output_rises, double x, double y);
 };
@@ -211,6 +212,14 @@ Timing ArcCorner::estimate(size_t state, double x, double y)
     return timing;
 }
 
+std::vector<std::string> ArcCorner::side_levels(size_t state) const
+{
+    std::vector<std::string> commands;
+    for (const auto& [pin, high] : states_[state].side)
+        commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin), high ? corner_.conditions.vdd : 0.0));
+    return commands;
+}
+
 // The leakage taken off an edge's window is the supply current of the state
 // before the edge at its operating point. A sample of i(VDD) at the edge's
 // start swings by a microampere between time points at a coarse step, and
@@ -228,9 +237,7 @@ const std::array<double, 2>& ArcCorner::quiet_supply(size_t state)
         for (char& c : tag)
             if (c == ' ')
                 c = '.';
-        std::vector<std::string> commands;
-        for (const auto& [pin, high] : states_[state].side)
-            commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin), high ? corner_.conditions.vdd : 0.0));
+        std::vector<std::string> commands = side_levels(state);
         commands.push_back(fmt::format("alter @VIN[pwl] = [ 0 {0:.6e} 1 {0:.6e} ]", volts));
         commands.push_back("op");
         commands.push_back("let iq = vdd#branch");
@@ -260,9 +267,7 @@ PointResult ArcCorner::run_point(size_t state, double x, double y, const Timing&
     request.shape = shape();
     request.quiet_supply = quiet_supply(state);
 
-    std::vector<std::string> commands;
-    for (const auto& [pin, high] : states_[state].side)
-        commands.push_back(fmt::format("alter {} = {:.6e}", side_source(pin), high ? corner_.conditions.vdd : 0.0));
+    std::vector<std::string> commands = side_levels(state);
     auto point = point_commands(request, corner_.thresholds, corner_.conditions);
     commands.insert(commands.end(), point.begin(), point.end());
     try {
@@ -416,12 +421,7 @@ json ArcCorner::run()
         json cycles = json::array();
         std::vector<double> cycle_percents;
         for (const auto& [x, y] : points) {
-            double reference = 0.0;
-            for (size_t state : arc_states_[arc]) {
-                const PointResult& result = measured_.at({state, x, y});
-                reference += result.internal_energy[0] + result.internal_energy[1];
-            }
-            reference /= static_cast<double>(arc_states_[arc].size());
+            const double reference = energy(arc, true, x, y) + energy(arc, false, x, y);
             const double model = bilinear(xs, ys, rise_power, x, y) + bilinear(xs, ys, fall_power, x, y);
             cycle_percents.push_back(100.0 * (model - reference) / std::fabs(reference));
             cycles.push_back({{"slew", x}, {"load", y}, {"model", model}, {"states_mean", reference},
