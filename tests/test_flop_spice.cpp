@@ -4,9 +4,12 @@
 #include "characterise/flop_runs.hpp"
 #include "characterise/sequential.hpp"
 #include "characterise/shard.hpp"
+#include "characterise/table.hpp"
 #include "common/files.hpp"
+#include "common/folders.hpp"
 #include "common/kit.hpp"
 #include "direct.hpp"
+#include "liberty/library.hpp"
 #include "spice/models.hpp"
 #include "spice/netlist.hpp"
 #include "spice/session.hpp"
@@ -392,4 +395,62 @@ TEST(FlopSecondSimulation, ClampsHoldTheReachedNodes)
     }
     std::cout << fmt::format("clamped nodes at 110 ps: {} nodes, widest move {:.2f} mV\n", reached.size(),
                              widest * 1e3);
+}
+
+// ---------------------------------------------------------------------------
+// constraints between grid points
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// the committed table at (x, y) by the project's bilinear, in seconds
+double library_constraint(const std::string& type, const std::string& pin, const std::string& table, double x,
+                          double y)
+{
+    const std::string path =
+        (fs::path(project_root()) / "lib" / "typ_1p20V_25C" / "cells" / (std::string(kCell) + ".lib")).string();
+    liberty::Library library = liberty::read_library(path, {kCell});
+    const liberty::Cell* cell = library.cell(kCell);
+    if (!cell)
+        throw Error(path + ": no " + kCell);
+    for (const auto& arc : cell->arcs)
+        if (arc.pin == pin && arc.timing_type == type)
+            if (const liberty::Table* found = arc.table(table))
+                return 1e-9 * bilinear(found->index_1, found->index_2, found->values, x * 1e9, y * 1e9);
+    throw Error(fmt::format("{}: no {} {} of {}", path, type, table, pin));
+}
+
+}  // namespace
+
+// Listed on signoff/pending as miss:constraint:between_grid. The constraint
+// tables keep the kit's index, and hold falls steeply and not linearly with
+// the D slew inside the first interval.
+TEST(FlopBetweenGridPoints, DISABLED_HoldAtAThirdOfANanosecondOfDSlewMatchesASearchThere)
+{
+    const double d_slew = 0.3e-9, clock_slew = 0.0186e-9;
+    const std::vector<std::string> tables = {"rise_constraint", "fall_constraint"};
+
+    // both tables of one hold group, one point each
+    ShardSpec spec = flop_shard("constraint", "hold_between");
+    spec.related = "CLK";
+    spec.constraints = {{"D", "CLK", "hold_rising", {}}};
+    for (const auto& table : tables)
+        spec.constraints.front().tables.push_back({table, {d_slew}, {clock_slew}});
+    json corner = run_real(spec);
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    ASSERT_EQ(corner.at("tables").size(), tables.size());
+
+    for (size_t k = 0; k < tables.size(); ++k) {
+        const json& searched = corner.at("tables").at(k);
+        ASSERT_EQ(searched.at("name").get<std::string>(), tables[k]);
+        const json& point = searched.at("points").at(0);
+        ASSERT_TRUE(point.contains("value")) << tables[k] << ": no value found";
+        const double found = point.at("value").get<double>();
+        const double library = library_constraint("hold_rising", "D", tables[k], d_slew, clock_slew);
+        Judgement verdict = judge(library, found);
+        std::cout << fmt::format("hold, D {}: library {:.2f} ps, search {:.2f} ps, error {:+.2f} ps against "
+                                 "{:.2f} ps\n",
+                                 tables[k], library * 1e12, found * 1e12, verdict.error * 1e12, verdict.bound * 1e12);
+        EXPECT_TRUE(verdict.within) << tables[k];
+    }
 }
