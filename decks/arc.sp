@@ -18,6 +18,13 @@ VIN   {{RELATED}} 0 pwl(0 0 10p 0 41p {vdd} 1n {vdd} 1.031n 0)
 XDUT  {{PORTS}} {{CELL}}
 CL    {{OUTPUT}} 0 10f
 
+* VDD's charge, taken by the transient's own integration rule. A trapezoid
+* over the saved i(VDD) points moved the energies of sg13g2_mux2_2 S at
+* 0.42 pF by 6% between 20 and 35 ps steps, and CQ does not.
+BQ    0 qsup I = -i(VDD)
+CQ    qsup 0 {{CHARGE_FARADS}}
+RQ    qsup 0 {{CHARGE_OHMS}}
+
 * temperature probe
 BTEMP tk 0 V=temper
 RTEMP tk 0 1meg

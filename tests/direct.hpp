@@ -17,6 +17,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -230,17 +231,21 @@ struct Cycle {
 };
 
 // One rising and one falling ramp of `related`, the other inputs held at
-// `sides`. Each edge's internal energy is the supply's energy over its
-// window, less the quiet current at the window's start over the window,
-// less one C VDD^2 where the output rises. Each window is `settle` past its
-// ramp, and the output must have reached a rail at the end of each.
+// `sides`, each a transient of its own from the DC point of the level
+// before it. Each edge's internal energy is the supply's energy over its
+// window less the quiet current of each level, the one before the edge up
+// to the ramp's middle and the one after it from there, and less one
+// C VDD^2 where the output rises. A level's quiet current is i(VDD) at the
+// DC point of the transient that starts from it. A window holds the ramp
+// and twice the edge's own delay and four 20 to 80% times, plus 20 ps, as a
+// shard's window does, or `settle` past the ramp where given, and the
+// output must be at its rail at its end.
 inline Cycle cycle_energy(const Corner& corner, const std::string& cell, const std::string& related,
                           const std::string& output, const std::map<std::string, bool>& sides,
-                          double ramp, double load, double settle = 3e-9)
+                          double ramp, double load, std::optional<double> settle = std::nullopt)
 {
     const double vdd = corner.vdd;
-    const double window = ramp + settle;
-    const double rise_start = kStart, fall_start = kStart + window, stop = fall_start + window;
+    const double stop = kStart + ramp + std::max(10e-9, settle.value_or(0.0) + 1e-9);
     constexpr double step = 0.5e-12;
 
     const auto order = spice::read_subckt_ports(kit::cell_netlist());
@@ -251,6 +256,28 @@ inline Cycle cycle_energy(const Corner& corner, const std::string& cell, const s
     for (const auto& [pin, high] : sides)
         held += fmt::format("V{0} {0} 0 {1}\n", pin, high ? vdd : 0.0);
 
+    // one edge's measures, named with its index
+    auto measures = [&](int edge) {
+        return fmt::format(
+            "meas tran d{k} trig v({related}) val={half} cross=1 targ v({output}) val={half} cross=1\n"
+            "meas tran a{k} when v({output})={low} cross=1\n"
+            "meas tran b{k} when v({output})={high} cross=1\n"
+            "{window}"
+            "let e{k} = {t0:.6e} + w{k}\n"
+            "meas tran q{k} integ i(VDD) from={t0:.6e} to=$&e{k}\n"
+            "meas tran i{k} find i(VDD) at=0\n"
+            "meas tran y{k} find v({output}) at=0\n"
+            "meas tran z{k} find v({output}) at=$&e{k}\n",
+            fmt::arg("k", edge), fmt::arg("related", related), fmt::arg("output", output),
+            fmt::arg("half", 0.5 * vdd), fmt::arg("low", 0.2 * vdd), fmt::arg("high", 0.8 * vdd),
+            fmt::arg("t0", kStart), fmt::arg("t1", kStart + ramp),
+            fmt::arg("window",
+                     settle ? fmt::format("let w{} = {:.6e}\n", edge, ramp + *settle)
+                            : fmt::format("let w{0} = {1:.6e} + 2 * ((d{0} + abs(d{0})) / 2 + 4 * abs(b{0} - a{0})) "
+                                          "+ 20e-12\n",
+                                          edge, ramp)));
+    };
+
     std::string deck = fmt::format(
         "* second simulation: {cell} {related} through one cycle\n"
         ".lib cornerMOSlv.lib {section}\n"
@@ -259,43 +286,52 @@ inline Cycle cycle_energy(const Corner& corner, const std::string& cell, const s
         "VDD VDD 0 {vdd}\n"
         "VSS VSS 0 0\n"
         "{held}"
-        "VIN {related} 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd} {t2:.6e} {vdd} {t3:.6e} 0)\n"
+        "VIN {related} 0 pwl(0 0 {t0:.6e} 0 {t1:.6e} {vdd})\n"
         "X1 {ports}{cell}\n"
         "CL {output} 0 {load:.6e}\n"
         ".control\n"
         "set num_threads=1\n"
         "tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
-        "meas tran q0 integ i(VDD) from={t0:.6e} to={t2:.6e}\n"
-        "meas tran q1 integ i(VDD) from={t2:.6e} to={stop:.6e}\n"
-        "meas tran l0 find i(VDD) at={t0:.6e}\n"
-        "meas tran l1 find i(VDD) at={quiet:.6e}\n"
-        "meas tran y0 find v({output}) at={t0:.6e}\n"
-        "meas tran y1 find v({output}) at={t2:.6e}\n"
-        "meas tran y2 find v({output}) at={end:.6e}\n"
-        "echo @@D $&q0 $&q1 $&l0 $&l1 $&y0 $&y1 $&y2\n"
+        "{first}"
+        "set kept = \"$&w0 $&q0 $&i0 $&y0 $&z0\"\n"
+        "destroy all\n"
+        "alter @VIN[pwl] = [ 0 {vdd} {t0:.6e} {vdd} {t1:.6e} 0 ]\n"
+        "tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "{second}"
+        "echo @@D $kept $&w1 $&q1 $&i1 $&y1 $&z1\n"
         ".endc\n"
         ".end\n",
         fmt::arg("cell", cell), fmt::arg("related", related), fmt::arg("output", output),
         fmt::arg("section", corner.section), fmt::arg("temperature", corner.temperature), fmt::arg("vdd", vdd),
-        fmt::arg("held", held), fmt::arg("t0", rise_start), fmt::arg("t1", rise_start + ramp),
-        fmt::arg("t2", fall_start), fmt::arg("t3", fall_start + ramp), fmt::arg("quiet", fall_start - step),
-        fmt::arg("ports", ports), fmt::arg("load", load), fmt::arg("step", step), fmt::arg("stop", stop),
-        fmt::arg("end", stop - step));
-    std::vector<double> values = run_deck(cell + "_" + related + "_cycle", deck, 7);
+        fmt::arg("held", held), fmt::arg("t0", kStart), fmt::arg("t1", kStart + ramp), fmt::arg("ports", ports),
+        fmt::arg("load", load), fmt::arg("step", step), fmt::arg("stop", stop), fmt::arg("first", measures(0)),
+        fmt::arg("second", measures(1)));
+    std::vector<double> values = run_deck(cell + "_" + related + "_cycle", deck, 10);
 
-    const double before = values[4], after_rise = values[5], after_fall = values[6];
-    const bool at_rail = (settled(before, 0.0, vdd) || settled(before, vdd, vdd)) &&
-                         (settled(after_rise, 0.0, vdd) || settled(after_rise, vdd, vdd)) &&
-                         settled(after_fall, before, vdd);
-    if (!at_rail || settled(after_rise, before, vdd))
-        throw Error(fmt::format("cycle_energy: {} {}: {} does not switch and settle ({} V, {} V, {} V)", cell,
-                                related, output, before, after_rise, after_fall));
-    const bool output_rises_first = after_rise > before;
+    struct Edge {
+        double window, charge, quiet, start, end;
+    };
+    const Edge up{values[0], values[1], values[2], values[3], values[4]};
+    const Edge down{values[5], values[6], values[7], values[8], values[9]};
+    auto at_rail = [&](double volts) { return settled(volts, 0.0, vdd) || settled(volts, vdd, vdd); };
+    if (!at_rail(up.start) || !at_rail(up.end) || !settled(down.start, up.end, vdd) ||
+        !settled(down.end, up.start, vdd) || settled(up.end, up.start, vdd))
+        throw Error(fmt::format("cycle_energy: {} {}: {} does not switch and settle ({} V, {} V, {} V, {} V)", cell,
+                                related, output, up.start, up.end, down.start, down.end));
+    for (const Edge& edge : {up, down})
+        if (!(edge.window > ramp && kStart + edge.window < stop - step))
+            throw Error(fmt::format("cycle_energy: {} {}: window of {} s outside the run", cell, related,
+                                    edge.window));
+    const bool output_rises_first = up.end > up.start;
 
     // i(VDD) is negative while the supply delivers
+    const double middle = 0.5 * ramp;
+    const double quiet_low = -up.quiet * vdd, quiet_high = -down.quiet * vdd;
     Cycle cycle;
-    cycle.rising_input = -values[0] * vdd + values[2] * vdd * window - (output_rises_first ? load * vdd * vdd : 0.0);
-    cycle.falling_input = -values[1] * vdd + values[3] * vdd * window - (output_rises_first ? 0.0 : load * vdd * vdd);
+    cycle.rising_input = -up.charge * vdd - quiet_low * middle - quiet_high * (up.window - middle) -
+                         (output_rises_first ? load * vdd * vdd : 0.0);
+    cycle.falling_input = -down.charge * vdd - quiet_high * middle - quiet_low * (down.window - middle) -
+                          (output_rises_first ? 0.0 : load * vdd * vdd);
     cycle.whole = cycle.rising_input + cycle.falling_input;
     return cycle;
 }

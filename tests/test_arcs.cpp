@@ -183,9 +183,12 @@ Answer xor_stand_in(const Bases& bases, const std::function<int(int side)>& rail
         double first_window = std::stod(request.words.at(request.words.size() - 2));
         double second_window = std::stod(request.words.back());
         bool rises_first = rails_of(side) == 0;
+        // the rising output's supply charge holds the load's C VDD
+        const double load_charge = y * kVdd;
         return std::vector<double>{delay_of(bases, side, 0, x, y), slew_of(bases, side, 0, x, y),
                                    delay_of(bases, side, 1, x, y), slew_of(bases, side, 1, x, y),
-                                   -2e-15,                         -6e-15,
+                                   -2e-15 - (rises_first ? load_charge : 0.0),
+                                   -6e-15 - (rises_first ? 0.0 : load_charge),
                                    -4.5e-15,                       4.5e-15,
                                    kVdd,                           25,
                                    rises_first ? kVdd : 0.0,       rises_first ? 0.0 : kVdd,
@@ -365,15 +368,16 @@ TEST(NonUnateEdges, StateWithBHighAtTheRailsOfBLowIsRefused)
     EXPECT_TRUE(contains(failure, "did not settle")) << failure;
 }
 
-// B high draws `factor` times the supply charge of B low on both edges
+// B high draws `factor` times the internal charge of B low on both edges,
+// beside the load's
 Answer charge_of_b_high(const Bases& bases, double factor)
 {
     Answer base = xor_stand_in(bases);
     return [base, factor](const Request& request) {
         std::vector<double> values = base(request);
         if (request.prefix == "@@P" && parse_point(request.tag).state == "B=1") {
-            values[4] *= factor;
-            values[5] *= factor;
+            values[4] += (factor - 1) * -2e-15;
+            values[5] += (factor - 1) * -6e-15;
         }
         return values;
     };

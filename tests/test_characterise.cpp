@@ -243,12 +243,15 @@ TEST(ResultLine, ReadsAGoodLine)
     EXPECT_DOUBLE_EQ(result.delay[0], 3.9e-11);
     EXPECT_DOUBLE_EQ(result.slew[1], 2.8e-11);
     EXPECT_TRUE(result.settled);
-    // hand values: the input-low current over the first window, the
-    // input-high current over the 2 ns second window, and the output rising
-    // on edge 1, so CV^2 comes off that edge
-    double load = 10e-15 * 1.2 * 1.2;
-    EXPECT_NEAR(result.internal_energy[0], -1e-16 * 1.2 - 4e-11 * 1.2 * 1e-9, 1e-21);
-    EXPECT_NEAR(result.internal_energy[1], 1.6e-14 * 1.2 - 5e-11 * 1.2 * 2e-9 - load, 1e-21);
+    // hand values: the 31 ps ramp crosses 50% 15.5 ps after its start, so
+    // the rising edge's 1 ns window holds 15.5 ps of the input-low current
+    // and the rest of the input-high current, and the falling edge's 2 ns
+    // window the other way round; the output rises on edge 1, so the load's
+    // charge comes off that edge, C VDD times the 1.199 V reached
+    double load = 10e-15 * 1.2 * 1.199;
+    EXPECT_NEAR(result.internal_energy[0], -1e-16 * 1.2 - (4e-11 * 15.5e-12 + 5e-11 * 984.5e-12) * 1.2, 1e-22);
+    EXPECT_NEAR(result.internal_energy[1], 1.6e-14 * 1.2 - (5e-11 * 15.5e-12 + 4e-11 * 1984.5e-12) * 1.2 - load,
+                1e-22);
     EXPECT_NEAR(result.input_capacitance[0], 4.5e-15 / 1.2, 1e-21);
 
     // without the quiet currents no energy is measured

@@ -564,13 +564,14 @@ TEST(EmulateChain, WaveformDrivesEveryStageAndWidensItsWindows)
     auto shaped_log = std::make_shared<Log>();
     Emulation shaped = emulate_with(standin, shaped_log, "shaped", keep(shaped_windows), tailed());
 
-    // a ramp of two points an edge, or the 23 points of the waveform
+    // one source an edge, its level from 0 s, then a ramp of two points or
+    // the 23 points of the waveform
     const std::vector<size_t> ramp_sizes = pwl_sizes(*ramp_log), shaped_sizes = pwl_sizes(*shaped_log);
-    ASSERT_EQ(ramp_sizes.size(), 14u);
-    ASSERT_EQ(shaped_sizes.size(), 14u);
-    for (size_t index = 0; index < 14; ++index) {
-        EXPECT_EQ(ramp_sizes[index], 10u) << index;
-        EXPECT_EQ(shaped_sizes[index], 2u + 4u * 23u) << index;
+    ASSERT_EQ(ramp_sizes.size(), 28u);
+    ASSERT_EQ(shaped_sizes.size(), 28u);
+    for (size_t index = 0; index < 28; ++index) {
+        EXPECT_EQ(ramp_sizes[index], 6u) << index;
+        EXPECT_EQ(shaped_sizes[index], 2u + 2u * 23u) << index;
     }
 
     // Each window grows by the shaped edge's length over the ramp's.

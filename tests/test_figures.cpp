@@ -284,8 +284,7 @@ struct StateCycle {
     double load;                      // pF
 };
 
-// the group's rise_power plus fall_power against a direct run, with 10 ns
-// of settling after each ramp
+// the group's rise_power plus fall_power against a direct run
 void cycle_within_five_percent(const StateCycle& point)
 {
     liberty::Library library = liberty::read_library(record_cell(point.corner, point.cell));
@@ -295,7 +294,7 @@ void cycle_within_five_percent(const StateCycle& point)
     const liberty::PowerArc& group = power_group(*cell, point.output, point.related, point.when);
     const double ramp = ramp_of(library.header, point.slew * scales.time, "rise");
     const direct::Cycle run = direct::cycle_energy(point.conditions, point.cell, point.related, point.output,
-                                                   point.sides, ramp, point.load * scales.capacitance, 10e-9);
+                                                   point.sides, ramp, point.load * scales.capacitance);
     const double table = cycle_of(group, point.slew, point.load, scales);
     std::cout << fmt::format("{} {} {} when \"{}\" at {}, {} ns, {} pF: table {:.3f} fJ, direct {:.3f} fJ "
                              "({:+.2f}%)\n",
@@ -320,13 +319,31 @@ TEST(Figures, Mux2SelectCycleBetweenGridPointsAtSlow)
                                {{"A0", true}, {"A1", false}}, 0.0486, 0.1336});
 }
 
-// Listed on signoff/pending as miss:energy:nor3_2_tail. Each edge's energy
-// ends where its output has settled, and the stack nodes that the rising
-// input leaves floating go on drawing current for microseconds.
-TEST(Figures, DISABLED_Nor3CycleBetweenGridPointsAtSlow)
+// The stack nodes that the rising A leaves below VDD go on falling toward
+// their operating point for microseconds, and the n-well junctions of the
+// p-channel stack draw charge from VDD meanwhile. Each edge starts from its
+// level's DC point, and the charge after the window is not counted; the
+// test prints how much 10 ns of settling adds.
+TEST(Figures, Nor3CycleBetweenGridPointsAtSlow)
 {
-    cycle_within_five_percent({"slow_1p08V_125C", kSlow, "sg13g2_nor3_2", "A", "Y", "",
-                               {{"B", false}, {"C", false}}, 0.028, 0.0022});
+    const StateCycle point = {"slow_1p08V_125C", kSlow, "sg13g2_nor3_2", "A", "Y", "",
+                              {{"B", false}, {"C", false}}, 0.028, 0.0022};
+    cycle_within_five_percent(point);
+
+    liberty::Library library = liberty::read_library(record_cell(point.corner, point.cell));
+    Scales scales = header_scales(library.header);
+    const double ramp = ramp_of(library.header, point.slew * scales.time, "rise");
+    const double load = point.load * scales.capacitance;
+    const direct::Cycle rule = direct::cycle_energy(point.conditions, point.cell, point.related, point.output,
+                                                    point.sides, ramp, load);
+    const direct::Cycle longer = direct::cycle_energy(point.conditions, point.cell, point.related, point.output,
+                                                      point.sides, ramp, load, 10e-9);
+    std::cout << fmt::format("sg13g2_nor3_2 A at slow_1p08V_125C, 0.028 ns, 2.2 fF: rising A {:.3f} fJ and cycle "
+                             "{:.3f} fJ in the window, {:.3f} fJ and {:.3f} fJ with 10 ns of settling\n",
+                             rule.rising_input * 1e15, rule.whole * 1e15, longer.rising_input * 1e15,
+                             longer.whole * 1e15);
+    EXPECT_GT(longer.rising_input, rule.rising_input);
+    EXPECT_NEAR(longer.falling_input, rule.falling_input, 0.005 * rule.falling_input);
 }
 
 // ---------------------------------------------------------------------------

@@ -74,9 +74,14 @@ double fall_slew(double x, double y) { return 4e-12 + 0.01 * x + 150.0 * y; }
 double rise_delay(double x, double y) { return 6e-12 + 0.02 * x + 120.0 * y; }
 double rise_slew(double x, double y) { return 5e-12 + 0.01 * x + 180.0 * y; }
 
+// supply charge of the falling output's edge, coulombs: 2.4 fJ at 1.2 V
+double fall_charge(double, double) { return -2e-15; }
+
 // A result line of sg13g2_inv_1 at 1.2 V and 25 C: the input rises first, so
-// edge 0 is the falling output.
-std::vector<double> inverter_line(const Request& request, const Surface& delay_fall)
+// edge 0 is the falling output. The rising output's charge holds the load's
+// C VDD, so its internal energy is 7.2 fJ less the leakage.
+std::vector<double> inverter_line(const Request& request, const Surface& delay_fall,
+                                  const Surface& charge_fall = fall_charge)
 {
     if (request.prefix == "@@Q")
         return {-3.4e-11, 1.2, 25};
@@ -84,10 +89,10 @@ std::vector<double> inverter_line(const Request& request, const Surface& delay_f
     double x = tag.slew, y = tag.load;
     double first_window = std::stod(request.words.at(request.words.size() - 2));
     double second_window = std::stod(request.words.back());
-    return {delay_fall(x, y), fall_slew(x, y), rise_delay(x, y), rise_slew(x, y),
-            -2e-15,           -6e-15,          -4.5e-15,         4.5e-15,
-            1.2,              25,              0.0,              1.2,
-            first_window,     second_window};
+    return {delay_fall(x, y),  fall_slew(x, y), rise_delay(x, y), rise_slew(x, y),
+            charge_fall(x, y), -6e-15 - 1.2 * y, -4.5e-15,        4.5e-15,
+            1.2,               25,              0.0,              1.2,
+            first_window,      second_window};
 }
 
 ShardSpec synthetic_shard()
@@ -292,6 +297,108 @@ TEST(Refinement, TableThatStillMissesAtThirteenIsLeftOut)
 }
 
 // ---------------------------------------------------------------------------
+// cycle energy: refinement and the unseen-point gate
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// The falling output's charge with a ridge across the first slew interval,
+// whose top lies `share` of the plane's cycle above it. The plane's cycle is
+// 9.6 fJ less the leakage, and the timing tables stay straight.
+json energy_ridge_run(const std::string& name, double share)
+{
+    auto ridge = [share](double x, double) {
+        const double plane = 2.4e-15 + 7.2e-15;
+        return -2e-15 - share * plane / 1.2 * std::max(0.0, 1.0 - std::fabs(x - 0.11e-9) / 0.09e-9);
+    };
+    return run_synthetic(name, [ridge](const Request& request) { return inverter_line(request, fall_delay, ridge); });
+}
+
+// The first unseen point's falling-output charge moved so that its cycle
+// changes by `share` of itself.
+Answer first_unseen_cycle_moved(double share)
+{
+    auto first = std::make_shared<std::string>();
+    return [first, share](const Request& request) {
+        std::vector<double> values = inverter_line(request, fall_delay);
+        if (request.prefix == "@@Q")
+            return values;
+        Tag tag = parse_tag(request.tag);
+        if (tag.kind == "unseen" && first->empty())
+            *first = tag.base;
+        if (tag.base == *first) {
+            const double window[2] = {values[12], values[13]};
+            const double leakage = 3.4e-11 * 1.2 * (window[0] + window[1]);
+            const double cycle = 2.4e-15 + 7.2e-15 - leakage;
+            values[4] -= share * cycle / 1.2;
+        }
+        return values;
+    };
+}
+
+}  // namespace
+
+TEST(Refinement, CycleCentreJustPastHalfTheBoundSplitsTheCell)
+{
+    // The 5% bound of a cycle has no floor, so half of it is 2.5% of the
+    // centre's own cycle, which the ridge raises by `share` of the plane.
+    auto share_for = [](double over_bound) { return 0.025 * over_bound / (1 - 0.025 * over_bound); };
+    json past = energy_ridge_run("cycle_half_past", share_for(1.002));
+    ASSERT_TRUE(past.at("ok").get<bool>()) << past.dump(1).substr(0, 2000);
+    EXPECT_EQ(axis_ns(past.at("index_1"), 1e9), (std::vector<double>{0.02, 0.11, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(past.at("index_2"), 1e12), (std::vector<double>{0.001, 0.04, 0.1}));
+
+    json inside = energy_ridge_run("cycle_half_inside", share_for(0.998));
+    ASSERT_TRUE(inside.at("ok").get<bool>()) << inside.dump(1).substr(0, 2000);
+    EXPECT_EQ(axis_ns(inside.at("index_1"), 1e9), (std::vector<double>{0.02, 0.2, 0.6}));
+}
+
+namespace {
+
+// the share by which to move the measured cycle so that the table, which
+// stays on the plane, is off by `error` of the new cycle
+double moved_for(double error) { return 1.0 / (1.0 + error) - 1.0; }
+
+}  // namespace
+
+TEST(UnseenGate, CycleJustPastFivePercentFailsTheCorner)
+{
+    for (double error : {0.05005, -0.05005}) {
+        json corner = run_synthetic("cycle_past", first_unseen_cycle_moved(moved_for(error)));
+        EXPECT_FALSE(corner.at("ok").get<bool>()) << error;
+        const json& arc = corner.at("arcs").at(0);
+        EXPECT_TRUE(arc.at("unseen_passes").get<bool>());
+        EXPECT_FALSE(arc.at("cycle_unseen_passes").get<bool>());
+        EXPECT_NEAR(arc.at("cycle_unseen_worst_percent").get<double>(), 100 * error, 1e-3) << error;
+    }
+}
+
+TEST(UnseenGate, CycleJustInsideFivePercentPasses)
+{
+    for (double error : {0.04995, -0.04995}) {
+        json corner = run_synthetic("cycle_inside", first_unseen_cycle_moved(moved_for(error)));
+        EXPECT_TRUE(corner.at("ok").get<bool>()) << error;
+        const json& arc = corner.at("arcs").at(0);
+        EXPECT_TRUE(arc.at("cycle_unseen_passes").get<bool>());
+        EXPECT_NEAR(arc.at("cycle_unseen_worst_percent").get<double>(), 100 * error, 1e-3) << error;
+    }
+}
+
+TEST(Bounds, CycleEnergyJustPastFivePercent)
+{
+    EXPECT_FALSE(judge_energy(10.501e-15, 10e-15).within);
+    EXPECT_TRUE(judge_energy(10.499e-15, 10e-15).within);
+    EXPECT_FALSE(judge_energy(9.4999e-15, 10e-15).within);
+    EXPECT_TRUE(judge_energy(9.5001e-15, 10e-15).within);
+    // no absolute floor: 2 ps of judge() would pass every energy
+    EXPECT_FALSE(judge_energy(2e-15, 1e-15).within);
+    EXPECT_THROW(judge_energy(1e-15, 0.0), Error);
+    EXPECT_THROW(judge_energy(1e-15, -1e-15), Error);
+    EXPECT_THROW(judge_energy(std::nan(""), 1e-15), Error);
+    EXPECT_THROW(judge_energy(1e-15, std::nan("")), Error);
+}
+
+// ---------------------------------------------------------------------------
 // worst picks
 // ---------------------------------------------------------------------------
 
@@ -465,6 +572,43 @@ TEST(CommandGates, UnseenPointJustPastFivePercentLeavesTheCellOut)
     EXPECT_FALSE(inverter_row(replayed).at("written").get<bool>());
     EXPECT_TRUE(contains(replayed.left_out, "sg13g2_inv_1/typ_1p20V_25C")) << replayed.left_out;
     EXPECT_TRUE(contains(replayed.left_out, "unseen-point error +5.01%")) << replayed.left_out;
+}
+
+namespace {
+
+// the first unseen point's falling-output charge set so that the cycle
+// tables are off by `error` of the new cycle there
+Replayed cycle_off_by(const std::string& name, double error)
+{
+    Replayed clean = replay_command(name + "_clean", [](const Request&, std::vector<double>&) {});
+    const json& first = clean.arc.at("arcs").at(0).at("cycle_unseen").at(0);
+    const double model = first.at("model"), measured = first.at("states_mean");
+    const double change = model / (1 + error) - measured;
+    std::string target = clean.first_unseen;
+    return replay_command(name, [target, change](const Request& request, std::vector<double>& values) {
+        if (request.prefix == "@@P" && parse_tag(request.tag).base == target)
+            values[4] -= change / 1.2;
+    });
+}
+
+}  // namespace
+
+TEST(CommandGates, CycleJustPastFivePercentLeavesTheCellOut)
+{
+    Replayed replayed = cycle_off_by("cycle_five_past", -0.05005);
+    EXPECT_EQ(replayed.status, 1);
+    EXPECT_FALSE(replayed.cell_file);
+    EXPECT_FALSE(inverter_row(replayed).at("written").get<bool>());
+    EXPECT_TRUE(contains(replayed.left_out, "sg13g2_inv_1/typ_1p20V_25C")) << replayed.left_out;
+    EXPECT_TRUE(contains(replayed.left_out, "cycle energy -5.00% past 5%")) << replayed.left_out;
+}
+
+TEST(CommandGates, CycleJustInsideFivePercentIsWritten)
+{
+    Replayed replayed = cycle_off_by("cycle_five_inside", -0.04995);
+    EXPECT_EQ(replayed.status, 0) << replayed.left_out;
+    EXPECT_TRUE(replayed.cell_file);
+    EXPECT_NEAR(inverter_row(replayed).at("worst_group_cycle_percent").get<double>(), -4.995, 1e-3);
 }
 
 TEST(CommandGates, UnseenPointJustInsideFivePercentIsWritten)

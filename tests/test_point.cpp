@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <fmt/format.h>
 #include <limits>
 #include <set>
 
@@ -83,13 +84,20 @@ InputShape shape_of(const spice::Waveform& waveform, const Thresholds& threshold
     return shape;
 }
 
-// points of the `alter @VIN[pwl]` command, the first of the point
-Pwl pwl_of(const std::vector<std::string>& commands)
+// points of one edge's `alter @VIN[pwl]` command, the rising input's
+// transient first
+Pwl pwl_of(const std::vector<std::string>& commands, bool rising)
 {
-    const std::string& command = commands.at(0);
+    std::vector<std::string> sources;
+    for (const auto& command : commands)
+        if (command.rfind("alter @VIN[pwl] = [ ", 0) == 0)
+            sources.push_back(command);
+    if (sources.size() != 2)
+        throw Error(fmt::format("{} PWL commands in a point", sources.size()));
+    const std::string& command = sources[rising ? 0 : 1];
     const size_t open = command.find("= [");
     const size_t close = command.rfind(']');
-    if (command.rfind("alter @VIN[pwl] = [ ", 0) != 0 || open == std::string::npos || close < open)
+    if (open == std::string::npos || close < open)
         throw Error("not a PWL command: " + command);
     std::vector<double> values = parse_numbers(command.substr(open + 3, close - open - 3), "pwl");
     if (values.size() % 2 != 0)
@@ -122,50 +130,83 @@ double crossing(const Pwl& pwl, double volts, bool rising)
 TEST(PointCommands, RampCommandsAreUnchanged)
 {
     // The library of record and the replayed recordings were made with these
-    // commands, so they must not move by a byte.
+    // commands, so they must not move by a byte. Each edge is a transient of
+    // its own from the DC point of the level before it.
     const std::vector<std::string> nand = {
-        "alter @VIN[pwl] = [ 0 0 1.000000e-11 0 4.100000e-11 1.200000e+00 4.100000e-10 1.200000e+00 "
-        "4.410000e-10 0 ]",
+        "unset d0v s0v q0v c0v vsv tkv e0v",
+        "alter @VIN[pwl] = [ 0 0 1.000000e-11 0 4.100000e-11 1.200000e+00 ]",
         "alter CL = 1.000000e-14",
-        "tran 5.000000e-13 7.600000e-10 0 5.000000e-13",
+        "tran 5.000000e-13 4.105000e-10 0 5.000000e-13",
         "meas tran d0 trig v(A) val=6.000000e-01 rise=1 targ v(Y) val=6.000000e-01 fall=1",
-        "meas tran d1 trig v(A) val=6.000000e-01 fall=1 targ v(Y) val=6.000000e-01 rise=1",
         "meas tran s0 trig v(Y) val=9.600000e-01 fall=1 targ v(Y) val=2.400000e-01 fall=1",
-        "meas tran s1 trig v(Y) val=2.400000e-01 rise=1 targ v(Y) val=9.600000e-01 rise=1",
-        "meas tran q0 integ i(VDD) from=1.000000e-11 to=4.100000e-10",
-        "meas tran q1 integ i(VDD) from=4.100000e-10 to=7.600000e-10",
+        "meas tran a0 find v(qsup) at=1.000000e-11",
+        "meas tran b0 find v(qsup) at=4.100000e-10",
+        "meas tran r0 integ v(qsup) from=1.000000e-11 to=4.100000e-10",
+        "let q0 = -(1.000000e-09 * (b0 - a0) + r0 / 1.000000e+06)",
         "meas tran c0 integ i(VIN) from=1.000000e-11 to=4.100000e-10",
-        "meas tran c1 integ i(VIN) from=4.100000e-10 to=7.600000e-10",
         "meas tran vs find v(VDD) at=1.000000e-11",
         "meas tran tk find v(tk) at=1.000000e-11",
         "meas tran e0 find v(Y) at=4.100000e-10",
-        "meas tran e1 find v(Y) at=7.597500e-10",
-        "echo @@P typ_1p20V_25C/sg13g2_nand2_1/A/B=1/grid/0.0186ns/0.01pF $&d0 $&s0 $&d1 $&s1 $&q0 $&q1 $&c0 "
-        "$&c1 $&vs $&tk $&e0 $&e1 4.000000e-10 3.500000e-10",
+        "set d0v = $&d0",
+        "set s0v = $&s0",
+        "set q0v = $&q0",
+        "set c0v = $&c0",
+        "set vsv = $&vs",
+        "set tkv = $&tk",
+        "set e0v = $&e0",
+        "destroy all",
+        "alter @VIN[pwl] = [ 0 1.200000e+00 1.000000e-11 1.200000e+00 4.100000e-11 0 ]",
+        "tran 5.000000e-13 3.605000e-10 0 5.000000e-13",
+        "meas tran d1 trig v(A) val=6.000000e-01 fall=1 targ v(Y) val=6.000000e-01 rise=1",
+        "meas tran s1 trig v(Y) val=2.400000e-01 rise=1 targ v(Y) val=9.600000e-01 rise=1",
+        "meas tran a1 find v(qsup) at=1.000000e-11",
+        "meas tran b1 find v(qsup) at=3.600000e-10",
+        "meas tran r1 integ v(qsup) from=1.000000e-11 to=3.600000e-10",
+        "let q1 = -(1.000000e-09 * (b1 - a1) + r1 / 1.000000e+06)",
+        "meas tran c1 integ i(VIN) from=1.000000e-11 to=3.600000e-10",
+        "meas tran e1 find v(Y) at=3.600000e-10",
+        "echo @@P typ_1p20V_25C/sg13g2_nand2_1/A/B=1/grid/0.0186ns/0.01pF $d0v $s0v $&d1 $&s1 $q0v $&q1 $c0v "
+        "$&c1 $vsv $tkv $e0v $&e1 4.000000e-10 3.500000e-10",
         "destroy all",
     };
     EXPECT_EQ(point_commands(nand_request(), Thresholds{}, kTypical), nand);
 
     const Thresholds derated{0.5, 0.5, 0.5, 0.5, 0.3, 0.7, 0.3, 0.7, 0.8};
     const std::vector<std::string> buffer = {
-        "alter @VIN[pwl] = [ 0 0 1.000000e-11 0 4.100000e-10 1.080000e+00 1.510000e-09 1.080000e+00 "
-        "1.910000e-09 0 ]",
+        "unset d0v s0v q0v c0v vsv tkv e0v",
+        "alter @VIN[pwl] = [ 0 0 1.000000e-11 0 4.100000e-10 1.080000e+00 ]",
         "alter CL = 6.000000e-13",
-        "tran 2.000000e-12 2.760000e-09 0 2.000000e-12",
+        "tran 2.000000e-12 1.512000e-09 0 2.000000e-12",
         "meas tran d0 trig v(A) val=5.400000e-01 rise=1 targ v(X) val=5.400000e-01 rise=1",
-        "meas tran d1 trig v(A) val=5.400000e-01 fall=1 targ v(X) val=5.400000e-01 fall=1",
         "meas tran s0 trig v(X) val=3.240000e-01 rise=1 targ v(X) val=7.560000e-01 rise=1",
-        "meas tran s1 trig v(X) val=7.560000e-01 fall=1 targ v(X) val=3.240000e-01 fall=1",
-        "meas tran q0 integ i(VDD) from=1.000000e-11 to=1.510000e-09",
-        "meas tran q1 integ i(VDD) from=1.510000e-09 to=2.760000e-09",
+        "meas tran a0 find v(qsup) at=1.000000e-11",
+        "meas tran b0 find v(qsup) at=1.510000e-09",
+        "meas tran r0 integ v(qsup) from=1.000000e-11 to=1.510000e-09",
+        "let q0 = -(1.000000e-09 * (b0 - a0) + r0 / 1.000000e+06)",
         "meas tran c0 integ i(VIN) from=1.000000e-11 to=1.510000e-09",
-        "meas tran c1 integ i(VIN) from=1.510000e-09 to=2.760000e-09",
         "meas tran vs find v(VDD) at=1.000000e-11",
         "meas tran tk find v(tk) at=1.000000e-11",
         "meas tran e0 find v(X) at=1.510000e-09",
-        "meas tran e1 find v(X) at=2.759000e-09",
-        "echo @@P slow_1p08V_125C/sg13g2_buf_8/A/-/grid/0.2ns/0.6pF $&d0 $&s0 $&d1 $&s1 $&q0 $&q1 $&c0 $&c1 "
-        "$&vs $&tk $&e0 $&e1 1.500000e-09 1.250000e-09",
+        "set d0v = $&d0",
+        "set s0v = $&s0",
+        "set q0v = $&q0",
+        "set c0v = $&c0",
+        "set vsv = $&vs",
+        "set tkv = $&tk",
+        "set e0v = $&e0",
+        "destroy all",
+        "alter @VIN[pwl] = [ 0 1.080000e+00 1.000000e-11 1.080000e+00 4.100000e-10 0 ]",
+        "tran 2.000000e-12 1.262000e-09 0 2.000000e-12",
+        "meas tran d1 trig v(A) val=5.400000e-01 fall=1 targ v(X) val=5.400000e-01 fall=1",
+        "meas tran s1 trig v(X) val=7.560000e-01 fall=1 targ v(X) val=3.240000e-01 fall=1",
+        "meas tran a1 find v(qsup) at=1.000000e-11",
+        "meas tran b1 find v(qsup) at=1.260000e-09",
+        "meas tran r1 integ v(qsup) from=1.000000e-11 to=1.260000e-09",
+        "let q1 = -(1.000000e-09 * (b1 - a1) + r1 / 1.000000e+06)",
+        "meas tran c1 integ i(VIN) from=1.000000e-11 to=1.260000e-09",
+        "meas tran e1 find v(X) at=1.260000e-09",
+        "echo @@P slow_1p08V_125C/sg13g2_buf_8/A/-/grid/0.2ns/0.6pF $d0v $s0v $&d1 $&s1 $q0v $&q1 $c0v $&c1 "
+        "$vsv $tkv $e0v $&e1 1.500000e-09 1.250000e-09",
         "destroy all",
     };
     EXPECT_EQ(point_commands(buffer_request(), derated, kSlow), buffer);
@@ -203,25 +244,36 @@ TEST(PointCommands, ShapedEdgesSpanTheSlewBetweenThresholds)
         PointRequest request = nand_request();
         request.slew = 50e-12;
         request.shape = shape_of(tailed(thresholds), thresholds);
-        const Pwl pwl = pwl_of(point_commands(request, thresholds, kTypical));
+        const auto commands = point_commands(request, thresholds, kTypical);
+        const Pwl up = pwl_of(commands, true);
+        const Pwl down = pwl_of(commands, false);
         const double vdd = kTypical.vdd;
         const double derate = thresholds.slew_derate;
 
-        const double rising = crossing(pwl, thresholds.slew_upper_rise * vdd, true) -
-                              crossing(pwl, thresholds.slew_lower_rise * vdd, true);
-        const double falling = crossing(pwl, thresholds.slew_lower_fall * vdd, false) -
-                               crossing(pwl, thresholds.slew_upper_fall * vdd, false);
+        const double rising = crossing(up, thresholds.slew_upper_rise * vdd, true) -
+                              crossing(up, thresholds.slew_lower_rise * vdd, true);
+        const double falling = crossing(down, thresholds.slew_lower_fall * vdd, false) -
+                               crossing(down, thresholds.slew_upper_fall * vdd, false);
         EXPECT_NEAR(rising / derate, request.slew, 1e-17) << derate;
         EXPECT_NEAR(falling / derate, request.slew, 1e-17) << derate;
 
-        // edges start at their windows' starts and end on the rails
-        EXPECT_EQ(pwl.front(), std::make_pair(0.0, 0.0));
-        EXPECT_NEAR(pwl[1].first, 10e-12, 1e-21);
-        EXPECT_EQ(pwl[1].second, 0.0);
-        EXPECT_EQ(pwl.back().second, 0.0);
-        const double fall_start = 10e-12 + request.timing.settle_rise;
-        EXPECT_NEAR(crossing(pwl, vdd * (1 - 1e-9), false), fall_start, 1e-15);
-        EXPECT_NEAR(pwl.back().first, fall_start + edge_time(request, thresholds, false), 1e-19);
+        // each edge holds its level from the DC point, starts at 10 ps and
+        // ends on the other rail
+        EXPECT_EQ(up.front(), std::make_pair(0.0, 0.0));
+        EXPECT_NEAR(up[1].first, 10e-12, 1e-21);
+        EXPECT_EQ(up[1].second, 0.0);
+        EXPECT_NEAR(up.back().second, vdd, 1e-12);
+        EXPECT_NEAR(up.back().first, 10e-12 + edge_time(request, thresholds, true), 1e-19);
+        EXPECT_EQ(down.front(), std::make_pair(0.0, vdd));
+        EXPECT_NEAR(crossing(down, vdd * (1 - 1e-9), false), 10e-12, 1e-15);
+        EXPECT_EQ(down.back().second, 0.0);
+        EXPECT_NEAR(down.back().first, 10e-12 + edge_time(request, thresholds, false), 1e-19);
+
+        // the leakage splits each window where the input crosses its threshold
+        EXPECT_NEAR(input_crossing(request, thresholds, vdd, true), crossing(up, thresholds.input_rise * vdd, true),
+                    1e-18);
+        EXPECT_NEAR(input_crossing(request, thresholds, vdd, false),
+                    crossing(down, thresholds.input_fall * vdd, false), 1e-18);
     }
 }
 
@@ -252,11 +304,18 @@ TEST(PointCommands, ShapeChangesOnlyTheSource)
     const auto shaped = point_commands(request, Thresholds{}, kTypical);
 
     ASSERT_EQ(shaped.size(), ramp.size());
-    EXPECT_NE(shaped[0], ramp[0]);
-    for (size_t index = 1; index < ramp.size(); ++index)
-        EXPECT_EQ(shaped[index], ramp[index]);
+    size_t sources = 0;
+    for (size_t index = 0; index < ramp.size(); ++index) {
+        if (ramp[index].rfind("alter @VIN[pwl]", 0) == 0) {
+            EXPECT_NE(shaped[index], ramp[index]);
+            ++sources;
+        } else {
+            EXPECT_EQ(shaped[index], ramp[index]);
+        }
+    }
+    EXPECT_EQ(sources, 2u);
 
-    const Pwl pwl = pwl_of(shaped);
+    const Pwl pwl = pwl_of(shaped, true);
     const double middle = crossing(pwl, 0.6, true) - 10e-12;
     EXPECT_LT(middle, 0.4 * edge_time(request, Thresholds{}, true));
 }
@@ -269,19 +328,17 @@ TEST(PointCommands, StraightRampShapeGivesTheRamp)
     EXPECT_NEAR(edge_time(request, Thresholds{}, true), ramp, 1e-12 * ramp);
     EXPECT_NEAR(edge_time(request, Thresholds{}, false), ramp, 1e-12 * ramp);
 
-    const Pwl pwl = pwl_of(point_commands(request, Thresholds{}, kTypical));
-    ASSERT_EQ(pwl.size(), 43u);
-    const double fall_start = 10e-12 + request.timing.settle_rise;
-    for (const auto& [time, volts] : pwl) {
-        if (time <= 10e-12)
-            EXPECT_EQ(volts, 0.0);
-        else if (time < fall_start)
-            EXPECT_NEAR(volts, std::min(1.2, 1.2 * (time - 10e-12) / ramp), 1e-9) << time;
-        else
-            EXPECT_NEAR(volts, 1.2 - 1.2 * (time - fall_start) / ramp, 1e-9) << time;
+    const auto commands = point_commands(request, Thresholds{}, kTypical);
+    for (bool rising : {true, false}) {
+        const Pwl pwl = pwl_of(commands, rising);
+        ASSERT_EQ(pwl.size(), 22u);
+        for (const auto& [time, volts] : pwl) {
+            const double share = time <= 10e-12 ? 0.0 : std::min(1.0, (time - 10e-12) / ramp);
+            EXPECT_NEAR(volts, 1.2 * (rising ? share : 1.0 - share), 1e-9) << time;
+        }
+        EXPECT_NEAR(pwl.back().first, 10e-12 + ramp, 1e-21);
     }
-    EXPECT_NEAR(pwl[21].first, 10e-12 + ramp, 1e-21);
-    EXPECT_NEAR(pwl.back().first, fall_start + ramp, 1e-21);
+    EXPECT_NEAR(input_crossing(request, Thresholds{}, 1.2, true), 10e-12 + 0.5 * ramp, 1e-21);
 }
 
 TEST(PointCommands, WindowShorterThanTheShapedEdgeIsRefused)
@@ -310,12 +367,15 @@ TEST(PointCommands, WindowShorterThanTheShapedEdgeIsRefused)
     EXPECT_TRUE(contains(failure(1e-9, 0.5 * (ramp + fall_edge)), "falling window"));
     EXPECT_EQ(failure(rise_edge, fall_edge), "no error");
 
-    // exact windows join the edges without a step back in time
+    // exact windows hold each edge without a step back in time
     request.timing.settle_rise = rise_edge;
     request.timing.settle_fall = fall_edge;
-    const Pwl pwl = pwl_of(point_commands(request, kUneven, kTypical));
-    for (size_t index = 1; index < pwl.size(); ++index)
-        EXPECT_GE(pwl[index].first, pwl[index - 1].first) << index;
+    const auto commands = point_commands(request, kUneven, kTypical);
+    for (bool rising : {true, false}) {
+        const Pwl pwl = pwl_of(commands, rising);
+        for (size_t index = 1; index < pwl.size(); ++index)
+            EXPECT_GE(pwl[index].first, pwl[index - 1].first) << index;
+    }
 }
 
 TEST(PointCommands, GarbledShapeIsRefused)

@@ -903,6 +903,13 @@ int run(const Options& options)
                     if (arc.at("when").get<std::string>().empty())
                         keep(outcome.bare_cycle);
                 }
+                if (shard.kind == "arc" && !arc.at("cycle_unseen_passes").get<bool>())
+                    outcome.reasons.push_back(fmt::format(
+                        "{}: cycle energy {:+.2f}% past 5% at the unseen point {}", shard.name,
+                        arc.at("cycle_unseen_worst_percent").get<double>(),
+                        fmt::format("{} at {:.4g} ns, {:.4g} pF", arc_name,
+                                    arc.at("cycle_unseen_worst_at").at("slew").get<double>() * 1e9,
+                                    arc.at("cycle_unseen_worst_at").at("load").get<double>() * 1e12)));
                 UnseenFigure worst = figure(bound_at);
                 outcome.unseen.push_back(worst);
                 outcome.unseen.push_back(figure(percent_at));

@@ -26,6 +26,10 @@ using spice::ramp_time;
 using spice::same_thresholds;
 using spice::shaped_edge;
 
+// the supply-charge integrator of the arc deck
+constexpr double kChargeFarads = 1e-9;
+constexpr double kChargeOhms   = 1e6;
+
 // Conditions of the session, which every result line must repeat.
 struct Conditions {
     double vdd = 1.2;
@@ -68,6 +72,9 @@ struct PointResult {
 
 // time from the start of an input edge to its end, ramp_time() without a shape
 double edge_time(const PointRequest& request, const Thresholds& thresholds, bool rising);
+
+// time at which an input edge crosses its delay threshold
+double input_crossing(const PointRequest& request, const Thresholds& thresholds, double vdd, bool rising);
 
 // Commands of one point, ending in `destroy all`. Each settle window counts
 // from the start of its input edge and must hold the whole edge.

@@ -58,7 +58,9 @@ std::string arc_deck(const std::string& cell, const std::string& related, const 
                                          {"OUTPUT", output},
                                          {"STATE", "set per point"},
                                          {"SIDE_SOURCES", sources.empty() ? "* no side inputs" : sources},
-                                         {"PORTS", nodes}});
+                                         {"PORTS", nodes},
+                                         {"CHARGE_FARADS", fmt::format("{:g}", kChargeFarads)},
+                                         {"CHARGE_OHMS", fmt::format("{:g}", kChargeOhms)}});
 }
 
 namespace {
@@ -382,12 +384,19 @@ json ArcCorner::run()
             simulate(state, x, y, kind);
     };
 
-    // grid with refinement
-    json misses = refine_grid(xs, ys, all_states, [&](const std::function<void(const TableValue&)>& visit) {
-        for (size_t arc = 0; arc < spec_.arcs.size(); ++arc)
-            for (int kind = 0; kind < kTableKinds; ++kind)
-                visit([&](double x, double y) { return value(arc, TableKind(kind), x, y); });
-    });
+    // grid with refinement, on the timing tables and each group's cycle energy
+    auto cycle = [&](size_t arc, double x, double y) { return energy(arc, true, x, y) + energy(arc, false, x, y); };
+    json misses = refine_grid(
+        xs, ys, all_states,
+        [&](const std::function<void(const TableValue&)>& visit) {
+            for (size_t arc = 0; arc < spec_.arcs.size(); ++arc)
+                for (int kind = 0; kind < kTableKinds; ++kind)
+                    visit([&](double x, double y) { return value(arc, TableKind(kind), x, y); });
+        },
+        [&](const std::function<void(const TableValue&)>& visit) {
+            for (size_t arc = 0; arc < spec_.arcs.size(); ++arc)
+                visit([&](double x, double y) { return cycle(arc, x, y); });
+        });
 
     // tables on the final grid
     json arcs = json::array();
@@ -420,14 +429,18 @@ json ArcCorner::run()
         // the states measured there
         json cycles = json::array();
         std::vector<double> cycle_percents;
+        bool cycles_pass = true;
         for (const auto& [x, y] : points) {
-            const double reference = energy(arc, true, x, y) + energy(arc, false, x, y);
+            const double reference = cycle(arc, x, y);
             const double model = bilinear(xs, ys, rise_power, x, y) + bilinear(xs, ys, fall_power, x, y);
-            cycle_percents.push_back(100.0 * (model - reference) / std::fabs(reference));
+            const Judgement verdict = judge_energy(model, reference);
+            cycle_percents.push_back(verdict.percent());
+            cycles_pass = cycles_pass && verdict.within;
             cycles.push_back({{"slew", x}, {"load", y}, {"model", model}, {"states_mean", reference},
-                              {"percent", cycle_percents.back()}});
+                              {"percent", cycle_percents.back()}, {"within", verdict.within}});
         }
         const size_t cycle_worst = farthest(cycle_percents);
+        corner_ok = corner_ok && cycles_pass;
 
         // unseen-point gate on all four tables
         json unseen = json::array();
@@ -472,7 +485,8 @@ json ArcCorner::run()
                         {"unseen_passes", passes},
                         {"cycle_unseen", cycles},
                         {"cycle_unseen_worst_percent", cycle_percents.at(cycle_worst)},
-                        {"cycle_unseen_worst_at", cycles.at(cycle_worst)}});
+                        {"cycle_unseen_worst_at", cycles.at(cycle_worst)},
+                        {"cycle_unseen_passes", cycles_pass}});
     }
 
     // pin capacitance over the grid points of every state

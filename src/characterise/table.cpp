@@ -68,6 +68,20 @@ Judgement judge(double model, double reference)
     return result;
 }
 
+Judgement judge_energy(double model, double reference)
+{
+    if (!std::isfinite(model) || !std::isfinite(reference))
+        throw Error("judge_energy: value is not a number");
+    if (!(reference > 0))
+        throw Error("judge_energy: a cycle energy of " + std::to_string(reference) + " J is not positive");
+    Judgement result;
+    result.reference = reference;
+    result.error = model - reference;
+    result.bound = kArcErrorFraction * reference;
+    result.within = std::fabs(result.error) <= result.bound;
+    return result;
+}
+
 bool halving_agrees(double coarse, double fine)
 {
     if (!std::isfinite(coarse) || !std::isfinite(fine))
@@ -78,8 +92,16 @@ bool halving_agrees(double coarse, double fine)
 
 nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
                            const std::function<void(double x, double y, const std::string& kind)>& simulate,
-                           const EachTable& each_table)
+                           const EachTable& each_table, const EachTable& each_energy)
 {
+    // every table with its own judgement
+    using Judge = Judgement (*)(double, double);
+    auto every = [&](const std::function<void(const TableValue&, Judge)>& visit) {
+        each_table([&](const TableValue& v) { visit(v, judge); });
+        if (each_energy)
+            each_energy([&](const TableValue& v) { visit(v, judge_energy); });
+    };
+
     nlohmann::json misses = nlohmann::json::array();
     while (true) {
         misses = nlohmann::json::array();
@@ -97,10 +119,10 @@ nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
                 double xc = 0.5 * (xs[i] + xs[i + 1]), yc = 0.5 * (ys[j] + ys[j + 1]);
                 simulate(xc, yc, "probe");
                 double worst = 0;
-                each_table([&](const TableValue& v) {
+                every([&](const TableValue& v, Judge judged) {
                     double interpolated = 0.25 * (v(xs[i], ys[j]) + v(xs[i + 1], ys[j]) + v(xs[i], ys[j + 1]) +
                                                   v(xs[i + 1], ys[j + 1]));
-                    Judgement verdict = judge(interpolated, v(xc, yc));
+                    Judgement verdict = judged(interpolated, v(xc, yc));
                     worst = std::max(worst, std::fabs(verdict.error) / verdict.bound);
                 });
                 if (worst > kRefineShareOfBound)
@@ -117,9 +139,9 @@ nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
             simulate(xc, ys[j], "probe");
             simulate(xs[i], yc, "probe");
             double bend_x = 0, bend_y = 0;
-            each_table([&](const TableValue& v) {
-                Judgement along_x = judge(0.5 * (v(xs[i], ys[j]) + v(xs[i + 1], ys[j])), v(xc, ys[j]));
-                Judgement along_y = judge(0.5 * (v(xs[i], ys[j]) + v(xs[i], ys[j + 1])), v(xs[i], yc));
+            every([&](const TableValue& v, Judge judged) {
+                Judgement along_x = judged(0.5 * (v(xs[i], ys[j]) + v(xs[i + 1], ys[j])), v(xc, ys[j]));
+                Judgement along_y = judged(0.5 * (v(xs[i], ys[j]) + v(xs[i], ys[j + 1])), v(xs[i], yc));
                 bend_x = std::max(bend_x, std::fabs(along_x.error) / along_x.bound);
                 bend_y = std::max(bend_y, std::fabs(along_y.error) / along_y.bound);
             });

@@ -49,6 +49,10 @@ struct Judgement {
 };
 Judgement judge(double model, double reference);
 
+// A cycle energy's 5%, which takes no absolute floor; a cycle that is not
+// positive is refused
+Judgement judge_energy(double model, double reference);
+
 // One table's value at a grid point, and a visit of every table of a shard
 using TableValue = std::function<double(double x, double y)>;
 using EachTable = std::function<void(const std::function<void(const TableValue&)>& visit)>;
@@ -57,10 +61,12 @@ using EachTable = std::function<void(const std::function<void(const TableValue&)
 // and where a centre misses the bilinear interpolation of its corners by
 // more than kRefineShareOfBound of the bound in any table, a point is added
 // on the axis whose edge midpoint bends more, up to kMaxAxisPoints an axis.
-// Returns the centres that still miss by more than the whole bound there.
+// The tables of `each_table` take judge() and those of `each_energy`
+// judge_energy(). Returns the centres that still miss by more than the
+// whole bound there.
 nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
                            const std::function<void(double x, double y, const std::string& kind)>& simulate,
-                           const EachTable& each_table);
+                           const EachTable& each_table, const EachTable& each_energy = {});
 
 bool halving_agrees(double coarse, double fine);
 
