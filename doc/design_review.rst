@@ -451,6 +451,12 @@ test.
        so each nand2_1 after an a221oi_1 sat at 1.9 of its allowance.
      - Column D disables the arcs that the side levels rule out.
      - ``WholePath.*``, ``ColumnD.ConditionsAreJudgedByTheCaseLevels``.
+   * - D6
+     - Energies took leakage from one current sample, started after a
+       drifting held state, and summed a step-sensitive trapezoid.
+     - Each edge runs from its level's DC point; a deck integrator takes
+       VDD's charge; cycles are refined and gated.
+     - ``Figures.*Cycle*``, ``CommandGates.Cycle*``.
    * - C3
      - A fault command narrowed by ``--through`` met a ``correlate`` that
        refused an incomplete set, and a default ``correlate`` in a copy

@@ -445,7 +445,9 @@ TEST(DeckTemplate, EveryDeckTakesItsFields)
                                                   {"OUTPUT", "Y"},
                                                   {"STATE", "none"},
                                                   {"SIDE_SOURCES", "* no side inputs"},
-                                                  {"PORTS", "A VDD VSS Y"}}));
+                                                  {"PORTS", "A VDD VSS Y"},
+                                                  {"CHARGE_FARADS", "1e-09"},
+                                                  {"CHARGE_OHMS", "1e+06"}}));
     EXPECT_NO_THROW(spice::render_deck("leakage.sp",
                                        {{"CELL", "sg13g2_inv_1"}, {"INPUT_SOURCES", "V_A A 0 0"}, {"PORTS", "A VDD VSS Y"}}));
 }

@@ -2,12 +2,19 @@
 // test_figures.cpp  library-of-record figures against direct decks
 // ---------------------------------------------------------------------------
 #include "characterise/table.hpp"
+#include "spice/session.hpp"
+#include "spice/netlist.hpp"
+#include "common/files.hpp"
+#include "common/kit.hpp"
+#include "characterise/shard.hpp"
+#include "characterise/point.hpp"
 #include "common/error.hpp"
 #include "direct.hpp"
 #include "helpers.hpp"
 #include "liberty/library.hpp"
 
 #include <gtest/gtest.h>
+#include <unistd.h>
 
 #include <algorithm>
 #include <cctype>
@@ -474,4 +481,58 @@ TEST(DirectDeck, MissingOrGarbledResultLineIsRefused)
                          "x2"));
     EXPECT_EQ(direct::run_deck("good", header + "echo @@D 1 2.5e-3\n.endc\n.end\n", 2),
               (std::vector<double>{1.0, 2.5e-3}));
+}
+
+// ---------------------------------------------------------------------------
+// Supply charge across the step
+// ---------------------------------------------------------------------------
+
+// sg13g2_mux2_2 S with A0 high and A1 low at 0.2517 ns and 0.42 pF, the
+// point commands on the shard's own deck at the step that the shard took
+// there and at a quarter of it. The integrator in the deck must give the
+// same edge energies.
+TEST(Figures, SupplyChargeHoldsAcrossTheStep)
+{
+    namespace fs = std::filesystem;
+    const std::string dir =
+        (fs::temp_directory_path() / ("dapath_integrator_" + std::to_string(getpid()))).string();
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    const auto ports = spice::read_subckt_ports(kit::cell_netlist()).at("sg13g2_mux2_2");
+    write_file(dir + "/arc.sp", characterise::arc_deck("sg13g2_mux2_2", "S", "X", ports, {"A0", "A1", "S"}));
+    spice::prepare_run_dir(dir);
+
+    characterise::PointRequest request;
+    request.input_node = "S";
+    request.output_node = "X";
+    request.slew = 0.2517e-9;
+    request.load = 0.42e-12;
+    request.output_rises_first = false;
+    request.quiet_supply = std::array<double, 2>{0.0, 0.0};
+    const characterise::Thresholds thresholds;
+    const characterise::Conditions conditions{1.2, 25};
+
+    std::vector<std::array<double, 2>> energies;
+    {
+        spice::Session session(dir, "arc.sp");
+        session.run({"reset", "option temp=25"});
+        for (double step : {3.24677e-11, 3.24677e-11 / 4}) {
+            request.tag = fmt::format("mux2_2_S_step_{:.4g}ps", step * 1e12);
+            request.timing = {step, 7.82e-9, 9.93e-9};
+            std::vector<std::string> commands = {"alter V_A0 = 1.2", "alter V_A1 = 0"};
+            for (const auto& command : characterise::point_commands(request, thresholds, conditions))
+                commands.push_back(command);
+            const characterise::PointResult result =
+                characterise::read_point(session.run(commands), request, thresholds, conditions);
+            ASSERT_TRUE(result.settled);
+            energies.push_back({result.internal_energy[0], result.internal_energy[1]});
+        }
+    }
+    fs::remove_all(dir);
+
+    std::cout << fmt::format("mux2_2 S at 0.42 pF: {:.3f} and {:.3f} fJ at 32.5 ps, {:.3f} and {:.3f} fJ at 8.1 ps\n",
+                             energies[0][0] * 1e15, energies[0][1] * 1e15, energies[1][0] * 1e15,
+                             energies[1][1] * 1e15);
+    for (int edge = 0; edge < 2; ++edge)
+        EXPECT_NEAR(energies[0][edge], energies[1][edge], 0.005 * energies[1][edge]) << edge;
 }

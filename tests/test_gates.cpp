@@ -804,6 +804,20 @@ TEST(ArcDeck, GroundPinIsNodeZeroWithNoSource)
     EXPECT_FALSE(contains(deck, "\nVSS")) << deck;
 }
 
+TEST(ArcDeck, SupplyChargeIntegratorMatchesThePointCommands)
+{
+    std::string dir = scratch("integrator");
+    write_file(dir + "/shard.json", to_json(synthetic_shard()).dump());
+    run_shard(dir, opener(plain(fall_delay)));
+    std::string deck = read_file(dir + "/arc.sp");
+    fs::remove_all(dir);
+    EXPECT_TRUE(contains(deck, "BQ    0 qsup I = -i(VDD)\n")) << deck;
+    EXPECT_TRUE(contains(deck, "CQ    qsup 0 1e-09\n")) << deck;
+    EXPECT_TRUE(contains(deck, "RQ    qsup 0 1e+06\n")) << deck;
+    EXPECT_DOUBLE_EQ(kChargeFarads, 1e-9);
+    EXPECT_DOUBLE_EQ(kChargeOhms, 1e6);
+}
+
 // ---------------------------------------------------------------------------
 // counts that a shard file cannot lower
 // ---------------------------------------------------------------------------

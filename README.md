@@ -30,7 +30,7 @@ Each table starts on the kit table's own index. Every point is two transients, o
 
 The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates, at every point, every side state under which its related pin switches the output, counted from the cell's function (21 states for a221oi_1 over its five pins, 9 of them for C1, of which the kit's conditional arcs name 5). A conditional arc takes the state that its `when` fixes, and an arc without `when` takes, table by table, the slowest of its states. The internal_power group without `when` holds, entry by entry, the mean of its states' energies, so its `rise_power` plus `fall_power` is the mean cycle energy of its states at and between grid points. At the five unseen points of every arc, that sum lies within -4.87% to +3.76% of the mean of the cycles that the shard measured for the states there, at every corner (run `20261221T155829Z-83677ba`, `reports/characterisation.md` section 1.1). The edges of a non-unate arc (xor2_1, the S pin of mux2_2) follow the function at each state, and its positive and negative unate conditional arcs are written as the kit writes them. A `when` that no state satisfies, or a kit sense that the function contradicts, fails the shard.
 
-Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge over its window less leakage and, where the output rises, the load's CV². The leakage is VDD's current at the operating point of the state before the edge, the input held at its level, over the window, because a sample of the supply current at the edge's start swung by a microampere between time points at a coarse step and held the tail of an earlier edge. The window ends when the output has settled, so the current that stack nodes left floating by an edge draw for microseconds after it is not counted. For sg13g2_nor3_2 A with B and C low at slow_1p08V_125C, 0.028 ns and 2.2 fF, a direct run gives 12.86 fJ a cycle with 0.5 ns of settling after each ramp, 13.84 fJ with 10 ns and 14.02 fJ with 20 ns, against 12.877 fJ in the table (`signoff/pending`). The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 105 of the 143 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
+Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge over its window less leakage and, where the output rises, the charge that the load takes from VDD (C VDD times the swing reached). The deck integrates VDD's current into a 1 nF capacitor, so the charge is taken with the transient's own integration rule and does not move with the step as a trapezoid over the saved current points does. At sg13g2_mux2_2 S with A0 high at typ_1p20V_25C, 0.2517 ns and 0.42 pF, the shard's step of 32.5 ps and a quarter of it give both edges within 0.12% (test `Figures.SupplyChargeHoldsAcrossTheStep`). The leakage is VDD's current at the operating point of the input level before the edge until the input crosses its threshold, and of the level after it from there to the window's end. The window ends when the output has settled, twice the delay and four output transitions after the input edge plus 20 ps. The charge that the n-well junctions of a stack node draw later, while the node falls toward its operating point over microseconds, is not counted. For sg13g2_nor3_2 A with B and C low at slow_1p08V_125C, 0.028 ns and 2.2 fF, 10 ns of settling adds 0.43 fJ to a cycle of 13.94 fJ, and the table holds NOR3_TABLE against NOR3_DIRECT in a direct deck with the same window rule (test `Figures.Nor3CycleBetweenGridPointsAtSlow`). The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 105 of the 143 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
 sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of a neighbouring answer, or 14 steps over the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
