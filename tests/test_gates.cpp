@@ -233,6 +233,18 @@ TEST(Refinement, StraightSurfaceKeepsTheKitGrid)
     EXPECT_EQ(axis_ns(corner.at("index_2"), 1e12), (std::vector<double>{0.001, 0.04, 0.1}));
 }
 
+TEST(Refinement, TimingBendLeavesThePowerGridOnTheKitIndex)
+{
+    auto ridge = [](double x, double y) {
+        return fall_delay(x, y) + 10e-12 * std::max(0.0, 1.0 - std::fabs(x - 0.11e-9) / 0.09e-9);
+    };
+    json corner = run_synthetic("refine_timing_only", plain(ridge));
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.dump(1);
+    EXPECT_EQ(axis_ns(corner.at("index_1"), 1e9), (std::vector<double>{0.02, 0.11, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(corner.at("power_index_1"), 1e9), (std::vector<double>{0.02, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(corner.at("power_index_2"), 1e12), (std::vector<double>{0.001, 0.04, 0.1}));
+}
+
 TEST(Refinement, BendAlongSlewAddsASlewValue)
 {
     // a ridge across the first slew interval, straight along the load
@@ -324,7 +336,7 @@ Answer first_unseen_cycle_moved(double share)
         if (request.prefix == "@@Q")
             return values;
         Tag tag = parse_tag(request.tag);
-        if (tag.kind == "unseen" && first->empty())
+        if (tag.kind == "power_unseen" && first->empty())
             *first = tag.base;
         if (tag.base == *first) {
             const double window[2] = {values[12], values[13]};
@@ -343,14 +355,21 @@ TEST(Refinement, CycleCentreJustPastHalfTheBoundSplitsTheCell)
     // The 5% bound of a cycle has no floor, so half of it is 2.5% of the
     // centre's own cycle, which the ridge raises by `share` of the plane.
     auto share_for = [](double over_bound) { return 0.025 * over_bound / (1 - 0.025 * over_bound); };
+    // The split goes to the power tables' own grid, and the timing tables
+    // keep the kit's.
     json past = energy_ridge_run("cycle_half_past", share_for(1.002));
     ASSERT_TRUE(past.at("ok").get<bool>()) << past.dump(1).substr(0, 2000);
-    EXPECT_EQ(axis_ns(past.at("index_1"), 1e9), (std::vector<double>{0.02, 0.11, 0.2, 0.6}));
-    EXPECT_EQ(axis_ns(past.at("index_2"), 1e12), (std::vector<double>{0.001, 0.04, 0.1}));
+    EXPECT_EQ(axis_ns(past.at("power_index_1"), 1e9), (std::vector<double>{0.02, 0.11, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(past.at("power_index_2"), 1e12), (std::vector<double>{0.001, 0.04, 0.1}));
+    EXPECT_EQ(axis_ns(past.at("index_1"), 1e9), (std::vector<double>{0.02, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(past.at("arcs").at(0).at("rise_power").at("index_1"), 1e9),
+              (std::vector<double>{0.02, 0.11, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(past.at("arcs").at(0).at("tables").at("cell_fall").at("index_1"), 1e9),
+              (std::vector<double>{0.02, 0.2, 0.6}));
 
     json inside = energy_ridge_run("cycle_half_inside", share_for(0.998));
     ASSERT_TRUE(inside.at("ok").get<bool>()) << inside.dump(1).substr(0, 2000);
-    EXPECT_EQ(axis_ns(inside.at("index_1"), 1e9), (std::vector<double>{0.02, 0.2, 0.6}));
+    EXPECT_EQ(axis_ns(inside.at("power_index_1"), 1e9), (std::vector<double>{0.02, 0.2, 0.6}));
 }
 
 namespace {
@@ -453,6 +472,7 @@ struct Replayed {
     std::string left_out;
     bool cell_file = false;
     std::string first_unseen;
+    std::string first_power_unseen;
     std::vector<std::string> halved;
     json arc;  // the arc shard's corner result
     std::string cell_text;
@@ -479,6 +499,8 @@ Replayed replay_command(const std::string& name, const Edit& edit, bool confirme
                     Tag tag = parse_tag(request.tag);
                     if (tag.kind == "unseen" && replayed.first_unseen.empty())
                         replayed.first_unseen = tag.base;
+                    if (tag.kind == "power_unseen" && replayed.first_power_unseen.empty())
+                        replayed.first_power_unseen = tag.base;
                     if (tag.suffix == "halved")
                         replayed.halved.push_back(tag.base);
                 }
@@ -584,7 +606,7 @@ Replayed cycle_off_by(const std::string& name, double error)
     const json& first = clean.arc.at("arcs").at(0).at("cycle_unseen").at(0);
     const double model = first.at("model"), measured = first.at("states_mean");
     const double change = model / (1 + error) - measured;
-    std::string target = clean.first_unseen;
+    std::string target = clean.first_power_unseen;
     return replay_command(name, [target, change](const Request& request, std::vector<double>& values) {
         if (request.prefix == "@@P" && parse_tag(request.tag).base == target)
             values[4] -= change / 1.2;

@@ -843,15 +843,17 @@ int run(const Options& options)
                 outcome.ok = false;
                 if (at.contains("failure"))
                     outcome.reasons.push_back(shard.name + ": " + at.at("failure").get<std::string>());
-                if (at.contains("refinement_misses") && !at.at("refinement_misses").empty()) {
-                    const json& miss = at.at("refinement_misses").at(0);
-                    outcome.reasons.push_back(fmt::format(
-                        "{}: a probe at {:.4g} ns, {:.4g} pF still misses by {:.2f} of the bound with 13 points "
-                        "along {} ({} such probes)",
-                        shard.name, miss.at("slew").get<double>() * 1e9, miss.at("load").get<double>() * 1e12,
-                        miss.at("worst_over_bound").get<double>(), miss.at("axis").get<std::string>(),
-                        at.at("refinement_misses").size()));
-                }
+                for (const char* key : {"refinement_misses", "power_refinement_misses"})
+                    if (at.contains(key) && !at.at(key).empty()) {
+                        const json& miss = at.at(key).at(0);
+                        outcome.reasons.push_back(fmt::format(
+                            "{}: a {} probe at {:.4g} ns, {:.4g} pF still misses by {:.2f} of the bound with 13 "
+                            "points along {} ({} such probes)",
+                            shard.name, std::string(key) == "refinement_misses" ? "timing" : "power",
+                            miss.at("slew").get<double>() * 1e9, miss.at("load").get<double>() * 1e12,
+                            miss.at("worst_over_bound").get<double>(), miss.at("axis").get<std::string>(),
+                            at.at(key).size()));
+                    }
             }
             if (shard.kind == "leakage") {
                 if (!at.contains("states"))

@@ -384,15 +384,18 @@ json ArcCorner::run()
             simulate(state, x, y, kind);
     };
 
-    // grid with refinement, on the timing tables and each group's cycle energy
+    // Timing and power tables refine grids of their own from the kit's, so
+    // that a bend of the cycle energy takes no axis value that a timing
+    // table needs (sg13g2_nor3_2 C at typ_1p50V_25C filled its load axis).
     auto cycle = [&](size_t arc, double x, double y) { return energy(arc, true, x, y) + energy(arc, false, x, y); };
-    json misses = refine_grid(
-        xs, ys, all_states,
-        [&](const std::function<void(const TableValue&)>& visit) {
-            for (size_t arc = 0; arc < spec_.arcs.size(); ++arc)
-                for (int kind = 0; kind < kTableKinds; ++kind)
-                    visit([&](double x, double y) { return value(arc, TableKind(kind), x, y); });
-        },
+    std::vector<double> power_xs = xs, power_ys = ys;
+    json misses = refine_grid(xs, ys, all_states, [&](const std::function<void(const TableValue&)>& visit) {
+        for (size_t arc = 0; arc < spec_.arcs.size(); ++arc)
+            for (int kind = 0; kind < kTableKinds; ++kind)
+                visit([&](double x, double y) { return value(arc, TableKind(kind), x, y); });
+    });
+    json power_misses = refine_grid(
+        power_xs, power_ys, all_states, [](const std::function<void(const TableValue&)>&) {},
         [&](const std::function<void(const TableValue&)>& visit) {
             for (size_t arc = 0; arc < spec_.arcs.size(); ++arc)
                 visit([&](double x, double y) { return cycle(arc, x, y); });
@@ -400,11 +403,16 @@ json ArcCorner::run()
 
     // tables on the final grid
     json arcs = json::array();
-    bool corner_ok = misses.empty();
+    bool corner_ok = misses.empty() && power_misses.empty();
     auto points = unseen_points(xs, ys, spec_.unseen_points,
                                 name_seed(spec_.cell + "/" + spec_.related + "/" + corner_.name, spec_.seed));
+    auto power_points =
+        unseen_points(power_xs, power_ys, spec_.unseen_points,
+                      name_seed(spec_.cell + "/" + spec_.related + "/" + corner_.name + "/power", spec_.seed));
     for (const auto& [x, y] : points)
         all_states(x, y, "unseen");
+    for (const auto& [x, y] : power_points)
+        all_states(x, y, "power_unseen");
 
     for (size_t arc = 0; arc < spec_.arcs.size(); ++arc) {
         json tables = json::object();
@@ -417,12 +425,12 @@ json ArcCorner::run()
             grids[kind] = grid;
             tables[kTableNames[kind]] = table_json(xs, ys, grid);
         }
-        Grid rise_power(xs.size(), std::vector<double>(ys.size()));
+        Grid rise_power(power_xs.size(), std::vector<double>(power_ys.size()));
         Grid fall_power = rise_power;
-        for (size_t i = 0; i < xs.size(); ++i)
-            for (size_t j = 0; j < ys.size(); ++j) {
-                rise_power[i][j] = energy(arc, true, xs[i], ys[j]);
-                fall_power[i][j] = energy(arc, false, xs[i], ys[j]);
+        for (size_t i = 0; i < power_xs.size(); ++i)
+            for (size_t j = 0; j < power_ys.size(); ++j) {
+                rise_power[i][j] = energy(arc, true, power_xs[i], power_ys[j]);
+                fall_power[i][j] = energy(arc, false, power_xs[i], power_ys[j]);
             }
 
         // cycle energy at the unseen points, the tables against the mean of
@@ -430,9 +438,10 @@ json ArcCorner::run()
         json cycles = json::array();
         std::vector<double> cycle_percents;
         bool cycles_pass = true;
-        for (const auto& [x, y] : points) {
+        for (const auto& [x, y] : power_points) {
             const double reference = cycle(arc, x, y);
-            const double model = bilinear(xs, ys, rise_power, x, y) + bilinear(xs, ys, fall_power, x, y);
+            const double model =
+                bilinear(power_xs, power_ys, rise_power, x, y) + bilinear(power_xs, power_ys, fall_power, x, y);
             const Judgement verdict = judge_energy(model, reference);
             cycle_percents.push_back(verdict.percent());
             cycles_pass = cycles_pass && verdict.within;
@@ -474,8 +483,8 @@ json ArcCorner::run()
                              return labels;
                          }()},
                         {"tables", tables},
-                        {"rise_power", table_json(xs, ys, rise_power)},
-                        {"fall_power", table_json(xs, ys, fall_power)},
+                        {"rise_power", table_json(power_xs, power_ys, rise_power)},
+                        {"fall_power", table_json(power_xs, power_ys, fall_power)},
                         {"unseen", unseen},
                         {"unseen_worst_over_bound", std::fabs(by_bound.error) / by_bound.bound},
                         {"unseen_worst_over_bound_at", unseen.at(worst.by_bound)},
@@ -509,8 +518,11 @@ json ArcCorner::run()
     return {{"corner", corner_.name},
             {"ok", corner_ok},
             {"refinement_misses", misses},
+            {"power_refinement_misses", power_misses},
             {"index_1", xs},
             {"index_2", ys},
+            {"power_index_1", power_xs},
+            {"power_index_2", power_ys},
             {"arcs", arcs},
             {"capacitance",
              {{"pin", spec_.related},

@@ -26,7 +26,7 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 
 `dapath characterise` splits the work into shards of one cell, one related pin and one corner, each run by a worker with its own run folder under `build/runs/characterise/` and one single-threaded ngspice process in pipe mode. A session loads `mos_tt` once and switches corner with `alterparam` on every section parameter and `vdd`, then `reset`, then `option temp`. Slews and loads change by `alter` inside the corner. Every result line repeats v(VDD) and the temperature in force, and a line whose values differ from the corner's is refused. Decks are rendered from the templates in `decks/`, whose `{{FIELD}}` placeholders are all filled by one function. The rendered deck in a run folder runs in ngspice as it is (with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside it). Every command sent is kept in `session.ctl`, a script (`*ng_script`) that `source session.ctl` runs again against the loaded deck. Such a replay of an sg13g2_inv_1 shard at typ_1p20V_25C gave every result line at 27 C instead of 25 C, because `option temp` after `reset` did not take in the script as it does in the pipe session, so its lines are refused by the readers as off the corner.
 
-Each table starts on the kit table's own index. Every point is two transients, one for each edge of a straight ramp whose 20 to 80% time equals the index slew, driven into the related pin. Each transient starts from the DC operating point of the input level before its edge. The nodes between stacked devices of a held state drift for microseconds, so an edge run straight after the other one would draw a charge that depends on the time between them (sg13g2_nor3_2 A with B and C low at slow_1p08V_125C). The maximum step is one tenth of the shortest of the ramp and the two output transitions expected from the nearest point already measured (a short first run gives the first), and at most one twentieth of the shorter expected delay, counted as 40 ps where it is shorter. The delay term was added because a221oi_1 C1 at 2.2 ns and 3.8 fF, with a 29 ps step, moved its delay by 0.6% when the step was halved. Every tenth point of a session runs again at half the step and must agree within 0.5% or 0.2 ps. A transient that ngspice stops early (a221oi_1 C1 at fast_1p65V_m40C stopped at a ramp corner with "timestep too small") leaves a value missing from its result line, and it runs once more at 0.7 times the step. A second stop fails the point. The centre of every grid cell is a probe. Where bilinear interpolation misses a probe by more than half of 5% or 2 ps in a timing table, or by more than half of 5% in the cycle energy of a power group (its `rise_power` plus `fall_power`, with no absolute floor), an index value is added on the axis that bends, up to 13 an axis, and a table whose probe still misses by the whole bound at that count is left out. Half the bound is used because the centre sees the mean of a cell's two edges, and the worse edge can miss by twice as much (mux2_2 A0 `rise_transition` at 0.48 ns and 3.5 fF missed an unseen point by 1.08 times the bound when cells were split at the whole bound). Five unseen points per arc, drawn from a fixed seed off the grid and one in the last interval, then judge all four timing tables of the arc at the whole bound and the cycle energy of its power group at 5%. A cell with a failed point or a missed bound is left out of that corner's library and listed with its measured error.
+Each table starts on the kit table's own index. Every point is two transients, one for each edge of a straight ramp whose 20 to 80% time equals the index slew, driven into the related pin. Each transient starts from the DC operating point of the input level before its edge. The nodes between stacked devices of a held state drift for microseconds, so an edge run straight after the other one would draw a charge that depends on the time between them (sg13g2_nor3_2 A with B and C low at slow_1p08V_125C). The maximum step is one tenth of the shortest of the ramp and the two output transitions expected from the nearest point already measured (a short first run gives the first), and at most one twentieth of the shorter expected delay, counted as 40 ps where it is shorter. The delay term was added because a221oi_1 C1 at 2.2 ns and 3.8 fF, with a 29 ps step, moved its delay by 0.6% when the step was halved. Every tenth point of a session runs again at half the step and must agree within 0.5% or 0.2 ps. A transient that ngspice stops early (a221oi_1 C1 at fast_1p65V_m40C stopped at a ramp corner with "timestep too small") leaves a value missing from its result line, and it runs once more at 0.7 times the step. A second stop fails the point. The centre of every grid cell is a probe. Where bilinear interpolation misses a probe by more than half of 5% or 2 ps in a timing table, an index value is added on the axis that bends, up to 13 an axis, and a table whose probe still misses by the whole bound at that count is left out. The power tables refine a grid of their own from the kit's index in the same way, on the cycle energy of each power group (its `rise_power` plus `fall_power`) at half of 5% with no absolute floor, so that a bend of the energy takes no axis value that a timing table needs. Half the bound is used because the centre sees the mean of a cell's two edges, and the worse edge can miss by twice as much (mux2_2 A0 `rise_transition` at 0.48 ns and 3.5 fF missed an unseen point by 1.08 times the bound when cells were split at the whole bound). Five unseen points per arc, drawn from a fixed seed off the grid and one in the last interval, then judge all four timing tables of the arc at the whole bound, and five more, off the power grid, judge the cycle energy of its power group at 5%. A cell with a failed point or a missed bound is left out of that corner's library and listed with its measured error.
 
 The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates, at every point, every side state under which its related pin switches the output, counted from the cell's function (21 states for a221oi_1 over its five pins, 9 of them for C1, of which the kit's conditional arcs name 5). A conditional arc takes the state that its `when` fixes, and an arc without `when` takes, table by table, the slowest of its states. The internal_power group without `when` holds, entry by entry, the mean of its states' energies, so its `rise_power` plus `fall_power` is the mean cycle energy of its states at and between grid points. At the five unseen points of every arc, that sum lies within -4.87% to +3.76% of the mean of the cycles that the shard measured for the states there, at every corner (run `20261221T155829Z-83677ba`, `reports/characterisation.md` section 1.1). The edges of a non-unate arc (xor2_1, the S pin of mux2_2) follow the function at each state, and its positive and negative unate conditional arcs are written as the kit writes them. A `when` that no state satisfies, or a kit sense that the function contradicts, fails the shard.
 
