@@ -422,7 +422,8 @@ def main():
     lines.append("## 1 Cells and corners")
     lines.append("")
     lines.append("Each row is one cell at one corner of the library of record. Transients count every "
-                 "ngspice `tran` of its shards, pilots and halving reruns included. Both error columns "
+                 "ngspice `tran` of its shards, pilots and halving reruns included, and a point of a "
+                 "combinational arc is two, one for each input edge. Both error columns "
                  "judge the five unseen points per arc over all four timing tables. The first gives the "
                  "entry with the largest percent error, signed as table less ngspice. The second gives "
                  "the largest ratio of an error to its bound, the greater of 5% of the value and 2 ps, "
@@ -467,7 +468,8 @@ def main():
         lines.append("A group without `when` holds, entry by entry, the mean of its states' energies. The "
                      "table gives, for each cell and corner, the worst error of its rise_power plus "
                      "fall_power, interpolated at the five unseen points of each arc, against the mean of "
-                     "the cycle energies that the shard measured for its states at the same point.")
+                     "the cycle energies that the shard measured for its states at the same point. Every "
+                     "group is judged there at 5%, and a cell with a group past it is left out.")
         lines.append("")
         lines.append("The last two columns give the same figure over every group of the cell, conditional "
                      "groups against their one state.")

@@ -28,9 +28,9 @@ The flow is a chain of commands of one C++17 binary, `dapath`. Each command read
 
 Each table starts on the kit table's own index. Every point is two transients, one for each edge of a straight ramp whose 20 to 80% time equals the index slew, driven into the related pin. Each transient starts from the DC operating point of the input level before its edge. The nodes between stacked devices of a held state drift for microseconds, so an edge run straight after the other one would draw a charge that depends on the time between them (sg13g2_nor3_2 A with B and C low at slow_1p08V_125C). The maximum step is one tenth of the shortest of the ramp and the two output transitions expected from the nearest point already measured (a short first run gives the first), and at most one twentieth of the shorter expected delay, counted as 40 ps where it is shorter. The delay term was added because a221oi_1 C1 at 2.2 ns and 3.8 fF, with a 29 ps step, moved its delay by 0.6% when the step was halved. Every tenth point of a session runs again at half the step and must agree within 0.5% or 0.2 ps. A transient that ngspice stops early (a221oi_1 C1 at fast_1p65V_m40C stopped at a ramp corner with "timestep too small") leaves a value missing from its result line, and it runs once more at 0.7 times the step. A second stop fails the point. The centre of every grid cell is a probe. Where bilinear interpolation misses a probe by more than half of 5% or 2 ps in a timing table, an index value is added on the axis that bends, up to 13 an axis, and a table whose probe still misses by the whole bound at that count is left out. The power tables refine a grid of their own from the kit's index in the same way, on the cycle energy of each power group (its `rise_power` plus `fall_power`) at half of 5% with no absolute floor, so that a bend of the energy takes no axis value that a timing table needs. Half the bound is used because the centre sees the mean of a cell's two edges, and the worse edge can miss by twice as much (mux2_2 A0 `rise_transition` at 0.48 ns and 3.5 fF missed an unseen point by 1.08 times the bound when cells were split at the whole bound). Five unseen points per arc, drawn from a fixed seed off the grid and one in the last interval, then judge all four timing tables of the arc at the whole bound, and five more, off the power grid, judge the cycle energy of its power group at 5%. A cell with a failed point or a missed bound is left out of that corner's library and listed with its measured error.
 
-The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates, at every point, every side state under which its related pin switches the output, counted from the cell's function (21 states for a221oi_1 over its five pins, 9 of them for C1, of which the kit's conditional arcs name 5). A conditional arc takes the state that its `when` fixes, and an arc without `when` takes, table by table, the slowest of its states. The internal_power group without `when` holds, entry by entry, the mean of its states' energies, so its `rise_power` plus `fall_power` is the mean cycle energy of its states at and between grid points. At the five unseen points of every arc, that sum lies within -4.87% to +3.76% of the mean of the cycles that the shard measured for the states there, at every corner (run `20261221T155829Z-83677ba`, `reports/characterisation.md` section 1.1). The edges of a non-unate arc (xor2_1, the S pin of mux2_2) follow the function at each state, and its positive and negative unate conditional arcs are written as the kit writes them. A `when` that no state satisfies, or a kit sense that the function contradicts, fails the shard.
+The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates, at every point, every side state under which its related pin switches the output, counted from the cell's function (21 states for a221oi_1 over its five pins, 9 of them for C1, of which the kit's conditional arcs name 5). A conditional arc takes the state that its `when` fixes, and an arc without `when` takes, table by table, the slowest of its states. The internal_power group without `when` holds, entry by entry, the mean of its states' energies, so its `rise_power` plus `fall_power` is the mean cycle energy of its states at and between grid points. At the five unseen points of the power grid of every arc, that sum lies within 2.28% of the mean of the cycles that the shard measured for the states there, at every corner (run `20261221T211711Z-c57e991`). The edges of a non-unate arc (xor2_1, the S pin of mux2_2) follow the function at each state, and its positive and negative unate conditional arcs are written as the kit writes them. A `when` that no state satisfies, or a kit sense that the function contradicts, fails the shard.
 
-Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge over its window less leakage and, where the output rises, the charge that the load takes from VDD (C VDD times the swing reached). The deck integrates VDD's current into a 1 nF capacitor, so the charge is taken with the transient's own integration rule and does not move with the step as a trapezoid over the saved current points does. At sg13g2_mux2_2 S with A0 high at typ_1p20V_25C, 0.2517 ns and 0.42 pF, the shard's step of 32.5 ps and a quarter of it give both edges within 0.12% (test `Figures.SupplyChargeHoldsAcrossTheStep`). The leakage is VDD's current at the operating point of the input level before the edge until the input crosses its threshold, and of the level after it from there to the window's end. The window ends when the output has settled, twice the delay and four output transitions after the input edge plus 20 ps. The charge that the n-well junctions of a stack node draw later, while the node falls toward its operating point over microseconds, is not counted. For sg13g2_nor3_2 A with B and C low at slow_1p08V_125C, 0.028 ns and 2.2 fF, 10 ns of settling adds 0.43 fJ to a cycle of 13.94 fJ, and the table holds NOR3_TABLE against NOR3_DIRECT in a direct deck with the same window rule (test `Figures.Nor3CycleBetweenGridPointsAtSlow`). The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 105 of the 143 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
+Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge over its window less leakage and, where the output rises, the charge that the load takes from VDD (C VDD times the swing reached). The deck integrates VDD's current into a 1 nF capacitor, so the charge is taken with the transient's own integration rule and does not move with the step as a trapezoid over the saved current points does. At sg13g2_mux2_2 S with A0 high at typ_1p20V_25C, 0.2517 ns and 0.42 pF, the shard's step of 32.5 ps and a quarter of it give both edges within 0.12% (test `Figures.SupplyChargeHoldsAcrossTheStep`). The leakage is VDD's current at the operating point of the input level before the edge until the input crosses its threshold, and of the level after it from there to the window's end. The window ends when the output has settled, twice the delay and four output transitions after the input edge plus 20 ps. The charge that the n-well junctions of a stack node draw later, while the node falls toward its operating point over microseconds, is not counted. For sg13g2_nor3_2 A with B and C low at slow_1p08V_125C, 0.028 ns and 2.2 fF, 10 ns of settling adds 0.43 fJ to a cycle of 13.94 fJ, and the table holds 13.989 fJ against 13.935 fJ in a direct deck with the same window rule (test `Figures.Nor3CycleBetweenGridPointsAtSlow`). The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 105 of the 143 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
 sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. Both ends of the window run first, and a window that does not bracket the answer fails the point. The search then takes 9 steps within 250 ps either side of a neighbouring answer, or 14 steps over the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
@@ -81,11 +81,7 @@ The sample fell by 828 s, the flop at typ_1p20V_25C taking 1,458 core-seconds th
 
 `--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, with `lib/input_model.toml` when its run is the one the summary names, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
 
-The library of record was made again in run `20261221T034449Z-fd6401c` (78,722 transients, 32,210 core-seconds, 97 min on 6 workers), after every flop transient came to start from a held state (section 1.2). Its seven combinational cells hold the tables of run `20261220T182709Z-cb28f4e`, and its flop moved as section 1.2 gives. The flop's worst unseen points are those of the earlier run at every corner, from 0.18 of the bound (fast_1p65V_m40C) to 0.43 (fast_1p32V_m40C).
-
-The library of record was made again in run `20261221T144349Z-01993e1` (78,722 transients, 24,489 core-seconds, 71 min on 6 workers), after the internal_power group without `when` came to hold the mean of its states (section 1.2). Only those groups of sg13g2_a221oi_1, sg13g2_xor2_1 and sg13g2_mux2_2 moved, and every other line, the unseen-point errors of section 1.5 included, equals run `20261221T034449Z-fd6401c` apart from the run's name. At typ_1p20V_25C the sg13g2_xor2_1 A group without `when` now holds 12.644 fJ a cycle at 0.3294 ns and 0.0234 pF, where it held 1.111 fJ, against 12.637 fJ for the mean of direct runs of its two states, and 12.593 fJ against 12.603 fJ at 0.318 ns and 0.0211 pF (test `Figures.XorGroupWithoutWhenHoldsTheMeanCycleOfItsStates`).
-
-The library of record was made again in run `20261221T155829Z-83677ba` (78,722 transients, 26,492 core-seconds, 75 min on 6 workers), after each edge's leakage came from the operating point of the state before it (section 1.2). Every table of delay, slew and constraint, and the flop's energies, equal those of run `20261221T144349Z-01993e1`, and every energy of the seven combinational cells moved. At slow_1p08V_125C the sg13g2_mux2_2 S group `(A0 * !A1)` holds 26.015 fJ a cycle at 0.0966 ns and 0.216 pF, where it held 16.867 fJ, against 26.106 fJ in a direct run with 10 ns of settling after each ramp, and 26.185 fJ against 26.198 fJ at 0.0486 ns and 0.1336 pF (tests `Figures.Mux2Select*`). At the five unseen points of every arc, the cycle of every group lies within -4.87% to +6.37% of the cycles that the shard measured there, the largest the sg13g2_mux2_2 S group `(A0 * !A1)` at typ_1p20V_25C, 0.2409 ns and 0.4466 pF (`reports/characterisation.md` section 1.1). The energy tables take no index values of their own, so such a point stands on `signoff/pending`.
+The library of record is that of run `20261221T211711Z-c57e991` (156,484 transients, 33,912 core-seconds, 79 min on 8 workers). Its combinational points ran as two transients each, from the DC point of each input level, with VDD's charge from the deck's integrator and power tables on grids of their own (section 1.2). The cycle of every power group lies within 2.28% of the shard's own cycles at the unseen points of its power grid (the largest sg13g2_a221oi_1 A2->Y when (A1 * !B1 * B2 * !C1) at 0.4851 ns, 0.05929 pF at fast_1p65V_m40C), and the direct decks of section 1.2 agree within 0.4% (tests `Figures.*Cycle*`). `reports/characterisation.md` still gives run `20261221T155829Z-83677ba`.
 
 Delays are kept as measured, negative ones included. A negative delay occurs where a large input slew meets a small load and a strong output stage, so the output crosses its 50% level before the slow input reaches its own, as for sg13g2_nand2_1 A to Y `cell_rise` at fast_1p65V_m40C with 2.5074 ns and 0.001 pF (-11.2 ps).
 
