@@ -521,6 +521,24 @@ TEST(CorrelateCommand, PathWhoseSdfReadsBackOffFails)
     ASSERT_NE(old_start, std::string::npos);
     std::string spliced = library;
     spliced.replace(start, end - start, old_order.substr(old_start, old_end - old_start));
+
+    // the old cell's table templates that the library of record lacks
+    std::string templates;
+    for (const char* kind : {"lu_table_template (", "power_lut_template ("})
+        for (size_t at = old_order.find(kind); at != std::string::npos; at = old_order.find(kind, at + 1)) {
+            const size_t name_end = old_order.find(')', at);
+            const std::string head = old_order.substr(at, name_end + 1 - at);
+            if (library.find(head) != std::string::npos)
+                continue;
+            size_t close = old_order.find('{', at);
+            for (int depth = 0; close < old_order.size(); ++close) {
+                depth += old_order[close] == '{' ? 1 : old_order[close] == '}' ? -1 : 0;
+                if (depth == 0)
+                    break;
+            }
+            templates += old_order.substr(at, close + 1 - at) + "\n";
+        }
+    spliced.insert(spliced.find("cell ("), templates);
     fs::path corner = root / "old_order" / "typ_1p20V_25C";
     fs::create_directories(corner);
     write_file((corner / "dapath_sg13g2_typ_1p20V_25C.lib").string(), spliced);
