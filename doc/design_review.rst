@@ -457,6 +457,12 @@ test.
      - Each edge runs from its level's DC point; a deck integrator takes
        VDD's charge; cycles are refined and gated.
      - ``Figures.*Cycle*``, ``CommandGates.Cycle*``.
+   * - D7
+     - Constraint tables kept the kit's four slews, checked only on the
+       grid; hold sat 17 to 20 ps off at 0.3 ns of D slew.
+     - Each refines its own index; five unseen points a table gate the
+       corner.
+     - ``ConstraintRefinement.*``, ``FlopBetweenGridPoints.*``.
    * - C3
      - A fault command narrowed by ``--through`` met a ``correlate`` that
        refused an incomplete set, and a default ``correlate`` in a copy

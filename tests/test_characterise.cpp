@@ -141,6 +141,21 @@ TEST(Bilinear, OutsideExtendsTheEndInterval)
     EXPECT_NEAR(bilinear(kX, kY, plane_grid(), 1.2, 0.35), plane(1.2, 0.35), 1e-12);
 }
 
+TEST(Bilinear, AxisOfOneValueTakesThatValueAlone)
+{
+    // a pulse width's table: index_1 alone, off the grid and in the last interval
+    std::vector<double> x = {0.1, 0.5, 1.0}, one = {0.0};
+    Grid column = {{1.0}, {3.0}, {4.0}};
+    EXPECT_DOUBLE_EQ(bilinear(x, one, column, 0.3, 0.0), 2.0);
+    EXPECT_DOUBLE_EQ(bilinear(x, one, column, 0.75, 7.0), 3.5);
+    EXPECT_DOUBLE_EQ(bilinear(x, one, column, 1.5, 0.0), 5.0);
+
+    // and index_2 alone
+    Grid row = {{2.0, 6.0, 7.0}};
+    EXPECT_DOUBLE_EQ(bilinear({0.2}, {0.1, 0.3, 0.5}, row, 9.0, 0.2), 4.0);
+    EXPECT_DOUBLE_EQ(bilinear({0.2}, {0.1, 0.3, 0.5}, row, 0.2, 0.45), 6.75);
+}
+
 TEST(Bilinear, MalformedTableFails)
 {
     Grid grid = plane_grid();
@@ -204,6 +219,44 @@ TEST(UnseenPoints, OffTheGridAndFirstInTheLastInterval)
     }
     EXPECT_EQ(points, unseen_points(x, y, 5, 7));
     EXPECT_NE(points, unseen_points(x, y, 5, 8));
+}
+
+TEST(UnseenPoints, AxisOfOneValueGivesThatValue)
+{
+    std::vector<double> x = {0.0186, 0.5164, 1.263, 2.5074};
+    auto points = unseen_points(x, {0.0}, 5, 7);
+    ASSERT_EQ(points.size(), 5u);
+    EXPECT_GT(points[0].first, x[2]);
+    for (const auto& [px, py] : points) {
+        EXPECT_EQ(py, 0.0);
+        for (double grid : x)
+            EXPECT_GT(std::fabs(px - grid), 1e-9);
+    }
+    EXPECT_THROW(unseen_points({0.1}, {0.0}, 5, 7), Error);
+    EXPECT_THROW(unseen_points({}, {0.0, 1.0}, 5, 7), Error);
+}
+
+TEST(Refinement, AxisOfOneValueTakesNoPointAndTheOtherSplits)
+{
+    // 100 ps + 100 ps x^2 along x: the centre misses by 25 ps
+    std::vector<double> xs = {0.0, 1.0}, ys = {0.0};
+    auto value = [](double x, double) { return 100e-12 + 100e-12 * x * x; };
+    std::vector<std::pair<double, double>> simulated;
+    nlohmann::json misses = refine_grid(
+        xs, ys, [&](double x, double y, const std::string&) { simulated.emplace_back(x, y); },
+        [&](const std::function<void(const TableValue&)>& visit) { visit(value); });
+    EXPECT_TRUE(misses.empty());
+    EXPECT_EQ(ys, std::vector<double>{0.0});
+    ASSERT_GE(xs.size(), 3u);
+    EXPECT_DOUBLE_EQ(xs[1], 0.25);
+    for (const auto& [x, y] : simulated)
+        EXPECT_EQ(y, 0.0);
+
+    // a grid of one point refuses
+    std::vector<double> one_x = {0.5}, one_y = {0.0};
+    EXPECT_THROW(refine_grid(one_x, one_y, [](double, double, const std::string&) {},
+                             [&](const std::function<void(const TableValue&)>& visit) { visit(value); }),
+                 Error);
 }
 
 // ---------------------------------------------------------------------------

@@ -277,8 +277,10 @@ std::function<ProbeVerdict(double)> threshold_at(double threshold, std::vector<d
 
 }  // namespace
 
-TEST(ConstraintBisection, BothEndsFirstThenNineStepsInTheNeighbourWindow)
+TEST(ConstraintBisection, BothEndsFirstThenStepsToAnEighthOfTheBound)
 {
+    // 173 ps has a bound of 8.65 ps: 500 ps halved nine times is 0.98 ps,
+    // inside 1.08 ps, and eight times is 1.95 ps, past it
     std::vector<double> order;
     SearchOutcome outcome = bisect(neighbour_window(100e-12), threshold_at(173e-12, &order));
     ASSERT_TRUE(outcome.ok) << outcome.failure;
@@ -289,14 +291,95 @@ TEST(ConstraintBisection, BothEndsFirstThenNineStepsInTheNeighbourWindow)
     EXPECT_LE(outcome.value, 173e-12 + 500e-12 / 512);
 }
 
-TEST(ConstraintBisection, FourteenStepsOverTheWholeWindow)
+TEST(ConstraintBisection, NearZeroTheSearchEndsAtAQuarterPicosecond)
 {
+    // the 2 ps bound governs: 500 ps / 2048 = 0.244 ps, inside 0.25 ps
+    std::vector<double> order;
+    SearchOutcome outcome = bisect(neighbour_window(0.0), threshold_at(3e-12, &order));
+    ASSERT_TRUE(outcome.ok) << outcome.failure;
+    EXPECT_EQ(order.size(), 13u);
+    EXPECT_GE(outcome.value, 3e-12);
+    EXPECT_LE(outcome.value, 3e-12 + 0.25e-12);
+    EXPECT_DOUBLE_EQ(search_resolution(0.0), 0.25e-12);
+    EXPECT_DOUBLE_EQ(search_resolution(-100e-12), 0.625e-12);
+}
+
+TEST(ConstraintBisection, ThirteenStepsOverTheWholeWindow)
+{
+    // -123 ps: 5 ns / 8192 = 0.61 ps, inside 0.77 ps
     std::vector<double> order;
     SearchOutcome outcome = bisect(whole_window(-2e-9, 3e-9), threshold_at(-123e-12, &order));
     ASSERT_TRUE(outcome.ok) << outcome.failure;
-    EXPECT_EQ(order.size(), 16u);
+    EXPECT_EQ(order.size(), 15u);
     EXPECT_GE(outcome.value, -123e-12);
-    EXPECT_LE(outcome.value, -123e-12 + 5e-9 / 16384);
+    EXPECT_LE(outcome.value, -123e-12 + 5e-9 / 8192);
+}
+
+TEST(ConstraintBisection, SearchStillWideAfterFortyStepsFails)
+{
+    // 2 s wide, which needs 43 halvings to reach 0.25 ps
+    SearchOutcome outcome = bisect(whole_window(-1.0, 1.0), threshold_at(0.3e-12));
+    EXPECT_FALSE(outcome.ok);
+    EXPECT_TRUE(contains(outcome.failure, "after 40 steps")) << outcome.failure;
+    EXPECT_EQ(outcome.probes.size(), 42u);
+}
+
+TEST(ConstraintBisection, PredictedWindowMovesOutwardInBothDirections)
+{
+    // 100 ps predicted: 1.5 bounds of 5 ps each side, six shifts of twice the width
+    const SearchWindow window = predicted_window(100e-12);
+    EXPECT_DOUBLE_EQ(window.low, 92.5e-12);
+    EXPECT_DOUBLE_EQ(window.high, 107.5e-12);
+    EXPECT_EQ(window.shifts, 6);
+    EXPECT_DOUBLE_EQ(predicted_window(-200e-12).low, -215e-12);
+    EXPECT_DOUBLE_EQ(predicted_window(1e-12).high, 4e-12);
+
+    // the answer above: each failed safe end becomes the unsafe one
+    std::vector<double> up;
+    SearchOutcome above = bisect(window, threshold_at(190e-12, &up));
+    ASSERT_TRUE(above.ok) << above.failure;
+    ASSERT_GE(up.size(), 4u);
+    EXPECT_DOUBLE_EQ(up[0], 107.5e-12);
+    EXPECT_DOUBLE_EQ(up[1], 137.5e-12);
+    EXPECT_DOUBLE_EQ(up[2], 197.5e-12);
+    EXPECT_DOUBLE_EQ(up[3], 167.5e-12);
+    EXPECT_GE(above.value, 190e-12);
+    EXPECT_LE(above.value, 190e-12 + search_resolution(above.value));
+
+    // the answer below: each passing unsafe end becomes the safe one
+    std::vector<double> down;
+    SearchOutcome below = bisect(window, threshold_at(10e-12, &down));
+    ASSERT_TRUE(below.ok) << below.failure;
+    ASSERT_GE(down.size(), 4u);
+    EXPECT_DOUBLE_EQ(down[0], 107.5e-12);
+    EXPECT_DOUBLE_EQ(down[1], 92.5e-12);
+    EXPECT_DOUBLE_EQ(down[2], 62.5e-12);
+    EXPECT_NEAR(down[3], 2.5e-12, 1e-18);
+    EXPECT_GE(below.value, 10e-12);
+    EXPECT_LE(below.value, 10e-12 + search_resolution(below.value));
+
+    // the safe end moves to 137.5, 197.5, 317.5, 557.5, 1037.5 and 1997.5
+    // ps, so 2 ns would need a seventh shift
+    SearchOutcome far = bisect(window, threshold_at(2e-9));
+    EXPECT_FALSE(far.ok);
+    EXPECT_TRUE(contains(far.failure, "safe end fails")) << far.failure;
+    EXPECT_EQ(far.probes.size(), 7u);
+    EXPECT_TRUE(bisect(window, threshold_at(1.99e-9)).ok);
+}
+
+TEST(ConstraintBisection, FloorStopsTheWindowAndAPassingFloorFails)
+{
+    SearchWindow window = predicted_window(100e-12);
+    window.floor = 95e-12;
+    std::vector<double> order;
+    SearchOutcome outcome = bisect(window, threshold_at(97e-12, &order));
+    ASSERT_TRUE(outcome.ok) << outcome.failure;
+    EXPECT_DOUBLE_EQ(order[1], 95e-12);
+
+    // passing at the floor itself, with shifts left, is no bracket
+    SearchOutcome floor = bisect(window, threshold_at(50e-12));
+    EXPECT_FALSE(floor.ok);
+    EXPECT_TRUE(contains(floor.failure, "unsafe end passes")) << floor.failure;
 }
 
 TEST(ConstraintBisection, WindowThatDoesNotBracketFailsAndGivesNoEnd)
@@ -312,7 +395,7 @@ TEST(ConstraintBisection, WindowThatDoesNotBracketFailsAndGivesNoEnd)
     SearchOutcome high = bisect(neighbour_window(0.0), threshold_at(1e-9));
     EXPECT_FALSE(high.ok);
     EXPECT_TRUE(contains(high.failure, "safe end fails")) << high.failure;
-    EXPECT_EQ(high.probes.size(), 2u);
+    EXPECT_EQ(high.probes.size(), 1u);
 }
 
 TEST(ConstraintBisection, ProbeErrorOrBadWindowFails)
@@ -327,7 +410,8 @@ TEST(ConstraintBisection, ProbeErrorOrBadWindowFails)
     EXPECT_FALSE(outcome.ok);
     EXPECT_TRUE(contains(outcome.failure, "neither rail")) << outcome.failure;
     EXPECT_THROW(bisect(whole_window(1e-9, -1e-9), threshold_at(0)), Error);
-    EXPECT_THROW(bisect({0, std::nan(""), 9}, threshold_at(0)), Error);
+    EXPECT_THROW(bisect({0, std::nan(""), 0}, threshold_at(0)), Error);
+    EXPECT_THROW(bisect({0, 1e-9, -1}, threshold_at(0)), Error);
 }
 
 TEST(PushOut, JustPastAndJustInsideTenPercent)
@@ -465,23 +549,42 @@ ProbeTag parse_probe(const std::string& tag)
 
 // A flop that stores D once it leads the clock by `capture`, with a CLK-to-Q
 // delay of 150 ps pushed out by half as the lead shrinks to it. The push-out
-// is 10% at capture + 20 ps * ln 5.
+// is 10% at capture + 20 ps * ln 5. The capture lead is straight in the
+// clock slew, so that the table's bilinear interpolation holds between the
+// two clock slews of setup_shard and its grid stays as it is.
 struct SetupModel {
-    double capture_fast = 100e-12;  // at the fast clock slew
-    double capture_slow = 60e-12;   // at the slow one
+    double capture_fast = 100e-12;  // at the clock slew 0.02 ns
+    double capture_slow = 60e-12;   // at 0.5 ns
     double reference = 150e-12;
     std::vector<std::pair<double, double>> by_slew;  // (D slew, capture) in place of the two above
     std::function<void(const ProbeTag&, std::vector<double>&)> edit = [](const ProbeTag&, std::vector<double>&) {};
 
-    double capture(double related_slew) const { return related_slew < 0.1e-9 ? capture_fast : capture_slow; }
+    std::function<double(double)> bend = [](double) { return 0.0; };  // added to the line, by clock slew
+
+    double capture(double related_slew) const
+    {
+        return capture_fast + (capture_slow - capture_fast) * (related_slew - 0.02e-9) / (0.48e-9) +
+               bend(related_slew);
+    }
+    // added everywhere, by D slew and clock slew
+    std::function<double(double, double)> surface = [](double, double) { return 0.0; };
+
     double capture(const ProbeTag& tag) const
     {
         if (by_slew.empty())
-            return capture(tag.related_slew);
-        for (const auto& [slew, lead] : by_slew)
-            if (std::fabs(slew - tag.slew) < 1e-15)
-                return lead;
-        throw Error(fmt::format("setup model: no capture at D slew {} s", tag.slew));
+            return capture(tag.related_slew) + surface(tag.slew, tag.related_slew);
+        return along_data(tag.slew) + bend(tag.related_slew) + surface(tag.slew, tag.related_slew);
+    }
+    double along_data(double slew) const
+    {
+        // straight between the listed D slews
+        for (size_t k = 0; k + 1 < by_slew.size(); ++k) {
+            const auto& [x0, lead0] = by_slew[k];
+            const auto& [x1, lead1] = by_slew[k + 1];
+            if (slew >= x0 - 1e-15 && slew <= x1 + 1e-15)
+                return lead0 + (lead1 - lead0) * (slew - x0) / (x1 - x0);
+        }
+        throw Error(fmt::format("setup model: no capture at D slew {} s", slew));
     }
     double knee(double related_slew) const { return capture(related_slew) + 20e-12 * std::log(5.0); }
 
@@ -540,10 +643,30 @@ TEST(ConstraintShard, FindsThePushOutKneeAtEveryPoint)
     EXPECT_NEAR(values.at(1).get<double>(), model.knee(0.5e-9), 1e-12);
 
     // the first point searches the whole window, the second around the first
-    EXPECT_EQ(setup_search(corner, 0).at("window").at(2), 14);
-    EXPECT_EQ(setup_search(corner, 1).at("window").at(2), 9);
+    EXPECT_EQ(setup_search(corner, 0).at("start"), "whole");
+    EXPECT_EQ(setup_search(corner, 1).at("start"), "neighbour");
     EXPECT_NEAR(setup_search(corner, 1).at("window").at(0).get<double>(), values.at(0).get<double>() - 250e-12, 1e-18);
     EXPECT_NEAR(setup_search(corner, 0).at("reference_delay").get<double>(), 150e-12, 1e-18);
+
+    // A straight table keeps its grid. Its centre searches around the line
+    // through the two points, 1.5 bounds each side, and may move.
+    const json& table = corner.at("tables").at(0);
+    EXPECT_EQ(table.at("index_2").size(), 2u);
+    const json& centre = setup_point(corner, 2);
+    EXPECT_EQ(centre.at("kind"), "probe");
+    EXPECT_NEAR(centre.at("related_slew").get<double>(), 0.26e-9, 1e-18);
+    const double line = 0.5 * (values.at(0).get<double>() + values.at(1).get<double>());
+    const json& window = centre.at("states").at(0).at("window");
+    EXPECT_NEAR(window.at(0).get<double>(), line - 1.5 * arc_bound(line), 1e-18);
+    EXPECT_NEAR(window.at(1).get<double>(), line + 1.5 * arc_bound(line), 1e-18);
+    EXPECT_EQ(window.at(2), 6);
+    EXPECT_EQ(centre.at("states").at(0).at("start"), "predicted");
+    EXPECT_NEAR(centre.at("value").get<double>(), model.knee(0.26e-9), 1e-12);
+
+    // five unseen points of its own, all inside the bound
+    ASSERT_EQ(table.at("unseen").size(), 5u);
+    for (const auto& point : table.at("unseen"))
+        EXPECT_TRUE(point.at("within").get<bool>()) << point.dump();
 }
 
 TEST(ConstraintShard, PushOutJustPastTenPercentFailsThePoint)
@@ -663,6 +786,121 @@ TEST(ConstraintShard, MissingOrOffSupplyLineFailsThePoint)
     EXPECT_TRUE(contains(corner.value("failure", ""), "supply 1.08 V")) << corner.value("failure", "");
 }
 
+TEST(ConstraintRefinement, BendAlongTheClockSlewAddsAClockSlew)
+{
+    // 6 ps below the line at 0.26 ns, a parabola: the centre misses by 6
+    // ps, past half of its 5.3 ps bound, and the centres of the two halves
+    // by 1.5 ps, inside half of their 5.9 and 4.9 ps bounds
+    SetupModel model;
+    model.bend = [](double y) {
+        double u = (y - 0.26e-9) / 0.24e-9;
+        return -6e-12 * (1 - u * u);
+    };
+    json corner = run_flop_shard("setup_bend", setup_shard(), model.answer());
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    const json& table = corner.at("tables").at(0);
+    ASSERT_EQ(table.at("index_2").size(), 3u);
+    EXPECT_NEAR(table.at("index_2").at(1).get<double>(), 0.26e-9, 1e-18);
+    EXPECT_EQ(table.at("index_1").size(), 1u);
+    EXPECT_NEAR(table.at("values").at(0).at(1).get<double>(), model.knee(0.26e-9), 1e-12);
+    for (const auto& point : table.at("unseen"))
+        EXPECT_TRUE(point.at("within").get<bool>()) << point.dump();
+}
+
+TEST(ConstraintRefinement, TableThatStillMissesAtThirteenFailsTheCorner)
+{
+    // a 40 ps step at 0.1 ns of clock slew, which no number of points straightens
+    SetupModel model;
+    model.bend = [](double y) { return y < 0.1e-9 ? 40e-12 : 0.0; };
+    json corner = run_flop_shard("setup_step", setup_shard(), model.answer());
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_EQ(corner.at("tables").at(0).at("index_2").size(), 13u);
+    EXPECT_FALSE(corner.at("tables").at(0).at("refinement_misses").empty());
+    EXPECT_TRUE(contains(corner.value("failure", ""), "still misses by")) << corner.value("failure", "");
+}
+
+TEST(ConstraintRefinement, TableOfOnePointFailsTheCorner)
+{
+    ShardSpec spec = setup_shard();
+    spec.constraints[0].tables[0].index_2 = {0.02e-9};
+    json corner = run_flop_shard("setup_one_point", spec, SetupModel().answer());
+    EXPECT_FALSE(corner.at("ok").get<bool>());
+    EXPECT_TRUE(contains(corner.value("failure", ""), "a table of one point")) << corner.value("failure", "");
+    EXPECT_TRUE(setup_point(corner, 0).contains("value"));
+}
+
+TEST(ConstraintUnseenGate, BumpBetweenTheCentresFailsTheCornerInEitherSign)
+{
+    // a full sine wave between the two clock slews: zero at both ends and at
+    // the centre, so the grid stays, and up to 30 ps off at unseen points
+    for (double amplitude : {30e-12, -30e-12}) {
+        SetupModel model;
+        model.bend = [amplitude](double y) { return amplitude * std::sin(2 * M_PI * (y - 0.02e-9) / 0.48e-9); };
+        json corner = run_flop_shard("setup_bump", setup_shard(), model.answer());
+        EXPECT_FALSE(corner.at("ok").get<bool>()) << amplitude;
+        const json& table = corner.at("tables").at(0);
+        EXPECT_EQ(table.at("index_2").size(), 2u);
+        EXPECT_EQ(table.at("unseen").size(), 5u);
+        EXPECT_TRUE(contains(corner.value("failure", ""), "unseen-point error")) << corner.value("failure", "");
+    }
+
+    // a 1 ps wave stays inside at every unseen point
+    SetupModel gentle;
+    gentle.bend = [](double y) { return 1e-12 * std::sin(2 * M_PI * (y - 0.02e-9) / 0.48e-9); };
+    json corner = run_flop_shard("setup_gentle", setup_shard(), gentle.answer());
+    EXPECT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+}
+
+namespace {
+
+// removal of the clear on a 1 by 2 grid, every answer checked at half the step
+ShardSpec removal_shard()
+{
+    ShardSpec spec = flop_base();
+    spec.name = "dfrbp_1_removal_synthetic";
+    spec.kind = "constraint";
+    spec.related = "CLK";
+    spec.halving_every = 1;
+    spec.constraints = {{"RESET_B", "CLK", "removal_rising", {{"rise_constraint", {0.5e-9}, {0.02e-9, 0.5e-9}}}}};
+    return spec;
+}
+
+// Q stays cleared once the clear is released `edge` or more after the clock;
+// probes at half the step see the edge `move` later
+Answer removal_answer(double edge, double move)
+{
+    return [edge, move](const Request& request) {
+        ProbeTag tag = parse_probe(request.tag);
+        double at = edge + (tag.role == "halved" ? move : 0.0);
+        bool stored = tag.offset < at;
+        return std::vector<double>{kVdd, 25, 0.0, stored ? kVdd : 0.0};
+    };
+}
+
+}  // namespace
+
+TEST(ConstraintHalving, RemovalEdgeMovedPastTheBoundAtHalfTheStepFailsThePoint)
+{
+    // at -40 ps the bound is 0.2 ps and each edge is found to 0.05 ps, so
+    // the moves are 30% on either side of it
+    json inside = run_flop_shard("removal_inside", removal_shard(), removal_answer(-40e-12, 0.14e-12));
+    ASSERT_TRUE(inside.at("ok").get<bool>()) << inside.value("failure", "");
+    ASSERT_FALSE(inside.at("halving").empty());
+    for (const auto& check : inside.at("halving")) {
+        EXPECT_TRUE(check.at("agrees").get<bool>()) << check.dump();
+        EXPECT_NEAR(check.at("edge").get<double>(), -40e-12, 0.05e-12);
+        EXPECT_NEAR(check.at("edge_halved").get<double>(), -39.86e-12, 0.05e-12);
+    }
+
+    json past = run_flop_shard("removal_past", removal_shard(), removal_answer(-40e-12, 0.26e-12));
+    EXPECT_FALSE(past.at("ok").get<bool>());
+    EXPECT_TRUE(contains(past.value("failure", ""), "moved the pass/fail edge past 0.5% or 0.2 ps"))
+        << past.value("failure", "");
+
+    json earlier = run_flop_shard("removal_earlier", removal_shard(), removal_answer(-40e-12, -0.26e-12));
+    EXPECT_FALSE(earlier.at("ok").get<bool>());
+}
+
 namespace {
 
 // the clear's low pulse on a 2-point grid
@@ -715,7 +953,8 @@ TEST(ConstraintShard, PulseWidthTakesTheLargestSideStateInEitherOrder)
         EXPECT_TRUE(corner.at("tables").at(0).at("index_2").empty());
 
         // at 0.5 ns the pulse reaches the threshold only at half its 833 ps edge
-        EXPECT_NEAR(corner.at("tables").at(0).at("values").at(1).at(0).get<double>(), 0.5e-9 / 0.6 / 2, 1e-12);
+        EXPECT_NEAR(corner.at("tables").at(0).at("index_1").back().get<double>(), 0.5e-9, 1e-18);
+        EXPECT_NEAR(corner.at("tables").at(0).at("values").back().at(0).get<double>(), 0.5e-9 / 0.6 / 2, 1e-12);
         bool one_sided = false;
         for (const auto& probe : corner.at("tables").at(0).at("points").at(1).at("states").at(worst).at("probes"))
             one_sided = one_sided || probe.at(2) == "the pulse stays on one side of the input threshold";
@@ -1263,10 +1502,10 @@ TEST(ConstraintSearchStart, ColumnLineThroughTheTwoPointsBefore)
     const double first = values.at(0).at(0), second = values.at(1).at(0);
     ASSERT_GT(second - first, 50e-12) << "the two must differ for an exchange to move the line";
 
-    EXPECT_EQ(grid_search(corner, 0, 0).at("window").at(2), 14);
-    EXPECT_EQ(grid_search(corner, 1, 0).at("window").at(2), 14) << "one point before in the column";
+    EXPECT_EQ(grid_search(corner, 0, 0).at("start"), "whole");
+    EXPECT_EQ(grid_search(corner, 1, 0).at("start"), "whole") << "one point before in the column";
     const json& window = grid_search(corner, 2, 0).at("window");
-    EXPECT_EQ(window.at(2), 9);
+    EXPECT_EQ(grid_search(corner, 2, 0).at("start"), "neighbour");
     EXPECT_NEAR(window.at(0).get<double>(), 2 * second - first - 250e-12, 1e-18);
     EXPECT_NEAR(window.at(1).get<double>(), 2 * second - first + 250e-12, 1e-18);
     EXPECT_NEAR(values.at(2).at(0).get<double>(), 240e-12 + 20e-12 * std::log(5.0), 1e-12);
@@ -1276,6 +1515,139 @@ TEST(ConstraintSearchStart, ColumnLineThroughTheTwoPointsBefore)
                 values.at(2).at(0).get<double>() - 250e-12, 1e-18);
 }
 
+TEST(ConstraintRefinement, CentreWithinHalfTheBoundStopsAtTwoProbes)
+{
+    // straight in each cell: both centres lie on their corners' mean
+    SetupModel model;
+    model.by_slew = {{0.02e-9, 100e-12}, {0.2e-9, 160e-12}, {0.5e-9, 240e-12}};
+    json corner = run_flop_shard("setup_centre_within", setup_grid_shard(), model.answer());
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    const json& table = corner.at("tables").at(0);
+    EXPECT_EQ(table.at("index_1").size(), 3u);
+    EXPECT_EQ(table.at("index_2").size(), 2u);
+    int centres = 0;
+    for (const auto& point : table.at("points")) {
+        if (point.at("kind") != "probe")
+            continue;
+        ++centres;
+        const json& state = point.at("states").at(0);
+        EXPECT_EQ(state.at("start"), "centre");
+        EXPECT_FALSE(point.contains("value"));
+        ASSERT_TRUE(point.contains("within")) << point.dump();
+        EXPECT_EQ(state.at("probes").size(), 2u);
+
+        // the mean of its corners less and plus half the bound of the
+        // least value between them
+        const size_t i = point.at("slew").get<double>() < 0.2e-9 ? 0 : 1;
+        const json& values = table.at("values");
+        const double mean = 0.25 * (values.at(i).at(0).get<double>() + values.at(i).at(1).get<double>() +
+                                    values.at(i + 1).at(0).get<double>() + values.at(i + 1).at(1).get<double>());
+        const double side = 0.5 * arc_bound(mean - 0.5 * arc_bound(mean));
+        EXPECT_NEAR(point.at("within").at(0).get<double>(), mean - side, 1e-18);
+        EXPECT_NEAR(point.at("within").at(1).get<double>(), mean + side, 1e-18);
+        const double knee = model.along_data(point.at("slew").get<double>()) + 20e-12 * std::log(5.0);
+        EXPECT_GT(knee, mean - side);
+        EXPECT_LE(knee, mean + side);
+    }
+    EXPECT_EQ(centres, 2);
+}
+
+TEST(ConstraintRefinement, CentrePastHalfTheBoundIsSearchedWhole)
+{
+    // 8 ps below the line at 0.26 ns of clock slew: the centres miss
+    SetupModel model;
+    model.by_slew = {{0.02e-9, 100e-12}, {0.2e-9, 160e-12}, {0.5e-9, 240e-12}};
+    model.bend = [](double y) {
+        double u = (y - 0.26e-9) / 0.24e-9;
+        return -8e-12 * (1 - u * u);
+    };
+    json corner = run_flop_shard("setup_centre_past", setup_grid_shard(), model.answer());
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    const json& table = corner.at("tables").at(0);
+    EXPECT_GT(table.at("index_2").size(), 2u);
+    const json& first_centre = table.at("points").at(6);
+    ASSERT_EQ(first_centre.at("kind"), "probe");
+    EXPECT_NEAR(first_centre.at("related_slew").get<double>(), 0.26e-9, 1e-18);
+    EXPECT_EQ(first_centre.at("states").at(0).at("start"), "centre");
+    EXPECT_FALSE(first_centre.contains("within"));
+    ASSERT_TRUE(first_centre.contains("value"));
+    EXPECT_GT(first_centre.at("states").at(0).at("probes").size(), 2u);
+    const double knee = model.along_data(first_centre.at("slew").get<double>()) - 8e-12 + 20e-12 * std::log(5.0);
+    EXPECT_GE(first_centre.at("value").get<double>(), knee);
+    EXPECT_LE(first_centre.at("value").get<double>(), knee + search_resolution(knee));
+}
+
+TEST(ConstraintRefinement, CentreHeldWithinIsSearchedWholeWhenAnEdgeNeedsIt)
+{
+    // D slew 0.02 and 0.5 ns by clock slew 0.02, 0.26 and 0.5 ns. A bend
+    // along D slew below 0.26 ns of clock slew splits the lower cell at
+    // 0.26 ns of D slew. The upper cell's centre, (0.26, 0.38), lies on its
+    // corners' mean and is held within; a smooth dip at (0.38, 0.38) then
+    // fails the new upper right cell, whose edge midpoint it is.
+    ShardSpec spec = setup_shard();
+    spec.constraints[0].tables[0].index_1 = {0.02e-9, 0.5e-9};
+    spec.constraints[0].tables[0].index_2 = {0.02e-9, 0.26e-9, 0.5e-9};
+    SetupModel model;
+    model.capture_slow = model.capture_fast;
+    model.surface = [](double x, double y) {
+        const double u = (x - 0.26e-9) / 0.24e-9;
+        const double lower = -20e-12 * (1 - u * u) * std::max(0.0, (0.26e-9 - y) / 0.24e-9);
+        const double r = std::hypot(x - 0.38e-9, y - 0.38e-9) / 0.08e-9;
+        const double dip = r < 1 ? -20e-12 * std::pow(std::cos(M_PI * r / 2), 2) : 0.0;
+        return lower + dip;
+    };
+    json corner = run_flop_shard("setup_resumed", spec, model.answer());
+    const json& table = corner.at("tables").at(0);
+    const json* resumed = nullptr;
+    for (const auto& point : table.at("points"))
+        if (std::fabs(point.at("slew").get<double>() - 0.26e-9) < 1e-18 &&
+            std::fabs(point.at("related_slew").get<double>() - 0.38e-9) < 1e-18)
+            resumed = &point;
+    ASSERT_NE(resumed, nullptr);
+    EXPECT_EQ(resumed->at("states").at(0).at("start"), "resumed") << resumed->dump();
+    EXPECT_FALSE(resumed->contains("within"));
+    ASSERT_TRUE(resumed->contains("value"));
+    const double knee = model.capture_fast + 20e-12 * std::log(5.0);
+    EXPECT_GE(resumed->at("value").get<double>(), knee);
+    EXPECT_LE(resumed->at("value").get<double>(), knee + search_resolution(knee));
+
+    // every other record keeps its own place
+    const json& first = table.at("points").at(0);
+    EXPECT_NEAR(first.at("slew").get<double>(), 0.02e-9, 1e-18);
+    EXPECT_NEAR(first.at("related_slew").get<double>(), 0.02e-9, 1e-18);
+    EXPECT_EQ(first.at("kind"), "grid");
+    std::set<std::pair<double, double>> places;
+    for (const auto& point : table.at("points"))
+        EXPECT_TRUE(places.insert({point.at("slew").get<double>(), point.at("related_slew").get<double>()}).second)
+            << point.dump();
+    EXPECT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+}
+
+TEST(ConstraintRefinement, EdgeMidpointThatMissesTheFinalTableAddsItsSlew)
+{
+    // A 20 ps bend along D slew splits the one cell along D slew until its
+    // centres hold. An 8 ps bend along clock slew, only where D slew is
+    // below 0.08 ns, leaves every centre alone, but the first cell's edge
+    // midpoint at (0.02, 0.26) misses the table by 1.29 of its bound.
+    ShardSpec spec = setup_shard();
+    spec.constraints[0].tables[0].index_1 = {0.02e-9, 0.5e-9};
+    SetupModel model;
+    model.capture_slow = model.capture_fast;
+    model.surface = [](double x, double y) {
+        const double u = (x - 0.26e-9) / 0.24e-9, w = (y - 0.26e-9) / 0.24e-9;
+        return -20e-12 * (1 - u * u) - 8e-12 * (1 - w * w) * std::max(0.0, 1 - (x - 0.02e-9) / 0.06e-9);
+    };
+    json corner = run_flop_shard("setup_edge_midpoint", spec, model.answer());
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    const json& table = corner.at("tables").at(0);
+    EXPECT_EQ(table.at("index_1").size(), 5u);
+    ASSERT_EQ(table.at("index_2").size(), 3u);
+    EXPECT_NEAR(table.at("index_2").at(1).get<double>(), 0.26e-9, 1e-18);
+    const double knee = model.capture_fast - 8e-12 + 20e-12 * std::log(5.0);
+    EXPECT_GE(table.at("values").at(0).at(1).get<double>(), knee);
+    EXPECT_LE(table.at("values").at(0).at(1).get<double>(), knee + search_resolution(knee));
+}
+
 TEST(ConstraintSearchStart, FailedPointBeforeInTheColumnGivesTheWholeWindow)
 {
     SetupModel model;
@@ -1283,7 +1655,7 @@ TEST(ConstraintSearchStart, FailedPointBeforeInTheColumnGivesTheWholeWindow)
     json corner = run_flop_shard("setup_grid_gap", setup_grid_shard(), model.answer());
     EXPECT_FALSE(corner.at("ok").get<bool>());
     EXPECT_TRUE(grid_search(corner, 1, 0).contains("failure"));
-    EXPECT_EQ(grid_search(corner, 2, 0).at("window").at(2), 14);
+    EXPECT_EQ(grid_search(corner, 2, 0).at("start"), "whole");
     EXPECT_NEAR(corner.at("tables").at(0).at("values").at(2).at(0).get<double>(),
                 240e-12 + 20e-12 * std::log(5.0), 1e-12);
 }
@@ -1302,8 +1674,8 @@ TEST(ConstraintSearchStart, SecondSideStateStartsFromTheFirstsAnswer)
     auto states = [&](size_t i) -> const json& { return corner.at("tables").at(0).at("points").at(i).at("states"); };
     for (size_t i = 0; i < 3; ++i) {
         ASSERT_EQ(states(i).at(0).at("state"), first);
-        EXPECT_EQ(states(i).at(0).at("window").at(2), 14) << "a pulse takes no other slew's answer, " << i;
-        EXPECT_EQ(states(i).at(1).at("window").at(2), 9) << i;
+        EXPECT_EQ(states(i).at(0).at("start"), "whole") << "a pulse takes no other slew's answer, " << i;
+        EXPECT_EQ(states(i).at(1).at("start"), "neighbour") << i;
     }
 
     // 0.02 ns: 250 ps below the first state's answer is short of the least pulse
@@ -1322,7 +1694,7 @@ TEST(ConstraintSearchStart, SecondSideStateStartsFromTheFirstsAnswer)
     corner = run_flop_shard("clock_pulse_gap", spec, clock_pulse({{first, 10e-9}, {second, 120e-12}}));
     EXPECT_FALSE(corner.at("ok").get<bool>());
     EXPECT_TRUE(states(0).at(0).contains("failure"));
-    EXPECT_EQ(states(0).at(1).at("window").at(2), 14);
+    EXPECT_EQ(states(0).at(1).at("start"), "whole");
     EXPECT_NEAR(states(0).at(1).at("window").at(0).get<double>(), least(0.02e-9), 1e-18);
     EXPECT_TRUE(states(0).at(1).contains("value"));
 }
@@ -1355,8 +1727,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
         if (tag.empty())
             continue;
         ProbeTag probe = parse_probe(tag);
-        const size_t column = probe.related_slew < 0.015e-9 ? 0 : probe.related_slew < 0.1e-9 ? 1 : 2;
-        const double reference = setup_search(corner, column).at("reference_delay");
+        const double reference = probe.related_slew > 0.1e-9 ? 150e-12 : 300e-12;
         const double data = crossing(pwl_of(batch, "D"), 0.5 * kVdd);
         const double clock = crossing(pwl_of(batch, "CLK"), 0.5 * kVdd);
         ++(data > clock ? data_later : clock_later);
@@ -1365,13 +1736,18 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
         const double settle = probe.role == "reference" ? 3e-9 : 1e-9 + 4 * reference;
         EXPECT_NEAR(tran.stop, std::max(data, clock) + settle, 1e-17) << tag;
 
+        // the tag gives slews to six digits
         const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 3;
         if (probe.role == "reference") {
-            EXPECT_NEAR(tran.step, std::min(edges, kit), 1e-20) << tag;
+            EXPECT_NEAR(tran.step, std::min(edges, kit), 1e-5 * tran.step) << tag;
             continue;
         }
         const double least = std::min({edges, kit, reference / 20});
-        EXPECT_NEAR(tran.step, least, 1e-20) << tag;
+        if (probe.role == "halved") {
+            EXPECT_NEAR(tran.step, least / 2, 1e-5 * tran.step) << tag;
+            continue;
+        }
+        EXPECT_NEAR(tran.step, least, 1e-5 * tran.step) << tag;
         winners.insert(least == edges ? "edges" : least == kit ? "kit" : "reference");
     }
     EXPECT_GT(data_later, 0);

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_flop_spice.cpp  sg13g2_dfrbp_1 shards against plain ngspice decks
 // ---------------------------------------------------------------------------
+#include "characterise/constraint.hpp"
 #include "characterise/flop_runs.hpp"
 #include "characterise/sequential.hpp"
 #include "characterise/shard.hpp"
@@ -71,13 +72,33 @@ json run_real(const ShardSpec& spec)
     return result.at("corners").at(0);
 }
 
+// Every table of a constraint shard's group searched at one point alone,
+// as constraint_at() gives it, in ngspice
+json run_point(const ShardSpec& spec, double slew, double related_slew)
+{
+    std::string dir =
+        (fs::temp_directory_path() / fmt::format("dapath_flop_point_{}_{}", spec.name, getpid())).string();
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    write_file(dir + "/flop.sp", flop_deck(spec));
+    spice::prepare_run_dir(dir);
+    json corner;
+    {
+        spice::Session session(dir, "flop.sp");
+        session.run(spec.corners.at(0).switch_commands);
+        corner = constraint_at(spec, spec.corners.at(0), session, slew, related_slew);
+    }
+    fs::remove_all(dir);
+    return corner;
+}
+
 // One constraint point at D or RESET_B slew 0.51636 ns and CLK slew 0.0186 ns
 double found_constraint(const std::string& type, const std::string& pin)
 {
     ShardSpec spec = flop_shard("constraint", type);
     spec.related = "CLK";
     spec.constraints = {{pin, "CLK", type, {{"rise_constraint", {0.51636e-9}, {0.0186e-9}}}}};
-    json corner = run_real(spec);
+    json corner = run_point(spec, 0.51636e-9, 0.0186e-9);
     EXPECT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
     const json& point = corner.at("tables").at(0).at("points").at(0);
     if (!point.contains("value"))
@@ -415,28 +436,34 @@ double library_constraint(const std::string& type, const std::string& pin, const
         throw Error(path + ": no " + kCell);
     for (const auto& arc : cell->arcs)
         if (arc.pin == pin && arc.timing_type == type)
-            if (const liberty::Table* found = arc.table(table))
-                return 1e-9 * bilinear(found->index_1, found->index_2, found->values, x * 1e9, y * 1e9);
+            if (const liberty::Table* found = arc.table(table)) {
+                if (!found->index_2.empty())
+                    return 1e-9 * bilinear(found->index_1, found->index_2, found->values, x * 1e9, y * 1e9);
+                // a pulse width's table of index_1 alone, read as one row or one value a row
+                Grid column;
+                for (const auto& row : found->values)
+                    for (double value : row)
+                        column.push_back({value});
+                return 1e-9 * bilinear(found->index_1, {0.0}, column, x * 1e9, 0.0);
+            }
     throw Error(fmt::format("{}: no {} {} of {}", path, type, table, pin));
 }
 
 }  // namespace
 
-// Listed on signoff/pending as miss:constraint:between_grid. The constraint
-// tables keep the kit's index, and hold falls steeply and not linearly with
-// the D slew inside the first interval.
-TEST(FlopBetweenGridPoints, DISABLED_HoldAtAThirdOfANanosecondOfDSlewMatchesASearchThere)
-{
-    const double d_slew = 0.3e-9, clock_slew = 0.0186e-9;
-    const std::vector<std::string> tables = {"rise_constraint", "fall_constraint"};
+namespace {
 
-    // both tables of one hold group, one point each
-    ShardSpec spec = flop_shard("constraint", "hold_between");
-    spec.related = "CLK";
-    spec.constraints = {{"D", "CLK", "hold_rising", {}}};
+// Each table of one kit group searched at one point, against the library
+void library_matches_a_search(const std::string& type, const std::string& pin,
+                              const std::vector<std::string>& tables, double slew, double related_slew)
+{
+    ShardSpec spec = flop_shard("constraint", type + "_between");
+    spec.related = type == "min_pulse_width" ? pin : "CLK";
+    spec.constraints = {{pin, spec.related, type, {}}};
     for (const auto& table : tables)
-        spec.constraints.front().tables.push_back({table, {d_slew}, {clock_slew}});
-    json corner = run_real(spec);
+        spec.constraints.front().tables.push_back(
+            {table, {slew}, type == "min_pulse_width" ? std::vector<double>{} : std::vector<double>{related_slew}});
+    json corner = run_point(spec, slew, related_slew);
     ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
     ASSERT_EQ(corner.at("tables").size(), tables.size());
 
@@ -446,11 +473,29 @@ TEST(FlopBetweenGridPoints, DISABLED_HoldAtAThirdOfANanosecondOfDSlewMatchesASea
         const json& point = searched.at("points").at(0);
         ASSERT_TRUE(point.contains("value")) << tables[k] << ": no value found";
         const double found = point.at("value").get<double>();
-        const double library = library_constraint("hold_rising", "D", tables[k], d_slew, clock_slew);
+        const double library = library_constraint(type, pin, tables[k], slew, related_slew);
         Judgement verdict = judge(library, found);
-        std::cout << fmt::format("hold, D {}: library {:.2f} ps, search {:.2f} ps, error {:+.2f} ps against "
-                                 "{:.2f} ps\n",
-                                 tables[k], library * 1e12, found * 1e12, verdict.error * 1e12, verdict.bound * 1e12);
+        std::cout << fmt::format("{} of {} {} at {} ns, {} ns: library {:.2f} ps, search {:.2f} ps, error {:+.2f} "
+                                 "ps against {:.2f} ps\n",
+                                 type, pin, tables[k], slew * 1e9, related_slew * 1e9, library * 1e12, found * 1e12,
+                                 verdict.error * 1e12, verdict.bound * 1e12);
         EXPECT_TRUE(verdict.within) << tables[k];
     }
+}
+
+}  // namespace
+
+// Hold falls steeply and not linearly with the D slew inside the first
+// interval of the kit's index, which the table's own index now splits.
+TEST(FlopBetweenGridPoints, HoldAtAThirdOfANanosecondOfDSlewMatchesASearchThere)
+{
+    for (double clock_slew : {0.0186e-9, 0.1e-9})
+        library_matches_a_search("hold_rising", "D", {"rise_constraint", "fall_constraint"}, 0.3e-9, clock_slew);
+}
+
+// A clock pulse width turns, inside the first interval, from the flop's
+// own least width to one that the edge's length sets.
+TEST(FlopBetweenGridPoints, ClockPulseWidthsAtAThirdOfANanosecondMatchASearchThere)
+{
+    library_matches_a_search("min_pulse_width", "CLK", {"rise_constraint", "fall_constraint"}, 0.3e-9, 0.0);
 }

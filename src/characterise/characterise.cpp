@@ -676,11 +676,27 @@ void collect_constraint(const json& at, CellOutcome& outcome)
     own.related_pin = at.at("related");
     own.timing_type = at.at("timing_type");
     bool whole = true;
+    const std::string group = fmt::format("{} {} from {}", own.pin, own.timing_type, own.related_pin);
     for (const auto& table : at.at("tables")) {
+        const std::string name = table.at("name");
+        // a centre that two probes held within half the bound has no value
         for (const auto& point : table.at("points")) {
             ++outcome.constraint_points;
-            if (!point.contains("value"))
+            if (!point.contains("value") && !point.contains("within"))
                 ++outcome.constraint_failures;
+        }
+        // the table's worst unseen points, which its shard has judged
+        for (const char* key : {"unseen_worst_over_bound_at", "unseen_worst_percent_at"}) {
+            if (!table.contains(key))
+                continue;
+            const json& entry = table.at(key);
+            Judgement verdict = judge(entry.at("model").get<double>(), entry.at("ngspice").get<double>());
+            outcome.unseen.push_back(
+                {std::fabs(verdict.error) / verdict.bound, verdict.percent(), verdict.error,
+                 fmt::format("{} {} at {:.4g} ns{}", group, name, entry.at("slew").get<double>() * 1e9,
+                             entry.at("related_slew").is_null()
+                                 ? std::string()
+                                 : fmt::format(", {:.4g} ns", entry.at("related_slew").get<double>() * 1e9))});
         }
         for (const auto& row : table.at("values"))
             for (const auto& value : row)

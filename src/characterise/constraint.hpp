@@ -20,8 +20,17 @@ constexpr double kReferenceSettle = 3e-9;    // after the later input threshold 
 constexpr double kJudgeSettle    = 1e-9;     // after the later input threshold of a probe, plus 4 delays
 
 // One corner of a constraint shard, as ArcCorner::run() gives it for a
-// combinational arc shard
+// combinational arc shard. Each table refines its own index from the kit's
+// where a cell's centre misses its corners by half the bound, and five
+// unseen points judge it at 5% or 2 ps; a miss, or a table of one point,
+// fails the corner.
 nlohmann::json constraint_corner(const ShardSpec& spec, const CornerSetup& corner, spice::Simulator& session);
+
+// For a bench: each table of the shard's group searched at one point alone,
+// (slew, related_slew), as a point of the kit's grid is searched, with
+// neither refinement nor unseen points. A pulse width takes `slew` alone.
+nlohmann::json constraint_at(const ShardSpec& spec, const CornerSetup& corner, spice::Simulator& session, double slew,
+                             double related_slew);
 
 // The edges, states and expectations of one constraint table
 struct ConstraintCase {

@@ -2,19 +2,29 @@
 // search.cpp  constraint search by bisection
 // ---------------------------------------------------------------------------
 #include "characterise/search.hpp"
+#include "characterise/table.hpp"
 #include "common/error.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
 
 namespace dapath::characterise {
 
-SearchWindow whole_window(double low, double high) { return {low, high, kWholeSteps}; }
+SearchWindow whole_window(double low, double high) { return {low, high, 0}; }
 
 SearchWindow neighbour_window(double neighbour)
 {
-    return {neighbour - kNeighbourSpan, neighbour + kNeighbourSpan, kNeighbourSteps};
+    return {neighbour - kNeighbourSpan, neighbour + kNeighbourSpan, 0};
 }
+
+SearchWindow predicted_window(double predicted)
+{
+    const double side = kPredictedBounds * arc_bound(predicted);
+    return {predicted - side, predicted + side, kPredictedShifts};
+}
+
+double search_resolution(double high) { return kSearchShareOfBound * arc_bound(high); }
 
 bool within_push_out(double delay, double reference)
 {
@@ -26,8 +36,8 @@ bool within_push_out(double delay, double reference)
 SearchOutcome bisect(const SearchWindow& window, const std::function<ProbeVerdict(double offset)>& probe)
 {
     SearchOutcome outcome;
-    if (!(std::isfinite(window.low) && std::isfinite(window.high) && window.low < window.high) || window.steps < 1)
-        throw Error(fmt::format("search window {} to {} s in {} steps", window.low, window.high, window.steps));
+    if (!(std::isfinite(window.low) && std::isfinite(window.high) && window.low < window.high) || window.shifts < 0)
+        throw Error(fmt::format("search window {} to {} s with {} shifts", window.low, window.high, window.shifts));
 
     auto run = [&](double offset) {
         ProbeVerdict verdict = probe(offset);
@@ -42,17 +52,40 @@ SearchOutcome bisect(const SearchWindow& window, const std::function<ProbeVerdic
     };
 
     try {
-        bool high_passes = run(window.high);
-        bool low_passes = run(window.low);
+        double low = std::max(window.low, window.floor), high = window.high;
+        if (!(low < high))
+            return fail(fmt::format("search window {:.4g} to {:.4g} ps lies below its floor {:.4g} ps",
+                                    window.low * 1e12, window.high * 1e12, window.floor * 1e12));
+        int shifts = window.shifts;
+        bool high_passes = window.ends_known || run(high);
+        while (!high_passes && shifts > 0) {
+            const double width = high - low;
+            low = high;
+            high += 2 * width;
+            high_passes = run(high);
+            --shifts;
+        }
         if (!high_passes)
             return fail(fmt::format("window {:.4g} to {:.4g} ps does not bracket: its safe end fails ({})",
-                                    window.low * 1e12, window.high * 1e12, outcome.probes.front().reason));
+                                    low * 1e12, high * 1e12, outcome.probes.back().reason));
+        // the low end is run unless a shift has already seen it fail
+        bool low_passes = window.ends_known || outcome.probes.size() > 1 ? false : run(low);
+        while (low_passes && shifts > 0 && low > window.floor) {
+            const double width = high - low;
+            high = low;
+            low = std::max(window.floor, low - 2 * width);
+            low_passes = run(low);
+            --shifts;
+        }
         if (low_passes)
             return fail(fmt::format("window {:.4g} to {:.4g} ps does not bracket: its unsafe end passes",
-                                    window.low * 1e12, window.high * 1e12));
+                                    low * 1e12, high * 1e12));
 
-        double low = window.low, high = window.high;
-        for (int step = 0; step < window.steps; ++step) {
+        auto wanted = [&] { return window.resolution > 0 ? window.resolution : search_resolution(high); };
+        for (int step = 0; high - low > wanted(); ++step) {
+            if (step == kMaxSearchSteps)
+                return fail(fmt::format("search window {:.4g} to {:.4g} ps still {:.3g} ps wide after {} steps",
+                                        window.low * 1e12, window.high * 1e12, (high - low) * 1e12, step));
             double middle = 0.5 * (low + high);
             if (run(middle))
                 high = middle;

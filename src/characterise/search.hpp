@@ -4,6 +4,7 @@
 #pragma once
 
 #include <functional>
+#include <limits>
 #include <optional>
 #include <string>
 #include <vector>
@@ -11,20 +12,39 @@
 namespace dapath::characterise {
 
 constexpr double kNeighbourSpan   = 250e-12;  // each side of the neighbour's result
-constexpr int    kNeighbourSteps  = 9;
-constexpr int    kWholeSteps      = 14;
 constexpr double kPushOutFraction = 0.10;
 
+// A search ends when the bracket is this share of the 5% or 2 ps bound at
+// its safe end, 0.25 ps or finer, so that the search's own step takes no
+// more than an eighth of what a table may miss by.
+constexpr double kSearchShareOfBound = 0.125;
+constexpr int    kMaxSearchSteps     = 40;
+
+// A point between values already found searches around the value that the
+// table predicts there, this many bounds each side, and the window moves
+// outward up to kPredictedShifts times while it does not bracket. Half the
+// points of the typ_1p20V_25C tables lay within a quarter of a bound of
+// their prediction and nine in ten within 1.6 bounds.
+constexpr double kPredictedBounds = 1.5;
+constexpr int    kPredictedShifts = 6;
+
 // The offset grows towards the safe side: a probe at `high` must pass and one
-// at `low` must fail.
+// at `low` must fail. `floor` is the least offset that exists.
 struct SearchWindow {
     double low = 0.0;
     double high = 0.0;
-    int steps = 0;
+    int shifts = 0;  // moves of the window past a failed end, each twice its width
+    double floor = -std::numeric_limits<double>::infinity();
+    double resolution = 0;  // the width it ends at, where not search_resolution()
+    bool ends_known = false;  // `high` has passed and `low` failed already
 };
 
 SearchWindow whole_window(double low, double high);
 SearchWindow neighbour_window(double neighbour);
+SearchWindow predicted_window(double predicted);
+
+// the width at which a search whose safe end is at `high` ends
+double search_resolution(double high);
 
 struct ProbeVerdict {
     double offset = 0.0;
@@ -40,9 +60,10 @@ struct SearchOutcome {
     std::vector<ProbeVerdict> probes;
 };
 
-// A probe that throws fails the search with its message. Both ends are run
-// first, and a window that does not bracket the answer fails the search,
-// never returning one of its ends.
+// A probe that throws fails the search with its message. The safe end is
+// run first and then the unsafe one; a window that does not bracket the
+// answer after its shifts fails the search, never returning one of its
+// ends.
 SearchOutcome bisect(const SearchWindow& window, const std::function<ProbeVerdict(double offset)>& probe);
 
 // the push-out judgement of one probe against the reference delay

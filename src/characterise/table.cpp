@@ -24,6 +24,22 @@ size_t interval_of(const std::vector<double>& axis, double x)
     return std::min(k, axis.size() - 2);
 }
 
+namespace {
+
+// the interval that holds x and the weight of its upper end; an axis of one
+// value, as a pulse width's related axis is, weighs its one value alone
+std::pair<size_t, double> locate(const std::vector<double>& axis, double x)
+{
+    if (axis.empty())
+        throw Error("table axis without a value");
+    if (axis.size() == 1)
+        return {0, 0.0};
+    size_t k = interval_of(axis, x);
+    return {k, (x - axis[k]) / (axis[k + 1] - axis[k])};
+}
+
+}  // namespace
+
 double bilinear(const std::vector<double>& index_1, const std::vector<double>& index_2,
                 const Grid& values, double x, double y)
 {
@@ -32,13 +48,14 @@ double bilinear(const std::vector<double>& index_1, const std::vector<double>& i
     for (const auto& row : values)
         if (row.size() != index_2.size())
             throw Error("table columns do not match index_2");
+    if (index_1.size() < 2 && index_2.size() < 2)
+        throw Error("table of one point");
 
-    size_t i = interval_of(index_1, x);
-    size_t j = interval_of(index_2, y);
-    double u = (x - index_1[i]) / (index_1[i + 1] - index_1[i]);
-    double v = (y - index_2[j]) / (index_2[j + 1] - index_2[j]);
-    return (1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] +
-           (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1];
+    auto [i, u] = locate(index_1, x);
+    auto [j, v] = locate(index_2, y);
+    size_t i1 = std::min(i + 1, index_1.size() - 1), j1 = std::min(j + 1, index_2.size() - 1);
+    return (1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i1][j] + (1 - u) * v * values[i][j1] +
+           u * v * values[i1][j1];
 }
 
 nlohmann::json table_json(const std::vector<double>& index_1, const std::vector<double>& index_2, const Grid& values)
@@ -102,6 +119,13 @@ nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
             each_energy([&](const TableValue& v) { visit(v, judge_energy); });
     };
 
+    // cells along an axis, and the upper end of cell k; an axis of one value
+    // is one cell of no width
+    if (xs.empty() || ys.empty() || (xs.size() == 1 && ys.size() == 1))
+        throw Error("refine_grid: a grid needs two or more values along one axis");
+    auto cells = [](const std::vector<double>& axis) { return axis.size() == 1 ? size_t(1) : axis.size() - 1; };
+    auto above = [](const std::vector<double>& axis, size_t k) { return axis.size() == 1 ? k : k + 1; };
+
     nlohmann::json misses = nlohmann::json::array();
     while (true) {
         misses = nlohmann::json::array();
@@ -114,14 +138,15 @@ nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
             double worst;
         };
         std::vector<Miss> failing;
-        for (size_t i = 0; i + 1 < xs.size(); ++i)
-            for (size_t j = 0; j + 1 < ys.size(); ++j) {
-                double xc = 0.5 * (xs[i] + xs[i + 1]), yc = 0.5 * (ys[j] + ys[j + 1]);
+        for (size_t i = 0; i < cells(xs); ++i)
+            for (size_t j = 0; j < cells(ys); ++j) {
+                const size_t i1 = above(xs, i), j1 = above(ys, j);
+                double xc = 0.5 * (xs[i] + xs[i1]), yc = 0.5 * (ys[j] + ys[j1]);
                 simulate(xc, yc, "probe");
                 double worst = 0;
                 every([&](const TableValue& v, Judge judged) {
-                    double interpolated = 0.25 * (v(xs[i], ys[j]) + v(xs[i + 1], ys[j]) + v(xs[i], ys[j + 1]) +
-                                                  v(xs[i + 1], ys[j + 1]));
+                    double interpolated =
+                        0.25 * (v(xs[i], ys[j]) + v(xs[i1], ys[j]) + v(xs[i], ys[j1]) + v(xs[i1], ys[j1]));
                     Judgement verdict = judged(interpolated, v(xc, yc));
                     worst = std::max(worst, std::fabs(verdict.error) / verdict.bound);
                 });
@@ -134,19 +159,21 @@ nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
         std::set<double> add_x, add_y;
         for (const auto& miss : failing) {
             size_t i = miss.i, j = miss.j;
-            double xc = 0.5 * (xs[i] + xs[i + 1]), yc = 0.5 * (ys[j] + ys[j + 1]);
+            const size_t i1 = above(xs, i), j1 = above(ys, j);
+            double xc = 0.5 * (xs[i] + xs[i1]), yc = 0.5 * (ys[j] + ys[j1]);
             // edge midpoints tell which axis bends
             simulate(xc, ys[j], "probe");
             simulate(xs[i], yc, "probe");
             double bend_x = 0, bend_y = 0;
             every([&](const TableValue& v, Judge judged) {
-                Judgement along_x = judged(0.5 * (v(xs[i], ys[j]) + v(xs[i + 1], ys[j])), v(xc, ys[j]));
-                Judgement along_y = judged(0.5 * (v(xs[i], ys[j]) + v(xs[i], ys[j + 1])), v(xs[i], yc));
+                Judgement along_x = judged(0.5 * (v(xs[i], ys[j]) + v(xs[i1], ys[j])), v(xc, ys[j]));
+                Judgement along_y = judged(0.5 * (v(xs[i], ys[j]) + v(xs[i], ys[j1])), v(xs[i], yc));
                 bend_x = std::max(bend_x, std::fabs(along_x.error) / along_x.bound);
                 bend_y = std::max(bend_y, std::fabs(along_y.error) / along_y.bound);
             });
-            // a point on the other axis cannot straighten this bend
-            bool along_x = bend_x >= bend_y;
+            // a point on the other axis cannot straighten this bend, and an
+            // axis of one value takes none
+            bool along_x = ys.size() == 1 || (xs.size() > 1 && bend_x >= bend_y);
             if (along_x && int(xs.size() + add_x.size()) < kMaxAxisPoints)
                 add_x.insert(xc);
             else if (!along_x && int(ys.size() + add_y.size()) < kMaxAxisPoints)
@@ -184,11 +211,13 @@ std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& 
                                                      const std::vector<double>& index_2, int count,
                                                      unsigned seed)
 {
-    if (index_1.size() < 2 || index_2.size() < 2)
-        throw Error("unseen points need two or more index values an axis");
+    if (index_1.empty() || index_2.empty() || (index_1.size() < 2 && index_2.size() < 2))
+        throw Error("unseen points need two or more index values along one axis");
     std::mt19937 generator(seed);
     auto uniform = [&] { return double(generator() >> 8) / double(1u << 24); };
     auto place = [&](const std::vector<double>& axis, bool last) {
+        if (axis.size() == 1)
+            return axis[0];
         size_t intervals = axis.size() - 1;
         size_t k = last ? intervals - 1 : size_t(generator() % intervals);
         double u = 0.2 + 0.6 * uniform();

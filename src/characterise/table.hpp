@@ -26,7 +26,8 @@ constexpr double kRefineShareOfBound   = 0.5;
 using Grid = std::vector<std::vector<double>>;  // [index_1][index_2]
 
 // Bilinear lookup as OpenSTA does it, which extrapolates along the end
-// intervals outside the table.
+// intervals outside the table. An axis of one value, as a pulse width's
+// related axis is, takes that value alone; a table of one point fails.
 double bilinear(const std::vector<double>& index_1, const std::vector<double>& index_2,
                 const Grid& values, double x, double y);
 
@@ -62,8 +63,9 @@ using EachTable = std::function<void(const std::function<void(const TableValue&)
 // more than kRefineShareOfBound of the bound in any table, a point is added
 // on the axis whose edge midpoint bends more, up to kMaxAxisPoints an axis.
 // The tables of `each_table` take judge() and those of `each_energy`
-// judge_energy(). Returns the centres that still miss by more than the
-// whole bound there.
+// judge_energy(). An axis of one value is one cell of no width and takes no
+// point. Returns the centres that still miss by more than the whole bound
+// there.
 nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
                            const std::function<void(double x, double y, const std::string& kind)>& simulate,
                            const EachTable& each_table, const EachTable& each_energy = {});
@@ -83,7 +85,7 @@ struct Worst {
 Worst worst_of(const std::vector<Judgement>& verdicts);
 
 // Unseen points: off the grid in both axes, the first in the last
-// interval of both, from a fixed seed.
+// interval of both, from a fixed seed. An axis of one value gives that value.
 std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& index_1,
                                                      const std::vector<double>& index_2, int count,
                                                      unsigned seed);
