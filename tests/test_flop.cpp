@@ -853,6 +853,51 @@ TEST(ConstraintUnseenGate, BumpBetweenTheCentresFailsTheCornerInEitherSign)
 
 namespace {
 
+// Setup with no push-out, so that each answer sits on the capture edge, and
+// the edge `move` later in probes at half the step; every answer checked
+Answer setup_edge_moved(double move)
+{
+    SetupModel model;
+    model.edit = [move](const ProbeTag& tag, std::vector<double>& values) {
+        const double capture = 100e-12 + (60e-12 - 100e-12) * (tag.related_slew - 0.02e-9) / 0.48e-9;
+        const bool stored = tag.offset >= capture + (tag.role == "halved" ? move : 0.0);
+        values = {kVdd, 25, 0.0, stored ? kVdd : 0.0};
+        if (stored)
+            values.push_back(150e-12);
+    };
+    return model.answer();
+}
+
+}  // namespace
+
+TEST(ConstraintHalving, AnswerThatStoresTheOtherValueAtHalfTheStepIsJudgedByItsEdge)
+{
+    ShardSpec spec = setup_shard();
+    spec.halving_every = 1;
+
+    // 0.9 ps later at half the step, past the 0.5% of about 100 ps
+    json past = run_flop_shard("setup_edge_past", spec, setup_edge_moved(0.9e-12));
+    EXPECT_FALSE(past.at("ok").get<bool>());
+    EXPECT_TRUE(contains(past.value("failure", ""), "moved the pass/fail edge past 0.5% or 0.2 ps"))
+        << past.value("failure", "");
+
+    // 0.3 ps later: answers within 0.3 ps of their edge flip and are judged by it
+    json inside = run_flop_shard("setup_edge_inside", spec, setup_edge_moved(0.3e-12));
+    ASSERT_TRUE(inside.at("ok").get<bool>()) << inside.value("failure", "");
+    int by_edge = 0;
+    for (const auto& check : inside.at("halving")) {
+        EXPECT_TRUE(check.at("agrees").get<bool>()) << check.dump();
+        if (check.contains("edge")) {
+            ++by_edge;
+            EXPECT_FALSE(check.at("stored_halved").get<bool>()) << check.dump();
+            EXPECT_NEAR(check.at("edge_halved").get<double>() - check.at("edge").get<double>(), 0.3e-12, 0.2e-12);
+        }
+    }
+    EXPECT_GT(by_edge, 0);
+}
+
+namespace {
+
 // removal of the clear on a 1 by 2 grid, every answer checked at half the step
 ShardSpec removal_shard()
 {
@@ -1697,6 +1742,35 @@ TEST(ConstraintSearchStart, SecondSideStateStartsFromTheFirstsAnswer)
     EXPECT_EQ(states(0).at(1).at("start"), "whole");
     EXPECT_NEAR(states(0).at(1).at("window").at(0).get<double>(), least(0.02e-9), 1e-18);
     EXPECT_TRUE(states(0).at(1).contains("value"));
+}
+
+TEST(ConstraintProbes, RemovalStepsHalfTheRampsStepAndItsHalvingAQuarter)
+{
+    // clock edges of 0.02 and 0.5 ns against the 18.6 ps kit slew's edge,
+    // which wins: 31 ps / 3, halved, and halved again for the check
+    Sent sent;
+    json corner = run_flop_shard("removal_step", removal_shard(), removal_answer(-40e-12, 0.0), &sent);
+    ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
+    Thresholds thresholds;
+    Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
+    const double ramp = ruler.length(18.6e-12, true) / 3;
+    int probes = 0, halved = 0;
+    for (const auto& batch : sent) {
+        const std::string tag = tag_of(batch, "@@C");
+        if (tag.empty())
+            continue;
+        const ProbeTag probe = parse_probe(tag);
+        const double step = tran_of(batch).step;
+        if (probe.role == "halved") {
+            EXPECT_NEAR(step, ramp / 4, 1e-5 * step) << tag;
+            ++halved;
+        } else {
+            EXPECT_NEAR(step, ramp / 2, 1e-5 * step) << tag;
+            ++probes;
+        }
+    }
+    EXPECT_GT(probes, 0);
+    EXPECT_GT(halved, 0);
 }
 
 TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)

@@ -340,7 +340,12 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                     record["reference_delay"] = reference;
                 }
                 const double settle = plan.push_out ? kJudgeSettle + 4 * reference : 2 * kJudgeSettle;
-                const double step = plan.push_out ? std::min(ramp_step, std::max(reference, 40e-12) / 20) : ramp_step;
+                // Removal, judged by its pass/fail edge alone, takes half the
+                // ramp's step: at the whole step its edge moved by 0.50 ps
+                // (1.25 of the halving bound) at half of it, RESET_B at
+                // 0.08082 ns and CLK at 0.0186 ns, typ_1p50V_25C.
+                const double step = plan.push_out ? std::min(ramp_step, std::max(reference, 40e-12) / 20)
+                                                  : ramp_step / 2;
 
                 auto judge_probe = [&](const ProbeResult& result, double offset) {
                     ProbeVerdict verdict;
@@ -432,15 +437,19 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
 
                 // Every tenth answer is run again at half the step. It must
                 // store the same value with its delay within 0.5% or 0.2 ps;
-                // its push-out verdict sits on the 10% line and may flip. A
-                // constraint with no delay to judge, as removal is, finds its
-                // pass/fail edge again at both steps to a quarter of that
-                // bound, and the two edges must lie within it.
+                // its push-out verdict sits on the 10% line and may flip.
+                // Where the answer's probe stores the other value at half
+                // the step, or there is no delay to judge (removal), the
+                // pass/fail edge itself is found again at both steps, to a
+                // quarter of that bound, and the two edges must lie within
+                // it. A hold at typ_1p50V_25C (D at 0.0186 ns, CLK at 1.8852
+                // ns) passed at 10.0% push-out 0.19 ps from a probe that
+                // failed at +10.1%, and stored the other value at half the
+                // step.
                 if (++answered % spec.halving_every == 0) {
                     json check = {{"tag", base}, {"max_step", step}, {"offset", outcome.value}};
-                    bool agrees = false;
-                    if (plan.delay_from == 0) {
-                        // the nearest failed probe, else the known failed end of a resumed window
+                    auto edges_agree = [&]() {
+                        // the nearest failed probe, else the known failed end of the window
                         double failed_below = -std::numeric_limits<double>::infinity();
                         for (const auto& verdict : outcome.probes)
                             if (!verdict.passes && verdict.offset < outcome.value)
@@ -461,7 +470,7 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                                                  kPredictedShifts},
                                                 step / 2, "halved")
                                       : coarse;
-                        agrees = coarse.ok && fine.ok && halving_agrees(coarse.value, fine.value);
+                        const bool agrees = coarse.ok && fine.ok && halving_agrees(coarse.value, fine.value);
                         check["edge"] = coarse.ok ? json(coarse.value) : json(nullptr);
                         check["edge_halved"] = fine.ok ? json(fine.value) : json(nullptr);
                         check["agrees"] = agrees;
@@ -469,22 +478,28 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                         if (!agrees)
                             throw Error(base + ": timestep halving moved the pass/fail edge past 0.5% or 0.2 ps" +
                                         (coarse.ok && fine.ok ? "" : " or lost it (" + fine.failure + ")"));
+                    };
+                    if (plan.delay_from == 0) {
+                        edges_agree();
                     } else {
                         ProbeVerdict coarse;
                         for (const auto& verdict : outcome.probes)
                             if (verdict.passes && verdict.offset == outcome.value)
                                 coarse = verdict;
                         ProbeResult fine = probe(base, first, second, outcome.value, "halved", settle, step / 2);
-                        agrees = fine.stored == stores && coarse.delay.has_value() == fine.delay.has_value() &&
-                                 (!coarse.delay || halving_agrees(*coarse.delay, *fine.delay));
                         check["delay"] = coarse.delay ? json(*coarse.delay) : json(nullptr);
                         check["delay_halved"] = fine.delay ? json(*fine.delay) : json(nullptr);
                         check["stored_halved"] = fine.stored;
-                        check["agrees"] = agrees;
-                        halving.push_back(check);
-                        if (!agrees)
-                            throw Error(base + ": timestep halving changed the answer's stored value or moved its "
-                                               "delay past 0.5% or 0.2 ps");
+                        if (fine.stored != stores) {
+                            edges_agree();
+                        } else {
+                            const bool agrees = coarse.delay.has_value() == fine.delay.has_value() &&
+                                                (!coarse.delay || halving_agrees(*coarse.delay, *fine.delay));
+                            check["agrees"] = agrees;
+                            halving.push_back(check);
+                            if (!agrees)
+                                throw Error(base + ": timestep halving moved the answer's delay past 0.5% or 0.2 ps");
+                        }
                     }
                 }
                 record["value"] = outcome.value;

@@ -34,7 +34,7 @@ Pin capacitance is the input source's charge over the swing. Leakage is the powe
 
 sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. The far edge has settled before the delay's own edge moves, so the reference runs once a side state and related slew, with the constrained edge at the kit's least slew; a pulse width's reference runs at its own slew. The safe end of the window runs first and then the unsafe one, and a window that does not bracket the answer fails the point. The search halves the window until it is an eighth of the bound (the larger of 5% and 2 ps) at its safe end, so 0.25 ps or finer. A point of the kit's grid searches 250 ps either side of a neighbouring answer, or the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe.
 
-Each constraint table refines its own index from the kit's as the delay tables do. Where a cell's centre misses the mean of its corners by more than half the bound, a value is added on the axis whose edge midpoint bends more, up to 13 values an axis; a pulse width's table has one axis and splits along it alone. Every point searched whole off the grid that refinement leaves, such as an edge midpoint, must then lie within half the bound of the table too, or the table takes that point's slew on the axis where it is off the grid and refinement runs on. A point between values already found searches 1.5 bounds either side of the value that bilinear interpolation of the points around it gives, and the window moves outward, each time by twice its width and at most six times, while it does not bracket. In a table of one side state, a cell's centre first takes two probes, at its corners' mean less and plus half the bound of the least value between them. When the first fails and the second passes, the centre lies within and its search stops there; it is searched on if a later split needs its value. Five unseen points a table, from a fixed seed and the first in the last interval of both axes, are then searched whole and judged at 5% or 2 ps. A miss there, a centre that still misses with 13 values, or a table of one point fails the corner. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Removal has no delay to judge, so there the pass/fail edge is found again at both steps, to a quarter of that bound, and the two edges must lie within it. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
+Each constraint table refines its own index from the kit's as the delay tables do. Where a cell's centre misses the mean of its corners by more than half the bound, a value is added on the axis whose edge midpoint bends more, up to 13 values an axis; a pulse width's table has one axis and splits along it alone. Every point searched whole off the grid that refinement leaves, such as an edge midpoint, must then lie within half the bound of the table too, or the table takes that point's slew on the axis where it is off the grid and refinement runs on. A point between values already found searches 1.5 bounds either side of the value that bilinear interpolation of the points around it gives, and the window moves outward, each time by twice its width and at most six times, while it does not bracket. In a table of one side state, a cell's centre first takes two probes, at its corners' mean less and plus half the bound of the least value between them. When the first fails and the second passes, the centre lies within and its search stops there; it is searched on if a later split needs its value. Five unseen points a table, from a fixed seed and the first in the last interval of both axes, are then searched whole and judged at 5% or 2 ps. A miss there, a centre that still misses with 13 values, or a table of one point fails the corner. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Removal has no delay to judge, so there the pass/fail edge is found again at both steps, to a quarter of that bound, and the two edges must lie within it. Removal's probes take half the step that the other constraints' edges set, because at that step its edge moved by 0.50 ps, 1.25 of the halving bound, at half of it (RESET_B at 0.08082 ns and CLK at 0.0186 ns, typ_1p50V_25C). Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
 Every measured transient starts from a held state. Each state is reached once a shard, by a sequence of input edges from the cleared flop, and the voltages of the cell's 15 internal nodes at its end are kept. Before each later transient from that state, `alter` sets a source per node to its voltage and closes a switch from the source to the node for the operating point, and the switches open at 1.5 ps. The clamps are needed because the nodes between stacked devices float in a held state and keep the charge of the last edges (0.79 V where the operating point gives 1.03 V, typ_1p20V_25C), and a start from nodesets alone moved a hold time by 10 ps (test `FlopSecondSimulation.HoldStoresFivePicosecondsOverAndFailsThirtyPercentShort`, -165.21 against -154.71 ps). Sources and switches are used rather than parameters, because a parameter takes a `reset`, which cost 0.15 s a transient. Each side state of an arc point is then a transient of its own, with its edge after 100 ps of quiet for the leakage mean, and its window ends at the later of the input edge's end and one delay and four output slews past the input threshold. A constraint probe starts its edges 10 ps after the operating point and ends its settle time after the later input threshold, where it ended it after the later edge's end before.
 
