@@ -854,7 +854,7 @@ TEST(ConstraintUnseenGate, BumpBetweenTheCentresFailsTheCornerInEitherSign)
 namespace {
 
 // Setup with no push-out, so that each answer sits on the capture edge, and
-// the edge `move` later in probes at half the step; every answer checked
+// the edge `move` later in probes at half the step
 Answer setup_edge_moved(double move)
 {
     SetupModel model;
@@ -870,7 +870,7 @@ Answer setup_edge_moved(double move)
 
 }  // namespace
 
-TEST(ConstraintHalving, AnswerThatStoresTheOtherValueAtHalfTheStepIsJudgedByItsEdge)
+TEST(ConstraintHalving, SetupEdgeMovedPastTheBoundAtHalfTheStepFailsThePoint)
 {
     ShardSpec spec = setup_shard();
     spec.halving_every = 1;
@@ -881,19 +881,14 @@ TEST(ConstraintHalving, AnswerThatStoresTheOtherValueAtHalfTheStepIsJudgedByItsE
     EXPECT_TRUE(contains(past.value("failure", ""), "moved the pass/fail edge past 0.5% or 0.2 ps"))
         << past.value("failure", "");
 
-    // 0.3 ps later: answers within 0.3 ps of their edge flip and are judged by it
+    // 0.3 ps later, inside it: every answer's edge is found again at both steps
     json inside = run_flop_shard("setup_edge_inside", spec, setup_edge_moved(0.3e-12));
     ASSERT_TRUE(inside.at("ok").get<bool>()) << inside.value("failure", "");
-    int by_edge = 0;
+    ASSERT_FALSE(inside.at("halving").empty());
     for (const auto& check : inside.at("halving")) {
         EXPECT_TRUE(check.at("agrees").get<bool>()) << check.dump();
-        if (check.contains("edge")) {
-            ++by_edge;
-            EXPECT_FALSE(check.at("stored_halved").get<bool>()) << check.dump();
-            EXPECT_NEAR(check.at("edge_halved").get<double>() - check.at("edge").get<double>(), 0.3e-12, 0.2e-12);
-        }
+        EXPECT_NEAR(check.at("edge_halved").get<double>() - check.at("edge").get<double>(), 0.3e-12, 0.2e-12);
     }
-    EXPECT_GT(by_edge, 0);
 }
 
 namespace {
@@ -1744,16 +1739,16 @@ TEST(ConstraintSearchStart, SecondSideStateStartsFromTheFirstsAnswer)
     EXPECT_TRUE(states(0).at(1).contains("value"));
 }
 
-TEST(ConstraintProbes, RemovalStepsHalfTheRampsStepAndItsHalvingAQuarter)
+TEST(ConstraintProbes, RemovalStepsASixthOfTheEdgeAndItsHalvingATwelfth)
 {
     // clock edges of 0.02 and 0.5 ns against the 18.6 ps kit slew's edge,
-    // which wins: 31 ps / 3, halved, and halved again for the check
+    // which wins: 31 ps / 6, and half of that for the check
     Sent sent;
     json corner = run_flop_shard("removal_step", removal_shard(), removal_answer(-40e-12, 0.0), &sent);
     ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
     Thresholds thresholds;
     Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
-    const double ramp = ruler.length(18.6e-12, true) / 3;
+    const double ramp = ruler.length(18.6e-12, true) / 6;
     int probes = 0, halved = 0;
     for (const auto& batch : sent) {
         const std::string tag = tag_of(batch, "@@C");
@@ -1762,10 +1757,10 @@ TEST(ConstraintProbes, RemovalStepsHalfTheRampsStepAndItsHalvingAQuarter)
         const ProbeTag probe = parse_probe(tag);
         const double step = tran_of(batch).step;
         if (probe.role == "halved") {
-            EXPECT_NEAR(step, ramp / 4, 1e-5 * step) << tag;
+            EXPECT_NEAR(step, ramp / 2, 1e-5 * step) << tag;
             ++halved;
         } else {
-            EXPECT_NEAR(step, ramp / 2, 1e-5 * step) << tag;
+            EXPECT_NEAR(step, ramp, 1e-5 * step) << tag;
             ++probes;
         }
     }
@@ -1775,15 +1770,15 @@ TEST(ConstraintProbes, RemovalStepsHalfTheRampsStepAndItsHalvingAQuarter)
 
 TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
 {
-    // A push-out probe steps the least of a third of its own edges, a third
-    // of the 18.6 ps kit slew's edge (10.3 ps) and a twentieth of the
+    // A push-out probe steps the least of a sixth of its own edges, a sixth
+    // of the 18.6 ps kit slew's edge (5.17 ps) and a twentieth of the
     // reference. Clock edges of 0.01, 0.02 and 0.5 ns with references of
-    // 300, 300 and 150 ps let each of the three win once.
+    // 300, 300 and 60 ps let each of the three win once.
     SetupModel model;
     model.reference = 300e-12;
     model.edit = [](const ProbeTag& tag, std::vector<double>& values) {
         if (tag.related_slew > 0.1e-9 && values.size() == 5)
-            values[4] *= 0.5;
+            values[4] *= 0.2;
     };
     ShardSpec spec = setup_shard();
     spec.constraints[0].tables[0].index_2 = {0.01e-9, 0.02e-9, 0.5e-9};
@@ -1793,7 +1788,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
 
     Thresholds thresholds;
     Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
-    const double kit = ruler.length(18.6e-12, true) / 3;
+    const double kit = ruler.length(18.6e-12, true) / 6;
     int data_later = 0, clock_later = 0;
     std::set<std::string> winners;
     for (const auto& batch : sent) {
@@ -1801,7 +1796,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
         if (tag.empty())
             continue;
         ProbeTag probe = parse_probe(tag);
-        const double reference = probe.related_slew > 0.1e-9 ? 150e-12 : 300e-12;
+        const double reference = probe.related_slew > 0.1e-9 ? 60e-12 : 300e-12;
         const double data = crossing(pwl_of(batch, "D"), 0.5 * kVdd);
         const double clock = crossing(pwl_of(batch, "CLK"), 0.5 * kVdd);
         ++(data > clock ? data_later : clock_later);
@@ -1811,7 +1806,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
         EXPECT_NEAR(tran.stop, std::max(data, clock) + settle, 1e-17) << tag;
 
         // the tag gives slews to six digits
-        const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 3;
+        const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 6;
         if (probe.role == "reference") {
             EXPECT_NEAR(tran.step, std::min(edges, kit), 1e-5 * tran.step) << tag;
             continue;

@@ -170,12 +170,12 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                 first.slew = second.slew = x;
             return std::make_pair(first, second);
         };
-        // the edges far apart, and a third of the shortest input edge and of
-        // the least kit slew's edge (kInputEdgeSteps): at a 86 ps step Q was
-        // short of its rail 0.5 ns after a capture. Without the least slew's
-        // edge, push-out probes at a twentieth of the reference delay moved
-        // constraints by up to 4.0 ps at slow_1p08V_125C, and at a tenth a
-        // setup delay moved by 0.57% at half the step.
+        // the edges far apart, and a sixth of the shortest input edge and of
+        // the least kit slew's edge (kConstraintEdgeSteps): at a 86 ps step
+        // Q was short of its rail 0.5 ns after a capture. Without the least
+        // slew's edge, push-out probes at a twentieth of the reference delay
+        // moved constraints by up to 4.0 ps at slow_1p08V_125C, and at a
+        // tenth a setup delay moved by 0.57% at half the step.
         auto far_of = [&](const InputEdge& first, const InputEdge& second) {
             return ruler.length(first.slew, first.rising) - ruler.to_threshold(first.slew, first.rising) +
                    ruler.to_threshold(second.slew, second.rising) + kReferenceGap;
@@ -183,7 +183,7 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
         auto ramp_step_of = [&](const InputEdge& first, const InputEdge& second) {
             return std::min({ruler.length(first.slew, first.rising), ruler.length(second.slew, second.rising),
                              ruler.length(flop.prepare_slew, true)}) /
-                   kInputEdgeSteps;
+                   kConstraintEdgeSteps;
         };
 
         // A state's value at a point between those found: bilinear over the
@@ -340,12 +340,7 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                     record["reference_delay"] = reference;
                 }
                 const double settle = plan.push_out ? kJudgeSettle + 4 * reference : 2 * kJudgeSettle;
-                // Removal, judged by its pass/fail edge alone, takes half the
-                // ramp's step: at the whole step its edge moved by 0.50 ps
-                // (1.25 of the halving bound) at half of it, RESET_B at
-                // 0.08082 ns and CLK at 0.0186 ns, typ_1p50V_25C.
-                const double step = plan.push_out ? std::min(ramp_step, std::max(reference, 40e-12) / 20)
-                                                  : ramp_step / 2;
+                const double step = plan.push_out ? std::min(ramp_step, std::max(reference, 40e-12) / 20) : ramp_step;
 
                 auto judge_probe = [&](const ProbeResult& result, double offset) {
                     ProbeVerdict verdict;
@@ -435,17 +430,14 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                 if (!outcome.ok)
                     throw Error(base + ": " + outcome.failure);
 
-                // Every tenth answer is run again at half the step. It must
-                // store the same value with its delay within 0.5% or 0.2 ps;
-                // its push-out verdict sits on the 10% line and may flip.
-                // Where the answer's probe stores the other value at half
-                // the step, or there is no delay to judge (removal), the
-                // pass/fail edge itself is found again at both steps, to a
-                // quarter of that bound, and the two edges must lie within
-                // it. A hold at typ_1p50V_25C (D at 0.0186 ns, CLK at 1.8852
-                // ns) passed at 10.0% push-out 0.19 ps from a probe that
-                // failed at +10.1%, and stored the other value at half the
-                // step.
+                // Every tenth answer is found again at half the step: its
+                // pass/fail edge is searched at both steps to a quarter of
+                // the halving bound (0.5% or 0.2 ps), and the two edges must
+                // lie within that bound. The answer's own delay is no
+                // measure there, because on the push-out line it moves with
+                // the offset: a hold at typ_1p50V_25C (D at 0.0186 ns, CLK at
+                // 1.8852 ns) went from +10.11% to +10.0% over 0.19 ps, and
+                // its delay moved by 0.56% at half the step.
                 if (++answered % spec.halving_every == 0) {
                     json check = {{"tag", base}, {"max_step", step}, {"offset", outcome.value}};
                     auto edges_agree = [&]() {
@@ -479,28 +471,7 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                             throw Error(base + ": timestep halving moved the pass/fail edge past 0.5% or 0.2 ps" +
                                         (coarse.ok && fine.ok ? "" : " or lost it (" + fine.failure + ")"));
                     };
-                    if (plan.delay_from == 0) {
-                        edges_agree();
-                    } else {
-                        ProbeVerdict coarse;
-                        for (const auto& verdict : outcome.probes)
-                            if (verdict.passes && verdict.offset == outcome.value)
-                                coarse = verdict;
-                        ProbeResult fine = probe(base, first, second, outcome.value, "halved", settle, step / 2);
-                        check["delay"] = coarse.delay ? json(*coarse.delay) : json(nullptr);
-                        check["delay_halved"] = fine.delay ? json(*fine.delay) : json(nullptr);
-                        check["stored_halved"] = fine.stored;
-                        if (fine.stored != stores) {
-                            edges_agree();
-                        } else {
-                            const bool agrees = coarse.delay.has_value() == fine.delay.has_value() &&
-                                                (!coarse.delay || halving_agrees(*coarse.delay, *fine.delay));
-                            check["agrees"] = agrees;
-                            halving.push_back(check);
-                            if (!agrees)
-                                throw Error(base + ": timestep halving moved the answer's delay past 0.5% or 0.2 ps");
-                        }
-                    }
+                    edges_agree();
                 }
                 record["value"] = outcome.value;
                 return outcome.value;

@@ -27,6 +27,13 @@ constexpr double kQuietMean      = 100e-12;  // leakage is the mean supply curre
 // delays moved by 0.03% and ngspice took 8.4 s against 29.7 s.
 constexpr double kInputEdgeSteps = 3;
 
+// A constraint probe resolves a race between two edges to a quarter of a
+// picosecond, which a third of the edge did not: a hold at typ_1p50V_25C (D
+// at 0.0186 ns, CLK at 1.8852 ns) found its edge at 3.69 ps with a 10.3 ps
+// step and at 3.14 ps with half of it, where a sixth (5.17 ps) and a
+// twelfth gave 3.22 and 3.12 ps.
+constexpr double kConstraintEdgeSteps = 6;
+
 FlopLogic flop_logic(const ShardSpec& spec);
 
 // the flop deck of a shard, with nodesets that hold a state
