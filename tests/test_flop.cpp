@@ -880,6 +880,8 @@ TEST(ConstraintHalving, SetupEdgeMovedPastTheBoundAtHalfTheStepFailsThePoint)
     EXPECT_FALSE(past.at("ok").get<bool>());
     EXPECT_TRUE(contains(past.value("failure", ""), "moved the pass/fail edge past 0.5% or 0.2 ps"))
         << past.value("failure", "");
+    json earlier = run_flop_shard("setup_edge_earlier", spec, setup_edge_moved(-0.9e-12));
+    EXPECT_FALSE(earlier.at("ok").get<bool>());
 
     // 0.3 ps later, inside it: every answer's edge is found again at both steps
     json inside = run_flop_shard("setup_edge_inside", spec, setup_edge_moved(0.3e-12));

@@ -574,12 +574,8 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                             misses.push_back({{"slew", x}, {"load", y}, {"axis", on_x ? "load" : "slew"},
                                               {"worst_over_bound", over}});
                     }
-                    if (add_x.empty() && add_y.empty())
+                    if (!extend_axes(xs, ys, add_x, add_y))
                         break;
-                    xs.insert(xs.end(), add_x.begin(), add_x.end());
-                    ys.insert(ys.end(), add_y.begin(), add_y.end());
-                    std::sort(xs.begin(), xs.end());
-                    std::sort(ys.begin(), ys.end());
                 }
                 for (const auto& miss : misses)
                     failures.push_back(fmt::format("{}: a probe at {:.4g} ns, {:.4g} ns still misses by {:.2f} of "

@@ -182,14 +182,22 @@ nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
                 misses.push_back({{"slew", xc}, {"load", yc}, {"axis", along_x ? "slew" : "load"},
                                   {"worst_over_bound", miss.worst}});
         }
-        if (add_x.empty() && add_y.empty())
+        if (!extend_axes(xs, ys, add_x, add_y))
             break;
-        xs.insert(xs.end(), add_x.begin(), add_x.end());
-        ys.insert(ys.end(), add_y.begin(), add_y.end());
-        std::sort(xs.begin(), xs.end());
-        std::sort(ys.begin(), ys.end());
     }
     return misses;
+}
+
+bool extend_axes(std::vector<double>& xs, std::vector<double>& ys, const std::set<double>& add_x,
+                 const std::set<double>& add_y)
+{
+    if (add_x.empty() && add_y.empty())
+        return false;
+    xs.insert(xs.end(), add_x.begin(), add_x.end());
+    ys.insert(ys.end(), add_y.begin(), add_y.end());
+    std::sort(xs.begin(), xs.end());
+    std::sort(ys.begin(), ys.end());
+    return true;
 }
 
 // ---------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 #include <functional>
 #include <nlohmann/json.hpp>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -69,6 +70,11 @@ using EachTable = std::function<void(const std::function<void(const TableValue&)
 nlohmann::json refine_grid(std::vector<double>& xs, std::vector<double>& ys,
                            const std::function<void(double x, double y, const std::string& kind)>& simulate,
                            const EachTable& each_table, const EachTable& each_energy = {});
+
+// Adds `add_x` and `add_y` to their axes, each axis kept in order; false
+// when both are empty
+bool extend_axes(std::vector<double>& xs, std::vector<double>& ys, const std::set<double>& add_x,
+                 const std::set<double>& add_y);
 
 bool halving_agrees(double coarse, double fine);
 
