@@ -923,15 +923,15 @@ Answer removal_answer(double edge, double move)
 
 TEST(ConstraintHalving, RemovalEdgeMovedPastTheBoundAtHalfTheStepFailsThePoint)
 {
-    // at -40 ps the bound is 0.2 ps and each edge is found to 0.05 ps, so
+    // at -40 ps the bound is 0.2 ps and each edge is found to 0.025 ps, so
     // the moves are 30% on either side of it
     json inside = run_flop_shard("removal_inside", removal_shard(), removal_answer(-40e-12, 0.14e-12));
     ASSERT_TRUE(inside.at("ok").get<bool>()) << inside.value("failure", "");
     ASSERT_FALSE(inside.at("halving").empty());
     for (const auto& check : inside.at("halving")) {
         EXPECT_TRUE(check.at("agrees").get<bool>()) << check.dump();
-        EXPECT_NEAR(check.at("edge").get<double>(), -40e-12, 0.05e-12);
-        EXPECT_NEAR(check.at("edge_halved").get<double>(), -39.86e-12, 0.05e-12);
+        EXPECT_NEAR(check.at("edge").get<double>(), -40e-12, 0.025e-12);
+        EXPECT_NEAR(check.at("edge_halved").get<double>(), -39.86e-12, 0.025e-12);
     }
 
     json past = run_flop_shard("removal_past", removal_shard(), removal_answer(-40e-12, 0.26e-12));
@@ -1741,16 +1741,16 @@ TEST(ConstraintSearchStart, SecondSideStateStartsFromTheFirstsAnswer)
     EXPECT_TRUE(states(0).at(1).contains("value"));
 }
 
-TEST(ConstraintProbes, RemovalStepsASixthOfTheEdgeAndItsHalvingATwelfth)
+TEST(ConstraintProbes, RemovalStepsAnEighthOfTheEdgeAndItsHalvingASixteenth)
 {
     // clock edges of 0.02 and 0.5 ns against the 18.6 ps kit slew's edge,
-    // which wins: 31 ps / 6, and half of that for the check
+    // which wins: 31 ps / 8, and half of that for the check
     Sent sent;
     json corner = run_flop_shard("removal_step", removal_shard(), removal_answer(-40e-12, 0.0), &sent);
     ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
     Thresholds thresholds;
     Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
-    const double ramp = ruler.length(18.6e-12, true) / 6;
+    const double ramp = ruler.length(18.6e-12, true) / 8;
     int probes = 0, halved = 0;
     for (const auto& batch : sent) {
         const std::string tag = tag_of(batch, "@@C");
@@ -1772,9 +1772,9 @@ TEST(ConstraintProbes, RemovalStepsASixthOfTheEdgeAndItsHalvingATwelfth)
 
 TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
 {
-    // A push-out probe steps the least of a sixth of its own edges, a sixth
-    // of the 18.6 ps kit slew's edge (5.17 ps) and a twentieth of the
-    // reference. Clock edges of 0.01, 0.02 and 0.5 ns with references of
+    // A push-out probe steps the least of an eighth of its own edges, an
+    // eighth of the 18.6 ps kit slew's edge (3.875 ps) and a twentieth of
+    // the reference. Clock edges of 0.01, 0.02 and 0.5 ns with references of
     // 300, 300 and 60 ps let each of the three win once.
     SetupModel model;
     model.reference = 300e-12;
@@ -1790,7 +1790,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
 
     Thresholds thresholds;
     Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
-    const double kit = ruler.length(18.6e-12, true) / 6;
+    const double kit = ruler.length(18.6e-12, true) / 8;
     int data_later = 0, clock_later = 0;
     std::set<std::string> winners;
     for (const auto& batch : sent) {
@@ -1808,7 +1808,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
         EXPECT_NEAR(tran.stop, std::max(data, clock) + settle, 1e-17) << tag;
 
         // the tag gives slews to six digits
-        const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 6;
+        const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 8;
         if (probe.role == "reference") {
             EXPECT_NEAR(tran.step, std::min(edges, kit), 1e-5 * tran.step) << tag;
             continue;

@@ -170,7 +170,7 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                 first.slew = second.slew = x;
             return std::make_pair(first, second);
         };
-        // the edges far apart, and a sixth of the shortest input edge and of
+        // the edges far apart, and an eighth of the shortest input edge and of
         // the least kit slew's edge (kConstraintEdgeSteps): at a 86 ps step
         // Q was short of its rail 0.5 ns after a capture. Without the least
         // slew's edge, push-out probes at a twentieth of the reference delay
@@ -431,7 +431,7 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                     throw Error(base + ": " + outcome.failure);
 
                 // Every tenth answer is found again at half the step: its
-                // pass/fail edge is searched at both steps to a quarter of
+                // pass/fail edge is searched at both steps to an eighth of
                 // the halving bound (0.5% or 0.2 ps), and the two edges must
                 // lie within that bound. The answer's own delay is no
                 // measure there, because on the push-out line it moves with
@@ -449,7 +449,7 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                         if (!std::isfinite(failed_below))
                             failed_below = window.low;
                         const double fine_resolution =
-                            0.25 * std::max(kHalvingFraction * std::fabs(outcome.value), kHalvingSeconds);
+                            0.125 * std::max(kHalvingFraction * std::fabs(outcome.value), kHalvingSeconds);
                         auto edge_at = [&](SearchWindow narrow, double at_step, const std::string& role) {
                             narrow.resolution = fine_resolution;
                             return bisect(narrow, [&](double offset) {
