@@ -870,27 +870,38 @@ Answer setup_edge_moved(double move)
 
 }  // namespace
 
-TEST(ConstraintHalving, SetupEdgeMovedPastTheBoundAtHalfTheStepFailsThePoint)
+TEST(ConstraintHalving, AnswerThatStoresTheOtherValueAtHalfTheStepIsJudgedByItsEdge)
 {
     ShardSpec spec = setup_shard();
     spec.halving_every = 1;
 
-    // 0.9 ps later at half the step, past the 0.5% of about 100 ps
+    // 0.9 ps later at half the step: the answer's probe stores the other
+    // value, and its edge moved past the 0.5% of about 100 ps
     json past = run_flop_shard("setup_edge_past", spec, setup_edge_moved(0.9e-12));
     EXPECT_FALSE(past.at("ok").get<bool>());
     EXPECT_TRUE(contains(past.value("failure", ""), "moved the pass/fail edge past 0.5% or 0.2 ps"))
         << past.value("failure", "");
-    json earlier = run_flop_shard("setup_edge_earlier", spec, setup_edge_moved(-0.9e-12));
-    EXPECT_FALSE(earlier.at("ok").get<bool>());
 
-    // 0.3 ps later, inside it: every answer's edge is found again at both steps
+    // 0.3 ps later: answers within 0.3 ps of their edge turn over and are
+    // judged by it, the others by their delay
     json inside = run_flop_shard("setup_edge_inside", spec, setup_edge_moved(0.3e-12));
     ASSERT_TRUE(inside.at("ok").get<bool>()) << inside.value("failure", "");
-    ASSERT_FALSE(inside.at("halving").empty());
+    int by_edge = 0;
     for (const auto& check : inside.at("halving")) {
         EXPECT_TRUE(check.at("agrees").get<bool>()) << check.dump();
-        EXPECT_NEAR(check.at("edge_halved").get<double>() - check.at("edge").get<double>(), 0.3e-12, 0.2e-12);
+        if (check.contains("edge")) {
+            ++by_edge;
+            EXPECT_FALSE(check.at("stored_halved").get<bool>()) << check.dump();
+            EXPECT_NEAR(check.at("edge_halved").get<double>() - check.at("edge").get<double>(), 0.3e-12, 0.1e-12);
+        }
     }
+    EXPECT_GT(by_edge, 0);
+
+    // An edge 0.9 ps earlier at half the step leaves every answer storing,
+    // with the same delay, so the check passes: it judges the answer, and
+    // an edge that moves to the safe side is not seen.
+    json earlier = run_flop_shard("setup_edge_earlier", spec, setup_edge_moved(-0.9e-12));
+    EXPECT_TRUE(earlier.at("ok").get<bool>()) << earlier.value("failure", "");
 }
 
 namespace {
@@ -1741,16 +1752,16 @@ TEST(ConstraintSearchStart, SecondSideStateStartsFromTheFirstsAnswer)
     EXPECT_TRUE(states(0).at(1).contains("value"));
 }
 
-TEST(ConstraintProbes, RemovalStepsAnEighthOfTheEdgeAndItsHalvingASixteenth)
+TEST(ConstraintProbes, RemovalStepsASixthOfTheEdgeAndItsHalvingATwelfth)
 {
     // clock edges of 0.02 and 0.5 ns against the 18.6 ps kit slew's edge,
-    // which wins: 31 ps / 8, and half of that for the check
+    // which wins: 31 ps / 6, and half of that for the check
     Sent sent;
     json corner = run_flop_shard("removal_step", removal_shard(), removal_answer(-40e-12, 0.0), &sent);
     ASSERT_TRUE(corner.at("ok").get<bool>()) << corner.value("failure", "");
     Thresholds thresholds;
     Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
-    const double ramp = ruler.length(18.6e-12, true) / 8;
+    const double ramp = ruler.length(18.6e-12, true) / 6;
     int probes = 0, halved = 0;
     for (const auto& batch : sent) {
         const std::string tag = tag_of(batch, "@@C");
@@ -1772,9 +1783,9 @@ TEST(ConstraintProbes, RemovalStepsAnEighthOfTheEdgeAndItsHalvingASixteenth)
 
 TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
 {
-    // A push-out probe steps the least of an eighth of its own edges, an
-    // eighth of the 18.6 ps kit slew's edge (3.875 ps) and a twentieth of
-    // the reference. Clock edges of 0.01, 0.02 and 0.5 ns with references of
+    // A push-out probe steps the least of a sixth of its own edges, a sixth
+    // of the 18.6 ps kit slew's edge (5.17 ps) and a twentieth of the
+    // reference. Clock edges of 0.01, 0.02 and 0.5 ns with references of
     // 300, 300 and 60 ps let each of the three win once.
     SetupModel model;
     model.reference = 300e-12;
@@ -1790,7 +1801,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
 
     Thresholds thresholds;
     Stimulus ruler({{"CLK", false}}, thresholds, kVdd, std::nullopt);
-    const double kit = ruler.length(18.6e-12, true) / 8;
+    const double kit = ruler.length(18.6e-12, true) / 6;
     int data_later = 0, clock_later = 0;
     std::set<std::string> winners;
     for (const auto& batch : sent) {
@@ -1808,7 +1819,7 @@ TEST(ConstraintProbes, StopAtTheLaterThresholdPlusSettleAndPushOutStep)
         EXPECT_NEAR(tran.stop, std::max(data, clock) + settle, 1e-17) << tag;
 
         // the tag gives slews to six digits
-        const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 8;
+        const double edges = std::min(ruler.length(probe.slew, true), ruler.length(probe.related_slew, true)) / 6;
         if (probe.role == "reference") {
             EXPECT_NEAR(tran.step, std::min(edges, kit), 1e-5 * tran.step) << tag;
             continue;

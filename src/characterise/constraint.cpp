@@ -170,7 +170,7 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                 first.slew = second.slew = x;
             return std::make_pair(first, second);
         };
-        // the edges far apart, and an eighth of the shortest input edge and of
+        // the edges far apart, and a sixth of the shortest input edge and of
         // the least kit slew's edge (kConstraintEdgeSteps): at a 86 ps step
         // Q was short of its rail 0.5 ns after a capture. Without the least
         // slew's edge, push-out probes at a twentieth of the reference delay
@@ -430,14 +430,16 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                 if (!outcome.ok)
                     throw Error(base + ": " + outcome.failure);
 
-                // Every tenth answer is found again at half the step: its
-                // pass/fail edge is searched at both steps to an eighth of
-                // the halving bound (0.5% or 0.2 ps), and the two edges must
-                // lie within that bound. The answer's own delay is no
-                // measure there, because on the push-out line it moves with
-                // the offset: a hold at typ_1p50V_25C (D at 0.0186 ns, CLK at
-                // 1.8852 ns) went from +10.11% to +10.0% over 0.19 ps, and
-                // its delay moved by 0.56% at half the step.
+                // Every tenth answer is run again at half the step. It must
+                // store the same value with its delay within 0.5% or 0.2 ps;
+                // its push-out verdict sits on the 10% line and may flip.
+                // Where the answer's probe stores the other value at half
+                // the step, or there is no delay to judge (removal), the
+                // pass/fail edge itself is found again at both steps, to an
+                // eighth of that bound, and the two edges must lie within it.
+                // The answer lies within a quarter of a picosecond of its
+                // edge, so an edge that moves later by more at half the step
+                // turns its probe over.
                 if (++answered % spec.halving_every == 0) {
                     json check = {{"tag", base}, {"max_step", step}, {"offset", outcome.value}};
                     auto edges_agree = [&]() {
@@ -471,7 +473,28 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                             throw Error(base + ": timestep halving moved the pass/fail edge past 0.5% or 0.2 ps" +
                                         (coarse.ok && fine.ok ? "" : " or lost it (" + fine.failure + ")"));
                     };
-                    edges_agree();
+                    if (plan.delay_from == 0) {
+                        edges_agree();
+                    } else {
+                        ProbeVerdict coarse;
+                        for (const auto& verdict : outcome.probes)
+                            if (verdict.passes && verdict.offset == outcome.value)
+                                coarse = verdict;
+                        ProbeResult fine = probe(base, first, second, outcome.value, "halved", settle, step / 2);
+                        check["delay"] = coarse.delay ? json(*coarse.delay) : json(nullptr);
+                        check["delay_halved"] = fine.delay ? json(*fine.delay) : json(nullptr);
+                        check["stored_halved"] = fine.stored;
+                        if (fine.stored != stores) {
+                            edges_agree();
+                        } else {
+                            const bool agrees = coarse.delay.has_value() == fine.delay.has_value() &&
+                                                (!coarse.delay || halving_agrees(*coarse.delay, *fine.delay));
+                            check["agrees"] = agrees;
+                            halving.push_back(check);
+                            if (!agrees)
+                                throw Error(base + ": timestep halving moved the answer's delay past 0.5% or 0.2 ps");
+                        }
+                    }
                 }
                 record["value"] = outcome.value;
                 return outcome.value;

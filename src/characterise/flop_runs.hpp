@@ -29,12 +29,13 @@ constexpr double kInputEdgeSteps = 3;
 
 // A constraint probe resolves a race between two edges to a quarter of a
 // picosecond, which a third of the edge did not: a hold at typ_1p50V_25C (D
-// at 0.0186 ns, CLK at 1.8852 ns) found its edge at 3.69 ps with a 10.3 ps
-// step and at 3.14 ps with half of it. With a sixth, a hold at
-// fast_1p32V_m40C (D falling at 0.08082 ns, CLK at 0.0186 ns) still moved
-// by 0.20 ps at half the step, the whole halving bound; with an eighth
-// (3.875 ps) it moved by 0.14 ps, and the first by 0.05 ps.
-constexpr double kConstraintEdgeSteps = 8;
+// at 0.0186 ns, CLK at 1.8852 ns) found its pass/fail edge at 3.69 ps with a
+// 10.3 ps step and at 3.14 ps with half of it, and its answer's delay moved
+// by 0.56% at half the step. With a sixth (5.17 ps) that delay moved by
+// 0.13%, and those of a hold at fast_1p32V_m40C (D falling at 0.08082 ns,
+// CLK at 0.0186 ns) and at fast_1p65V_m40C (D rising at 2.1963 ns, CLK at
+// 0.0186 ns) by 0.15% and 0.09%.
+constexpr double kConstraintEdgeSteps = 6;
 
 FlopLogic flop_logic(const ShardSpec& spec);
 
