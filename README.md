@@ -34,13 +34,13 @@ Pin capacitance is the input source's charge over the swing. Leakage is the powe
 
 sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. The far edge has settled before the delay's own edge moves, so the reference runs once a side state and related slew, with the constrained edge at the kit's least slew; a pulse width's reference runs at its own slew. The safe end of the window runs first and then the unsafe one, and a window that does not bracket the answer fails the point. The search halves the window until it is an eighth of the bound (the larger of 5% and 2 ps) at its safe end, so 0.25 ps or finer. A point of the kit's grid searches 250 ps either side of a neighbouring answer, or the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe.
 
-Each constraint table refines its own index from the kit's as the delay tables do. Where a cell's centre misses the mean of its corners by more than half the bound, a value is added on the axis whose edge midpoint bends more, up to 13 values an axis; a pulse width's table has one axis and splits along it alone. Every point searched whole off the grid that refinement leaves, such as an edge midpoint, must then lie within half the bound of the table too, or the table takes that point's slew on the axis where it is off the grid and refinement runs on. A point between values already found searches 1.5 bounds either side of the value that bilinear interpolation of the points around it gives, and the window moves outward, each time by twice its width and at most six times, while it does not bracket. In a table of one side state, a cell's centre first takes two probes, at its corners' mean less and plus half the bound of the least value between them. When the first fails and the second passes, the centre lies within and its search stops there; it is searched on if a later split needs its value. Five unseen points a table, from a fixed seed and the first in the last interval of both axes, are then searched whole and judged at 5% or 2 ps. A miss there, a centre that still misses with 13 values, or a table of one point fails the corner. Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Where it stores the other value, or there is no delay to judge (removal), the pass/fail edge itself is found again at both steps, to an eighth of that bound, and the two edges must lie within it. An edge that moves to the safe side at half the step leaves the answer's probe passing and is not judged: a hold at fast_1p65V_m40C (D rising at 2.1963 ns, CLK at 0.0186 ns) found its edge 0.68 ps earlier at half of a 3.83 ps step, 1.37 of the halving bound, and `signoff/pending` lists it. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
+Each constraint table refines its own index from the kit's as the delay tables do. Where a cell's centre misses the mean of its corners by more than half the bound, a value is added on the axis whose edge midpoint bends more, up to 13 values an axis; a pulse width's table has one axis and splits along it alone. Every point searched whole off the grid that refinement leaves, such as an edge midpoint, must then lie within half the bound of the table too, or the table takes that point's slew on the axis where it is off the grid and refinement runs on. A point between values already found searches 1.5 bounds either side of the value that bilinear interpolation of the points around it gives, and the window moves outward, each time by twice its width and at most six times, while it does not bracket. In a table of one side state, a cell's centre first takes two probes, at its corners' mean less and plus half the bound of the least value between them. When the first fails and the second passes, the centre lies within and its search stops there; it is searched on if a later split needs its value. Five unseen points a table, from a fixed seed and the first in the last interval of both axes, are then searched whole and judged at 5% or 2 ps. A miss there, a centre that still misses with 13 values, or a table of one point fails the corner. In run `20261222T031203Z-55bcced` the kit's 4 values an axis grew to 4 to 12 in the tables of two axes (11 by 11 for the hold of D falling at typ_1p20V_25C) and to 4 to 9 in the pulse widths' tables, and the worst unseen point of any constraint lies at 0.78 of its bound (the RESET_B low width at 0.1829 ns, 3.90% over, at typ_1p50V_25C and at fast_1p32V_m40C). At typ_1p20V_25C, with D at 0.3 ns and CLK at 0.0186 ns, the table gives a hold of -121.48 ps for D rising and -117.03 ps for D falling against -121.85 and -117.74 ps from a search at that point, and the CLK low width at 0.3 ns is 294.41 ps against 292.97 ps (tests `FlopBetweenGridPoints.*`). Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Where it stores the other value, or there is no delay to judge (removal), the pass/fail edge itself is found again at both steps, to an eighth of that bound, and the two edges must lie within it. An edge that moves to the safe side at half the step leaves the answer's probe passing and is not judged: a hold at fast_1p65V_m40C (D rising at 2.1963 ns, CLK at 0.0186 ns) found its edge 0.68 ps earlier at half of a 3.83 ps step, 1.37 of the halving bound, and `signoff/pending` lists it. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
 Every measured transient starts from a held state. Each state is reached once a shard, by a sequence of input edges from the cleared flop, and the voltages of the cell's 15 internal nodes at its end are kept. Before each later transient from that state, `alter` sets a source per node to its voltage and closes a switch from the source to the node for the operating point, and the switches open at 1.5 ps. The clamps are needed because the nodes between stacked devices float in a held state and keep the charge of the last edges (0.79 V where the operating point gives 1.03 V, typ_1p20V_25C), and a start from nodesets alone moved a hold time by 10 ps (test `FlopSecondSimulation.HoldStoresFivePicosecondsOverAndFailsThirtyPercentShort`, -165.21 against -154.71 ps). Sources and switches are used rather than parameters, because a parameter takes a `reset`, which cost 0.15 s a transient. Each side state of an arc point is then a transient of its own, with its edge after 100 ps of quiet for the leakage mean, and its window ends at the later of the input edge's end and one delay and four output slews past the input threshold. A constraint probe starts its edges 10 ps after the operating point and ends its settle time after the later input threshold, where it ended it after the later edge's end before.
 
 The flop's arcs take a third of each input edge as their step limit, not the tenth that a combinational arc takes, and the output-slew and delay terms of a combinational arc. Constraint probes take a sixth of each input edge and of the least kit slew's edge (18.6 ps, so 5.17 ps), which the edges that set the state needed when they ran in the same transient. A probe resolves a race between two edges to a quarter of a picosecond, and a third was not enough for that: a hold at typ_1p50V_25C (D at 0.0186 ns, CLK at 1.8852 ns) found its pass/fail edge at 3.69 ps with a third of the edge (10.3 ps) and at 3.14 ps with half of that, and its answer's delay moved by 0.56% at half the step. With a sixth that delay moved by 0.13%. Without the least kit slew's edge, push-out probes at a twentieth of the reference delay moved the flop's constraints by up to 4.0 ps at slow_1p08V_125C (development run `20261221T032925Z-9154cd3`), and at a tenth of it, in a development run of commit f41c801, the halving check failed on setup, recovery and a RESET_B pulse width. The third of the input edge took the flop from 5,228 to 2,953 core-seconds at typ_1p20V_25C, with delays and slews within 0.18% and constraints within 2.2 ps, when it replaced the tenth (development runs `20261220T113332Z-a00d5d4` and `20261220T115124Z-a00d5d4-dirty`).
 
-The library of record of run `20261221T034449Z-fd6401c` was made with this method (section 1.4). At typ_1p20V_25C the flop took 2,888 transients and 1,455 core-seconds there, against 2,251 transients and 2,762 core-seconds in run `20261220T182709Z-cb28f4e`, with the other cells' runs beside it on 6 workers. Each shard kind's share, step limit and set-up time in record run `20261221T155829Z-83677ba` is in `reports/characterisation.md` section 3.1. The 1,200 core-seconds asked for are not reached, and `signoff/pending` says so. Against run `20261220T182709Z-cb28f4e` at typ_1p20V_25C and slow_1p08V_125C (`reports/flop_moves.md`), every delay and slew moved by at most 0.29%, the largest RESET_B to Q `cell_fall` at 2.5 ns and 0.3 pF (-4.08 ps, 58% of its 0.5%), and every constraint by at most 1.01 ps (hold, D rising, at 2.5 ns D and 0.52 ns CLK, slow_1p08V_125C). The seven combinational cells, run again with the same method and seeds, did not move. signoff's `liberty`, `reference`, `logic` and `arcs` checks pass on this library (2,479 `arcs` items, each pin's energy among them). Internal energy moved by up to 14 times (Q `fall_power` of a CLK edge at 2.5 ns and 0.3 pF, slow_1p08V_125C, from 0.0015 to 0.0214 pJ), and RESET_B's pin energies, below 3e-5 pJ, changed sign at typ_1p20V_25C. The leakage taken off over an edge's window now comes from a quiet held state. The mean supply current over the 100 ps before a measured edge of the old sequences read 1 to 180 nA at typ_1p20V_25C in CI sample run `20261221T010610Z-7609812`, against 0.17 to 0.38 nA in a held state, and it was taken off over the whole window, which is longest at 0.3 pF.
+The library of record of run `20261222T031203Z-55bcced` was made with this method (section 1.4). At typ_1p20V_25C the flop took 8,496 transients and 2,674 core-seconds there on 8 workers. Its constraint shards took 7,272 transients and 2,394 core-seconds of that, against 1,664 transients and 599 core-seconds on the kit's index with probes at a third of the edge in record run `20261221T155829Z-83677ba` on 6 workers. Each shard kind's share, step limit and set-up time is in `reports/characterisation.md` section 3.1. The 1,200 core-seconds asked for are not reached, and `signoff/pending` says so. Every table and pin attribute of the flop other than its constraint tables equals that of run `20261221T211711Z-c57e991` at all six corners, and the seven combinational cells differ from that run only in the run's name. `reports/flop_moves.md` gives the moves of the flop's tables when its transients first started from held states, between runs `20261220T182709Z-cb28f4e` and `20261221T034449Z-fd6401c` at typ_1p20V_25C and slow_1p08V_125C: every delay and slew moved by at most 0.29% and every constraint by at most 1.01 ps, and internal energy by up to 14 times (Q `fall_power` of a CLK edge at 2.5 ns and 0.3 pF, slow_1p08V_125C, from 0.0015 to 0.0214 pJ), because the leakage taken off over an edge's window had come from the supply current of the old edge sequences (1 to 180 nA at typ_1p20V_25C in CI sample run `20261221T010610Z-7609812`) rather than from a quiet held state (0.17 to 0.38 nA).
 
 ### 1.3 Calibration
 
@@ -64,32 +64,32 @@ The run took 120 s on 6 workers and 605 core-seconds (`/usr/bin/time`). Its 2,39
 
 ### 1.4 Library of record
 
-`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. A path timed in OpenSTA with this library agrees with its deck as section 1.9 gives only when it is set up as column D sets it up: each side input's level is a case setting, every arc from a side input to its stage's output is disabled, and so is every arc of the path's pin pair whose `when` the side levels rule out, with the arc without `when` where a conditional arc holds (`tcl/side_states.tcl`), because OpenSTA otherwise hands the next stage the output slew of the slowest arc of the pin pair. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The flop took 2,822 core-seconds in the CI run of commit b686a5f, about 24 minutes on 2 workers, and that whole CI run took 55 minutes on 2 cores (taskset -c 6,7 while a record run used the other six), so the other four combinational cells were left out at typ_1p20V_25C to leave room for the path decks. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI. With this sample, `dapath place` and `dapath paths` at six corners and both faults (whose copies then built in Debug, 122 s on 2 cores), the whole CI of commit cdd3bc6 took 52.4 minutes on 2 cores and ended in `SIGNOFF PASS` (`reports/characterisation.md`).
+`lib/CORNER/` holds the committed library, one file a corner and one file a cell in `lib/CORNER/cells/`. It is made by `dapath run --record`, and its `comment` attribute names the run. CI rebuilds a fixed sample, listed under `[sample]` in `dapath.toml`, and signoff's `rebuilt` check compares it with the committed cell files. A path timed in OpenSTA with this library agrees with its deck as section 1.9 gives only when it is set up as column D sets it up: each side input's level is a case setting, every arc from a side input to its stage's output is disabled, and so is every arc of the path's pin pair whose `when` the side levels rule out, with the arc without `when` where a conditional arc holds (`tcl/side_states.tcl`), because OpenSTA otherwise hands the next stage the output slew of the slowest arc of the pin pair. The sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_8 and sg13g2_dfrbp_1 at typ_1p20V_25C, and sg13g2_inv_1 and sg13g2_nand2_1 at the other five corners. The other four combinational cells were left out at typ_1p20V_25C when the flop's sample took 2,822 core-seconds in the CI run of commit b686a5f, whose whole run took 55 minutes on 2 cores. signoff's `arcs` check still simulates every cell's committed tables afresh at every corner, and the path decks run the central cells in CI.
 
-With the flop started from held states (section 1.2), the whole `.ci/run` of commit 4e33e08 took 2,945 s (49.1 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, with the ccache folder emptied first, while the record run named below used six workers on the machine for its first 40 minutes. Its signoff failed only its `rebuilt` check, because the library of record was still that of run `20261220T182709Z-cb28f4e`, whose flop energies differ (section 1.2). The flop that CI rebuilt in that run equals the one of run `20261221T034449Z-fd6401c` line for line apart from the run's name. Its steps are given below, beside those of commit 8590344 (3,529 s with the earlier flop method).
+The whole `.ci/run` of commit 0c06cda took 2,102 s (35.0 minutes) on a fresh clone with an empty HOME under `taskset -c 0,1`, with the ccache folder emptied first and the rest of the machine idle, and ended in `SIGNOFF PASS`. The flop at typ_1p20V_25C took 2,294 core-seconds of its sample (CI sample run `20261222T043439Z-0c06cda`), with its constraint tables on indexes of their own (section 1.2). Its steps are given below, beside those of commit 4e33e08 (2,945 s), whose flop took 1,458 core-seconds on the kit's index and which ran while a record run used six workers of the machine for its first 40 minutes.
 
-| step | 4e33e08 (s) | 8590344 (s) |
+| step | 0c06cda (s) | 4e33e08 (s) |
 |---|---:|---:|
-| `scripts/setup`, Debian packages present, the Release build through an empty cache (88 objects against 76) | 591 | 478 |
-| unit tests under `ctest -j 2` (633 against 575) | 343 | 253 |
-| `dapath corners` | 1 | 1 |
-| `dapath characterise --sample`, 2 workers | 1,161 | 1,989 |
-| `dapath place`, six corners | 9 | 9 |
-| `dapath paths`, 60 decks | 366 | 323 |
-| `dapath correlate`, six corners | 9 | 9 |
-| `signoff run`, the rest (`arcs` 324 s, five faults 139 s) | 465 | 467 |
+| `scripts/setup`, Debian packages present, the Release build through an empty cache | 219 | 591 |
+| unit tests under `ctest -j 2` (685 against 633) | 203 | 343 |
+| `dapath corners` | 0 | 1 |
+| `dapath characterise --sample`, 2 workers | 1,358 | 1,161 |
+| `dapath place`, six corners | 4 | 9 |
+| `dapath paths`, 60 decks | 125 | 366 |
+| `dapath correlate`, six corners | 4 | 9 |
+| `signoff run`, the rest (`arcs` 122 s against 324 s, five faults 65 s against 139 s) | 189 | 465 |
 
-The sample fell by 828 s, the flop at typ_1p20V_25C taking 1,458 core-seconds there against 2,964 in CI sample run `20261221T010610Z-7609812`. The whole run stays above the 45 minutes within which sg13g2_nor3_2, sg13g2_xor2_1 and sg13g2_mux2_2 were to come back into the sample at typ_1p20V_25C, and those three took 1,055 core-seconds in run `20261221T034449Z-fd6401c`, about 530 s more on 2 workers. They stay out, and `plan:sample:typ_cells` stands.
+The whole run is below the 45 minutes within which sg13g2_nor3_2, sg13g2_xor2_1 and sg13g2_mux2_2 were to come back into the sample at typ_1p20V_25C. Those three took 476 core-seconds in record run `20261222T031203Z-55bcced`, about 240 s more on 2 workers. They are not in the sample yet, and `plan:sample:typ_cells` stands.
 
 `--record` refuses a configuration, before any simulation, and a finished run that do not cover every cell of `[library]` in `signoff/dapath.toml` at all six corners, unless `signoff/pending` stands for the cell. A cell left out by a missed bound counts as covered, because its pending row names it. Only the files that name the run of `build/lib/summary.json` are copied, with `lib/input_model.toml` when its run is the one the summary names, into `lib.new/`, which replaces `lib/` by rename once the copy is complete, so a failed copy leaves the old library whole. `characterise` replaces each corner folder under `build/lib/` the same way. A run at an unconfirmed corner is never recorded, and its Liberty carries `pairing unconfirmed` in its `comment` and banner, as its summary rows do in the `pairing` column.
 
-The library of record is that of run `20261221T211711Z-c57e991` (156,484 transients, 33,912 core-seconds, 79 min on 8 workers). Its combinational points ran as two transients each, from the DC point of each input level, with VDD's charge from the deck's integrator and power tables on grids of their own (section 1.2). The cycle of every power group lies within 2.28% of the shard's own cycles at the unseen points of its power grid (the largest sg13g2_a221oi_1 A2->Y when (A1 * !B1 * B2 * !C1) at 0.4851 ns, 0.05929 pF at fast_1p65V_m40C), and the direct decks of section 1.2 agree within 0.4% (tests `Figures.*Cycle*`). `reports/characterisation.md` still gives run `20261221T155829Z-83677ba`.
+The library of record is that of run `20261222T031203Z-55bcced` (187,519 transients, 26,895 core-seconds, 69 minutes on 8 workers, 48 of them held to six cores while CI steps ran on the other two). Its flop's constraint tables stand on indexes of their own and are judged at unseen points (section 1.2). Every other table equals that of run `20261221T211711Z-c57e991`, whose combinational points ran as two transients each, from the DC point of each input level, with VDD's charge from the deck's integrator and power tables on grids of their own (section 1.2). The cycle of every power group lies within 2.28% of the shard's own cycles at the unseen points of its power grid (the largest sg13g2_a221oi_1 A2->Y when (A1 * !B1 * B2 * !C1) at 0.4851 ns, 0.05929 pF at fast_1p65V_m40C), and the direct decks of section 1.2 agree within 0.4% (tests `Figures.*Cycle*`).
 
 Delays are kept as measured, negative ones included. A negative delay occurs where a large input slew meets a small load and a strong output stage, so the output crosses its 50% level before the slow input reaches its own, as for sg13g2_nand2_1 A to Y `cell_rise` at fast_1p65V_m40C with 2.5074 ns and 0.001 pF (-11.2 ps).
 
 ### 1.5 Coverage
 
-The table below gives what the library of record holds, from run `20261221T155829Z-83677ba`, and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.66% (slow_1p35V_125C) and 3.43% (fast_1p32V_m40C), with the bound at 25%. The flop's constraints differ from the kit's by a median of 4.6% to 9.1% a corner, which signoff reports and does not judge, because the definitions differ.
+The table below gives what the library of record holds, from run `20261222T031203Z-55bcced`, and signoff's checks of that library. Both error columns are the worst over all arcs, tables and corners of the cell at the five unseen points per arc, and for the flop also at the five unseen points of each constraint table. The first is the largest percent error, signed as table less ngspice, and the second the largest ratio of an error to its bound, the larger of 5% and 2 ps. A percent above 5 can sit inside the bound where the value is below 40 ps. The median error of delays and slews against the kit's tables, judged by signoff per corner over every cell, lies between 2.62% (slow_1p35V_125C) and 3.29% (fast_1p32V_m40C), with the bound at 25%, in the CI run of commit 0c06cda. The flop's constraints differ from the kit's by a median of 6.1% to 9.3% a corner, which signoff reports and does not judge, because the definitions differ.
 
 | cell | arc type | corners | worst unseen-point error | worst error over its bound |
 |---|---|---|---|---|
@@ -97,12 +97,12 @@ The table below gives what the library of record holds, from run `20261221T15582
 | sg13g2_nand2_1 | combinational, negative unate, per side state | 6 | -2.26% (typ_1p20V_25C) | 0.45 (typ_1p20V_25C) |
 | sg13g2_buf_8 | combinational, positive unate | 6 | -1.80% (slow_1p08V_125C) | 0.36 (slow_1p08V_125C) |
 | sg13g2_nor3_2 | combinational, negative unate, per side state | 6 | +3.04% (slow_1p35V_125C) | 0.44 (fast_1p65V_m40C) |
-| sg13g2_a221oi_1 | combinational, negative unate, conditional | 6 | -19.34% (fast_1p65V_m40C, C1 `cell_fall` of 3.7 ps) | 0.49 (slow_1p08V_125C) |
-| sg13g2_xor2_1 | combinational, non-unate, conditional positive and negative unate | 6 | +2.85% (fast_1p65V_m40C) | 0.47 (typ_1p50V_25C) |
-| sg13g2_mux2_2 | combinational, positive unate, and non-unate S with conditional arcs | 6 | -2.11% (fast_1p65V_m40C) | 0.42 (fast_1p65V_m40C) |
-| sg13g2_dfrbp_1 | rising_edge CLK to Q and Q_N, clear and preset from RESET_B, setup, hold, recovery, removal, min_pulse_width | 6 | -2.68% (fast_1p32V_m40C) | 0.43 (fast_1p32V_m40C) |
+| sg13g2_a221oi_1 | combinational, negative unate, conditional | 6 | -19.34% (fast_1p65V_m40C, C1 `cell_fall` of 3.7 ps) | 0.45 (slow_1p35V_125C) |
+| sg13g2_xor2_1 | combinational, non-unate, conditional positive and negative unate | 6 | +3.16% (fast_1p65V_m40C) | 0.47 (typ_1p50V_25C) |
+| sg13g2_mux2_2 | combinational, positive unate, and non-unate S with conditional arcs | 6 | -2.07% (fast_1p65V_m40C) | 0.41 (fast_1p65V_m40C) |
+| sg13g2_dfrbp_1 | rising_edge CLK to Q and Q_N, clear and preset from RESET_B, setup, hold, recovery, removal, min_pulse_width | 6 | +17.10% (fast_1p32V_m40C, D `setup_rising` `rise_constraint` of -1.8 ps) | 0.78 (typ_1p50V_25C and fast_1p32V_m40C, RESET_B low width) |
 
-The flop's constraint tables (setup, hold, recovery, removal and the pulse widths) are found by the bisection of section 1.2, and signoff re-simulates them roughly. The per-corner figures and costs are in `reports/characterisation.md`.
+The flop's constraint tables (setup, hold, recovery, removal and the pulse widths) are found by the bisection of section 1.2 on indexes of their own and judged at their unseen points, and signoff re-simulates them roughly. The per-corner figures and costs are in `reports/characterisation.md`.
 
 ### 1.6 Placement
 
