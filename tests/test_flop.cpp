@@ -853,20 +853,24 @@ TEST(ConstraintUnseenGate, BumpBetweenTheCentresFailsTheCornerInEitherSign)
 
 namespace {
 
-// Setup with no push-out, so that each answer sits on the capture edge, and
-// the edge `move` later in probes at half the step
-Answer setup_edge_moved(double move)
+// Setup with no push-out, so that each answer sits on the capture edge. In
+// probes at half the step the edge lies `move` later and a stored probe's
+// 150 ps delay is `share` longer.
+Answer setup_moved_at_half_step(double move, double share)
 {
     SetupModel model;
-    model.edit = [move](const ProbeTag& tag, std::vector<double>& values) {
+    model.edit = [move, share](const ProbeTag& tag, std::vector<double>& values) {
+        const bool halved = tag.role == "halved";
         const double capture = 100e-12 + (60e-12 - 100e-12) * (tag.related_slew - 0.02e-9) / 0.48e-9;
-        const bool stored = tag.offset >= capture + (tag.role == "halved" ? move : 0.0);
+        const bool stored = tag.offset >= capture + (halved ? move : 0.0);
         values = {kVdd, 25, 0.0, stored ? kVdd : 0.0};
         if (stored)
-            values.push_back(150e-12);
+            values.push_back(150e-12 * (halved ? 1 + share : 1.0));
     };
     return model.answer();
 }
+
+Answer setup_edge_moved(double move) { return setup_moved_at_half_step(move, 0.0); }
 
 }  // namespace
 
@@ -902,6 +906,31 @@ TEST(ConstraintHalving, AnswerThatStoresTheOtherValueAtHalfTheStepIsJudgedByItsE
     // an edge that moves to the safe side is not seen.
     json earlier = run_flop_shard("setup_edge_earlier", spec, setup_edge_moved(-0.9e-12));
     EXPECT_TRUE(earlier.at("ok").get<bool>()) << earlier.value("failure", "");
+}
+
+// The halving bound of a 150 ps delay is 0.5% (0.75 ps): 0.6% either way
+// fails the point, 0.4% either way passes.
+TEST(ConstraintHalving, AnswerWhoseDelayMovesPastHalfAPercentAtHalfTheStepFailsThePoint)
+{
+    ShardSpec spec = setup_shard();
+    spec.halving_every = 1;
+    for (double share : {0.006, -0.006}) {
+        json past = run_flop_shard(share > 0 ? "setup_delay_longer" : "setup_delay_shorter", spec,
+                                   setup_moved_at_half_step(0.0, share));
+        EXPECT_FALSE(past.at("ok").get<bool>()) << share;
+        EXPECT_TRUE(contains(past.value("failure", ""), "moved the answer's delay past 0.5% or 0.2 ps"))
+            << share << ": " << past.value("failure", "");
+    }
+    for (double share : {0.004, -0.004}) {
+        json inside = run_flop_shard(share > 0 ? "setup_delay_inside_longer" : "setup_delay_inside_shorter", spec,
+                                     setup_moved_at_half_step(0.0, share));
+        ASSERT_TRUE(inside.at("ok").get<bool>()) << share << ": " << inside.value("failure", "");
+        ASSERT_FALSE(inside.at("halving").empty());
+        for (const auto& check : inside.at("halving")) {
+            EXPECT_TRUE(check.at("agrees").get<bool>()) << check.dump();
+            EXPECT_NEAR(check.at("delay_halved").get<double>(), 150e-12 * (1 + share), 1e-15) << check.dump();
+        }
+    }
 }
 
 namespace {

@@ -437,9 +437,10 @@ json constraint_tables(const ShardSpec& spec, const CornerSetup& corner, spice::
                 // the step, or there is no delay to judge (removal), the
                 // pass/fail edge itself is found again at both steps, to an
                 // eighth of that bound, and the two edges must lie within it.
-                // The answer lies within a quarter of a picosecond of its
-                // edge, so an edge that moves later by more at half the step
-                // turns its probe over.
+                // The answer lies on the safe side of its edge, within the
+                // search's resolution (an eighth of its bound), so an edge
+                // that moves later by more at half the step turns its probe
+                // over.
                 if (++answered % spec.halving_every == 0) {
                     json check = {{"tag", base}, {"max_step", step}, {"offset", outcome.value}};
                     auto edges_agree = [&]() {

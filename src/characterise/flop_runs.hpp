@@ -27,8 +27,9 @@ constexpr double kQuietMean      = 100e-12;  // leakage is the mean supply curre
 // delays moved by 0.03% and ngspice took 8.4 s against 29.7 s.
 constexpr double kInputEdgeSteps = 3;
 
-// A constraint probe resolves a race between two edges to a quarter of a
-// picosecond, which a third of the edge did not: a hold at typ_1p50V_25C (D
+// A constraint search resolves a race between two edges to an eighth of its
+// bound, a quarter of a picosecond at the 2 ps floor, which probes at a
+// third of the edge did not support: a hold at typ_1p50V_25C (D
 // at 0.0186 ns, CLK at 1.8852 ns) found its pass/fail edge at 3.69 ps with a
 // 10.3 ps step and at 3.14 ps with half of it, and its answer's delay moved
 // by 0.56% at half the step. With a sixth (5.17 ps) that delay moved by

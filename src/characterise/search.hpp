@@ -15,8 +15,9 @@ constexpr double kNeighbourSpan   = 250e-12;  // each side of the neighbour's re
 constexpr double kPushOutFraction = 0.10;
 
 // A search ends when the bracket is this share of the 5% or 2 ps bound at
-// its safe end, 0.25 ps or finer, so that the search's own step takes no
-// more than an eighth of what a table may miss by.
+// its safe end (0.25 ps at the bound's 2 ps floor, wider above 40 ps), so
+// that the search's own step takes no more than an eighth of what a table
+// may miss by.
 constexpr double kSearchShareOfBound = 0.125;
 constexpr int    kMaxSearchSteps     = 40;
 

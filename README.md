@@ -32,13 +32,13 @@ The arcs are the kit's, with their `when` and `timing_sense`. A shard simulates,
 
 Pin capacitance is the input source's charge over the swing. Leakage is the power that every source delivers, VDD and the inputs held high, at every state the kit lists, since gate leakage fed from an input is a third of sg13g2_nand2_1's leakage with both inputs high. A kit state that covers several input assignments (nor3_2 `B&C`) takes their mean, and the cell's leakage is the mean over all assignments. Internal energy is the supply energy of each edge over its window less leakage and, where the output rises, the charge that the load takes from VDD (C VDD times the swing reached). The deck integrates VDD's current into a 1 nF capacitor, so the charge is taken with the transient's own integration rule and does not move with the step as a trapezoid over the saved current points does. At sg13g2_mux2_2 S with A0 high at typ_1p20V_25C, 0.2517 ns and 0.42 pF, the shard's step of 32.5 ps and a quarter of it give both edges within 0.12% (test `Figures.SupplyChargeHoldsAcrossTheStep`). The leakage is VDD's current at the operating point of the input level before the edge until the input crosses its threshold, and of the level after it from there to the window's end. The window ends when the output has settled, twice the delay and four output transitions after the input edge plus 20 ps. The charge that the n-well junctions of a stack node draw later, while the node falls toward its operating point over microseconds, is not counted. For sg13g2_nor3_2 A with B and C low at slow_1p08V_125C, 0.028 ns and 2.2 fF, 10 ns of settling adds 0.43 fJ to a cycle of 13.94 fJ, and the table holds 13.989 fJ against 13.935 fJ in a direct deck with the same window rule (test `Figures.Nor3CycleBetweenGridPointsAtSlow`). The sum over one input cycle agrees with a plain ngspice deck, but the split between the edges differs from the kit's, because the gate charge of the p-channel device flows back into VDD while the input rises. The edge with the falling output can therefore draw a negative energy, and `fall_power` is negative in 105 of the 143 entries of sg13g2_inv_1 at typ_1p20V_25C and in part of sg13g2_nand2_1 at every corner.
 
-sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. The far edge has settled before the delay's own edge moves, so the reference runs once a side state and related slew, with the constrained edge at the kit's least slew; a pulse width's reference runs at its own slew. The safe end of the window runs first and then the unsafe one, and a window that does not bracket the answer fails the point. The search halves the window until it is an eighth of the bound (the larger of 5% and 2 ps) at its safe end, so 0.25 ps or finer. A point of the kit's grid searches 250 ps either side of a neighbouring answer, or the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe.
+sg13g2_dfrbp_1 has shards of its own kinds: one for the CLK arcs and one for the RESET_B arcs, one for each constraint group of the kit, one for the pin power of CLK, D and RESET_B, and one for leakage (arcs in `src/characterise/sequential.cpp`, constraints in `constraint.cpp`, pin power and leakage in `flop_power.cpp`, and the deck, held states and transient runs in `flop_runs.cpp` beside them, deck `decks/flop.sp`). The rising_edge arcs take both data values on the kit grid with the same refinement, unseen points and halving check as a combinational arc, and clear and preset take the slowest of the four CLK and D side states. A constraint is found by bisection of the offset between the constrained and the related edge. A probe passes when Q ends at the value it must store and, where the related edge moves Q, when its CLK-to-Q delay is at most 10% over a reference taken with the edges 1.5 ns apart. The far edge has settled before the delay's own edge moves, so the reference runs once a side state and related slew, with the constrained edge at the kit's least slew; a pulse width's reference runs at its own slew. The safe end of the window runs first and then the unsafe one, and a window that does not bracket the answer fails the point. The search halves the window until it is an eighth of the bound (the larger of 5% and 2 ps) at its safe end, so 0.25 ps where the bound is its 2 ps floor and wider above 40 ps. A point of the kit's grid searches 250 ps either side of a neighbouring answer, or the whole window where there is none. The neighbouring answer is the point before in the row, else a straight line through the two points before in the column, else, for a second side state of a pulse width, the first side state's answer at the same point. A pulse width takes no other slew's answer, because its least width follows its own edge, which grows by more than 250 ps between kit slews. A pulse width is searched from every side state in which the pulse changes Q, and the largest is written. A pulse whose second edge starts before the first has finished holds the level reached, as signoff builds it, and a pulse that never reaches the input threshold fails its probe.
 
 Each constraint table refines its own index from the kit's as the delay tables do. Where a cell's centre misses the mean of its corners by more than half the bound, a value is added on the axis whose edge midpoint bends more, up to 13 values an axis; a pulse width's table has one axis and splits along it alone. Every point searched whole off the grid that refinement leaves, such as an edge midpoint, must then lie within half the bound of the table too, or the table takes that point's slew on the axis where it is off the grid and refinement runs on. A point between values already found searches 1.5 bounds either side of the value that bilinear interpolation of the points around it gives, and the window moves outward, each time by twice its width and at most six times, while it does not bracket. In a table of one side state, a cell's centre first takes two probes, at its corners' mean less and plus half the bound of the least value between them. When the first fails and the second passes, the centre lies within and its search stops there; it is searched on if a later split needs its value. Five unseen points a table, from a fixed seed and the first in the last interval of both axes, are then searched whole and judged at 5% or 2 ps. A miss there, a centre that still misses with 13 values, or a table of one point fails the corner. In run `20261222T031203Z-55bcced` the kit's 4 values an axis grew to 4 to 12 in the tables of two axes (11 by 11 for the hold of D falling at typ_1p20V_25C) and to 4 to 9 in the pulse widths' tables, and the worst unseen point of any constraint lies at 0.78 of its bound (the RESET_B low width at 0.1829 ns, 3.90% over, at typ_1p50V_25C and at fast_1p32V_m40C). At typ_1p20V_25C, with D at 0.3 ns and CLK at 0.0186 ns, the table gives a hold of -121.48 ps for D rising and -117.03 ps for D falling against -121.85 and -117.74 ps from a search at that point, and the CLK low width at 0.3 ns is 294.41 ps against 292.97 ps (tests `FlopBetweenGridPoints.*`). Every tenth answer runs again at half the step, and Q must store the same value with a delay within 0.5% or 0.2 ps. Where it stores the other value, or there is no delay to judge (removal), the pass/fail edge itself is found again at both steps, to an eighth of that bound, and the two edges must lie within it. An edge that moves to the safe side at half the step leaves the answer's probe passing and is not judged: a hold at fast_1p65V_m40C (D rising at 2.1963 ns, CLK at 0.0186 ns) found its edge 0.68 ps earlier at half of a 3.83 ps step, 1.37 of the halving bound, and `signoff/pending` lists it. Leakage is an operating point at each state the kit lists, held by nodesets taken from the state reached.
 
 Every measured transient starts from a held state. Each state is reached once a shard, by a sequence of input edges from the cleared flop, and the voltages of the cell's 15 internal nodes at its end are kept. Before each later transient from that state, `alter` sets a source per node to its voltage and closes a switch from the source to the node for the operating point, and the switches open at 1.5 ps. The clamps are needed because the nodes between stacked devices float in a held state and keep the charge of the last edges (0.79 V where the operating point gives 1.03 V, typ_1p20V_25C), and a start from nodesets alone moved a hold time by 10 ps (test `FlopSecondSimulation.HoldStoresFivePicosecondsOverAndFailsThirtyPercentShort`, -165.21 against -154.71 ps). Sources and switches are used rather than parameters, because a parameter takes a `reset`, which cost 0.15 s a transient. Each side state of an arc point is then a transient of its own, with its edge after 100 ps of quiet for the leakage mean, and its window ends at the later of the input edge's end and one delay and four output slews past the input threshold. A constraint probe starts its edges 10 ps after the operating point and ends its settle time after the later input threshold, where it ended it after the later edge's end before.
 
-The flop's arcs take a third of each input edge as their step limit, not the tenth that a combinational arc takes, and the output-slew and delay terms of a combinational arc. Constraint probes take a sixth of each input edge and of the least kit slew's edge (18.6 ps, so 5.17 ps), which the edges that set the state needed when they ran in the same transient. A probe resolves a race between two edges to a quarter of a picosecond, and a third was not enough for that: a hold at typ_1p50V_25C (D at 0.0186 ns, CLK at 1.8852 ns) found its pass/fail edge at 3.69 ps with a third of the edge (10.3 ps) and at 3.14 ps with half of that, and its answer's delay moved by 0.56% at half the step. With a sixth that delay moved by 0.13%. Without the least kit slew's edge, push-out probes at a twentieth of the reference delay moved the flop's constraints by up to 4.0 ps at slow_1p08V_125C (development run `20261221T032925Z-9154cd3`), and at a tenth of it, in a development run of commit f41c801, the halving check failed on setup, recovery and a RESET_B pulse width. The third of the input edge took the flop from 5,228 to 2,953 core-seconds at typ_1p20V_25C, with delays and slews within 0.18% and constraints within 2.2 ps, when it replaced the tenth (development runs `20261220T113332Z-a00d5d4` and `20261220T115124Z-a00d5d4-dirty`).
+The flop's arcs take a third of each input edge as their step limit, not the tenth that a combinational arc takes, and the output-slew and delay terms of a combinational arc. Constraint probes take a sixth of each input edge and of the least kit slew's edge (18.6 ps, so 5.17 ps), which the edges that set the state needed when they ran in the same transient. A search resolves a race between two edges to an eighth of its bound, a quarter of a picosecond at the 2 ps floor, and probes at a third of the edge were not fine enough for that: a hold at typ_1p50V_25C (D at 0.0186 ns, CLK at 1.8852 ns) found its pass/fail edge at 3.69 ps with a third of the edge (10.3 ps) and at 3.14 ps with half of that, and its answer's delay moved by 0.56% at half the step. With a sixth that delay moved by 0.13%. Without the least kit slew's edge, push-out probes at a twentieth of the reference delay moved the flop's constraints by up to 4.0 ps at slow_1p08V_125C (development run `20261221T032925Z-9154cd3`), and at a tenth of it, in a development run of commit f41c801, the halving check failed on setup, recovery and a RESET_B pulse width. The third of the input edge took the flop from 5,228 to 2,953 core-seconds at typ_1p20V_25C, with delays and slews within 0.18% and constraints within 2.2 ps, when it replaced the tenth (development runs `20261220T113332Z-a00d5d4` and `20261220T115124Z-a00d5d4-dirty`).
 
 The library of record of run `20261222T031203Z-55bcced` was made with this method (section 1.4). At typ_1p20V_25C the flop took 8,496 transients and 2,674 core-seconds there on 8 workers. Its constraint shards took 7,272 transients and 2,394 core-seconds of that, against 1,664 transients and 599 core-seconds on the kit's index with probes at a third of the edge in record run `20261221T155829Z-83677ba` on 6 workers. Each shard kind's share, step limit and set-up time is in `reports/characterisation.md` section 3.1. The 1,200 core-seconds asked for are not reached, and `signoff/pending` says so. Every table and pin attribute of the flop other than its constraint tables equals that of run `20261221T211711Z-c57e991` at all six corners, and the seven combinational cells differ from that run only in the run's name. `reports/flop_moves.md` gives the moves of the flop's tables when its transients first started from held states, between runs `20261220T182709Z-cb28f4e` and `20261221T034449Z-fd6401c` at typ_1p20V_25C and slow_1p08V_125C: every delay and slew moved by at most 0.29% and every constraint by at most 1.01 ps, and internal energy by up to 14 times (Q `fall_power` of a CLK edge at 2.5 ns and 0.3 pF, slow_1p08V_125C, from 0.0015 to 0.0214 pJ), because the leakage taken off over an edge's window had come from the supply current of the old edge sequences (1 to 180 nA at typ_1p20V_25C in CI sample run `20261221T010610Z-7609812`) rather than from a quiet held state (0.17 to 0.38 nA).
 
